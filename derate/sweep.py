@@ -1,0 +1,186 @@
+# ============================================================================
+# sweep.py : deck rendering, ngspice runs, cache and worker pool
+# ============================================================================
+
+import concurrent.futures
+import hashlib
+import json
+import os
+import re
+import subprocess
+import threading
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+from string import Template
+
+DECKS = Path(__file__).parent / "decks"
+NAME_VALUE = re.compile(r"^\s*(?:[a-z0-9_]+\.)?([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed\b", re.IGNORECASE)
+RUN_LIMIT = 600
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    expect: tuple
+    points: int = 1
+    meta: dict = field(default_factory=dict)
+
+
+# ----------------------------------------------------------------------------
+# Rendering
+# ----------------------------------------------------------------------------
+
+def render(template, **values):
+    text = (DECKS / template).read_text()
+    try:
+        return Template(text).substitute(**values)
+    except KeyError as missing:
+        raise DeckError(f"template {template} needs the value {missing}") from None
+
+
+def number_list(values, digits=10):
+    return " ".join(f"{value:.{digits}g}" for value in values)
+
+
+def compose_values(values, digits=10):
+    # compose reads "-0.1 -0.2" as one difference, so every value is bracketed
+    return " ".join(f"({value:.{digits}g})" for value in values)
+
+
+# ----------------------------------------------------------------------------
+# Cache key
+# ----------------------------------------------------------------------------
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise DeckError("ngspice is not on PATH") from None
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").strip()
+    raise DeckError("ngspice -v printed no version")
+
+
+def cache_key(text, kit):
+    digest = hashlib.sha256()
+    for part in (text, ngspice_version(), kit.versions_text()):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+# ----------------------------------------------------------------------------
+# One run
+# ----------------------------------------------------------------------------
+
+def parse_output(deck, output):
+    for line in output.splitlines():
+        if ERROR_LINE.search(line):
+            raise DeckError(f"deck {deck.name}: ngspice reported: {line.strip()}")
+
+    blocks = output.split("@@point")[1:]
+    if len(blocks) != deck.points:
+        raise DeckError(f"deck {deck.name}: {len(blocks)} of {deck.points} points printed")
+
+    rows = []
+    for number, block in enumerate(blocks):
+        row = {}
+        for line in block.splitlines():
+            match = NAME_VALUE.match(line)
+            if match:
+                row[match.group(1).lower()] = float(match.group(2))
+        missing = [name for name in deck.expect if name not in row]
+        if missing:
+            raise DeckError(f"deck {deck.name}: point {number} lacks {', '.join(missing)}")
+        rows.append({name: row[name] for name in deck.expect})
+    return rows
+
+
+def worker_folder(run_root):
+    folder = Path(run_root) / f"worker-{os.getpid()}-{threading.get_ident()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def simulate(deck, spiceinit, run_root):
+    folder = worker_folder(run_root)
+    (folder / ".spiceinit").write_text(spiceinit)
+    path = folder / "deck.sp"
+    path.write_text(deck.text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, env=environment, timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise DeckError(f"deck {deck.name}: ngspice ran past {RUN_LIMIT} s") from None
+    output = result.stdout + "\n" + result.stderr
+    if result.returncode != 0:
+        last = [line for line in output.splitlines() if line.strip()][-3:]
+        raise DeckError(f"deck {deck.name}: ngspice exited {result.returncode}: {' | '.join(last)}")
+    return parse_output(deck, output)
+
+
+# ----------------------------------------------------------------------------
+# Cache and pool
+# ----------------------------------------------------------------------------
+
+def cache_dir_default():
+    return Path(os.environ.get("DERATE_CACHE", "build/cache"))
+
+
+def run_one(deck, spiceinit, key, cache_dir, run_root):
+    entry = Path(cache_dir) / key[:2] / f"{key}.json"
+    if entry.is_file():
+        return json.loads(entry.read_text())["rows"], True
+    rows = simulate(deck, spiceinit, run_root)
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    partial = entry.with_suffix(f".tmp{os.getpid()}")
+    partial.write_text(json.dumps({"deck": deck.name, "rows": rows}))
+    partial.replace(entry)
+    return rows, False
+
+
+class Runner:
+    def __init__(self, kit, cache_dir=None, run_root="build/run", executor=None, workers=None):
+        self.kit = kit
+        self.cache_dir = Path(cache_dir or cache_dir_default())
+        self.run_root = Path(run_root)
+        self.executor = executor
+        self.workers = workers or os.cpu_count() or 1
+        self.simulated = 0
+        self.cached = 0
+        self.transients = 0
+
+    def run(self, decks):
+        spiceinit = self.kit.spiceinit()
+        keys = [cache_key(deck.text, self.kit) for deck in decks]
+        arguments = [(deck, spiceinit, key, str(self.cache_dir), str(self.run_root.resolve()))
+                     for deck, key in zip(decks, keys)]
+
+        if self.executor is not None:
+            futures = [self.executor.submit(run_one, *item) for item in arguments]
+            outcomes = [future.result() for future in futures]
+        elif self.workers == 1 or len(decks) == 1:
+            outcomes = [run_one(*item) for item in arguments]
+        else:
+            with concurrent.futures.ProcessPoolExecutor(max_workers=self.workers) as pool:
+                futures = [pool.submit(run_one, *item) for item in arguments]
+                outcomes = [future.result() for future in futures]
+
+        for deck, (rows, hit) in zip(decks, outcomes):
+            deck.meta["cached"] = hit
+            if hit:
+                self.cached += 1
+            else:
+                self.simulated += 1
+                self.transients += deck.points
+        return [rows for rows, _ in outcomes]
