@@ -3,6 +3,7 @@
 # ============================================================================
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -14,6 +15,9 @@ RAMP_START_PS = 50.0
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 SETTLE_TOLERANCE = 0.02
+MIN_STEP_PS = 0.2
+MAX_STEP_PS = 2.0
+OUTPUT_EDGE_PS = 1500.0
 ARC_FIELDS = ("k", "dv", "ls", "delay_first", "delay_second", "slew_first", "slew_second",
               "settle_first", "settle_second")
 
@@ -62,9 +66,13 @@ class Window:
 
 
 def window(transition_ns, load_pf, load_max_pf):
+    # The largest step is a hundredth of the slower of the input ramp and a rough output
+    # edge, held between 0.2 ps and 2 ps. Against 0.1 ps steps delays and slews moved by
+    # under 0.03 ps, where 10 ps steps moved them by 0.64 ps.
     ramp = transition_ns * 1000.0 / (SLEW_HIGH - SLEW_LOW)
-    settle = 500.0 + 8000.0 * load_pf / load_max_pf
-    step = min(1.0, ramp / 100.0)
+    share = load_pf / load_max_pf
+    settle = 500.0 + 8000.0 * share
+    step = min(MAX_STEP_PS, max(MIN_STEP_PS, max(ramp, OUTPUT_EDGE_PS * share) / 100.0))
     return Window(ramp, ramp + settle, step)
 
 
@@ -73,7 +81,9 @@ def window(transition_ns, load_pf, load_max_pf):
 # ----------------------------------------------------------------------------
 
 def _port_nodes(subckt):
-    return " ".join(port.lower() for port in subckt.ports)
+    # VSS is tied straight to ground, because a 0 V source there stopped long
+    # transients with "timestep too small" on its branch at a ramp corner.
+    return " ".join("0" if port.upper() == "VSS" else port.lower() for port in subckt.ports)
 
 
 def _side_sources(arc, vdd):
@@ -126,7 +136,8 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
     text = render(
         "arc.sp", cell=arc.cell, pin=arc.pin, side_label=arc.side_label, corner=corner.name,
         transition=f"{transition_ns:.6g}", load=f"{load_pf:.6g}",
-        corner_lib=corner_lib or kit.corner_lib, section=corner.section, cells=kit.cell_netlist,
+        corner_lib=Path(corner_lib or kit.corner_lib).resolve(), section=corner.section,
+        cells=kit.cell_netlist,
         temp=corner.temp, vdd=vdd, pin_node=arc.pin.lower(), pwl=timing.pwl(vdd),
         side_sources=_side_sources(arc, vdd), ports=_port_nodes(subckt),
         out_node=arc.output.lower(), **_point_lines(offsets, scales),
@@ -179,7 +190,7 @@ def pin_cap_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, corner_l
     timing = window(transition_ns, load_pf, load_max_pf)
     text = render(
         "pin_cap.sp", cell=arc.cell, pin=arc.pin, side_label=arc.side_label, corner=corner.name,
-        transition=f"{transition_ns:.6g}", corner_lib=corner_lib or kit.corner_lib,
+        transition=f"{transition_ns:.6g}", corner_lib=Path(corner_lib or kit.corner_lib).resolve(),
         section=corner.section, cells=kit.cell_netlist, temp=corner.temp, vdd=corner.vdd,
         pin_node=arc.pin.lower(), pwl=timing.pwl(corner.vdd), side_sources=_side_sources(arc, corner.vdd),
         ports=_port_nodes(subckt), out_node=arc.output.lower(), load=f"{load_pf:.6g}",
@@ -277,6 +288,8 @@ def _midpoint(axis, index):
 
 def _curvature(values, axis, index):
     # second divided difference over the interval and its nearer neighbour
+    if len(axis) < 3:
+        return None
     lower = max(0, min(index - 1, len(axis) - 3))
     x, y = axis[lower:lower + 3], values[lower:lower + 3]
     first = (y[1] - y[0]) / (x[1] - x[0])
@@ -286,10 +299,12 @@ def _curvature(values, axis, index):
 
 def _bent_axis(at, transitions, loads, i, j):
     """Splits the axis whose curvature explains the midpoint error, or both when neither dominates."""
-    along_t = max(_curvature([at(a, b) for a in range(len(transitions))], transitions, i)
-                  for b in (j, j + 1)) * (transitions[i + 1] - transitions[i]) ** 2
-    along_c = max(_curvature([at(a, b) for b in range(len(loads))], loads, j)
-                  for a in (i, i + 1)) * (loads[j + 1] - loads[j]) ** 2
+    bends_t = [_curvature([at(a, b) for a in range(len(transitions))], transitions, i) for b in (j, j + 1)]
+    bends_c = [_curvature([at(a, b) for b in range(len(loads))], loads, j) for a in (i, i + 1)]
+    if None in bends_t or None in bends_c:
+        return "both"
+    along_t = max(bends_t) * (transitions[i + 1] - transitions[i]) ** 2
+    along_c = max(bends_c) * (loads[j + 1] - loads[j]) ** 2
     if along_t > 3 * along_c:
         return "transition"
     if along_c > 3 * along_t:

@@ -4,6 +4,7 @@
 
 import csv
 import itertools
+import math
 from pathlib import Path
 
 from .gatesource import gate_source_delays
@@ -77,9 +78,12 @@ def read_lut(path):
     rows = []
     for number, row in enumerate(reader, start=2):
         try:
-            rows.append({key: float(value) for key, value in row.items()})
+            values = {key: float(value) for key, value in row.items()}
         except (TypeError, ValueError):
             raise ValueError(f"LUT {path}: unreadable row {number}") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise ValueError(f"LUT {path}: row {number} holds a value that is not finite")
+        rows.append(values)
     if not rows:
         raise ValueError(f"LUT {path} has no rows")
     return rows
@@ -89,7 +93,7 @@ def read_lut(path):
 # Threshold slope against the gate-source mechanism
 # ----------------------------------------------------------------------------
 
-def lut_threshold_slope(rows, transition, load, spread):
+def lut_threshold_points(rows, transition, load, spread):
     step = 0.5 * spread["threshold_span_v"] * 1e3
     picked = {}
     for row in rows:
@@ -98,18 +102,22 @@ def lut_threshold_slope(rows, transition, load, spread):
     low, high = picked.get(round(-step, 6)), picked.get(round(step, 6))
     if low is None or high is None:
         raise ValueError(f"LUT has no points at +/-{step:.3f} mV for {transition} ns, {load} pF")
-    return {name: (high[f"{name}_ns"] - low[f"{name}_ns"]) / (2 * step * 1e-3) for name in TABLES}, step
+    return low, high, step
 
 
 def slope_crosscheck(kit, corner, arc, rows, transition, load, spread, workdir):
-    lut_slope, step_mv = lut_threshold_slope(rows, transition, load, spread)
+    """Threshold slope of the LUT against direct runs with series gate sources."""
+    low, high, step_mv = lut_threshold_points(rows, transition, load, spread)
     offsets = [-step_mv * 1e-3, step_mv * 1e-3]
     direct = gate_source_delays(kit, arc.cell, arc.pin, dict(arc.side), corner.name,
                                 transition, load, offsets, workdir)
     report = []
     for name in TABLES:
+        lut_slope = (high[f"{name}_ns"] - low[f"{name}_ns"]) / (offsets[1] - offsets[0])
         gate_slope = (direct[1][name] - direct[0][name]) / (offsets[1] - offsets[0])
-        difference = 100.0 * (lut_slope[name] - gate_slope) / gate_slope
-        report.append({"table": name, "lut_ns_per_v": lut_slope[name],
-                       "gate_source_ns_per_v": gate_slope, "difference_pct": difference})
+        values = [100.0 * (lut[f"{name}_ns"] - gate[name]) / gate[name]
+                  for lut, gate in ((low, direct[0]), (high, direct[1]))]
+        report.append({"table": name, "lut_ns_per_v": lut_slope, "gate_source_ns_per_v": gate_slope,
+                       "difference_pct": 100.0 * (lut_slope - gate_slope) / gate_slope,
+                       "value_difference_pct": max(values, key=abs)})
     return report, step_mv

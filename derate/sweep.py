@@ -70,9 +70,48 @@ def ngspice_version():
     raise DeckError("ngspice -v printed no version")
 
 
+INCLUDE = re.compile(r"^\s*\.(?:lib|include)\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
+
+
+def _resolve(name, folders):
+    for folder in folders:
+        path = (Path(folder) / name).resolve()
+        if path.is_file():
+            return path
+    return None
+
+
+@lru_cache(maxsize=None)
+def _tree_digest(path, stamp, folders):
+    """Digest of one file and of every file it includes, nested."""
+    path = Path(path)
+    digest = hashlib.sha256(path.read_bytes())
+    for name in INCLUDE.findall(path.read_text(errors="replace")):
+        nested = _resolve(name, (path.parent, *folders))
+        if nested is not None and nested != path:
+            stat = nested.stat()
+            digest.update(f"{nested} {_tree_digest(str(nested), (stat.st_mtime_ns, stat.st_size), folders)}".encode())
+    return digest.hexdigest()
+
+
+def included_files(text, folders):
+    """Model and netlist files a deck names, each with the digest of its include tree."""
+    files = {}
+    for name in INCLUDE.findall(text):
+        path = _resolve(name, folders)
+        if path is not None:
+            stat = path.stat()
+            files[str(path)] = _tree_digest(str(path), (stat.st_mtime_ns, stat.st_size), tuple(map(str, folders)))
+    return files
+
+
 def cache_key(text, kit):
+    # The files a deck reads are hashed too, so an edited corner library never hits.
     digest = hashlib.sha256()
-    for part in (text, ngspice_version(), kit.versions_text()):
+    files = included_files(text, (str(kit.models), str(kit.cell_netlist.parent)))
+    parts = [text, ngspice_version(), kit.versions_text()]
+    parts += [f"{path} {files[path]}" for path in sorted(files)]
+    for part in parts:
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()

@@ -5,7 +5,6 @@
 .option reltol=1e-4
 
 vdd vdd 0 ${vdd}
-vss vss 0 0
 vin ${pin_node} 0 pwl(${pwl})
 ${side_sources}
 xdut ${ports} ${cell}

@@ -1,0 +1,22 @@
+# ============================================================================
+# Makefile : set-up, sample run and tests
+# ============================================================================
+
+PYTHON ?= python3
+VENV   := .venv
+BIN    := $(VENV)/bin
+
+.PHONY: setup run test
+
+$(BIN)/derate: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --no-cache-dir -e ".[test]"
+	touch $@
+
+setup: $(BIN)/derate
+
+run: setup
+	$(BIN)/derate run
+
+test: setup
+	$(BIN)/python -m pytest -q

@@ -1,0 +1,153 @@
+.. ===========================================================================
+.. design_review.rst : design review findings and their coverage
+.. ===========================================================================
+
+Design review
+=============
+
+1 Findings of the architecture review
+-------------------------------------
+
+The table below keeps each finding of the architecture's design review as a
+failing case, with its severity, the fix and the test or run that covers it.
+Where the part is not built yet, the last column names the step of the order
+of work that will add it, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Matching the ss current by length alone needs L near 0.31 um for NMOS,
+       so the low length point falls below 0.12 um and nand2_1 fails to
+       measure.
+     - high
+     - The length root is found after each type's own ss threshold shift,
+       the largest root in (0, 0.3] sets the span, and the stage fails with
+       both currents when no root exists. The axis runs from L = 0.12 um to
+       1 + span, and points below 0.13 um are flagged.
+     - ``derate spread`` in every run; tests of the length floor, of each
+       length point measuring and of a corner library without a root.
+   * - 2
+     - Path and chain sensitivities without the slew handed to the next
+       stage are 29 % short on four nand2_1 stages.
+     - high
+     - Each stage's output slew change is chained into the next stage.
+     - Step 5 (AOCV chain check) and step 6 (path check).
+   * - 3
+     - The Tcl writer took the largest bounding box, so a local path lost 29 %
+       of its margin.
+     - high
+     - Smallest depth and smallest box for every instance.
+     - Step 5, two-path netlist test.
+   * - 4
+     - A field without a nugget recovers 82 um for 300 um and holds less
+       variance than LVF and AOCV assume.
+     - high
+     - Nugget in fit, synthesis and card, and the paper's model beside it.
+     - Step 3 (synthesis check) and step 7 (recovery).
+   * - 5
+     - A 10 % bound on the whole derated path cannot see a derate of 1.0.
+     - high
+     - Eight-stage nand2_1 chain through 200 draws at two distances.
+     - Step 5, chain check and a doubled-margin patch.
+   * - 6
+     - A population sigma gated on one 200-sample run fails a perfect model
+       one time in twenty.
+     - medium
+     - Same-draw prediction gated, population sigma gated at 1,000 samples in
+       the release run.
+     - Step 6.
+   * - 7
+     - The nm-for-um fault had no passing item to break.
+     - high
+     - Caught by the variogram at one pitch of 2,000 synthesised dies.
+     - Step 3, fault entry.
+   * - 8
+     - A repaired matrix ends with a zero eigenvalue and Cholesky refuses it.
+     - medium
+     - Eigenvalues floored at 1e-10 of the largest before scaling.
+     - Step 4.
+   * - 9
+     - The path check at three placements does not fit the CI budget.
+     - high
+     - One path of at most eight stages at two placements in CI.
+     - Step 6, measured deck time in its closing note.
+   * - 10
+     - A two-cell sample rebuilt in CI cannot match three six-cell files in
+       signoff's ``rebuilt`` check.
+     - high
+     - The sample is its own committed library, compared alone.
+     - ``[[rebuilt]]`` entry in ``signoff/derate.toml``, run in CI.
+   * - 11
+     - A 10 % to 90 % ramp of the index does not match signoff's driver, so
+       nand2_1 rise delay at 1,263 ps and 39 fF is 12 % short.
+     - medium
+     - A straight rail-to-rail ramp whose 20 % to 80 % time equals the index.
+     - signoff ``arcs`` on the sample library; the ramp test from the
+       rendered deck.
+   * - 12
+     - The Matérn Bessel function evaluated for every pair takes 288 s of
+       50 fits.
+     - medium
+     - One evaluation for each distinct site offset.
+     - Step 7, recovery run time.
+
+2 Cases of the second review
+----------------------------
+
+The five cases below were raised by reading the architecture. Each held for
+the architecture as written. None of the parts they touch is built yet, so
+each stands in ``signoff/pending`` with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 1
+     - Seven cells on one site and the eighth at the far corner give a
+       bounding box of 1,972 um. The even chain assumes a mean correlation of
+       0.25 where the path has 0.78, so its sigma is 1.55 times the table's.
+     - The distance that indexes the AOCV table is chosen from the path's own
+       cell positions, so that the even chain's mean correlation is never
+       below the path's. The path check adds a clustered placement.
+     - Not built (step 5 and step 6).
+   * - 2
+     - A relative sensitivity times a delay near zero gives a sigma of zero or
+       below, and interpolating relative slopes across a sign change of the
+       delay gives zero sigma midway.
+     - Sensitivities are fitted and interpolated in absolute units (ps/V and
+       ps per unit length) and sigma is formed without a factor d0. The hand
+       check also covers a point of small delay. A direct run found no
+       negative delay on the sample cells at tt: sg13g2_inv_8 at a 1 ns
+       index and 1 fF gives a fall delay of +65.9 ps.
+     - Not built (step 2).
+   * - 3
+     - A ring oscillator map averages the random part over its stages, so a
+       nugget taken as it is makes one cell's total sigma 26 % short.
+     - A die map carries the tile's averaging factor and threshold
+       sensitivity, and the field fit fails without them. The end-to-end
+       recovery draws the random part for each ring stage.
+     - Not built (step 3 and step 7).
+   * - 4
+     - Accuracy gates that run only in the release run are never read by CI.
+     - The release run's gate figures are committed as a short report, and
+       CI fails when a figure misses, is absent or belongs to other
+       libraries than the committed ones.
+     - Not built (step 6).
+   * - 5
+     - The variogram SSE against sigma^2 (1 - rho) leaves out the nugget and
+       marks the correct nugget fit as the worse one.
+     - The SSE at every separation above zero uses
+       sigma^2 (1 - rho(h)) + tau^2, with tau = 0 only for the paper's
+       model, and is tested on a map with a known nugget.
+     - Not built (step 3).

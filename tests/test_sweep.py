@@ -1,0 +1,107 @@
+# ============================================================================
+# test_sweep.py : deck runs, failures and the deck cache
+# ============================================================================
+
+import hashlib
+from pathlib import Path
+
+import pytest
+
+from derate.arcs import arcs_of
+from derate.kit import corner
+from derate.nldm import arc_deck
+from derate.spread import threshold_deck
+from derate.sweep import Deck, DeckError, Runner, cache_key, included_files, ngspice_version
+
+TT = corner("tt")
+
+
+@pytest.fixture(scope="module")
+def nand_arc():
+    arcs = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))
+    return next(arc for arc in arcs if arc.pin == "A")
+
+
+@pytest.fixture
+def nominal_deck(kit, nand_arc):
+    return arc_deck(kit, TT, nand_arc, 0.1, 0.01, 0.3, [0.0], [1.0])
+
+
+def cache_entries(runner):
+    return [path for path in runner.cache_dir.rglob("*") if path.is_file()]
+
+
+# ----------------------------------------------------------------------------
+# Failing decks
+# ----------------------------------------------------------------------------
+
+def test_missing_measurement_raises(runner, nominal_deck):
+    lines = nominal_deck.text.splitlines()
+    kept = [line for line in lines if not line.strip().startswith("meas tran slew_second")]
+    assert len(kept) == len(lines) - 1
+    deck = Deck("nand2-without-slew-second", "\n".join(kept) + "\n",
+                nominal_deck.expect, nominal_deck.points, dict(nominal_deck.meta))
+
+    with pytest.raises(DeckError, match="nand2-without-slew-second") as error:
+        runner.run([deck])
+
+    assert "slew_second" in str(error.value)
+    assert cache_entries(runner) == []
+
+
+def test_ngspice_error_raises(runner, nominal_deck):
+    text = nominal_deck.text.replace(" sg13g2_nand2_1\n", " sg13g2_nand2_0\n")
+    assert text != nominal_deck.text
+    deck = Deck("nand2-unknown-cell", text, nominal_deck.expect, nominal_deck.points,
+                dict(nominal_deck.meta))
+
+    with pytest.raises(DeckError, match="nand2-unknown-cell"):
+        runner.run([deck])
+
+    assert cache_entries(runner) == []
+
+
+# ----------------------------------------------------------------------------
+# Cache
+# ----------------------------------------------------------------------------
+
+def test_second_run_is_a_cache_hit(kit, tmp_path, nominal_deck):
+    first = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    rows_first = first.run([nominal_deck])
+    assert (first.simulated, first.cached) == (1, 0)
+    assert len(cache_entries(first)) == 1
+
+    second = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    rows_second = second.run([nominal_deck])
+
+    assert (second.simulated, second.cached) == (0, 1)
+    assert second.transients == 0
+    assert nominal_deck.meta["cached"] is True
+    assert rows_second == rows_first
+
+
+def test_cache_key_follows_deck_text(kit, nominal_deck):
+    text = nominal_deck.text
+    changed = text.replace("cload y 0 0.01p", "cload y 0 0.02p")
+    assert sum(a != b for a, b in zip(text, changed)) == 1
+
+    files = included_files(text, (str(kit.models), str(kit.cell_netlist.parent)))
+    assert sorted(Path(path).name for path in files) == ["cornerMOSlv.lib", "sg13g2_stdcell.spice"]
+    digest = hashlib.sha256()
+    for part in (text, ngspice_version(), kit.versions_text(), *(f"{p} {files[p]}" for p in sorted(files))):
+        digest.update(part.encode() + b"\0")
+
+    assert cache_key(text, kit) == digest.hexdigest()
+    assert cache_key(changed, kit) != cache_key(text, kit)
+
+
+def test_cache_key_follows_corner_library(kit, tmp_path):
+    library = tmp_path / "corners.lib"
+    library.write_text(".LIB mos_tt\n  .param sg13g2_lv_nmos_vfbo = 1.0\n"
+                       "  .include sg13g2_moslv_mod.lib\n.ENDL mos_tt\n")
+    before = cache_key(threshold_deck(kit, library, "mos_tt", TT).text, kit)
+
+    library.write_text(library.read_text().replace("= 1.0", "= 0.95"))
+    after = cache_key(threshold_deck(kit, library, "mos_tt", TT).text, kit)
+
+    assert after != before
