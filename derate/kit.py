@@ -26,10 +26,6 @@ class Corner:
     temp: float
     reference: str
 
-    @property
-    def extrapolated_temp(self):
-        return not -40.0 <= self.temp <= 125.0
-
 
 CORNERS = {
     "tt": Corner("tt", "mos_tt", 1.20,  25.0, "typ_1p20V_25C"),

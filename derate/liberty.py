@@ -86,7 +86,8 @@ def write_liberty(path, library, corner, cells, run_id, notes=()):
               f"  operating_conditions ({condition}) {{",
               "    process : 1;", f"    temperature : {_number(corner.temp)};",
               f"    voltage : {_number(corner.vdd)};", "  }",
-              f"  default_operating_conditions : {condition};"]
+              f"  default_operating_conditions : {condition};",
+              f"  default_max_transition : {_number(max(cell.transitions[-1] for cell in cells))};"]
 
     for cell in cells:
         template = f"delay_{cell.name}"

@@ -45,10 +45,6 @@ def render(template, **values):
         raise DeckError(f"template {template} needs the value {missing}") from None
 
 
-def number_list(values, digits=10):
-    return " ".join(f"{value:.{digits}g}" for value in values)
-
-
 def compose_values(values, digits=10):
     # compose reads "-0.1 -0.2" as one difference, so every value is bracketed
     return " ".join(f"({value:.{digits}g})" for value in values)
@@ -161,6 +157,8 @@ def simulate(deck, spiceinit, run_root):
                                 text=True, env=environment, timeout=RUN_LIMIT)
     except subprocess.TimeoutExpired:
         raise DeckError(f"deck {deck.name}: ngspice ran past {RUN_LIMIT} s") from None
+    except FileNotFoundError:
+        raise DeckError(f"deck {deck.name}: ngspice is not on PATH") from None
     output = result.stdout + "\n" + result.stderr
     if result.returncode != 0:
         last = [line for line in output.splitlines() if line.strip()][-3:]

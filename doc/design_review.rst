@@ -11,7 +11,8 @@ Design review
 The table below keeps each finding of the architecture's design review as a
 failing case, with its severity, the fix and the test or run that covers it.
 Where the part is not built yet, the last column names the step of the order
-of work that will add it, and the part stands in ``signoff/pending``.
+of work that will add it, and the part stands in ``signoff/pending``. The
+figures in the failing cases are those of the architecture's own review probes.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +128,10 @@ each stands in ``signoff/pending`` with the rule that the part must follow.
        delay gives zero sigma midway.
      - Sensitivities are fitted and interpolated in absolute units (ps/V and
        ps per unit length) and sigma is formed without a factor d0. The hand
-       check also covers a point of small delay. A direct run found no
-       negative delay on the sample cells at tt: sg13g2_inv_8 at a 1 ns
-       index and 1 fF gives a fall delay of +65.9 ps.
+       check also covers a point of small delay. The sample run
+       run-20261219T204928Z-tt-f067f1 has no delay at or below zero in any
+       table of sg13g2_inv_8 or sg13g2_nand2_1 at tt, and gives sg13g2_inv_8
+       a fall delay of +64.2 ps at a 0.931 ns index and 1 fF.
      - Not built (step 2).
    * - 3
      - A ring oscillator map averages the random part over its stages, so a

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from derate.spread import corner_spread, first_root
+from derate.spread import SpreadError, corner_spread, first_root
 from derate.sweep import DeckError, Runner
 
 CASES = Path(__file__).parent / "cases"
@@ -62,3 +62,12 @@ def test_first_root_without_crossing():
     assert first_root(scales, [4.0, 3.0, 2.0], 1.0) is None
     assert first_root(scales, [4.0, 3.0, 2.0], 5.0) is None
     assert first_root(scales, [1.0, 2.0, 3.0], 1.5) is None
+
+
+def test_no_length_root_fails_with_both_currents(kit, runner):
+    with pytest.raises(SpreadError) as error:
+        corner_spread(kit, runner, corner_lib=CASES / "cornerMOSlv_flat.lib")
+
+    message = str(error.value)
+    assert "no length root in (0, 0.3]" in message
+    assert message.count("uA") == 4 and "NMOS" in message and "PMOS" in message

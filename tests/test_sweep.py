@@ -105,3 +105,11 @@ def test_cache_key_follows_corner_library(kit, tmp_path):
     after = cache_key(threshold_deck(kit, library, "mos_tt", TT).text, kit)
 
     assert after != before
+
+
+def test_missing_ngspice_raises(runner, nominal_deck, monkeypatch, tmp_path):
+    ngspice_version()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(DeckError, match="ngspice is not on PATH"):
+        runner.run([nominal_deck])
+    assert cache_entries(runner) == []
