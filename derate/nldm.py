@@ -141,13 +141,12 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
         temp=corner.temp, vdd=vdd, pin_node=arc.pin.lower(), pwl=timing.pwl(vdd),
         side_sources=_side_sources(arc, vdd), ports=_port_nodes(subckt),
         out_node=arc.output.lower(), **_point_lines(offsets, scales),
-        alters=_alters(subckt).replace("$&", "$$&"), tstep=f"{timing.step_ps:.6g}",
+        alters=_alters(subckt), tstep=f"{timing.step_ps:.6g}",
         tstop=f"{timing.stop_ps:.6g}", half=f"{vdd / 2:.6g}", first_edge=first,
         second_edge=second, first_start=first_start, first_stop=first_stop,
         second_start=second_start, second_stop=second_stop,
         first_end=f"{RAMP_START_PS + timing.half_ps:.6g}",
         second_end=f"{timing.stop_ps - timing.step_ps:.6g}")
-    text = text.replace("$$&", "$&")
     name = (f"{arc.cell}-{arc.pin}-{arc.side_label}-{corner.name}"
             f"-t{transition_ns:.6g}-c{load_pf:.6g}-n{len(offsets)}")
     return Deck(name, text, ARC_FIELDS, len(offsets),
