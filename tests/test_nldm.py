@@ -236,22 +236,13 @@ def test_error_just_under_bound_passes(kit, grid, regime):
     assert misses == []
 
 
+@pytest.mark.parametrize("grid, interval, axis", [("3x3", 1, "transition"), ("2x2", 0, "both")])
 @pytest.mark.parametrize("regime", ["percent", "floor"])
-def test_error_just_over_bound_fails_3x3(kit, regime):
-    misses, error = misses_for(kit, "3x3", regime, 1e-4)
+def test_error_just_over_bound_fails(kit, grid, interval, axis, regime):
+    misses, error = misses_for(kit, grid, regime, 1e-4)
 
     assert len(misses) == 1
     miss = misses[0]
-    assert (miss["table"], miss["transition_interval"], miss["load_interval"]) == ("cell_rise", 1, 1)
+    assert (miss["table"], miss["transition_interval"], miss["load_interval"]) == ("cell_rise", interval, interval)
     assert miss["error_ps"] == pytest.approx(error * 1e3, rel=1e-9)
-    assert miss["axis"] == "transition"
-
-
-@pytest.mark.parametrize("regime", ["percent", "floor"])
-def test_error_just_over_bound_fails_2x2(kit, regime):
-    misses, error = misses_for(kit, "2x2", regime, 1e-4)
-
-    assert len(misses) == 1
-    miss = misses[0]
-    assert (miss["table"], miss["transition_interval"], miss["load_interval"]) == ("cell_rise", 0, 0)
-    assert miss["error_ps"] == pytest.approx(error * 1e3, rel=1e-9)
+    assert miss["axis"] == axis
