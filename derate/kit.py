@@ -158,8 +158,12 @@ class Kit:
             f"osdi '{self.osdi / 'psp103.osdi'}'\n"
             f"osdi '{self.osdi / 'psp103_nqs.osdi'}'\n")
 
+    def corner_library(self, corner_lib=None):
+        # Decks run in worker folders, so a relative path is made absolute here.
+        return Path(corner_lib or self.corner_lib).resolve()
+
     def sections(self, corner_lib=None):
-        path = Path(corner_lib or self.corner_lib)
+        path = self.corner_library(corner_lib)
         if not path.is_file():
             raise KitError(f"corner library not found: {path}")
         return [m.group(1) for m in re.finditer(r"^\s*\.LIB\s+(\S+)", path.read_text(),

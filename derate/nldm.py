@@ -3,7 +3,6 @@
 # ============================================================================
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
@@ -136,7 +135,7 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
     text = render(
         "arc.sp", cell=arc.cell, pin=arc.pin, side_label=arc.side_label, corner=corner.name,
         transition=f"{transition_ns:.6g}", load=f"{load_pf:.6g}",
-        corner_lib=Path(corner_lib or kit.corner_lib).resolve(), section=corner.section,
+        corner_lib=kit.corner_library(corner_lib), section=corner.section,
         cells=kit.cell_netlist,
         temp=corner.temp, vdd=vdd, pin_node=arc.pin.lower(), pwl=timing.pwl(vdd),
         side_sources=_side_sources(arc, vdd), ports=_port_nodes(subckt),
@@ -189,7 +188,7 @@ def pin_cap_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, corner_l
     timing = window(transition_ns, load_pf, load_max_pf)
     text = render(
         "pin_cap.sp", cell=arc.cell, pin=arc.pin, side_label=arc.side_label, corner=corner.name,
-        transition=f"{transition_ns:.6g}", corner_lib=Path(corner_lib or kit.corner_lib).resolve(),
+        transition=f"{transition_ns:.6g}", corner_lib=kit.corner_library(corner_lib),
         section=corner.section, cells=kit.cell_netlist, temp=corner.temp, vdd=corner.vdd,
         pin_node=arc.pin.lower(), pwl=timing.pwl(corner.vdd), side_sources=_side_sources(arc, corner.vdd),
         ports=_port_nodes(subckt), out_node=arc.output.lower(), load=f"{load_pf:.6g}",

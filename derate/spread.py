@@ -70,7 +70,7 @@ def first_root(scales, currents, target):
 # ----------------------------------------------------------------------------
 
 def corner_spread(kit, runner=None, corner_lib=None, corner_name="tt"):
-    corner_lib = Path(corner_lib or kit.corner_lib).resolve()
+    corner_lib = kit.corner_library(corner_lib)
     available = kit.sections(corner_lib)
     missing = [section for section in SECTIONS if section not in available]
     if missing:

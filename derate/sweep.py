@@ -81,8 +81,9 @@ def _resolve(name, folders):
 def _tree_digest(path, stamp, folders):
     """Digest of one file and of every file it includes, nested."""
     path = Path(path)
-    digest = hashlib.sha256(path.read_bytes())
-    for name in INCLUDE.findall(path.read_text(errors="replace")):
+    data = path.read_bytes()
+    digest = hashlib.sha256(data)
+    for name in INCLUDE.findall(data.decode(errors="replace")):
         nested = _resolve(name, (path.parent, *folders))
         if nested is not None and nested != path:
             stat = nested.stat()
