@@ -65,6 +65,14 @@ def first_root(scales, currents, target):
     return None
 
 
+def threshold_span(shifts):
+    """Largest threshold shift from tt, either sign, over sections and device types."""
+    values = [abs(value) for pair in shifts.values() for value in pair.values()]
+    if not values:
+        raise SpreadError("no corner shifts to take a span from")
+    return max(values)
+
+
 # ----------------------------------------------------------------------------
 # Spread stage
 # ----------------------------------------------------------------------------
@@ -87,7 +95,7 @@ def corner_spread(kit, runner=None, corner_lib=None, corner_name="tt"):
         shifts[section] = {
             "nmos": device[section]["vth_nmos"] - typical["vth_nmos"],
             "pmos": device[section]["vth_pmos"] - typical["vth_pmos"]}
-    span_v = max(abs(value) for pair in shifts.values() for value in pair.values())
+    span_v = threshold_span(shifts)
 
     own_ss = shifts["mos_ss"]
     rows = runner.run([length_deck(kit, corner_lib, own_ss, condition)])[0]

@@ -103,7 +103,8 @@ figures in the failing cases are those of the architecture's own review probes.
 ----------------------------
 
 The five cases below were raised by reading the architecture. Each held for
-the architecture as written. None of the parts they touch is built yet, so
+the architecture as written. Their figures are the cases' own arithmetic, and
+only case 2 cites a run of this project. None of the parts they touch is built yet, so
 each stands in ``signoff/pending`` with the rule that the part must follow.
 
 .. list-table::

@@ -246,3 +246,43 @@ def test_error_just_over_bound_fails(kit, grid, interval, axis, regime):
     assert (miss["table"], miss["transition_interval"], miss["load_interval"]) == ("cell_rise", interval, interval)
     assert miss["error_ps"] == pytest.approx(error * 1e3, rel=1e-9)
     assert miss["axis"] == axis
+
+
+# ----------------------------------------------------------------------------
+# Settled output and measured values
+# ----------------------------------------------------------------------------
+
+def crafted_rows(**changes):
+    row = {"k": 0.0, "dv": 0.0, "ls": 1.0, "delay_first": 50e-12, "delay_second": 60e-12,
+           "slew_first": 40e-12, "slew_second": 45e-12, "settle_first": 0.0, "settle_second": TT.vdd}
+    row.update(changes)
+    return [row]
+
+
+@pytest.fixture
+def nominal_nand_deck(kit, nand_arc):
+    return arc_deck(kit, TT, nand_arc, 0.1, 0.01, 0.3, [0.0], [1.0])
+
+
+@pytest.mark.parametrize("changes", [
+    {"settle_first": 0.0199 * TT.vdd},
+    {"settle_second": TT.vdd * (1 - 0.0199)},
+])
+def test_output_just_inside_settle_tolerance(nominal_nand_deck, changes):
+    values = arc_values(nominal_nand_deck, crafted_rows(**changes), TT.vdd)
+    assert values[0]["cell_fall"] == pytest.approx(0.050)
+    assert values[0]["cell_rise"] == pytest.approx(0.060)
+    assert values[0]["fall_transition"] == pytest.approx(0.040)
+    assert values[0]["rise_transition"] == pytest.approx(0.045)
+
+
+@pytest.mark.parametrize("changes", [
+    {"settle_first": 0.0201 * TT.vdd},
+    {"settle_second": TT.vdd * (1 - 0.0201)},
+    {"slew_first": 0.0},
+    {"slew_second": -1e-12},
+    {"delay_first": math.nan},
+])
+def test_unsettled_or_garbled_row_raises(nominal_nand_deck, changes):
+    with pytest.raises(ArcError):
+        arc_values(nominal_nand_deck, crafted_rows(**changes), TT.vdd)

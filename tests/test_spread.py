@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from derate.spread import SpreadError, corner_spread, first_root
+from derate.spread import SpreadError, corner_spread, first_root, threshold_span
 from derate.sweep import DeckError, Runner
 
 CASES = Path(__file__).parent / "cases"
@@ -71,3 +71,17 @@ def test_no_length_root_fails_with_both_currents(kit, runner):
     message = str(error.value)
     assert "no length root in (0, 0.3]" in message
     assert message.count("uA") == 4 and "NMOS" in message and "PMOS" in message
+
+
+@pytest.mark.parametrize("shifts, span", [
+    ({"mos_ss": {"nmos": 0.060, "pmos": 0.075}, "mos_ff": {"nmos": -0.062, "pmos": -0.071}}, 0.075),
+    ({"mos_ss": {"nmos": 0.060, "pmos": 0.071}, "mos_ff": {"nmos": -0.062, "pmos": -0.075}}, 0.075),
+    ({"mos_ss": {"nmos": 0.080, "pmos": 0.071}, "mos_ff": {"nmos": -0.062, "pmos": -0.075}}, 0.080),
+])
+def test_threshold_span_takes_largest_magnitude(shifts, span):
+    assert threshold_span(shifts) == pytest.approx(span)
+
+
+def test_threshold_span_needs_shifts():
+    with pytest.raises(SpreadError):
+        threshold_span({})
