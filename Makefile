@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: setup run test
+.PHONY: setup run test heldout
 
 $(BIN)/derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,3 +20,7 @@ run: setup
 
 test: setup
 	$(BIN)/python -m pytest -q
+
+# The module form imports the package of this tree, also in a copy of it.
+heldout: setup
+	$(BIN)/python -m derate.cli heldout

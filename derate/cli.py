@@ -11,16 +11,16 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import __version__
-from .arcs import arcs_of, cell_map
+from . import flow
+from .direct import DirectError
+from .heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
 from .kit import Kit, KitError, corner
 from .liberty import write_liberty
-from .nldm import ArcError, geometric_grid, nominal_cell, refine_grid, sensitivity_axis
-from .sensitivity import lut_rows, sensitivity_decks, slope_crosscheck, write_lut
+from .nldm import ArcError
 from .spread import SpreadError, corner_spread, write_spread
 from .sweep import DeckError, Runner
 
 SAMPLE_CELLS = ("sg13g2_inv_8", "sg13g2_nand2_1")
-CROSSCHECK_CELL = "sg13g2_nand2_1"
 
 
 def run_identifier(cells, corner_name):
@@ -30,8 +30,9 @@ def run_identifier(cells, corner_name):
 
 
 def library_name(cells, corner_name):
-    kind = "sample" if tuple(cells) == SAMPLE_CELLS else "lib"
-    return f"sg13g2_derate_{kind}_{corner_name}"
+    if tuple(cells) == SAMPLE_CELLS:
+        return f"sg13g2_derate_sample_{corner_name}"
+    return f"sg13g2_derate_{corner_name}"
 
 
 # ----------------------------------------------------------------------------
@@ -63,83 +64,103 @@ def command_run(arguments):
     runner = Runner(kit, cache_dir=arguments.cache, workers=arguments.workers)
     liberty_text = kit.liberty(condition.name).read_text()
 
-    # corner spread
     spread = corner_spread(kit, runner)
     write_spread(spread, folder / "spread.json")
 
-    # NLDM with grid refinement
-    results, grids, lut_files = [], {}, []
-    for cell in cells:
-        mapping = cell_map(liberty_text, cell)
-        transitions, loads, history, misses = refine_grid(
-            kit, condition, mapping, runner,
-            geometric_grid(*mapping.transition_range), geometric_grid(*mapping.load_range))
-        grids[cell] = {"transitions": len(transitions), "loads": len(loads),
-                       "rounds": history, "misses_left": misses}
-        results.append(nominal_cell(kit, condition, mapping, runner, transitions, loads))
-
-    # sensitivity LUT
-    batches = []
-    for cell, result in zip(cells, results):
-        mapping = cell_map(liberty_text, cell)
-        for arc in arcs_of(mapping.name, mapping.output, mapping.function, mapping.inputs):
-            batches.append((arc, result, sensitivity_decks(kit, condition, arc, result, spread,
-                                                           mapping.load_range[1])))
-    outcomes = iter(runner.run([deck for _, _, decks in batches for deck in decks]))
-
-    crosscheck = None
-    lut_count = {"rows": 0, "extrapolated": 0}
-    for arc, result, decks in batches:
-        rows = lut_rows(decks, [next(outcomes) for _ in decks], condition.vdd, spread)
-        lut_count["rows"] += len(rows)
-        lut_count["extrapolated"] += sum(row["extrapolated"] for row in rows)
-        side = arc.side_label.replace("&", "_").replace("!", "n")
-        path = folder / "lut" / f"{arc.cell}_{arc.pin}_{side}_{condition.name}.csv"
-        lut_files.append(str(write_lut(path, arc, condition, run_id, rows, spread)))
-        if crosscheck is None and arc.cell == CROSSCHECK_CELL:
-            transition = sensitivity_axis(result.transitions)[1]
-            load = sensitivity_axis(result.loads)[1]
-            table, step = slope_crosscheck(kit, condition, arc, rows, transition, load, spread,
-                                           folder / "gate_source")
-            crosscheck = {"arc": arc.key, "transition_ns": transition, "load_pf": load,
-                          "offset_mv": step, "tables": table}
-    if crosscheck is None:
-        print(f"derate: no {CROSSCHECK_CELL} arc in this run, so the slope cross-check was not run")
-
-    # Liberty
+    results, grids = flow.characterise(kit, condition, cells, runner, liberty_text)
     library = library_name(cells, condition.name)
     liberty_path = write_liberty(Path(arguments.library_dir) / f"{library}.lib", library,
                                  condition, results, run_id)
+    print(f"derate: {liberty_path} written, sensitivity sweep of {len(cells)} cells follows", flush=True)
 
-    elapsed = time.time() - started
+    sweeps = flow.sweep(kit, condition, results, runner, spread, liberty_text)
+    table_files = flow.write_tables(sweeps, folder, condition, run_id, spread)
+    heldout = flow.heldout(kit, condition, sweeps, runner, spread)
+    crosscheck = flow.crosscheck(kit, condition, sweeps, runner, spread)
+
     report = {
         "run": run_id, "generator": f"snowdrift-derate {__version__}", "corner": condition.name,
-        "cells": list(cells), "liberty": str(liberty_path), "luts": lut_files,
-        "grids": grids, "slope_crosscheck": crosscheck, "lut_rows": lut_count,
+        "cells": list(cells), "liberty": str(liberty_path), "tables": table_files,
+        "grids": grids, "arcs": len(sweeps),
+        "lut_rows": {"rows": sum(len(item.rows) for item in sweeps),
+                     "extrapolated": sum(row["extrapolated"] for item in sweeps for row in item.rows)},
+        "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
+        "heldout": heldout, "crosscheck": crosscheck,
         "transients_simulated": runner.transients, "decks_simulated": runner.simulated,
-        "decks_from_cache": runner.cached, "wall_time_s": round(elapsed, 1),
+        "decks_from_cache": runner.cached, "wall_time_s": round(time.time() - started, 1),
         "threshold_span_mv": spread["threshold_span_v"] * 1e3, "length_span": spread["length_span"],
-        "not_built": "stages 5 to 7 (field fit, synthesis, derates) are listed in signoff/pending",
+        "not_built": "LVF and stages 5 to 7 (field fit, synthesis, derates) are listed in signoff/pending",
     }
     (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     (folder / "report.md").write_text(report_markdown(report))
     print_summary(report)
+    if heldout["failure"]:
+        print(f"derate: {heldout['failure']}", file=sys.stderr)
+        return 1
     return 0
+
+
+# ----------------------------------------------------------------------------
+# derate heldout
+# ----------------------------------------------------------------------------
+
+def command_heldout(arguments):
+    kit = Kit(arguments.kit)
+    condition = corner(arguments.corner)
+    runner = Runner(kit, cache_dir=arguments.cache, workers=arguments.workers)
+    liberty_text = kit.liberty(condition.name).read_text()
+
+    spread = corner_spread(kit, runner)
+    results, _ = flow.characterise(kit, condition, tuple(arguments.cells), runner, liberty_text)
+    sweeps = flow.sweep(kit, condition, results, runner, spread, liberty_text)
+    heldout = flow.heldout(kit, condition, sweeps, runner, spread)
+    for row in heldout["worst"]:
+        print(heldout_line(row))
+    if heldout["failure"]:
+        print(f"derate: {heldout['failure']}", file=sys.stderr)
+        return 1
+    print(f"held-out check passed: {heldout['points']} points within {LIMIT_PCT:g} % or {LIMIT_PS:g} ps")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# derate report
+# ----------------------------------------------------------------------------
+
+def command_report(arguments):
+    folder = Path(arguments.folder)
+    source = folder / "report.json"
+    if not source.is_file():
+        raise ValueError(f"no report.json in {folder}")
+    (folder / "report.md").write_text(report_markdown(json.loads(source.read_text())))
+    print(f"{folder / 'report.md'} written from {source}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+def heldout_line(row):
+    return (f"  {row['kind']:<15} {row['table']:<16} worst {row['error_ps']:7.3f} ps "
+            f"({row['error_pct']:6.3f} %, allowed {row['allowed_ps']:.2f} ps) at {row['arc']}, "
+            f"{row['transition_ns']:g} ns, {row['load_pf']:g} pF, {row['offset_mv']:+.2f} mV, "
+            f"length {row['length_scale']:.4f}")
 
 
 def report_markdown(report):
     lines = [
-        f"# Sample characterisation, run {report['run']}",
+        f"# Characterisation, run {report['run']}",
         "",
-        f"Generated by {report['generator']} (derate.cli, `derate run`). Regenerate, never edit.",
+        f"Generated by {report['generator']} (derate.cli) from the run's report.json. Regenerate, never edit.",
         "",
         "## 1 Run",
         "",
-        f"The run characterised {', '.join(report['cells'])} at {report['corner']} and simulated "
-        f"{report['transients_simulated']} transients in {report['decks_simulated']} decks "
-        f"({report['decks_from_cache']} decks came from the cache) in {report['wall_time_s']} s. "
-        f"The threshold span was {report['threshold_span_mv']:.2f} mV and the length span "
-        f"{report['length_span']:.4f}. Of the {report['lut_rows']['rows']} LUT rows, "
+        f"The run characterised {', '.join(report['cells'])} ({report['arcs']} arcs) at "
+        f"{report['corner']} and simulated {report['transients_simulated']} transients in "
+        f"{report['decks_simulated']} decks ({report['decks_from_cache']} decks came from the cache) "
+        f"in {report['wall_time_s']} s. The threshold span was {report['threshold_span_mv']:.2f} mV and "
+        f"the length span {report['length_span']:.4f}. Of the {report['lut_rows']['rows']} sweep rows, "
         f"{report['lut_rows']['extrapolated']} lie below L = 0.13 um and are flagged as model extrapolation.",
         "",
         "## 2 NLDM grids",
@@ -154,24 +175,50 @@ def report_markdown(report):
         for number, round_ in enumerate(grid["rounds"], start=1):
             lines.append(f"| {cell} | {number} | {round_['transitions']} | {round_['loads']} | "
                          f"{round_['misses']} | {round_['worst_pct']:.2f} |")
-    check = report["slope_crosscheck"]
-    if check:
-        lines += [
-            "",
-            "## 3 Threshold slope against gate sources",
-            "",
-            f"The LUT's threshold slope of {check['arc']} at {check['transition_ns']:g} ns and "
-            f"{check['load_pf']:g} pF, taken between offsets of -{check['offset_mv']:.2f} mV and "
-            f"+{check['offset_mv']:.2f} mV, is compared below with direct runs that apply the offset "
-            "by a DC source in series with every gate.",
-            "",
-            "| Table | LUT (ps/V) | Gate source (ps/V) | Slope difference (%) | Value difference (%) |",
-            "|---|---|---|---|---|",
-        ]
-        for row in check["tables"]:
-            lines.append(f"| {row['table']} | {row['lut_ns_per_v'] * 1e3:.3f} | "
-                         f"{row['gate_source_ns_per_v'] * 1e3:.3f} | {row['difference_pct']:+.3f} | "
-                         f"{row['value_difference_pct']:+.3f} |")
+
+    heldout = report["heldout"]
+    lines += [
+        "",
+        "## 3 Held-out check",
+        "",
+        f"The fitted shift, added to a direct nominal run at the same place, was compared with "
+        f"{heldout['points']} direct ngspice values from {heldout['decks']} decks, whose netlists "
+        f"have every L scaled and the kit's device wrapper copied with delvto as a parameter. "
+        f"The points lie at offsets of +/-0.75 of the span and length scales of 0.96 and 1 + span/2, "
+        f"at the low, middle and high points of each NLDM axis and at the geometric centres of the "
+        f"four quadrants that they span. {heldout['extrapolated']} of them lie below L = 0.13 um. The bound is "
+        f"{LIMIT_PCT:g} % or {LIMIT_PS:g} ps, whichever is larger. The table below gives the worst "
+        f"point of each arc kind and table, by error over its bound.",
+        "",
+        "| Arc kind | Table | Worst (ps) | Worst (%) | Bound (ps) | Arc | Transition (ns) | Load (pF) "
+        "| Offset (mV) | Length scale |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in heldout["worst"]:
+        lines.append(f"| {row['kind']} | {row['table']} | {row['error_ps']:.3f} | {row['error_pct']:.3f} | "
+                     f"{row['allowed_ps']:.2f} | {row['arc']} | {row['transition_ns']:g} | "
+                     f"{row['load_pf']:g} | {row['offset_mv']:+.2f} | {row['length_scale']:.4f} |")
+    lines += ["", f"Result: {heldout['failure'] or 'every held-out point lies within its bound'}."]
+
+    check = report["crosscheck"]
+    lines += [
+        "",
+        "## 4 Gate-source cross-check",
+        "",
+        f"At every sensitivity point of every arc ({check['points']} table entries), the delvto "
+        "sweep at +/-0.5 of the span is compared with direct runs that apply the offset by a DC "
+        "source in series with every gate. This is a different physical model of a threshold "
+        "shift, so the figure is reported and gates nothing.",
+        "",
+        "| Worst of | Arc | Table | Transition (ns) | Load (pF) | Sweep (ps/V) | Gate source (ps/V) "
+        "| Slope difference (%) | Value difference (%) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for label, row in (("value", check["worst_value"]), ("slope", check["worst_slope"])):
+        lines.append(f"| {label} | {row['arc']} | {row['table']} | {row['transition_ns']:g} | "
+                     f"{row['load_pf']:g} | {row['sweep_ns_per_v'] * 1e3:.3f} | "
+                     f"{row['gate_source_ns_per_v'] * 1e3:.3f} | {row['slope_difference_pct']:+.3f} | "
+                     f"{row['value_difference_pct']:+.3f} |")
     lines += ["", f"Not built in this run: {report['not_built']}.", ""]
     return "\n".join(lines)
 
@@ -181,12 +228,12 @@ def print_summary(report):
     for cell, grid in report["grids"].items():
         print(f"  {cell}: grid {grid['transitions']} x {grid['loads']}, "
               f"{len(grid['misses_left'])} interpolation misses left")
-    check = report["slope_crosscheck"] or {"tables": []}
-    for row in check["tables"]:
-        print(f"  threshold slope {row['table']:<16} LUT {row['lut_ns_per_v'] * 1e3:9.3f} ps/V, "
-              f"gate source {row['gate_source_ns_per_v'] * 1e3:9.3f} ps/V, "
-              f"slope difference {row['difference_pct']:+.3f} %, "
-              f"value difference {row['value_difference_pct']:+.3f} %")
+    print(f"  held-out check, {report['heldout']['points']} points:")
+    for row in report["heldout"]["worst"]:
+        print(heldout_line(row))
+    worst = report["crosscheck"]["worst_value"]
+    print(f"  gate-source cross-check: worst value difference {worst['value_difference_pct']:+.3f} % "
+          f"at {worst['arc']} {worst['table']}, {worst['transition_ns']:g} ns, {worst['load_pf']:g} pF")
     print(f"  liberty {report['liberty']}")
     print(f"  {report['transients_simulated']} transients in {report['decks_simulated']} decks, "
           f"{report['decks_from_cache']} decks from cache, {report['wall_time_s']} s")
@@ -215,6 +262,15 @@ def parser():
     run.add_argument("--out", default="build/derate")
     run.add_argument("--library-dir", default="build/lib")
     run.set_defaults(handler=command_run)
+
+    heldout = commands.add_parser("heldout", help="held-out check of the sensitivity fit")
+    heldout.add_argument("--cells", nargs="+", default=list(SAMPLE_CELLS))
+    heldout.add_argument("--corner", default="tt")
+    heldout.set_defaults(handler=command_heldout)
+
+    report = commands.add_parser("report", help="write report.md of a run again from its report.json")
+    report.add_argument("folder")
+    report.set_defaults(handler=command_report)
     return top
 
 
@@ -222,7 +278,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (KitError, SpreadError, DeckError, ArcError, ValueError) as error:
+    except (KitError, SpreadError, DeckError, ArcError, DirectError, HeldoutError, ValueError) as error:
         print(f"derate: {error}", file=sys.stderr)
         return 1
 

@@ -53,13 +53,13 @@ def _table(lines, indent, name, template, transitions, loads, values):
     lines.append(f"{pad}}}")
 
 
-def _timing(lines, pin, tables, template, transitions, loads, when=None):
+def _timing(lines, pin, tables, template, transitions, loads, arc=None):
     lines.append("      timing () {")
     lines.append(f'        related_pin : "{pin.pin}";')
-    if when:
-        lines.append(f'        when : "{when}";')
-        lines.append(f'        sdf_cond : "{when}";')
-    lines.append(f"        timing_sense : {pin.sense};")
+    if arc is not None:
+        lines.append(f'        when : "{arc.when}";')
+        lines.append(f'        sdf_cond : "{arc.when}";')
+    lines.append(f"        timing_sense : {pin.sense if arc is None else arc.sense};")
     lines.append("        timing_type : combinational;")
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         _table(lines, 8, name, template, transitions, loads, tables[name])
@@ -113,7 +113,7 @@ def write_liberty(path, library, corner, cells, run_id, notes=()):
             pin = cell.pins[name]
             _timing(lines, pin, pin.tables, template, cell.transitions, cell.loads)
             for arc, tables in pin.when_tables.items():
-                _timing(lines, pin, tables, template, cell.transitions, cell.loads, arc.when)
+                _timing(lines, pin, tables, template, cell.transitions, cell.loads, arc)
         lines += ["    }", "  }"]
     lines.append("}")
 

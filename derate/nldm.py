@@ -40,7 +40,28 @@ def middle_index(axis):
 
 
 def sensitivity_axis(axis):
-    return [axis[0], axis[middle_index(axis)], axis[-1]]
+    """Every other point of the refined NLDM axis, and its last."""
+    points = list(axis[::2])
+    if points[-1] != axis[-1]:
+        points.append(axis[-1])
+    return points
+
+
+def interval(axis, value, label):
+    """Lower index of the interval that holds value, the last one at the top end, and the share."""
+    if not axis[0] <= value <= axis[-1]:
+        raise ValueError(f"{label} {value:.12g} lies outside the axis {axis[0]:g} to {axis[-1]:g}")
+    index = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def lookup(transitions, loads, table, transition, load):
+    """Bilinear lookup on linear axes, as a timer reads an NLDM table; deeper tables give vectors."""
+    i, u = interval(transitions, transition, "transition (ns)")
+    j, w = interval(loads, load, "load (pF)")
+    table = np.asarray(table, dtype=float)
+    return ((1 - u) * (1 - w) * table[i, j] + u * (1 - w) * table[i + 1, j]
+            + (1 - u) * w * table[i, j + 1] + u * w * table[i + 1, j + 1])
 
 
 # ----------------------------------------------------------------------------
@@ -68,9 +89,11 @@ def window(transition_ns, load_pf, load_max_pf):
     # The largest step is a hundredth of the slower of the input ramp and a rough output
     # edge, held between 0.2 ps and 2 ps. Against 0.1 ps steps delays and slews moved by
     # under 0.03 ps, where 10 ps steps moved them by 0.64 ps.
+    # The output settles in 0.5 ns plus 16 ns at the largest load. 8 ns left the
+    # series pull-up of sg13g2_a221oi_1 at 97.9 % of the supply at 0.3 pF.
     ramp = transition_ns * 1000.0 / (SLEW_HIGH - SLEW_LOW)
     share = load_pf / load_max_pf
-    settle = 500.0 + 8000.0 * share
+    settle = 500.0 + 16000.0 * share
     step = min(MAX_STEP_PS, max(MIN_STEP_PS, max(ramp, OUTPUT_EDGE_PS * share) / 100.0))
     return Window(ramp, ramp + settle, step)
 
@@ -113,6 +136,12 @@ def _point_lines(offsets, scales):
             "npoint": len(offsets), "pick": "  let dv = offsets[k]\n  let ls = scales[k]"}
 
 
+def _shifted(offsets, scales):
+    # A nominal deck runs the kit's netlist as it is, so its text, and its cache
+    # entry, never depend on the shift code.
+    return any(offset != 0.0 or scale != 1.0 for offset, scale in zip(offsets, scales))
+
+
 def _edges(sense):
     if sense == "negative_unate":
         return "fall", "rise"
@@ -140,7 +169,7 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
         temp=corner.temp, vdd=vdd, pin_node=arc.pin.lower(), pwl=timing.pwl(vdd),
         side_sources=_side_sources(arc, vdd), ports=_port_nodes(subckt),
         out_node=arc.output.lower(), **_point_lines(offsets, scales),
-        alters=_alters(subckt), tstep=f"{timing.step_ps:.6g}",
+        alters=_alters(subckt) if _shifted(offsets, scales) else "", tstep=f"{timing.step_ps:.6g}",
         tstop=f"{timing.stop_ps:.6g}", half=f"{vdd / 2:.6g}", first_edge=first,
         second_edge=second, first_start=first_start, first_stop=first_stop,
         second_start=second_start, second_stop=second_stop,
@@ -226,6 +255,14 @@ class CellResult:
     pins: dict
     capacitance: dict
     transients: int = 0
+
+    def arc_tables(self, arc):
+        timing = self.pins[arc.pin]
+        if arc in timing.when_tables:
+            return timing.when_tables[arc]
+        if timing.arcs == [arc]:
+            return timing.tables
+        raise ArcError(f"{self.name} has no tables of the arc {arc.key}")
 
 
 def nominal_cell(kit, corner, cellmap, runner, transitions, loads, corner_lib=None):

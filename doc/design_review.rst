@@ -133,7 +133,9 @@ each stands in ``signoff/pending`` with the rule that the part must follow.
        run-20261219T204928Z-tt-f067f1 has no delay at or below zero in any
        table of sg13g2_inv_8 or sg13g2_nand2_1 at tt, and gives sg13g2_inv_8
        a fall delay of +64.2 ps at a 0.931 ns index and 1 fF.
-     - Not built (step 2).
+     - Fit and interpolation built in absolute units, with a test across a
+       sign change of d0. The sigma and its check at the smallest delay come
+       with the LVF (step 4).
    * - 3
      - A ring oscillator map averages the random part over its stages, so a
        nugget taken as it is makes one cell's total sigma 26 % short.
@@ -154,3 +156,48 @@ each stands in ``signoff/pending`` with the rule that the part must follow.
        sigma^2 (1 - rho(h)) + tau^2, with tau = 0 only for the paper's
        model, and is tested on a map with a known nugget.
      - Not built (step 3).
+
+3 Cases of the third round
+--------------------------
+
+The third round of the architecture's design review revised the plan after
+step 1. The table below keeps its cases in the project's terms, with the part
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 1
+     - Absolute slopes interpolated on log axes double the fall slope of
+       sg13g2_nand2_1 at the centre of its upper sensitivity cell.
+     - Coefficients are interpolated on linear transition and load axes, and
+       a held-out point lies at the centre of the upper cell.
+     - Built. The held-out check also showed that three points an axis are
+       too coarse even on linear axes (README, section 1), so the
+       sensitivity points are every other point of the refined NLDM grid.
+   * - 2
+     - A 1 % bound between ``alter`` of ``delvto`` and series gate sources
+       fails a correct build by up to 2.0 % on sg13g2_inv_8.
+     - The held-out direct runs use a rewritten netlist with the kit's
+       device wrapper copied and ``delvto`` made a parameter. Gate sources
+       stay a reported figure.
+     - Built, in ``derate/direct.py``; the NMOS-only fault is caught by the
+       held-out check.
+   * - 3
+     - Per-transistor mismatch slopes were missing from the budgets.
+     - One-sided steps, transistors without slope skipped, the kit's Monte
+       Carlo in CI on sg13g2_nand2_1 only.
+     - Not built (step 4).
+   * - 4
+     - The release gate report named only library digests.
+     - Digests of the card, design, seeds and modules as well.
+     - Not built (step 6).
+   * - 5
+     - At depth 1 the stage positions divide zero by zero.
+     - Mean correlation 1 at N = 1.
+     - Not built (step 5).

@@ -59,3 +59,22 @@ def test_timing_sense_either_order():
     assert timing_sense([falling, rising]) == "non_unate"
     assert timing_sense([falling]) == "negative_unate"
     assert timing_sense([rising, rising]) == "positive_unate"
+
+
+@pytest.mark.parametrize("cell, output, function, inputs, counts", [
+    ("sg13g2_a21oi_1",  "Y", "!((A1*A2)+B1)",         ("A1", "A2", "B1"),             {"A1": 1, "A2": 1, "B1": 3}),
+    ("sg13g2_xor2_1",   "X", "(A^B)",                 ("A", "B"),                     {"A": 2, "B": 2}),
+    ("sg13g2_mux2_1",   "X", "(!S*A0)+(S*A1)",        ("A0", "A1", "S"),              {"A0": 2, "A1": 2, "S": 2}),
+    ("sg13g2_a221oi_1", "Y", "!((A1*A2)+(B1*B2)+C1)", ("A1", "A2", "B1", "B2", "C1"), {"A1": 3, "A2": 3, "B1": 3,
+                                                                                        "B2": 3, "C1": 9}),
+])
+def test_every_sensitising_side_state_is_an_arc(cell, output, function, inputs, counts):
+    arcs = arcs_of(cell, output, function, inputs)
+    reference = Function(function)
+
+    assert {pin: sum(arc.pin == pin for arc in arcs) for pin in inputs} == counts
+    for arc in arcs:
+        side = dict(arc.side)
+        low, high = reference(**side, **{arc.pin: 0}), reference(**side, **{arc.pin: 1})
+        assert low != high
+        assert arc.sense == ("positive_unate" if high else "negative_unate")

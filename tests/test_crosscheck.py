@@ -1,5 +1,5 @@
 # ============================================================================
-# test_crosscheck.py : slope cross-check and pin capacitance second runs
+# test_crosscheck.py : pin capacitance against a second simulation
 # ============================================================================
 
 import re
@@ -7,61 +7,11 @@ import subprocess
 
 import pytest
 
-from derate import sensitivity
 from derate.arcs import arcs_of
 from derate.kit import corner
 from derate.nldm import pin_cap_deck
-from derate.sensitivity import TABLES, slope_crosscheck
 
 TT = corner("tt")
-SPREAD = {"threshold_span_v": 0.08}
-
-
-def lut_row(offset_mv, base, slope_ns_per_v):
-    row = {"transition_ns": 0.2, "load_pf": 0.02, "offset_mv": offset_mv, "length_scale": 1.0}
-    for number, name in enumerate(TABLES):
-        row[f"{name}_ns"] = base[number] + slope_ns_per_v[number] * offset_mv * 1e-3
-    return row
-
-
-# ----------------------------------------------------------------------------
-# Slope arithmetic
-# ----------------------------------------------------------------------------
-
-def test_slope_crosscheck_hand_calculation(kit, monkeypatch):
-    base = (0.150, 0.180, 0.110, 0.130)
-    slopes = (0.300, 0.360, 0.030, 0.150)
-    rows = [lut_row(offset, base, slopes) for offset in (-40.0, 0.0, 40.0)]
-    rows.append({**lut_row(40.0, base, slopes), "length_scale": 0.9230769})
-
-    gate = [0.297, 0.360, 0.031, 0.150]
-
-    def direct(kit, cell, pin, side, corner_name, transition, load, offsets, workdir):
-        assert offsets == pytest.approx([-0.04, 0.04])
-        return [{name: base[n] + gate[n] * offset for n, name in enumerate(TABLES)} for offset in offsets]
-
-    monkeypatch.setattr(sensitivity, "gate_source_delays", direct)
-    arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
-    report, step = slope_crosscheck(kit, TT, arc, rows, 0.2, 0.02, SPREAD, "unused")
-
-    assert step == pytest.approx(40.0)
-    by_table = {row["table"]: row for row in report}
-    assert by_table["cell_rise"]["lut_ns_per_v"] == pytest.approx(0.300)
-    assert by_table["cell_rise"]["gate_source_ns_per_v"] == pytest.approx(0.297)
-    assert by_table["cell_rise"]["difference_pct"] == pytest.approx(100 * 0.003 / 0.297)
-    assert by_table["rise_transition"]["difference_pct"] == pytest.approx(100 * -0.001 / 0.031)
-    assert by_table["cell_fall"]["difference_pct"] == pytest.approx(0.0, abs=1e-9)
-    low = 100 * ((base[0] - 0.012) - (base[0] - 0.01188)) / (base[0] - 0.01188)
-    high = 100 * ((base[0] + 0.012) - (base[0] + 0.01188)) / (base[0] + 0.01188)
-    assert abs(low) > abs(high)
-    assert by_table["cell_rise"]["value_difference_pct"] == pytest.approx(low)
-
-
-def test_slope_crosscheck_needs_both_points(kit):
-    rows = [lut_row(offset, (0.1,) * 4, (0.2,) * 4) for offset in (0.0, 40.0)]
-    arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
-    with pytest.raises(ValueError, match="no points"):
-        slope_crosscheck(kit, TT, arc, rows, 0.2, 0.02, SPREAD, "unused")
 
 
 # ----------------------------------------------------------------------------
@@ -122,19 +72,3 @@ def test_pin_capacitance_against_current_charge(kit, runner, tmp_path):
     second = current_charge(kit, tmp_path, arc, 0.0115245)
     assert ramp_rise == pytest.approx(second, rel=0.10)
     assert 1.0e-3 < second < 1.0e-2
-
-
-@pytest.mark.parametrize("gate_low, gate_high, expected", [
-    (0.1000, 0.2010, 100 * (0.2 - 0.201) / 0.201),
-    (0.1020, 0.2000, 100 * (0.1 - 0.102) / 0.102),
-])
-def test_value_difference_takes_the_larger_side(kit, monkeypatch, gate_low, gate_high, expected):
-    rows = [lut_row(offset, (0.15,) * 4, (1.25,) * 4) for offset in (-40.0, 40.0)]
-
-    def direct(*arguments):
-        return [{name: gate_low for name in TABLES}, {name: gate_high for name in TABLES}]
-
-    monkeypatch.setattr(sensitivity, "gate_source_delays", direct)
-    arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
-    report, _ = slope_crosscheck(kit, TT, arc, rows, 0.2, 0.02, SPREAD, "unused")
-    assert report[0]["value_difference_pct"] == pytest.approx(expected)

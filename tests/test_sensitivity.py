@@ -11,6 +11,7 @@ import pytest
 
 from derate.arcs import arcs_of
 from derate.kit import corner
+from derate.nldm import sensitivity_axis
 from derate.sensitivity import read_lut, sensitivity_decks
 
 CASES = Path(__file__).parent / "cases"
@@ -37,7 +38,7 @@ def test_deck_alters_no_length_below_floor(kit, kit_spread):
     arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
     cell = SimpleNamespace(transitions=[0.0186, 0.1, 2.5074], loads=[0.001, 0.01, 0.3])
     decks = sensitivity_decks(kit, TT, arc, cell, kit_spread, 0.3)
-    assert len(decks) == 9
+    assert len(decks) == 4
 
     for deck in decks:
         line = re.search(r"^compose scales values (.*)$", deck.text, re.MULTILINE).group(1)
@@ -48,6 +49,15 @@ def test_deck_alters_no_length_below_floor(kit, kit_spread):
         assert factors == {REFERENCE_UM * MICRON}
         lengths = [REFERENCE_UM * MICRON * scale for scale in scales]
         assert min(lengths) >= (FLOOR_UM - SLACK_UM) * MICRON, min(lengths)
+
+
+@pytest.mark.parametrize("axis, expected", [
+    ([1, 2, 3, 4, 5, 6, 7, 8], [1, 3, 5, 7, 8]),
+    ([1, 2, 3, 4, 5, 6, 7], [1, 3, 5, 7]),
+    ([1, 2], [1, 2]),
+])
+def test_sensitivity_axis_takes_every_other_point_and_the_last(axis, expected):
+    assert sensitivity_axis(axis) == expected
 
 
 # ----------------------------------------------------------------------------

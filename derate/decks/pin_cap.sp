@@ -2,7 +2,7 @@
 .lib '${corner_lib}' ${section}
 .include '${cells}'
 .temp ${temp}
-.option reltol=1e-4
+.option reltol=1e-4 abstol=1e-10
 
 vdd vdd 0 ${vdd}
 vin ${pin_node} 0 pwl(${pwl})

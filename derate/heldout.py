@@ -1,0 +1,167 @@
+# ============================================================================
+# heldout.py : held-out check and gate-source cross-check
+# ============================================================================
+
+import math
+
+from .direct import direct_deck, direct_values
+from .nldm import TABLES, middle_index
+
+HELDOUT_FACTORS = (-0.75, 0.75)
+HELDOUT_LENGTH  = 0.96
+LIMIT_PCT       = 5.0
+LIMIT_PS        = 2.0
+CROSSCHECK_STEP = 0.5
+
+
+class HeldoutError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Held-out points
+# ----------------------------------------------------------------------------
+
+def heldout_grid(transitions, loads):
+    """Low, middle and high of each NLDM axis, and the geometric centres of the four quadrants."""
+    frame_t = [transitions[0], transitions[middle_index(transitions)], transitions[-1]]
+    frame_c = [loads[0], loads[middle_index(loads)], loads[-1]]
+    points = [(t, c) for t in frame_t for c in frame_c]
+    for i in range(2):
+        for j in range(2):
+            centre_t = math.sqrt(frame_t[i] * frame_t[i + 1])
+            centre_c = math.sqrt(frame_c[j] * frame_c[j + 1])
+            points.append((float(f"{centre_t:.6g}"), float(f"{centre_c:.6g}")))
+    return points
+
+
+def heldout_shifts(spread):
+    offsets = [factor * spread["threshold_span_v"] for factor in HELDOUT_FACTORS]
+    lengths = [HELDOUT_LENGTH, 1.0 + 0.5 * spread["length_span"]]
+    return offsets, lengths
+
+
+def heldout_decks(kit, condition, arc, cell, spread, corner_lib=None):
+    """For each point, a nominal deck and one deck for each held-out length."""
+    offsets, lengths = heldout_shifts(spread)
+    decks = []
+    for t, c in heldout_grid(cell.transitions, cell.loads):
+        decks.append(direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c,
+                                 cell.loads[-1], [0.0], "device", 1.0, corner_lib))
+        decks += [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c,
+                              cell.loads[-1], offsets, "device", length, corner_lib)
+                  for length in lengths]
+    return decks
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def allowed_ps(direct_ns):
+    return max(LIMIT_PCT / 100.0 * abs(direct_ns) * 1e3, LIMIT_PS)
+
+
+def heldout_rows(arc, kind, fit, decks, results, vdd, reference_length_um):
+    """Fitted shift from the direct nominal against every direct held-out run of one arc.
+
+    The nominal comes from the direct run at the same point, so the error is the
+    sensitivity model's alone and the NLDM interpolation, judged by signoff, adds nothing.
+    """
+    nominal, rows = {}, []
+    for deck, raw in zip(decks, results):
+        t, c = deck.meta["transition"], deck.meta["load"]
+        for values in direct_values(deck, raw, vdd):
+            offset, length = values["offset_v"], values["length_scale"]
+            if offset == 0.0 and length == 1.0:
+                nominal[(t, c)] = values
+                continue
+            if (t, c) not in nominal:
+                raise HeldoutError(f"{arc.key}: no nominal direct run before {deck.name}")
+            for name in TABLES:
+                predicted = nominal[(t, c)][name] + fit.shift(name, t, c, offset, length)
+                direct = values[name]
+                error = abs(predicted - direct) * 1e3
+                rows.append({
+                    "arc": arc.key, "kind": kind, "table": name, "transition_ns": t, "load_pf": c,
+                    "offset_mv": offset * 1e3, "length_scale": length,
+                    "extrapolated": int(reference_length_um * length < reference_length_um - 1e-9),
+                    "direct_ns": direct, "predicted_ns": predicted, "error_ps": error,
+                    "error_pct": 100.0 * error / abs(direct * 1e3) if direct else math.inf,
+                    "allowed_ps": allowed_ps(direct)})
+    return rows
+
+
+def worst(rows):
+    """The row nearest its bound, by error over allowed error."""
+    if not rows:
+        raise HeldoutError("no held-out rows to judge")
+    for row in rows:
+        if not all(math.isfinite(row[key]) for key in ("direct_ns", "predicted_ns", "error_ps")):
+            raise HeldoutError(f"held-out row of {row['arc']} {row['table']} is not finite")
+    return max(rows, key=lambda row: row["error_ps"] / row["allowed_ps"])
+
+
+def summary(rows):
+    """Worst row for each arc kind and table, and the misses."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["kind"], row["table"]), []).append(row)
+    worst_rows = [worst(group) for _, group in sorted(groups.items())]
+    misses = [row for row in rows if row["error_ps"] > row["allowed_ps"]]
+    return {"points": len(rows), "extrapolated": sum(row["extrapolated"] for row in rows),
+            "worst": worst_rows, "misses": misses}
+
+
+def failure_line(result):
+    if not result["misses"]:
+        return None
+    row = worst(result["misses"])
+    return (f"held-out check failed: {len(result['misses'])} of {result['points']} points miss "
+            f"{LIMIT_PCT:g} % or {LIMIT_PS:g} ps; worst {row['arc']} {row['table']} at "
+            f"{row['transition_ns']:g} ns, {row['load_pf']:g} pF, {row['offset_mv']:+.2f} mV, "
+            f"length {row['length_scale']:.4f}: {row['error_ps']:.2f} ps ({row['error_pct']:.2f} %)")
+
+
+# ----------------------------------------------------------------------------
+# Gate-source cross-check
+# ----------------------------------------------------------------------------
+
+def crosscheck_decks(kit, condition, arc, cell, fit, spread, corner_lib=None):
+    step = CROSSCHECK_STEP * spread["threshold_span_v"]
+    return [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c, cell.loads[-1],
+                        [-step, step], "gate_source", 1.0, corner_lib)
+            for t in fit.transitions for c in fit.loads]
+
+
+def sweep_pair(rows, transition, load, step_mv):
+    picked = {}
+    for row in rows:
+        if (row["transition_ns"] == transition and row["load_pf"] == load
+                and abs(row["length_scale"] - 1.0) < 1e-9):
+            picked[round(row["offset_mv"], 6)] = row
+    low, high = picked.get(round(-step_mv, 6)), picked.get(round(step_mv, 6))
+    if low is None or high is None:
+        raise HeldoutError(f"sweep has no points at +/-{step_mv:.3f} mV for {transition} ns, {load} pF")
+    return low, high
+
+
+def crosscheck_rows(arc, sweep, decks, results, vdd):
+    """delvto sweep against series gate sources, slope and value, at each sensitivity point."""
+    rows = []
+    for deck, raw in zip(decks, results):
+        t, c = deck.meta["transition"], deck.meta["load"]
+        direct = direct_values(deck, raw, vdd)
+        span_v = direct[1]["offset_v"] - direct[0]["offset_v"]
+        low, high = sweep_pair(sweep, t, c, direct[1]["offset_v"] * 1e3)
+        for name in TABLES:
+            sweep_slope = (high[f"{name}_ns"] - low[f"{name}_ns"]) / span_v
+            gate_slope = (direct[1][name] - direct[0][name]) / span_v
+            values = [100.0 * (swept[f"{name}_ns"] - gate[name]) / gate[name]
+                      for swept, gate in ((low, direct[0]), (high, direct[1]))]
+            rows.append({"arc": arc.key, "table": name, "transition_ns": t, "load_pf": c,
+                         "offset_mv": direct[1]["offset_v"] * 1e3,
+                         "sweep_ns_per_v": sweep_slope, "gate_source_ns_per_v": gate_slope,
+                         "slope_difference_pct": 100.0 * (sweep_slope - gate_slope) / gate_slope,
+                         "value_difference_pct": max(values, key=abs)})
+    return rows

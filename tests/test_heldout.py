@@ -1,0 +1,165 @@
+# ============================================================================
+# test_heldout.py : held-out bound, worst pick and gate-source arithmetic
+# ============================================================================
+
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from derate import heldout
+from derate.arcs import arcs_of
+from derate.heldout import (HeldoutError, allowed_ps, crosscheck_rows, failure_line, heldout_grid,
+                            heldout_rows, heldout_shifts, summary, worst)
+from derate.nldm import TABLES
+
+ARC = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
+SPREAD = {"threshold_span_v": 0.08, "length_span": 0.03, "reference_length_um": 0.13}
+
+
+def row(direct_ns, error_ps, kind="negative_unate", table="cell_rise", arc="x"):
+    return {"arc": arc, "kind": kind, "table": table, "transition_ns": 0.2, "load_pf": 0.01,
+            "offset_mv": 60.0, "length_scale": 0.96, "extrapolated": 1, "direct_ns": direct_ns,
+            "predicted_ns": direct_ns + error_ps * 1e-3, "error_ps": error_ps,
+            "error_pct": 100 * error_ps / (direct_ns * 1e3), "allowed_ps": allowed_ps(direct_ns)}
+
+
+# ----------------------------------------------------------------------------
+# Bound
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("direct_ns, error_ps, misses", [
+    (0.100, 4.99, 0),     # 5 % of 100 ps is the bound
+    (0.100, 5.01, 1),
+    (0.020, 1.99, 0),     # 5 % of 20 ps is 1 ps, so 2 ps is the bound
+    (0.020, 2.01, 1),
+])
+def test_bound_is_five_percent_or_two_picoseconds(direct_ns, error_ps, misses):
+    result = summary([row(direct_ns, error_ps)])
+    assert len(result["misses"]) == misses
+    assert (failure_line(result) is None) == (misses == 0)
+
+
+def test_failure_line_names_the_worst_miss():
+    result = summary([row(0.020, 2.5, arc="small"), row(0.100, 9.0, arc="large")])
+    line = failure_line(result)
+    assert line.startswith("held-out check failed: 2 of 2 points miss 5 % or 2 ps")
+    assert "worst large cell_rise" in line and "9.00 ps" in line
+
+
+# ----------------------------------------------------------------------------
+# Worst pick
+# ----------------------------------------------------------------------------
+
+def test_worst_is_nearest_its_bound_in_either_order():
+    # 3 ps on 20 ps is 1.5 bounds; 6 ps on 200 ps is 0.6 bounds though larger in ps
+    near, far = row(0.020, 3.0, arc="near"), row(0.200, 6.0, arc="far")
+    assert worst([near, far])["arc"] == "near"
+    assert worst([far, near])["arc"] == "near"
+
+
+def test_summary_keeps_each_kind_and_table():
+    rows = [row(0.1, 1.0, "negative_unate", "cell_rise"), row(0.1, 2.0, "negative_unate", "cell_rise"),
+            row(0.1, 3.0, "non_unate", "cell_rise"), row(0.1, 0.5, "negative_unate", "cell_fall")]
+    result = summary(rows)
+    picked = {(item["kind"], item["table"]): item["error_ps"] for item in result["worst"]}
+    assert picked == {("negative_unate", "cell_fall"): 0.5, ("negative_unate", "cell_rise"): 2.0,
+                      ("non_unate", "cell_rise"): 3.0}
+    assert result["points"] == 4 and result["extrapolated"] == 4
+
+
+def test_empty_or_non_finite_rows_fail():
+    with pytest.raises(HeldoutError, match="no held-out rows"):
+        worst([])
+    broken = row(0.1, 1.0)
+    broken["direct_ns"] = math.nan
+    with pytest.raises(HeldoutError, match="not finite"):
+        summary([broken])
+
+
+# ----------------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------------
+
+def test_grid_is_the_frame_and_its_quadrant_centres():
+    transitions = [0.02, 0.05, 0.2, 0.6, 2.0]
+    loads = [0.001, 0.003, 0.01, 0.1]
+    points = heldout_grid(transitions, loads)
+
+    assert len(points) == 13
+    assert points[:9] == [(t, c) for t in (0.02, 0.2, 2.0) for c in (0.001, 0.01, 0.1)]
+    assert points[9:] == [(0.0632456, 0.00316228), (0.0632456, 0.0316228),
+                          (0.632456, 0.00316228), (0.632456, 0.0316228)]
+
+
+def test_shifts_lie_between_the_swept_points():
+    offsets, lengths = heldout_shifts(SPREAD)
+    assert offsets == pytest.approx([-0.06, 0.06])
+    assert lengths == pytest.approx([0.96, 1.015])
+
+
+# ----------------------------------------------------------------------------
+# Model against direct values
+# ----------------------------------------------------------------------------
+
+class LinearFit:
+    # 200 ps/V on every table and 100 ps per unit length scale
+    def shift(self, name, transition, load, offset_v, length_scale):
+        return 0.2 * offset_v + 0.1 * (length_scale - 1.0)
+
+
+def direct_runs(nominal_ns, shifted_ns):
+    nominal = SimpleNamespace(meta={"transition": 0.15, "load": 0.025}, name="nominal")
+    shifted = SimpleNamespace(meta={"transition": 0.15, "load": 0.025}, name="shifted")
+    values = {"nominal": [{"offset_v": 0.0, "length_scale": 1.0, **{name: nominal_ns for name in TABLES}}],
+              "shifted": [{"offset_v": 0.06, "length_scale": 0.96, **{name: shifted_ns for name in TABLES}}]}
+    return [nominal, shifted], lambda deck, raw, vdd: values[deck.name]
+
+
+def test_prediction_is_direct_nominal_plus_fitted_shift(monkeypatch):
+    decks, values = direct_runs(0.1575, 0.170)
+    monkeypatch.setattr(heldout, "direct_values", values)
+
+    rows = heldout_rows(ARC, "negative_unate", LinearFit(), decks, [None, None], 1.2, 0.13)
+
+    # shift 0.2 * 0.06 - 0.1 * 0.04 = 0.008 ns, so 0.1655 ns against 0.170 ns direct
+    assert len(rows) == 4
+    assert rows[0]["predicted_ns"] == pytest.approx(0.1655)
+    assert rows[0]["error_ps"] == pytest.approx(4.5)
+    assert rows[0]["allowed_ps"] == pytest.approx(8.5)
+    assert rows[0]["extrapolated"] == 1
+
+
+def test_shifted_run_without_its_nominal_raises(monkeypatch):
+    decks, values = direct_runs(0.1575, 0.170)
+    monkeypatch.setattr(heldout, "direct_values", values)
+    with pytest.raises(HeldoutError, match="no nominal"):
+        heldout_rows(ARC, "negative_unate", LinearFit(), decks[1:], [None], 1.2, 0.13)
+
+
+def test_crosscheck_slope_and_value_arithmetic(monkeypatch):
+    sweep = [{"transition_ns": 0.2, "load_pf": 0.02, "offset_mv": offset, "length_scale": 1.0,
+              **{f"{name}_ns": 0.150 + 0.300 * offset * 1e-3 for name in TABLES}}
+             for offset in (-40.0, 40.0)]
+    gate = [{"offset_v": offset, **{name: 0.150 + 0.297 * offset for name in TABLES}}
+            for offset in (-0.04, 0.04)]
+    deck = SimpleNamespace(meta={"transition": 0.2, "load": 0.02})
+    monkeypatch.setattr(heldout, "direct_values", lambda deck, raw, vdd: gate)
+
+    rows = crosscheck_rows(ARC, sweep, [deck], [None], 1.2)
+
+    assert rows[0]["sweep_ns_per_v"] == pytest.approx(0.300)
+    assert rows[0]["gate_source_ns_per_v"] == pytest.approx(0.297)
+    assert rows[0]["slope_difference_pct"] == pytest.approx(100 * 0.003 / 0.297)
+    # the low side differs more: (0.138 - 0.13812) / 0.13812 against (0.162 - 0.16188) / 0.16188
+    assert rows[0]["value_difference_pct"] == pytest.approx(100 * (0.138 - 0.13812) / 0.13812)
+
+
+def test_crosscheck_without_both_sweep_points_raises(monkeypatch):
+    sweep = [{"transition_ns": 0.2, "load_pf": 0.02, "offset_mv": 40.0, "length_scale": 1.0,
+              **{f"{name}_ns": 0.15 for name in TABLES}}]
+    gate = [{"offset_v": offset, **{name: 0.15 for name in TABLES}} for offset in (-0.04, 0.04)]
+    monkeypatch.setattr(heldout, "direct_values", lambda deck, raw, vdd: gate)
+    deck = SimpleNamespace(meta={"transition": 0.2, "load": 0.02})
+    with pytest.raises(HeldoutError, match="no points"):
+        crosscheck_rows(ARC, sweep, [deck], [None], 1.2)

@@ -18,8 +18,8 @@ The stages built so far are listed in the table below.
 |---|---|---|---|
 | 1 | corner spread | `derate/spread.py` | `spread.json` with threshold and length spans |
 | 2 | sweep engine | `derate/sweep.py`, `derate/decks/` | cached measurement rows (not committed) |
-| 3 | NLDM and sensitivity LUT | `derate/nldm.py`, `derate/sensitivity.py` | LUT CSV files, slope cross-check |
-| 4 | Liberty writer | `derate/liberty.py` | `lib/sg13g2_derate_sample_tt.lib` |
+| 3 | NLDM, sensitivity fit and held-out check | `derate/nldm.py`, `derate/sensitivity.py`, `derate/fit.py`, `derate/heldout.py`, `derate/direct.py` | LUT and coefficient CSV files, held-out and gate-source report |
+| 4 | Liberty writer | `derate/liberty.py` | `lib/sg13g2_derate_tt.lib`, `lib/sg13g2_derate_sample_tt.lib` |
 
 The threshold span is the largest threshold shift from tt over the ss, ff, sf
 and fs sections of `cornerMOSlv.lib`, found on reference devices (NMOS W 0.74 um,
@@ -33,15 +33,57 @@ A deck measures one arc of one cell at one corner. The input is a straight
 rail-to-rail ramp whose 20 % to 80 % time equals the transition index, the
 output carries a capacitor, and the side inputs sit at the side state's levels.
 Offsets are swept inside one ngspice session by `alter` of `delvto` and `l` on
-every transistor instance. Results are cached under the SHA-256 of the deck
-text, the ngspice version, the kit's `versions.txt` and the model and netlist
-files the deck reads. A failed run, a missing measurement or an output that has
-not settled raises an error naming the deck, and nothing is cached for it.
+every transistor instance, and a deck of the nominal point alone runs the kit's
+netlist without any `alter`. Every deck sets a current tolerance (`abstol`) of
+0.1 nA, because the default 1 pA stalled the supply branch of sg13g2_mux2_1 and
+sg13g2_xor2_1 at the end of the slowest ramp into the largest load. Results are cached under the SHA-256 of the deck text,
+the ngspice version, the kit's `versions.txt` and the model and netlist files
+the deck reads. A failed run, a missing measurement or an output that has not
+settled raises an error naming the deck, and nothing is cached for it.
+
+Arcs come from each cell's Liberty function. Every side state that sensitises
+an input is simulated, so sg13g2_a221oi_1 has 21 arcs and the six cells 39.
+The timing group without `when` holds the slowest side state of each table
+entry, and a group with `when` and `sdf_cond` is written for every side state
+with that state's own sense. An input whose side states give both senses (the
+inputs of sg13g2_xor2_1 and the select of sg13g2_mux2_1) is `non_unate`.
 
 The NLDM grid starts with 8 geometric points over each cell's kit index range
 in transition and load. Each grid cell is then simulated at its linear middle
 and compared with bilinear interpolation, and intervals are split where the
 error exceeds 2.5 % or 1 ps, for at most three rounds.
+
+At each sensitivity point, delay and transition are fitted by least squares
+(scipy) over the 15 swept points as d = d0 + a1 v + a2 v^2 + b1 l + b2 l^2 +
+c v l, where v is the threshold offset in volts and l the length scale minus 1.
+The coefficients are absolute, never divided by d0, and they are interpolated
+bilinearly on linear transition and load axes. The sensitivity points are every
+other point of the refined NLDM grid in each axis, and its last. The
+architecture's 3 x 3 points (low, middle and high) are too coarse: the
+threshold slope is concave in input transition and bends with load on
+sg13g2_inv_8, whose loads span 0.001 pF to 2.4 pF, and the held-out check
+missed its bound on both sample cells with 3 x 3 and with 5 x 3 points. The
+LUT is the fitted model evaluated on the threshold and length grid.
+
+The held-out check compares the fitted shift with direct ngspice runs at
+threshold offsets of +/-0.75 of the span and length scales of 0.96 and
+1 + span/2, which the fit never saw. They lie at the low, middle and high
+points of each NLDM axis and at the geometric centres of the four quadrants
+that these points span, 13 places and 52 points for each arc. The direct decks
+come from `derate/direct.py`, which shares nothing with the `alter` path: every
+transistor's L is scaled in a copy of the cell netlist, and the kit's device
+wrapper is copied with its fixed `delvto=0` made a parameter. The prediction is
+the direct nominal run at the same place plus the fitted shift, so the error is
+the sensitivity model's alone and the NLDM interpolation, which signoff judges,
+adds nothing. Every error must lie within 5 % or 2 ps, whichever is larger.
+This is an accuracy gate, and `derate run` and `derate heldout` exit with 1
+when a point misses it.
+
+The gate-source mechanism (a DC source in series with each gate, minus v for
+NMOS and plus v for PMOS) is a different physical model of a threshold shift.
+It is run at +/-0.5 of the span at every sensitivity point of every arc and
+compared with the `delvto` sweep, and its worst difference is reported but
+gates nothing.
 
 ## 2 Tools
 
@@ -60,16 +102,20 @@ The kit needs the tools below on the PATH. Python packages come from PyPI.
 
 Two commands do all the set-up on a fresh machine. The first characterises the
 two sample cells (sg13g2_inv_8 and sg13g2_nand2_1) at tt and writes the spread,
-the LUT files, a report and `build/lib/sg13g2_derate_sample_tt.lib`. The second
-runs the tests.
+the LUT and coefficient files, a report with the held-out check and
+`build/lib/sg13g2_derate_sample_tt.lib`. The second runs the tests.
 
     make run
     make test
 
-`derate spread` runs stage 1 alone, and `derate run --cells ... --corner tt`
-takes other cells. `--workers N` sets the number of ngspice processes (the core
-count by default). A user who outgrows one machine can hand `derate.sweep.Runner`
-any `concurrent.futures` executor, such as a Dask client's.
+`derate spread` runs stage 1 alone, `derate run --cells ... --corner tt` takes
+other cells, and `derate heldout --cells ...` runs the held-out check alone
+(`make heldout` on the sample). `--workers N` sets the number of ngspice
+processes (the core count by default). A user who outgrows one machine can
+hand `derate.sweep.Runner` any `concurrent.futures` executor, such as a Dask
+client's. The six-cell library is written by
+
+    derate run --cells sg13g2_inv_8 sg13g2_nand2_1 sg13g2_a21oi_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_a221oi_1
 
 ## 4 Outputs
 
@@ -79,19 +125,23 @@ identifier that also stands in the Liberty header.
 | File | Contents |
 |---|---|
 | `spread.json` | thresholds, shifts, saturation currents, spans and axes |
-| `lut/CELL_PIN_SIDE_CORNER.csv` | delay and transition at the 3 x 3 sensitivity points over 5 offsets and 3 lengths |
-| `report.json` | grids, slope cross-check, transient count and wall time |
-| `gate_source/` | the deck of the second mechanism |
+| `lut/CELL_PIN_SIDE_CORNER.csv` | fitted delay and transition at every sensitivity point over 5 offsets and 3 lengths |
+| `fit/CELL_PIN_SIDE_CORNER.csv` | the six coefficients and the RMS residual of each fit |
+| `report.json`, `report.md` | grids, held-out check, gate-source cross-check, transient count and wall time |
 
-The committed sample library in `lib/` and the short report in `reports/` come
-from the run named in their headers.
+The committed libraries in `lib/` and the short reports in `reports/` come from
+the runs named in their headers. `reports/sample_tt.md` belongs to the sample
+library and `reports/release_tt.md` to the six-cell library.
 
 ## 5 Sign-off
 
-`signoff run signoff/derate.toml` judges the committed libraries: OpenSTA and
-Yosys reading them, arcs on and between grid points against fresh ngspice runs,
-the median against the kit's tables, and the `rebuilt` comparison of the
-committed sample with the one CI builds afresh. Only a last line of
-SIGNOFF PASS is signed off. Everything that is not met or not built yet stands
-in `signoff/pending`, and `.ci/run` fails when a row there names an accuracy
-check.
+signoff is the tool that signs the project off, and only a last line of
+SIGNOFF PASS is signed off. `signoff run signoff/derate.toml` judges the
+six-cell tt library: OpenSTA and Yosys reading it, arcs on and between grid
+points against fresh ngspice runs, and the median against the kit's tables.
+The committed sample library is compared alone with the one that CI builds
+afresh by the `rebuilt` check, because one corner may not hold a cell twice.
+The `nmos_only` fault applies `tests/faults/nmos_only.patch` (threshold offset
+on NMOS only in the sweep engine) to a copy and must make `make heldout` fail.
+Everything that is not met or not built yet stands in `signoff/pending`, and
+`.ci/run` fails when a row there names an accuracy check.
