@@ -205,7 +205,8 @@ def report_markdown(report):
         "",
         "## 4 Gate-source cross-check",
         "",
-        f"At every sensitivity point of every arc ({check['points']} table entries), the delvto "
+        f"At the low, middle and high sensitivity points of each axis of every arc "
+        f"({check['points']} table entries), the delvto "
         "sweep at +/-0.5 of the span is compared with direct runs that apply the offset by a DC "
         "source in series with every gate. This is a different physical model of a threshold "
         "shift, so the figure is reported and gates nothing.",

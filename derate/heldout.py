@@ -24,8 +24,7 @@ class HeldoutError(Exception):
 
 def heldout_grid(transitions, loads):
     """Low, middle and high of each NLDM axis, and the geometric centres of the four quadrants."""
-    frame_t = [transitions[0], transitions[middle_index(transitions)], transitions[-1]]
-    frame_c = [loads[0], loads[middle_index(loads)], loads[-1]]
+    frame_t, frame_c = frame(transitions), frame(loads)
     points = [(t, c) for t in frame_t for c in frame_c]
     for i in range(2):
         for j in range(2):
@@ -127,11 +126,16 @@ def failure_line(result):
 # Gate-source cross-check
 # ----------------------------------------------------------------------------
 
+def frame(axis):
+    return [axis[0], axis[middle_index(axis)], axis[-1]]
+
+
 def crosscheck_decks(kit, condition, arc, cell, fit, spread, corner_lib=None):
+    """Gate-source runs at the low, middle and high sensitivity points of each axis."""
     step = CROSSCHECK_STEP * spread["threshold_span_v"]
     return [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c, cell.loads[-1],
                         [-step, step], "gate_source", 1.0, corner_lib)
-            for t in fit.transitions for c in fit.loads]
+            for t in frame(fit.transitions) for c in frame(fit.loads)]
 
 
 def sweep_pair(rows, transition, load, step_mv):

@@ -193,7 +193,7 @@ class Runner:
         self.cache_dir = Path(cache_dir or cache_dir_default())
         self.run_root = Path(run_root)
         self.executor = executor
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.simulated = 0
         self.cached = 0
         self.transients = 0

@@ -11,6 +11,7 @@ from derate import heldout
 from derate.arcs import arcs_of
 from derate.heldout import (HeldoutError, allowed_ps, crosscheck_rows, failure_line, heldout_grid,
                             heldout_rows, heldout_shifts, summary, worst)
+from derate.kit import corner
 from derate.nldm import TABLES
 
 ARC = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
@@ -163,3 +164,13 @@ def test_crosscheck_without_both_sweep_points_raises(monkeypatch):
     deck = SimpleNamespace(meta={"transition": 0.2, "load": 0.02})
     with pytest.raises(HeldoutError, match="no points"):
         crosscheck_rows(ARC, sweep, [deck], [None], 1.2)
+
+
+def test_crosscheck_runs_at_the_frame_of_the_sensitivity_axes(kit):
+    fit = SimpleNamespace(transitions=(0.02, 0.06, 0.2, 0.6, 2.0), loads=(0.001, 0.01, 0.03, 0.1))
+    cell = SimpleNamespace(loads=[0.001, 0.1])
+    decks = heldout.crosscheck_decks(kit, corner("tt"), ARC, cell, fit, SPREAD)
+
+    assert [(deck.meta["transition"], deck.meta["load"]) for deck in decks] == \
+        [(t, c) for t in (0.02, 0.2, 2.0) for c in (0.001, 0.01, 0.1)]
+    assert {tuple(deck.meta["offsets"]) for deck in decks} == {(-0.04, 0.04)}

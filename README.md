@@ -81,9 +81,9 @@ when a point misses it.
 
 The gate-source mechanism (a DC source in series with each gate, minus v for
 NMOS and plus v for PMOS) is a different physical model of a threshold shift.
-It is run at +/-0.5 of the span at every sensitivity point of every arc and
-compared with the `delvto` sweep, and its worst difference is reported but
-gates nothing.
+It is run at +/-0.5 of the span at the low, middle and high sensitivity points
+of each axis of every arc and compared with the `delvto` sweep, and its worst
+difference is reported but gates nothing.
 
 ## 2 Tools
 
@@ -111,7 +111,7 @@ the LUT and coefficient files, a report with the held-out check and
 `derate spread` runs stage 1 alone, `derate run --cells ... --corner tt` takes
 other cells, and `derate heldout --cells ...` runs the held-out check alone
 (`make heldout` on the sample). `--workers N` sets the number of ngspice
-processes (the core count by default). A user who outgrows one machine can
+processes (by default the cores that the process may run on). A user who outgrows one machine can
 hand `derate.sweep.Runner` any `concurrent.futures` executor, such as a Dask
 client's. The six-cell library is written by
 
