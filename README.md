@@ -36,7 +36,9 @@ Offsets are swept inside one ngspice session by `alter` of `delvto` and `l` on
 every transistor instance, and a deck of the nominal point alone runs the kit's
 netlist without any `alter`. Every deck sets a current tolerance (`abstol`) of
 0.1 nA, because the default 1 pA stalled the supply branch of sg13g2_mux2_1 and
-sg13g2_xor2_1 at the end of the slowest ramp into the largest load. Results are cached under the SHA-256 of the deck text,
+sg13g2_xor2_1 at the end of the slowest ramp into the largest load. One point of
+sg13g2_mux2_1 still stalls there (A0 at +75.5 mV), so that cell has no fit yet
+and stands in `signoff/pending`. Results are cached under the SHA-256 of the deck text,
 the ngspice version, the kit's `versions.txt` and the model and netlist files
 the deck reads. A failed run, a missing measurement or an output that has not
 settled raises an error naming the deck, and nothing is cached for it.
@@ -143,5 +145,26 @@ The committed sample library is compared alone with the one that CI builds
 afresh by the `rebuilt` check, because one corner may not hold a cell twice.
 The `nmos_only` fault applies `tests/faults/nmos_only.patch` (threshold offset
 on NMOS only in the sweep engine) to a copy and must make `make heldout` fail.
+
+The committed six-cell library comes from run run-20261220T011621Z-tt-3a7d9b,
+whose NLDM stage finished and whose sensitivity sweep stopped at the
+sg13g2_mux2_1 deck named in `signoff/pending`. signoff 1.6c judged that
+library as given in the table below.
+
+| Check | Result |
+|---|---|
+| logic | 6 of 6 cells |
+| liberty | 22 of 24 items; the two open items are the ss and ff corners |
+| arcs | 416 of 416 items, on and between grid points |
+| reference | median error 3.53 % against the kit's typ_1p20V_25C tables |
+
+The held-out check and the gate-source cross-check of the other five cells come
+from run run-20261220T014607Z-tt-377217, which shares every NLDM and sweep deck
+with the library's run through the cache, and stand in `reports/release_tt.md`.
+Of its 6,864 held-out points, 3,432 lie below L = 0.13 um, and one misses the
+bound: cell_fall of sg13g2_a221oi_1 from C1 (side A1&!A2&B1&!B2) at 2.5074 ns,
+0.001 pF and -56.65 mV, by 6.11 ps (5.36 %) against 5.70 ps. That arc stands in
+`signoff/pending` with this error. The worst gate-source difference is -1.31 %
+(sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF).
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
