@@ -256,14 +256,6 @@ class CellResult:
     capacitance: dict
     transients: int = 0
 
-    def arc_tables(self, arc):
-        timing = self.pins[arc.pin]
-        if arc in timing.when_tables:
-            return timing.when_tables[arc]
-        if timing.arcs == [arc]:
-            return timing.tables
-        raise ArcError(f"{self.name} has no tables of the arc {arc.key}")
-
 
 def nominal_cell(kit, corner, cellmap, runner, transitions, loads, corner_lib=None):
     arcs = arcs_of(cellmap.name, cellmap.output, cellmap.function, cellmap.inputs)
