@@ -87,7 +87,8 @@ def command_run(arguments):
         "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
         "heldout": heldout, "crosscheck": crosscheck,
         "transients_simulated": runner.transients, "decks_simulated": runner.simulated,
-        "decks_from_cache": runner.cached, "wall_time_s": round(time.time() - started, 1),
+        "decks_from_cache": runner.cached, "decks_gear": runner.gear,
+        "wall_time_s": round(time.time() - started, 1),
         "threshold_span_mv": spread["threshold_span_v"] * 1e3, "length_span": spread["length_span"],
         "not_built": "LVF and stages 5 to 7 (field fit, synthesis, derates) are listed in signoff/pending",
     }
@@ -148,6 +149,13 @@ def heldout_line(row):
             f"length {row['length_scale']:.4f}")
 
 
+def gear_sentence(names):
+    if not names:
+        return "Every deck ran under the trapezoidal rule."
+    return (f"{len(names)} deck(s) stopped with 'Timestep too small' under the trapezoidal rule and "
+            f"were run again whole with Gear integration: {', '.join(names)}.")
+
+
 def report_markdown(report):
     lines = [
         f"# Characterisation, run {report['run']}",
@@ -161,7 +169,8 @@ def report_markdown(report):
         f"{report['decks_simulated']} decks ({report['decks_from_cache']} decks came from the cache) "
         f"in {report['wall_time_s']} s. The threshold span was {report['threshold_span_mv']:.2f} mV and "
         f"the length span {report['length_span']:.4f}. Of the {report['lut_rows']['rows']} sweep rows, "
-        f"{report['lut_rows']['extrapolated']} lie below L = 0.13 um and are flagged as model extrapolation.",
+        f"{report['lut_rows']['extrapolated']} lie below L = 0.13 um and are flagged as model extrapolation. "
+        + gear_sentence(report["decks_gear"]),
         "",
         "## 2 NLDM grids",
         "",
@@ -238,6 +247,7 @@ def print_summary(report):
     print(f"  liberty {report['liberty']}")
     print(f"  {report['transients_simulated']} transients in {report['decks_simulated']} decks, "
           f"{report['decks_from_cache']} decks from cache, {report['wall_time_s']} s")
+    print(f"  {gear_sentence(report['decks_gear'])}")
     print(f"  {report['not_built']}")
 
 

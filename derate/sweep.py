@@ -17,6 +17,8 @@ from string import Template
 DECKS = Path(__file__).parent / "decks"
 NAME_VALUE = re.compile(r"^\s*(?:[a-z0-9_]+\.)?([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed\b", re.IGNORECASE)
+STALL = re.compile(r"timestep too small", re.IGNORECASE)
+OPTION_LINE = re.compile(r"^(\.option\b.*)$", re.IGNORECASE | re.MULTILINE)
 RUN_LIMIT = 600
 
 
@@ -147,24 +149,48 @@ def worker_folder(run_root):
     return folder
 
 
-def simulate(deck, spiceinit, run_root):
+def gear_text(deck):
+    """The deck with Gear integration added to its first .option line."""
+    text, count = OPTION_LINE.subn(r"\1 method=gear", deck.text, count=1)
+    if count != 1:
+        raise DeckError(f"deck {deck.name}: no .option line to add Gear integration to")
+    return text
+
+
+def ngspice(name, text, spiceinit, run_root):
     folder = worker_folder(run_root)
     (folder / ".spiceinit").write_text(spiceinit)
     path = folder / "deck.sp"
-    path.write_text(deck.text)
+    path.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                                 text=True, env=environment, timeout=RUN_LIMIT)
     except subprocess.TimeoutExpired:
-        raise DeckError(f"deck {deck.name}: ngspice ran past {RUN_LIMIT} s") from None
+        raise DeckError(f"deck {name}: ngspice ran past {RUN_LIMIT} s") from None
     except FileNotFoundError:
-        raise DeckError(f"deck {deck.name}: ngspice is not on PATH") from None
+        raise DeckError(f"deck {name}: ngspice is not on PATH") from None
     output = result.stdout + "\n" + result.stderr
     if result.returncode != 0:
         last = [line for line in output.splitlines() if line.strip()][-3:]
-        raise DeckError(f"deck {deck.name}: ngspice exited {result.returncode}: {' | '.join(last)}")
-    return parse_output(deck, output)
+        raise DeckError(f"deck {name}: ngspice exited {result.returncode}: {' | '.join(last)}")
+    return output
+
+
+def simulate(deck, spiceinit, run_root):
+    """Rows of one deck and the integration method that gave them.
+
+    A deck whose transient stops with 'Timestep too small' under the trapezoidal rule is run
+    again whole, every point of it, with Gear integration; a second stall is an error.
+    """
+    output = ngspice(deck.name, deck.text, spiceinit, run_root)
+    if not STALL.search(output):
+        return parse_output(deck, output), "trap"
+    output = ngspice(deck.name, gear_text(deck), spiceinit, run_root)
+    if STALL.search(output):
+        line = next(line for line in output.splitlines() if STALL.search(line))
+        raise DeckError(f"deck {deck.name}: stalls under trapezoidal and Gear integration: {line.strip()}")
+    return parse_output(deck, output), "gear"
 
 
 # ----------------------------------------------------------------------------
@@ -178,13 +204,15 @@ def cache_dir_default():
 def run_one(deck, spiceinit, key, cache_dir, run_root):
     entry = Path(cache_dir) / key[:2] / f"{key}.json"
     if entry.is_file():
-        return json.loads(entry.read_text())["rows"], True
-    rows = simulate(deck, spiceinit, run_root)
+        cached = json.loads(entry.read_text())
+        if "integration" in cached:
+            return cached["rows"], True, cached["integration"]
+    rows, integration = simulate(deck, spiceinit, run_root)
     entry.parent.mkdir(parents=True, exist_ok=True)
     partial = entry.with_suffix(f".tmp{os.getpid()}")
-    partial.write_text(json.dumps({"deck": deck.name, "rows": rows}))
+    partial.write_text(json.dumps({"deck": deck.name, "rows": rows, "integration": integration}))
     partial.replace(entry)
-    return rows, False
+    return rows, False, integration
 
 
 class Runner:
@@ -197,6 +225,7 @@ class Runner:
         self.simulated = 0
         self.cached = 0
         self.transients = 0
+        self.gear = []
 
     def run(self, decks):
         spiceinit = self.kit.spiceinit()
@@ -214,11 +243,14 @@ class Runner:
                 futures = [pool.submit(run_one, *item) for item in arguments]
                 outcomes = [future.result() for future in futures]
 
-        for deck, (rows, hit) in zip(decks, outcomes):
+        for deck, (rows, hit, integration) in zip(decks, outcomes):
             deck.meta["cached"] = hit
+            deck.meta["integration"] = integration
+            if integration == "gear":
+                self.gear.append(deck.name)
             if hit:
                 self.cached += 1
             else:
                 self.simulated += 1
                 self.transients += deck.points
-        return [rows for rows, _ in outcomes]
+        return [rows for rows, _, _ in outcomes]

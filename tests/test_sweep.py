@@ -3,15 +3,17 @@
 # ============================================================================
 
 import hashlib
+import json
 from pathlib import Path
 
 import pytest
 
 from derate.arcs import arcs_of
 from derate.kit import corner
-from derate.nldm import arc_deck
+from derate import sweep
+from derate.nldm import arc_deck, arc_values
 from derate.spread import threshold_deck
-from derate.sweep import Deck, DeckError, Runner, cache_key, included_files, ngspice_version
+from derate.sweep import Deck, DeckError, Runner, cache_key, gear_text, included_files, ngspice_version
 
 TT = corner("tt")
 
@@ -113,3 +115,82 @@ def test_missing_ngspice_raises(runner, nominal_deck, monkeypatch, tmp_path):
     with pytest.raises(DeckError, match="ngspice is not on PATH"):
         runner.run([nominal_deck])
     assert cache_entries(runner) == []
+
+
+# ----------------------------------------------------------------------------
+# Stalled transients
+# ----------------------------------------------------------------------------
+
+STALL_OUTPUT = ('doAnalyses: TRAN:  Timestep too small; time = 2.4908e-08, timestep = 2.5e-24: '
+                'trouble with node "vdd#branch"\ntran simulation(s) aborted\n')
+
+
+@pytest.fixture(scope="module")
+def mux2_arc():
+    arcs = arcs_of("sg13g2_mux2_1", "X", "(!S*A0)+(S*A1)", ("A0", "A1", "S"))
+    return next(arc for arc in arcs if arc.pin == "A0" and arc.side_label == "A1&!S")
+
+
+def test_stalled_deck_runs_again_with_gear(kit, tmp_path, mux2_arc):
+    # The kit's threshold span as the decks print it; under the trapezoidal rule this deck
+    # stops at the end of its falling ramp, and 2.8 uV less lets it finish.
+    stalled = arc_deck(kit, TT, mux2_arc, 2.5074, 0.3, 0.3, [0.0755328], [1.0])
+    neighbour = arc_deck(kit, TT, mux2_arc, 2.5074, 0.3, 0.3, [0.07553], [1.0])
+    first = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    rows = first.run([stalled, neighbour])
+
+    assert [stalled.meta["integration"], neighbour.meta["integration"]] == ["gear", "trap"]
+    assert first.gear == [stalled.name]
+    gear = arc_values(stalled, rows[0], TT.vdd)[0]
+    trap = arc_values(neighbour, rows[1], TT.vdd)[0]
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert gear[name] == pytest.approx(trap[name], rel=1e-3), name
+
+    second = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    assert second.run([stalled]) == rows[:1]
+    assert (second.cached, second.gear) == (1, [stalled.name])
+
+
+def test_second_stall_raises(runner, nominal_deck, monkeypatch):
+    texts = []
+    monkeypatch.setattr(sweep, "ngspice", lambda name, text, *_: texts.append(text) or STALL_OUTPUT)
+
+    with pytest.raises(DeckError, match="stalls under trapezoidal and Gear integration"):
+        runner.run([nominal_deck])
+
+    assert [".option reltol=1e-4 abstol=1e-10 method=gear" in text for text in texts] == [False, True]
+    assert cache_entries(runner) == []
+
+
+def test_stalled_deck_without_option_line_raises(runner, nominal_deck, monkeypatch):
+    text = nominal_deck.text.replace(".option reltol=1e-4 abstol=1e-10\n", "")
+    assert text != nominal_deck.text
+    deck = Deck("nand2-without-options", text, nominal_deck.expect, nominal_deck.points,
+                dict(nominal_deck.meta))
+    monkeypatch.setattr(sweep, "ngspice", lambda *_: STALL_OUTPUT)
+
+    with pytest.raises(DeckError, match="no .option line"):
+        runner.run([deck])
+
+
+def test_gear_goes_on_the_first_option_line_only(nominal_deck):
+    deck = Deck("two-option-lines", nominal_deck.text.replace(
+        ".option reltol=1e-4 abstol=1e-10\n", ".option reltol=1e-4 abstol=1e-10\n.option gmin=1e-12\n"),
+        nominal_deck.expect)
+
+    text = gear_text(deck)
+
+    assert ".option reltol=1e-4 abstol=1e-10 method=gear\n.option gmin=1e-12\n" in text
+    assert text.count("method=gear") == 1
+
+
+def test_cache_entry_without_integration_is_simulated_again(kit, tmp_path, nominal_deck):
+    runner = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    rows = runner.run([nominal_deck])
+    [entry] = cache_entries(runner)
+    entry.write_text(json.dumps({"deck": nominal_deck.name, "rows": rows[0]}))
+
+    again = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    assert again.run([nominal_deck]) == rows
+    assert (again.simulated, again.cached) == (1, 0)
+    assert json.loads(entry.read_text())["integration"] == "trap"

@@ -36,9 +36,13 @@ Offsets are swept inside one ngspice session by `alter` of `delvto` and `l` on
 every transistor instance, and a deck of the nominal point alone runs the kit's
 netlist without any `alter`. Every deck sets a current tolerance (`abstol`) of
 0.1 nA, because the default 1 pA stalled the supply branch of sg13g2_mux2_1 and
-sg13g2_xor2_1 at the end of the slowest ramp into the largest load. One point of
-sg13g2_mux2_1 still stalls there (A0 at +75.5 mV), so that cell has no fit yet
-and stands in `signoff/pending`. Results are cached under the SHA-256 of the deck text,
+sg13g2_xor2_1 at the end of the slowest ramp into the largest load. A deck
+whose transient still stops with 'Timestep too small' is run again whole, every
+point of it, with Gear integration (`method=gear` on its `.option` line); a
+second stall is an error. The run report names every deck that ran with Gear.
+One sweep deck of sg13g2_mux2_1 (A0 at 2.5074 ns and 0.3 pF) needs it: under
+the trapezoidal rule it stops at +75.53 mV, and its Gear values lie within
+0.1 % of a trapezoidal run 2.8 uV lower (a test). Results are cached under the SHA-256 of the deck text,
 the ngspice version, the kit's `versions.txt` and the model and netlist files
 the deck reads. A failed run, a missing measurement or an output that has not
 settled raises an error naming the deck, and nothing is cached for it.
