@@ -152,8 +152,8 @@ def heldout_line(row):
 def gear_sentence(names):
     if not names:
         return "Every deck ran under the trapezoidal rule."
-    return (f"{len(names)} deck(s) stopped with 'Timestep too small' under the trapezoidal rule and "
-            f"were run again whole with Gear integration: {', '.join(names)}.")
+    return (f"{len(names)} deck(s) stopped with 'Timestep too small' under the trapezoidal rule, and "
+            f"their rows come from a run of the whole deck with Gear integration: {', '.join(names)}.")
 
 
 def report_markdown(report):

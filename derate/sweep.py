@@ -180,17 +180,26 @@ def ngspice(name, text, spiceinit, run_root):
 def simulate(deck, spiceinit, run_root):
     """Rows of one deck and the integration method that gave them.
 
-    A deck whose transient stops with 'Timestep too small' under the trapezoidal rule is run
-    again whole, every point of it, with Gear integration; a second stall is an error.
+    A deck that lacks a measurement because its transient stopped with 'Timestep too small'
+    under the trapezoidal rule is run again whole, every point of it, with Gear integration.
+    A stall after the last measurement point loses nothing, so its rows stand. A deck that
+    still lacks a measurement under Gear is an error.
     """
     output = ngspice(deck.name, deck.text, spiceinit, run_root)
-    if not STALL.search(output):
+    try:
         return parse_output(deck, output), "trap"
+    except DeckError:
+        if not STALL.search(output):
+            raise
     output = ngspice(deck.name, gear_text(deck), spiceinit, run_root)
-    if STALL.search(output):
-        line = next(line for line in output.splitlines() if STALL.search(line))
-        raise DeckError(f"deck {deck.name}: stalls under trapezoidal and Gear integration: {line.strip()}")
-    return parse_output(deck, output), "gear"
+    try:
+        return parse_output(deck, output), "gear"
+    except DeckError as error:
+        stall = [line.strip() for line in output.splitlines() if STALL.search(line)]
+        if not stall:
+            raise
+        raise DeckError(f"deck {deck.name}: stalls under trapezoidal and Gear integration: "
+                        f"{stall[0]} ({error})") from None
 
 
 # ----------------------------------------------------------------------------

@@ -10,9 +10,12 @@ import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 
+from derate.arcs import arcs_of
 from derate.fit import (SensitivityFit, SweepTableError, check_sweep, fit_arc, fit_point, fitted_rows,
                         read_coefficients, write_coefficients)
-from derate.nldm import TABLES
+from derate.heldout import allowed_ps, heldout_shifts
+from derate.kit import corner
+from derate.nldm import TABLES, arc_deck, arc_values
 from derate.sensitivity import COLUMNS, sweep_points
 
 SPREAD = {"threshold_span_v": 0.0755, "length_span": 0.0268,
@@ -226,3 +229,29 @@ def test_bad_coefficient_file_raises(tmp_path, edit, message):
 
     with pytest.raises(ValueError, match=re.escape(message)):
         read_coefficients(bad)
+
+
+# ----------------------------------------------------------------------------
+# Listed miss
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="open:arc:sg13g2_a221oi_1/C1->Y/A1&!A2&B1&!B2 in signoff/pending: "
+                   "cell_fall bends the other way below -38 mV at the slowest ramp into 1 fF")
+def test_a221oi_c1_quadratic_follows_its_own_sweep(kit, runner, kit_spread):
+    tt = corner("tt")
+    arc = next(arc for arc in arcs_of("sg13g2_a221oi_1", "Y", "!(A1*A2+B1*B2+C1)",
+                                      ("A1", "A2", "B1", "B2", "C1"))
+               if arc.pin == "C1" and arc.side_label == "A1&!A2&B1&!B2")
+    offsets, lengths = heldout_shifts(kit_spread)
+    points = sweep_points(kit_spread)
+    sweep = arc_deck(kit, tt, arc, 2.5074, 0.001, 0.3, [v for v, _ in points], [l for _, l in points])
+    held = arc_deck(kit, tt, arc, 2.5074, 0.001, 0.3, [0.0, offsets[0]], [1.0, lengths[1]])
+    raw = runner.run([sweep, held])
+    fit = fit_point([{"offset_mv": row["offset_v"] * 1e3, "length_scale": row["length_scale"],
+                      "cell_fall_ns": row["cell_fall"]} for row in arc_values(sweep, raw[0], tt.vdd)],
+                    "cell_fall")
+    nominal, shifted = (row["cell_fall"] for row in arc_values(held, raw[1], tt.vdd))
+    v, l = offsets[0], lengths[1] - 1.0
+    shift = fit.a1 * v + fit.a2 * v * v + fit.b1 * l + fit.b2 * l * l + fit.c * v * l
+
+    assert abs(nominal + shift - shifted) * 1e3 <= allowed_ps(shifted)

@@ -162,6 +162,22 @@ def test_second_stall_raises(runner, nominal_deck, monkeypatch):
     assert cache_entries(runner) == []
 
 
+def test_stall_after_the_last_measurement_keeps_the_rows(kit, runner, nominal_deck, monkeypatch):
+    texts = []
+    real = sweep.ngspice
+
+    def stalled_at_the_end(name, text, *rest):
+        texts.append(text)
+        return real(name, text, *rest) + STALL_OUTPUT
+
+    monkeypatch.setattr(sweep, "ngspice", stalled_at_the_end)
+    rows = runner.run([nominal_deck])
+
+    assert len(texts) == 1 and nominal_deck.meta["integration"] == "trap"
+    assert runner.gear == []
+    assert set(rows[0][0]) == set(nominal_deck.expect)
+
+
 def test_stalled_deck_without_option_line_raises(runner, nominal_deck, monkeypatch):
     text = nominal_deck.text.replace(".option reltol=1e-4 abstol=1e-10\n", "")
     assert text != nominal_deck.text

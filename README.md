@@ -37,9 +37,11 @@ every transistor instance, and a deck of the nominal point alone runs the kit's
 netlist without any `alter`. Every deck sets a current tolerance (`abstol`) of
 0.1 nA, because the default 1 pA stalled the supply branch of sg13g2_mux2_1 and
 sg13g2_xor2_1 at the end of the slowest ramp into the largest load. A deck
-whose transient still stops with 'Timestep too small' is run again whole, every
-point of it, with Gear integration (`method=gear` on its `.option` line); a
-second stall is an error. The run report names every deck that ran with Gear.
+that lacks a measurement because its transient stopped with 'Timestep too
+small' is run again whole, every point of it, with Gear integration
+(`method=gear` on its `.option` line); a deck that still lacks one is an error.
+A stall after the last measurement point loses nothing, so those rows stand.
+The run report names every deck that ran with Gear.
 One sweep deck of sg13g2_mux2_1 (A0 at 2.5074 ns and 0.3 pF) needs it: under
 the trapezoidal rule it stops at +75.53 mV, and its Gear values lie within
 0.1 % of a trapezoidal run 2.8 uV lower (a test). Results are cached under the SHA-256 of the deck text,
@@ -150,10 +152,11 @@ afresh by the `rebuilt` check, because one corner may not hold a cell twice.
 The `nmos_only` fault applies `tests/faults/nmos_only.patch` (threshold offset
 on NMOS only in the sweep engine) to a copy and must make `make heldout` fail.
 
-The committed six-cell library comes from run run-20261220T011621Z-tt-3a7d9b,
-whose NLDM stage finished and whose sensitivity sweep stopped at the
-sg13g2_mux2_1 deck named in `signoff/pending`. signoff 1.6c judged that
-library as given in the table below.
+The committed six-cell library, `reports/release_tt.md` and every figure below
+come from run run-20261220T083353Z-tt-3a7d9b, whose NLDM, sweep, held-out and
+gate-source stages all finished. Its library is the same, but for the run
+identifier, as the one that an earlier run wrote from the same decks.
+signoff 1.6c judged that library as given in the table below.
 
 | Check | Result |
 |---|---|
@@ -162,13 +165,12 @@ library as given in the table below.
 | arcs | 416 of 416 items, on and between grid points |
 | reference | median error 3.53 % against the kit's typ_1p20V_25C tables |
 
-The held-out check and the gate-source cross-check of the other five cells come
-from run run-20261220T014607Z-tt-377217, which shares every NLDM and sweep deck
-with the library's run through the cache, and stand in `reports/release_tt.md`.
-Of its 6,864 held-out points, 3,432 lie below L = 0.13 um, and one misses the
-bound: cell_fall of sg13g2_a221oi_1 from C1 (side A1&!A2&B1&!B2) at 2.5074 ns,
-0.001 pF and -56.65 mV, by 6.11 ps (5.36 %) against 5.70 ps. That arc stands in
-`signoff/pending` with this error. The worst gate-source difference is -1.31 %
+Of the run's 8,112 held-out points, 4,056 lie below L = 0.13 um, and one
+misses the bound: cell_fall of sg13g2_a221oi_1 from C1 (side A1&!A2&B1&!B2)
+at 2.5074 ns, 0.001 pF and -56.65 mV, by 6.11 ps (5.36 %) against 5.70 ps.
+That arc stands in `signoff/pending` with this error. Nearest its bound of
+all sg13g2_mux2_1 points is cell_rise from S (side !A0&A1): 2.81 ps against
+11.08 ps. The worst gate-source difference is -1.31 %
 (sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF).
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
