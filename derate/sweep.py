@@ -195,11 +195,11 @@ def simulate(deck, spiceinit, run_root):
     try:
         return parse_output(deck, output), "gear"
     except DeckError as error:
-        stall = [line.strip() for line in output.splitlines() if STALL.search(line)]
-        if not stall:
+        stall = next((line.strip() for line in output.splitlines() if STALL.search(line)), None)
+        if stall is None:
             raise
         raise DeckError(f"deck {deck.name}: stalls under trapezoidal and Gear integration: "
-                        f"{stall[0]} ({error})") from None
+                        f"{stall} ({error})") from None
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from derate.arcs import arcs_of
 from derate.fit import (SensitivityFit, SweepTableError, check_sweep, fit_arc, fit_point, fitted_rows,
-                        read_coefficients, write_coefficients)
+                        model_terms, read_coefficients, write_coefficients)
 from derate.heldout import allowed_ps, heldout_shifts
 from derate.kit import corner
 from derate.nldm import TABLES, arc_deck, arc_values
@@ -251,7 +251,6 @@ def test_a221oi_c1_quadratic_follows_its_own_sweep(kit, runner, kit_spread):
                       "cell_fall_ns": row["cell_fall"]} for row in arc_values(sweep, raw[0], tt.vdd)],
                     "cell_fall")
     nominal, shifted = (row["cell_fall"] for row in arc_values(held, raw[1], tt.vdd))
-    v, l = offsets[0], lengths[1] - 1.0
-    shift = fit.a1 * v + fit.a2 * v * v + fit.b1 * l + fit.b2 * l * l + fit.c * v * l
+    shift = float(fit.terms[1:] @ model_terms(offsets[0], lengths[1] - 1.0)[1:])
 
     assert abs(nominal + shift - shifted) * 1e3 <= allowed_ps(shifted)

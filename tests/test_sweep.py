@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from derate import sweep
 from derate.arcs import arcs_of
 from derate.kit import corner
-from derate import sweep
 from derate.nldm import arc_deck, arc_values
 from derate.spread import threshold_deck
 from derate.sweep import Deck, DeckError, Runner, cache_key, gear_text, included_files, ngspice_version

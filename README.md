@@ -42,9 +42,10 @@ small' is run again whole, every point of it, with Gear integration
 (`method=gear` on its `.option` line); a deck that still lacks one is an error.
 A stall after the last measurement point loses nothing, so those rows stand.
 The run report names every deck that ran with Gear.
-One sweep deck of sg13g2_mux2_1 (A0 at 2.5074 ns and 0.3 pF) needs it: under
-the trapezoidal rule it stops at +75.53 mV, and its Gear values lie within
-0.1 % of a trapezoidal run 2.8 uV lower (a test). Results are cached under the SHA-256 of the deck text,
+In run run-20261220T083353Z-tt-3a7d9b one sweep deck of sg13g2_mux2_1 (A0 at
+2.5074 ns and 0.3 pF) needed it: under the trapezoidal rule it stops at
++75.53 mV. The test `test_stalled_deck_runs_again_with_gear` holds its Gear
+values within 0.1 % of a trapezoidal run 2.8 uV lower. Results are cached under the SHA-256 of the deck text,
 the ngspice version, the kit's `versions.txt` and the model and netlist files
 the deck reads. A failed run, a missing measurement or an output that has not
 settled raises an error naming the deck, and nothing is cached for it.
@@ -70,7 +71,9 @@ other point of the refined NLDM grid in each axis, and its last. The
 architecture's 3 x 3 points (low, middle and high) are too coarse: the
 threshold slope is concave in input transition and bends with load on
 sg13g2_inv_8, whose loads span 0.001 pF to 2.4 pF, and the held-out check
-missed its bound on both sample cells with 3 x 3 and with 5 x 3 points. The
+missed its bound on both sample cells with 3 x 3 and with 5 x 3 points, in
+probes of issue 9 whose run folders were not kept (their counts stand in that
+issue's closing note). The
 LUT is the fitted model evaluated on the threshold and length grid.
 
 The held-out check compares the fitted shift with direct ngspice runs at
