@@ -10,7 +10,7 @@ BIN    := $(VENV)/bin
 
 $(BIN)/derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --no-cache-dir -e ".[test]"
+	$(BIN)/pip install --quiet --no-cache-dir -e ".[test,dask]"
 	touch $@
 
 setup: $(BIN)/derate

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import __version__
 from . import flow
 from .direct import DirectError
-from .heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
+from .heldout import LENGTH_LIMIT_PCT, LIMIT_PCT, LIMIT_PS, HeldoutError
 from .kit import Kit, KitError, corner
 from .liberty import write_liberty
 from .nldm import ArcError
@@ -35,14 +35,23 @@ def library_name(cells, corner_name):
     return f"sg13g2_derate_{corner_name}"
 
 
+def make_runner(kit, arguments):
+    return Runner(kit, cache_dir=arguments.cache, workers=arguments.workers, scheduler=arguments.scheduler)
+
+
+def spread_stage(kit, runner, corner_lib=None):
+    with runner.stage("corner spread"):
+        return corner_spread(kit, runner, corner_lib)
+
+
 # ----------------------------------------------------------------------------
 # derate spread
 # ----------------------------------------------------------------------------
 
 def command_spread(arguments):
     kit = Kit(arguments.kit)
-    runner = Runner(kit, cache_dir=arguments.cache, workers=arguments.workers)
-    spread = corner_spread(kit, runner, arguments.corner_lib)
+    runner = make_runner(kit, arguments)
+    spread = spread_stage(kit, runner, arguments.corner_lib)
     write_spread(spread, arguments.out)
     print(f"threshold span {spread['threshold_span_v'] * 1e3:.2f} mV, length span "
           f"{spread['length_span']:.4f}, length axis "
@@ -61,10 +70,10 @@ def command_run(arguments):
     cells = tuple(arguments.cells)
     run_id = run_identifier(cells, condition.name)
     folder = Path(arguments.out) / run_id
-    runner = Runner(kit, cache_dir=arguments.cache, workers=arguments.workers)
+    runner = make_runner(kit, arguments)
     liberty_text = kit.liberty(condition.name).read_text()
 
-    spread = corner_spread(kit, runner)
+    spread = spread_stage(kit, runner)
     write_spread(spread, folder / "spread.json")
 
     results, grids = flow.characterise(kit, condition, cells, runner, liberty_text)
@@ -77,6 +86,7 @@ def command_run(arguments):
     table_files = flow.write_tables(sweeps, folder, condition, run_id, spread)
     heldout = flow.heldout(kit, condition, sweeps, runner, spread)
     crosscheck = flow.crosscheck(kit, condition, sweeps, runner, spread)
+    length_check = flow.length_check(kit, condition, sweeps, runner, spread)
 
     report = {
         "run": run_id, "generator": f"snowdrift-derate {__version__}", "corner": condition.name,
@@ -85,7 +95,7 @@ def command_run(arguments):
         "lut_rows": {"rows": sum(len(item.rows) for item in sweeps),
                      "extrapolated": sum(row["extrapolated"] for item in sweeps for row in item.rows)},
         "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
-        "heldout": heldout, "crosscheck": crosscheck,
+        "heldout": heldout, "crosscheck": crosscheck, "length_check": length_check,
         "transients_simulated": runner.transients, "decks_simulated": runner.simulated,
         "decks_from_cache": runner.cached, "decks_gear": runner.gear,
         "wall_time_s": round(time.time() - started, 1),
@@ -95,10 +105,10 @@ def command_run(arguments):
     (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     (folder / "report.md").write_text(report_markdown(report))
     print_summary(report)
-    if heldout["failure"]:
-        print(f"derate: {heldout['failure']}", file=sys.stderr)
-        return 1
-    return 0
+    failures = [check["failure"] for check in (heldout, length_check) if check["failure"]]
+    for failure in failures:
+        print(f"derate: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 # ----------------------------------------------------------------------------
@@ -108,10 +118,10 @@ def command_run(arguments):
 def command_heldout(arguments):
     kit = Kit(arguments.kit)
     condition = corner(arguments.corner)
-    runner = Runner(kit, cache_dir=arguments.cache, workers=arguments.workers)
+    runner = make_runner(kit, arguments)
     liberty_text = kit.liberty(condition.name).read_text()
 
-    spread = corner_spread(kit, runner)
+    spread = spread_stage(kit, runner)
     results, _ = flow.characterise(kit, condition, tuple(arguments.cells), runner, liberty_text)
     sweeps = flow.sweep(kit, condition, results, runner, spread, liberty_text)
     heldout = flow.heldout(kit, condition, sweeps, runner, spread)
@@ -229,8 +239,35 @@ def report_markdown(report):
                      f"{row['load_pf']:g} | {row['sweep_ns_per_v'] * 1e3:.3f} | "
                      f"{row['gate_source_ns_per_v'] * 1e3:.3f} | {row['slope_difference_pct']:+.3f} | "
                      f"{row['value_difference_pct']:+.3f} |")
+    if "length_check" in report:
+        lines += length_section(report["length_check"])
+    else:
+        lines += ["", "## 5 Length check", "", "This run predates the length check, which it did not run."]
     lines += ["", f"Not built in this run: {report['not_built']}.", ""]
     return "\n".join(lines)
+
+
+def length_section(check):
+    worst = check["worst"]
+    lines = [
+        "",
+        "## 5 Length check",
+        "",
+        f"At the middle sensitivity point of every arc, the sweep row at zero offset and length "
+        f"scale {worst['length_scale']:.6f} (L = 0.12 um), which comes from `alter` of `l`, is compared "
+        f"with a run of the same deck in which the cell netlist is a copy with every L rewritten in "
+        f"its text and no `alter` stands ({check['decks']} decks, {check['points']} table entries). "
+        f"The bound is {LENGTH_LIMIT_PCT:g} % on every entry.",
+        "",
+        "| Worst of | Arc | Table | Transition (ns) | Load (pF) | Sweep (ns) | Rewritten netlist (ns) "
+        "| Difference (%) |",
+        "|---|---|---|---|---|---|---|---|",
+        f"| all | {worst['arc']} | {worst['table']} | {worst['transition_ns']:g} | {worst['load_pf']:g} | "
+        f"{worst['sweep_ns']:.7g} | {worst['rewritten_ns']:.7g} | {worst['difference_pct']:+.2e} |",
+        "",
+        f"Result: {check['failure'] or f'every entry lies within {LENGTH_LIMIT_PCT:g} %'}.",
+    ]
+    return lines
 
 
 def print_summary(report):
@@ -244,6 +281,9 @@ def print_summary(report):
     worst = report["crosscheck"]["worst_value"]
     print(f"  gate-source cross-check: worst value difference {worst['value_difference_pct']:+.3f} % "
           f"at {worst['arc']} {worst['table']}, {worst['transition_ns']:g} ns, {worst['load_pf']:g} pF")
+    length = report["length_check"]["worst"]
+    print(f"  length check: worst difference {length['difference_pct']:+.2e} % at {length['arc']} "
+          f"{length['table']}, {length['transition_ns']:g} ns, {length['load_pf']:g} pF")
     print(f"  liberty {report['liberty']}")
     print(f"  {report['transients_simulated']} transients in {report['decks_simulated']} decks, "
           f"{report['decks_from_cache']} decks from cache, {report['wall_time_s']} s")
@@ -255,26 +295,38 @@ def print_summary(report):
 # Entry point
 # ----------------------------------------------------------------------------
 
-def parser():
-    top = argparse.ArgumentParser(prog="derate", description="distance-aware derates for ihp-sg13g2")
-    top.add_argument("--kit", default="ihp-sg13g2")
-    top.add_argument("--cache", default=None, help="deck cache folder (default build/cache)")
-    top.add_argument("--workers", type=int, default=None, help="ngspice processes (default: cores)")
-    commands = top.add_subparsers(dest="command", required=True)
+def run_options(defaults):
+    """Options of every command that runs decks, before or after the command's name."""
+    options = argparse.ArgumentParser(add_help=False)
+    value = (lambda default: default) if defaults else (lambda default: argparse.SUPPRESS)
+    options.add_argument("--kit", default=value("ihp-sg13g2"))
+    options.add_argument("--cache", default=value(None), help="deck cache folder (default build/cache)")
+    options.add_argument("--workers", type=int, default=value(None),
+                         help="ngspice processes (default: cores)")
+    options.add_argument("--scheduler", default=value(None), metavar="ADDRESS",
+                         help="send decks to the Dask scheduler at ADDRESS, such as tcp://host:8786")
+    return options
 
-    spread = commands.add_parser("spread", help="threshold and length spans from cornerMOSlv")
+
+def parser():
+    top = argparse.ArgumentParser(prog="derate", description="distance-aware derates for ihp-sg13g2",
+                                  parents=[run_options(defaults=True)])
+    commands = top.add_subparsers(dest="command", required=True)
+    shared = [run_options(defaults=False)]
+
+    spread = commands.add_parser("spread", parents=shared, help="threshold and length spans from cornerMOSlv")
     spread.add_argument("--corner-lib", default=None)
     spread.add_argument("--out", default="build/spread.json")
     spread.set_defaults(handler=command_spread)
 
-    run = commands.add_parser("run", help="spread, NLDM, sensitivity LUT and Liberty")
+    run = commands.add_parser("run", parents=shared, help="spread, NLDM, sensitivity LUT and Liberty")
     run.add_argument("--cells", nargs="+", default=list(SAMPLE_CELLS))
     run.add_argument("--corner", default="tt")
     run.add_argument("--out", default="build/derate")
     run.add_argument("--library-dir", default="build/lib")
     run.set_defaults(handler=command_run)
 
-    heldout = commands.add_parser("heldout", help="held-out check of the sensitivity fit")
+    heldout = commands.add_parser("heldout", parents=shared, help="held-out check of the sensitivity fit")
     heldout.add_argument("--cells", nargs="+", default=list(SAMPLE_CELLS))
     heldout.add_argument("--corner", default="tt")
     heldout.set_defaults(handler=command_heldout)

@@ -125,14 +125,18 @@ def gate_source_subckt(subckt, name):
     return _rewrite(subckt, name, device_lines)
 
 
-def device_subckt(subckt, name, length_scale):
-    """Cell copy with every L scaled and every device on the parameterised wrapper."""
+def device_subckt(subckt, name, length_scale, suffix=WRAPPER_SUFFIX):
+    """Cell copy with every L scaled, each device on its model name plus suffix.
+
+    The held-out check moves every device to the parameterised wrapper; the length
+    check keeps the kit's own models (an empty suffix).
+    """
     def device_lines(device, fields):
         rest = [field for field in fields[6:] if not field.lower().startswith("l=")]
         if len(rest) != len(fields[6:]) - 1:
             raise DirectError(f"{subckt.name} device {device.name} has no single l= parameter")
         length_m = device.l_um * 1e-6 * length_scale
-        return [" ".join(fields[:5] + [device.model + WRAPPER_SUFFIX, f"l={length_m:.10g}"] + rest)]
+        return [" ".join(fields[:5] + [device.model + suffix, f"l={length_m:.10g}"] + rest)]
 
     return _rewrite(subckt, name, device_lines)
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from .arcs import arcs_of, cell_map
 from .fit import fit_arc, fitted_rows, write_coefficients
 from .heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
-                      heldout_rows, summary)
+                      heldout_rows, length_decks, length_rows, length_summary, summary)
 from .nldm import geometric_grid, nominal_cell, refine_grid, sensitivity_axis
 from .sensitivity import lut_rows, sensitivity_decks, write_lut
 
@@ -18,12 +18,14 @@ class ArcSweep:
     cell: object
     kind: str
     rows: list
+    load_max: float
     fit: object = None
 
 
-def _batched(runner, batches):
+def _batched(runner, batches, stage):
     """Runs every deck of every batch in one pool call, and hands back each batch's results."""
-    results = iter(runner.run([deck for batch in batches for deck in batch]))
+    with runner.stage(stage):
+        results = iter(runner.run([deck for batch in batches for deck in batch]))
     return [[next(results) for _ in batch] for batch in batches]
 
 
@@ -35,12 +37,13 @@ def characterise(kit, condition, cells, runner, liberty_text):
     results, grids = [], {}
     for cell in cells:
         mapping = cell_map(liberty_text, cell)
-        transitions, loads, history, misses = refine_grid(
-            kit, condition, mapping, runner,
-            geometric_grid(*mapping.transition_range), geometric_grid(*mapping.load_range))
-        grids[cell] = {"transitions": len(transitions), "loads": len(loads),
-                       "rounds": history, "misses_left": misses}
-        results.append(nominal_cell(kit, condition, mapping, runner, transitions, loads))
+        with runner.stage(f"NLDM grid and tables of {cell}"):
+            transitions, loads, history, misses = refine_grid(
+                kit, condition, mapping, runner,
+                geometric_grid(*mapping.transition_range), geometric_grid(*mapping.load_range))
+            grids[cell] = {"transitions": len(transitions), "loads": len(loads),
+                           "rounds": history, "misses_left": misses}
+            results.append(nominal_cell(kit, condition, mapping, runner, transitions, loads))
     return results, grids
 
 
@@ -53,9 +56,9 @@ def sweep(kit, condition, results, runner, spread, liberty_text):
     for result in results:
         mapping = cell_map(liberty_text, result.name)
         for arc in arcs_of(mapping.name, mapping.output, mapping.function, mapping.inputs):
-            sweeps.append(ArcSweep(arc, result, result.pins[arc.pin].sense, []))
-            batches.append(sensitivity_decks(kit, condition, arc, result, spread, mapping.load_range[1]))
-    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches)):
+            sweeps.append(ArcSweep(arc, result, result.pins[arc.pin].sense, [], mapping.load_range[1]))
+            batches.append(sensitivity_decks(kit, condition, arc, result, spread, sweeps[-1].load_max))
+    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "sensitivity sweep")):
         item.rows = lut_rows(decks, raw, condition.vdd, spread)
         shape = (len(sensitivity_axis(item.cell.transitions)), len(sensitivity_axis(item.cell.loads)))
         item.fit = fit_arc(item.rows, spread, shape)
@@ -81,7 +84,7 @@ def write_tables(sweeps, folder, condition, run_id, spread):
 def heldout(kit, condition, sweeps, runner, spread):
     batches = [heldout_decks(kit, condition, item.arc, item.cell, spread) for item in sweeps]
     rows = []
-    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches)):
+    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "held-out check")):
         rows += heldout_rows(item.arc, item.kind, item.fit, decks, raw, condition.vdd,
                              spread["reference_length_um"])
     result = summary(rows)
@@ -93,9 +96,19 @@ def heldout(kit, condition, sweeps, runner, spread):
 def crosscheck(kit, condition, sweeps, runner, spread):
     batches = [crosscheck_decks(kit, condition, item.arc, item.cell, item.fit, spread) for item in sweeps]
     rows = []
-    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches)):
+    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "gate-source cross-check")):
         rows += crosscheck_rows(item.arc, item.rows, decks, raw, condition.vdd)
     return {"points": len(rows),
             "worst_value": max(rows, key=lambda row: abs(row["value_difference_pct"])),
             "worst_slope": max(rows, key=lambda row: abs(row["slope_difference_pct"])),
             "rows": rows}
+
+
+def length_check(kit, condition, sweeps, runner, spread):
+    batches = [length_decks(kit, condition, item.arc, item.fit, spread, item.load_max) for item in sweeps]
+    rows = []
+    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "length check")):
+        rows += length_rows(item.arc, item.rows, decks, raw, condition.vdd)
+    result = length_summary(rows)
+    result["decks"] = sum(len(batch) for batch in batches)
+    return result

@@ -1,17 +1,18 @@
 # ============================================================================
-# heldout.py : held-out check and gate-source cross-check
+# heldout.py : held-out check, gate-source cross-check and length check
 # ============================================================================
 
 import math
 
-from .direct import direct_deck, direct_values
-from .nldm import TABLES, middle_index
+from .direct import device_subckt, direct_deck, direct_values
+from .nldm import TABLES, arc_deck, arc_values, middle_index
 
-HELDOUT_FACTORS = (-0.75, 0.75)
-HELDOUT_LENGTH  = 0.96
-LIMIT_PCT       = 5.0
-LIMIT_PS        = 2.0
-CROSSCHECK_STEP = 0.5
+HELDOUT_FACTORS  = (-0.75, 0.75)
+HELDOUT_LENGTH   = 0.96
+LIMIT_PCT        = 5.0
+LIMIT_PS         = 2.0
+CROSSCHECK_STEP  = 0.5
+LENGTH_LIMIT_PCT = 0.1
 
 
 class HeldoutError(Exception):
@@ -169,3 +170,68 @@ def crosscheck_rows(arc, sweep, decks, results, vdd):
                          "slope_difference_pct": 100.0 * (sweep_slope - gate_slope) / gate_slope,
                          "value_difference_pct": max(values, key=abs)})
     return rows
+
+
+# ----------------------------------------------------------------------------
+# Length check
+# ----------------------------------------------------------------------------
+
+def length_decks(kit, condition, arc, fit, spread, load_max_pf, corner_lib=None):
+    """The middle sensitivity point at the lowest length of the axis, from a netlist with every L rewritten.
+
+    The deck is the sweep's own nominal deck, so stimulus, step and measurements are the
+    sweep's, with the kit's cell include replaced by a copy of the cell whose L values are
+    scaled in the text. No alter statement stands in it, so the length comes from the
+    netlist alone and any difference from the sweep row is the alter path's.
+    """
+    scale = spread["length_axis"][0]
+    t, c = fit.transitions[middle_index(fit.transitions)], fit.loads[middle_index(fit.loads)]
+    netlist = device_subckt(kit.subckt(arc.cell), arc.cell, scale, suffix="")
+    deck = arc_deck(kit, condition, arc, t, c, load_max_pf, [0.0], [1.0], corner_lib, netlist=netlist)
+    deck.name += f"-l{scale:.6g}-rewritten"
+    deck.meta["length_scale"] = scale
+    return [deck]
+
+
+def sweep_row(rows, transition, load, length_scale):
+    """The sweep row at zero offset and the given length scale, at one sensitivity point."""
+    for row in rows:
+        if (row["transition_ns"] == transition and row["load_pf"] == load
+                and abs(row["offset_mv"]) < 1e-9 and abs(row["length_scale"] - length_scale) < 1e-9):
+            return row
+    raise HeldoutError(f"sweep has no row at zero offset and length scale {length_scale:.6g} "
+                       f"for {transition} ns, {load} pF")
+
+
+def length_rows(arc, sweep, decks, results, vdd):
+    """Sweep rows (alter of l) against runs of the rewritten netlist, per table."""
+    rows = []
+    for deck, raw in zip(decks, results):
+        t, c, scale = deck.meta["transition"], deck.meta["load"], deck.meta["length_scale"]
+        (rewritten,) = arc_values(deck, raw, vdd)
+        swept = sweep_row(sweep, t, c, scale)
+        for name in TABLES:
+            value = rewritten[name]
+            difference = (100.0 * (swept[f"{name}_ns"] - value) / abs(value)) if value else math.inf
+            rows.append({"arc": arc.key, "table": name, "transition_ns": t, "load_pf": c,
+                         "length_scale": scale, "sweep_ns": swept[f"{name}_ns"], "rewritten_ns": value,
+                         "difference_pct": difference})
+    return rows
+
+
+def length_summary(rows):
+    """Worst difference, the misses of the bound, and a failure line where any."""
+    if not rows:
+        raise HeldoutError("no length check rows to judge")
+    for row in rows:
+        if math.isnan(row["difference_pct"]):
+            raise HeldoutError(f"length check row of {row['arc']} {row['table']} is not a number")
+    worst_row = max(rows, key=lambda row: abs(row["difference_pct"]))
+    misses = [row for row in rows if abs(row["difference_pct"]) > LENGTH_LIMIT_PCT]
+    failure = None
+    if misses:
+        failure = (f"length check failed: {len(misses)} of {len(rows)} values differ from the "
+                   f"rewritten netlist by more than {LENGTH_LIMIT_PCT:g} %; worst {worst_row['arc']} "
+                   f"{worst_row['table']} at {worst_row['transition_ns']:g} ns, {worst_row['load_pf']:g} pF, "
+                   f"length {worst_row['length_scale']:.4f}: {worst_row['difference_pct']:+.4f} %")
+    return {"points": len(rows), "worst": worst_row, "misses": misses, "failure": failure, "rows": rows}

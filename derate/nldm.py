@@ -148,7 +148,9 @@ def _edges(sense):
     return "rise", "fall"
 
 
-def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, scales, corner_lib=None):
+def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, scales, corner_lib=None,
+             netlist=None):
+    """One arc deck; netlist, where given, stands in the deck for the include of the kit's cells."""
     subckt = kit.subckt(arc.cell)
     timing = window(transition_ns, load_pf, load_max_pf)
     first, second = _edges(arc.sense)
@@ -165,7 +167,7 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
         "arc.sp", cell=arc.cell, pin=arc.pin, side_label=arc.side_label, corner=corner.name,
         transition=f"{transition_ns:.6g}", load=f"{load_pf:.6g}",
         corner_lib=kit.corner_library(corner_lib), section=corner.section,
-        cells=kit.cell_netlist,
+        netlist=netlist if netlist is not None else f".include '{kit.cell_netlist}'",
         temp=corner.temp, vdd=vdd, pin_node=arc.pin.lower(), pwl=timing.pwl(vdd),
         side_sources=_side_sources(arc, vdd), ports=_port_nodes(subckt),
         out_node=arc.output.lower(), **_point_lines(offsets, scales),

@@ -8,11 +8,14 @@ import json
 import os
 import re
 import subprocess
+import tempfile
 import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 from string import Template
+
+from .progress import Progress
 
 DECKS = Path(__file__).parent / "decks"
 NAME_VALUE = re.compile(r"^\s*(?:[a-z0-9_]+\.)?([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
@@ -20,6 +23,7 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed\b", re.IGNORECASE)
 STALL = re.compile(r"timestep too small", re.IGNORECASE)
 OPTION_LINE = re.compile(r"^(\.option\b.*)$", re.IGNORECASE | re.MULTILINE)
 RUN_LIMIT = 600
+CONNECT_LIMIT = 60
 
 
 class DeckError(Exception):
@@ -144,7 +148,9 @@ def parse_output(deck, output):
 
 
 def worker_folder(run_root):
-    folder = Path(run_root) / f"worker-{os.getpid()}-{threading.get_ident()}"
+    # A remote worker gets no run root from the submitting machine and uses its own temporary folder.
+    root = Path(run_root) if run_root else Path(tempfile.gettempdir()) / "derate-run"
+    folder = root / f"worker-{os.getpid()}-{threading.get_ident()}"
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -210,49 +216,96 @@ def cache_dir_default():
     return Path(os.environ.get("DERATE_CACHE", "build/cache"))
 
 
-def run_one(deck, spiceinit, key, cache_dir, run_root):
-    entry = Path(cache_dir) / key[:2] / f"{key}.json"
-    if entry.is_file():
+def cache_entry(cache_dir, key):
+    return Path(cache_dir) / key[:2] / f"{key}.json"
+
+
+def read_cache(cache_dir, key):
+    """Rows and integration method of a cached deck, or None; an entry without its method is stale."""
+    entry = cache_entry(cache_dir, key)
+    if not entry.is_file():
+        return None
+    try:
         cached = json.loads(entry.read_text())
-        if "integration" in cached:
-            return cached["rows"], True, cached["integration"]
-    rows, integration = simulate(deck, spiceinit, run_root)
+    except json.JSONDecodeError:
+        raise DeckError(f"cache entry {entry} is not readable JSON") from None
+    if "integration" not in cached:
+        return None
+    return cached["rows"], cached["integration"]
+
+
+def write_cache(cache_dir, key, deck, rows, integration):
+    entry = cache_entry(cache_dir, key)
     entry.parent.mkdir(parents=True, exist_ok=True)
     partial = entry.with_suffix(f".tmp{os.getpid()}")
     partial.write_text(json.dumps({"deck": deck.name, "rows": rows, "integration": integration}))
     partial.replace(entry)
-    return rows, False, integration
+
+
+def dask_executor(address):
+    """A concurrent.futures executor on a running Dask scheduler, and its client to close."""
+    try:
+        from distributed import Client
+    except ImportError:
+        raise DeckError("--scheduler needs Dask's distributed scheduler: "
+                        "pip install 'snowdrift-derate[dask]'") from None
+    try:
+        client = Client(address, timeout=CONNECT_LIMIT, set_as_default=False)
+    except (OSError, TimeoutError) as error:
+        raise DeckError(f"no Dask scheduler answers at {address}: {error}") from None
+    return client.get_executor(pure=False), client
 
 
 class Runner:
-    def __init__(self, kit, cache_dir=None, run_root="build/run", executor=None, workers=None):
+    """Runs decks, each once: cached rows first, the rest in a pool, a given executor or on Dask.
+
+    The submitting process reads and writes the cache, so workers only simulate and need
+    no shared disk.
+    """
+
+    def __init__(self, kit, cache_dir=None, run_root="build/run", executor=None, workers=None,
+                 scheduler=None, progress=None):
         self.kit = kit
         self.cache_dir = Path(cache_dir or cache_dir_default())
         self.run_root = Path(run_root)
         self.executor = executor
+        self.scheduler = scheduler
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
+        self.progress = progress or Progress()
         self.simulated = 0
         self.cached = 0
         self.transients = 0
         self.gear = []
 
+    def stage(self, name):
+        return self.progress.stage(name)
+
     def run(self, decks):
+        with self.progress.stage("decks"):
+            return self._run(decks)
+
+    def _run(self, decks):
         spiceinit = self.kit.spiceinit()
         keys = [cache_key(deck.text, self.kit) for deck in decks]
-        arguments = [(deck, spiceinit, key, str(self.cache_dir), str(self.run_root.resolve()))
-                     for deck, key in zip(decks, keys)]
+        self.progress.add(len(decks))
+        outcomes = [None] * len(decks)
+        todo = []
+        for index, key in enumerate(keys):
+            cached = read_cache(self.cache_dir, key)
+            if cached is None:
+                todo.append(index)
+            else:
+                outcomes[index] = (*cached, True)
+                self.progress.advance(cached=True)
 
-        if self.executor is not None:
-            futures = [self.executor.submit(run_one, *item) for item in arguments]
-            outcomes = [future.result() for future in futures]
-        elif self.workers == 1 or len(decks) == 1:
-            outcomes = [run_one(*item) for item in arguments]
-        else:
-            with concurrent.futures.ProcessPoolExecutor(max_workers=self.workers) as pool:
-                futures = [pool.submit(run_one, *item) for item in arguments]
-                outcomes = [future.result() for future in futures]
+        def finished(index, rows, integration):
+            write_cache(self.cache_dir, keys[index], decks[index], rows, integration)
+            outcomes[index] = (rows, integration, False)
+            self.progress.advance(transients=decks[index].points)
 
-        for deck, (rows, hit, integration) in zip(decks, outcomes):
+        self._simulate(decks, todo, spiceinit, finished)
+
+        for deck, (rows, integration, hit) in zip(decks, outcomes):
             deck.meta["cached"] = hit
             deck.meta["integration"] = integration
             if integration == "gear":
@@ -263,3 +316,39 @@ class Runner:
                 self.simulated += 1
                 self.transients += deck.points
         return [rows for rows, _, _ in outcomes]
+
+    def _simulate(self, decks, todo, spiceinit, finished):
+        run_root = str(self.run_root.resolve())
+        if not todo:
+            return
+        if self.scheduler is not None:
+            executor, client = dask_executor(self.scheduler)
+            try:
+                self._collect(executor, decks, todo, spiceinit, None, finished)
+            finally:
+                client.close()
+        elif self.executor is not None:
+            self._collect(self.executor, decks, todo, spiceinit, run_root, finished)
+        elif self.workers == 1 or len(todo) == 1:
+            for index in todo:
+                finished(index, *simulate(decks[index], spiceinit, run_root))
+        else:
+            with concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, len(todo))) as pool:
+                self._collect(pool, decks, todo, spiceinit, run_root, finished)
+
+    @staticmethod
+    def _collect(executor, decks, todo, spiceinit, run_root, finished):
+        # Every deck that finishes is cached, also when another fails; the first
+        # failure in deck order is raised once all have ended.
+        futures = {executor.submit(simulate, decks[index], spiceinit, run_root): index for index in todo}
+        errors = {}
+        for future in concurrent.futures.as_completed(futures):
+            index = futures[future]
+            try:
+                rows, integration = future.result()
+            except Exception as error:
+                errors[index] = error
+                continue
+            finished(index, rows, integration)
+        if errors:
+            raise errors[min(errors)]

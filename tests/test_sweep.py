@@ -210,3 +210,25 @@ def test_cache_entry_without_integration_is_simulated_again(kit, tmp_path, nomin
     assert again.run([nominal_deck]) == rows
     assert (again.simulated, again.cached) == (1, 0)
     assert json.loads(entry.read_text())["integration"] == "trap"
+
+
+def test_garbled_cache_entry_fails(kit, tmp_path, nominal_deck):
+    runner = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    runner.run([nominal_deck])
+    [entry] = cache_entries(runner)
+    entry.write_text('{"deck": "cut short", "rows": [')
+
+    again = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    with pytest.raises(DeckError, match="not readable JSON"):
+        again.run([nominal_deck])
+
+
+def test_every_finished_deck_is_cached_when_another_fails(kit, tmp_path, nominal_deck):
+    broken = Deck("nand2-unknown-cell", nominal_deck.text.replace(" sg13g2_nand2_1\n", " sg13g2_nand2_0\n"),
+                  nominal_deck.expect, nominal_deck.points, dict(nominal_deck.meta))
+    runner = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=2)
+
+    with pytest.raises(DeckError, match="nand2-unknown-cell"):
+        runner.run([broken, nominal_deck])
+
+    assert len(cache_entries(runner)) == 1

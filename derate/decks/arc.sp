@@ -1,6 +1,6 @@
 * arc ${cell} ${pin} (${side_label}) at ${corner}, transition ${transition} ns, load ${load} pF
 .lib '${corner_lib}' ${section}
-.include '${cells}'
+${netlist}
 .temp ${temp}
 * A current tolerance of 0.1 nA, because the default 1 pA stalled the supply branch
 * of sg13g2_mux2_1 and sg13g2_xor2_1 at the end of the slowest ramp into the largest load.

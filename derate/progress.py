@@ -1,0 +1,63 @@
+# ============================================================================
+# progress.py : decks done, decks from the cache and transients, per stage
+# ============================================================================
+
+import sys
+import time
+from contextlib import contextmanager
+
+from tqdm import tqdm
+
+
+class Progress:
+    """Counts of one stage at a time on standard error.
+
+    On a terminal a tqdm bar shows the counts as decks finish. Elsewhere (a CI log, a
+    file) one line is printed when the stage ends, so logs stay short. A stage opened
+    inside another adds its decks to the outer one.
+    """
+
+    def __init__(self, stream=None, terminal=None):
+        self.stream = stream if stream is not None else sys.stderr
+        self.terminal = self.stream.isatty() if terminal is None else terminal
+        self.name = None
+        self.bar = None
+
+    @contextmanager
+    def stage(self, name):
+        if self.name is not None:
+            yield
+            return
+        self.name, self.total, self.done, self.cached, self.transients = name, 0, 0, 0, 0
+        started = time.monotonic()
+        if self.terminal:
+            self.bar = tqdm(total=0, desc=name, unit="deck", file=self.stream, dynamic_ncols=True)
+        try:
+            yield
+        finally:
+            if self.bar is not None:
+                self.bar.close()
+                self.bar = None
+            else:
+                print(f"derate: {self.line()}, {time.monotonic() - started:.1f} s",
+                      file=self.stream, flush=True)
+            self.name = None
+
+    def line(self):
+        return (f"{self.name}: {self.done} of {self.total} decks done, {self.cached} from the cache, "
+                f"{self.transients} transients")
+
+    def add(self, decks):
+        self.total += decks
+        if self.bar is not None:
+            self.bar.total = self.total
+            self.bar.refresh()
+
+    def advance(self, cached=False, transients=0):
+        self.done += 1
+        self.cached += int(cached)
+        self.transients += transients
+        if self.bar is not None:
+            self.bar.set_postfix_str(f"{self.cached} from the cache, {self.transients} transients",
+                                     refresh=False)
+            self.bar.update(1)

@@ -1,0 +1,94 @@
+# ============================================================================
+# test_progress.py : progress of each stage on standard error
+# ============================================================================
+
+import io
+import re
+
+import pytest
+
+from derate.progress import Progress
+from derate.sweep import Deck, Runner
+
+
+def decks(nominal_deck, count):
+    return [Deck(f"copy-{k}", nominal_deck.text + f"* copy {k}\n", nominal_deck.expect,
+                 nominal_deck.points, dict(nominal_deck.meta)) for k in range(count)]
+
+
+@pytest.fixture
+def nominal_deck(kit):
+    from derate.arcs import arcs_of
+    from derate.kit import corner
+    from derate.nldm import arc_deck
+    arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
+    return arc_deck(kit, corner("tt"), arc, 0.1, 0.01, 0.3, [0.0], [1.0])
+
+
+# ----------------------------------------------------------------------------
+# Lines without a terminal
+# ----------------------------------------------------------------------------
+
+def test_one_line_for_each_stage_with_its_counts():
+    stream = io.StringIO()
+    progress = Progress(stream, terminal=False)
+    with progress.stage("sweep"):
+        progress.add(3)
+        progress.advance(cached=True)
+        progress.advance(transients=15)
+        progress.advance(transients=15)
+    with progress.stage("held-out check"):
+        progress.add(1)
+        progress.advance(transients=3)
+
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 2
+    assert re.fullmatch(r"derate: sweep: 3 of 3 decks done, 1 from the cache, 30 transients, [0-9.]+ s",
+                        lines[0])
+    assert lines[1].startswith("derate: held-out check: 1 of 1 decks done, 0 from the cache, 3 transients")
+
+
+def test_inner_stage_adds_to_the_outer_and_a_failed_stage_still_reports():
+    stream = io.StringIO()
+    progress = Progress(stream, terminal=False)
+    with pytest.raises(RuntimeError):
+        with progress.stage("NLDM grid"):
+            for _ in range(2):
+                with progress.stage("decks"):
+                    progress.add(2)
+                    progress.advance(transients=1)
+            raise RuntimeError("deck failed")
+
+    assert stream.getvalue().count("\n") == 1
+    assert stream.getvalue().startswith("derate: NLDM grid: 2 of 4 decks done, 0 from the cache, 2 transients")
+
+
+def test_terminal_shows_a_bar_and_no_closing_line():
+    stream = io.StringIO()
+    progress = Progress(stream, terminal=True)
+    with progress.stage("sweep"):
+        progress.add(4)
+        for _ in range(4):
+            progress.advance(transients=15)
+
+    text = stream.getvalue()
+    assert "sweep" in text and "4/4" in text and "60 transients" in text
+    assert "derate:" not in text
+
+
+# ----------------------------------------------------------------------------
+# Runner counts
+# ----------------------------------------------------------------------------
+
+def test_runner_counts_decks_from_the_cache(kit, tmp_path, nominal_deck):
+    first = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=2,
+                   progress=Progress(io.StringIO(), terminal=False))
+    first.run(decks(nominal_deck, 1))
+
+    stream = io.StringIO()
+    second = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=2,
+                    progress=Progress(stream, terminal=False))
+    with second.stage("pair"):
+        second.run(decks(nominal_deck, 3))
+
+    assert stream.getvalue().startswith("derate: pair: 3 of 3 decks done, 1 from the cache, 2 transients")

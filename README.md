@@ -96,9 +96,19 @@ It is run at +/-0.5 of the span at the low, middle and high sensitivity points
 of each axis of every arc and compared with the `delvto` sweep, and its worst
 difference is reported but gates nothing.
 
+The length check compares the length axis with a second mechanism. At the
+middle sensitivity point of every arc, the sweep row at zero offset and
+L = 0.12 um (length scale 0.923, from `alter` of `l`) is compared with a run
+of the same deck in which the kit's cell is replaced by a copy whose L values
+are rewritten in the netlist text, with no `alter` at all. The stimulus, time
+step and measurements are the sweep's own, so the two must agree within
+0.1 % on every table. `derate run` exits with 1 when a value misses it.
+
 ## 2 Tools
 
-The kit needs the tools below on the PATH. Python packages come from PyPI.
+The kit needs the tools below on the PATH. Python packages come from PyPI,
+and Dask's distributed scheduler is an optional group (`pip install -e ".[dask]"`),
+which `make setup` installs for its test.
 
 | Tool | Version used | Use |
 |---|---|---|
@@ -107,7 +117,8 @@ The kit needs the tools below on the PATH. Python packages come from PyPI.
 | Yosys | 0.69 | reads the written Liberty |
 | ihp-sg13g2 | 0.3.0, under `$PDK_ROOT` | models, cell netlists, the reference Liberty |
 | signoff | 1.6 | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| Python | 3.11, with numpy and scipy | the kit itself |
+| Python | 3.11, with numpy, scipy and tqdm | the kit itself, progress on standard error |
+| distributed (optional) | 2026.11 | decks on a Dask scheduler (`--scheduler`) |
 
 ## 3 Use
 
@@ -122,13 +133,43 @@ the LUT and coefficient files, a report with the held-out check and
 `derate spread` runs stage 1 alone, `derate run --cells ... --corner tt` takes
 other cells, and `derate heldout --cells ...` runs the held-out check alone
 (`make heldout` on the sample). `--workers N` sets the number of ngspice
-processes (by default the cores that the process may run on). A user who outgrows one machine can
-hand `derate.sweep.Runner` any `concurrent.futures` executor, such as a Dask
-client's. The six-cell library is written by
+processes (by default the cores that the process may run on). The six-cell
+library is written by
 
     derate run --cells sg13g2_inv_8 sg13g2_nand2_1 sg13g2_a21oi_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_a221oi_1
 
-## 4 Outputs
+Every stage that runs decks shows its progress on standard error: decks done
+of the total, decks served from the cache and transients simulated. On a
+terminal this is a tqdm bar. Elsewhere one line is printed as each stage ends,
+as in this excerpt from the log of sample run run-20261220T112732Z-tt-f067f1
+(four cores):
+
+    derate: corner spread: 6 of 6 decks done, 0 from the cache, 126 transients, 0.5 s
+    derate: NLDM grid and tables of sg13g2_inv_8: 634 of 634 decks done, 278 from the cache, 356 transients, 24.3 s
+
+A stage can count decks from the cache in a fresh run, because the grid
+refinement asks again for decks that it has run, and the cache serves them.
+
+## 4 Scale-out
+
+A user who outgrows one machine sends the decks to a Dask scheduler with
+`--scheduler ADDRESS`, before or after the command's name. The scheduler and
+the workers are started with Dask's own commands, one thread each, on any
+machines that reach each other:
+
+    dask scheduler                                        # prints tcp://HOST:8786
+    dask worker tcp://HOST:8786 --nthreads 1 --nworkers 8 # on every machine
+    derate run --scheduler tcp://HOST:8786 --cells ...
+
+Each worker machine needs ngspice on the PATH, the kit at the same `PDK_ROOT`
+path as the submitting machine (the decks name the kit's files by their full
+paths) and this package with its `dask` group installed. The submitting
+process reads the cache, sends only the decks it lacks and writes their
+entries from the returned rows, so the workers need no shared disk. Each
+worker runs ngspice in its own folder under its temporary directory. Any other
+`concurrent.futures` executor can be handed to `derate.sweep.Runner` as well.
+
+## 5 Outputs
 
 A run writes the files below under `build/derate/RUN/`, where RUN is the run
 identifier that also stands in the Liberty header.
@@ -138,13 +179,13 @@ identifier that also stands in the Liberty header.
 | `spread.json` | thresholds, shifts, saturation currents, spans and axes |
 | `lut/CELL_PIN_SIDE_CORNER.csv` | fitted delay and transition at every sensitivity point over 5 offsets and 3 lengths |
 | `fit/CELL_PIN_SIDE_CORNER.csv` | the six coefficients and the RMS residual of each fit |
-| `report.json`, `report.md` | grids, held-out check, gate-source cross-check, transient count and wall time |
+| `report.json`, `report.md` | grids, held-out check, gate-source cross-check, length check, transient count and wall time |
 
 The committed libraries in `lib/` and the short reports in `reports/` come from
 the runs named in their headers. `reports/sample_tt.md` belongs to the sample
 library and `reports/release_tt.md` to the six-cell library.
 
-## 5 Sign-off
+## 6 Sign-off
 
 signoff is the tool that signs the project off, and only a last line of
 SIGNOFF PASS is signed off. `signoff run signoff/derate.toml` judges the
@@ -175,5 +216,10 @@ That arc stands in `signoff/pending` with this error. Nearest its bound of
 all sg13g2_mux2_1 points is cell_rise from S (side !A0&A1): 2.81 ps against
 11.08 ps. The worst gate-source difference is -1.31 %
 (sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF).
+The length check came later than that run. Run run-20261220T113745Z-tt-3a7d9b
+read every other deck of the six cells from that run's cache, simulated the
+39 length decks alone and wrote the same library but for its identifier. All
+156 of its length check entries equal the sweep rows in every printed digit
+(seven significant), and `reports/sample_tt.md` gives the sample's figures.
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
