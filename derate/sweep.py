@@ -318,9 +318,9 @@ class Runner:
         return [rows for rows, _, _ in outcomes]
 
     def _simulate(self, decks, todo, spiceinit, finished):
-        run_root = str(self.run_root.resolve())
         if not todo:
             return
+        run_root = str(self.run_root.resolve())
         if self.scheduler is not None:
             executor, client = dask_executor(self.scheduler)
             try:

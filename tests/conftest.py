@@ -1,10 +1,12 @@
 # ============================================================================
-# conftest.py : shared kit, runner and spread fixtures
+# conftest.py : shared kit, runner, spread and deck fixtures
 # ============================================================================
 
 import pytest
 
-from derate.kit import Kit
+from derate.arcs import arcs_of
+from derate.kit import Kit, corner
+from derate.nldm import arc_deck
 from derate.spread import corner_spread
 from derate.sweep import Runner
 
@@ -28,3 +30,14 @@ def runner(kit, tmp_path):
 def kit_spread(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("kit_spread")
     return corner_spread(kit, make_runner(kit, folder, workers=2))
+
+
+@pytest.fixture(scope="session")
+def nand_arc():
+    arcs = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))
+    return next(arc for arc in arcs if arc.pin == "A")
+
+
+@pytest.fixture
+def nominal_deck(kit, nand_arc):
+    return arc_deck(kit, corner("tt"), nand_arc, 0.1, 0.01, 0.3, [0.0], [1.0])

@@ -10,7 +10,6 @@ import pytest
 from distributed import LocalCluster
 
 from derate import sweep
-from derate.arcs import arcs_of
 from derate.cli import parser
 from derate.kit import corner
 from derate.nldm import arc_deck
@@ -21,13 +20,12 @@ TT = corner("tt")
 
 
 @pytest.fixture(scope="module")
-def sample_decks(kit):
+def sample_decks(kit, nand_arc):
     # Sample decks of sg13g2_nand2_1, one with three offsets.
-    arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
-    return [arc_deck(kit, TT, arc, 0.1, 0.01, 0.3, [0.0], [1.0]),
-            arc_deck(kit, TT, arc, 0.5, 0.05, 0.3, [0.0], [1.0]),
-            arc_deck(kit, TT, arc, 0.1, 0.01, 0.3, [-0.05, 0.0, 0.05], [1.0, 0.95, 1.02]),
-            arc_deck(kit, TT, arc, 1.0, 0.2, 0.3, [0.0], [1.0])]
+    return [arc_deck(kit, TT, nand_arc, 0.1, 0.01, 0.3, [0.0], [1.0]),
+            arc_deck(kit, TT, nand_arc, 0.5, 0.05, 0.3, [0.0], [1.0]),
+            arc_deck(kit, TT, nand_arc, 0.1, 0.01, 0.3, [-0.05, 0.0, 0.05], [1.0, 0.95, 1.02]),
+            arc_deck(kit, TT, nand_arc, 1.0, 0.2, 0.3, [0.0], [1.0])]
 
 
 def runner(kit, folder, **options):

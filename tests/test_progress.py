@@ -16,15 +16,6 @@ def decks(nominal_deck, count):
                  nominal_deck.points, dict(nominal_deck.meta)) for k in range(count)]
 
 
-@pytest.fixture
-def nominal_deck(kit):
-    from derate.arcs import arcs_of
-    from derate.kit import corner
-    from derate.nldm import arc_deck
-    arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
-    return arc_deck(kit, corner("tt"), arc, 0.1, 0.01, 0.3, [0.0], [1.0])
-
-
 # ----------------------------------------------------------------------------
 # Lines without a terminal
 # ----------------------------------------------------------------------------

@@ -18,17 +18,6 @@ from derate.sweep import Deck, DeckError, Runner, cache_key, gear_text, included
 TT = corner("tt")
 
 
-@pytest.fixture(scope="module")
-def nand_arc():
-    arcs = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))
-    return next(arc for arc in arcs if arc.pin == "A")
-
-
-@pytest.fixture
-def nominal_deck(kit, nand_arc):
-    return arc_deck(kit, TT, nand_arc, 0.1, 0.01, 0.3, [0.0], [1.0])
-
-
 def cache_entries(runner):
     return [path for path in runner.cache_dir.rglob("*") if path.is_file()]
 
