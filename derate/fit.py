@@ -1,5 +1,5 @@
 # ============================================================================
-# fit.py : quadratic sensitivity fit and coefficient files
+# fit.py : cubic sensitivity fit and coefficient files
 # ============================================================================
 
 import csv
@@ -14,13 +14,13 @@ from scipy.linalg import lstsq
 from .nldm import TABLES, lookup
 from .sensitivity import COLUMNS, sweep_points, table_reader
 
-TERMS = ("d0", "a1", "a2", "b1", "b2", "c")
+TERMS = ("d0", "a1", "a2", "a3", "b1", "b2", "c")
 LENGTH_POINTS = 3
 OFFSET_TOLERANCE_MV = 1e-6
 LENGTH_TOLERANCE = 1e-9
 COEFFICIENT_COLUMNS = ("transition_ns", "load_pf", "table", "d0_ns", "a1_ns_per_v", "a2_ns_per_v2",
-                       "b1_ns", "b2_ns", "c_ns_per_v", "rms_ns")
-MODEL = "d = d0 + a1 v + a2 v^2 + b1 l + b2 l^2 + c v l"
+                       "a3_ns_per_v3", "b1_ns", "b2_ns", "c_ns_per_v", "rms_ns")
+MODEL = "d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l + b2 l^2 + c v l"
 
 
 class SweepTableError(ValueError):
@@ -28,7 +28,7 @@ class SweepTableError(ValueError):
 
 
 def model_terms(offset_v, length):
-    return np.array([1.0, offset_v, offset_v * offset_v, length, length * length, offset_v * length])
+    return np.array([1.0, offset_v, offset_v ** 2, offset_v ** 3, length, length ** 2, offset_v * length])
 
 
 def point_text(transition, load, offset_mv=None, length_scale=None):
@@ -135,6 +135,7 @@ class PointFit:
     d0: float
     a1: float
     a2: float
+    a3: float
     b1: float
     b2: float
     c: float
@@ -153,7 +154,7 @@ def fit_point(points, name):
 
     solution, _, rank, _ = lstsq(design, values)
     if rank < len(TERMS):
-        raise SweepTableError(f"{name}: {len(points)} sweep points leave the quadratic fit singular")
+        raise SweepTableError(f"{name}: {len(points)} sweep points leave the cubic fit singular")
     residual = values - design @ solution
     return PointFit(*(float(value) for value in solution), rms=float(np.sqrt(np.mean(residual ** 2))))
 
@@ -246,8 +247,8 @@ def write_coefficients(path, arc, corner, run_id, fit):
         stream.write(f"# corner: {corner.name} ({corner.section}, {corner.vdd:g} V, {corner.temp:g} C)\n")
         stream.write(f"# run: {run_id}\n")
         stream.write(f"# model: {MODEL}, v threshold offset V, l length scale minus 1\n")
-        stream.write("# units: transition ns, load pF, d0 ns, a1 ns/V, a2 ns/V^2, b1 ns, b2 ns, "
-                     "c ns/V, rms ns\n")
+        stream.write("# units: transition ns, load pF, d0 ns, a1 ns/V, a2 ns/V^2, a3 ns/V^3, b1 ns, "
+                     "b2 ns, c ns/V, rms ns\n")
         stream.write("# rms: residual of each least-squares fit over its 15 sweep points\n")
         stream.write("# interpolation: bilinear on linear transition and load axes, no extrapolation\n")
         writer = csv.writer(stream)

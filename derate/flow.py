@@ -2,14 +2,26 @@
 # flow.py : characterisation stages shared by the commands
 # ============================================================================
 
+import hashlib
+import json
+import os
+import time
 from dataclasses import dataclass
+from datetime import datetime, timezone
 
+from . import __version__
 from .arcs import arcs_of, cell_map
 from .fit import fit_arc, fitted_rows, write_coefficients
 from .heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
                       heldout_rows, length_decks, length_rows, length_summary, summary)
 from .nldm import geometric_grid, nominal_cell, refine_grid, sensitivity_axis
+from .liberty import write_liberty
+from .report import report_markdown, study_markdown
 from .sensitivity import lut_rows, sensitivity_decks, write_lut
+from .spread import corner_spread, write_spread
+from .stepstudy import study, write_study
+
+SAMPLE_CELLS = ("sg13g2_inv_8", "sg13g2_nand2_1")
 
 
 @dataclass
@@ -65,6 +77,15 @@ def sweep(kit, condition, results, runner, spread, liberty_text):
     return sweeps
 
 
+def tables_kept(sweeps, misses):
+    """Sweeps of the arcs whose fits meet the held-out bound, and the keys of the others.
+
+    An arc whose fit misses a held-out point stays out of every written sensitivity table.
+    """
+    missed = sorted({row["arc"] for row in misses})
+    return [item for item in sweeps if item.arc.key not in missed], missed
+
+
 def write_tables(sweeps, folder, condition, run_id, spread):
     files = []
     for item in sweeps:
@@ -111,4 +132,89 @@ def length_check(kit, condition, sweeps, runner, spread):
         rows += length_rows(item.arc, item.rows, decks, raw, condition.vdd)
     result = length_summary(rows)
     result["decks"] = sum(len(batch) for batch in batches)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Whole runs
+# ----------------------------------------------------------------------------
+
+def run_identifier(cells, corner_name, kind=""):
+    stamp = datetime.now(timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+    digest = hashlib.sha256(f"{corner_name}:{','.join(cells)}".encode()).hexdigest()[:6]
+    return f"run-{stamp}-{corner_name}-{kind}{digest}"
+
+
+def library_name(cells, corner_name):
+    if tuple(cells) == SAMPLE_CELLS:
+        return f"sg13g2_derate_sample_{corner_name}"
+    return f"sg13g2_derate_{corner_name}"
+
+
+def spread_stage(kit, runner, corner_lib=None):
+    with runner.stage("corner spread"):
+        return corner_spread(kit, runner, corner_lib)
+
+
+def characterisation_run(kit, condition, cells, runner, out, library_dir):
+    """Spread, NLDM, Liberty, sweep and fit, the direct checks, tables and report of one run."""
+    started = time.time()
+    run_id = run_identifier(cells, condition.name)
+    folder = out / run_id
+    liberty_text = kit.liberty(condition.name).read_text()
+
+    spread = spread_stage(kit, runner)
+    write_spread(spread, folder / "spread.json")
+
+    results, grids = characterise(kit, condition, cells, runner, liberty_text)
+    library = library_name(cells, condition.name)
+    liberty_path = write_liberty(library_dir / f"{library}.lib", library, condition, results, run_id)
+    print(f"derate: {liberty_path} written, sensitivity sweep of {len(cells)} cells follows", flush=True)
+
+    sweeps = sweep(kit, condition, results, runner, spread, liberty_text)
+    held = heldout(kit, condition, sweeps, runner, spread)
+    crosschecked = crosscheck(kit, condition, sweeps, runner, spread)
+    lengths = length_check(kit, condition, sweeps, runner, spread)
+
+    kept, missed = tables_kept(sweeps, held["misses"])
+    table_files = write_tables(kept, folder, condition, run_id, spread)
+
+    report = {
+        "run": run_id, "generator": f"snowdrift-derate {__version__}", "corner": condition.name,
+        "cells": list(cells), "liberty": str(liberty_path), "tables": table_files, "tables_withheld": missed,
+        "grids": grids, "arcs": len(sweeps),
+        "lut_rows": {"rows": sum(len(item.rows) for item in sweeps),
+                     "extrapolated": sum(row["extrapolated"] for item in sweeps for row in item.rows)},
+        "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
+        "heldout": held, "crosscheck": crosschecked, "length_check": lengths,
+        "transients_simulated": runner.transients, "decks_simulated": runner.simulated,
+        "decks_from_cache": runner.cached, "decks_gear": runner.gear, "stages": runner.progress.finished,
+        "workers": runner.workers, "cores": len(os.sched_getaffinity(0)),
+        "wall_time_s": round(time.time() - started, 1),
+        "threshold_span_mv": spread["threshold_span_v"] * 1e3, "length_span": spread["length_span"],
+        "not_built": "LVF and stages 5 to 7 (field fit, synthesis, derates) are listed in signoff/pending",
+    }
+    (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
+    (folder / "report.md").write_text(report_markdown(report))
+    return report
+
+
+def heldout_run(kit, condition, cells, runner):
+    """The held-out check alone, with the stages that it needs."""
+    liberty_text = kit.liberty(condition.name).read_text()
+    spread = spread_stage(kit, runner)
+    results, _ = characterise(kit, condition, cells, runner, liberty_text)
+    return heldout(kit, condition, sweep(kit, condition, results, runner, spread, liberty_text), runner, spread)
+
+
+def step_study_run(kit, condition, cells, out, workers=None):
+    """The step study of every arc of the cells, with its rows, report and judgement."""
+    started = time.time()
+    run_id = run_identifier(cells, condition.name, kind="step-")
+    folder = out / run_id
+    result = study(kit, condition, kit.liberty(condition.name).read_text(), cells, folder / "run", workers)
+    result.update(run=run_id, generator=f"snowdrift-derate {__version__}", corner=condition.name,
+                  cells=list(cells), folder=str(folder), wall_time_s=round(time.time() - started, 1))
+    write_study(folder / "step_study.csv", result["rows"], run_id)
+    (folder / "step_study.md").write_text(study_markdown(result))
     return result

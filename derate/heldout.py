@@ -5,7 +5,7 @@
 import math
 
 from .direct import device_subckt, direct_deck, direct_values
-from .nldm import TABLES, arc_deck, arc_values, middle_index
+from .nldm import TABLES, arc_deck, arc_values, middle_index, sensitivity_axis
 
 HELDOUT_FACTORS  = (-0.75, 0.75)
 HELDOUT_LENGTH   = 0.96
@@ -13,6 +13,8 @@ LIMIT_PCT        = 5.0
 LIMIT_PS         = 2.0
 CROSSCHECK_STEP  = 0.5
 LENGTH_LIMIT_PCT = 0.1
+FRAME_PLACE      = "frame or quadrant centre"
+CENTRE_PLACE     = "last-interval cell centre"
 
 
 class HeldoutError(Exception):
@@ -31,8 +33,32 @@ def heldout_grid(transitions, loads):
         for j in range(2):
             centre_t = math.sqrt(frame_t[i] * frame_t[i + 1])
             centre_c = math.sqrt(frame_c[j] * frame_c[j + 1])
-            points.append((float(f"{centre_t:.6g}"), float(f"{centre_c:.6g}")))
+            points.append((_rounded(centre_t), _rounded(centre_c)))
     return points
+
+
+def last_interval_centres(transitions, loads):
+    """Linear centre of every sensitivity cell in the last transition and in the last load interval."""
+    last_t, last_c = len(transitions) - 2, len(loads) - 2
+    cells = [(last_t, j) for j in range(len(loads) - 1)]
+    cells += [(i, last_c) for i in range(len(transitions) - 1) if i != last_t]
+    return [(_rounded(0.5 * (transitions[i] + transitions[i + 1])), _rounded(0.5 * (loads[j] + loads[j + 1])))
+            for i, j in cells]
+
+
+def heldout_places(cell):
+    """Held-out places of a characterised cell, each with the kind of place it is."""
+    places = [(FRAME_PLACE, t, c) for t, c in heldout_grid(cell.transitions, cell.loads)]
+    taken = {(t, c) for _, t, c in places}
+    for t, c in last_interval_centres(sensitivity_axis(cell.transitions), sensitivity_axis(cell.loads)):
+        if (t, c) not in taken:
+            places.append((CENTRE_PLACE, t, c))
+            taken.add((t, c))
+    return places
+
+
+def _rounded(value):
+    return float(f"{value:.6g}")
 
 
 def heldout_shifts(spread):
@@ -45,12 +71,15 @@ def heldout_decks(kit, condition, arc, cell, spread, corner_lib=None):
     """For each point, a nominal deck and one deck for each held-out length."""
     offsets, lengths = heldout_shifts(spread)
     decks = []
-    for t, c in heldout_grid(cell.transitions, cell.loads):
-        decks.append(direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c,
-                                 cell.loads[-1], [0.0], "device", 1.0, corner_lib))
-        decks += [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c,
+    for place, t, c in heldout_places(cell):
+        group = [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c,
+                             cell.loads[-1], [0.0], "device", 1.0, corner_lib)]
+        group += [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c,
                               cell.loads[-1], offsets, "device", length, corner_lib)
                   for length in lengths]
+        for deck in group:
+            deck.meta["place"] = place
+        decks += group
     return decks
 
 
@@ -83,7 +112,8 @@ def heldout_rows(arc, kind, fit, decks, results, vdd, reference_length_um):
                 direct = values[name]
                 error = abs(predicted - direct) * 1e3
                 rows.append({
-                    "arc": arc.key, "kind": kind, "table": name, "transition_ns": t, "load_pf": c,
+                    "arc": arc.key, "kind": kind, "place": deck.meta["place"], "table": name,
+                    "transition_ns": t, "load_pf": c,
                     "offset_mv": offset * 1e3, "length_scale": length,
                     "extrapolated": int(reference_length_um * length < reference_length_um - 1e-9),
                     "direct_ns": direct, "predicted_ns": predicted, "error_ps": error,
@@ -108,9 +138,13 @@ def summary(rows):
     for row in rows:
         groups.setdefault((row["kind"], row["table"]), []).append(row)
     worst_rows = [worst(group) for _, group in sorted(groups.items())]
+    places = {}
+    for row in rows:
+        places.setdefault(row["place"], []).append(row)
+    by_place = [dict(worst(group), points=len(group)) for _, group in sorted(places.items())]
     misses = [row for row in rows if row["error_ps"] > row["allowed_ps"]]
     return {"points": len(rows), "extrapolated": sum(row["extrapolated"] for row in rows),
-            "worst": worst_rows, "misses": misses}
+            "worst": worst_rows, "worst_by_place": by_place, "misses": misses}
 
 
 def failure_line(result):

@@ -15,7 +15,8 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 SETTLE_TOLERANCE = 0.02
 MIN_STEP_PS = 0.2
-MAX_STEP_PS = 2.0
+EDGE_CAP_LOW_PS = 2.0
+EDGE_CAP_HIGH_PS = 10.0
 OUTPUT_EDGE_PS = 1500.0
 ARC_FIELDS = ("k", "dv", "ls", "delay_first", "delay_second", "slew_first", "slew_second",
               "settle_first", "settle_second")
@@ -85,17 +86,26 @@ class Window:
         return " ".join(f"{time:.6g}p {level:.6g}" for time, level in points)
 
 
-def window(transition_ns, load_pf, load_max_pf):
+def window(transition_ns, load_pf, load_max_pf, step_ps=None):
     # The largest step is a hundredth of the slower of the input ramp and a rough output
-    # edge, held between 0.2 ps and 2 ps. Against 0.1 ps steps delays and slews moved by
-    # under 0.03 ps, where 10 ps steps moved them by 0.64 ps.
+    # edge, held at least 0.2 ps. It is also held to a hundredth of the output edge, kept
+    # between 2 ps and 10 ps, because a slow ramp into a light load would otherwise set a
+    # 10 ps step for an output edge of about 60 ps and move its slew by 0.5 ps.
     # The output settles in 0.5 ns plus 16 ns at the largest load. 8 ns left the
     # series pull-up of sg13g2_a221oi_1 at 97.9 % of the supply at 0.3 pF.
     ramp = transition_ns * 1000.0 / (SLEW_HIGH - SLEW_LOW)
     share = load_pf / load_max_pf
     settle = 500.0 + 16000.0 * share
-    step = min(MAX_STEP_PS, max(MIN_STEP_PS, max(ramp, OUTPUT_EDGE_PS * share) / 100.0))
-    return Window(ramp, ramp + settle, step)
+    if step_ps is None:
+        step_ps = step_rule(ramp, OUTPUT_EDGE_PS * share)
+    return Window(ramp, ramp + settle, step_ps)
+
+
+def step_rule(ramp_ps, edge_ps):
+    """Largest transient step for an input ramp and a rough output edge, both in ps."""
+    step = max(MIN_STEP_PS, max(ramp_ps, edge_ps) / 100.0)
+    cap = min(EDGE_CAP_HIGH_PS, max(EDGE_CAP_LOW_PS, edge_ps / 100.0))
+    return min(step, cap)
 
 
 # ----------------------------------------------------------------------------
@@ -149,10 +159,11 @@ def _edges(sense):
 
 
 def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, scales, corner_lib=None,
-             netlist=None):
-    """One arc deck; netlist, where given, stands in the deck for the include of the kit's cells."""
+             netlist=None, step_ps=None):
+    """One arc deck; netlist, where given, stands in the deck for the include of the kit's cells,
+    and step_ps, where given, for the step rule."""
     subckt = kit.subckt(arc.cell)
-    timing = window(transition_ns, load_pf, load_max_pf)
+    timing = window(transition_ns, load_pf, load_max_pf, step_ps)
     first, second = _edges(arc.sense)
     vdd = corner.vdd
 

@@ -22,6 +22,7 @@ class Progress:
         self.terminal = self.stream.isatty() if terminal is None else terminal
         self.name = None
         self.bar = None
+        self.finished = []
 
     @contextmanager
     def stage(self, name):
@@ -35,6 +36,9 @@ class Progress:
         try:
             yield
         finally:
+            self.finished.append({"stage": name, "decks": self.done, "cached": self.cached,
+                                  "transients": self.transients,
+                                  "seconds": round(time.monotonic() - started, 1)})
             if self.bar is not None:
                 self.bar.close()
                 self.bar = None

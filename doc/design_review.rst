@@ -201,3 +201,58 @@ that covers each.
      - At depth 1 the stage positions divide zero by zero.
      - Mean correlation 1 at N = 1.
      - Not built (step 5).
+
+4 Cases of the fourth round
+---------------------------
+
+The fourth round revised the plan after step 2 landed. The table below keeps
+its cases in the project's terms, with the part that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 1
+     - A table built at the chain's one operating point covers about
+       1.2 sigma of the threshold term of a slow-edge instance, because the
+       relative sensitivity of sg13g2_nand2_1 grows from 3.1 % at the chain's
+       45 ps edge to 7.6 % at 0.462 ns and 1 fF.
+     - The writer reads each instance's slew and load from OpenSTA and scales
+       k sigma by the ratio of the arc's relative sigma there to the chain's,
+       floored at 1.
+     - Not built (step 5).
+   * - 2
+     - An inverting chain alternates edges, so a single table's fixed point
+       gives a relative sensitivity 10 % to 24 % low on sg13g2_a221oi_1 (C1).
+     - The steady state of a negative-unate chain is the fixed point of the
+       two-stage map, and its stages alternate cell_rise and cell_fall.
+     - Not built (step 5).
+   * - 3
+     - The sg13g2_inv_8 chain settles at 17.2 ps and 13.1 ps, below the
+       18.6 ps smallest index.
+     - The steady state is found before the sweep, and the transition axes
+       gain that point, simulated and flagged.
+     - Not built (step 5).
+   * - 4
+     - A path count that keeps the worst paths drops the short local ones and
+       leaves an instance 49 % of its margin.
+     - Smallest depth from one linear pass, paths through each instance
+       counted there, and D = 0 for an instance with more paths than were
+       enumerated.
+     - Not built (step 5).
+   * - 5
+     - A 10 ps step cap moves the rise_transition of sg13g2_mux2_1 (S) by
+       0.55 ps at 2.507 ns and 1 fF against a 0.1 ps step.
+     - The step is also held to a hundredth of the rough output edge, kept
+       between 2 ps and 10 ps, and a study compares the rule with a 0.1 ps
+       step at every cell's grid corners, middle and slow, light edge
+       midpoints within 0.1 ps or 0.1 %.
+     - Built, in ``derate/nldm.py``. Covered by step study
+       run-20261220T144645Z-tt-step-3a7d9b (``reports/step_study_tt.md``),
+       whose worst slew moved 0.081 ps at the slow, light corner of
+       sg13g2_mux2_1 (S), and by a test that reads the committed study rows
+       and holds them to the bound and to the rule's steps.

@@ -2,7 +2,7 @@
 # test_cli.py : command line failures
 # ============================================================================
 
-from derate.cli import gear_sentence, main
+from derate.cli import main
 
 
 def test_report_without_its_json_fails(tmp_path, capsys):
@@ -13,10 +13,3 @@ def test_report_without_its_json_fails(tmp_path, capsys):
 def test_heldout_of_an_unknown_cell_fails(tmp_path, capsys):
     assert main(["--cache", str(tmp_path), "heldout", "--cells", "sg13g2_nocell_1"]) == 1
     assert "sg13g2_nocell_1" in capsys.readouterr().err
-
-
-def test_report_names_every_deck_run_with_gear():
-    assert gear_sentence([]) == "Every deck ran under the trapezoidal rule."
-    sentence = gear_sentence(["deck-a", "deck-b"])
-    assert sentence.startswith("2 deck(s) stopped with 'Timestep too small'")
-    assert sentence.endswith("with Gear integration: deck-a, deck-b.")

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_fit.py : quadratic sensitivity fit, interpolation and files
+# test_fit.py : cubic sensitivity fit, interpolation and files
 # ============================================================================
 
 import math
@@ -23,7 +23,7 @@ SPREAD = {"threshold_span_v": 0.0755, "length_span": 0.0268,
 TRANSITIONS = (0.1, 0.5, 2.5)
 LOADS       = (0.002, 0.02, 0.3)
 SHAPE       = (len(TRANSITIONS), len(LOADS))
-BASE        = np.array([0.05, 0.4, -2.0, 0.3, 1.5, -0.8])
+BASE        = np.array([0.05, 0.4, -2.0, 30.0, 0.3, 1.5, -0.8])
 ARC         = SimpleNamespace(cell="sg13g2_nand2_1", pin="A", output="Y", side_label="B=1",
                               sense="negative_unate")
 CORNER      = SimpleNamespace(name="tt", section="mos_tt", vdd=1.2, temp=25.0)
@@ -35,13 +35,14 @@ KNOWN = {name: np.array([[BASE * (1 + 0.25 * i + 0.1 * j + 0.05 * k) for j in ra
 D0 = np.array([[0.020, 0.050, 0.400],
                [0.060, 0.090, 0.470],
                [0.300, 0.345, 0.800]])
-CORNERS = np.stack([D0 * (1 + term) - 0.01 * term * np.arange(9).reshape(3, 3) for term in range(6)], axis=-1)
+CORNERS = np.stack([D0 * (1 + term) - 0.01 * term * np.arange(9).reshape(3, 3) for term in range(7)], axis=-1)
 
 
 def model(coefficients, offset_v, length_scale):
-    d0, a1, a2, b1, b2, c = coefficients
+    d0, a1, a2, a3, b1, b2, c = coefficients
     length = length_scale - 1
-    return d0 + a1 * offset_v + a2 * offset_v ** 2 + b1 * length + b2 * length ** 2 + c * offset_v * length
+    return (d0 + a1 * offset_v + a2 * offset_v ** 2 + a3 * offset_v ** 3 + b1 * length + b2 * length ** 2
+            + c * offset_v * length)
 
 
 def sweep_rows(coefficients):
@@ -87,20 +88,56 @@ def test_fitted_rows_reproduce_sweep():
         fitted_rows(fit_arc(rows, SPREAD, SHAPE), {key: SPREAD[key] for key in ("threshold_span_v", "length_axis")})
 
 
-def test_worked_slope_and_rms():
+def test_worked_odd_step():
     # 10 ps at +span and -10 ps at -span, zero between, the same at every length
     span = SPREAD["threshold_span_v"]
     points = [{"offset_mv": offset * 1e3, "length_scale": scale, "cell_rise_ns": 0.01 * round(offset / span)}
               for offset, scale in sweep_points(SPREAD)]
     result = fit_point(points, "cell_rise")
 
-    # slope sum(v d) / sum(v^2) = 2 (0.01 span) / (2.5 span^2) = 0.10596 ns/V
-    assert result.a1 == pytest.approx(0.008 / span, rel=1e-9)
-    assert result.a1 == pytest.approx(0.10596, rel=1e-4)
-
-    # residual 2 ps (-1, 2, 0, -2, 1) at each length, mean square 3 * 10 * 4e-6 / 15
-    assert result.rms == pytest.approx(0.002 * math.sqrt(2), rel=1e-9)
+    # a1 s/2 + a3 s^3/8 = 0 and a1 s + a3 s^3 = 0.01, so a1 = -0.01 / (3 s) and a3 = 0.04 / (3 s^3)
+    assert result.a1 == pytest.approx(-0.01 / (3 * span), rel=1e-9)
+    assert result.a1 == pytest.approx(-0.044150, rel=1e-4)
+    assert result.a3 == pytest.approx(0.04 / (3 * span ** 3), rel=1e-9)
+    assert result.rms == pytest.approx(0.0, abs=1e-12)
     assert [result.d0, result.a2, result.b1, result.b2, result.c] == pytest.approx([0] * 5, abs=1e-12)
+
+
+def test_worked_even_bump_and_rms():
+    # 2 ps at +/-span/2 and zero elsewhere, the same at every length
+    span = SPREAD["threshold_span_v"]
+    points = [{"offset_mv": offset * 1e3, "length_scale": scale,
+               "cell_fall_ns": 0.002 * (abs(round(2 * offset / span)) == 1)}
+              for offset, scale in sweep_points(SPREAD)]
+    result = fit_point(points, "cell_fall")
+
+    # d0 + a2 v^2 over u = (v/s)^2 of 0, 1/4, 1/4, 1, 1: intercept 48/35 ps, slope -8/7 ps,
+    # residuals -48/35, 32/35 (twice) and -8/35 (twice) ps, mean square 128/175 ps^2
+    assert result.d0 == pytest.approx(0.001 * 48 / 35, rel=1e-9)
+    assert result.a2 == pytest.approx(-0.001 * 8 / 7 / span ** 2, rel=1e-9)
+    assert result.rms == pytest.approx(0.001 * math.sqrt(128 / 175), rel=1e-9)
+    assert [result.a1, result.a3, result.b1, result.b2, result.c] == pytest.approx([0] * 5, abs=1e-9)
+
+
+def test_pure_cubic_is_followed_where_a_quadratic_is_not():
+    span = SPREAD["threshold_span_v"]
+    a3 = 25.0
+    points = [{"offset_mv": offset * 1e3, "length_scale": scale, "cell_rise_ns": a3 * offset ** 3}
+              for offset, scale in sweep_points(SPREAD)]
+    result = fit_point(points, "cell_rise")
+    assert result.a3 == pytest.approx(a3, rel=1e-9)
+    assert result.rms == pytest.approx(0.0, abs=1e-12)
+
+    # the quadratic's own least squares on the same points, without the cubic column
+    offsets = np.array([offset for offset, _ in sweep_points(SPREAD)])
+    lengths = np.array([scale for _, scale in sweep_points(SPREAD)]) - 1.0
+    design = np.column_stack([offsets ** 0, offsets, offsets ** 2, lengths, lengths ** 2, offsets * lengths])
+    values = a3 * offsets ** 3
+    quadratic = np.linalg.lstsq(design, values, rcond=None)[0]
+    residual = values - design @ quadratic
+    # the slope takes the odd part: a1 = a3 sum(v^4) / sum(v^2) = a3 s^2 (17/8) / (5/2) = 0.85 a3 s^2
+    assert quadratic[1] == pytest.approx(0.85 * a3 * span ** 2, rel=1e-9)
+    assert np.sqrt(np.mean(residual ** 2)) > 1e-6
 
 
 # ----------------------------------------------------------------------------
@@ -126,7 +163,7 @@ def test_interpolation_worked_value():
 
 def test_shift_across_sign_change_of_d0():
     # relative slopes of +4/V and -4/V would average to zero
-    table = np.zeros((3, 3, 6))
+    table = np.zeros((3, 3, 7))
     table[0, :, 0] = 0.05
     table[1:, :, 0] = -0.05
     table[..., 1] = 0.2
@@ -202,7 +239,7 @@ def test_coefficient_file_round_trip(tmp_path):
     fit = fit_arc(sweep_rows(KNOWN), SPREAD, SHAPE)
     path = write_coefficients(tmp_path / "coefficients.csv", ARC, CORNER, "run-1", fit)
     text = path.read_text()
-    assert "# cell: sg13g2_nand2_1" in text and "# model: d = d0 + a1 v + a2 v^2" in text
+    assert "# cell: sg13g2_nand2_1" in text and "# model: d = d0 + a1 v + a2 v^2 + a3 v^3" in text
 
     back = read_coefficients(path)
     assert back.transitions == TRANSITIONS and back.loads == LOADS
@@ -232,12 +269,13 @@ def test_bad_coefficient_file_raises(tmp_path, edit, message):
 
 
 # ----------------------------------------------------------------------------
-# Listed miss
+# The arc whose curvature changes sign
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="open:arc:sg13g2_a221oi_1/C1->Y/A1&!A2&B1&!B2 in signoff/pending: "
-                   "cell_fall bends the other way below -38 mV at the slowest ramp into 1 fF")
-def test_a221oi_c1_quadratic_follows_its_own_sweep(kit, runner, kit_spread):
+def test_a221oi_c1_cubic_follows_its_own_sweep(kit, runner, kit_spread):
+    # cell_fall bends the other way below -38 mV at the slowest ramp into 1 fF, where the
+    # quadratic missed the held-out bound by 6.09 ps against 5.70 ps from these two decks and
+    # the cubic leaves 3.84 ps, with a slope at zero of 1,012 ps/V
     tt = corner("tt")
     arc = next(arc for arc in arcs_of("sg13g2_a221oi_1", "Y", "!(A1*A2+B1*B2+C1)",
                                       ("A1", "A2", "B1", "B2", "C1"))

@@ -9,8 +9,9 @@ import pytest
 
 from derate import heldout
 from derate.arcs import arcs_of
-from derate.heldout import (HeldoutError, allowed_ps, crosscheck_rows, failure_line, heldout_grid,
-                            heldout_rows, heldout_shifts, summary, worst)
+from derate.heldout import (CENTRE_PLACE, FRAME_PLACE, HeldoutError, allowed_ps, crosscheck_rows,
+                            failure_line, heldout_grid, heldout_places, heldout_rows, heldout_shifts,
+                            last_interval_centres, summary, worst)
 from derate.kit import corner
 from derate.nldm import TABLES
 
@@ -18,8 +19,8 @@ ARC = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
 SPREAD = {"threshold_span_v": 0.08, "length_span": 0.03, "reference_length_um": 0.13}
 
 
-def row(direct_ns, error_ps, kind="negative_unate", table="cell_rise", arc="x"):
-    return {"arc": arc, "kind": kind, "table": table, "transition_ns": 0.2, "load_pf": 0.01,
+def row(direct_ns, error_ps, kind="negative_unate", table="cell_rise", arc="x", place=FRAME_PLACE):
+    return {"arc": arc, "kind": kind, "place": place, "table": table, "transition_ns": 0.2, "load_pf": 0.01,
             "offset_mv": 60.0, "length_scale": 0.96, "extrapolated": 1, "direct_ns": direct_ns,
             "predicted_ns": direct_ns + error_ps * 1e-3, "error_ps": error_ps,
             "error_pct": 100 * error_ps / (direct_ns * 1e3), "allowed_ps": allowed_ps(direct_ns)}
@@ -69,6 +70,15 @@ def test_summary_keeps_each_kind_and_table():
     assert result["points"] == 4 and result["extrapolated"] == 4
 
 
+def test_summary_names_the_worst_of_each_kind_of_place_in_either_order():
+    frame_row = row(0.020, 1.5, arc="frame", place=FRAME_PLACE)
+    centre_low = row(0.200, 6.0, arc="centre-low", place=CENTRE_PLACE)
+    centre_high = row(0.020, 1.9, arc="centre-high", place=CENTRE_PLACE)
+    for rows in ([frame_row, centre_low, centre_high], [centre_high, centre_low, frame_row]):
+        picked = {item["place"]: (item["arc"], item["points"]) for item in summary(rows)["worst_by_place"]}
+        assert picked == {FRAME_PLACE: ("frame", 1), CENTRE_PLACE: ("centre-high", 2)}
+
+
 def test_empty_or_non_finite_rows_fail():
     with pytest.raises(HeldoutError, match="no held-out rows"):
         worst([])
@@ -93,6 +103,26 @@ def test_grid_is_the_frame_and_its_quadrant_centres():
                           (0.632456, 0.00316228), (0.632456, 0.0316228)]
 
 
+def test_last_interval_centres_are_linear_and_counted_once():
+    transitions = [0.02, 0.2, 0.6, 2.0]
+    loads = [0.001, 0.01, 0.1]
+    centres = last_interval_centres(transitions, loads)
+
+    # last transition interval (0.6 to 2.0) in both load intervals, then the last load
+    # interval (0.01 to 0.1) in the other two transition intervals
+    assert centres == [(1.3, 0.0055), (1.3, 0.055), (0.11, 0.055), (0.4, 0.055)]
+
+
+def test_places_join_the_frame_and_the_last_interval_centres():
+    # NLDM axes of 5 and 4 points give sensitivity axes (0.02, 0.2, 2.0) and (0.001, 0.01, 0.1)
+    cell = SimpleNamespace(transitions=[0.02, 0.05, 0.2, 0.6, 2.0], loads=[0.001, 0.003, 0.01, 0.1])
+    places = heldout_places(cell)
+
+    assert [place for place, _, _ in places] == [FRAME_PLACE] * 13 + [CENTRE_PLACE] * 3
+    assert [(t, c) for _, t, c in places[13:]] == [(1.1, 0.0055), (1.1, 0.055), (0.11, 0.055)]
+    assert len({(t, c) for _, t, c in places}) == len(places)
+
+
 def test_shifts_lie_between_the_swept_points():
     offsets, lengths = heldout_shifts(SPREAD)
     assert offsets == pytest.approx([-0.06, 0.06])
@@ -110,8 +140,9 @@ class LinearFit:
 
 
 def direct_runs(nominal_ns, shifted_ns):
-    nominal = SimpleNamespace(meta={"transition": 0.15, "load": 0.025}, name="nominal")
-    shifted = SimpleNamespace(meta={"transition": 0.15, "load": 0.025}, name="shifted")
+    meta = {"transition": 0.15, "load": 0.025, "place": CENTRE_PLACE}
+    nominal = SimpleNamespace(meta=meta, name="nominal")
+    shifted = SimpleNamespace(meta=meta, name="shifted")
     values = {"nominal": [{"offset_v": 0.0, "length_scale": 1.0, **{name: nominal_ns for name in TABLES}}],
               "shifted": [{"offset_v": 0.06, "length_scale": 0.96, **{name: shifted_ns for name in TABLES}}]}
     return [nominal, shifted], lambda deck, raw, vdd: values[deck.name]
@@ -129,6 +160,7 @@ def test_prediction_is_direct_nominal_plus_fitted_shift(monkeypatch):
     assert rows[0]["error_ps"] == pytest.approx(4.5)
     assert rows[0]["allowed_ps"] == pytest.approx(8.5)
     assert rows[0]["extrapolated"] == 1
+    assert rows[0]["place"] == CENTRE_PLACE
 
 
 def test_shifted_run_without_its_nominal_raises(monkeypatch):

@@ -121,10 +121,11 @@ def mux2_arc():
 
 
 def test_stalled_deck_runs_again_with_gear(kit, tmp_path, mux2_arc):
-    # The kit's threshold span as the decks print it; under the trapezoidal rule this deck
-    # stops at the end of its falling ramp, and 2.8 uV less lets it finish.
-    stalled = arc_deck(kit, TT, mux2_arc, 2.5074, 0.3, 0.3, [0.0755328], [1.0])
-    neighbour = arc_deck(kit, TT, mux2_arc, 2.5074, 0.3, 0.3, [0.07553], [1.0])
+    # The kit's threshold span as the decks print it; under the trapezoidal rule and a 2 ps
+    # step this deck stops at the end of its falling ramp, and 2.8 uV less lets it finish.
+    # The step rule gives this point 10 ps, under which it finishes, so the step is set here.
+    stalled = arc_deck(kit, TT, mux2_arc, 2.5074, 0.3, 0.3, [0.0755328], [1.0], step_ps=2.0)
+    neighbour = arc_deck(kit, TT, mux2_arc, 2.5074, 0.3, 0.3, [0.07553], [1.0], step_ps=2.0)
     first = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
     rows = first.run([stalled, neighbour])
 

@@ -1,0 +1,203 @@
+# ============================================================================
+# stepstudy.py : transient step rule against a 0.1 ps step
+# ============================================================================
+
+import concurrent.futures
+import csv
+import math
+import os
+import time
+from pathlib import Path
+
+from .arcs import arcs_of, cell_map
+from .progress import Progress
+from .nldm import TABLES, arc_deck, arc_values, geometric_grid, middle_index, window
+from .sensitivity import table_reader
+from .sweep import simulate
+
+FINE_STEP_PS    = 0.1
+STUDY_LIMIT_PS  = 0.1
+STUDY_LIMIT_PCT = 0.1
+DELAY_TABLES    = ("cell_rise", "cell_fall")
+SLEW_TABLES     = ("rise_transition", "fall_transition")
+STUDY_COLUMNS   = ("arc", "place", "transition_ns", "load_pf", "table", "step_ps", "rule_ns", "fine_ns")
+
+
+class StudyError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Places
+# ----------------------------------------------------------------------------
+
+def study_places(transition_range, load_range):
+    """Four grid corners, the middle, and the midpoints of the two grid edges at the slow, light corner."""
+    transitions, loads = geometric_grid(*transition_range), geometric_grid(*load_range)
+    low_t, high_t, low_c, high_c = transitions[0], transitions[-1], loads[0], loads[-1]
+
+    def midpoint(low, high):
+        return float(f"{0.5 * (low + high):.6g}")
+
+    return [
+        ("corner", low_t, low_c), ("corner", low_t, high_c),
+        ("corner", high_t, low_c), ("corner", high_t, high_c),
+        ("middle", transitions[middle_index(transitions)], loads[middle_index(loads)]),
+        ("slow light edge", high_t, midpoint(loads[0], loads[1])),
+        ("slow light edge", midpoint(transitions[-2], transitions[-1]), low_c),
+    ]
+
+
+def study_decks(kit, condition, liberty_text, cells):
+    """Pairs of nominal decks, the step rule's and the fine step's, at every place of every arc."""
+    pairs = []
+    for cell in cells:
+        mapping = cell_map(liberty_text, cell)
+        load_max = mapping.load_range[1]
+        for arc in arcs_of(mapping.name, mapping.output, mapping.function, mapping.inputs):
+            for place, t, c in study_places(mapping.transition_range, mapping.load_range):
+                rule = arc_deck(kit, condition, arc, t, c, load_max, [0.0], [1.0])
+                fine = arc_deck(kit, condition, arc, t, c, load_max, [0.0], [1.0], step_ps=FINE_STEP_PS)
+                fine.name += f"-step{FINE_STEP_PS:g}"
+                rule.meta.update(place=place, step_ps=window(t, c, load_max).step_ps)
+                fine.meta.update(place=place, step_ps=FINE_STEP_PS)
+                pairs.append((rule, fine))
+    return pairs
+
+
+# ----------------------------------------------------------------------------
+# Timed runs
+# ----------------------------------------------------------------------------
+
+def timed_simulate(deck, spiceinit, run_root):
+    started = time.perf_counter()
+    rows, _ = simulate(deck, spiceinit, run_root)
+    return rows, time.perf_counter() - started
+
+
+def run_timed(decks, spiceinit, run_root, workers, progress):
+    """Rows and wall seconds of every deck, each deck one ngspice process on one thread."""
+    results = [None] * len(decks)
+    with progress.stage("step study"):
+        progress.add(len(decks))
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+            futures = {pool.submit(timed_simulate, deck, spiceinit, str(Path(run_root).resolve())): index
+                       for index, deck in enumerate(decks)}
+            for future in concurrent.futures.as_completed(futures):
+                results[futures[future]] = future.result()
+                progress.advance(transients=decks[futures[future]].points)
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Rows and judgement
+# ----------------------------------------------------------------------------
+
+def study_rows(pairs, results, vdd):
+    rows = []
+    for (rule, fine), (rule_raw, fine_raw) in zip(pairs, zip(results[0::2], results[1::2])):
+        (rule_values,), (fine_values,) = arc_values(rule, rule_raw, vdd), arc_values(fine, fine_raw, vdd)
+        for name in TABLES:
+            rows.append({"arc": rule.meta["arc"].key, "place": rule.meta["place"],
+                         "transition_ns": rule.meta["transition"], "load_pf": rule.meta["load"],
+                         "table": name, "step_ps": rule.meta["step_ps"],
+                         "rule_ns": rule_values[name], "fine_ns": fine_values[name]})
+    return rows
+
+
+def allowed_ps(fine_ns):
+    return max(STUDY_LIMIT_PS, STUDY_LIMIT_PCT / 100.0 * abs(fine_ns) * 1e3)
+
+
+def check_rows(rows):
+    """Refuses an empty study, a garbled row, a repeated entry and a place without all four tables."""
+    if not rows:
+        raise StudyError("step study has no rows")
+    tables = {}
+    for number, row in enumerate(rows, start=1):
+        if not isinstance(row, dict) or set(row) != set(STUDY_COLUMNS):
+            raise StudyError(f"step study row {number} is garbled: {row!r}")
+        for key in ("transition_ns", "load_pf", "step_ps", "rule_ns", "fine_ns"):
+            value = row[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise StudyError(f"step study row {number}: {key} {value!r} is not a finite number")
+        if row["table"] not in TABLES:
+            raise StudyError(f"step study row {number}: unknown table {row['table']!r}")
+        place = (row["arc"], row["place"], row["transition_ns"], row["load_pf"])
+        seen = tables.setdefault(place, set())
+        if row["table"] in seen:
+            raise StudyError(f"step study row {number} repeats {row['table']} of {row['arc']} "
+                             f"at {row['transition_ns']:g} ns, {row['load_pf']:g} pF")
+        seen.add(row["table"])
+    for (arc, _, transition, load), seen in tables.items():
+        missing = [name for name in TABLES if name not in seen]
+        if missing:
+            raise StudyError(f"step study lacks {', '.join(missing)} of {arc} at {transition:g} ns, {load:g} pF")
+
+
+def judge(rows):
+    """Worst delay and slew change, by change over its bound, and every miss."""
+    check_rows(rows)
+    judged = [dict(row, change_ps=abs(row["rule_ns"] - row["fine_ns"]) * 1e3,
+                   allowed_ps=allowed_ps(row["fine_ns"])) for row in rows]
+
+    def worst(names):
+        group = [row for row in judged if row["table"] in names]
+        return max(group, key=lambda row: row["change_ps"] / row["allowed_ps"]) if group else None
+
+    misses = [row for row in judged if row["change_ps"] > row["allowed_ps"]]
+    return {"points": len(judged), "worst_delay": worst(DELAY_TABLES), "worst_slew": worst(SLEW_TABLES),
+            "misses": misses}
+
+
+# ----------------------------------------------------------------------------
+# Study file
+# ----------------------------------------------------------------------------
+
+def write_study(path, rows, run_id):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        stream.write("# transient step study, generated by snowdrift-derate (derate.stepstudy)\n")
+        stream.write(f"# run: {run_id}\n")
+        stream.write(f"# units: ns, pF, ps; rule_ns from the step rule, fine_ns from a {FINE_STEP_PS:g} ps step\n")
+        writer = csv.DictWriter(stream, fieldnames=STUDY_COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.10g}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
+    return path
+
+
+def read_study(path):
+    try:
+        reader = table_reader(path, STUDY_COLUMNS, "step study")
+    except ValueError as error:
+        raise StudyError(str(error)) from None
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        if None in row or None in row.values():
+            raise StudyError(f"step study {path}: row {number} does not have {len(STUDY_COLUMNS)} fields")
+        try:
+            for key in ("transition_ns", "load_pf", "step_ps", "rule_ns", "fine_ns"):
+                row[key] = float(row[key])
+        except ValueError:
+            raise StudyError(f"step study {path}: unreadable row {number}") from None
+        rows.append(row)
+    return rows
+
+
+def study(kit, condition, liberty_text, cells, run_root, workers=None, progress=None):
+    """Rows, judgement and summed single-thread wall times of the step rule and the fine step."""
+    pairs = study_decks(kit, condition, liberty_text, cells)
+    decks = [deck for pair in pairs for deck in pair]
+    workers = workers or len(os.sched_getaffinity(0)) or 1
+    timed = run_timed(decks, kit.spiceinit(), run_root, workers, progress or Progress())
+    rows = study_rows(pairs, [rows for rows, _ in timed], condition.vdd)
+    result = judge(rows)
+    result["rows"] = rows
+    result["rule_s"] = sum(seconds for _, seconds in timed[0::2])
+    result["fine_s"] = sum(seconds for _, seconds in timed[1::2])
+    result["decks"] = len(decks)
+    result["workers"] = workers
+    return result

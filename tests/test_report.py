@@ -1,0 +1,63 @@
+# ============================================================================
+# test_report.py : report text of runs and studies
+# ============================================================================
+
+from types import SimpleNamespace
+
+from derate.flow import tables_kept
+from derate.heldout import CENTRE_PLACE, FRAME_PLACE, failure_line, summary
+from derate.report import gear_sentence, report_markdown
+
+
+def test_report_names_every_deck_run_with_gear():
+    assert gear_sentence([]) == "Every deck ran under the trapezoidal rule."
+    sentence = gear_sentence(["deck-a", "deck-b"])
+    assert sentence.startswith("2 deck(s) stopped with 'Timestep too small'")
+    assert sentence.endswith("with Gear integration: deck-a, deck-b.")
+
+
+# ----------------------------------------------------------------------------
+# Held-out section and withheld tables
+# ----------------------------------------------------------------------------
+
+def heldout_row(arc, place, error_ps):
+    return {"arc": arc, "kind": "negative_unate", "place": place, "table": "cell_fall", "transition_ns": 2.5,
+            "load_pf": 0.001, "offset_mv": -56.65, "length_scale": 1.0134, "extrapolated": 0,
+            "direct_ns": 0.114, "predicted_ns": 0.114 + error_ps * 1e-3, "error_ps": error_ps,
+            "error_pct": 100 * error_ps / 114, "allowed_ps": 5.7}
+
+
+def run_report(rows):
+    result = summary(rows)
+    result.update(failure=failure_line(result), decks=3)
+    return {"run": "run-x", "generator": "snowdrift-derate test", "cells": ["sg13g2_a221oi_1"], "arcs": 2,
+            "corner": "tt", "transients_simulated": 10, "decks_simulated": 4, "decks_from_cache": 0,
+            "wall_time_s": 1.0, "workers": 2, "cores": 2, "threshold_span_mv": 75.5, "length_span": 0.0268,
+            "lut_rows": {"rows": 30, "extrapolated": 10}, "decks_gear": [], "grids": {},
+            "stages": [{"stage": "held-out check", "decks": 3, "cached": 0, "transients": 5, "seconds": 1.5}],
+            "heldout": result, "tables_withheld": sorted({row["arc"] for row in result["misses"]}),
+            "crosscheck": {"points": 0, "worst_value": GATE, "worst_slope": GATE}, "not_built": "nothing"}
+
+
+GATE = {"arc": "a", "table": "cell_rise", "transition_ns": 1.0, "load_pf": 0.01, "sweep_ns_per_v": 0.3,
+        "gate_source_ns_per_v": 0.3, "slope_difference_pct": 0.0, "value_difference_pct": 0.0}
+
+
+def test_heldout_section_names_the_kind_of_place_and_the_withheld_arcs():
+    text = report_markdown(run_report([heldout_row("c1", CENTRE_PLACE, 6.1), heldout_row("a1", FRAME_PLACE, 1.0)]))
+    assert "| negative_unate | cell_fall | 6.100 |" in text and f"| c1 | {CENTRE_PLACE} | 2.5 |" in text
+    assert f"| {FRAME_PLACE} | 1 | 1.000 |" in text and f"| {CENTRE_PLACE} | 1 | 6.100 |" in text
+    assert "The LUT and coefficient files of c1 are not written" in text
+    assert "| held-out check | 3 | 0 | 5 | 1.5 |" in text
+    assert "with 2 ngspice workers on 2 cores" in text
+
+    passed = report_markdown(run_report([heldout_row("a1", FRAME_PLACE, 1.0)]))
+    assert "every held-out point lies within its bound" in passed and "are not written" not in passed
+
+
+def test_tables_are_kept_only_for_arcs_within_the_bound():
+    sweeps = [SimpleNamespace(arc=SimpleNamespace(key=key)) for key in ("a", "b", "c")]
+    misses = [{"arc": "c"}, {"arc": "a"}, {"arc": "c"}]
+    kept, missed = tables_kept(sweeps, misses)
+    assert [item.arc.key for item in kept] == ["b"] and missed == ["a", "c"]
+    assert tables_kept(sweeps, []) == (sweeps, [])

@@ -1,0 +1,200 @@
+# ============================================================================
+# test_stepstudy.py : step rule, study places, bound, worst pick and study files
+# ============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from derate.arcs import cell_map
+from derate.kit import corner
+from derate.nldm import TABLES, step_rule, window
+from derate.progress import Progress
+from derate.report import study_failure, study_markdown
+from derate.stepstudy import (FINE_STEP_PS, StudyError, judge, read_study, run_timed, study_decks,
+                              study_places, study_rows, write_study)
+
+
+def rows_at(place_values, arc="x", place="corner", transition=0.2, load=0.01, step=2.0):
+    return [{"arc": arc, "place": place, "transition_ns": transition, "load_pf": load, "table": name,
+             "step_ps": step, "rule_ns": rule, "fine_ns": fine}
+            for name, (rule, fine) in zip(TABLES, place_values)]
+
+
+def steady(fine_ns=0.05):
+    return [(fine_ns, fine_ns)] * 4
+
+
+# ----------------------------------------------------------------------------
+# Step rule
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ramp_ps, edge_ps, step_ps", [
+    (31.0, 0.5, 0.31),       # fast and light: the ramp's hundredth
+    (10.0, 0.5, 0.2),        # below the floor
+    (4179.0, 5.0, 2.0),      # slow and light: the edge cap's lower hold
+    (4179.0, 450.0, 4.5),    # the edge's hundredth
+    (4179.0, 1500.0, 10.0),  # slow and heavy: the edge cap's upper hold
+    (31.0, 1500.0, 10.0),    # fast into the largest load
+    (31.0, 600.0, 6.0),
+])
+def test_step_rule(ramp_ps, edge_ps, step_ps):
+    assert step_rule(ramp_ps, edge_ps) == pytest.approx(step_ps)
+
+
+def test_window_takes_the_edge_from_the_load_share():
+    # 2.5074 ns is a 4179 ps ramp; 0.1 of the largest load is a 150 ps edge
+    assert window(2.5074, 0.03, 0.3).step_ps == pytest.approx(2.0)
+    assert window(2.5074, 0.3, 0.3).step_ps == pytest.approx(10.0)
+    assert window(2.5074, 0.3, 0.3, step_ps=FINE_STEP_PS).step_ps == FINE_STEP_PS
+
+
+# ----------------------------------------------------------------------------
+# Places and decks
+# ----------------------------------------------------------------------------
+
+def test_places_are_the_corners_the_middle_and_the_slow_light_edges():
+    places = study_places((0.01, 1.28), (0.001, 0.128))
+    # 8 geometric points by a factor of 2: 0.01 ... 0.64, 1.28 and 0.001 ... 0.064, 0.128;
+    # the middle is the upper of the two points nearest the geometric centre
+    assert places == [("corner", 0.01, 0.001), ("corner", 0.01, 0.128), ("corner", 1.28, 0.001),
+                      ("corner", 1.28, 0.128), ("middle", 0.16, 0.016),
+                      ("slow light edge", 1.28, 0.0015), ("slow light edge", 0.96, 0.001)]
+
+
+def test_decks_pair_the_rule_with_the_fine_step(kit):
+    tt = corner("tt")
+    pairs = study_decks(kit, tt, kit.liberty("tt").read_text(), ["sg13g2_nand2_1"])
+    # nand2_1 has two arcs, each at seven places
+    assert len(pairs) == 14
+    rule, fine = pairs[3]
+    assert rule.meta["place"] == fine.meta["place"] == "corner"
+    assert fine.meta["step_ps"] == FINE_STEP_PS and rule.meta["step_ps"] == pytest.approx(10.0)
+    assert f"tran {FINE_STEP_PS:g}p" in fine.text and "tran 10p" in rule.text
+    assert fine.name == rule.name + f"-step{FINE_STEP_PS:g}"
+
+
+def test_study_of_one_place_runs_both_decks(kit, tmp_path):
+    tt = corner("tt")
+    pairs = study_decks(kit, tt, kit.liberty("tt").read_text(), ["sg13g2_inv_8"])[:1]
+    timed = run_timed([deck for pair in pairs for deck in pair], kit.spiceinit(), tmp_path, 2, Progress())
+    rows = study_rows(pairs, [rows for rows, _ in timed], tt.vdd)
+
+    assert [row["table"] for row in rows] == list(TABLES)
+    assert all(seconds > 0 for _, seconds in timed)
+    # the fast, light corner: 18.6 ps ramp, a 0.31 ps step against 0.1 ps
+    result = judge(rows)
+    assert result["misses"] == []
+    assert result["worst_slew"]["change_ps"] < 0.1
+
+
+# ----------------------------------------------------------------------------
+# Bound and worst pick
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fine_ns, change_ps, misses", [
+    (0.050, 0.099, 0),    # 0.1 % of 50 ps is 0.05 ps, so 0.1 ps is the bound
+    (0.050, 0.101, 1),
+    (0.500, 0.499, 0),    # 0.1 % of 500 ps is 0.5 ps
+    (0.500, 0.501, 1),
+    (0.500, -0.501, 1),
+])
+def test_bound_is_a_tenth_of_a_picosecond_or_a_tenth_of_a_percent(fine_ns, change_ps, misses):
+    values = [(fine_ns + change_ps * 1e-3, fine_ns)] + [(fine_ns, fine_ns)] * 3
+    result = judge(rows_at(values))
+    assert len(result["misses"]) == misses
+    assert (study_failure(dict(result, points=4)) is None) == (misses == 0)
+
+
+def test_worst_is_nearest_its_bound_in_either_order():
+    # 0.09 ps on 50 ps is 0.9 bounds; 0.3 ps on 500 ps is 0.6 bounds though larger in ps
+    near = rows_at([(0.05009, 0.05), (0.05, 0.05), (0.05, 0.05), (0.06009, 0.06)], arc="near")
+    far = rows_at([(0.5003, 0.5), (0.5, 0.5), (0.5, 0.5), (0.6003, 0.6)], arc="far")
+    for rows in (near + far, far + near):
+        result = judge(rows)
+        assert result["worst_delay"]["arc"] == "near" and result["worst_delay"]["table"] == "cell_rise"
+        assert result["worst_slew"]["arc"] == "near" and result["worst_slew"]["table"] == "fall_transition"
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled rows
+# ----------------------------------------------------------------------------
+
+def edited(key, value):
+    rows = rows_at(steady())
+    rows[1][key] = value
+    return rows
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "step study has no rows"),
+    (rows_at(steady())[:3], "step study lacks fall_transition of x at 0.2 ns, 0.01 pF"),
+    (rows_at(steady()) + rows_at(steady())[:1], "step study row 5 repeats cell_rise of x"),
+    (edited("fine_ns", math.nan), "step study row 2: fine_ns nan is not a finite number"),
+    (edited("rule_ns", "0.05 ns"), "step study row 2: rule_ns '0.05 ns' is not a finite number"),
+    (edited("table", "cell_rize"), "step study row 2: unknown table 'cell_rize'"),
+    ([{key: value for key, value in row.items() if key != "step_ps"} for row in rows_at(steady())],
+     "step study row 1 is garbled"),
+])
+def test_bad_study_rows_fail(rows, message):
+    with pytest.raises(StudyError, match=re.escape(message)):
+        judge(rows)
+
+
+def test_study_file_round_trip_and_garbled_lines(tmp_path):
+    path = write_study(tmp_path / "study.csv", rows_at(steady(0.0123456789)), "run-1")
+    back = read_study(path)
+    assert back == rows_at(steady(0.0123456789))
+    assert judge(back)["misses"] == []
+
+    lines = path.read_text().splitlines()
+    header = next(number for number, line in enumerate(lines) if not line.startswith("#"))
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(lines[:header + 2] + [lines[header + 2].rsplit(",", 1)[0]]) + "\n")
+    with pytest.raises(StudyError, match="row 3 does not have 8 fields"):
+        read_study(short)
+    words = tmp_path / "words.csv"
+    words.write_text("\n".join(lines[:header + 1] + [lines[header + 1].replace("2,", "two,", 1)]) + "\n")
+    with pytest.raises(StudyError, match="unreadable row 2"):
+        read_study(words)
+    with pytest.raises(StudyError, match="not found"):
+        read_study(tmp_path / "absent.csv")
+
+
+def test_report_gives_both_worst_entries_and_the_time_ratio():
+    result = judge(rows_at([(0.05005, 0.05), (0.05, 0.05), (0.05, 0.05), (0.05002, 0.05)]))
+    result.update(run="run-x", generator="snowdrift-derate test", corner="tt", cells=["sg13g2_inv_8"],
+                  decks=2, workers=1, rule_s=2.0, fine_s=30.0, wall_time_s=33.0)
+    text = study_markdown(result)
+    assert text.startswith("# Transient step study, run run-x")
+    assert "| delay | x | corner | 0.2 | 0.01 | cell_rise |" in text
+    assert "| slew | x | corner | 0.2 | 0.01 | fall_transition |" in text
+    assert "a ratio of 15.0" in text
+    assert "Result: every entry lies within its bound." in text
+
+
+# ----------------------------------------------------------------------------
+# The committed study
+# ----------------------------------------------------------------------------
+
+STUDY = Path(__file__).parent.parent / "reports" / "step_study_tt.csv"
+
+
+def test_committed_study_holds_the_bound_at_the_rule_of_today(kit):
+    rows = read_study(STUDY)
+    result = judge(rows)
+    assert result["misses"] == []
+
+    # a changed rule cannot ride on the study of an earlier one
+    liberty = kit.liberty("tt").read_text()
+    load_max = {}
+    for row in rows:
+        cell = row["arc"].split("/")[0]
+        if cell not in load_max:
+            load_max[cell] = cell_map(liberty, cell).load_range[1]
+        assert row["step_ps"] == pytest.approx(window(row["transition_ns"], row["load_pf"],
+                                                      load_max[cell]).step_ps, rel=1e-9), row
+    assert len({row["arc"] for row in rows}) == 39
+    assert {row["place"] for row in rows} == {"corner", "middle", "slow light edge"}

@@ -21,6 +21,11 @@ The stages built so far are listed in the table below.
 | 3 | NLDM, sensitivity fit and held-out check | `derate/nldm.py`, `derate/sensitivity.py`, `derate/fit.py`, `derate/heldout.py`, `derate/direct.py` | LUT and coefficient CSV files, held-out and gate-source report |
 | 4 | Liberty writer | `derate/liberty.py` | `lib/sg13g2_derate_tt.lib`, `lib/sg13g2_derate_sample_tt.lib` |
 
+The flow of a run is in `derate/flow.py`, its report text in `derate/report.py`,
+and `derate/cli.py` parses the command line and dispatches. The transient step
+rule of the decks is kept by a study of its own, `derate/stepstudy.py`, whose
+report is `reports/step_study_tt.md`.
+
 The threshold span is the largest threshold shift from tt over the ss, ff, sf
 and fs sections of `cornerMOSlv.lib`, found on reference devices (NMOS W 0.74 um,
 PMOS W 1.12 um, L 0.13 um) at |VDS| = 50 mV and 100 nA W/L. The length span is
@@ -34,7 +39,26 @@ rail-to-rail ramp whose 20 % to 80 % time equals the transition index, the
 output carries a capacitor, and the side inputs sit at the side state's levels.
 Offsets are swept inside one ngspice session by `alter` of `delvto` and `l` on
 every transistor instance, and a deck of the nominal point alone runs the kit's
-netlist without any `alter`. Every deck sets a current tolerance (`abstol`) of
+netlist without any `alter`.
+
+The largest transient step of a deck is a hundredth of the slower of the input
+ramp and a rough output edge (1.5 ns times the load over the cell's largest
+load), held at least 0.2 ps and at most a hundredth of that edge held between
+2 ps and 10 ps. Heavy loads get 10 ps, and slow ramps into light loads 2 ps,
+because their output edges are fast. Step study
+run-20261220T144645Z-tt-step-3a7d9b (`reports/step_study_tt.md`) compares the
+rule with a 0.1 ps step at every arc's four index corners, middle and slow,
+light edge midpoints. No delay or slew may move by more than 0.1 ps or 0.1 %,
+whichever is larger, and none did in its 1,092 entries. The worst delay moved
+0.570 ps against a bound of 0.676 ps (sg13g2_a21oi_1 B1, cell_fall at 18.6 ps
+and 0.3 pF), and the worst slew 0.081 ps against 0.1 ps (sg13g2_mux2_1 S,
+rise_transition at 2.5074 ns and 1 fF). The 0.1 ps step took 24.3 times as
+long, summed over decks of one thread each. The test
+`test_committed_study_holds_the_bound_at_the_rule_of_today` reads the committed
+rows, holds them to the bound and checks that each row's step is the step that
+the rule gives today.
+
+Every deck sets a current tolerance (`abstol`) of
 0.1 nA, because the default 1 pA stalled the supply branch of sg13g2_mux2_1 and
 sg13g2_xor2_1 at the end of the slowest ramp into the largest load. A deck
 that lacks a measurement because its transient stopped with 'Timestep too
@@ -63,9 +87,14 @@ and compared with bilinear interpolation, and intervals are split where the
 error exceeds 2.5 % or 1 ps, for at most three rounds.
 
 At each sensitivity point, delay and transition are fitted by least squares
-(scipy) over the 15 swept points as d = d0 + a1 v + a2 v^2 + b1 l + b2 l^2 +
-c v l, where v is the threshold offset in volts and l the length scale minus 1.
-The coefficients are absolute, never divided by d0, and they are interpolated
+(scipy) over the 15 swept points as d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l +
+b2 l^2 + c v l, where v is the threshold offset in volts and l the length scale
+minus 1, which leaves 8 degrees of freedom. The cubic term is there because the
+curvature of a delay in v can change sign inside the span. On sg13g2_a221oi_1
+(C1, side A1&!A2&B1&!B2) at 2.5074 ns and 1 fF a quadratic missed the held-out
+bound by 6.11 ps against 5.70 ps in run run-20261220T083353Z-tt-3a7d9b, and the
+test `test_a221oi_c1_cubic_follows_its_own_sweep` finds 3.84 ps with the cubic
+at the same held-out point, from `alter` runs alone. The coefficients are absolute, never divided by d0, and they are interpolated
 bilinearly on linear transition and load axes. The sensitivity points are every
 other point of the refined NLDM grid in each axis, and its last. The
 architecture's 3 x 3 points (low, middle and high) are too coarse: the
@@ -78,9 +107,13 @@ LUT is the fitted model evaluated on the threshold and length grid.
 
 The held-out check compares the fitted shift with direct ngspice runs at
 threshold offsets of +/-0.75 of the span and length scales of 0.96 and
-1 + span/2, which the fit never saw. They lie at the low, middle and high
-points of each NLDM axis and at the geometric centres of the four quadrants
-that these points span, 13 places and 52 points for each arc. The direct decks
+1 + span/2, which the fit never saw. They lie at two kinds of place. The first
+kind is the low, middle and high points of each NLDM axis and the geometric
+centres of the four quadrants that these points span (13 places). The second
+kind is the linear centre of every sensitivity cell in the last transition
+interval and in the last load interval, where the shifts are largest and
+bilinear interpolation of the coefficients errs most. Each place has four
+points (two offsets at two lengths) and four tables. The direct decks
 come from `derate/direct.py`, which shares nothing with the `alter` path: every
 transistor's L is scaled in a copy of the cell netlist, and the kit's device
 wrapper is copied with its fixed `delvto=0` made a parameter. The prediction is
@@ -132,7 +165,10 @@ the LUT and coefficient files, a report with the held-out check and
 
 `derate spread` runs stage 1 alone, `derate run --cells ... --corner tt` takes
 other cells, and `derate heldout --cells ...` runs the held-out check alone
-(`make heldout` on the sample). `--workers N` sets the number of ngspice
+(`make heldout` on the sample). `derate step-study` compares the step rule with
+a 0.1 ps step on every arc of the six cells and exits with 1 when an entry
+misses its bound. It took 876 s with six workers, most of it in the 0.1 ps
+decks of the heaviest loads. `--workers N` sets the number of ngspice
 processes (by default the cores that the process may run on). The six-cell
 library is written by
 
