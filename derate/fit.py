@@ -12,7 +12,7 @@ import numpy as np
 from scipy.linalg import lstsq
 
 from .nldm import TABLES, lookup
-from .sensitivity import COLUMNS, sweep_points, table_reader
+from .sensitivity import COLUMNS, MODEL, sweep_points, table_reader
 
 TERMS = ("d0", "a1", "a2", "a3", "b1", "b2", "c")
 LENGTH_POINTS = 3
@@ -20,7 +20,6 @@ OFFSET_TOLERANCE_MV = 1e-6
 LENGTH_TOLERANCE = 1e-9
 COEFFICIENT_COLUMNS = ("transition_ns", "load_pf", "table", "d0_ns", "a1_ns_per_v", "a2_ns_per_v2",
                        "a3_ns_per_v3", "b1_ns", "b2_ns", "c_ns_per_v", "rms_ns")
-MODEL = "d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l + b2 l^2 + c v l"
 
 
 class SweepTableError(ValueError):

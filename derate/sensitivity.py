@@ -10,6 +10,7 @@ from pathlib import Path
 from .nldm import TABLES, arc_deck, arc_values, sensitivity_axis
 
 THRESHOLD_FACTORS = (-1.0, -0.5, 0.0, 0.5, 1.0)
+MODEL = "d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l + b2 l^2 + c v l"
 COLUMNS = ("transition_ns", "load_pf", "offset_mv", "length_scale", "length_um", "extrapolated",
            "cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns")
 
@@ -53,6 +54,7 @@ def write_lut(path, arc, corner, run_id, rows, spread):
         stream.write(f"# arc: {arc.pin} -> {arc.output}, side state {arc.side_label}, {arc.sense}\n")
         stream.write(f"# corner: {corner.name} ({corner.section}, {corner.vdd:g} V, {corner.temp:g} C)\n")
         stream.write(f"# run: {run_id}\n")
+        stream.write(f"# model: {MODEL}, v threshold offset V, l length scale minus 1\n")
         stream.write("# units: transition ns, load pF, threshold offset mV, length scale 1 "
                      "(L over 0.13 um), length um, delays and transitions ns\n")
         stream.write(f"# extrapolated: 1 where L is below 0.13 um, the kit model's lowest length "

@@ -16,7 +16,7 @@ from derate.fit import (SensitivityFit, SweepTableError, check_sweep, fit_arc, f
 from derate.heldout import allowed_ps, heldout_shifts
 from derate.kit import corner
 from derate.nldm import TABLES, arc_deck, arc_values
-from derate.sensitivity import COLUMNS, sweep_points
+from derate.sensitivity import COLUMNS, read_lut, sweep_points, write_lut
 
 SPREAD = {"threshold_span_v": 0.0755, "length_span": 0.0268,
           "length_axis": [0.923077, 1.0, 1.0268], "reference_length_um": 0.13}
@@ -246,6 +246,17 @@ def test_coefficient_file_round_trip(tmp_path):
     for name in TABLES:
         np.testing.assert_allclose(back.coefficients[name], fit.coefficients[name], rtol=1e-9, atol=1e-15)
         np.testing.assert_allclose(back.rms[name], fit.rms[name], rtol=1e-9, atol=1e-15)
+
+
+def test_lut_file_carries_the_cubic_model(tmp_path):
+    rows = fitted_rows(fit_arc(sweep_rows(KNOWN), SPREAD, SHAPE), SPREAD)
+    path = write_lut(tmp_path / "lut.csv", ARC, CORNER, "run-1", rows, SPREAD)
+    assert "# model: d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l + b2 l^2 + c v l" in path.read_text()
+
+    back = read_lut(path)
+    assert len(back) == 135
+    for written, read in zip(rows, back):
+        assert read == pytest.approx(written, rel=1e-7, abs=1e-12)
 
 
 def test_missing_coefficient_file_raises(tmp_path):

@@ -66,10 +66,14 @@ small' is run again whole, every point of it, with Gear integration
 (`method=gear` on its `.option` line); a deck that still lacks one is an error.
 A stall after the last measurement point loses nothing, so those rows stand.
 The run report names every deck that ran with Gear.
-In run run-20261220T083353Z-tt-3a7d9b one sweep deck of sg13g2_mux2_1 (A0 at
-2.5074 ns and 0.3 pF) needed it: under the trapezoidal rule it stops at
-+75.53 mV. The test `test_stalled_deck_runs_again_with_gear` holds its Gear
-values within 0.1 % of a trapezoidal run 2.8 uV lower. Results are cached under the SHA-256 of the deck text,
+In run run-20261220T083353Z-tt-3a7d9b, under the earlier 2 ps step, one sweep
+deck of sg13g2_mux2_1 (A0 at 2.5074 ns and 0.3 pF) needed it: under the
+trapezoidal rule it stops at +75.53 mV. The step rule gives that deck 10 ps,
+under which it finishes, and no deck of release run
+run-20261220T150344Z-tt-3a7d9b needed Gear. The test
+`test_stalled_deck_runs_again_with_gear` sets the 2 ps step on that deck and
+holds its Gear values within 0.1 % of a trapezoidal run 2.8 uV lower.
+Results are cached under the SHA-256 of the deck text,
 the ngspice version, the kit's `versions.txt` and the model and netlist files
 the deck reads. A failed run, a missing measurement or an output that has not
 settled raises an error naming the deck, and nothing is cached for it.
@@ -177,11 +181,11 @@ library is written by
 Every stage that runs decks shows its progress on standard error: decks done
 of the total, decks served from the cache and transients simulated. On a
 terminal this is a tqdm bar. Elsewhere one line is printed as each stage ends,
-as in this excerpt from the log of sample run run-20261220T112732Z-tt-f067f1
-(four cores):
+as in this excerpt from the log of sample run run-20261220T162240Z-tt-f067f1
+(eight cores):
 
-    derate: corner spread: 6 of 6 decks done, 0 from the cache, 126 transients, 0.5 s
-    derate: NLDM grid and tables of sg13g2_inv_8: 634 of 634 decks done, 278 from the cache, 356 transients, 24.3 s
+    derate: corner spread: 6 of 6 decks done, 0 from the cache, 126 transients, 0.6 s
+    derate: NLDM grid and tables of sg13g2_inv_8: 634 of 634 decks done, 278 from the cache, 356 transients, 14.2 s
 
 A stage can count decks from the cache in a fresh run, because the grid
 refinement asks again for decks that it has run, and the cache serves them.
@@ -214,7 +218,7 @@ identifier that also stands in the Liberty header.
 |---|---|
 | `spread.json` | thresholds, shifts, saturation currents, spans and axes |
 | `lut/CELL_PIN_SIDE_CORNER.csv` | fitted delay and transition at every sensitivity point over 5 offsets and 3 lengths |
-| `fit/CELL_PIN_SIDE_CORNER.csv` | the six coefficients and the RMS residual of each fit |
+| `fit/CELL_PIN_SIDE_CORNER.csv` | the seven coefficients and the RMS residual of each fit |
 | `report.json`, `report.md` | grids, held-out check, gate-source cross-check, length check, transient count and wall time |
 
 The committed libraries in `lib/` and the short reports in `reports/` come from
@@ -233,29 +237,39 @@ The `nmos_only` fault applies `tests/faults/nmos_only.patch` (threshold offset
 on NMOS only in the sweep engine) to a copy and must make `make heldout` fail.
 
 The committed six-cell library, `reports/release_tt.md` and every figure below
-come from run run-20261220T083353Z-tt-3a7d9b, whose NLDM, sweep, held-out and
-gate-source stages all finished. Its library is the same, but for the run
-identifier, as the one that an earlier run wrote from the same decks.
-signoff 1.6c judged that library as given in the table below.
+come from release run run-20261220T150344Z-tt-3a7d9b, which started from an
+empty cache with the cubic model, the held-out places of both kinds and the
+step rule. It simulated 48,384 transients in 4,612.5 s with eight ngspice
+workers on eight cores, against 46,140 transients in 5,969 s for
+run-20261220T083353Z-tt-3a7d9b under the 2 ps step. That is 0.76 core-seconds
+a transient against 1.03. The arc decks of the NLDM, sweep, spread and length
+stages took 0.48 core-seconds a transient (42,942 transients in 2,574 s), and
+the direct decks of the held-out and gate-source checks, whose step is still
+held to 1 ps, took 2.99 (5,442 transients in 2,031 s). The aim of 0.4 is not
+met, and stands in `signoff/pending`. signoff 1.6c judged the library as given
+in the table below, in a run in this work tree before the commit. Its `rebuilt`
+check found no entry of the committed sample library that differs from the one
+that the sample run wrote, and its faults check caught `nmos_only` in 426 s.
 
 | Check | Result |
 |---|---|
 | logic | 6 of 6 cells |
 | liberty | 22 of 24 items; the two open items are the ss and ff corners |
 | arcs | 416 of 416 items, on and between grid points |
-| reference | median error 3.53 % against the kit's typ_1p20V_25C tables |
+| reference | median error 3.53 % of 31,976 entries against the kit's typ_1p20V_25C tables |
 
-Of the run's 8,112 held-out points, 4,056 lie below L = 0.13 um, and one
-misses the bound: cell_fall of sg13g2_a221oi_1 from C1 (side A1&!A2&B1&!B2)
-at 2.5074 ns, 0.001 pF and -56.65 mV, by 6.11 ps (5.36 %) against 5.70 ps.
-That arc stands in `signoff/pending` with this error. Nearest its bound of
-all sg13g2_mux2_1 points is cell_rise from S (side !A0&A1): 2.81 ps against
-11.08 ps. The worst gate-source difference is -1.31 %
-(sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF).
-The length check came later than that run. Run run-20261220T113745Z-tt-3a7d9b
-read every other deck of the six cells from that run's cache, simulated the
-39 length decks alone and wrote the same library but for its identifier. All
-156 of its length check entries equal the sweep rows in every printed digit
-(seven significant), and `reports/sample_tt.md` gives the sample's figures.
+All 15,168 held-out points of the run lie within their bounds, 7,584 of them
+below L = 0.13 um. Of these, 8,112 lie at the frame and quadrant centres and
+7,056 at the centres of the last-interval sensitivity cells. The point nearest
+its bound is cell_fall of sg13g2_a221oi_1 from C1 (side A1&!A2&B1&!B2) at
+2.5074 ns, 0.001 pF and -56.65 mV, by 3.86 ps (3.39 %) against 5.70 ps, the
+point that the quadratic model missed by 6.11 ps. At the last-interval centres
+the nearest is sg13g2_inv_8 cell_rise at 2.19166 ns and 5.12 fF, 0.94 ps
+against 2.00 ps. No arc is left out of the written sensitivity tables. The
+worst gate-source difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns
+and 0.001 pF), and all 156 length check entries equal the sweep rows in every
+printed digit (seven significant). `reports/sample_tt.md` gives the figures of
+sample run run-20261220T162240Z-tt-f067f1, whose library is committed as
+`lib/sg13g2_derate_sample_tt.lib`.
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
