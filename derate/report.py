@@ -25,6 +25,9 @@ def gear_sentence(names):
 
 
 def report_markdown(report):
+    if "worst_by_place" not in report["heldout"]:
+        raise ValueError(f"report.json of {report['run']} predates the held-out places of two kinds, "
+                         f"so its report is written by the release that ran it")
     lines = [
         f"# Characterisation, run {report['run']}",
         "",
@@ -113,23 +116,16 @@ def report_markdown(report):
                      f"{row['load_pf']:g} | {row['sweep_ns_per_v'] * 1e3:.3f} | "
                      f"{row['gate_source_ns_per_v'] * 1e3:.3f} | {row['slope_difference_pct']:+.3f} | "
                      f"{row['value_difference_pct']:+.3f} |")
-    if "length_check" in report:
-        lines += length_section(report["length_check"])
-    else:
-        lines += ["", "## 5 Length check", "", "This run predates the length check, which it did not run."]
+    lines += length_section(report["length_check"])
     lines += ["", f"Not built in this run: {report['not_built']}.", ""]
     return "\n".join(lines)
 
 
 def cores_clause(report):
-    if "workers" not in report:
-        return ""
     return f" with {report['workers']} ngspice workers on {report['cores']} cores"
 
 
 def stage_table(report):
-    if not report.get("stages"):
-        return []
     lines = ["", "The table below gives the decks and transients of each stage.", "",
              "| Stage | Decks | From the cache | Transients | Wall time (s) |", "|---|---|---|---|---|"]
     for stage in report["stages"]:

@@ -180,6 +180,9 @@ that covers each.
      - Built. The held-out check also showed that three points an axis are
        too coarse even on linear axes (README, section 1), so the
        sensitivity points are every other point of the refined NLDM grid.
+       Release run run-20261220T150344Z-tt-3a7d9b holds 7,056 held-out
+       points at the centres of every sensitivity cell in the last
+       transition and last load interval, all within their bounds.
    * - 2
      - A 1 % bound between ``alter`` of ``delvto`` and series gate sources
        fails a correct build by up to 2.0 % on sg13g2_inv_8.

@@ -4,6 +4,8 @@
 
 from types import SimpleNamespace
 
+import pytest
+
 from derate.flow import tables_kept
 from derate.heldout import CENTRE_PLACE, FRAME_PLACE, failure_line, summary
 from derate.report import gear_sentence, report_markdown
@@ -36,11 +38,24 @@ def run_report(rows):
             "lut_rows": {"rows": 30, "extrapolated": 10}, "decks_gear": [], "grids": {},
             "stages": [{"stage": "held-out check", "decks": 3, "cached": 0, "transients": 5, "seconds": 1.5}],
             "heldout": result, "tables_withheld": sorted({row["arc"] for row in result["misses"]}),
-            "crosscheck": {"points": 0, "worst_value": GATE, "worst_slope": GATE}, "not_built": "nothing"}
+            "crosscheck": {"points": 0, "worst_value": GATE, "worst_slope": GATE}, "length_check": LENGTH,
+            "not_built": "nothing"}
 
 
 GATE = {"arc": "a", "table": "cell_rise", "transition_ns": 1.0, "load_pf": 0.01, "sweep_ns_per_v": 0.3,
         "gate_source_ns_per_v": 0.3, "slope_difference_pct": 0.0, "value_difference_pct": 0.0}
+
+
+LENGTH = {"decks": 1, "points": 4, "failure": None,
+          "worst": {"arc": "a", "table": "cell_rise", "transition_ns": 1.0, "load_pf": 0.01, "length_scale": 0.923,
+                    "sweep_ns": 0.1, "rewritten_ns": 0.1, "difference_pct": 0.0}}
+
+
+def test_report_of_a_run_before_the_places_of_two_kinds_is_refused():
+    report = run_report([heldout_row("a1", FRAME_PLACE, 1.0)])
+    del report["heldout"]["worst_by_place"]
+    with pytest.raises(ValueError, match="run-x predates the held-out places"):
+        report_markdown(report)
 
 
 def test_heldout_section_names_the_kind_of_place_and_the_withheld_arcs():
