@@ -255,7 +255,7 @@ its cases in the project's terms, with the part that covers each.
        step at every cell's grid corners, middle and slow, light edge
        midpoints within 0.1 ps or 0.1 %.
      - Built, in ``derate/nldm.py``. Covered by step study
-       run-20261220T144645Z-tt-step-3a7d9b (``reports/step_study_tt.md``),
+       run-20261220T164132Z-tt-step-3a7d9b (``reports/step_study_tt.md``),
        whose worst slew moved 0.081 ps at the slow, light corner of
        sg13g2_mux2_1 (S), and by a test that reads the committed study rows
        and holds them to the bound and to the rule's steps.

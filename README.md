@@ -46,14 +46,14 @@ ramp and a rough output edge (1.5 ns times the load over the cell's largest
 load), held at least 0.2 ps and at most a hundredth of that edge held between
 2 ps and 10 ps. Heavy loads get 10 ps, and slow ramps into light loads 2 ps,
 because their output edges are fast. Step study
-run-20261220T144645Z-tt-step-3a7d9b (`reports/step_study_tt.md`) compares the
+run-20261220T164132Z-tt-step-3a7d9b (`reports/step_study_tt.md`) compares the
 rule with a 0.1 ps step at every arc's four index corners, middle and slow,
 light edge midpoints. No delay or slew may move by more than 0.1 ps or 0.1 %,
 whichever is larger, and none did in its 1,092 entries. The worst delay moved
 0.570 ps against a bound of 0.676 ps (sg13g2_a21oi_1 B1, cell_fall at 18.6 ps
 and 0.3 pF), and the worst slew 0.081 ps against 0.1 ps (sg13g2_mux2_1 S,
-rise_transition at 2.5074 ns and 1 fF). The 0.1 ps step took 24.3 times as
-long, summed over decks of one thread each. The test
+rise_transition at 2.5074 ns and 1 fF). Run on one core, one deck at a time,
+the 0.1 ps step took 26.1 times as long as the rule (5,290 s against 202 s). The test
 `test_committed_study_holds_the_bound_at_the_rule_of_today` reads the committed
 rows, holds them to the bound and checks that each row's step is the step that
 the rule gives today.
@@ -171,7 +171,8 @@ the LUT and coefficient files, a report with the held-out check and
 other cells, and `derate heldout --cells ...` runs the held-out check alone
 (`make heldout` on the sample). `derate step-study` compares the step rule with
 a 0.1 ps step on every arc of the six cells and exits with 1 when an entry
-misses its bound. It took 876 s with six workers, most of it in the 0.1 ps
+misses its bound. It took 5,493 s on one core and 876 s with six workers
+(run-20261220T144645Z-tt-step-3a7d9b, the same rows), most of it in the 0.1 ps
 decks of the heaviest loads. `--workers N` sets the number of ngspice
 processes (by default the cores that the process may run on). The six-cell
 library is written by
