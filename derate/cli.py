@@ -17,10 +17,6 @@ from .spread import SpreadError, write_spread
 from .stepstudy import StudyError
 from .sweep import DeckError, Runner
 
-SAMPLE_CELLS  = flow.SAMPLE_CELLS
-RELEASE_CELLS = ("sg13g2_inv_8", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
-                 "sg13g2_a221oi_1")
-
 
 def make_runner(kit, arguments):
     return Runner(kit, cache_dir=arguments.cache, workers=arguments.workers, scheduler=arguments.scheduler)
@@ -80,7 +76,7 @@ def command_heldout(arguments):
 def command_step_study(arguments):
     kit = Kit(arguments.kit)
     study = flow.step_study_run(kit, corner(arguments.corner), tuple(arguments.cells), Path(arguments.out),
-                                arguments.workers)
+                                arguments.workers, arguments.scheduler)
     print(study_line(study))
     failure = study_failure(study)
     if failure:
@@ -132,20 +128,20 @@ def parser():
     spread.set_defaults(handler=command_spread)
 
     run = commands.add_parser("run", parents=shared, help="spread, NLDM, sensitivity LUT and Liberty")
-    run.add_argument("--cells", nargs="+", default=list(SAMPLE_CELLS))
+    run.add_argument("--cells", nargs="+", default=list(flow.SAMPLE_CELLS))
     run.add_argument("--corner", default="tt")
     run.add_argument("--out", default="build/derate")
     run.add_argument("--library-dir", default="build/lib")
     run.set_defaults(handler=command_run)
 
     heldout = commands.add_parser("heldout", parents=shared, help="held-out check of the sensitivity fit")
-    heldout.add_argument("--cells", nargs="+", default=list(SAMPLE_CELLS))
+    heldout.add_argument("--cells", nargs="+", default=list(flow.SAMPLE_CELLS))
     heldout.add_argument("--corner", default="tt")
     heldout.set_defaults(handler=command_heldout)
 
     study = commands.add_parser("step-study", parents=shared,
                                 help="transient step rule against a 0.1 ps step on every arc")
-    study.add_argument("--cells", nargs="+", default=list(RELEASE_CELLS))
+    study.add_argument("--cells", nargs="+", default=list(flow.RELEASE_CELLS))
     study.add_argument("--corner", default="tt")
     study.add_argument("--out", default="build/derate")
     study.set_defaults(handler=command_step_study)

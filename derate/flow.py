@@ -20,8 +20,11 @@ from .report import report_markdown, study_markdown
 from .sensitivity import lut_rows, sensitivity_decks, write_lut
 from .spread import corner_spread, write_spread
 from .stepstudy import study, write_study
+from .sweep import Runner
 
-SAMPLE_CELLS = ("sg13g2_inv_8", "sg13g2_nand2_1")
+SAMPLE_CELLS  = ("sg13g2_inv_8", "sg13g2_nand2_1")
+RELEASE_CELLS = ("sg13g2_inv_8", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
+                 "sg13g2_a221oi_1")
 
 
 @dataclass
@@ -207,12 +210,17 @@ def heldout_run(kit, condition, cells, runner):
     return heldout(kit, condition, sweep(kit, condition, results, runner, spread, liberty_text), runner, spread)
 
 
-def step_study_run(kit, condition, cells, out, workers=None):
-    """The step study of every arc of the cells, with its rows, report and judgement."""
+def step_study_run(kit, condition, cells, out, workers=None, scheduler=None):
+    """The step study of every arc of the cells, with its rows, report and judgement.
+
+    The study's runner has a cache of its own in the run folder, so every deck is simulated and timed.
+    """
     started = time.time()
     run_id = run_identifier(cells, condition.name, kind="step-")
     folder = out / run_id
-    result = study(kit, condition, kit.liberty(condition.name).read_text(), cells, folder / "run", workers)
+    runner = Runner(kit, cache_dir=folder / "cache", run_root=folder / "run", workers=workers,
+                    scheduler=scheduler)
+    result = study(kit, condition, kit.liberty(condition.name).read_text(), cells, runner)
     result.update(run=run_id, generator=f"snowdrift-derate {__version__}", corner=condition.name,
                   cells=list(cells), folder=str(folder), wall_time_s=round(time.time() - started, 1))
     write_study(folder / "step_study.csv", result["rows"], run_id)

@@ -192,7 +192,7 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
             f"-t{transition_ns:.6g}-c{load_pf:.6g}-n{len(offsets)}")
     return Deck(name, text, ARC_FIELDS, len(offsets),
                 {"arc": arc, "transition": transition_ns, "load": load_pf,
-                 "offsets": list(offsets), "scales": list(scales)})
+                 "offsets": list(offsets), "scales": list(scales), "step_ps": timing.step_ps})
 
 
 def arc_values(deck, rows, vdd):

@@ -2,17 +2,11 @@
 # stepstudy.py : transient step rule against a 0.1 ps step
 # ============================================================================
 
-import concurrent.futures
 import math
-import os
-import time
-from pathlib import Path
 
 from .arcs import arcs_of, cell_map
-from .progress import Progress
-from .nldm import TABLES, arc_deck, arc_values, geometric_grid, middle_index, window
+from .nldm import TABLES, arc_deck, arc_values, geometric_grid, middle_index
 from .sensitivity import table_reader, write_table
-from .sweep import simulate
 
 FINE_STEP_PS    = 0.1
 STUDY_LIMIT_PS  = 0.1
@@ -58,34 +52,9 @@ def study_decks(kit, condition, liberty_text, cells):
                 rule = arc_deck(kit, condition, arc, t, c, load_max, [0.0], [1.0])
                 fine = arc_deck(kit, condition, arc, t, c, load_max, [0.0], [1.0], step_ps=FINE_STEP_PS)
                 fine.name += f"-step{FINE_STEP_PS:g}"
-                rule.meta.update(place=place, step_ps=window(t, c, load_max).step_ps)
-                fine.meta.update(place=place, step_ps=FINE_STEP_PS)
+                rule.meta["place"] = fine.meta["place"] = place
                 pairs.append((rule, fine))
     return pairs
-
-
-# ----------------------------------------------------------------------------
-# Timed runs
-# ----------------------------------------------------------------------------
-
-def timed_simulate(deck, spiceinit, run_root):
-    started = time.perf_counter()
-    rows, _ = simulate(deck, spiceinit, run_root)
-    return rows, time.perf_counter() - started
-
-
-def run_timed(decks, spiceinit, run_root, workers, progress):
-    """Rows and wall seconds of every deck, each deck one ngspice process on one thread."""
-    results = [None] * len(decks)
-    with progress.stage("step study"):
-        progress.add(len(decks))
-        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-            futures = {pool.submit(timed_simulate, deck, spiceinit, str(Path(run_root).resolve())): index
-                       for index, deck in enumerate(decks)}
-            for future in concurrent.futures.as_completed(futures):
-                results[futures[future]] = future.result()
-                progress.advance(transients=decks[futures[future]].points)
-    return results
 
 
 # ----------------------------------------------------------------------------
@@ -177,17 +146,24 @@ def read_study(path):
     return rows
 
 
-def study(kit, condition, liberty_text, cells, run_root, workers=None, progress=None):
-    """Rows, judgement and summed single-thread wall times of the step rule and the fine step."""
+def study(kit, condition, liberty_text, cells, runner):
+    """Rows, judgement and summed single-thread wall times of the step rule and the fine step.
+
+    The runner must simulate every deck, because a deck from its cache has no time.
+    """
     pairs = study_decks(kit, condition, liberty_text, cells)
     decks = [deck for pair in pairs for deck in pair]
-    workers = workers or len(os.sched_getaffinity(0)) or 1
-    timed = run_timed(decks, kit.spiceinit(), run_root, workers, progress or Progress())
-    rows = study_rows(pairs, [rows for rows, _ in timed], condition.vdd)
+    with runner.stage("step study"):
+        results = runner.run(decks)
+    untimed = [deck.name for deck in decks if "seconds" not in deck.meta]
+    if untimed:
+        raise StudyError(f"step study needs every deck simulated afresh to time it; "
+                         f"{len(untimed)} came from the cache, first {untimed[0]}")
+    rows = study_rows(pairs, results, condition.vdd)
     result = judge(rows)
     result["rows"] = rows
-    result["rule_s"] = sum(seconds for _, seconds in timed[0::2])
-    result["fine_s"] = sum(seconds for _, seconds in timed[1::2])
+    result["rule_s"] = sum(rule.meta["seconds"] for rule, _ in pairs)
+    result["fine_s"] = sum(fine.meta["seconds"] for _, fine in pairs)
     result["decks"] = len(decks)
-    result["workers"] = workers
+    result["workers"] = runner.workers
     return result

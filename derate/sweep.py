@@ -10,6 +10,7 @@ import re
 import subprocess
 import tempfile
 import threading
+import time
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -208,6 +209,13 @@ def simulate(deck, spiceinit, run_root):
                         f"{stall} ({error})") from None
 
 
+def timed_simulate(deck, spiceinit, run_root):
+    """Rows, integration method and the wall seconds of the deck's own ngspice runs."""
+    started = time.perf_counter()
+    rows, integration = simulate(deck, spiceinit, run_root)
+    return rows, integration, time.perf_counter() - started
+
+
 # ----------------------------------------------------------------------------
 # Cache and pool
 # ----------------------------------------------------------------------------
@@ -298,8 +306,9 @@ class Runner:
                 outcomes[index] = (*cached, True)
                 self.progress.advance(cached=True)
 
-        def finished(index, rows, integration):
+        def finished(index, rows, integration, seconds):
             write_cache(self.cache_dir, keys[index], decks[index], rows, integration)
+            decks[index].meta["seconds"] = seconds
             outcomes[index] = (rows, integration, False)
             self.progress.advance(transients=decks[index].points)
 
@@ -311,6 +320,7 @@ class Runner:
             if integration == "gear":
                 self.gear.append(deck.name)
             if hit:
+                deck.meta.pop("seconds", None)
                 self.cached += 1
             else:
                 self.simulated += 1
@@ -331,7 +341,7 @@ class Runner:
             self._collect(self.executor, decks, todo, spiceinit, run_root, finished)
         elif self.workers == 1 or len(todo) == 1:
             for index in todo:
-                finished(index, *simulate(decks[index], spiceinit, run_root))
+                finished(index, *timed_simulate(decks[index], spiceinit, run_root))
         else:
             with concurrent.futures.ProcessPoolExecutor(max_workers=min(self.workers, len(todo))) as pool:
                 self._collect(pool, decks, todo, spiceinit, run_root, finished)
@@ -340,15 +350,15 @@ class Runner:
     def _collect(executor, decks, todo, spiceinit, run_root, finished):
         # Every deck that finishes is cached, also when another fails; the first
         # failure in deck order is raised once all have ended.
-        futures = {executor.submit(simulate, decks[index], spiceinit, run_root): index for index in todo}
+        futures = {executor.submit(timed_simulate, decks[index], spiceinit, run_root): index for index in todo}
         errors = {}
         for future in concurrent.futures.as_completed(futures):
             index = futures[future]
             try:
-                rows, integration = future.result()
+                result = future.result()
             except Exception as error:
                 errors[index] = error
                 continue
-            finished(index, rows, integration)
+            finished(index, *result)
         if errors:
             raise errors[min(errors)]

@@ -2,6 +2,7 @@
 # test_stepstudy.py : step rule, study places, bound, worst pick and study files
 # ============================================================================
 
+import copy
 import math
 import re
 from pathlib import Path
@@ -11,10 +12,11 @@ import pytest
 from derate.arcs import cell_map
 from derate.kit import corner
 from derate.nldm import TABLES, step_rule, window
-from derate.progress import Progress
+from derate.sweep import Runner
 from derate.report import study_failure, study_markdown
-from derate.stepstudy import (FINE_STEP_PS, StudyError, judge, read_study, run_timed, study_decks,
-                              study_places, study_rows, write_study)
+from derate import stepstudy
+from derate.stepstudy import (FINE_STEP_PS, StudyError, judge, read_study, study_decks, study_places,
+                              write_study)
 
 
 def rows_at(place_values, arc="x", place="corner", transition=0.2, load=0.01, step=2.0):
@@ -76,18 +78,22 @@ def test_decks_pair_the_rule_with_the_fine_step(kit):
     assert fine.name == rule.name + f"-step{FINE_STEP_PS:g}"
 
 
-def test_study_of_one_place_runs_both_decks(kit, tmp_path):
+def test_study_of_one_place_runs_and_times_both_decks(kit, runner, monkeypatch):
     tt = corner("tt")
-    pairs = study_decks(kit, tt, kit.liberty("tt").read_text(), ["sg13g2_inv_8"])[:1]
-    timed = run_timed([deck for pair in pairs for deck in pair], kit.spiceinit(), tmp_path, 2, Progress())
-    rows = study_rows(pairs, [rows for rows, _ in timed], tt.vdd)
+    liberty = kit.liberty("tt").read_text()
+    # the fast, light corner of inv_8: 18.6 ps ramp, a 0.31 ps step against 0.1 ps
+    first = stepstudy.study_decks(kit, tt, liberty, ["sg13g2_inv_8"])[:1]
+    monkeypatch.setattr(stepstudy, "study_decks", lambda *args: [tuple(copy.deepcopy(deck) for deck in first[0])])
+    result = stepstudy.study(kit, tt, liberty, ["sg13g2_inv_8"], runner)
 
-    assert [row["table"] for row in rows] == list(TABLES)
-    assert all(seconds > 0 for _, seconds in timed)
-    # the fast, light corner: 18.6 ps ramp, a 0.31 ps step against 0.1 ps
-    result = judge(rows)
-    assert result["misses"] == []
-    assert result["worst_slew"]["change_ps"] < 0.1
+    assert [row["table"] for row in result["rows"]] == list(TABLES)
+    assert result["decks"] == 2 and result["rule_s"] > 0 and result["fine_s"] > 0
+    assert result["misses"] == [] and result["worst_slew"]["change_ps"] < 0.1
+
+    # a deck served from the cache has no time of its own
+    with pytest.raises(StudyError, match="2 came from the cache"):
+        stepstudy.study(kit, tt, liberty, ["sg13g2_inv_8"],
+                        Runner(kit, cache_dir=runner.cache_dir, run_root=runner.run_root, workers=1))
 
 
 # ----------------------------------------------------------------------------

@@ -61,6 +61,7 @@ def test_second_run_is_a_cache_hit(kit, tmp_path, nominal_deck):
     rows_first = first.run([nominal_deck])
     assert (first.simulated, first.cached) == (1, 0)
     assert len(cache_entries(first)) == 1
+    assert nominal_deck.meta["seconds"] > 0
 
     second = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
     rows_second = second.run([nominal_deck])
@@ -69,6 +70,7 @@ def test_second_run_is_a_cache_hit(kit, tmp_path, nominal_deck):
     assert second.transients == 0
     assert nominal_deck.meta["cached"] is True
     assert rows_second == rows_first
+    assert "seconds" not in nominal_deck.meta
 
 
 def test_cache_key_follows_deck_text(kit, nominal_deck):
