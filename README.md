@@ -171,9 +171,9 @@ the LUT and coefficient files, a report with the held-out check and
 other cells, and `derate heldout --cells ...` runs the held-out check alone
 (`make heldout` on the sample). `derate step-study` compares the step rule with
 a 0.1 ps step on every arc of the six cells and exits with 1 when an entry
-misses its bound. It took 5,493 s on one core and 876 s with six workers
-(run-20261220T144645Z-tt-step-3a7d9b, the same rows), most of it in the 0.1 ps
-decks of the heaviest loads. `--workers N` sets the number of ngspice
+misses its bound. Run run-20261220T164132Z-tt-step-3a7d9b took 5,493 s on one
+core, and run-20261220T144645Z-tt-step-3a7d9b, with the same rows, 876 s with
+six workers, most of it in the 0.1 ps decks of the heaviest loads. `--workers N` sets the number of ngspice
 processes (by default the cores that the process may run on). The six-cell
 library is written by
 
