@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: setup run test heldout
+.PHONY: setup run test heldout field-check
 
 $(BIN)/derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,3 +24,6 @@ test: setup
 # The module form imports the package of this tree, also in a copy of it.
 heldout: setup
 	$(BIN)/python -m derate.cli heldout
+
+field-check: setup
+	$(BIN)/python -m derate.cli field check cards/field_default_tt.toml tests/cases/field_card_nugget.toml

@@ -9,10 +9,16 @@ from pathlib import Path
 
 from . import flow
 from .direct import DirectError
+from .field.card import CardError, read_card
+from .field.check import CheckError, DRAWS, SEED, check_card
+from .field.likelihood import FitError
+from .field.maps import MapError
+from .field.models import ModelError
+from .field.synthesis import SynthesisError, synthesise_maps
 from .heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
 from .kit import Kit, KitError, corner
 from .nldm import ArcError
-from .report import heldout_line, print_summary, report_markdown, study_failure, study_line
+from .report import check_lines, heldout_line, print_summary, report_markdown, study_failure, study_line
 from .spread import SpreadError, write_spread
 from .stepstudy import StudyError
 from .sweep import DeckError, Runner
@@ -100,6 +106,79 @@ def command_report(arguments):
 
 
 # ----------------------------------------------------------------------------
+# derate field
+# ----------------------------------------------------------------------------
+
+def command_field_default(arguments):
+    kit = Kit(arguments.kit)
+    path, run_id = flow.default_card_run(kit, make_runner(kit, arguments), Path(arguments.out))
+    print(f"default field card {path} written, run {run_id}")
+    return 0
+
+
+def command_field_fit(arguments):
+    analysis, folder = flow.field_fit_run(Path(arguments.maps), Path(arguments.out), Path(arguments.base),
+                                          Path(arguments.truth) if arguments.truth else None)
+    chosen = next(row for row in analysis["joint"]
+                  if row["nugget"] and row["method"] == "ML" and row["model"] == analysis["chosen"]["model"])
+    print(f"field fit {analysis['run']}: {len(analysis['dies'])} dies, {chosen['model']} chosen, sigma "
+          f"{chosen['sigma']:.5g}, tau {chosen['tau']:.5g} {analysis['unit']}, effective range "
+          f"{chosen['effective_range_um']:.1f} um; card and report in {folder}")
+    return 0
+
+
+def command_field_synth(arguments):
+    card = read_card(arguments.card)
+    path = synthesise_maps(card, arguments.field, arguments.dies, arguments.seed, Path(arguments.out),
+                           flow.GENERATOR)
+    print(f"{arguments.dies} dies of the {arguments.field} field, seed {arguments.seed}, written to {path}")
+    return 0
+
+
+def command_field_check(arguments):
+    failed = False
+    for path in arguments.cards:
+        results = check_card(path, arguments.draws, arguments.seed)
+        for line in check_lines(path, results):
+            print(line, file=sys.stderr if line.startswith("synthesis check failed") else sys.stdout)
+        failed = failed or any(result["failures"] for result in results.values())
+    if failed:
+        return 1
+    print(f"synthesis check passed on {len(arguments.cards)} card(s)")
+    return 0
+
+
+def field_parser(commands, shared):
+    field = commands.add_parser("field", help="within-die field: default card, fit, synthesis, check")
+    actions = field.add_subparsers(dest="action", required=True)
+
+    default = actions.add_parser("default", parents=shared, help="default card from the corner spread")
+    default.add_argument("--out", default=flow.DEFAULT_CARD)
+    default.set_defaults(handler=command_field_default)
+
+    fit = actions.add_parser("fit", help="ML and REML fits of a die map, its card and report")
+    fit.add_argument("maps")
+    fit.add_argument("--base", default=flow.DEFAULT_CARD, help="card whose length field the new card keeps")
+    fit.add_argument("--truth", default=None, help="card that the map was drawn from, for the report")
+    fit.add_argument("--out", default="build/field")
+    fit.set_defaults(handler=command_field_fit)
+
+    synth = actions.add_parser("synth", help="synthetic die maps from a card")
+    synth.add_argument("card")
+    synth.add_argument("--dies", type=int, required=True)
+    synth.add_argument("--seed", type=int, required=True)
+    synth.add_argument("--field", default="threshold")
+    synth.add_argument("--out", default="build/field/maps.csv")
+    synth.set_defaults(handler=command_field_synth)
+
+    check = actions.add_parser("check", help=f"synthesis check on {DRAWS} draws of each card's grid")
+    check.add_argument("cards", nargs="+")
+    check.add_argument("--draws", type=int, default=DRAWS)
+    check.add_argument("--seed", type=int, default=SEED)
+    check.set_defaults(handler=command_field_check)
+
+
+# ----------------------------------------------------------------------------
 # Entry point
 # ----------------------------------------------------------------------------
 
@@ -146,6 +225,8 @@ def parser():
     study.add_argument("--out", default="build/derate")
     study.set_defaults(handler=command_step_study)
 
+    field_parser(commands, shared)
+
     report = commands.add_parser("report", help="write report.md of a run again from its report.json")
     report.add_argument("folder")
     report.set_defaults(handler=command_report)
@@ -156,8 +237,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (KitError, SpreadError, DeckError, ArcError, DirectError, HeldoutError, StudyError,
-            ValueError) as error:
+    except (KitError, SpreadError, DeckError, ArcError, DirectError, HeldoutError, StudyError, CardError,
+            CheckError, FitError, MapError, ModelError, SynthesisError, ValueError) as error:
         print(f"derate: {error}", file=sys.stderr)
         return 1
 

@@ -15,12 +15,20 @@ from .fit import fit_arc, fitted_rows, write_coefficients
 from .heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
                       heldout_rows, length_decks, length_rows, length_summary, summary)
 from .nldm import geometric_grid, nominal_cell, refine_grid, sensitivity_axis
+from .field.analysis import analyse, fitted_card
+from .field.card import default_card, read_card, write_card
+from .field.maps import read_map
+from .field.models import effective_range
 from .liberty import write_liberty
-from .report import report_markdown, study_markdown
+from .plots import variogram_plot
+from .report import field_markdown, report_markdown, study_markdown
 from .sensitivity import lut_rows, sensitivity_decks, write_lut
 from .spread import corner_spread, write_spread
 from .stepstudy import study, write_study
 from .sweep import Runner
+
+GENERATOR    = f"snowdrift-derate {__version__}"
+DEFAULT_CARD = "cards/field_default_tt.toml"
 
 SAMPLE_CELLS  = ("sg13g2_inv_8", "sg13g2_nand2_1")
 RELEASE_CELLS = ("sg13g2_inv_8", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
@@ -183,7 +191,7 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir):
     table_files = write_tables(kept, folder, condition, run_id, spread)
 
     report = {
-        "run": run_id, "generator": f"snowdrift-derate {__version__}", "corner": condition.name,
+        "run": run_id, "generator": GENERATOR, "corner": condition.name,
         "cells": list(cells), "liberty": str(liberty_path), "tables": table_files, "tables_withheld": missed,
         "grids": grids, "arcs": len(sweeps),
         "lut_rows": {"rows": sum(len(item.rows) for item in sweeps),
@@ -221,8 +229,46 @@ def step_study_run(kit, condition, cells, out, workers=None, scheduler=None):
     runner = Runner(kit, cache_dir=folder / "cache", run_root=folder / "run", workers=workers,
                     scheduler=scheduler)
     result = study(kit, condition, kit.liberty(condition.name).read_text(), cells, runner)
-    result.update(run=run_id, generator=f"snowdrift-derate {__version__}", corner=condition.name,
+    result.update(run=run_id, generator=GENERATOR, corner=condition.name,
                   cells=list(cells), folder=str(folder), wall_time_s=round(time.time() - started, 1))
     write_study(folder / "step_study.csv", result["rows"], run_id)
     (folder / "step_study.md").write_text(study_markdown(result))
     return result
+
+
+# ----------------------------------------------------------------------------
+# Field
+# ----------------------------------------------------------------------------
+
+def default_card_run(kit, runner, out):
+    """The default card from the corner spread of this kit."""
+    spread = spread_stage(kit, runner)
+    run_id = run_identifier(("default-card",), "tt", kind="card-")
+    return write_card(out, default_card(spread, run_id, GENERATOR)), run_id
+
+
+def _truth(card_path, die_map):
+    card = read_card(card_path)
+    item = card.fields["threshold"]
+    scale = abs(die_map.sensitivity_per_v)
+    text = (f"length {item.params['length_um']:g} um" if item.model == "exponential" else
+            f"range {item.params['range_um']:g} um, smoothness {item.params['smoothness']:g}")
+    return {"path": str(card_path), "model": item.model, "correlation": text, "sigma": item.sigma * scale,
+            "tau": item.nugget * scale, "effective_range_um": effective_range(item.model, item.params)}
+
+
+def field_fit_run(map_path, out, base_path, truth_path=None):
+    """Fits of one die map, its card, report and variogram plot in a run folder of their own."""
+    started = time.time()
+    die_map = read_map(map_path)
+    base = read_card(base_path)
+    run_id = run_identifier((str(map_path),), "field", kind="fit-")
+    folder = out / run_id
+    analysis = analyse(die_map)
+    card_path = write_card(folder / "card.toml", fitted_card(analysis, base, run_id, GENERATOR))
+    plot_path = variogram_plot(folder / "variogram.png", analysis, f"{map_path}, run {run_id}")
+    truth = _truth(truth_path, die_map) if truth_path else None
+    analysis.update(run=run_id, generator=GENERATOR, wall_time_s=round(time.time() - started, 1), truth=truth)
+    (folder / "report.json").write_text(json.dumps(analysis, indent=2, default=float) + "\n")
+    (folder / "report.md").write_text(field_markdown(analysis, run_id, GENERATOR, card_path, plot_path, truth))
+    return analysis, folder

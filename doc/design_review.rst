@@ -51,7 +51,10 @@ figures in the failing cases are those of the architecture's own review probes.
        variance than LVF and AOCV assume.
      - high
      - Nugget in fit, synthesis and card, and the paper's model beside it.
-     - Step 3 (synthesis check) and step 7 (recovery).
+     - The fit with and without a nugget in ``derate field fit``, and the
+       synthesis check of the card with a nugget
+       (``tests/cases/field_card_nugget.toml``) in ``make field-check``.
+       Recovery from the default card is step 7.
    * - 5
      - A 10 % bound on the whole derated path cannot see a derate of 1.0.
      - high
@@ -68,7 +71,8 @@ figures in the failing cases are those of the architecture's own review probes.
      - The nm-for-um fault had no passing item to break.
      - high
      - Caught by the variogram at one pitch of 2,000 synthesised dies.
-     - Step 3, fault entry.
+     - Fault ``length_in_nm`` (signoff's faults check): the variogram at one
+       pitch comes out 3.5 times the card's on the default card.
    * - 8
      - A repaired matrix ends with a zero eigenvalue and Cholesky refuses it.
      - medium
@@ -97,15 +101,16 @@ figures in the failing cases are those of the architecture's own review probes.
        50 fits.
      - medium
      - One evaluation for each distinct site offset.
-     - Step 7, recovery run time.
+     - ``test_matern_is_evaluated_once_for_each_distinct_distance`` (one call
+       for all pairs of the 18 x 11 grid). The recovery run time is step 7.
 
 2 Cases of the second review
 ----------------------------
 
 The five cases below were raised by reading the architecture. Each held for
 the architecture as written. Their figures are the cases' own arithmetic, and
-only case 2 cites a run of this project. None of the parts they touch is built yet, so
-each stands in ``signoff/pending`` with the rule that the part must follow.
+only case 2 cites a run of this project. Each case whose part is not built
+yet stands in ``signoff/pending`` with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +147,11 @@ each stands in ``signoff/pending`` with the rule that the part must follow.
      - A die map carries the tile's averaging factor and threshold
        sensitivity, and the field fit fails without them. The end-to-end
        recovery draws the random part for each ring stage.
-     - Not built (step 3 and step 7).
+     - The die-map reader refuses a map without either, and a fitted card
+       records one cell's random sigma as the nugget times the square root
+       of the averaging factor, over the sensitivity
+       (``test_fitted_card_converts_the_nugget_by_the_tile``). The end-to-end
+       recovery is step 7.
    * - 4
      - Accuracy gates that run only in the release run are never read by CI.
      - The release run's gate figures are committed as a short report, and
@@ -155,7 +164,8 @@ each stands in ``signoff/pending`` with the rule that the part must follow.
      - The SSE at every separation above zero uses
        sigma^2 (1 - rho(h)) + tau^2, with tau = 0 only for the paper's
        model, and is tested on a map with a known nugget.
-     - Not built (step 3).
+     - Built. ``test_model_variogram_carries_the_nugget_at_every_separation``
+       and ``test_known_nugget_map_prefers_the_fit_with_its_nugget``.
 
 3 Cases of the third round
 --------------------------

@@ -20,6 +20,8 @@ The stages built so far are listed in the table below.
 | 2 | sweep engine | `derate/sweep.py`, `derate/decks/` | cached measurement rows (not committed) |
 | 3 | NLDM, sensitivity fit and held-out check | `derate/nldm.py`, `derate/sensitivity.py`, `derate/fit.py`, `derate/heldout.py`, `derate/direct.py` | LUT and coefficient CSV files, held-out and gate-source report |
 | 4 | Liberty writer | `derate/liberty.py` | `lib/sg13g2_derate_tt.lib`, `lib/sg13g2_derate_sample_tt.lib` |
+| 5 | field fit | `derate/field/`, `derate/plots.py` | field card (TOML), fit report, variogram plot |
+| 6 | synthesis | `derate/field/synthesis.py`, `derate/field/check.py` | synthetic die maps, synthesis check |
 
 The flow of a run is in `derate/flow.py`, its report text in `derate/report.py`,
 and `derate/cli.py` parses the command line and dispatches. The transient step
@@ -141,7 +143,91 @@ are rewritten in the netlist text, with no `alter` at all. The stimulus, time
 step and measurements are the sweep's own, so the two must agree within
 0.1 % on every table. `derate run` exits with 1 when a value misses it.
 
-## 2 Tools
+## 2 Within-die field
+
+The within-die field of a die is Gaussian with mean mu, spatial sigma, a
+correlation rho(h) over the distance h in um and a nugget tau, so two sites
+have a covariance of sigma^2 rho(h), plus tau^2 where they coincide (Within-die
+Process Variations, Section IV, with the random part of Robust Extraction of
+Spatial Correlation as the nugget). The exponential model is
+rho = exp(-h / lambda) with lambda a length, and the Matern model is the
+paper's, with range theta1 and smoothness theta2 held to [0.005, 5]. Each
+model is evaluated once for each distinct site distance, never for each pair.
+
+A die map is a CSV file with the columns `die`, `x`, `y` and `value`, where x
+and y are site indices. Its header must give four items, and a map without
+one is refused, as is a duplicate site, a value that is not a finite number or
+a row without a die name. Every error names the file and line.
+
+| Header line | Meaning |
+|---|---|
+| `# unit: MHz` | unit of the values |
+| `# pitch_um: 100` | site pitch in um |
+| `# averaging_factor: 11` | equal cells whose random parts the tile averages (1 for a single cell) |
+| `# threshold_sensitivity_per_v: -2350` | value units per volt of threshold |
+
+A field card is a TOML file with a threshold field (V) and a length field
+(length scale), each with its mean, sigma, nugget and correlation, and a grid.
+Every length key ends in its unit (`pitch_um`, `correlation_length_um`,
+`range_um`, and `_nm` or `_mm` where wanted), and a length without one is
+refused. `cards/field_default_tt.toml` is the default card, written by
+`derate field default` from the corner spread of run
+run-20261220T191000Z-tt-card-04220a. Its spatial threshold sigma is a third of
+the threshold span over sqrt(2) (17.80 mV), its length sigma a third of the
+shorter side of the length axis over sqrt(2) (0.00633), its correlation
+exponential with a length of three pitches (300 um) on the 18 x 11 grid at
+100 um, and its random part is the kit's own mismatch, drawn for each
+transistor. Every output that uses it says so.
+
+`derate field fit MAPS.csv` fits every die jointly, each with its own mean and
+all sharing sigma, nugget and correlation, by the profile log-likelihood of the
+within-die paper (Section V). The closed-form mean and total variance are
+taken for each trial of the correlation and of the nugget share
+eta = tau^2 / (sigma^2 + tau^2), and Nelder-Mead (scipy) searches the
+logarithms of the correlation parameters and the logit of eta. A trial whose
+matrix is not positive definite scores minus infinity. Both models are fitted
+with a nugget and without one (the paper's own model), each by ML and by REML,
+and every die is also fitted alone, as in the paper's Table II. A fit that ends
+on a bound or runs out of its iteration count says so in the report. Each ML
+fit is verified in two ways (Section VI). The first is the SSE of the Matheron
+sample variogram, in bins of one pitch, against sigma^2 (1 - rho(h)) + tau^2
+over the same pairs. The second is the Kolmogorov-Smirnov test of the
+residuals, whitened with the inverse of the lower Cholesky factor, at a 1 %
+significance level. The closed-form sigma makes the mean square of the
+whitened residuals exactly 1, so the test judges only their shape, and its
+p-value is conservative because the parameters came from the same data. The
+command writes a card with the model of smaller AIC, a report, its JSON and a
+variogram plot into `build/field/RUN/`. The card's threshold field is the fit
+over the map's sensitivity, and one cell's random sigma, the nugget times the
+square root of the averaging factor, is recorded beside the kit's mismatch,
+which its tables use.
+
+Two fits of synthetic dies with known parameters are committed, each of 20
+dies drawn with seed 401 and fitted with both models. In run
+run-20261220T191535Z-field-fit-761c1c (`reports/field_fit_exponential.md`,
+drawn from `tests/cases/field_card_nugget.toml`, exponential, 300 um), the
+exponential ML fit with a nugget found sigma, tau and effective range at 0.954,
+0.896 and 0.834 of the drawn values, and REML found a length of 300.3 um. In
+run run-20261220T191556Z-field-fit-42cbdb (`reports/field_fit_matern.md`,
+drawn from `tests/cases/field_card_matern.toml`, Matern, range 600 um and
+smoothness 0.3), the Matern ML fit with a nugget found 0.762, 1.856 and 0.487,
+because a smooth field with a large nugget fits these dies better than the
+drawn parameters do (log-likelihood 15,206.5 against 15,195.3 at the drawn
+values). AIC chose the Matern model in both runs. No KS test was rejected.
+The recovery study of step 7 sets the aims for such errors.
+
+`derate field synth CARD --dies N --seed S` draws mu + sigma L W + tau E with
+L L' = Omega, W and E from `numpy.random.default_rng(S)`, and writes a die map
+whose header records the card and the seed. `derate field check CARD ...`
+draws 2,000 dies of the card's grid with seed 20061 (20062 for the length
+field) and judges each field by three figures against the card, read from the
+card's text by code of its own. The mean of the site variances must lie within
+5 % of sigma^2 + tau^2, every site's variance within 20 %, and the variogram
+at one pitch within 5 % of sigma^2 (1 - rho(pitch)) + tau^2. `make
+field-check` runs it on the default card and on the card with a nugget, and
+all four fields pass, the worst site at 1.112 of the card's variance.
+
+## 3 Tools
 
 The kit needs the tools below on the PATH. Python packages come from PyPI,
 and Dask's distributed scheduler is an optional group (`pip install -e ".[dask]"`),
@@ -154,10 +240,10 @@ which `make setup` installs for its test.
 | Yosys | 0.69 | reads the written Liberty |
 | ihp-sg13g2 | 0.3.0, under `$PDK_ROOT` | models, cell netlists, the reference Liberty |
 | signoff | 1.6 | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| Python | 3.11, with numpy, scipy and tqdm | the kit itself, progress on standard error |
+| Python | 3.11, with numpy, scipy, tqdm and matplotlib | the kit itself, progress on standard error, plots |
 | distributed (optional) | 2026.11 | decks on a Dask scheduler (`--scheduler`) |
 
-## 3 Use
+## 4 Use
 
 Two commands do all the set-up on a fresh machine. The first characterises the
 two sample cells (sg13g2_inv_8 and sg13g2_nand2_1) at tt and writes the spread,
@@ -191,7 +277,7 @@ as in this excerpt from the log of sample run run-20261220T162240Z-tt-f067f1
 A stage can count decks from the cache in a fresh run, because the grid
 refinement asks again for decks that it has run, and the cache serves them.
 
-## 4 Scale-out
+## 5 Scale-out
 
 A user who outgrows one machine sends the decks to a Dask scheduler with
 `--scheduler ADDRESS`, before or after the command's name. The scheduler and
@@ -210,7 +296,7 @@ entries from the returned rows, so the workers need no shared disk. Each
 worker runs ngspice in its own folder under its temporary directory. Any other
 `concurrent.futures` executor can be handed to `derate.sweep.Runner` as well.
 
-## 5 Outputs
+## 6 Outputs
 
 A run writes the files below under `build/derate/RUN/`, where RUN is the run
 identifier that also stands in the Liberty header.
@@ -226,7 +312,7 @@ The committed libraries in `lib/` and the short reports in `reports/` come from
 the runs named in their headers. `reports/sample_tt.md` belongs to the sample
 library and `reports/release_tt.md` to the six-cell library.
 
-## 6 Sign-off
+## 7 Sign-off
 
 signoff is the tool that signs the project off, and only a last line of
 SIGNOFF PASS is signed off. `signoff run signoff/derate.toml` judges the
@@ -236,6 +322,14 @@ The committed sample library is compared alone with the one that CI builds
 afresh by the `rebuilt` check, because one corner may not hold a cell twice.
 The `nmos_only` fault applies `tests/faults/nmos_only.patch` (threshold offset
 on NMOS only in the sweep engine) to a copy and must make `make heldout` fail.
+Three faults are planted in the field code, each a patch applied to a copy
+that must make `make field-check` fail, as given in the table below.
+
+| Fault | Patch | Caught by | Seen on the default card |
+|---|---|---|---|
+| `sigma_as_variance` | synthesis takes the card's sigma for a variance | mean site variance | 56.3 times the card's |
+| `length_in_nm` | the card converts correlation distances as nm | variogram at one pitch | 3.54 times the card's |
+| `transposed_cholesky` | synthesis draws with the upper factor L' | single site variance | 5.24 times at (0, 0) um |
 
 The committed six-cell library, `reports/release_tt.md` and every figure below
 come from release run run-20261220T150344Z-tt-3a7d9b, which started from an
