@@ -379,5 +379,5 @@ def check_lines(path, results):
                      f"mean site variance {result['mean_ratio']:.4f} of the card's, sites "
                      f"{result['site_low']:.4f} to {result['site_high']:.4f} (worst ({x:g}, {y:g}) um), "
                      f"variogram at one pitch {result['pitch_ratio']:.4f}")
-        lines += [f"synthesis check failed: {path}, {name} field: {failure}" for failure in result["failures"]]
+        lines += [f"synthesis check failed on {failure} ({path}, {name} field)" for failure in result["failures"]]
     return lines
