@@ -13,6 +13,8 @@ from .field.card import CardError, read_card
 from .field.check import CheckError, DRAWS, SEED, check_card
 from .field.likelihood import FitError
 from .field.maps import MapError
+from .field.repair import MatrixError
+from .field.split import SplitError
 from .field.models import ModelError
 from .field.synthesis import SynthesisError, synthesise_maps
 from .heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
@@ -148,6 +150,22 @@ def command_field_check(arguments):
     return 0
 
 
+def command_field_split(arguments):
+    result, folder = flow.split_run(Path(arguments.maps), Path(arguments.out))
+    fitted, repair = result["split"], result["repair"]
+    print(f"variance split {result['run']}: global {fitted['global_']:.5g}, spatial {fitted['spatial']:.5g}, "
+          f"random {fitted['random']:.5g} {result['unit']}^2; repaired correlation at "
+          f"{repair['relative']:.4g} of the measured one; report in {folder}")
+    return 0
+
+
+def command_field_accuracy(arguments):
+    study, folder = flow.accuracy_run(Path(arguments.out), arguments.repeats)
+    print(f"accuracy study {study['run']}: {len(study['beyond'])} figures beyond twice the talk's; "
+          f"report in {folder}")
+    return 0
+
+
 def field_parser(commands, shared):
     field = commands.add_parser("field", help="within-die field: default card, fit, synthesis, check")
     actions = field.add_subparsers(dest="action", required=True)
@@ -170,6 +188,16 @@ def field_parser(commands, shared):
     synth.add_argument("--field", default="threshold")
     synth.add_argument("--out", default="build/field/maps.csv")
     synth.set_defaults(handler=command_field_synth)
+
+    split = actions.add_parser("split", help="global, spatial and random variance of a multi-die map")
+    split.add_argument("maps")
+    split.add_argument("--out", default="build/field")
+    split.set_defaults(handler=command_field_split)
+
+    study = actions.add_parser("accuracy", help="the talk's extraction-accuracy study on own synthesis")
+    study.add_argument("--repeats", type=int, default=flow.accuracy.REPEATS)
+    study.add_argument("--out", default="build/field")
+    study.set_defaults(handler=command_field_accuracy)
 
     check = actions.add_parser("check", help=f"synthesis check on {DRAWS} draws of each card's grid")
     check.add_argument("cards", nargs="+")
@@ -238,7 +266,8 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (KitError, SpreadError, DeckError, ArcError, DirectError, HeldoutError, StudyError, CardError,
-            CheckError, FitError, MapError, ModelError, SynthesisError, ValueError) as error:
+            CheckError, FitError, MapError, MatrixError, ModelError, SplitError, SynthesisError,
+            ValueError) as error:
         print(f"derate: {error}", file=sys.stderr)
         return 1
 

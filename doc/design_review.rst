@@ -77,7 +77,8 @@ figures in the failing cases are those of the architecture's own review probes.
      - A repaired matrix ends with a zero eigenvalue and Cholesky refuses it.
      - medium
      - Eigenvalues floored at 1e-10 of the largest before scaling.
-     - Step 4.
+     - ``test_repaired_example_has_a_cholesky_factor_and_draws_its_own_covariance``
+       and ``test_floor_keeps_the_smallest_eigenvalue_off_zero``.
    * - 9
      - The path check at three placements does not fit the CI budget.
      - high

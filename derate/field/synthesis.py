@@ -7,6 +7,7 @@ import numpy as np
 from .card import FIELDS
 from .maps import write_map
 from .models import Sites
+from .repair import require_semidefinite
 
 
 class SynthesisError(ValueError):
@@ -15,7 +16,8 @@ class SynthesisError(ValueError):
 
 def draw(item, sites, count, seed):
     """count dies of mu + sigma L W + tau E, L L' = Omega, W then E from default_rng(seed)."""
-    omega = sites.matrix(item.model, item.params)
+    omega = require_semidefinite(sites.matrix(item.model, item.params),
+                                 f"the {item.name} correlation matrix ({item.model}, {item.params})")
     try:
         lower = np.linalg.cholesky(omega)
     except np.linalg.LinAlgError:

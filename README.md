@@ -21,7 +21,7 @@ The stages built so far are listed in the table below.
 | 3 | NLDM, sensitivity fit and held-out check | `derate/nldm.py`, `derate/sensitivity.py`, `derate/fit.py`, `derate/heldout.py`, `derate/direct.py` | LUT and coefficient CSV files, held-out and gate-source report |
 | 4 | Liberty writer | `derate/liberty.py` | `lib/sg13g2_derate_tt.lib`, `lib/sg13g2_derate_sample_tt.lib` |
 | 5 | field fit | `derate/field/`, `derate/plots.py` | field card (TOML), fit report, variogram plot |
-| 6 | synthesis | `derate/field/synthesis.py`, `derate/field/check.py` | synthetic die maps, synthesis check |
+| 6 | synthesis and repair | `derate/field/synthesis.py`, `derate/field/check.py`, `derate/field/repair.py`, `derate/field/split.py`, `derate/field/accuracy.py` | synthetic die maps, synthesis check, repaired matrices, variance split |
 
 The flow of a run is in `derate/flow.py`, its report text in `derate/report.py`,
 and `derate/cli.py` parses the command line and dispatches. The transient step
@@ -226,6 +226,54 @@ card's text by code of its own. The mean of the site variances must lie within
 at one pitch within 5 % of sigma^2 (1 - rho(pitch)) + tau^2. `make
 field-check` runs it on the default card and on the card with a nugget, and
 all four fields pass, the worst site at 1.112 of the card's variance.
+
+Every correlation or covariance matrix that the kit forms for synthesis or
+writes is checked to have no eigenvalue below -1e-12 times its largest, and
+a failure names the matrix and its smallest eigenvalue. A measured
+correlation matrix is repaired to the nearest correlation matrix by the
+alternating projections of Robust Extraction of Spatial Correlation, with the
+correction term (R = Y - dS, X = P_S(R), dS = X - R, Y = P_U(X)). The search
+stops when an iteration changes the matrix by less than 1e-12 of its norm,
+and a repair that has not stopped within 1,000 iterations is an error. The
+last projection leaves eigenvalues at zero, which Cholesky refuses, so they
+are floored at 1e-10 of the largest before the matrix is scaled to a unit
+diagonal. The talk's three-point example is recomputed by the test
+`test_talk_example_figures_to_the_talks_digits` to the talk's four digits, as
+given in the table below, and 2,000 draws from the repaired matrix give a
+sample covariance within 5 % of it in spectral norm.
+
+| Figure | Talk | Recomputed |
+|---|---|---|
+| smallest eigenvalue of the measured matrix | -0.0303 | -0.030344 |
+| repaired entries | 0.0734, 0.7326 | 0.073400, 0.732598 |
+| spectral distance, and over the measured matrix's norm | 0.0313, 0.0149 | 0.031255, 0.014941 |
+
+`derate field split MAPS.csv` splits a map of several dies on the same sites
+into global, spatial and random variance by the talk's estimators, fits the
+spatial variance and correlation by the talk's constrained least squares over
+its Bessel family (the within-die paper's Matern with smoothness s - 1), with
+the spatial variance held at most to the within-die variance, and repairs the
+measured site correlation. A map with one die, or with a site missing on one
+die, is refused. The talk's within-chip variance carries a die index without
+saying which die, so the code takes the mean over the dies of each die's own
+variance, and the site covariance divides by the die count less one.
+
+`derate field accuracy` repeats the talk's extraction-accuracy experiment on
+the project's own synthesis, with sites spread evenly over the 18 x 11 grid,
+sigmas of 1, 1 and 0.5 for the global, spatial and random parts, an
+exponential correlation of 300 um, white measurement noise of the noise level
+times the total sigma of one site, and 20 repeats with seeds 7100 to 7119.
+Run run-20261220T193718Z-field-accuracy-9ace6c (`reports/split_accuracy.md`)
+finds the spatial sigma 18 % to 20 % low and the global sigma 5 % to 6 % high
+in every row, where the talk's spatial errors lie within 4.1 % and its global
+ones between 0.3 % and 8.9 %. The cause is the estimator of
+the within-die variance. A die's own variance leaves out the part of the
+spatial field that its sites share (the mean correlation over the site pairs
+is 0.115 to 0.132, as the study report gives it), so the global variance
+takes that part and the spatial variance loses it. All 240 fits end on the
+upper bound of the shape s. Each
+row whose figure is more than twice the talk's stands in `signoff/pending` as
+a study row. These figures are scores, not gates.
 
 ## 3 Tools
 
