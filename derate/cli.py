@@ -19,7 +19,10 @@ from .field.models import ModelError
 from .field.synthesis import SynthesisError, synthesise_maps
 from .heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
 from .kit import Kit, KitError, corner
+from .lvf import LvfError
+from .mismatch import MismatchError
 from .nldm import ArcError
+from .randompart import RandomPartError
 from .report import check_lines, heldout_line, print_summary, report_markdown, study_failure, study_line
 from .spread import SpreadError, write_spread
 from .stepstudy import StudyError
@@ -55,7 +58,8 @@ def command_run(arguments):
                                        make_runner(kit, arguments), Path(arguments.out),
                                        Path(arguments.library_dir))
     print_summary(report)
-    failures = [report[check]["failure"] for check in ("heldout", "length_check") if report[check]["failure"]]
+    failures = [report[check]["failure"] for check in ("heldout", "length_check", "monte_carlo", "lvf_hand_check")
+                if report[check]["failure"]]
     for failure in failures:
         print(f"derate: {failure}", file=sys.stderr)
     return 1 if failures else 0
@@ -266,8 +270,8 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (KitError, SpreadError, DeckError, ArcError, DirectError, HeldoutError, StudyError, CardError,
-            CheckError, FitError, MapError, MatrixError, ModelError, SplitError, SynthesisError,
-            ValueError) as error:
+            CheckError, FitError, LvfError, MapError, MatrixError, MismatchError, ModelError, RandomPartError,
+            SplitError, SynthesisError, ValueError) as error:
         print(f"derate: {error}", file=sys.stderr)
         return 1
 

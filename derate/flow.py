@@ -15,7 +15,7 @@ from .arcs import arcs_of, cell_map
 from .fit import fit_arc, fitted_rows, write_coefficients
 from .heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
                       heldout_rows, length_decks, length_rows, length_summary, summary)
-from .nldm import geometric_grid, nominal_cell, refine_grid, sensitivity_axis
+from .nldm import TABLES, geometric_grid, nominal_cell, refine_grid, sensitivity_axis
 from .field import accuracy
 from .field.analysis import analyse, fitted_card
 from .field.card import default_card, read_card, write_card
@@ -23,6 +23,9 @@ from .field.maps import read_map
 from .field.models import effective_range
 from .field.split import aligned, measured_correlation, split
 from .liberty import write_liberty
+from .lvf import arc_sigma, cell_sigmas, hand_check, write_random
+from .mismatch import read_mismatch
+from .randompart import compare, middle_point, monte_carlo_decks, monte_carlo_sigma, random_grids
 from .plots import variogram_plot
 from .report import accuracy_markdown, field_markdown, report_markdown, split_markdown, study_markdown
 from .sensitivity import lut_rows, sensitivity_decks, write_lut, write_table
@@ -34,6 +37,7 @@ GENERATOR    = f"snowdrift-derate {__version__}"
 DEFAULT_CARD = "cards/field_default_tt.toml"
 
 SAMPLE_CELLS  = ("sg13g2_inv_8", "sg13g2_nand2_1")
+MONTE_CARLO_SAMPLE = ("sg13g2_nand2_1",)
 RELEASE_CELLS = ("sg13g2_inv_8", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
                  "sg13g2_a221oi_1")
 
@@ -100,11 +104,15 @@ def tables_kept(sweeps, misses):
     return [item for item in sweeps if item.arc.key not in missed], missed
 
 
+def table_stem(arc, condition):
+    return f"{arc.cell}_{arc.pin}_{arc.side_label.replace('&', '_').replace('!', 'n')}_{condition.name}"
+
+
 def write_tables(sweeps, folder, condition, run_id, spread):
     files = []
     for item in sweeps:
         arc = item.arc
-        stem = f"{arc.cell}_{arc.pin}_{arc.side_label.replace('&', '_').replace('!', 'n')}_{condition.name}"
+        stem = table_stem(arc, condition)
         files.append(str(write_lut(folder / "lut" / f"{stem}.csv", arc, condition, run_id,
                                    fitted_rows(item.fit, spread), spread)))
         files.append(str(write_coefficients(folder / "fit" / f"{stem}.csv", arc, condition, run_id,
@@ -150,6 +158,64 @@ def length_check(kit, condition, sweeps, runner, spread):
 
 
 # ----------------------------------------------------------------------------
+# Random part and LVF
+# ----------------------------------------------------------------------------
+
+def random_part(kit, condition, sweeps, runner, folder, run_id):
+    """sigma_r of every arc from the kit's mismatch library, with its files, transients and time."""
+    started = time.time()
+    before = runner.transients
+    laws = read_mismatch(kit.corner_library(), f"{condition.section}_mismatch")
+    grids = random_grids(kit, condition, sweeps, laws, runner)
+    files = [str(write_random(folder / "random" / f"{table_stem(item.arc, condition)}.csv", item.arc,
+                              condition, run_id, grid))
+             for item, grid in zip(sweeps, grids)]
+    skipped = {item.arc.key: grid.skipped for item, grid in zip(sweeps, grids) if grid.skipped}
+    return grids, {"files": files, "transients": runner.transients - before,
+                   "wall_time_s": round(time.time() - started, 1), "skipped": skipped,
+                   "skipped_count": sum(len(names) for names in skipped.values()),
+                   "transistor_arcs": sum(len(kit.subckt(item.arc.cell).devices) for item in sweeps)}
+
+
+def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
+    """The kit's own mismatch Monte Carlo at the middle point of each named cell's first arc."""
+    rows, failures = [], []
+    for cell in cells:
+        number = next(index for index, item in enumerate(sweeps) if item.arc.cell == cell)
+        item, grid = sweeps[number], grids[number]
+        transition, load = middle_point(item.cell)
+        decks = monte_carlo_decks(kit, condition, item.arc, transition, load, item.load_max)
+        with runner.stage(f"Monte Carlo of {cell}"):
+            results = runner.run(decks)
+        sigma_mc, samples = monte_carlo_sigma(decks, results, condition.vdd)
+        sigma_r = {name: grid.at(name, transition, load) for name in TABLES}
+        verdict = compare(sigma_r, sigma_mc)
+        rows.append({"arc": item.arc.key, "transition_ns": transition, "load_pf": load, "samples": samples,
+                     "seeds": [deck.meta["seed"] for deck in decks], **verdict})
+        if verdict["failure"]:
+            failures.append(f"{item.arc.key}: {verdict['failure']}")
+    return {"rows": rows, "failure": "; ".join(failures) or None}
+
+
+def lvf_tables(sweeps, grids, card):
+    own = {}
+    for item, grid in zip(sweeps, grids):
+        own.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, item.fit, grid, card)
+    return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name]) for item in sweeps}
+
+
+def lvf_hand_check(liberty_path, sweeps, folder, condition, card_path):
+    item = sweeps[0]
+    pin = item.cell.pins[item.arc.pin]
+    when = item.arc.when if len(pin.arcs) > 1 else None
+    stem = table_stem(item.arc, condition)
+    result = hand_check(liberty_path.read_text(), item.arc, folder / "fit" / f"{stem}.csv",
+                        folder / "random" / f"{stem}.csv", card_path, when)
+    result["arc"] = item.arc.key
+    return result
+
+
+# ----------------------------------------------------------------------------
 # Whole runs
 # ----------------------------------------------------------------------------
 
@@ -180,11 +246,10 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir):
     spread = spread_stage(kit, runner)
     write_spread(spread, folder / "spread.json")
 
-    results, grids = characterise(kit, condition, cells, runner, liberty_text)
-    library = library_name(cells, condition.name)
-    liberty_path = write_liberty(library_dir / f"{library}.lib", library, condition, results, run_id)
-    print(f"derate: {liberty_path} written, sensitivity sweep of {len(cells)} cells follows", flush=True)
+    card = default_card(spread, run_id, GENERATOR)
+    card_path = write_card(folder / "card.toml", card)
 
+    results, grids = characterise(kit, condition, cells, runner, liberty_text)
     sweeps = sweep(kit, condition, results, runner, spread, liberty_text)
     held = heldout(kit, condition, sweeps, runner, spread)
     crosschecked = crosscheck(kit, condition, sweeps, runner, spread)
@@ -192,6 +257,18 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir):
 
     kept, missed = tables_kept(sweeps, held["misses"])
     table_files = write_tables(kept, folder, condition, run_id, spread)
+
+    random_grids_, random = random_part(kit, condition, sweeps, runner, folder, run_id)
+    checked = MONTE_CARLO_SAMPLE if tuple(cells) == SAMPLE_CELLS else tuple(cells)
+    monte_carlo = monte_carlo_check(kit, condition, sweeps, random_grids_, runner, checked)
+    library = library_name(cells, condition.name)
+    liberty_path = write_liberty(
+        library_dir / f"{library}.lib", library, condition, results, run_id,
+        notes=(f"LVF sigma: sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with the default field card "
+               f"(sigma_v {card.fields['threshold'].sigma * 1e3:.3f} mV, sigma_l {card.fields['length'].sigma:.5f})",
+               "and sigma_r from per-transistor slopes against the kit's mismatch library."),
+        sigmas=lvf_tables(sweeps, random_grids_, card))
+    hand = lvf_hand_check(liberty_path, kept or sweeps, folder, condition, card_path)
 
     report = {
         "run": run_id, "generator": GENERATOR, "corner": condition.name,
@@ -201,12 +278,13 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir):
                      "extrapolated": sum(row["extrapolated"] for item in sweeps for row in item.rows)},
         "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
         "heldout": held, "crosscheck": crosschecked, "length_check": lengths,
+        "random": random, "monte_carlo": monte_carlo, "lvf_hand_check": hand, "card": str(card_path),
         "transients_simulated": runner.transients, "decks_simulated": runner.simulated,
         "decks_from_cache": runner.cached, "decks_gear": runner.gear, "stages": runner.progress.finished,
         "workers": runner.workers, "cores": len(os.sched_getaffinity(0)),
         "wall_time_s": round(time.time() - started, 1),
         "threshold_span_mv": spread["threshold_span_v"] * 1e3, "length_span": spread["length_span"],
-        "not_built": "LVF and stages 5 to 7 (field fit, synthesis, derates) are listed in signoff/pending",
+        "not_built": "the derates of stage 7 and the later steps are listed in signoff/pending",
     }
     (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     (folder / "report.md").write_text(report_markdown(report))

@@ -54,6 +54,7 @@ class Device:
     model: str
     w_um: float
     l_um: float
+    multiplier: float = 1.0
 
     @property
     def polarity(self):
@@ -110,7 +111,8 @@ def parse_subckt(text, cell, source="netlist"):
         devices.append(Device(
             name=fields[0], drain=fields[1], gate=fields[2], source=fields[3],
             bulk=fields[4], model=fields[5],
-            w_um=_si_value(params["w"]) * 1e6, l_um=_si_value(params["l"]) * 1e6))
+            w_um=_si_value(params["w"]) * 1e6, l_um=_si_value(params["l"]) * 1e6,
+            multiplier=_si_value(params.get("m", "1"))))
     else:
         raise KitError(f"cell {cell} in {source} has no .ends")
     if not devices:

@@ -134,6 +134,20 @@ def _alters(subckt):
     return "\n".join(lines)
 
 
+def _step_alters(subckt, steps):
+    """Point k (from 1) moves one parameter of one transistor after undoing point k - 1's move."""
+    models = {device.name: device.model for device in subckt.devices}
+    path = lambda name: f"@n.xdut.{name.lower()}.n{models[name].lower()}"
+    lines = []
+    for number, step in enumerate(steps, start=1):
+        lines.append(f"  if k = {number}")
+        if number > 1:
+            before = steps[number - 2]
+            lines.append(f"    alter {path(before.device)}[{before.parameter}] = {before.nominal:.10g}")
+        lines += [f"    alter {path(step.device)}[{step.parameter}] = {step.value:.10g}", "  end"]
+    return "\n".join(lines)
+
+
 def _point_lines(offsets, scales):
     # ngspice cannot index a vector of one value, so a single point is set directly
     if len(offsets) != len(scales):
@@ -159,10 +173,13 @@ def _edges(sense):
 
 
 def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, scales, corner_lib=None,
-             netlist=None, step_ps=None):
+             netlist=None, step_ps=None, steps=None):
     """One arc deck; netlist, where given, stands in the deck for the include of the kit's cells,
-    and step_ps, where given, for the step rule."""
+    step_ps, where given, for the step rule, and steps, where given, for the offsets and scales:
+    the nominal point and then one point for each transistor parameter step."""
     subckt = kit.subckt(arc.cell)
+    if steps is not None:
+        offsets, scales = [0.0] * (len(steps) + 1), [1.0] * (len(steps) + 1)
     timing = window(transition_ns, load_pf, load_max_pf, step_ps)
     first, second = _edges(arc.sense)
     vdd = corner.vdd
@@ -182,17 +199,19 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
         temp=corner.temp, vdd=vdd, pin_node=arc.pin.lower(), pwl=timing.pwl(vdd),
         side_sources=_side_sources(arc, vdd), ports=_port_nodes(subckt),
         out_node=arc.output.lower(), **_point_lines(offsets, scales),
-        alters=_alters(subckt) if _shifted(offsets, scales) else "", tstep=f"{timing.step_ps:.6g}",
+        alters=(_step_alters(subckt, steps) if steps else _alters(subckt) if _shifted(offsets, scales) else ""),
+        tstep=f"{timing.step_ps:.6g}",
         tstop=f"{timing.stop_ps:.6g}", half=f"{vdd / 2:.6g}", first_edge=first,
         second_edge=second, first_start=first_start, first_stop=first_stop,
         second_start=second_start, second_stop=second_stop,
         first_end=f"{RAMP_START_PS + timing.half_ps:.6g}",
         second_end=f"{timing.stop_ps - timing.step_ps:.6g}")
     name = (f"{arc.cell}-{arc.pin}-{arc.side_label}-{corner.name}"
-            f"-t{transition_ns:.6g}-c{load_pf:.6g}-n{len(offsets)}")
+            f"-t{transition_ns:.6g}-c{load_pf:.6g}-{'m' if steps else 'n'}{len(offsets)}")
     return Deck(name, text, ARC_FIELDS, len(offsets),
                 {"arc": arc, "transition": transition_ns, "load": load_pf,
-                 "offsets": list(offsets), "scales": list(scales), "step_ps": timing.step_ps})
+                 "offsets": list(offsets), "scales": list(scales), "step_ps": timing.step_ps,
+                 "steps": list(steps or [])})
 
 
 def arc_values(deck, rows, vdd):

@@ -119,6 +119,8 @@ def report_markdown(report):
                      f"{row['gate_source_ns_per_v'] * 1e3:.3f} | {row['slope_difference_pct']:+.3f} | "
                      f"{row['value_difference_pct']:+.3f} |")
     lines += length_section(report["length_check"])
+    if "random" in report:
+        lines += random_section(report)
     lines += ["", f"Not built in this run: {report['not_built']}.", ""]
     return "\n".join(lines)
 
@@ -159,6 +161,48 @@ def length_section(check):
     return lines
 
 
+def random_section(report):
+    random, monte_carlo, hand = report["random"], report["monte_carlo"], report["lvf_hand_check"]
+    lines = [
+        "",
+        "## 6 Random part and LVF",
+        "",
+        f"The random sigma of every arc comes from the kit's mismatch library. At each sensitivity point, "
+        f"the threshold, mobility factor, width and length of each transistor in turn were stepped by plus "
+        f"one kit sigma inside one `alter` session, and sigma_r is the root sum of squares of the changes. "
+        f"A transistor that left every table unchanged at an arc's middle point was skipped at the arc's "
+        f"other points ({random['skipped_count']} of {random['transistor_arcs']} arc-transistor pairs). The "
+        f"slopes took {random['transients']} transients and {random['wall_time_s']} s of wall time. The LVF "
+        f"tables hold sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with the default field card "
+        f"({report['card']}).",
+        "",
+        f"The kit's own Monte Carlo (the mismatch section's Gaussian draws, redrawn for every sample) was "
+        f"run at the middle sensitivity point of the first arc of "
+        f"{', '.join(row['arc'].split('/')[0] for row in monte_carlo['rows'])}. sigma_r must lie within 10 % "
+        f"of its sigma on both delay edges, and the transitions are reported beside them.",
+        "",
+        "| Arc | Transition (ns) | Load (pF) | Samples | Table | sigma_r (ps) | Monte Carlo sigma (ps) | Ratio |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in monte_carlo["rows"]:
+        for name, figures in row["tables"].items():
+            lines.append(f"| {row['arc']} | {row['transition_ns']:g} | {row['load_pf']:g} | {row['samples']} | "
+                         f"{name} | {figures['sigma_r_ns'] * 1e3:.4f} | {figures['sigma_mc_ns'] * 1e3:.4f} | "
+                         f"{figures['ratio']:.4f} |")
+    lines += ["", f"Result: {monte_carlo['failure'] or 'sigma_r lies within 10 % on both delay edges'}. "
+                  f"Seeds: {', '.join(str(seed) for row in monte_carlo['rows'] for seed in row['seeds'])}.",
+              "", f"The LVF sigma of {hand['arc']} was worked again from the coefficient file, the sigma_r file "
+                  f"and the card, with a bilinear interpolation of its own, and compared with the library.", "",
+              "| Table | Place | Transition (ns) | Load (pF) | a1 (ps/V) | b1 (ps) | sigma_r (ps) | By hand (ps) "
+              "| Library (ps) |", "|---|---|---|---|---|---|---|---|---|"]
+    for row in hand["rows"]:
+        lines.append(f"| {row['table']} | {row['place']} | {row['transition_ns']:g} | {row['load_pf']:g} | "
+                     f"{row['a1_ns_per_v'] * 1e3:.2f} | {row['b1_ns'] * 1e3:.3f} | {row['sigma_r_ns'] * 1e3:.4f} | "
+                     f"{row['hand_ns'] * 1e3:.4f} | {row['written_ns'] * 1e3:.4f} |")
+    lines += ["", f"Result: {hand['failure'] or 'the library holds the hand figures'}."]
+    return lines
+
+
 def print_summary(report):
     print(f"run {report['run']}: {', '.join(report['cells'])} at {report['corner']}")
     for cell, grid in report["grids"].items():
@@ -173,6 +217,12 @@ def print_summary(report):
     length = report["length_check"]["worst"]
     print(f"  length check: worst difference {length['difference_pct']:+.2e} % at {length['arc']} "
           f"{length['table']}, {length['transition_ns']:g} ns, {length['load_pf']:g} pF")
+    if "random" in report:
+        print(f"  mismatch slopes: {report['random']['transients']} transients, "
+              f"{report['random']['wall_time_s']} s, {report['random']['skipped_count']} transistors skipped")
+        for row in report["monte_carlo"]["rows"]:
+            ratios = ", ".join(f"{name} {figures['ratio']:.4f}" for name, figures in row["tables"].items())
+            print(f"  Monte Carlo of {row['arc']}: sigma_r over the kit's sigma {ratios}")
     print(f"  liberty {report['liberty']}")
     print(f"  {report['transients_simulated']} transients in {report['decks_simulated']} decks, "
           f"{report['decks_from_cache']} decks from cache, {report['wall_time_s']} s")

@@ -1,0 +1,129 @@
+# ============================================================================
+# test_lvf.py : LVF sigma tables and their hand check
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from derate.arcs import arcs_of
+from derate.field.card import default_card, write_card
+from derate.fit import TERMS, SensitivityFit, write_coefficients
+from derate.kit import corner
+from derate.liberty import write_liberty
+from derate.lvf import LvfError, _bilinear, arc_sigma, cell_sigmas, hand_check, liberty_table, write_random
+from derate.nldm import TABLES, CellResult, PinTiming
+from derate.randompart import RandomGrid
+
+TRANSITIONS = (0.02, 0.2, 2.0)
+LOADS = (0.001, 0.01, 0.1, 0.3)
+SPREAD = {"threshold_span_v": 0.0755, "length_axis": [0.923, 1.0, 1.0268]}
+
+
+def nand_cell():
+    arcs = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))
+    pins = {}
+    for offset, pin in enumerate(("A", "B")):
+        timing = PinTiming(pin, "negative_unate", [arc for arc in arcs if arc.pin == pin])
+        for number, name in enumerate(TABLES):
+            timing.tables[name] = (np.add.outer(np.arange(3) * 10.0, np.arange(4)) + 20 + 5 * number + offset) * 1e-3
+        pins[pin] = timing
+    capacitance = {pin: {"rise": 0.003, "fall": 0.003, "mean": 0.003} for pin in ("A", "B")}
+    return CellResult("sg13g2_nand2_1", 7.2576, "Y", "!(A*B)", list(TRANSITIONS), list(LOADS), pins, capacitance)
+
+
+def sensitivity(a1_corners, b1=0.05):
+    """A fit on the corners of the grid whose a1 differs at every corner."""
+    transitions, loads = (0.02, 2.0), (0.001, 0.3)
+    coefficients = {}
+    for name in TABLES:
+        values = np.zeros((2, 2, len(TERMS)))
+        values[:, :, TERMS.index("d0")] = 0.05
+        values[:, :, TERMS.index("a1")] = a1_corners
+        values[:, :, TERMS.index("b1")] = b1
+        coefficients[name] = values
+    return SensitivityFit(transitions, loads, coefficients, {name: np.zeros((2, 2)) for name in TABLES})
+
+
+def random_grid(value_corners):
+    return RandomGrid((0.02, 2.0), (0.001, 0.3), {name: np.array(value_corners) for name in TABLES}, [], 0)
+
+
+def test_arc_sigma_by_hand():
+    card = default_card(SPREAD, "run", "test")
+    cell = nand_cell()
+    tables = arc_sigma(cell, sensitivity(np.full((2, 2), 0.3)), random_grid(np.full((2, 2), 0.002)), card)
+    sigma_v, sigma_l = 0.0755 / 3 / math.sqrt(2), 0.0268 / 3 / math.sqrt(2)
+    assert tables["cell_rise"][1, 2] == pytest.approx(math.sqrt((0.3 * sigma_v) ** 2 + (0.05 * sigma_l) ** 2
+                                                                + 0.002 ** 2), rel=1e-9)
+    assert tables["cell_rise"][1, 2] * 1e3 == pytest.approx(5.7097, abs=1e-3)
+
+
+def test_group_without_when_takes_the_sigma_of_the_slower_side_state_in_either_order():
+    arcs = [arc for arc in arcs_of("sg13g2_a21oi_1", "Y", "!((A1*A2)+B1)", ("A1", "A2", "B1")) if arc.pin == "B1"]
+    first, second = arcs[0], arcs[1]
+    for slow_first in (True, False):
+        pin = PinTiming("B1", "negative_unate", [first, second])
+        high, low = np.array([[2.0, 1.0]]), np.array([[1.0, 2.0]])
+        pin.when_tables = {first: {name: high if slow_first else low for name in TABLES},
+                           second: {name: low if slow_first else high for name in TABLES}}
+        cell = CellResult("sg13g2_a21oi_1", 1.0, "Y", "", [0.1], [0.01, 0.1], {"B1": pin}, {})
+        own = {first: {name: np.array([[10.0, 11.0]]) for name in TABLES},
+               second: {name: np.array([[20.0, 21.0]]) for name in TABLES}}
+        default = cell_sigmas(cell, own)["B1"][None]["cell_fall"]
+        assert default.tolist() == ([[10.0, 21.0]] if slow_first else [[20.0, 11.0]])
+
+
+def test_bilinear_of_the_hand_check_off_the_grid_and_in_the_last_interval():
+    corners = {(0.0, 0.0): 1.0, (0.1, 0.0): 2.0, (0.3, 0.0): 4.0, (0.0, 1.0): 8.0, (0.1, 1.0): 16.0,
+               (0.3, 1.0): 32.0}
+    value = _bilinear(lambda t, c: corners[(t, c)], (0.0, 0.1, 0.3), (0.0, 1.0), 0.25, 0.4)
+    u, w = 0.75, 0.4
+    assert value == pytest.approx((1 - u) * (1 - w) * 2 + u * (1 - w) * 4 + (1 - u) * w * 16 + u * w * 32)
+    with pytest.raises(LvfError, match="outside"):
+        _bilinear(lambda t, c: 0.0, (0.0, 0.1), (0.0, 1.0), 0.2, 0.5)
+
+
+@pytest.fixture
+def written(tmp_path):
+    cell = nand_cell()
+    arc = cell.pins["A"].arcs[0]
+    card = default_card(SPREAD, "run", "test")
+    card_path = write_card(tmp_path / "card.toml", card)
+    fit = sensitivity(np.array([[0.1, 0.2], [0.4, 0.8]]))
+    grid = random_grid([[0.001, 0.002], [0.003, 0.005]])
+    coefficient_path = write_coefficients(tmp_path / "fit.csv", arc, corner("tt"), "run", fit)
+    random_path = write_random(tmp_path / "random.csv", arc, corner("tt"), "run", grid)
+    own = {pin.arcs[0]: arc_sigma(cell, fit, grid, card) for pin in cell.pins.values()}
+    library = write_liberty(tmp_path / "lib.lib", "test_tt", corner("tt"), [cell], "run",
+                            sigmas={cell.name: cell_sigmas(cell, own)})
+    return library, arc, coefficient_path, random_path, card_path
+
+
+def test_hand_check_holds_the_written_library(written):
+    library, arc, coefficient_path, random_path, card_path = written
+    result = hand_check(library.read_text(), arc, coefficient_path, random_path, card_path, None)
+    assert result["failure"] is None
+    places = {(row["table"], row["place"]) for row in result["rows"]}
+    assert places == {(name, place) for name in ("cell_rise", "cell_fall") for place in ("ordinary", "smallest delay")}
+    smallest = next(row for row in result["rows"] if row["place"] == "smallest delay")
+    assert (smallest["transition_ns"], smallest["load_pf"]) == (0.02, 0.001)
+
+
+def test_hand_check_catches_a_sigma_written_wrong(written):
+    library, arc, coefficient_path, random_path, card_path = written
+    text = library.read_text()
+    _, _, sigmas = liberty_table(text, "sg13g2_nand2_1", "A", None, "ocv_sigma_cell_fall")
+    wrong = f"{sigmas[1, 1]:.6g}"
+    block_start = text.index("ocv_sigma_cell_fall", text.index('related_pin : "A"'))
+    doctored = text[:block_start] + text[block_start:].replace(wrong, f"{2 * sigmas[1, 1]:.6g}", 1)
+    result = hand_check(doctored, arc, coefficient_path, random_path, card_path, None)
+    assert result["failure"] and "cell_fall at ordinary" in result["failure"]
+
+
+def test_hand_check_of_a_library_without_sigma_fails(written, tmp_path):
+    _, arc, coefficient_path, random_path, card_path = written
+    plain = write_liberty(tmp_path / "plain.lib", "test_tt", corner("tt"), [nand_cell()], "run")
+    with pytest.raises(LvfError, match="has no ocv_sigma_cell_rise"):
+        hand_check(plain.read_text(), arc, coefficient_path, random_path, card_path, None)
