@@ -140,8 +140,10 @@ yet stands in ``signoff/pending`` with the rule that the part must follow.
        table of sg13g2_inv_8 or sg13g2_nand2_1 at tt, and gives sg13g2_inv_8
        a fall delay of +64.2 ps at a 0.931 ns index and 1 fF.
      - Fit and interpolation built in absolute units, with a test across a
-       sign change of d0. The sigma and its check at the smallest delay come
-       with the LVF (step 4).
+       sign change of d0. The LVF sigma is formed from a1 and b1 without d0,
+       and every run works it again from the written files at an ordinary
+       table point and at the table point of smallest delay (report,
+       section 6; ``test_hand_check_holds_the_written_library``).
    * - 3
      - A ring oscillator map averages the random part over its stages, so a
        nugget taken as it is makes one cell's total sigma 26 % short.
@@ -206,7 +208,9 @@ that covers each.
      - Per-transistor mismatch slopes were missing from the budgets.
      - One-sided steps, transistors without slope skipped, the kit's Monte
        Carlo in CI on sg13g2_nand2_1 only.
-     - Not built (step 4).
+     - Built, in ``derate/randompart.py``. Each run reports the slopes'
+       transients, their wall time and the transistors skipped, and CI runs
+       the kit's Monte Carlo on sg13g2_nand2_1 (README, section 2).
    * - 4
      - The release gate report named only library digests.
      - Digests of the card, design, seeds and modules as well.

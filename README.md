@@ -143,6 +143,54 @@ are rewritten in the netlist text, with no `alter` at all. The stimulus, time
 step and measurements are the sweep's own, so the two must agree within
 0.1 % on every table. `derate run` exits with 1 when a value misses it.
 
+The random part of a cell's variation comes from the kit itself. The files
+that the `mos_tt_mismatch` section of `cornerMOSlv.lib` includes give every
+transistor Gaussian deviations of threshold (`delvto`), mobility factor
+(`factuo`), width and length, each as an `agauss` expression. `derate/mismatch.py`
+reads those expressions and the parameters that they name, and evaluates
+each transistor's sigma for its own W, L and multiplier, so nothing is
+retyped. A parameter or file that is missing, or an expression that it
+cannot read, is an error that names the file. For sg13g2_nand2_1 the
+threshold sigmas are 12.57 mV (NMOS, 0.74 um) and 5.77 mV (PMOS, 1.12 um).
+At each sensitivity point of each arc, one deck steps each parameter of each
+transistor in turn by plus one kit sigma inside one `alter` session, and
+sigma_r is the root sum of squares of the changes of delay and slew. A
+transistor whose steps leave every table exactly unchanged at the arc's
+middle point is left out at the arc's other points. sigma_r is written
+beside the LUT (`random/`), in ns.
+
+The Liberty carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
+`ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with
+`sigma_type : early_and_late` in every timing group. Each value is
+sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2), from the absolute slopes a1
+and b1 of the fit and sigma_r, all interpolated bilinearly on linear axes, with
+the spatial sigmas of the default field card (17.80 mV and 0.00633). The group
+without `when` takes, at each entry, the sigma of the side state whose value
+it holds. The library header names the default card. Every run works the
+sigma of its first arc again from the written coefficient file, sigma_r file
+and card, with a bilinear interpolation of its own, at an ordinary table point
+and at the point of smallest delay, and fails when the library differs by more
+than 2e-5. OpenSTA 3.1 uses the tables after `sta::set_pocv_mode normal`.
+`test_two_stage_path_carries_the_lvf_sigma` times sg13g2_inv_8 into
+sg13g2_nand2_1 from the committed sample library, and the path's arrival grows
+by three times the two stage sigmas added in quadrature. LVF with POCV and the
+AOCV derates of the later steps count the same variation, so a path takes one
+or the other.
+
+sigma_r is checked against the kit's own Monte Carlo, a second simulation in
+the full sense. The cell runs in the `mos_tt_mismatch` section, whose `agauss`
+draws `mc_source` makes afresh for each sample, in ten decks of 100 samples
+with seeds 4099 to 4108, at the middle sensitivity point of the cell's first
+arc. sigma_r must lie within 10 % of the Monte Carlo sigma on both delay edges,
+an accuracy gate on which `derate run` exits with 1. The transitions are
+reported beside them. In sample run run-20261220T201438Z-tt-f067f1, at
+sg13g2_nand2_1 (A, side B) with 0.2293 ns and 18.78 fF, sigma_r is 2.761 ps
+against 2.834 ps on the rise delay (0.974) and 4.194 ps against 4.114 ps on
+the fall delay (1.019), with transitions at 1.006 and 1.025. Its slopes took
+2,680 transients and 260 s with two workers, and the Monte Carlo 1,000
+transients and 80 s. No transistor of the two sample cells was skipped, because
+each one's width step moves a table, if only through its capacitance.
+
 ## 2 Within-die field
 
 The within-die field of a die is Gaussian with mean mu, spatial sigma, a
@@ -412,7 +460,8 @@ against 2.00 ps. No arc is left out of the written sensitivity tables. The
 worst gate-source difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns
 and 0.001 pF), and all 156 length check entries equal the sweep rows in every
 printed digit (seven significant). `reports/sample_tt.md` gives the figures of
-sample run run-20261220T162240Z-tt-f067f1, whose library is committed as
+sample run run-20261220T201438Z-tt-f067f1 (two workers on two cores,
+1,227 s), whose library, with its LVF tables, is committed as
 `lib/sg13g2_derate_sample_tt.lib`.
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
