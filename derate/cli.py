@@ -124,7 +124,8 @@ def command_field_default(arguments):
 
 def command_field_fit(arguments):
     analysis, folder = flow.field_fit_run(Path(arguments.maps), Path(arguments.out), Path(arguments.base),
-                                          Path(arguments.truth) if arguments.truth else None)
+                                          Path(arguments.truth) if arguments.truth else None,
+                                          Kit(arguments.kit) if arguments.cell else None, arguments.cell)
     chosen = next(row for row in analysis["joint"]
                   if row["nugget"] and row["method"] == "ML" and row["model"] == analysis["chosen"]["model"])
     print(f"field fit {analysis['run']}: {len(analysis['dies'])} dies, {chosen['model']} chosen, sigma "
@@ -182,6 +183,8 @@ def field_parser(commands, shared):
     fit.add_argument("maps")
     fit.add_argument("--base", default=flow.DEFAULT_CARD, help="card whose length field the new card keeps")
     fit.add_argument("--truth", default=None, help="card that the map was drawn from, for the report")
+    fit.add_argument("--cell", default=None, help="the tile's cell, whose kit mismatch sigma is reported")
+    fit.add_argument("--kit", default="ihp-sg13g2")
     fit.add_argument("--out", default="build/field")
     fit.set_defaults(handler=command_field_fit)
 

@@ -338,18 +338,33 @@ def _truth(card_path, die_map):
             "tau": item.nugget * scale, "effective_range_um": effective_range(item.model, item.params)}
 
 
-def field_fit_run(map_path, out, base_path, truth_path=None):
-    """Fits of one die map, its card, report and variogram plot in a run folder of their own."""
+def kit_random_sigmas(kit, cell, section="mos_tt_mismatch"):
+    """Each transistor's threshold sigma in the kit's mismatch library, for a cell of the kit."""
+    laws = read_mismatch(kit.corner_library(), section)
+    return [{"device": device.name, "model": device.model, "w_um": device.w_um, "l_um": device.l_um,
+             "delvto_sigma_v": laws[device.model].sigmas(device)["delvto"]}
+            for device in kit.subckt(cell).devices]
+
+
+def field_fit_run(map_path, out, base_path, truth_path=None, kit=None, cell=None):
+    """Fits of one die map, its card, report and variogram plot in a run folder of their own.
+
+    With a kit and the tile's cell, the kit's threshold sigma of each of the cell's transistors
+    is reported beside the random sigma converted from the nugget.
+    """
     started = time.time()
     die_map = read_map(map_path)
     base = read_card(base_path)
+    kit_sigmas = kit_random_sigmas(kit, cell) if cell else None
     run_id = run_identifier((str(map_path),), "field", kind="fit-")
     folder = out / run_id
     analysis = analyse(die_map)
     card_path = write_card(folder / "card.toml", fitted_card(analysis, base, run_id, GENERATOR))
     plot_path = variogram_plot(folder / "variogram.png", analysis, f"{map_path}, run {run_id}")
     truth = _truth(truth_path, die_map) if truth_path else None
-    analysis.update(run=run_id, generator=GENERATOR, wall_time_s=round(time.time() - started, 1), truth=truth)
+    analysis.update(run=run_id, generator=GENERATOR, wall_time_s=round(time.time() - started, 1), truth=truth,
+                    cell=cell, kit_sigmas=kit_sigmas,
+                    nugget_cell_sigma_v=read_card(card_path).nugget_cell_sigma_v)
     (folder / "report.json").write_text(json.dumps(analysis, indent=2, default=float) + "\n")
     (folder / "report.md").write_text(field_markdown(analysis, run_id, GENERATOR, card_path, plot_path, truth))
     return analysis, folder

@@ -420,7 +420,24 @@ def field_markdown(analysis, run_id, generator, card_path, plot_path, truth=None
         "mismatch.",
         "",
     ]
+    lines += _kit_sigma_lines(analysis)
     return "\n".join(lines)
+
+
+def _kit_sigma_lines(analysis):
+    converted = analysis["nugget_cell_sigma_v"] * 1e3
+    if not analysis.get("kit_sigmas"):
+        return [f"One cell's random threshold sigma from the nugget is {converted:.4g} mV. No cell of the tile was "
+                "named (--cell), so the kit's own sigma is not set beside it.", ""]
+    lines = [f"One cell's random threshold sigma from the nugget is {converted:.4g} mV. The table below sets the "
+             f"kit's own threshold sigma of each transistor of {analysis['cell']} beside it, from the kit's "
+             "mismatch library for the transistor's W and L.", "",
+             "| Transistor | Model | W (um) | L (um) | Kit sigma (mV) | From the nugget over the kit's |",
+             "|---|---|---|---|---|---|"]
+    for row in analysis["kit_sigmas"]:
+        lines.append(f"| {row['device']} | {row['model']} | {row['w_um']:g} | {row['l_um']:g} | "
+                     f"{row['delvto_sigma_v'] * 1e3:.4g} | {converted / (row['delvto_sigma_v'] * 1e3):.3f} |")
+    return lines + [""]
 
 
 def check_lines(path, results):

@@ -112,3 +112,29 @@ def test_error_histogram_refuses_empty_or_non_finite_errors(tmp_path, errors):
 def test_variogram_plot_without_a_sample_fails(tmp_path):
     with pytest.raises(ValueError, match="no sample variogram"):
         variogram_plot(tmp_path / "v.png", {"map": "m.csv", "sample_variogram": {"gamma": []}}, "test")
+
+
+def test_fit_sets_the_kit_sigma_of_the_tile_cell_beside_the_nugget(tmp_path):
+    # sg13g2_inv_1: NMOS 0.74 um and PMOS 1.12 um at 0.13 um, so 0.0039 / sqrt(0.74 * 0.13) = 12.574 mV
+    # and 0.0022 / sqrt(1.12 * 0.13) = 5.7655 mV from the kit's mismatch library.
+    values = [100.0, 103.0, 98.5, 101.0, 97.0, 104.0, 99.0, 102.5, 100.5]
+    maps = write_map(tmp_path / "ring.csv", [], "MHz", 100.0, 11.0, -2000.0,
+                     [("w1", [0, 1, 2, 0, 1, 2, 0, 1, 2], [0, 0, 0, 1, 1, 1, 2, 2, 2], values)])
+    assert main(["field", "fit", str(maps), "--base", DEFAULT_CARD, "--cell", "sg13g2_inv_1",
+                 "--out", str(tmp_path / "out")]) == 0
+    folder = next((tmp_path / "out").iterdir())
+    analysis = json.loads((folder / "report.json").read_text())
+    sigmas = {row["model"]: row["delvto_sigma_v"] for row in analysis["kit_sigmas"]}
+    assert sigmas["sg13_lv_nmos"] * 1e3 == pytest.approx(12.574, abs=1e-3)
+    assert sigmas["sg13_lv_pmos"] * 1e3 == pytest.approx(5.7655, abs=1e-3)
+    converted = read_card(folder / "card.toml").nugget_cell_sigma_v * 1e3
+    report = (folder / "report.md").read_text()
+    assert f"| {converted / (sigmas['sg13_lv_nmos'] * 1e3):.3f} |" in report
+    assert "sg13g2_inv_1" in report
+
+
+def test_fit_without_a_cell_says_the_kit_sigma_is_not_set(small_map, tmp_path):
+    maps, _ = small_map
+    assert main(["field", "fit", str(maps), "--base", DEFAULT_CARD, "--out", str(tmp_path)]) == 0
+    report = (next(tmp_path.iterdir()) / "report.md").read_text()
+    assert "No cell of the tile was named" in report

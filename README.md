@@ -248,7 +248,9 @@ command writes a card with the model of smaller AIC, a report, its JSON and a
 variogram plot into `build/field/RUN/`. The card's threshold field is the fit
 over the map's sensitivity, and one cell's random sigma, the nugget times the
 square root of the averaging factor, is recorded beside the kit's mismatch,
-which its tables use.
+which its tables use. With `--cell` naming the tile's cell, the report sets the
+kit's threshold sigma of each of that cell's transistors, from the kit's
+mismatch library, beside the sigma from the nugget.
 
 Two fits of synthetic dies with known parameters are committed, each of 20
 dies drawn with seed 401 and fitted with both models. In run
