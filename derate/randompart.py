@@ -93,14 +93,14 @@ def middle_point(cell):
     return transitions[middle_index(transitions)], loads[middle_index(loads)]
 
 
-def random_grids(kit, corner, sweeps, laws, runner, stage=None):
+def random_grids(kit, corner, sweeps, laws, runner):
     """Middle points of every arc first with every transistor, then the other points without the silent ones."""
     middles = []
     for item in sweeps:
         transition, load = middle_point(item.cell)
         steps = device_steps(kit.subckt(item.arc.cell), laws)
         middles.append(slope_deck(kit, corner, item.arc, transition, load, item.load_max, steps))
-    with runner.stage(f"{stage or 'mismatch slopes'}, middle points"):
+    with runner.stage("mismatch slopes, middle points"):
         middle_rows = runner.run(middles)
 
     kept, middle_changes = [], []
@@ -119,7 +119,7 @@ def random_grids(kit, corner, sweeps, laws, runner, stage=None):
                 if (transition, load) != middle:
                     others.append(slope_deck(kit, corner, item.arc, transition, load, item.load_max, kept[number]))
                     owners.append(number)
-    with runner.stage(f"{stage or 'mismatch slopes'}, other points"):
+    with runner.stage("mismatch slopes, other points"):
         other_rows = runner.run(others)
 
     grids = []

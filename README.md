@@ -254,11 +254,11 @@ mismatch library, beside the sigma from the nugget.
 
 Two fits of synthetic dies with known parameters are committed, each of 20
 dies drawn with seed 401 and fitted with both models. In run
-run-20261220T191535Z-field-fit-761c1c (`reports/field_fit_exponential.md`,
+run-20261220T213652Z-field-fit-761c1c (`reports/field_fit_exponential.md`,
 drawn from `tests/cases/field_card_nugget.toml`, exponential, 300 um), the
 exponential ML fit with a nugget found sigma, tau and effective range at 0.954,
 0.896 and 0.834 of the drawn values, and REML found a length of 300.3 um. In
-run run-20261220T191556Z-field-fit-42cbdb (`reports/field_fit_matern.md`,
+run run-20261220T213712Z-field-fit-42cbdb (`reports/field_fit_matern.md`,
 drawn from `tests/cases/field_card_matern.toml`, Matern, range 600 um and
 smoothness 0.3), the Matern ML fit with a nugget found 0.762, 1.856 and 0.487,
 because a smooth field with a large nugget fits these dies better than the
