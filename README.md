@@ -429,7 +429,11 @@ that must make `make field-check` fail, as given in the table below.
 | `length_in_nm` | the card converts correlation distances as nm | variogram at one pitch | 3.54 times the card's |
 | `transposed_cholesky` | synthesis draws with the upper factor L' | single site variance | 5.24 times at (0, 0) um |
 
-The committed six-cell library, `reports/release_tt.md` and every figure below
+The committed six-cell library carries no LVF tables yet. A release run with
+the random part (run-20261220T201438Z-tt-3a7d9b) was stopped in its slope
+stage, because the slopes of the six cells need about 74,300 transients, and
+both stand in `signoff/pending`. The committed six-cell library,
+`reports/release_tt.md` and every figure below
 come from release run run-20261220T150344Z-tt-3a7d9b, which started from an
 empty cache with the cubic model, the held-out places of both kinds and the
 step rule. It simulated 48,384 transients in 4,612.5 s with eight ngspice
