@@ -162,5 +162,5 @@ def hand_check(liberty_text, arc, coefficient_path, random_path, card_path, when
                          "error": abs(written - hand) / hand if hand > 0 else math.inf})
     worst = max(rows, key=lambda row: row["error"])
     failure = (f"LVF hand check failed: {worst['table']} at {worst['place']} is {worst['written_ns']:.6g} ns "
-               f"written against {worst['hand_ns']:.6g} ns by hand" if worst["error"] > HAND_LIMIT else None)
+               f"written against {worst['hand_ns']:.6g} ns recomputed from the files" if worst["error"] > HAND_LIMIT else None)
     return {"rows": rows, "failure": failure}

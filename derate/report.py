@@ -193,13 +193,13 @@ def random_section(report):
                   f"Seeds: {', '.join(str(seed) for row in monte_carlo['rows'] for seed in row['seeds'])}.",
               "", f"The LVF sigma of {hand['arc']} was worked again from the coefficient file, the sigma_r file "
                   f"and the card, with a bilinear interpolation of its own, and compared with the library.", "",
-              "| Table | Place | Transition (ns) | Load (pF) | a1 (ps/V) | b1 (ps) | sigma_r (ps) | By hand (ps) "
+              "| Table | Place | Transition (ns) | Load (pF) | a1 (ps/V) | b1 (ps) | sigma_r (ps) | Recomputed (ps) "
               "| Library (ps) |", "|---|---|---|---|---|---|---|---|---|"]
     for row in hand["rows"]:
         lines.append(f"| {row['table']} | {row['place']} | {row['transition_ns']:g} | {row['load_pf']:g} | "
                      f"{row['a1_ns_per_v'] * 1e3:.2f} | {row['b1_ns'] * 1e3:.3f} | {row['sigma_r_ns'] * 1e3:.4f} | "
                      f"{row['hand_ns'] * 1e3:.4f} | {row['written_ns'] * 1e3:.4f} |")
-    lines += ["", f"Result: {hand['failure'] or 'the library holds the hand figures'}."]
+    lines += ["", f"Result: {hand['failure'] or 'the library holds the recomputed figures'}."]
     return lines
 
 

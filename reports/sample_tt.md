@@ -88,13 +88,13 @@ Result: sigma_r lies within 10 % on both delay edges. Seeds: 4099, 4100, 4101, 4
 
 The LVF sigma of sg13g2_inv_8/A->Y/none was worked again from the coefficient file, the sigma_r file and the card, with a bilinear interpolation of its own, and compared with the library.
 
-| Table | Place | Transition (ns) | Load (pF) | a1 (ps/V) | b1 (ps) | sigma_r (ps) | By hand (ps) | Library (ps) |
+| Table | Place | Transition (ns) | Load (pF) | a1 (ps/V) | b1 (ps) | sigma_r (ps) | Recomputed (ps) | Library (ps) |
 |---|---|---|---|---|---|---|---|---|
 | cell_rise | ordinary | 0.0374764 | 0.0030401 | 50.34 | 22.045 | 0.3394 | 0.9684 | 0.9684 |
 | cell_rise | smallest delay | 0.0186 | 0.001 | 29.52 | 15.277 | 0.2450 | 0.5879 | 0.5879 |
 | cell_fall | ordinary | 0.0374764 | 0.0030401 | 49.81 | -1.483 | 0.2466 | 0.9205 | 0.9205 |
 | cell_fall | smallest delay | 0.0186 | 0.001 | 28.41 | 1.440 | 0.1300 | 0.5223 | 0.5223 |
 
-Result: the library holds the hand figures.
+Result: the library holds the recomputed figures.
 
 Not built in this run: the derates of stage 7 and the later steps are listed in signoff/pending.
