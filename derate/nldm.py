@@ -123,10 +123,14 @@ def _side_sources(arc, vdd):
                      for name, level in arc.side)
 
 
+def _instance_path(name, model):
+    return f"@n.xdut.{name.lower()}.n{model.lower()}"
+
+
 def _alters(subckt):
     lines = []
     for device in subckt.devices:
-        path = f"@n.xdut.{device.name.lower()}.n{device.model.lower()}"
+        path = _instance_path(device.name, device.model)
         variable = f"l_{device.name.lower()}"
         lines += [f"  alter {path}[delvto] = $&dv",
                   f"  let {variable} = {device.l_um:.6g}e-6 * ls",
@@ -137,7 +141,7 @@ def _alters(subckt):
 def _step_alters(subckt, steps):
     """Point k (from 1) moves one parameter of one transistor after undoing point k - 1's move."""
     models = {device.name: device.model for device in subckt.devices}
-    path = lambda name: f"@n.xdut.{name.lower()}.n{models[name].lower()}"
+    path = lambda name: _instance_path(name, models[name])
     lines = []
     for number, step in enumerate(steps, start=1):
         lines.append(f"  if k = {number}")

@@ -3,7 +3,7 @@
 # ============================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -82,7 +82,6 @@ class RandomGrid:
     loads: tuple
     sigma: dict
     skipped: list
-    transients: int
 
     def at(self, name, transition, load):
         return float(lookup(self.transitions, self.loads, self.sigma[name][:, :, None], transition, load)[0])
@@ -128,18 +127,16 @@ def random_grids(kit, corner, sweeps, laws, runner):
         loads = tuple(sensitivity_axis(item.cell.loads))
         sigma = {name: np.zeros((len(transitions), len(loads))) for name in TABLES}
         middle = middle_point(item.cell)
-        transients = middles[number].points
         for name, value in random_sigma(middle_changes[number]).items():
             sigma[name][transitions.index(middle[0]), loads.index(middle[1])] = value
         for deck, rows, owner in zip(others, other_rows, owners):
             if owner != number:
                 continue
-            transients += deck.points
             for name, value in random_sigma(step_changes(deck, rows, corner.vdd)).items():
                 sigma[name][transitions.index(deck.meta["transition"]), loads.index(deck.meta["load"])] = value
         skipped = sorted({step.device for step in middles[number].meta["steps"]}
                          - {step.device for step in kept[number]})
-        grids.append(RandomGrid(transitions, loads, sigma, skipped, transients))
+        grids.append(RandomGrid(transitions, loads, sigma, skipped))
     return grids
 
 
@@ -152,29 +149,20 @@ def monte_carlo_decks(kit, corner, arc, transition, load, load_max, samples=MONT
     """The cell in the kit's mismatch section, redrawn by mc_source for each sample; one seed a chunk."""
     if samples % chunk:
         raise RandomPartError(f"{samples} samples do not split into chunks of {chunk}")
-    base = arc_deck(kit, corner, arc, transition, load, load_max, [0.0], [1.0])
-    section = f"{corner.section}_mismatch"
-    if section not in kit.sections():
-        raise RandomPartError(f"the kit's corner library has no section {section}")
+    mismatch = replace(corner, section=f"{corner.section}_mismatch")
+    if mismatch.section not in kit.sections():
+        raise RandomPartError(f"the kit's corner library has no section {mismatch.section}")
+    base = arc_deck(kit, mismatch, arc, transition, load, load_max, [0.0], [1.0])
+    head, _, control = base.text.partition(".control")
+    head = head.removesuffix("\n")
+    measures = "\n".join(line for line in control.splitlines() if line.strip().startswith(("tran ", "meas ")))
     decks = []
     for number in range(samples // chunk):
-        head, measures = _monte_carlo_body(base.text, corner.section, section)
         text = render("montecarlo.sp", head=head, measures=measures, seed=seed + number, samples=chunk)
         decks.append(Deck(f"{base.name}-mc{seed + number}", text, base.expect, chunk,
                           {**base.meta, "offsets": [0.0] * chunk, "scales": [1.0] * chunk,
                            "seed": seed + number}))
     return decks
-
-
-def _monte_carlo_body(text, section, mismatch_section):
-    head, _, control = text.partition(".control")
-    lines = head.splitlines()
-    library = [number for number, line in enumerate(lines) if line.startswith(".lib ") and line.endswith(section)]
-    if len(library) != 1:
-        raise RandomPartError(f"the arc deck does not name section {section} exactly once")
-    lines[library[0]] = lines[library[0]][: -len(section)] + mismatch_section
-    measures = [line for line in control.splitlines() if line.strip().startswith(("tran ", "meas "))]
-    return "\n".join(lines), "\n".join(measures)
 
 
 def monte_carlo_sigma(decks, results, vdd):

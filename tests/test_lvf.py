@@ -47,7 +47,7 @@ def sensitivity(a1_corners, b1=0.05):
 
 
 def random_grid(value_corners):
-    return RandomGrid((0.02, 2.0), (0.001, 0.3), {name: np.array(value_corners) for name in TABLES}, [], 0)
+    return RandomGrid((0.02, 2.0), (0.001, 0.3), {name: np.array(value_corners) for name in TABLES}, [])
 
 
 def test_arc_sigma_by_hand():
@@ -127,3 +127,32 @@ def test_hand_check_of_a_library_without_sigma_fails(written, tmp_path):
     plain = write_liberty(tmp_path / "plain.lib", "test_tt", corner("tt"), [nand_cell()], "run")
     with pytest.raises(LvfError, match="has no ocv_sigma_cell_rise"):
         hand_check(plain.read_text(), arc, coefficient_path, random_path, card_path, None)
+
+
+def doctor(text, name, factor):
+    """The library with the ordinary-point sigma of one table of pin A scaled by factor."""
+    _, _, sigmas = liberty_table(text, "sg13g2_nand2_1", "A", None, name)
+    start = text.index(f"{name} (", text.index('related_pin : "A"'))
+    return text[:start] + text[start:].replace(f"{sigmas[1, 1]:.6g}", f"{sigmas[1, 1] * factor:.6g}", 1)
+
+
+@pytest.mark.parametrize("factor, passes", [(1 + 3e-5, False), (1 + 1e-5, True), (1 - 3e-5, False)])
+def test_hand_check_limit_just_past_and_just_inside(written, factor, passes):
+    library, arc, coefficient_path, random_path, card_path = written
+    doctored = doctor(library.read_text(), "ocv_sigma_cell_rise", factor)
+    result = hand_check(doctored, arc, coefficient_path, random_path, card_path, None)
+    assert (result["failure"] is None) is passes
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(1 + 1e-4, 1 + 3e-4, "cell_fall"), (1 + 3e-4, 1 + 1e-4, "cell_rise")])
+def test_hand_check_names_the_worse_table_in_either_order(written, rise, fall, worst):
+    library, arc, coefficient_path, random_path, card_path = written
+    doctored = doctor(doctor(library.read_text(), "ocv_sigma_cell_rise", rise), "ocv_sigma_cell_fall", fall)
+    result = hand_check(doctored, arc, coefficient_path, random_path, card_path, None)
+    assert result["failure"].startswith(f"LVF hand check failed: {worst} at ordinary")
+
+
+def test_hand_check_without_its_sigma_r_file_fails(written, tmp_path):
+    library, arc, coefficient_path, _, card_path = written
+    with pytest.raises(ValueError, match="not found"):
+        hand_check(library.read_text(), arc, coefficient_path, tmp_path / "none.csv", card_path, None)

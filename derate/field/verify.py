@@ -24,7 +24,7 @@ class Variogram:
 
 
 def _binned(groups, pitch_um, per_pair):
-    """Sums of per_pair(group, first, second, h) and pair counts in bins (k - 1) p < h <= k p, over every die."""
+    """Sums of the columns of per_pair(group, first, second, h) and pair counts, in bins (k - 1) p < h <= k p."""
     sums, counts = {}, {}
     for group in groups:
         first, second = np.triu_indices(group.sites.count, k=1)
@@ -35,7 +35,7 @@ def _binned(groups, pitch_um, per_pair):
         dies = len(group.values)
         for number in np.unique(bins):
             inside = bins == number
-            sums[number] = sums.get(number, 0.0) + float(np.sum(values[inside]))
+            sums[number] = sums.get(number, 0.0) + np.sum(values[inside], axis=0)
             counts[number] = counts.get(number, 0) + dies * int(np.sum(inside))
     numbers = sorted(sums)
     return np.array(numbers), np.array([sums[n] for n in numbers]), np.array([counts[n] for n in numbers])
@@ -43,12 +43,12 @@ def _binned(groups, pitch_um, per_pair):
 
 def sample_variogram(groups, pitch_um):
     """Half the mean squared difference over the pairs of every die in each bin of one pitch."""
-    squares = lambda group, first, second, h: np.sum((group.values[:, first] - group.values[:, second]) ** 2,
-                                                      axis=0)
-    distances = lambda group, first, second, h: len(group.values) * h
-    numbers, sums, pairs = _binned(groups, pitch_um, squares)
-    _, spans, _ = _binned(groups, pitch_um, distances)
-    return Variogram(numbers * pitch_um, spans / pairs, sums / (2.0 * pairs), pairs)
+    def squares_and_distances(group, first, second, h):
+        squares = np.sum((group.values[:, first] - group.values[:, second]) ** 2, axis=0)
+        return np.column_stack((squares, len(group.values) * h))
+
+    numbers, sums, pairs = _binned(groups, pitch_um, squares_and_distances)
+    return Variogram(numbers * pitch_um, sums[:, 1] / pairs, sums[:, 0] / (2.0 * pairs), pairs)
 
 
 def model_variogram(groups, pitch_um, model, params, sigma, tau):
