@@ -151,7 +151,8 @@ reads those expressions and the parameters that they name, and evaluates
 each transistor's sigma for its own W, L and multiplier, so nothing is
 retyped. A parameter or file that is missing, or an expression that it
 cannot read, is an error that names the file. For sg13g2_nand2_1 the
-threshold sigmas are 12.57 mV (NMOS, 0.74 um) and 5.77 mV (PMOS, 1.12 um).
+threshold sigmas are 12.57 mV (NMOS, 0.74 um) and 5.77 mV (PMOS, 1.12 um), as
+`test_nand2_transistor_sigmas_by_hand` reads them from the kit.
 At each sensitivity point of each arc, one deck steps each parameter of each
 transistor in turn by plus one kit sigma inside one `alter` session, and
 sigma_r is the root sum of squares of the changes of delay and slew. A
@@ -421,7 +422,9 @@ afresh by the `rebuilt` check, because one corner may not hold a cell twice.
 The `nmos_only` fault applies `tests/faults/nmos_only.patch` (threshold offset
 on NMOS only in the sweep engine) to a copy and must make `make heldout` fail.
 Three faults are planted in the field code, each a patch applied to a copy
-that must make `make field-check` fail, as given in the table below.
+that must make `make field-check` fail, as given in the table below. The last
+column is what `make field-check` printed on a patched copy of commit 418c50c
+(seeds 20061 and 20062).
 
 | Fault | Patch | Caught by | Seen on the default card |
 |---|---|---|---|
