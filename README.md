@@ -192,6 +192,24 @@ the fall delay (1.019), with transitions at 1.006 and 1.025. Its slopes took
 transients and 80 s. No transistor of the two sample cells was skipped, because
 each one's width step moves a table, if only through its capacitance.
 
+The six-cell release run run-20261220T233746Z-tt-3a7d9b ran the kit's Monte
+Carlo on every cell, at the middle sensitivity point of each cell's first arc,
+and `reports/release_tt.md` gives all 24 ratios. On the delays sigma_r lies
+between 0.950 (sg13g2_inv_8, cell_rise) and 1.049 (sg13g2_a221oi_1, cell_fall)
+times the Monte Carlo sigma, and on the transitions between 0.947 and 1.071.
+The Monte Carlo of the six cells took 6,000 transients and 438 s. The slopes of
+the six cells take 2,026 decks and 68,130 transients at tt. Of the 362 pairs of
+an arc and a transistor, 32 were silent at the arc's middle point and skipped
+at its other points, all in sg13g2_a21oi_1, sg13g2_xor2_1, sg13g2_mux2_1 and
+sg13g2_a221oi_1, where the side state leaves a transistor in an idle branch.
+The run simulated 51,402 of the transients in 3,831 s with seven workers on
+seven cores (0.52 core-seconds a transient). The rest, the middle points and
+633 decks of the other points, came from the cache of the stopped release run
+run-20261220T201438Z-tt-3a7d9b. The architecture put the slopes at about
+26,000 transients a corner, and sg13g2_a221oi_1 alone takes 43,816 of them
+here, over 56 sensitivity points an arc (7 by 8 on its refined grid), so the
+budget stands in `signoff/pending`.
+
 ## 2 Within-die field
 
 The within-die field of a die is Gaussian with mean mu, spatial sigma, a
@@ -432,12 +450,11 @@ column is what `make field-check` printed on a patched copy of commit 418c50c
 | `length_in_nm` | the card converts correlation distances as nm | variogram at one pitch | 3.54 times the card's |
 | `transposed_cholesky` | synthesis draws with the upper factor L' | single site variance | 5.24 times at (0, 0) um |
 
-The committed six-cell library carries no LVF tables yet. A release run with
-the random part (run-20261220T201438Z-tt-3a7d9b) was stopped in its slope
-stage, because the slopes of the six cells need about 74,300 transients, and
-both stand in `signoff/pending`. The committed six-cell library,
-`reports/release_tt.md` and every figure below
-come from release run run-20261220T150344Z-tt-3a7d9b, which started from an
+The committed six-cell library, with its LVF tables, and `reports/release_tt.md`
+come from release run run-20261220T233746Z-tt-3a7d9b. Its NLDM, sweep,
+held-out, gate-source and length stages were served from the cache of release
+run run-20261220T150344Z-tt-3a7d9b, so the table entries and every figure of
+those stages below are that run's, which started from an
 empty cache with the cubic model, the held-out places of both kinds and the
 step rule. It simulated 48,384 transients in 4,612.5 s with eight ngspice
 workers on eight cores, against 46,140 transients in 5,969 s for
@@ -446,10 +463,12 @@ a transient against 1.03. The arc decks of the NLDM, sweep, spread and length
 stages took 0.48 core-seconds a transient (42,942 transients in 2,574 s), and
 the direct decks of the held-out and gate-source checks, whose step is still
 held to 1 ps, took 2.99 (5,442 transients in 2,031 s). The aim of 0.4 is not
-met, and stands in `signoff/pending`. signoff 1.6c judged the library as given
-in the table below, in a run in this work tree before the commit. Its `rebuilt`
-check found no entry of the committed sample library that differs from the one
-that the sample run wrote, and its faults check caught `nmos_only` in 426 s.
+met, and stands in `signoff/pending`. signoff 1.6c judged the library with its
+LVF tables as given in the table below, in a run in this work tree before the
+commit. It does not simulate the `ocv_sigma` tables, which the project's own
+Monte Carlo comparison and hand check cover. Its `rebuilt` check found no entry
+of the committed sample library that differs from the one that the sample run
+wrote, and its faults check caught all four faults in 854 s.
 
 | Check | Result |
 |---|---|
