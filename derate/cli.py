@@ -56,9 +56,10 @@ def command_run(arguments):
     kit = Kit(arguments.kit)
     report = flow.characterisation_run(kit, corner(arguments.corner), tuple(arguments.cells),
                                        make_runner(kit, arguments), Path(arguments.out),
-                                       Path(arguments.library_dir))
+                                       Path(arguments.library_dir), arguments.card)
     print_summary(report)
-    failures = [report[check]["failure"] for check in ("heldout", "length_check", "monte_carlo", "lvf_hand_check")
+    failures = [report[check]["failure"] for check in ("heldout", "length_check", "monte_carlo", "lvf_hand_check",
+                                                       "aocv", "chain_checks")
                 if report[check]["failure"]]
     for failure in failures:
         print(f"derate: {failure}", file=sys.stderr)
@@ -246,6 +247,8 @@ def parser():
     run.add_argument("--corner", default="tt")
     run.add_argument("--out", default="build/derate")
     run.add_argument("--library-dir", default="build/lib")
+    run.add_argument("--card", help="field card for the LVF sigma and the derates (default: the run's own "
+                                    "default card from its corner spread)")
     run.set_defaults(handler=command_run)
 
     heldout = commands.add_parser("heldout", parents=shared, help="held-out check of the sensitivity fit")

@@ -15,7 +15,12 @@ from .arcs import arcs_of, cell_map
 from .fit import fit_arc, fitted_rows, write_coefficients
 from .heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
                       heldout_rows, length_decks, length_rows, length_summary, summary)
-from .nldm import TABLES, geometric_grid, nominal_cell, refine_grid, sensitivity_axis
+from .nldm import TABLES, geometric_grid, middle_point, nominal_cell, refine_grid, sensitivity_axes
+from .derates.aocv import write_aocv
+from .derates.aocvcheck import check as aocv_check
+from .derates.chain import ChainError, arc_tables, chain_load, points_below
+from .derates.chaincheck import CHAIN_CELL, SLEW_CELLS, chain_monte_carlo, chained_slew_check
+from .derates.tables import DEPTHS, SIGMA_MULTIPLE, cell_derate, derate_tables
 from .field import accuracy
 from .field.analysis import analyse, fitted_card
 from .field.card import default_card, read_card, write_card
@@ -25,8 +30,8 @@ from .field.split import aligned, measured_correlation, split
 from .liberty import write_liberty
 from .lvf import arc_sigma, cell_sigmas, hand_check, write_random
 from .mismatch import read_mismatch
-from .randompart import compare, middle_point, monte_carlo_decks, monte_carlo_sigma, random_grids
-from .plots import variogram_plot
+from .randompart import compare, monte_carlo_decks, monte_carlo_sigma, random_grids
+from .plots import derate_plot, variogram_plot
 from .report import accuracy_markdown, field_markdown, report_markdown, split_markdown, study_markdown
 from .sensitivity import lut_rows, sensitivity_decks, write_lut, write_table
 from .spread import corner_spread, write_spread
@@ -78,6 +83,41 @@ def characterise(kit, condition, cells, runner, liberty_text):
 
 
 # ----------------------------------------------------------------------------
+# Chain steady state
+# ----------------------------------------------------------------------------
+
+ADDED_ROUNDS = 3
+
+
+def steady_points(kit, condition, results, runner, liberty_text, wire_pf, grids):
+    """Each cell's NLDM with the chain steady states that lie below its transition index, simulated.
+
+    A point is placed where the tables carried on straight would put the steady state, and
+    then simulated, so the steady state itself is always read inside simulated tables.
+    """
+    updated = []
+    for result in results:
+        mapping = cell_map(liberty_text, result.name)
+        arcs = [arc for pin in result.pins.values() for arc in pin.arcs]
+        for rounds in range(ADDED_ROUNDS + 1):
+            added = sorted({value for arc in arcs for value in points_below(
+                result.transitions, result.loads, arc_tables(result, arc), arc.sense,
+                chain_load(result, arc, wire_pf), arc.key)})
+            if not added:
+                break
+            if rounds == ADDED_ROUNDS:
+                raise ChainError(f"{result.name}: chain steady state still below the transition axis after "
+                                 f"{ADDED_ROUNDS} added points ({', '.join(f'{v:g}' for v in added)} ns)")
+            below = sorted(set(result.below_index) | set(added))
+            with runner.stage(f"chain steady state of {result.name}"):
+                result = nominal_cell(kit, condition, mapping, runner, sorted(set(result.transitions) | set(added)),
+                                      result.loads, below_index=below)
+        grids[result.name]["below_index"] = list(result.below_index)
+        updated.append(result)
+    return updated
+
+
+# ----------------------------------------------------------------------------
 # Sensitivity sweep and fit
 # ----------------------------------------------------------------------------
 
@@ -90,7 +130,7 @@ def sweep(kit, condition, results, runner, spread, liberty_text):
             batches.append(sensitivity_decks(kit, condition, arc, result, spread, sweeps[-1].load_max))
     for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "sensitivity sweep")):
         item.rows = lut_rows(decks, raw, condition.vdd, spread)
-        shape = (len(sensitivity_axis(item.cell.transitions)), len(sensitivity_axis(item.cell.loads)))
+        shape = tuple(len(axis) for axis in sensitivity_axes(item.cell))
         item.fit = fit_arc(item.rows, spread, shape)
     return sweeps
 
@@ -148,7 +188,8 @@ def crosscheck(kit, condition, sweeps, runner, spread):
 
 
 def length_check(kit, condition, sweeps, runner, spread):
-    batches = [length_decks(kit, condition, item.arc, item.fit, spread, item.load_max) for item in sweeps]
+    batches = [length_decks(kit, condition, item.arc, item.fit, spread, item.load_max, middle=middle_point(item.cell))
+               for item in sweeps]
     rows = []
     for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "length check")):
         rows += length_rows(item.arc, item.rows, decks, raw, condition.vdd)
@@ -216,6 +257,69 @@ def lvf_hand_check(liberty_path, sweeps, folder, condition, card_path):
 
 
 # ----------------------------------------------------------------------------
+# Derates
+# ----------------------------------------------------------------------------
+
+def chain_checks(kit, condition, derates, sweeps, card, runner):
+    """The chain Monte Carlo on its cell and the chained-slew checks on theirs, where characterised."""
+    by_cell = {derate.cell: derate for derate in derates}
+    laws = read_mismatch(kit.corner_library(), f"{condition.section}_mismatch")
+    monte_carlo = (chain_monte_carlo(kit, condition, by_cell[CHAIN_CELL], laws, card, runner, SIGMA_MULTIPLE)
+                   if CHAIN_CELL in by_cell else None)
+    slews = []
+    for cell in SLEW_CELLS:
+        if cell in by_cell:
+            item = next(item for item in sweeps if item.arc == by_cell[cell].arc)
+            slews.append(chained_slew_check(kit, condition, item.cell, by_cell[cell], item.fit, card, runner))
+    failures = [check["failure"] for check in ([monte_carlo] if monte_carlo else []) + slews if check["failure"]]
+    return {"monte_carlo": monte_carlo, "slew": slews,
+            "not_run": [name for name in (CHAIN_CELL, *SLEW_CELLS) if name not in by_cell],
+            "failure": "; ".join(failures) or None}
+
+
+def derate_summary(derates, shown=(1, 8, 32)):
+    """Chain, operating point and raw and written derates at a few depths, for the report."""
+    rows = []
+    for derate in derates:
+        point = derate.chains["rise"].point
+        columns = [DEPTHS.index(depth) for depth in shown]
+        rows.append({
+            "cell": derate.cell, "arc": derate.arc.key, "sense": derate.arc.sense,
+            "load_pf": point.load_pf, "slews_ns": point.slews, "compared": derate.compared,
+            "distances_um": list(derate.distances), "depths": list(shown),
+            "field_relative": {launch: {field: [chain.field_relative[field][c] for c in columns]
+                                        for field in chain.field_relative}
+                               for launch, chain in derate.chains.items()},
+            "random_relative": {launch: [chain.random_relative[c] for c in columns]
+                                for launch, chain in derate.chains.items()},
+            **{kind: [[float(row[c]) for c in columns] for row in derate.derates[kind]]
+               for kind in ("late_raw", "late", "early_raw", "early")}})
+    return rows
+
+
+def derate_stage(kept, grids, card, library, condition, run_id, library_dir):
+    """AOCV tables of every cell from its kept arcs, written and read back for the invariants."""
+    started = time.time()
+    random = {item.arc: grid for item, grid in grids}
+    cells = {}
+    for item in kept:
+        cells.setdefault(item.cell.name, (item.cell, []))[1].append((item.arc, item.fit, random[item.arc]))
+    derates = [cell_derate(cell, items, card) for cell, items in cells.values()]
+    path = write_aocv(library_dir / f"{library}.aocv", library, condition, run_id, GENERATOR,
+                      [table for derate in derates for table in derate_tables(derate, card)],
+                      notes=(f"field card: {card.path}" if card.path else "field card: the run's default card",
+                             f"random part: the kit's mismatch, sigma_r of each stage"))
+    for derate in derates:
+        derate_plot(path.parent / f"{library}_{derate.cell}_aocv.png", derate, DEPTHS,
+                    f"{derate.cell} at {condition.name}, run {run_id}")
+    message, ok = aocv_check([path])
+    print(f"derate: AOCV tables of {len(derates)} cells written to {path}, {time.time() - started:.1f} s",
+          file=sys.stderr, flush=True)
+    return derates, {"path": str(path), "invariants": message, "failure": None if ok else message,
+                     "multiple": SIGMA_MULTIPLE, "wire_load_pf": card.wire_load_pf}
+
+
+# ----------------------------------------------------------------------------
 # Whole runs
 # ----------------------------------------------------------------------------
 
@@ -236,8 +340,11 @@ def spread_stage(kit, runner, corner_lib=None):
         return corner_spread(kit, runner, corner_lib)
 
 
-def characterisation_run(kit, condition, cells, runner, out, library_dir):
-    """Spread, NLDM, Liberty, sweep and fit, the direct checks, tables and report of one run."""
+def characterisation_run(kit, condition, cells, runner, out, library_dir, card_path=None):
+    """Spread, NLDM, Liberty, sweep and fit, the direct checks, tables, derates and report of one run.
+
+    Without a card the run's own default card, from its corner spread, is used.
+    """
     started = time.time()
     run_id = run_identifier(cells, condition.name)
     folder = out / run_id
@@ -246,10 +353,12 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir):
     spread = spread_stage(kit, runner)
     write_spread(spread, folder / "spread.json")
 
-    card = default_card(spread, run_id, GENERATOR)
-    card_path = write_card(folder / "card.toml", card)
+    given = read_card(card_path) if card_path else None
+    card_path = write_card(folder / "card.toml", given or default_card(spread, run_id, GENERATOR))
+    card = read_card(card_path)
 
     results, grids = characterise(kit, condition, cells, runner, liberty_text)
+    results = steady_points(kit, condition, results, runner, liberty_text, card.wire_load_pf, grids)
     sweeps = sweep(kit, condition, results, runner, spread, liberty_text)
     held = heldout(kit, condition, sweeps, runner, spread)
     crosschecked = crosscheck(kit, condition, sweeps, runner, spread)
@@ -269,6 +378,9 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir):
                "and sigma_r from per-transistor slopes against the kit's mismatch library."),
         sigmas=lvf_tables(sweeps, random_grids_, card))
     hand = lvf_hand_check(liberty_path, kept or sweeps, folder, condition, card_path)
+    derates, aocv = derate_stage(kept, list(zip(sweeps, random_grids_)), card, library, condition, run_id,
+                                 library_dir)
+    chains = chain_checks(kit, condition, derates, kept, card, runner)
 
     report = {
         "run": run_id, "generator": GENERATOR, "corner": condition.name,
@@ -279,12 +391,14 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir):
         "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
         "heldout": held, "crosscheck": crosschecked, "length_check": lengths,
         "random": random, "monte_carlo": monte_carlo, "lvf_hand_check": hand, "card": str(card_path),
+        "card_given": str(given.path) if given else None, "aocv": {**aocv, "cells": derate_summary(derates)},
+        "chain_checks": chains,
         "transients_simulated": runner.transients, "decks_simulated": runner.simulated,
         "decks_from_cache": runner.cached, "decks_gear": runner.gear, "stages": runner.progress.finished,
         "workers": runner.workers, "cores": len(os.sched_getaffinity(0)),
         "wall_time_s": round(time.time() - started, 1),
         "threshold_span_mv": spread["threshold_span_v"] * 1e3, "length_span": spread["length_span"],
-        "not_built": "the derates of stage 7 and the later steps are listed in signoff/pending",
+        "not_built": "the per-instance derate scripts and the later steps are listed in signoff/pending",
     }
     (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     (folder / "report.md").write_text(report_markdown(report))

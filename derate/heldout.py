@@ -5,7 +5,7 @@
 import math
 
 from .direct import device_subckt, direct_deck, direct_values
-from .nldm import TABLES, arc_deck, arc_values, middle_index, sensitivity_axis
+from .nldm import TABLES, arc_deck, arc_values, kit_transitions, middle_index, sensitivity_axes, sensitivity_axis
 
 HELDOUT_FACTORS  = (-0.75, 0.75)
 HELDOUT_LENGTH   = 0.96
@@ -48,9 +48,9 @@ def last_interval_centres(transitions, loads):
 
 def heldout_places(cell):
     """Held-out places of a characterised cell, each with the kind of place it is."""
-    places = [(FRAME_PLACE, t, c) for t, c in heldout_grid(cell.transitions, cell.loads)]
+    places = [(FRAME_PLACE, t, c) for t, c in heldout_grid(kit_transitions(cell), cell.loads)]
     taken = {(t, c) for _, t, c in places}
-    for t, c in last_interval_centres(sensitivity_axis(cell.transitions), sensitivity_axis(cell.loads)):
+    for t, c in last_interval_centres(*sensitivity_axes(cell)):
         if (t, c) not in taken:
             places.append((CENTRE_PLACE, t, c))
             taken.add((t, c))
@@ -170,7 +170,7 @@ def crosscheck_decks(kit, condition, arc, cell, fit, spread, corner_lib=None):
     step = CROSSCHECK_STEP * spread["threshold_span_v"]
     return [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c, cell.loads[-1],
                         [-step, step], "gate_source", 1.0, corner_lib)
-            for t in frame(fit.transitions) for c in frame(fit.loads)]
+            for t in frame(sensitivity_axis(kit_transitions(cell))) for c in frame(fit.loads)]
 
 
 def sweep_pair(rows, transition, load, step_mv):
@@ -210,7 +210,7 @@ def crosscheck_rows(arc, sweep, decks, results, vdd):
 # Length check
 # ----------------------------------------------------------------------------
 
-def length_decks(kit, condition, arc, fit, spread, load_max_pf, corner_lib=None):
+def length_decks(kit, condition, arc, fit, spread, load_max_pf, corner_lib=None, middle=None):
     """The middle sensitivity point at the lowest length of the axis, from a netlist with every L rewritten.
 
     The deck is the sweep's own nominal deck, so stimulus, step and measurements are the
@@ -219,7 +219,7 @@ def length_decks(kit, condition, arc, fit, spread, load_max_pf, corner_lib=None)
     netlist alone and any difference from the sweep row is the alter path's.
     """
     scale = spread["length_axis"][0]
-    t, c = fit.transitions[middle_index(fit.transitions)], fit.loads[middle_index(fit.loads)]
+    t, c = middle or (fit.transitions[middle_index(fit.transitions)], fit.loads[middle_index(fit.loads)])
     netlist = device_subckt(kit.subckt(arc.cell), arc.cell, scale, suffix="")
     deck = arc_deck(kit, condition, arc, t, c, load_max_pf, [0.0], [1.0], corner_lib, netlist=netlist)
     deck.name += f"-l{scale:.6g}-rewritten"

@@ -102,7 +102,11 @@ def write_liberty(path, library, corner, cells, run_id, notes=(), sigmas=None):
                   "    variable_1 : input_net_transition;",
                   "    variable_2 : total_output_net_capacitance;",
                   f'    index_1 ("{_index(cell.transitions)}");',
-                  f'    index_2 ("{_index(cell.loads)}");', "  }"]
+                  f'    index_2 ("{_index(cell.loads)}");']
+        if cell.below_index:
+            lines.append(f"    /* index_1 {_index(cell.below_index)} lies below the kit's index range, "
+                         "added and simulated for the reference chain's steady state */")
+        lines.append("  }")
 
     for cell in cells:
         template = f"delay_{cell.name}"

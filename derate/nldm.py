@@ -48,6 +48,27 @@ def sensitivity_axis(axis):
     return points
 
 
+def kit_transitions(cell):
+    """The cell's transition axis without the points added below the kit's index range."""
+    return [value for value in cell.transitions if value not in cell.below_index]
+
+
+def sensitivity_axes(cell):
+    """Sensitivity transitions and loads of a characterised cell.
+
+    Points added below the kit's index range join the sensitivity axis as they are, so
+    every other point of the kit's own axis stays where it was.
+    """
+    return (sorted(sensitivity_axis(kit_transitions(cell)) + list(cell.below_index)),
+            sensitivity_axis(cell.loads))
+
+
+def middle_point(cell):
+    """Middle sensitivity point of a cell, on the kit's own transition axis."""
+    transitions, loads = sensitivity_axis(kit_transitions(cell)), sensitivity_axis(cell.loads)
+    return transitions[middle_index(transitions)], loads[middle_index(loads)]
+
+
 def interval(axis, value, label):
     """Lower index of the interval that holds value, the last one at the top end, and the share."""
     if not axis[0] <= value <= axis[-1]:
@@ -291,14 +312,17 @@ class CellResult:
     pins: dict
     capacitance: dict
     transients: int = 0
+    below_index: list = field(default_factory=list)
 
 
-def nominal_cell(kit, corner, cellmap, runner, transitions, loads, corner_lib=None):
+def nominal_cell(kit, corner, cellmap, runner, transitions, loads, corner_lib=None, below_index=()):
+    """NLDM tables and pin capacitance; below_index names transitions added below the kit's range."""
     arcs = arcs_of(cellmap.name, cellmap.output, cellmap.function, cellmap.inputs)
     load_max = cellmap.load_range[1]
     decks = [arc_deck(kit, corner, arc, t, c, load_max, [0.0], [1.0], corner_lib)
              for arc in arcs for t in transitions for c in loads]
-    middle_t, middle_c = transitions[middle_index(transitions)], loads[middle_index(loads)]
+    own = [t for t in transitions if t not in below_index]
+    middle_t, middle_c = own[middle_index(own)], loads[middle_index(loads)]
     first_arc = {}
     for arc in arcs:
         first_arc.setdefault(arc.pin, arc)
@@ -333,7 +357,7 @@ def nominal_cell(kit, corner, cellmap, runner, transitions, loads, corner_lib=No
 
     transients = sum(deck.points for deck in decks) + len(cap_decks)
     return CellResult(cellmap.name, kit.area(cellmap.name), cellmap.output, cellmap.function,
-                      list(transitions), list(loads), pins, capacitance, transients)
+                      list(transitions), list(loads), pins, capacitance, transients, sorted(below_index))
 
 
 # ----------------------------------------------------------------------------

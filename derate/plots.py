@@ -1,5 +1,5 @@
 # ============================================================================
-# plots.py : variogram plots and error histograms
+# plots.py : variogram, error and derate plots
 # ============================================================================
 
 from pathlib import Path
@@ -51,6 +51,23 @@ def error_histogram(path, errors, label, unit, title, bins=20):
     axes.set_ylabel("count")
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8)
+    return _save(figure, path)
+
+
+def derate_plot(path, derate, depths, title):
+    """Late and early derate against depth, one line for each distance."""
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    colours = plt.cm.viridis(np.linspace(0.0, 0.9, len(derate.distances)))
+    for row, (distance, colour) in enumerate(zip(derate.distances, colours)):
+        axes.plot(depths, derate.derates["late"][row], "-o", color=colour, markersize=3, label=f"{distance:g} um")
+        axes.plot(depths, derate.derates["early"][row], "--o", color=colour, markersize=3)
+    axes.axhline(1.0, color="black", linewidth=0.6)
+    axes.set_xscale("log", base=2)
+    axes.set_xlabel("logic depth")
+    axes.set_ylabel("derate (late solid, early dashed)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, title="distance", title_fontsize=7)
+    axes.grid(alpha=0.3)
     return _save(figure, path)
 
 

@@ -8,13 +8,16 @@ from contextlib import contextmanager
 
 from tqdm import tqdm
 
+LONG_STAGE = 100
+
 
 class Progress:
     """Counts of one stage at a time on standard error.
 
     On a terminal a tqdm bar shows the counts as decks finish. Elsewhere (a CI log, a
-    file) one line is printed when the stage ends, so logs stay short. A stage opened
-    inside another adds its decks to the outer one.
+    file) one line is printed when the stage ends, so logs stay short, and a stage of
+    LONG_STAGE decks or more also prints a line each time another tenth of its decks
+    so far is done. A stage opened inside another adds its decks to the outer one.
     """
 
     def __init__(self, stream=None, terminal=None):
@@ -30,7 +33,8 @@ class Progress:
             yield
             return
         self.name, self.total, self.done, self.cached, self.transients = name, 0, 0, 0, 0
-        started = time.monotonic()
+        started = self.started = time.monotonic()
+        self.shown = 0
         if self.terminal:
             self.bar = tqdm(total=0, desc=name, unit="deck", file=self.stream, dynamic_ncols=True)
         try:
@@ -65,3 +69,7 @@ class Progress:
             self.bar.set_postfix_str(f"{self.cached} from the cache, {self.transients} transients",
                                      refresh=False)
             self.bar.update(1)
+        elif self.total >= LONG_STAGE and self.done < self.total and self.done - self.shown >= -(-self.total // 10):
+            self.shown = self.done
+            print(f"derate: {self.line()} so far, {time.monotonic() - self.started:.1f} s",
+                  file=self.stream, flush=True)

@@ -8,7 +8,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from .mismatch import PARAMETERS
-from .nldm import TABLES, arc_deck, arc_values, lookup, middle_index, sensitivity_axis
+from .nldm import TABLES, arc_deck, arc_values, lookup, middle_point, sensitivity_axes
 from .sweep import Deck, render
 
 MONTE_CARLO_SAMPLES = 1000
@@ -87,11 +87,6 @@ class RandomGrid:
         return float(lookup(self.transitions, self.loads, self.sigma[name][:, :, None], transition, load)[0])
 
 
-def middle_point(cell):
-    transitions, loads = sensitivity_axis(cell.transitions), sensitivity_axis(cell.loads)
-    return transitions[middle_index(transitions)], loads[middle_index(loads)]
-
-
 def random_grids(kit, corner, sweeps, laws, runner):
     """Middle points of every arc first with every transistor, then the other points without the silent ones."""
     middles = []
@@ -111,7 +106,7 @@ def random_grids(kit, corner, sweeps, laws, runner):
 
     others, owners = [], []
     for number, item in enumerate(sweeps):
-        transitions, loads = sensitivity_axis(item.cell.transitions), sensitivity_axis(item.cell.loads)
+        transitions, loads = sensitivity_axes(item.cell)
         middle = middle_point(item.cell)
         for transition in transitions:
             for load in loads:
@@ -123,8 +118,7 @@ def random_grids(kit, corner, sweeps, laws, runner):
 
     grids = []
     for number, item in enumerate(sweeps):
-        transitions = tuple(sensitivity_axis(item.cell.transitions))
-        loads = tuple(sensitivity_axis(item.cell.loads))
+        transitions, loads = map(tuple, sensitivity_axes(item.cell))
         sigma = {name: np.zeros((len(transitions), len(loads))) for name in TABLES}
         middle = middle_point(item.cell)
         for name, value in random_sigma(middle_changes[number]).items():

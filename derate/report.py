@@ -121,6 +121,8 @@ def report_markdown(report):
     lines += length_section(report["length_check"])
     if "random" in report:
         lines += random_section(report)
+    if "aocv" in report:
+        lines += derate_section(report)
     lines += ["", f"Not built in this run: {report['not_built']}.", ""]
     return "\n".join(lines)
 
@@ -203,6 +205,80 @@ def random_section(report):
     return lines
 
 
+def derate_section(report):
+    aocv, checks = report["aocv"], report["chain_checks"]
+    cells = aocv["cells"]
+    depths = cells[0]["depths"] if cells else []
+    lines = [
+        "",
+        "## 7 AOCV derates",
+        "",
+        f"Each cell's table comes from a chain of copies of the cell, every stage loaded by the next input "
+        f"and {aocv['wire_load_pf']:g} pF of wire, driven at the chain's steady state and run through the arc "
+        f"whose derate is largest. sigma_rel combines the threshold and length fields of the card "
+        f"({report['card']}) with their mean correlation over the chain and each stage's sigma_r, and the "
+        f"derates are 1 + k sigma_rel and 1 - k sigma_rel with k = {aocv['multiple']:g}. The written "
+        f"magnitude is the largest at its depth or any deeper one. The tables are in {aocv['path']}.",
+        "",
+        "The table below gives each cell's chain.",
+        "",
+        "| Cell | Arc | Sense | Stage load (pF) | Rising transition (ns) | Falling transition (ns) | "
+        "Below the index (ns) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in cells:
+        below = report["grids"].get(row["cell"], {}).get("below_index", [])
+        lines.append(f"| {row['cell']} | {row['arc']} | {row['sense']} | {row['load_pf']:.6g} | "
+                     f"{row['slews_ns']['rise']:.6g} | {row['slews_ns']['fall']:.6g} | "
+                     f"{', '.join(f'{value:g}' for value in below) or 'none'} |")
+    for kind in ("late", "early"):
+        lines += ["", f"The {kind} derates below are given before and after the depth rule at depths "
+                      f"{', '.join(str(depth) for depth in depths)}.", "",
+                  "| Cell | Distance (um) | " + " | ".join(f"N = {depth} raw | N = {depth} written"
+                                                          for depth in depths) + " |",
+                  "|---|---|" + "---|---|" * len(depths)]
+        for row in cells:
+            for distance, raw, written in zip(row["distances_um"], row[f"{kind}_raw"], row[kind]):
+                lines.append(f"| {row['cell']} | {distance:g} | " + " | ".join(
+                    f"{a:.5f} | {b:.5f}" for a, b in zip(raw, written)) + " |")
+    lines += ["", f"Invariants read back from the written file: {aocv['invariants']}."]
+
+    monte_carlo = checks["monte_carlo"]
+    if monte_carlo:
+        lines += ["", f"The chain check ran {monte_carlo['stages']} stages of {monte_carlo['cell']} "
+                      f"({monte_carlo['arc']}) in ngspice, each sample with the card's fields drawn at its stages "
+                      f"and every transistor's own kit mismatch applied by `alter`. The Monte Carlo margin "
+                      f"k s / m must lie within {monte_carlo['limit'] * 100:.0f} % of the written late - 1, and the 97.5 % "
+                      f"quantile is given beside the table at k = 1.96.", "",
+                  "| Distance (um) | Launch | Samples | Seed | Mean (ps) | Sigma (ps) | Margin | Table late - 1 | "
+                  "Raw late - 1 | Ratio | 97.5 % quantile - 1 | Table at k = 1.96 |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in monte_carlo["rows"]:
+            lines.append(f"| {row['distance_um']:g} | {row['launch']} | {row['samples']} | {row['seed']} | "
+                         f"{row['mean_ns'] * 1e3:.3f} | {row['sigma_ns'] * 1e3:.3f} | {row['margin']:.5f} | "
+                         f"{row['table_margin']:.5f} | {row['raw_margin']:.5f} | {row['ratio']:.4f} | "
+                         f"{row['quantile_margin']:.5f} | {row['table_margin_at_quantile']:.5f} |")
+        lines += ["", f"Result: {monte_carlo['failure'] or 'the margin lies within the bound at both distances'}."]
+    if checks["slew"]:
+        lines += ["", "The change of the eight-stage chain's delay under a uniform +1 sigma threshold shift was "
+                      "predicted from the LUT and NLDM slopes, with each stage's change of transition handed on, "
+                      "and simulated directly. The bound is 5 %.", "",
+                  "| Arc | Launch | Shift (mV) | Nominal (ps) | Predicted (ps) | Without the slew (ps) | "
+                  "Direct (ps) | Ratio |", "|---|---|---|---|---|---|---|---|"]
+        for check in checks["slew"]:
+            for row in check["rows"]:
+                lines.append(f"| {check['arc']} | {row['launch']} | {row['shift_v'] * 1e3:.3f} | "
+                             f"{row['nominal_ns'] * 1e3:.3f} | {row['predicted_ns'] * 1e3:.4f} | "
+                             f"{row['without_slew_ns'] * 1e3:.4f} | {row['direct_ns'] * 1e3:.4f} | "
+                             f"{row['ratio']:.4f} |")
+        failures = [check["failure"] for check in checks["slew"] if check["failure"]]
+        lines += ["", f"Result: {'; '.join(failures) or 'every prediction lies within 5 %'}."]
+    if checks["not_run"]:
+        lines += ["", f"Not run, because the cells were not characterised here: chain checks of "
+                      f"{', '.join(checks['not_run'])}."]
+    return lines
+
+
 def print_summary(report):
     print(f"run {report['run']}: {', '.join(report['cells'])} at {report['corner']}")
     for cell, grid in report["grids"].items():
@@ -223,6 +299,16 @@ def print_summary(report):
         for row in report["monte_carlo"]["rows"]:
             ratios = ", ".join(f"{name} {figures['ratio']:.4f}" for name, figures in row["tables"].items())
             print(f"  Monte Carlo of {row['arc']}: sigma_r over the kit's sigma {ratios}")
+    if "aocv" in report:
+        print(f"  AOCV tables {report['aocv']['path']}: {report['aocv']['invariants']}")
+        checks = report["chain_checks"]
+        if checks["monte_carlo"]:
+            for row in checks["monte_carlo"]["rows"]:
+                print(f"  chain Monte Carlo at {row['distance_um']:g} um: margin {row['margin']:.5f} against the "
+                      f"table's {row['table_margin']:.5f} ({row['ratio']:.4f})")
+        for check in checks["slew"]:
+            ratios = ", ".join(f"{row['launch']} {row['ratio']:.4f}" for row in check["rows"])
+            print(f"  chained slew of {check['arc']}: predicted over direct {ratios}")
     print(f"  liberty {report['liberty']}")
     print(f"  {report['transients_simulated']} transients in {report['decks_simulated']} decks, "
           f"{report['decks_from_cache']} decks from cache, {report['wall_time_s']} s")

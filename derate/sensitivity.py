@@ -7,7 +7,7 @@ import itertools
 import math
 from pathlib import Path
 
-from .nldm import TABLES, arc_deck, arc_values, sensitivity_axis
+from .nldm import TABLES, arc_deck, arc_values, sensitivity_axes
 
 THRESHOLD_FACTORS = (-1.0, -0.5, 0.0, 0.5, 1.0)
 MODEL = "d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l + b2 l^2 + c v l"
@@ -24,9 +24,9 @@ def sensitivity_decks(kit, corner, arc, cell_result, spread, load_max, corner_li
     points = sweep_points(spread)
     offsets = [offset for offset, _ in points]
     scales = [scale for _, scale in points]
+    transitions, loads = sensitivity_axes(cell_result)
     return [arc_deck(kit, corner, arc, t, c, load_max, offsets, scales, corner_lib)
-            for t in sensitivity_axis(cell_result.transitions)
-            for c in sensitivity_axis(cell_result.loads)]
+            for t in transitions for c in loads]
 
 
 def lut_rows(decks, results, vdd, spread):

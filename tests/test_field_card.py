@@ -37,6 +37,7 @@ def assert_same_card(read, written, rel=0.0):
     assert (read.columns, read.rows) == (written.columns, written.rows)
     assert read.pitch_um == pytest.approx(written.pitch_um, rel=rel)
     assert (read.random_used, read.nugget_cell_sigma_v) == (written.random_used, written.nugget_cell_sigma_v)
+    assert read.wire_load_pf == pytest.approx(written.wire_load_pf, rel=rel)
     assert read.comments == written.comments
     assert read.fields.keys() == written.fields.keys()
     for name, item in written.fields.items():
@@ -109,6 +110,28 @@ def test_card_text_with_nugget_source_reads_back(tmp_path):
     path.write_text(card_text(card))
 
     assert_same_card(read_card(path), card)
+
+
+def test_wire_load_reads_back_and_defaults_to_two_femtofarads(tmp_path):
+    card = dataclasses.replace(read_card(NUGGET), wire_load_pf=0.0035)
+    path = write_card(tmp_path / "card.toml", card)
+    assert "[chain]" in path.read_text()
+    assert read_card(path).wire_load_pf == 0.0035
+    assert "[chain]" not in NUGGET.read_text()
+    assert read_card(NUGGET).wire_load_pf == 0.002
+
+
+@pytest.mark.parametrize("value, match", [("-0.001", "non-negative"), ('"2f"', "not a finite number")])
+def test_bad_wire_load_raises(tmp_path, value, match):
+    path = tmp_path / "card.toml"
+    path.write_text(NUGGET.read_text() + f"\n[chain]\nwire_load_pf = {value}\n")
+    card_fault(path, match=match)
+
+
+def test_wire_load_without_its_unit_raises(tmp_path):
+    path = tmp_path / "card.toml"
+    path.write_text(NUGGET.read_text() + "\n[chain]\nwire_load = 0.002\n")
+    card_fault(path, match="unknown key wire_load")
 
 
 # ----------------------------------------------------------------------------

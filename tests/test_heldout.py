@@ -115,12 +115,24 @@ def test_last_interval_centres_are_linear_and_counted_once():
 
 def test_places_join_the_frame_and_the_last_interval_centres():
     # NLDM axes of 5 and 4 points give sensitivity axes (0.02, 0.2, 2.0) and (0.001, 0.01, 0.1)
-    cell = SimpleNamespace(transitions=[0.02, 0.05, 0.2, 0.6, 2.0], loads=[0.001, 0.003, 0.01, 0.1])
+    cell = SimpleNamespace(transitions=[0.02, 0.05, 0.2, 0.6, 2.0], loads=[0.001, 0.003, 0.01, 0.1], below_index=[])
     places = heldout_places(cell)
 
     assert [place for place, _, _ in places] == [FRAME_PLACE] * 13 + [CENTRE_PLACE] * 3
     assert [(t, c) for _, t, c in places[13:]] == [(1.1, 0.0055), (1.1, 0.055), (0.11, 0.055)]
     assert len({(t, c) for _, t, c in places}) == len(places)
+
+
+def test_points_below_the_index_keep_the_frame_and_add_last_load_centres():
+    # two chain points below the kit's 0.02 ns index join the sensitivity axis as they are
+    cell = SimpleNamespace(transitions=[0.013, 0.017, 0.02, 0.05, 0.2, 0.6, 2.0],
+                           loads=[0.001, 0.003, 0.01, 0.1], below_index=[0.013, 0.017])
+    places = heldout_places(cell)
+    plain = heldout_places(SimpleNamespace(transitions=cell.transitions[2:], loads=cell.loads, below_index=[]))
+
+    assert places[:13] == plain[:13]
+    assert [(t, c) for _, t, c in places[13:]] == [(1.1, 0.0055), (1.1, 0.055), (0.015, 0.055),
+                                                   (0.0185, 0.055), (0.11, 0.055)]
 
 
 def test_shifts_lie_between_the_swept_points():
@@ -200,7 +212,7 @@ def test_crosscheck_without_both_sweep_points_raises(monkeypatch):
 
 def test_crosscheck_runs_at_the_frame_of_the_sensitivity_axes(kit):
     fit = SimpleNamespace(transitions=(0.02, 0.06, 0.2, 0.6, 2.0), loads=(0.001, 0.01, 0.03, 0.1))
-    cell = SimpleNamespace(loads=[0.001, 0.1])
+    cell = SimpleNamespace(transitions=[0.02, 0.04, 0.06, 0.1, 0.2, 0.4, 0.6, 1.0, 2.0], loads=[0.001, 0.1], below_index=[])
     decks = heldout.crosscheck_decks(kit, corner("tt"), ARC, cell, fit, SPREAD)
 
     assert [(deck.meta["transition"], deck.meta["load"]) for deck in decks] == \

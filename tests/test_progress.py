@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from derate.progress import Progress
+from derate.progress import LONG_STAGE, Progress
 from derate.sweep import Deck, Runner
 
 
@@ -37,6 +37,48 @@ def test_one_line_for_each_stage_with_its_counts():
     assert re.fullmatch(r"derate: sweep: 3 of 3 decks done, 1 from the cache, 30 transients, [0-9.]+ s",
                         lines[0])
     assert lines[1].startswith("derate: held-out check: 1 of 1 decks done, 0 from the cache, 3 transients")
+
+
+def test_long_stage_prints_a_line_at_each_tenth_of_its_decks():
+    stream = io.StringIO()
+    progress = Progress(stream, terminal=False)
+    with progress.stage("mismatch slopes"):
+        progress.add(LONG_STAGE)
+        for _ in range(LONG_STAGE):
+            progress.advance(transients=2)
+
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 10
+    assert re.fullmatch(r"derate: mismatch slopes: 10 of 100 decks done, 0 from the cache, 20 transients "
+                        r"so far, [0-9.]+ s", lines[0])
+    assert lines[8].startswith("derate: mismatch slopes: 90 of 100 decks done")
+    assert lines[9].startswith("derate: mismatch slopes: 100 of 100 decks done") and "so far" not in lines[9]
+
+
+def test_growing_stage_prints_a_line_for_each_tenth_of_its_decks_so_far():
+    stream = io.StringIO()
+    progress = Progress(stream, terminal=False)
+    with progress.stage("NLDM grid"):
+        progress.add(LONG_STAGE)
+        for _ in range(LONG_STAGE):
+            progress.advance()
+        progress.add(4 * LONG_STAGE)
+        for _ in range(4 * LONG_STAGE):
+            progress.advance()
+
+    counts = [int(line.split(": ")[2].split(" of ")[0]) for line in stream.getvalue().splitlines()]
+    assert counts == [10, 20, 30, 40, 50, 60, 70, 80, 90, 140, 190, 240, 290, 340, 390, 440, 490, 500]
+
+
+def test_stage_one_deck_short_of_long_prints_only_its_last_line():
+    stream = io.StringIO()
+    progress = Progress(stream, terminal=False)
+    with progress.stage("held-out check"):
+        progress.add(LONG_STAGE - 1)
+        for _ in range(LONG_STAGE - 1):
+            progress.advance()
+
+    assert stream.getvalue().count("\n") == 1
 
 
 def test_inner_stage_adds_to_the_outer_and_a_failed_stage_still_reports():

@@ -36,7 +36,7 @@ def test_length_axis_stays_above_floor(kit_spread):
 
 def test_deck_alters_no_length_below_floor(kit, kit_spread):
     arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
-    cell = SimpleNamespace(transitions=[0.0186, 0.1, 2.5074], loads=[0.001, 0.01, 0.3])
+    cell = SimpleNamespace(transitions=[0.0186, 0.1, 2.5074], loads=[0.001, 0.01, 0.3], below_index=[])
     decks = sensitivity_decks(kit, TT, arc, cell, kit_spread, 0.3)
     assert len(decks) == 4
 

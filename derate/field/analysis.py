@@ -81,4 +81,4 @@ def fitted_card(analysis, base, run_id, generator):
     threshold = Field("threshold", "V", 0.0, chosen["sigma"] / scale, tau_v, chosen["model"], dict(chosen["params"]))
     return Card("fitted", run_id, analysis["columns"], analysis["rows"], analysis["pitch_um"],
                 {"threshold": threshold, "length": base.fields["length"]},
-                "kit_mismatch", cell_sigma, comments)
+                "kit_mismatch", cell_sigma, comments, wire_load_pf=base.wire_load_pf)

@@ -14,6 +14,7 @@ FIELDS         = {"threshold": "V", "length": "1"}
 RANDOM_SOURCES = ("kit_mismatch", "nugget")
 DEFAULT_GRID   = (18, 11, 100.0)
 DEFAULT_PITCHES_PER_LENGTH = 3.0
+DEFAULT_WIRE_LOAD_PF = 0.002
 
 
 class CardError(ValueError):
@@ -43,6 +44,7 @@ class Card:
     nugget_cell_sigma_v: float = None
     comments: list = field(default_factory=list)
     path: Path = None
+    wire_load_pf: float = DEFAULT_WIRE_LOAD_PF
 
 
 # ----------------------------------------------------------------------------
@@ -121,7 +123,7 @@ def read_card(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CardError(f"{path}: not TOML ({error})") from None
-    _known(data, ("card", "grid", "random", *FIELDS), str(path))
+    _known(data, ("card", "grid", "random", "chain", *FIELDS), str(path))
     for section in ("card", "grid", "random", *FIELDS):
         if not isinstance(data.get(section), dict):
             raise CardError(f"{path}: section [{section}] is missing")
@@ -146,11 +148,19 @@ def read_card(path):
     if random["used"] == "nugget" and cell_sigma is None:
         raise CardError(f"{path} [random]: used = 'nugget' needs nugget_cell_sigma_v")
 
+    # The reference chain's wire load is optional, so cards written before it still read.
+    chain = data.get("chain", {})
+    if not isinstance(chain, dict):
+        raise CardError(f"{path}: chain is not a section")
+    _known(chain, ("wire_load_pf",), f"{path} [chain]")
+    wire = (_number(chain, "wire_load_pf", f"{path} [chain]", positive=True)
+            if "wire_load_pf" in chain else DEFAULT_WIRE_LOAD_PF)
+
     comments = [line[1:].strip() for line in path.read_text().splitlines() if line.startswith("#")]
     return Card(str(head.get("kind", "")), str(head.get("run", "")), counts[0], counts[1],
                 _length(grid, "pitch", f"{path} [grid]"),
                 {name: _field(name, data[name], f"{path} [{name}]") for name in FIELDS},
-                random["used"], cell_sigma, comments, path)
+                random["used"], cell_sigma, comments, path, wire)
 
 
 # ----------------------------------------------------------------------------
@@ -182,6 +192,7 @@ def card_text(card):
     lines += ["", "[random]", _line("used", card.random_used)]
     if card.nugget_cell_sigma_v is not None:
         lines.append(_line("nugget_cell_sigma_v", float(card.nugget_cell_sigma_v)))
+    lines += ["", "[chain]", _line("wire_load_pf", float(card.wire_load_pf))]
     return "\n".join(lines) + "\n"
 
 

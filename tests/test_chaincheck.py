@@ -1,0 +1,103 @@
+# ============================================================================
+# test_chaincheck.py : chain Monte Carlo draws and verdicts
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from derate.derates.chaincheck import (CHAIN_LIMIT, SLEW_LIMIT, chain_statistics, field_factor, margin_verdict,
+                                       sample_points, slew_verdict)
+from derate.derates.tables import TableError
+from derate.field.card import default_card
+from derate.mismatch import read_mismatch
+
+CARD = default_card({"threshold_span_v": 0.0756, "length_axis": [0.923, 1.0, 1.027]}, "run", "test")
+
+
+# ----------------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio", [1 + CHAIN_LIMIT + 1e-9, 1 - CHAIN_LIMIT - 1e-9])
+def test_margin_just_past_the_bound_fails_in_both_directions(ratio):
+    assert "outside 20 %" in margin_verdict(0.05 * ratio, 0.05, "chain")
+
+
+@pytest.mark.parametrize("ratio", [1 + CHAIN_LIMIT - 1e-9, 1 - CHAIN_LIMIT + 1e-9, 1.0])
+def test_margin_just_inside_the_bound_passes(ratio):
+    assert margin_verdict(0.05 * ratio, 0.05, "chain") is None
+
+
+def test_margin_against_an_empty_table_value_fails():
+    assert "cannot be compared" in margin_verdict(0.05, 0.0, "chain")
+    assert "cannot be compared" in margin_verdict(float("nan"), 0.05, "chain")
+
+
+@pytest.mark.parametrize("ratio", [1 + SLEW_LIMIT + 1e-9, 1 - SLEW_LIMIT - 1e-9])
+def test_slew_prediction_just_past_the_bound_fails_in_both_directions(ratio):
+    assert "outside 5 %" in slew_verdict(0.002 * ratio, 0.002, "chain")
+
+
+def test_slew_prediction_inside_the_bound_and_an_empty_direct_run():
+    assert slew_verdict(0.002 * (1 + SLEW_LIMIT - 1e-9), 0.002, "chain") is None
+    assert "cannot be compared" in slew_verdict(0.002, 0.0, "chain")
+
+
+def test_chain_statistics_by_hand():
+    figures = chain_statistics([0.10, 0.12, 0.14], 3.0)
+    assert figures["mean_ns"] == pytest.approx(0.12)
+    assert figures["sigma_ns"] == pytest.approx(0.02)
+    assert figures["margin"] == pytest.approx(0.5)
+    assert figures["quantile_margin"] == pytest.approx((0.14 - 0.025 * 2 * 0.02) / 0.12 - 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Draws
+# ----------------------------------------------------------------------------
+
+def test_field_factor_reproduces_the_correlation_even_on_one_site():
+    field = CARD.fields["threshold"]
+    for distance in (0.0, 1972.308):
+        factor = field_factor(field, 8, distance)
+        x = np.arange(8) * distance / 7
+        expected = np.exp(-np.abs(x[:, None] - x[None, :]) / field.params["length_um"])
+        assert np.allclose(factor @ factor.T, expected, atol=1e-12)
+
+
+def test_field_factor_refuses_a_matrix_below_its_floor(monkeypatch):
+    import derate.derates.chaincheck as chaincheck
+    monkeypatch.setattr(chaincheck, "correlation", lambda model, params, h: np.where(h > 0, 1.1, 1.0))
+    with pytest.raises(TableError, match="eigenvalue"):
+        field_factor(CARD.fields["threshold"], 3, 100.0)
+
+
+def test_sample_points_share_the_field_on_one_site_and_draw_mismatch_per_transistor(kit):
+    subckt = kit.subckt("sg13g2_nand2_1")
+    laws = read_mismatch(kit.corner_library(), "mos_tt_mismatch")
+    (point,) = sample_points(subckt, laws, CARD, 3, 0.0, 5099, 1)
+    again = sample_points(subckt, laws, CARD, 3, 0.0, 5099, 1)
+
+    assert again == [point]
+    device = subckt.devices[0]
+    thresholds = [stage[device.name]["delvto"] for stage in point]
+    assert len(set(thresholds)) == 3
+    # the field is shared on one site, so stage differences are mismatch only, a few kit sigmas at most
+    sigma = laws[device.model].sigmas(device)["delvto"]
+    assert max(thresholds) - min(thresholds) < 8 * sigma
+    assert set(point[0]) == {item.name for item in subckt.devices}
+    assert set(point[0][device.name]) == {"delvto", "factuo", "w", "l"}
+
+
+def test_sample_spread_matches_the_card_and_the_kit(kit):
+    subckt = kit.subckt("sg13g2_nand2_1")
+    laws = read_mismatch(kit.corner_library(), "mos_tt_mismatch")
+    device = subckt.devices[0]
+    points = sample_points(subckt, laws, CARD, 2, 0.0, 77, 2000)
+    first = np.array([point[0][device.name]["delvto"] for point in points])
+    second = np.array([point[1][device.name]["delvto"] for point in points])
+    kit_sigma = laws[device.model].sigmas(device)["delvto"]
+    field_sigma = CARD.fields["threshold"].sigma
+
+    # both stages see one field value and their own mismatch
+    assert np.std(first) == pytest.approx(np.hypot(field_sigma, kit_sigma), rel=0.05)
+    assert np.std(first - second) == pytest.approx(np.sqrt(2) * kit_sigma, rel=0.05)
