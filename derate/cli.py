@@ -17,6 +17,7 @@ from .field.repair import MatrixError
 from .field.split import SplitError
 from .field.models import ModelError
 from .field.synthesis import SynthesisError, synthesise_maps
+from .derates.aocvcheck import main as aocv_main
 from .heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
 from .kit import Kit, KitError, corner
 from .lvf import LvfError
@@ -64,6 +65,14 @@ def command_run(arguments):
     for failure in failures:
         print(f"derate: {failure}", file=sys.stderr)
     return 1 if failures else 0
+
+
+# ----------------------------------------------------------------------------
+# derate aocv-check
+# ----------------------------------------------------------------------------
+
+def command_aocv_check(arguments):
+    return aocv_main(arguments.tables)
 
 
 # ----------------------------------------------------------------------------
@@ -242,7 +251,8 @@ def parser():
     spread.add_argument("--out", default="build/spread.json")
     spread.set_defaults(handler=command_spread)
 
-    run = commands.add_parser("run", parents=shared, help="spread, NLDM, sensitivity LUT and Liberty")
+    run = commands.add_parser("run", parents=shared,
+                              help="spread, NLDM, sensitivity LUT, Liberty with LVF and AOCV tables")
     run.add_argument("--cells", nargs="+", default=list(flow.SAMPLE_CELLS))
     run.add_argument("--corner", default="tt")
     run.add_argument("--out", default="build/derate")
@@ -250,6 +260,10 @@ def parser():
     run.add_argument("--card", help="field card for the LVF sigma and the derates (default: the run's own "
                                     "default card from its corner spread)")
     run.set_defaults(handler=command_run)
+
+    aocv = commands.add_parser("aocv-check", help="early, late and depth invariants of written AOCV tables")
+    aocv.add_argument("tables", nargs="+")
+    aocv.set_defaults(handler=command_aocv_check)
 
     heldout = commands.add_parser("heldout", parents=shared, help="held-out check of the sensitivity fit")
     heldout.add_argument("--cells", nargs="+", default=list(flow.SAMPLE_CELLS))

@@ -104,7 +104,7 @@ def write_liberty(path, library, corner, cells, run_id, notes=(), sigmas=None):
                   f'    index_1 ("{_index(cell.transitions)}");',
                   f'    index_2 ("{_index(cell.loads)}");']
         if cell.below_index:
-            lines.append(f"    /* index_1 {_index(cell.below_index)} lies below the kit's index range, "
+            lines.append(f"    /* index_1 points {_index(cell.below_index)} lie below the kit's index range, "
                          "added and simulated for the reference chain's steady state */")
         lines.append("  }")
 

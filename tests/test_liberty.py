@@ -81,3 +81,15 @@ def test_non_unate_pin_keeps_each_side_state_sense(tmp_path):
     assert senses == [("A", None, "non_unate"), ("A", "!B", "positive_unate"), ("A", "B", "negative_unate"),
                       ("B", None, "non_unate"), ("B", "!A", "positive_unate"), ("B", "A", "negative_unate")]
     assert text.count('sdf_cond : "!B";') == 1
+
+
+def test_points_below_the_kit_index_are_named_in_the_template(tmp_path):
+    cell = fake_cell()
+    cell.below_index = [0.02]
+    text = write_liberty(tmp_path / "sample.lib", "sample_tt", corner("tt"), [cell], "run-test").read_text()
+    template = text[text.index("lu_table_template (delay_sg13g2_nand2_1)"):]
+    template = template[:template.index("}")]
+    assert "/* index_1 points 0.02 lie below the kit's index range" in template
+
+    plain = write_liberty(tmp_path / "plain.lib", "sample_tt", corner("tt"), [fake_cell()], "run-test").read_text()
+    assert "below the kit's index range" not in plain

@@ -3,8 +3,8 @@
 snowdrift-derate turns device variation on IHP SG13G2 into distance-aware timing
 derates. Standard cells of the kit are simulated in ngspice with a threshold
 offset and a length scale applied to every transistor instance, and the results
-are written as Liberty, sensitivity tables and, in later steps, LVF sigma, AOCV
-tables and OpenSTA `set_timing_derate` scripts. Every delay, slew and
+are written as Liberty with LVF sigma, sensitivity tables, AOCV depth-by-distance
+tables and, in a later step, OpenSTA `set_timing_derate` scripts. Every delay, slew and
 sensitivity comes from the project's own ngspice runs of the kit's transistor
 netlists. The kit's shipped Liberty is read only for cell functions, index
 ranges and as the reference that signoff compares against.
@@ -175,8 +175,8 @@ than 2e-5. OpenSTA 3.1 uses the tables after `sta::set_pocv_mode normal`.
 `test_two_stage_path_carries_the_lvf_sigma` times sg13g2_inv_8 into
 sg13g2_nand2_1 from the committed sample library, and the path's arrival grows
 by three times the two stage sigmas added in quadrature. LVF with POCV and the
-AOCV derates of the later steps count the same variation, so a path takes one
-or the other.
+AOCV derates of Section 3 count the same variation, so a path takes one or the
+other.
 
 sigma_r is checked against the kit's own Monte Carlo, a second simulation in
 the full sense. The cell runs in the `mos_tt_mismatch` section, whose `agauss`
@@ -344,7 +344,79 @@ upper bound of the shape s. Each
 row whose figure is more than twice the talk's stands in `signoff/pending` as
 a study row. These figures are scores, not gates.
 
-## 3 Tools
+## 3 Derates
+
+The AOCV tables give an early and a late cell derate for each cell, indexed by
+logic depth N (1, 2, 3, 4, 6, 8, 12, 16, 24 and 32) and distance D (0, 100,
+200, 400, 800 and 1600 um and the diagonal of the card's grid, 1972.3 um on the
+default 18 x 11 grid at 100 um). `derate run` writes them beside the Liberty
+in the common AOCV table text format, one file per corner
+(`sg13g2_derate_sample_tt.aocv` for the sample), with rows of distance and
+columns of depth. A plot of each cell's derates against depth, one line for
+each distance, is written beside them and is not committed. LVF with POCV and
+the AOCV derates count the same variation, so a path takes one or the other.
+
+Each cell's reference path is a chain of N copies of the cell. Every stage is
+loaded by the next stage's input capacitance (the Liberty `capacitance` of the
+chain's pin) and by the card's wire load (`wire_load_pf` in the card's
+`[chain]` section, 0.002 pF when the card does not give it). The first stage is
+driven at the chain's steady state, found by iterating the NLDM transition
+tables at the stage load, at most 200 times. A buffering arc takes the fixed
+point of each transition table. An inverting arc alternates cell_fall and
+cell_rise along the chain, so its steady state is the fixed point of
+rise_transition applied to fall_transition, and the falling transition follows
+from it. Where a steady state lies below the kit's smallest transition index,
+the tables carried on straight only place the point. The point is simulated
+and joins the cell's NLDM axis and its sensitivity axis, and the steady state
+is read again inside simulated tables alone, so no chain is built from an
+extrapolated or clamped value. The Liberty template of such a cell carries a
+comment that names the added points. sg13g2_inv_8 at 26.54 fF gains 0.0130532 ns
+and 0.0172338 ns below its 0.0186 ns index, and its chain hands on 17.97 ps on
+rising and 13.24 ps on falling outputs, both between simulated points.
+
+For each arc and launch edge, the change of chain delay per unit of a field is
+worked stage by stage. A stage's own change is its LUT slope at its input
+transition and load, and the NLDM slope against input transition carries the
+change of transition that the stage before hands on. Divided by the nominal
+chain delay this is s_p. The random part is the sum of the stages' sigma_r
+squared over the chain delay squared, which is sigma_r,rel^2 / N for equal
+stages. So
+
+    sigma_rel^2 = sum_p s_p^2 sigma_p^2 (1/N^2) sum_i sum_j rho_p(|i - j| D / (N - 1)) + sum_i sigma_r,i^2 / D_chain^2
+
+with the mean correlation 1 at N = 1. Every correlation matrix is checked to
+have no eigenvalue below -1e-12 times its largest. The late derate is
+1 + k sigma_rel and the early derate max(0, 1 - k sigma_rel), with k = 3. Both
+launch edges are worked and the larger sigma_rel is kept at every entry, and
+the arc whose largest entry is largest is the cell's chain. The file names it
+with its side state, the stage load and the steady transitions. At each
+distance the magnitude is raised to the largest at that depth or any deeper
+one, and the run report gives the values before and after at N = 1, 8 and 32.
+At D = 0 the rule raises the shallow depths, because a stage's change grows
+along the chain with the transition change handed on to it, while the first
+stage is driven by an unshifted ramp.
+
+`derate/derates/aocvcheck.py` reads a written file with a parser of its own,
+which shares nothing with the writer, and fails on an early derate above 1 or
+below 0, a late derate below 1, a magnitude that grows with depth by any
+amount, and on any line that it cannot parse. `derate run` checks the file
+that it writes and exits with 1 on a failure, and `derate aocv-check FILE...`
+runs the check alone.
+
+Two checks compare the tables with ngspice. The chain check runs eight stages
+of sg13g2_nand2_1 through 200 samples at D = 0 and at the grid diagonal, one
+deck each. Each sample draws the card's two fields at its stages' positions
+and every transistor's own kit mismatch of threshold, mobility factor, width
+and length with seeds 5099 and 5105, and `alter` applies them. The Monte Carlo
+margin k s / m, from the sample sigma s and mean m of the chain delay on the
+launch edge that the table keeps, must lie within 20 % of the written late
+derate less 1. This is an accuracy gate on which `derate run` exits with 1.
+The chained-slew check predicts the change of the eight-stage chain's delay
+under a uniform +1 sigma threshold shift from the LUT and NLDM slopes and
+compares it with a direct ngspice run of the same chain, within 5 % on both
+launch edges, on sg13g2_nand2_1 and sg13g2_a221oi_1.
+
+## 4 Tools
 
 The kit needs the tools below on the PATH. Python packages come from PyPI,
 and Dask's distributed scheduler is an optional group (`pip install -e ".[dask]"`),
@@ -360,12 +432,14 @@ which `make setup` installs for its test.
 | Python | 3.11, with numpy, scipy, tqdm and matplotlib | the kit itself, progress on standard error, plots |
 | distributed (optional) | 2026.11 | decks on a Dask scheduler (`--scheduler`) |
 
-## 4 Use
+## 5 Use
 
 Two commands do all the set-up on a fresh machine. The first characterises the
 two sample cells (sg13g2_inv_8 and sg13g2_nand2_1) at tt and writes the spread,
-the LUT and coefficient files, a report with the held-out check and
-`build/lib/sg13g2_derate_sample_tt.lib`. The second runs the tests.
+the LUT and coefficient files, a report with the held-out check,
+`build/lib/sg13g2_derate_sample_tt.lib` with its LVF tables and the AOCV tables
+`build/lib/sg13g2_derate_sample_tt.aocv`, from the run's own default field card
+unless `derate run --card FILE` gives one. The second runs the tests.
 
     make run
     make test
@@ -394,7 +468,7 @@ as in this excerpt from the log of sample run run-20261220T162240Z-tt-f067f1
 A stage can count decks from the cache in a fresh run, because the grid
 refinement asks again for decks that it has run, and the cache serves them.
 
-## 5 Scale-out
+## 6 Scale-out
 
 A user who outgrows one machine sends the decks to a Dask scheduler with
 `--scheduler ADDRESS`, before or after the command's name. The scheduler and
@@ -413,7 +487,7 @@ entries from the returned rows, so the workers need no shared disk. Each
 worker runs ngspice in its own folder under its temporary directory. Any other
 `concurrent.futures` executor can be handed to `derate.sweep.Runner` as well.
 
-## 6 Outputs
+## 7 Outputs
 
 A run writes the files below under `build/derate/RUN/`, where RUN is the run
 identifier that also stands in the Liberty header.
@@ -423,13 +497,18 @@ identifier that also stands in the Liberty header.
 | `spread.json` | thresholds, shifts, saturation currents, spans and axes |
 | `lut/CELL_PIN_SIDE_CORNER.csv` | fitted delay and transition at every sensitivity point over 5 offsets and 3 lengths |
 | `fit/CELL_PIN_SIDE_CORNER.csv` | the seven coefficients and the RMS residual of each fit |
-| `report.json`, `report.md` | grids, held-out check, gate-source cross-check, length check, transient count and wall time |
+| `random/CELL_PIN_SIDE_CORNER.csv` | sigma_r of every table at every sensitivity point |
+| `card.toml` | the field card that the LVF sigma and the derates used |
+| `report.json`, `report.md` | grids, held-out check, gate-source cross-check, length check, random part and Monte Carlo, derates and chain checks, transient count and wall time |
 
-The committed libraries in `lib/` and the short reports in `reports/` come from
+The Liberty (`LIBRARY.lib`), the AOCV tables (`LIBRARY.aocv`) and a derate
+plot for each cell (`LIBRARY_CELL_aocv.png`) go to the library folder
+(`build/lib` unless `--library-dir` is given). The committed libraries and
+tables in `lib/` and the short reports in `reports/` come from
 the runs named in their headers. `reports/sample_tt.md` belongs to the sample
 library and `reports/release_tt.md` to the six-cell library.
 
-## 7 Sign-off
+## 8 Sign-off
 
 signoff is the tool that signs the project off, and only a last line of
 SIGNOFF PASS is signed off. `signoff run signoff/derate.toml` judges the
