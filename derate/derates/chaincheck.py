@@ -102,13 +102,13 @@ def chain_monte_carlo(kit, condition, derate, laws, card, runner, multiple, samp
     arc, point = derate.arc, derate.chains["rise"].point
     subckt = kit.subckt(arc.cell)
     rows, failures = [], []
-    for row_number in (0, len(derate.distances) - 1):
+    for number, row_number in enumerate((0, len(derate.distances) - 1)):
         distance = derate.distances[row_number]
         launch = max(EDGES, key=lambda edge: derate.chains[edge].relative[row_number, column])
         decks = [chain_deck(kit, condition, arc, stages, point.slews[launch], card.wire_load_pf, point.load_pf,
                             [values], f"mc{seed}-d{distance:g}-s{sample}", launches=(launch,))
                  for sample, values in enumerate(sample_points(subckt, laws, card, stages, distance,
-                                                               seed + row_number, samples))]
+                                                               seed + number, samples))]
         with runner.stage(f"chain Monte Carlo of {arc.cell} at {distance:g} um"):
             results = runner.run(decks)
         delays = [chain_values(deck, rows_, condition.vdd)[0][launch]["chain_delay"]
@@ -117,7 +117,7 @@ def chain_monte_carlo(kit, condition, derate, laws, card, runner, multiple, samp
         written = float(derate.derates["late"][row_number, column]) - 1.0
         raw = float(derate.derates["late_raw"][row_number, column]) - 1.0
         failure = margin_verdict(figures["margin"], written, f"{arc.key} at {distance:g} um")
-        rows.append({"distance_um": distance, "launch": launch, "samples": samples, "seed": seed + row_number,
+        rows.append({"distance_um": distance, "launch": launch, "samples": samples, "seed": seed + number,
                      **figures, "table_margin": written, "raw_margin": raw,
                      "table_margin_at_quantile": written * QUANTILE_K / multiple,
                      "ratio": figures["margin"] / written, "failure": failure})

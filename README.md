@@ -407,7 +407,8 @@ Two checks compare the tables with ngspice. The chain check runs eight stages
 of sg13g2_nand2_1 through 200 samples at D = 0 and at the grid diagonal, one
 deck each. Each sample draws the card's two fields at its stages' positions
 and every transistor's own kit mismatch of threshold, mobility factor, width
-and length with seeds 5099 and 5105, and `alter` applies them. The Monte Carlo
+and length with seeds 5099 (D = 0) and 5100 (the diagonal), and `alter`
+applies them. The Monte Carlo
 margin k s / m, from the sample sigma s and mean m of the chain delay on the
 launch edge that the table keeps, must lie within 20 % of the written late
 derate less 1. This is an accuracy gate on which `derate run` exits with 1.
