@@ -297,7 +297,14 @@ def derate_summary(derates, shown=(1, 8, 32)):
     return rows
 
 
-def derate_stage(kept, grids, card, library, condition, run_id, library_dir):
+def card_label(given):
+    """How the outputs name the field card that they used."""
+    if given is None:
+        return "the default field card, from this run's corner spread"
+    return f"the {given.kind} field card {given.path}"
+
+
+def derate_stage(kept, grids, card, library, condition, run_id, library_dir, label):
     """AOCV tables of every cell from its kept arcs, written and read back for the invariants."""
     started = time.time()
     random = {item.arc: grid for item, grid in grids}
@@ -307,8 +314,7 @@ def derate_stage(kept, grids, card, library, condition, run_id, library_dir):
     derates = [cell_derate(cell, items, card) for cell, items in cells.values()]
     path = write_aocv(library_dir / f"{library}.aocv", library, condition, run_id, GENERATOR,
                       [table for derate in derates for table in derate_tables(derate, card)],
-                      notes=(f"field card: {card.path}" if card.path else "field card: the run's default card",
-                             f"random part: the kit's mismatch, sigma_r of each stage"))
+                      notes=(f"field card: {label}", "random part: the kit's mismatch, sigma_r of each stage"))
     for derate in derates:
         derate_plot(path.parent / f"{library}_{derate.cell}_aocv.png", derate, DEPTHS,
                     f"{derate.cell} at {condition.name}, run {run_id}")
@@ -373,13 +379,13 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
     library = library_name(cells, condition.name)
     liberty_path = write_liberty(
         library_dir / f"{library}.lib", library, condition, results, run_id,
-        notes=(f"LVF sigma: sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with the default field card "
+        notes=(f"LVF sigma: sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with {card_label(given)} "
                f"(sigma_v {card.fields['threshold'].sigma * 1e3:.3f} mV, sigma_l {card.fields['length'].sigma:.5f})",
                "and sigma_r from per-transistor slopes against the kit's mismatch library."),
         sigmas=lvf_tables(sweeps, random_grids_, card))
     hand = lvf_hand_check(liberty_path, kept or sweeps, folder, condition, card_path)
     derates, aocv = derate_stage(kept, list(zip(sweeps, random_grids_)), card, library, condition, run_id,
-                                 library_dir)
+                                 library_dir, card_label(given))
     chains = chain_checks(kit, condition, derates, kept, card, runner)
 
     report = {
@@ -391,7 +397,8 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
         "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
         "heldout": held, "crosscheck": crosschecked, "length_check": lengths,
         "random": random, "monte_carlo": monte_carlo, "lvf_hand_check": hand, "card": str(card_path),
-        "card_given": str(given.path) if given else None, "aocv": {**aocv, "cells": derate_summary(derates)},
+        "card_given": str(given.path) if given else None, "card_label": card_label(given),
+        "aocv": {**aocv, "cells": derate_summary(derates)},
         "chain_checks": chains,
         "transients_simulated": runner.transients, "decks_simulated": runner.simulated,
         "decks_from_cache": runner.cached, "decks_gear": runner.gear, "stages": runner.progress.finished,

@@ -259,3 +259,12 @@ def test_cell_derate_at_depth_one_by_hand():
     assert derate.chains["rise"].relative[0, 0] == pytest.approx(expected, rel=1e-9)
     assert derate.derates["late_raw"][0, 0] == pytest.approx(1 + 3 * max(
         expected, derate.chains["fall"].relative[0, 0]), rel=1e-9)
+
+
+def test_outputs_name_the_default_card_or_the_given_one():
+    from derate.field.card import read_card
+    from derate.flow import card_label
+
+    assert card_label(None) == "the default field card, from this run's corner spread"
+    given = read_card("tests/cases/field_card_nugget.toml")
+    assert card_label(given) == f"the {given.kind} field card tests/cases/field_card_nugget.toml"

@@ -415,7 +415,31 @@ derate less 1. This is an accuracy gate on which `derate run` exits with 1.
 The chained-slew check predicts the change of the eight-stage chain's delay
 under a uniform +1 sigma threshold shift from the LUT and NLDM slopes and
 compares it with a direct ngspice run of the same chain, within 5 % on both
-launch edges, on sg13g2_nand2_1 and sg13g2_a221oi_1.
+launch edges, on sg13g2_nand2_1 and sg13g2_a221oi_1. CI runs both checks on
+sg13g2_nand2_1, and the release run adds sg13g2_a221oi_1.
+
+The committed tables `lib/sg13g2_derate_tt.aocv` come from release run
+run-20261221T004951Z-tt-3a7d9b. Its chain check found a Monte Carlo margin of
+0.1453 against the written 0.1392 at D = 0 (1.044) and 0.0792 against 0.0725 at
+the diagonal (1.092). The 97.5 % quantiles lie 0.1016 and 0.0522 above the
+mean, against 0.0910 and 0.0474 from the tables at k = 1.96. The chained-slew
+predictions are 0.984 and 0.978 of the direct runs on sg13g2_nand2_1 (rising
+and falling launch) and 1.037 and 1.046 on sg13g2_a221oi_1, whose chain runs
+through C1 with side state A1&!A2&B1&!B2 and hands on 141.3 ps on rising and
+60.7 ps on falling outputs at 5.75 fF. Without the transition handed on, the
+sg13g2_nand2_1 chain would be predicted to move 15.15 ps where it moves
+19.57 ps. The written late derates at N = 1 and D = 0 lie between 1.130
+(sg13g2_inv_8) and 1.154 (sg13g2_a221oi_1), and at N = 32 and the diagonal
+between 1.066 and 1.073. The table below gives each cell's chain.
+
+| Cell | Arc | Stage load (fF) | Rising (ps) | Falling (ps) | Late at N = 1, D = 0 | Late at N = 32, diagonal |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_8 | A, none | 26.54 | 17.97 | 13.24 | 1.12973 | 1.06556 |
+| sg13g2_nand2_1 | A, side B | 5.75 | 34.35 | 45.21 | 1.13921 | 1.07066 |
+| sg13g2_a21oi_1 | B1, side !A1&A2 | 5.75 | 67.52 | 29.41 | 1.14019 | 1.07061 |
+| sg13g2_xor2_1 | A, side B | 7.79 | 94.26 | 67.95 | 1.14377 | 1.07285 |
+| sg13g2_mux2_1 | A0, side !A1&!S (buffering) | 5.52 | 35.95 | 41.48 | 1.14277 | 1.07162 |
+| sg13g2_a221oi_1 | C1, side A1&!A2&B1&!B2 | 5.75 | 141.30 | 60.67 | 1.15362 | 1.07142 |
 
 ## 4 Tools
 
