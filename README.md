@@ -184,12 +184,12 @@ draws `mc_source` makes afresh for each sample, in ten decks of 100 samples
 with seeds 4099 to 4108, at the middle sensitivity point of the cell's first
 arc. sigma_r must lie within 10 % of the Monte Carlo sigma on both delay edges,
 an accuracy gate on which `derate run` exits with 1. The transitions are
-reported beside them. In sample run run-20261220T201438Z-tt-f067f1, at
+reported beside them. In sample run run-20261221T010959Z-tt-f067f1, at
 sg13g2_nand2_1 (A, side B) with 0.2293 ns and 18.78 fF, sigma_r is 2.761 ps
 against 2.834 ps on the rise delay (0.974) and 4.194 ps against 4.114 ps on
 the fall delay (1.019), with transitions at 1.006 and 1.025. Its slopes took
-2,680 transients and 260 s with two workers, and the Monte Carlo 1,000
-transients and 80 s. No transistor of the two sample cells was skipped, because
+2,806 transients and 323 s with two workers, and the Monte Carlo 1,000
+transients and 89 s. No transistor of the two sample cells was skipped, because
 each one's width step moves a table, if only through its capacitance.
 
 The six-cell release run run-20261220T233746Z-tt-3a7d9b ran the kit's Monte
@@ -419,7 +419,10 @@ launch edges, on sg13g2_nand2_1 and sg13g2_a221oi_1. CI runs both checks on
 sg13g2_nand2_1, and the release run adds sg13g2_a221oi_1.
 
 The committed tables `lib/sg13g2_derate_tt.aocv` come from release run
-run-20261221T004951Z-tt-3a7d9b. Its chain check found a Monte Carlo margin of
+run-20261221T010959Z-tt-3a7d9b, whose decks all came from the cache. The
+chain decks and the points that sg13g2_inv_8 gained were simulated in release
+run run-20261221T004951Z-tt-3a7d9b (two workers on two cores, 780 transients
+in 547 s) with the same figures. The chain check found a Monte Carlo margin of
 0.1453 against the written 0.1392 at D = 0 (1.044) and 0.0792 against 0.0725 at
 the diagonal (1.092). The 97.5 % quantiles lie 0.1016 and 0.0522 above the
 mean, against 0.0910 and 0.0474 from the tables at k = 1.96. The chained-slew
@@ -554,11 +557,15 @@ column is what `make field-check` printed on a patched copy of commit 418c50c
 | `length_in_nm` | the card converts correlation distances as nm | variogram at one pitch | 3.54 times the card's |
 | `transposed_cholesky` | synthesis draws with the upper factor L' | single site variance | 5.24 times at (0, 0) um |
 
-The committed six-cell library, with its LVF tables, and `reports/release_tt.md`
-come from release run run-20261220T233746Z-tt-3a7d9b. Its NLDM, sweep,
-held-out, gate-source and length stages were served from the cache of release
-run run-20261220T150344Z-tt-3a7d9b, so the table entries and every figure of
-those stages below are that run's, which started from an
+The committed six-cell library, with its LVF tables, its AOCV tables and
+`reports/release_tt.md` come from release run run-20261221T010959Z-tt-3a7d9b,
+whose decks all came from the cache. The points below the index of
+sg13g2_inv_8 and the chain checks were simulated in release run
+run-20261221T004951Z-tt-3a7d9b, the random part and the kit's Monte Carlo in
+release run run-20261220T233746Z-tt-3a7d9b, and the NLDM, sweep, held-out,
+gate-source and length stages in release run run-20261220T150344Z-tt-3a7d9b.
+The table entries and every figure of those stages below are the last one's,
+which started from an
 empty cache with the cubic model, the held-out places of both kinds and the
 step rule. It simulated 48,384 transients in 4,612.5 s with eight ngspice
 workers on eight cores, against 46,140 transients in 5,969 s for
@@ -581,9 +588,10 @@ wrote, and its faults check caught all four faults in 854 s.
 | arcs | 416 of 416 items, on and between grid points |
 | reference | median error 3.53 % of 31,976 entries against the kit's typ_1p20V_25C tables |
 
-All 15,168 held-out points of the run lie within their bounds, 7,584 of them
-below L = 0.13 um. Of these, 8,112 lie at the frame and quadrant centres and
-7,056 at the centres of the last-interval sensitivity cells. The point nearest
+All 15,200 held-out points lie within their bounds, 7,600 of them below
+L = 0.13 um. Of these, 8,112 lie at the frame and quadrant centres and 7,088 at
+the centres of the last-interval sensitivity cells, 32 of them in the two
+intervals that sg13g2_inv_8 gained below its index. The point nearest
 its bound is cell_fall of sg13g2_a221oi_1 from C1 (side A1&!A2&B1&!B2) at
 2.5074 ns, 0.001 pF and -56.65 mV, by 3.86 ps (3.39 %) against 5.70 ps, the
 point that the quadratic model missed by 6.11 ps. At the last-interval centres
@@ -592,8 +600,9 @@ against 2.00 ps. No arc is left out of the written sensitivity tables. The
 worst gate-source difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns
 and 0.001 pF), and all 156 length check entries equal the sweep rows in every
 printed digit (seven significant). `reports/sample_tt.md` gives the figures of
-sample run run-20261220T201438Z-tt-f067f1 (two workers on two cores,
-1,227 s), whose library, with its LVF tables, is committed as
-`lib/sg13g2_derate_sample_tt.lib`.
+sample run run-20261221T010959Z-tt-f067f1 (two workers on two cores, from an
+empty cache, 8,896 transients in 1,658 s), whose library, with its LVF tables,
+is committed as `lib/sg13g2_derate_sample_tt.lib` and its AOCV tables as
+`lib/sg13g2_derate_sample_tt.aocv`.
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
