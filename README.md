@@ -579,7 +579,7 @@ LVF tables as given in the table below, in a run in this work tree before the
 commit. It does not simulate the `ocv_sigma` tables, which the project's own
 Monte Carlo comparison and hand check cover. Its `rebuilt` check found no entry
 of the committed sample library that differs from the one that the sample run
-wrote, and its faults check caught all four faults in 854 s.
+wrote, and its faults check caught all four faults in 553 s.
 
 | Check | Result |
 |---|---|
