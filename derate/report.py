@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
 from .heldout import LENGTH_LIMIT_PCT, LIMIT_PCT, LIMIT_PS
 from .stepstudy import FINE_STEP_PS, STUDY_LIMIT_PCT, STUDY_LIMIT_PS
@@ -174,9 +175,10 @@ def random_section(report):
         f"one kit sigma inside one `alter` session, and sigma_r is the root sum of squares of the changes. "
         f"A transistor that left every table unchanged at an arc's middle point was skipped at the arc's "
         f"other points ({random['skipped_count']} of {random['transistor_arcs']} arc-transistor pairs). The "
-        f"slopes took {random['transients']} transients and {random['wall_time_s']} s of wall time. The LVF "
+        f"run simulated {random['transients']} slope transients in {random['wall_time_s']} s of wall time, "
+        f"and decks served from the cache are not counted. The LVF "
         f"tables hold sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with "
-        f"{report.get('card_label', 'the default field card')} ({report['card']}).",
+        f"{report.get('card_label', 'the default field card')} (`{Path(report['card']).name}` of the run folder).",
         "",
         f"The kit's own Monte Carlo (the mismatch section's Gaussian draws, redrawn for every sample) was "
         f"run at the middle sensitivity point of the first arc of "
@@ -216,9 +218,9 @@ def derate_section(report):
         f"Each cell's table comes from a chain of copies of the cell, every stage loaded by the next input "
         f"and {aocv['wire_load_pf']:g} pF of wire, driven at the chain's steady state and run through the arc "
         f"whose derate is largest. sigma_rel combines the threshold and length fields of "
-        f"{report['card_label']} ({report['card']}) with their mean correlation over the chain and each stage's sigma_r, and the "
+        f"{report['card_label']} (`{Path(report['card']).name}` of the run folder) with their mean correlation over the chain and each stage's sigma_r, and the "
         f"derates are 1 + k sigma_rel and 1 - k sigma_rel with k = {aocv['multiple']:g}. The written "
-        f"magnitude is the largest at its depth or any deeper one. The tables are in {aocv['path']}.",
+        f"magnitude is the largest at its depth or any deeper one. The tables are in `{Path(aocv['path']).name}`, beside the Liberty.",
         "",
         "The table below gives each cell's chain.",
         "",

@@ -104,7 +104,7 @@ Result: every entry lies within 0.1 %.
 
 ## 6 Random part and LVF
 
-The random sigma of every arc comes from the kit's mismatch library. At each sensitivity point, the threshold, mobility factor, width and length of each transistor in turn were stepped by plus one kit sigma inside one `alter` session, and sigma_r is the root sum of squares of the changes. A transistor that left every table unchanged at an arc's middle point was skipped at the arc's other points (32 of 362 arc-transistor pairs). The slopes took 0 transients and 2.6 s of wall time. The LVF tables hold sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with the default field card, from this run's corner spread (/work/probe/rel17b/derate/run-20261221T010959Z-tt-3a7d9b/card.toml).
+The random sigma of every arc comes from the kit's mismatch library. At each sensitivity point, the threshold, mobility factor, width and length of each transistor in turn were stepped by plus one kit sigma inside one `alter` session, and sigma_r is the root sum of squares of the changes. A transistor that left every table unchanged at an arc's middle point was skipped at the arc's other points (32 of 362 arc-transistor pairs). The run simulated 0 slope transients in 2.6 s of wall time, and decks served from the cache are not counted. The LVF tables hold sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with the default field card, from this run's corner spread (`card.toml` of the run folder).
 
 The kit's own Monte Carlo (the mismatch section's Gaussian draws, redrawn for every sample) was run at the middle sensitivity point of the first arc of sg13g2_inv_8, sg13g2_nand2_1, sg13g2_a21oi_1, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_a221oi_1. sigma_r must lie within 10 % of its sigma on both delay edges, and the transitions are reported beside them.
 
@@ -150,7 +150,7 @@ Result: the library holds the recomputed figures.
 
 ## 7 AOCV derates
 
-Each cell's table comes from a chain of copies of the cell, every stage loaded by the next input and 0.002 pF of wire, driven at the chain's steady state and run through the arc whose derate is largest. sigma_rel combines the threshold and length fields of the default field card, from this run's corner spread (/work/probe/rel17b/derate/run-20261221T010959Z-tt-3a7d9b/card.toml) with their mean correlation over the chain and each stage's sigma_r, and the derates are 1 + k sigma_rel and 1 - k sigma_rel with k = 3. The written magnitude is the largest at its depth or any deeper one. The tables are in /work/probe/rel17b/lib/sg13g2_derate_tt.aocv.
+Each cell's table comes from a chain of copies of the cell, every stage loaded by the next input and 0.002 pF of wire, driven at the chain's steady state and run through the arc whose derate is largest. sigma_rel combines the threshold and length fields of the default field card, from this run's corner spread (`card.toml` of the run folder) with their mean correlation over the chain and each stage's sigma_r, and the derates are 1 + k sigma_rel and 1 - k sigma_rel with k = 3. The written magnitude is the largest at its depth or any deeper one. The tables are in `sg13g2_derate_tt.aocv`, beside the Liberty.
 
 The table below gives each cell's chain.
 
