@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: setup run test heldout field-check
+.PHONY: setup run test heldout field-check derates-check
 
 $(BIN)/derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -27,3 +27,7 @@ heldout: setup
 
 field-check: setup
 	$(BIN)/python -m derate.cli field check cards/field_default_tt.toml tests/cases/field_card_nugget.toml
+
+derates-check: setup
+	$(BIN)/python -m derate.cli derates --netlist tests/cases/derates_test.v \
+	    --placement tests/cases/derates_test.csv --sdc tests/cases/derates_test.sdc

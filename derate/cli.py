@@ -18,6 +18,7 @@ from .field.split import SplitError
 from .field.models import ModelError
 from .field.synthesis import SynthesisError, synthesise_maps
 from .derates.aocvcheck import main as aocv_main
+from .derates.scriptcheck import main as script_main
 from .heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
 from .kit import Kit, KitError, corner
 from .lvf import LvfError
@@ -73,6 +74,30 @@ def command_run(arguments):
 
 def command_aocv_check(arguments):
     return aocv_main(arguments.tables)
+
+
+# ----------------------------------------------------------------------------
+# derate derates
+# ----------------------------------------------------------------------------
+
+def command_derates(arguments):
+    report = flow.derate_script_run(arguments.netlist, arguments.placement, Path(arguments.out), arguments.card,
+                                    arguments.sdc, arguments.liberty, arguments.tables)
+    print(f"run {report['run']}: {report['script']}")
+    for row in report["rows"]:
+        print(f"  {row['instance']} {row['cell']}: depth {row['depth']} (table {row['table_depth']}), distance "
+              f"{row['distance_um']:g} um, ratio {row['ratio']:.6f}, late {row['late']:.6f}, early {row['early']:.6f}")
+    print(f"  {report['invariants']}")
+    failures = [report["failure"]] if report["failure"] else []
+    if report["reading"]:
+        for row in report["reading"]["rows"]:
+            print(f"  OpenSTA {row['path_delay']} at {report['reading']['instance']}: {row['derated_ns']:.6f} ns with "
+                  f"the script, {row['plain_ns']:.6f} ns times {row['derate']:.6f} without it")
+        if report["reading"]["failure"]:
+            failures.append(f"OpenSTA reading failed: {report['reading']['failure']}")
+    for failure in failures:
+        print(f"derate: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 # ----------------------------------------------------------------------------
@@ -261,9 +286,24 @@ def parser():
                                     "default card from its corner spread)")
     run.set_defaults(handler=command_run)
 
+    derates = commands.add_parser("derates", help="set_timing_derate script of a placed netlist")
+    derates.add_argument("--netlist", required=True, help="gate-level Verilog of the six-cell library")
+    derates.add_argument("--placement", required=True, help="CSV of instance,x_um,y_um")
+    derates.add_argument("--card", help=f"field card (default {flow.DEFAULT_CARD})")
+    derates.add_argument("--sdc", help="constraints for OpenSTA's transitions and loads, and for its reading")
+    derates.add_argument("--liberty", default=flow.SIX_CELL_LIBRARY)
+    derates.add_argument("--tables", default=flow.SIX_CELL_TABLES)
+    derates.add_argument("--out", default="build/derates")
+    derates.set_defaults(handler=command_derates)
+
     aocv = commands.add_parser("aocv-check", help="early, late and depth invariants of written AOCV tables")
     aocv.add_argument("tables", nargs="+")
     aocv.set_defaults(handler=command_aocv_check)
+
+    script = commands.add_parser("script-check", help="early, late and table invariants of a written script")
+    script.add_argument("script")
+    script.add_argument("tables", nargs="+")
+    script.set_defaults(handler=lambda arguments: script_main([arguments.script, *arguments.tables]))
 
     heldout = commands.add_parser("heldout", parents=shared, help="held-out check of the sensitivity fit")
     heldout.add_argument("--cells", nargs="+", default=list(flow.SAMPLE_CELLS))

@@ -129,3 +129,50 @@ def write_aocv(path, library, corner, run_id, generator, tables, notes=()):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# ----------------------------------------------------------------------------
+# Reader of the writer's own layout
+# ----------------------------------------------------------------------------
+
+def read_aocv(path):
+    """{cell: {derate type: DerateTable}} from a file in the layout that write_aocv gives.
+
+    The derate script takes its table values from here, and the independent reader of
+    aocvcheck reads the same text again for the entry-by-entry comparison.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"AOCV file {path} not found")
+    tables, keys, rows = {}, {}, None
+
+    def finish():
+        cell = keys["object_spec"].split("/")[-1]
+        table = DerateTable(cell, keys["derate_type"], tuple(int(value) for value in keys["depth"].split()),
+                            tuple(float(value) for value in keys["distance"].split()),
+                            tuple(tuple(float(value) for value in row) for row in rows))
+        _validate(table)
+        tables.setdefault(cell, {})[table.derate_type] = table
+
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if rows is None:
+            if not line.strip() or line.startswith("#"):
+                continue
+            keyword, _, value = line.partition(":")
+            if keyword not in ("version", "object_type", "rf_type", "delay_type", "derate_type", "path_type",
+                               "object_spec", "depth", "distance", "table"):
+                raise ValueError(f"AOCV file {path} line {number}: unknown keyword {keyword!r}")
+            if keyword != "table":
+                keys[keyword] = value.strip()
+                continue
+            rows, line = [], value
+        rows.append(line.rstrip().rstrip("\\").split())
+        if not line.rstrip().endswith("\\"):
+            try:
+                finish()
+            except (KeyError, ValueError) as error:
+                raise ValueError(f"AOCV file {path} line {number}: unreadable table ({error})") from None
+            keys, rows = {}, None
+    if rows is not None or not tables:
+        raise ValueError(f"AOCV file {path} ends inside a table or holds none")
+    return tables

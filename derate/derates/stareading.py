@@ -1,0 +1,57 @@
+# ============================================================================
+# stareading.py : OpenSTA's reading of a derate script
+# ============================================================================
+
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+READING_LIMIT = 1e-3
+STA_SECONDS   = 600
+
+
+class ReadingError(ValueError):
+    pass
+
+
+def _session(netlist, liberty, sdc, script, instance, output, delay_type, sta):
+    lines = [f"read_liberty {{{liberty}}}", f"read_verilog {{{netlist.path}}}", f"link_design {netlist.top}",
+             f"read_sdc {{{sdc}}}"]
+    if script:
+        lines.append(f"source {{{script}}}")
+    lines += [f"report_checks -path_delay {delay_type} -through [get_pins {{{instance}/{output}}}] -digits 6",
+              "exit"]
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "reading.tcl"
+        path.write_text("\n".join(lines) + "\n")
+        try:
+            result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(path)], capture_output=True,
+                                    text=True, timeout=STA_SECONDS)
+        except FileNotFoundError:
+            raise ReadingError(f"{sta} is not on the PATH") from None
+    text = result.stdout + result.stderr
+    noise = [line for line in text.splitlines() if line.startswith(("Warning", "Error"))]
+    if result.returncode != 0 or noise:
+        raise ReadingError(f"OpenSTA on {script or 'the netlist alone'}: {noise[0] if noise else text[-300:]}")
+    match = re.search(rf"^\s*(-?[\d.]+)\s+-?[\d.]+\s+[\^v]\s+{re.escape(instance)}/{re.escape(output)} \(",
+                      text, re.MULTILINE)
+    if not match:
+        raise ReadingError(f"OpenSTA reported no {delay_type} path through {instance}/{output}")
+    return float(match.group(1))
+
+
+def opensta_reading(netlist, liberty, sdc, script, instance, output, late, early, sta="sta"):
+    """An instance's incremental delay with the script against its delay without it times its derate."""
+    rows, failures = [], []
+    for kind, delay_type, derate in (("late", "max", late), ("early", "min", early)):
+        plain = _session(netlist, liberty, sdc, None, instance, output, delay_type, sta)
+        derated = _session(netlist, liberty, sdc, script, instance, output, delay_type, sta)
+        expected = plain * derate
+        error = abs(derated - expected) / expected if expected else float("inf")
+        rows.append({"kind": kind, "path_delay": delay_type, "plain_ns": plain, "derated_ns": derated,
+                     "derate": derate, "error": error})
+        if error > READING_LIMIT:
+            failures.append(f"{instance} {kind}: OpenSTA gives {derated:.6f} ns against {plain:.6f} ns "
+                            f"times {derate:.6f}")
+    return {"instance": instance, "rows": rows, "failure": "; ".join(failures) or None}

@@ -1,0 +1,11 @@
+# ============================================================================
+# derates_script_twice.tcl : derate script with one instance given twice
+# ============================================================================
+# Test input for tests/test_scriptcheck.py. Line 9 repeats u1 of line 6.
+
+# u1 sg13g2_nand2_1: depth 4, distance 200 um, ratio 1.000000, table late 1.1250390359 early 0.8749609641
+set_timing_derate -early -cell_delay 0.8749609641 [get_cells {u1}]
+set_timing_derate -late -cell_delay 1.1250390359 [get_cells {u1}]
+# u1 sg13g2_inv_8: depth 8, distance 800 um, ratio 1.000000, table late 1.0900631501 early 0.9099368499
+set_timing_derate -early -cell_delay 0.9099368499 [get_cells {u1}]
+set_timing_derate -late -cell_delay 1.0900631501 [get_cells {u1}]

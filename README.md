@@ -4,7 +4,7 @@ snowdrift-derate turns device variation on IHP SG13G2 into distance-aware timing
 derates. Standard cells of the kit are simulated in ngspice with a threshold
 offset and a length scale applied to every transistor instance, and the results
 are written as Liberty with LVF sigma, sensitivity tables, AOCV depth-by-distance
-tables and, in a later step, OpenSTA `set_timing_derate` scripts. Every delay, slew and
+tables and OpenSTA `set_timing_derate` scripts for a placed netlist. Every delay, slew and
 sensitivity comes from the project's own ngspice runs of the kit's transistor
 netlists. The kit's shipped Liberty is read only for cell functions, index
 ranges and as the reference that signoff compares against.
@@ -444,6 +444,94 @@ between 1.066 and 1.073. The table below gives each cell's chain.
 | sg13g2_mux2_1 | A0, side !A1&!S (buffering) | 5.52 | 35.95 | 41.48 | 1.14277 | 1.07162 |
 | sg13g2_a221oi_1 | C1, side A1&!A2&B1&!B2 | 5.75 | 141.30 | 60.67 | 1.15362 | 1.07142 |
 
+The derate script applies the tables to a placed netlist. The command
+
+    derate derates --netlist FILE.v --placement FILE.csv --sdc FILE.sdc [--card FILE]
+
+reads a gate-level netlist of the six-cell library through Yosys `write_json`
+and a placement CSV (`instance,x_um,y_um`), and writes one
+`set_timing_derate -early -cell_delay` and one `-late` line for every instance
+into `build/derates/RUN/derates.tcl`. An instance without a position, a
+position off the card's die, a cell that the library lacks, an undriven input
+or a loop is an error that names it. The tables and the library are
+`lib/sg13g2_derate_tt.aocv` and `lib/sg13g2_derate_tt.lib` unless `--tables`
+and `--liberty` name others, and the card is `cards/field_default_tt.toml`
+unless `--card` gives one.
+
+Each instance takes the smallest depth and the smallest path distance among
+the paths through it, because both give the largest magnitude. The depth comes
+from one linear pass over the timing graph (the shortest input-to-instance
+plus instance-to-output stage count), which also counts the paths through each
+instance. A path's distance is the largest table distance at which the even
+chain's mean correlation, at the path's own depth, is at least the path's own
+(1/N^2) sum_i sum_j rho(|x_i - x_j|), taken for both fields with the smaller
+kept. Paths are listed depth first up to 2,000, and an instance with more paths
+through it than were listed takes D = 0. The table depth is the deepest one not
+deeper than the instance's. OpenSTA `report_dcalc` on the library and the
+constraints gives each instance's input transition and load on its chain arc,
+and the table's k sigma_rel is multiplied by the ratio of the arc's
+ocv_sigma over delay there to the same at the chain's point, the larger of the
+two output edges, floored at 1. The table values that the script used are
+compared entry by entry with the text read again by the independent reader.
+
+`derate/derates/scriptcheck.py` reads the written script with a parser of its
+own and fails on an early derate above 1 or below 0, a late derate below 1, a
+ratio below 1, an instance whose magnitude is below its table entry at its
+depth and distance, and on any line that it cannot parse. `derate derates`
+runs it, and `derate script-check SCRIPT TABLES` runs it alone. Where
+constraints are given, the command then sources the script in OpenSTA with the
+netlist and constraints, at the
+instance of largest late derate, and requires its incremental delay in
+`report_checks -path_delay max` to be its delay without the script times the
+late derate within 0.1 %, and the same with `-path_delay min` and the early
+derate. The `early_late_swapped` fault swaps early and late in the writer, and
+`make derates-check` must then fail on the script check.
+
+The committed test netlist `tests/cases/derates_test.v` places seven cells of
+the six kinds, three of them near one corner and four spread over the die
+(`derates_test.csv`, constraints in `derates_test.sdc`). Run
+run-20261221T015121Z-tt-derates-bd0c82 of `make derates-check` wrote these
+lines for three of them:
+
+    # u1 sg13g2_nand2_1: depth 2, distance 0 um, ratio 1.117960, table late 1.1392144548 early 0.8607855452
+    set_timing_derate -early -cell_delay 0.8443638081 [get_cells {u1}]
+    set_timing_derate -late -cell_delay 1.1556361919 [get_cells {u1}]
+    # u2 sg13g2_inv_8: depth 3, distance 0 um, ratio 1.918898, table late 1.1297276099 early 0.8702723901
+    set_timing_derate -early -cell_delay 0.7510659488 [get_cells {u2}]
+    set_timing_derate -late -cell_delay 1.2489340512 [get_cells {u2}]
+    # u3 sg13g2_a21oi_1: depth 4, distance 800 um, ratio 1.000000, table late 1.0969763306 early 0.9030236694
+    set_timing_derate -early -cell_delay 0.9030236694 [get_cells {u3}]
+    set_timing_derate -late -cell_delay 1.0969763306 [get_cells {u3}]
+
+u2 takes its input from u1, which drives 28 fF, so its input edges (128 ps and
+167 ps) are far slower than its chain's 13 ps and 18 ps, and its ratio is 1.92.
+OpenSTA's reading was taken at u2. With the script its delay is 57.216 ps in
+the max report against 45.812 ps times 1.248934 without it, and 30.698 ps in
+the min report against 40.872 ps times 0.751066, errors of 3e-6 and 1.4e-5.
+
+In use the script is sourced after the design is linked and its constraints
+are read, and LVF with POCV is left off for the paths that it covers:
+
+    read_liberty lib/sg13g2_derate_tt.lib
+    read_verilog tests/cases/derates_test.v
+    link_design derates_test
+    read_sdc tests/cases/derates_test.sdc
+    source build/derates/RUN/derates.tcl
+    report_checks -path_delay max
+
+The design review rows that the tables and the script answer are given in the
+table below with their tests.
+
+| Row | Rule | Test |
+|---|---|---|
+| 3 | smallest depth and smallest path distance over the paths through an instance | `test_instance_on_a_local_and_a_spread_path_takes_the_local_one` |
+| 13 | path distance no less correlated than the path's own positions | `test_clustered_path_gets_a_distance_no_less_correlated_than_itself` |
+| 22 | mean correlation 1 at depth 1 | `test_depth_one_has_mean_correlation_one_at_every_distance` |
+| 23 | the instance's relative sigma at its own point, floored at 1 | `test_slow_edge_instance_gets_more_than_its_table` |
+| 24 | two-stage fixed point for an inverting chain | `test_inverting_chain_takes_the_two_stage_fixed_point_not_either_table_alone` |
+| 25 | steady state below the index added and simulated | `test_steady_state_below_the_axis_adds_a_point_and_never_clamps` |
+| 26 | one linear pass for depth and path counts, D = 0 past the limit | `test_paths_past_the_limit_set_d_zero_and_the_local_instance_keeps_its_derate` |
+
 ## 4 Tools
 
 The kit needs the tools below on the PATH. Python packages come from PyPI,
@@ -557,6 +645,10 @@ column is what `make field-check` printed on a patched copy of commit 418c50c
 | `length_in_nm` | the card converts correlation distances as nm | variogram at one pitch | 3.54 times the card's |
 | `transposed_cholesky` | synthesis draws with the upper factor L' | single site variance | 5.24 times at (0, 0) um |
 
+The `early_late_swapped` fault swaps early and late in the derate script writer
+and must make `make derates-check` fail on the script check. On a patched copy
+the check found the early derate of u1 at 1.1556 and 27 more failures.
+
 The committed six-cell library, with its LVF tables, its AOCV tables and
 `reports/release_tt.md` come from release run run-20261221T010959Z-tt-3a7d9b,
 whose decks all came from the cache. The points below the index of
@@ -579,7 +671,7 @@ LVF tables as given in the table below, in a run in this work tree before the
 commit. It does not simulate the `ocv_sigma` tables, which the project's own
 Monte Carlo comparison and hand check cover. Its `rebuilt` check found no entry
 of the committed sample library that differs from the one that the sample run
-wrote, and its faults check caught all four faults in 553 s.
+wrote, and its faults check caught all five faults in 625 s.
 
 | Check | Result |
 |---|---|
