@@ -34,15 +34,18 @@ def placed(name):
 # Depth and distance (rows 3, 13 and 26 of the design review)
 # ----------------------------------------------------------------------------
 
-def test_instance_on_a_local_and_a_spread_path_takes_the_local_one():
-    netlist, placement = placed("derates_two_paths")
+@pytest.mark.parametrize("name, shared, spread", [("derates_two_paths", ("u1", "u2"), "s1"),
+                                                   ("derates_two_paths_local_first", ("a1", "a2"), "z1")])
+def test_instance_on_a_local_and_a_spread_path_takes_the_local_one(name, shared, spread):
+    # The spread path is listed first in one netlist and last in the other.
+    netlist, placement = placed(name)
     places, _ = instance_places(netlist, placement, CARD, DISTANCES)
 
-    # u1 and u2 share one site on the two-stage path a -> u1 -> u2, and the six-stage path
-    # from b spreads over the die
-    assert (places["u1"].depth, places["u1"].distance) == (2, 0.0)
-    assert (places["u2"].depth, places["u2"].distance) == (2, 0.0)
-    assert places["s1"].depth == 6 and places["s1"].distance > 0.0
+    # the shared pair sits on one site on the two-stage path from a, and the six-stage
+    # path from b spreads over the die
+    for instance in shared:
+        assert (places[instance].depth, places[instance].distance) == (2, 0.0)
+    assert places[spread].depth == 6 and places[spread].distance > 0.0
 
 
 def test_clustered_path_gets_a_distance_no_less_correlated_than_itself():
