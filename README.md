@@ -647,7 +647,8 @@ column is what `make field-check` printed on a patched copy of commit 418c50c
 
 The `early_late_swapped` fault swaps early and late in the derate script writer
 and must make `make derates-check` fail on the script check. On a patched copy
-the check found the early derate of u1 at 1.1556 and 27 more failures.
+(run run-20261221T014837Z-tt-derates-bd0c82) the check found the early derate
+of u1 at 1.1556 and 27 more failures.
 
 The committed six-cell library, with its LVF tables, its AOCV tables and
 `reports/release_tt.md` come from release run run-20261221T010959Z-tt-3a7d9b,
