@@ -33,7 +33,12 @@ class Law:
                 for parameter in PARAMETERS}
 
     def nominal_value(self, device, parameter):
-        return {"delvto": 0.0, "factuo": 1.0, "w": device.w_um * 1e-6, "l": device.l_um * 1e-6}[parameter]
+        return nominal_values(device)[parameter]
+
+
+def nominal_values(device):
+    """Each parameter's value on the kit's own instance, in the instance's own units."""
+    return {"delvto": 0.0, "factuo": 1.0, "w": device.w_um * 1e-6, "l": device.l_um * 1e-6}
 
 
 # ----------------------------------------------------------------------------

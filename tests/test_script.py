@@ -6,6 +6,7 @@ import dataclasses
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from derate.cli import main
@@ -174,3 +175,18 @@ def test_derates_command_on_a_missing_placement_fails(tmp_path, capsys):
     assert main(["derates", "--netlist", str(CASES / "derates_test.v"), "--placement",
                  str(tmp_path / "absent.csv"), "--out", str(tmp_path)]) == 1
     assert "absent.csv" in capsys.readouterr().err
+
+
+def test_liberty_reading_below_the_index_takes_the_first_row_and_refuses_beyond():
+    from derate.derates.script import _value
+
+    index_1, index_2 = [0.02, 0.2, 2.0], [0.001, 0.01]
+    table = np.array([[1.0, 2.0], [3.0, 7.0], [4.0, 11.0]])
+    # off the grid in both axes, in the last interval
+    u, w = (1.1 - 0.2) / 1.8, (0.004 - 0.001) / 0.009
+    expected = (1 - u) * (1 - w) * 3.0 + u * (1 - w) * 4.0 + (1 - u) * w * 7.0 + u * w * 11.0
+    assert _value(index_1, index_2, table, 1.1, 0.004, "t") == pytest.approx(expected, rel=1e-12)
+    assert _value(index_1, index_2, table, 0.005, 0.004, "t") == pytest.approx(1.0 + w * 1.0, rel=1e-12)
+    for transition, load in ((2.0 + 1e-9, 0.004), (0.1, 0.01 + 1e-9), (0.1, 0.001 - 1e-9)):
+        with pytest.raises(ScriptError, match="beyond the table"):
+            _value(index_1, index_2, table, transition, load, "t")

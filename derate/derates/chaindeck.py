@@ -5,7 +5,7 @@
 import math
 from numbers import Real
 
-from ..mismatch import PARAMETERS
+from ..mismatch import PARAMETERS, nominal_values
 from ..nldm import (OUTPUT_EDGE_PS, RAMP_START_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, Window,
                     _side_sources, step_rule)
 from ..sweep import Deck, render
@@ -25,10 +25,6 @@ class ChainError(ValueError):
 # ----------------------------------------------------------------------------
 # Points
 # ----------------------------------------------------------------------------
-
-def _nominal(device):
-    return {"delvto": 0.0, "factuo": 1.0, "w": device.w_um * 1e-6, "l": device.l_um * 1e-6}
-
 
 def _resolved(subckt, stages, points):
     """Every parameter of every device of every stage, given or nominal, for each point."""
@@ -55,7 +51,7 @@ def _resolved(subckt, stages, points):
                 if unknown:
                     raise ChainError(f"point {index} stage {stage} device {name}: unknown parameters "
                                      f"{', '.join(unknown)}, known are {', '.join(PARAMETERS)}")
-                merged = {**_nominal(device), **parameters}
+                merged = {**nominal_values(device), **parameters}
                 for parameter, value in merged.items():
                     if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
                         raise ChainError(f"point {index} stage {stage} device {name}: {parameter} is {value!r}, "

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from ..lvf import LvfError, liberty_table
+from ..nldm import lookup
 from .aocv import read_aocv
 from .aocvcheck import read_tables
 from .netlist import enumerate_paths, read_netlist, read_placement, timing_graph
@@ -207,13 +208,7 @@ def _value(index_1, index_2, table, transition, load, label):
     # sigma, so the ratio errs high. A point beyond the table is refused.
     if transition > index_1[-1] or not index_2[0] <= load <= index_2[-1]:
         raise ScriptError(f"{label}: point {transition:g} ns, {load:g} pF lies beyond the table")
-    transition = max(transition, index_1[0])
-    i = min(int(np.searchsorted(index_1, transition, side="right")) - 1, len(index_1) - 2)
-    j = min(int(np.searchsorted(index_2, load, side="right")) - 1, len(index_2) - 2)
-    u = (transition - index_1[i]) / (index_1[i + 1] - index_1[i])
-    w = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float((1 - u) * (1 - w) * table[i, j] + u * (1 - w) * table[i + 1, j]
-                 + (1 - u) * w * table[i, j + 1] + u * w * table[i + 1, j + 1])
+    return float(lookup(index_1, index_2, table, max(transition, index_1[0]), load))
 
 
 def relative_sigma(liberty_text, chain, edge, transition, load):

@@ -471,7 +471,9 @@ deeper than the instance's. OpenSTA `report_dcalc` on the library and the
 constraints gives each instance's input transition and load on its chain arc,
 and the table's k sigma_rel is multiplied by the ratio of the arc's
 ocv_sigma over delay there to the same at the chain's point, the larger of the
-two output edges, floored at 1. The table values that the script used are
+two output edges, floored at 1. An input transition below the library's index
+is read at its first row, where the relative sigma is larger, and a point
+beyond the index is an error. The table values that the script used are
 compared entry by entry with the text read again by the independent reader.
 
 `derate/derates/scriptcheck.py` reads the written script with a parser of its
