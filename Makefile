@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: setup run test heldout field-check derates-check
+.PHONY: setup run test heldout field-check derates-check path-check
 
 $(BIN)/derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,3 +31,6 @@ field-check: setup
 derates-check: setup
 	$(BIN)/python -m derate.cli derates --netlist tests/cases/derates_test.v \
 	    --placement tests/cases/derates_test.csv --sdc tests/cases/derates_test.sdc
+
+path-check: setup
+	$(BIN)/python -m derate.cli path-check

@@ -180,7 +180,7 @@ def timing_sense(arcs):
 # Kit Liberty, read for mapping only
 # ----------------------------------------------------------------------------
 
-def _cell_block(text, cell):
+def cell_block(text, cell):
     match = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*{{", text)
     if not match:
         raise KitError(f"cell {cell} is not in the kit's Liberty")
@@ -202,7 +202,7 @@ class CellMap:
 
 
 def cell_map(liberty_text, cell):
-    block = _cell_block(liberty_text, cell)
+    block = cell_block(liberty_text, cell)
     inputs, output, function = [], None, None
     for match in re.finditer(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*{(.*?)(?=\bpin\s*\(|\Z)", block, re.DOTALL):
         body = match.group(2)
@@ -221,6 +221,19 @@ def cell_map(liberty_text, cell):
     timing = block[block.find("cell_rise"):] if "cell_rise" in block else block
     return CellMap(cell, tuple(sorted(inputs)), output, function,
                    index_range_in(timing, "index_1", cell), index_range_in(timing, "index_2", cell))
+
+
+def pin_capacitance(liberty_text, cell, pin, edge):
+    """An input pin's capacitance for a rising or falling edge, its plain capacitance where no edge is given."""
+    block = cell_block(liberty_text, cell)
+    match = re.search(rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)\s*{{([^}}]*)}}", block)
+    if not match:
+        raise KitError(f"{cell} has no pin {pin} in the Liberty")
+    for name in (f"{edge}_capacitance", "capacitance"):
+        found = re.search(rf"(?<![a-z_]){name}\s*:\s*([-+0-9.eE]+)", match.group(1))
+        if found:
+            return float(found.group(1))
+    raise KitError(f"{cell} pin {pin} has no capacitance in the Liberty")
 
 
 def index_range_in(block, name, cell):

@@ -101,6 +101,28 @@ def command_derates(arguments):
 
 
 # ----------------------------------------------------------------------------
+# derate path-check
+# ----------------------------------------------------------------------------
+
+def command_path_check(arguments):
+    if (arguments.worst is None) != (arguments.library is None):
+        raise ValueError("--worst and --library go together")
+    kit = Kit(arguments.kit)
+    report, folder = flow.path_check_run(kit, arguments.config, make_runner(kit, arguments), Path(arguments.out),
+                                         arguments.worst, arguments.library)
+    print(f"path check {report['run']}: {len(report['mapping'])} libraries mapped, {len(report['paths'])} paths; "
+          f"report in {folder}")
+    for row in report["paths"]:
+        second = row["second"]
+        print(f"  {row['endpoint']} on {row['library']}: {len(row['stages'])} stages, OpenSTA {row['opensta_ns']:.4f} ns, "
+              f"ngspice {row['ngspice_ns']:.4f} ns ({row['error'] * 100:+.2f} %)"
+              + (f"; arc decks {second['path_ns']:.4f} ns ({second['difference'] * 100:+.2f} %)" if second else ""))
+    for failure in report["failures"]:
+        print(f"derate: {failure}", file=sys.stderr)
+    return 1 if report["failures"] else 0
+
+
+# ----------------------------------------------------------------------------
 # derate heldout
 # ----------------------------------------------------------------------------
 
@@ -304,6 +326,14 @@ def parser():
     script.add_argument("script")
     script.add_argument("tables", nargs="+")
     script.set_defaults(handler=lambda arguments: script_main([arguments.script, *arguments.tables]))
+
+    paths = commands.add_parser("path-check", parents=shared,
+                                help="the design mapped onto every library, path decks against OpenSTA")
+    paths.add_argument("--config", default=flow.PATH_CONFIG)
+    paths.add_argument("--worst", type=int, help="the worst paths of --library in place of the fixed ones")
+    paths.add_argument("--library", help="the library whose worst paths are run")
+    paths.add_argument("--out", default="build/pathcheck")
+    paths.set_defaults(handler=command_path_check)
 
     heldout = commands.add_parser("heldout", parents=shared, help="held-out check of the sensitivity fit")
     heldout.add_argument("--cells", nargs="+", default=list(flow.SAMPLE_CELLS))

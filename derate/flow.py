@@ -34,9 +34,12 @@ from .field.split import aligned, measured_correlation, split
 from .liberty import write_liberty
 from .lvf import arc_sigma, cell_sigmas, hand_check, write_random
 from .mismatch import read_mismatch
+from .pathcheck.check import path_check, read_config as read_path_config
+from .pathcheck.mapping import ABC_SCRIPT
 from .randompart import compare, monte_carlo_decks, monte_carlo_sigma, random_grids
 from .plots import derate_plot, variogram_plot
-from .report import accuracy_markdown, field_markdown, report_markdown, split_markdown, study_markdown
+from .report import (accuracy_markdown, field_markdown, path_markdown, report_markdown, split_markdown,
+                     study_markdown)
 from .sensitivity import lut_rows, sensitivity_decks, write_lut, write_table
 from .spread import corner_spread, write_spread
 from .stepstudy import study, write_study
@@ -409,7 +412,7 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
         "workers": runner.workers, "cores": len(os.sched_getaffinity(0)),
         "wall_time_s": round(time.time() - started, 1),
         "threshold_span_mv": spread["threshold_span_v"] * 1e3, "length_span": spread["length_span"],
-        "not_built": "the path check and the later steps are listed in signoff/pending",
+        "not_built": "the path Monte Carlo and the later steps are listed in signoff/pending",
     }
     (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     (folder / "report.md").write_text(report_markdown(report))
@@ -587,3 +590,24 @@ def derate_script_run(netlist, placement, out, card_path=None, sdc=None, liberty
               "wall_time_s": round(time.time() - started, 1)}
     (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     return report
+
+
+# ----------------------------------------------------------------------------
+# Path check
+# ----------------------------------------------------------------------------
+
+PATH_CONFIG = "designs/path_check.toml"
+
+
+def path_check_run(kit, config_path, runner, out, worst=None, library=None):
+    """Mapping and the nominal path gate, with report.json and report.md in the run's folder."""
+    config = read_path_config(config_path)
+    run_id = run_identifier((str(config_path), str(worst), str(library)), "tt", kind="path-")
+    folder = Path(out) / run_id
+    report = path_check(kit, config, runner, folder, worst, library,
+                        progress=lambda text: print(f"derate: {text}", file=sys.stderr, flush=True))
+    report = {"run": run_id, "generator": GENERATOR, "design": str(config.verilog), "abc_script": ABC_SCRIPT,
+              "config": str(config_path), **report}
+    (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
+    (folder / "report.md").write_text(path_markdown(report))
+    return report, folder
