@@ -643,14 +643,21 @@ def accuracy_markdown(study):
 # ----------------------------------------------------------------------------
 
 def _path_rows(row):
-    lines = [f"| {number} | {stage['instance']} | {stage['cell']} | {stage['input']} to {stage['output']} | "
-             f"{stage['edges']} | {stage['side']} | {stage['input_slew_ns'] * 1e3:.1f} | {stage['load_pf'] * 1e3:.3f} | "
-             f"{stage['rest_pf'] * 1e3:.3f} | {stage['dcalc_ns'] * 1e3:.2f} | {stage['ngspice_ns'] * 1e3:.2f} | "
-             f"{stage['difference'] * 100:+.1f} |"
-             for number, stage in enumerate(row["stages"], start=1)]
-    return ["| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | "
-            "report_dcalc (ps) | ngspice (ps) | Difference (%) |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|", *lines]
+    second = row["second"]["stages"] if row["second"] else None
+    lines = []
+    for number, stage in enumerate(row["stages"], start=1):
+        cells = [number, stage["instance"], stage["cell"], f"{stage['input']} to {stage['output']}", stage["edges"],
+                 stage["side"], f"{stage['input_slew_ns'] * 1e3:.1f}", f"{stage['load_pf'] * 1e3:.3f}",
+                 f"{stage['rest_pf'] * 1e3:.3f}", f"{stage['dcalc_ns'] * 1e3:.2f}", f"{stage['ngspice_ns'] * 1e3:.2f}",
+                 f"{stage['difference'] * 100:+.1f}"]
+        if second:
+            cells.append(f"{second[number - 1]['delay_ns'] * 1e3:.2f}")
+        lines.append("| " + " | ".join(str(cell) for cell in cells) + " |")
+    heading = ("| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | "
+               "report_dcalc (ps) | ngspice (ps) | ngspice against report_dcalc (%) |")
+    if second:
+        heading += " Arc deck (ps) |"
+    return [heading, "|---" * heading.count(" | ") + "|---|", *lines]
 
 
 def path_markdown(report):

@@ -12,8 +12,9 @@ from derate.arcs import Arc
 from derate.derates.netlist import liberty_cells
 from derate.pathcheck.check import (PathCheckError, increment_failure, libraries_of, nominal_error,
                                     nominal_failure, read_config)
+from derate.lvf import liberty_table
 from derate.pathcheck.deck import (Library, PathDeckError, library_corner, load_split, path_deck, path_values,
-                                   side_state, slowest)
+                                   side_state, slowest, state_delay)
 from derate.pathcheck.second import second_failure
 from derate.pathcheck.timing import TimingError, edge_lists, parse_dcalc, path_to, read_paths, worst_paths
 
@@ -170,6 +171,15 @@ def test_a_stage_with_several_states_takes_the_slowest_in_the_library(library, p
     assert side_state(library, stage).side_label == "A1&!A2"
 
 
+def test_a_slew_below_the_table_ranks_the_states_at_its_first_row(library, paths):
+    stage = dataclasses.replace(stage_of(path_to(paths, "sum[3]"), "_230_"), input_pin="B1")
+    arc = side_state(library, stage)
+    first_row = liberty_table(library.text, arc.cell, arc.pin, arc.when, "cell_rise")[0][0]
+    below, at = (dataclasses.replace(stage, input_slew_ns=slew) for slew in (first_row / 2, first_row))
+    assert state_delay(library, arc, below) == state_delay(library, arc, at)
+    assert state_delay(library, arc, at) != state_delay(library, arc, stage)
+
+
 def test_a_stage_whose_edges_no_state_gives_fails(library, paths):
     stage = dataclasses.replace(stage_of(path_to(paths, "sum[3]"), "_230_"), output_edge="fall")
     with pytest.raises(PathDeckError, match="no side state"):
@@ -240,8 +250,10 @@ def test_an_unsettled_node_or_a_missing_value_fails(kit, library, paths):
         row[f"settle_{number}"] = 1.2 if edge == "rise" else 0.0
     values = path_values(deck, [row], 1.2)
     assert values["path_ns"] == pytest.approx(0.1)
-    with pytest.raises(PathDeckError, match="node n3 at 0.6 V"):
-        path_values(deck, [{**row, "settle_3": 0.6}], 1.2)
+    # node n3 falls, and must end within 2 % of the supply (24 mV) of ground
+    assert path_values(deck, [{**row, "settle_3": 0.0239}], 1.2)["path_ns"] == pytest.approx(0.1)
+    with pytest.raises(PathDeckError, match="node n3 at 0.0241 V"):
+        path_values(deck, [{**row, "settle_3": 0.0241}], 1.2)
     with pytest.raises(PathDeckError, match="delay_5 missing"):
         path_values(deck, [{key: value for key, value in row.items() if key != "delay_5"}], 1.2)
 

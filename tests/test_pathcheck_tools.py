@@ -86,14 +86,14 @@ def test_opensta_times_every_endpoint(mapped_six):
 
 
 def test_a_fixed_path_of_more_than_eight_stages_fails(tmp_path):
-    text = Path("designs/path_check.toml").read_text().replace('endpoint = "sum[3]"', 'endpoint = "product[6]"')
+    text = Path("designs/path_check.toml").read_text().replace('endpoint = "sum[3]"', 'endpoint = "product[3]"')
     text = text.replace('"build/lib/sg13g2_derate_sample_tt.lib", ', "")
     config_path = tmp_path / "deep.toml"
     config_path.write_text(text.replace('library  = "build/lib/sg13g2_derate_sample_tt.lib"', f'library  = "{SAMPLE}"'))
     config = read_config(config_path)
     kit = Kit()
     runner = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
-    with pytest.raises(PathCheckError, match=r"product\[6\] on lib/sg13g2_derate_tt.lib has 14 stages"):
+    with pytest.raises(PathCheckError, match=r"product\[3\] on lib/sg13g2_derate_tt.lib has 9 stages, more than 8"):
         path_check(kit, config, runner, tmp_path / "out", progress=lambda text: None)
     assert runner.simulated == 1
 

@@ -106,9 +106,8 @@ def increment_failure(path, delays):
 # One path
 # ----------------------------------------------------------------------------
 
-def check_path(kit, library, mapped, sdc, path, runner, second):
-    deck = path_deck(kit, library, path, mapped.top, "nominal")
-    values = path_values(deck, runner.run([deck])[0], library.corner.vdd)
+def check_path(kit, library, mapped, sdc, path, deck, rows, runner, second):
+    values = path_values(deck, rows, library.corner.vdd)
     dcalc = stage_delays(library.path, mapped.verilog, mapped.top, sdc, path)
     mismatch = increment_failure(path, dcalc)
     if mismatch:
@@ -175,12 +174,14 @@ def path_check(kit, config, runner, folder, worst=None, library=None, progress=p
             if len(chosen[0].stages) > CI_STAGES:
                 raise PathCheckError(f"the fixed path to {endpoint} on {name} has {len(chosen[0].stages)} stages, "
                                      f"more than {CI_STAGES}")
-        for path in chosen:
-            with runner.stage(f"path to {path.endpoint} on {name}"):
-                row = check_path(kit, liberty, result, config.sdc, path, runner, second)
-            rows.append(row)
-            progress(f"path to {path.endpoint} on {name}: {len(path.stages)} stages, OpenSTA "
-                     f"{row['opensta_ns']:.4f} ns, ngspice {row['ngspice_ns']:.4f} ns, {row['error'] * 100:+.2f} %")
+        decks = [path_deck(kit, liberty, path, result.top, "nominal") for path in chosen]
+        with runner.stage(f"paths of {name}"):
+            simulated = runner.run(decks)
+            for path, deck, raw in zip(chosen, decks, simulated):
+                row = check_path(kit, liberty, result, config.sdc, path, deck, raw, runner, second)
+                rows.append(row)
+                progress(f"path to {path.endpoint} on {name}: {len(path.stages)} stages, OpenSTA "
+                         f"{row['opensta_ns']:.4f} ns, ngspice {row['ngspice_ns']:.4f} ns, {row['error'] * 100:+.2f} %")
 
     failures = [row["failure"] for row in rows if row["failure"]]
     failures += [row["second"]["failure"] for row in rows if row["second"] and row["second"]["failure"]]

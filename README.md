@@ -22,6 +22,8 @@ The stages built so far are listed in the table below.
 | 4 | Liberty writer | `derate/liberty.py` | `lib/sg13g2_derate_tt.lib`, `lib/sg13g2_derate_sample_tt.lib` |
 | 5 | field fit | `derate/field/`, `derate/plots.py` | field card (TOML), fit report, variogram plot |
 | 6 | synthesis and repair | `derate/field/synthesis.py`, `derate/field/check.py`, `derate/field/repair.py`, `derate/field/split.py`, `derate/field/accuracy.py` | synthetic die maps, synthesis check, repaired matrices, variance split |
+| 7 | derates | `derate/derates/` | AOCV tables, `set_timing_derate` scripts |
+| 8 | path check | `derate/pathcheck/`, `derate/decks/path.sp` | mapped netlists, path decks, path report |
 
 The flow of a run is in `derate/flow.py`, its report text in `derate/report.py`,
 and `derate/cli.py` parses the command line and dispatches. The transient step
@@ -534,7 +536,96 @@ table below with their tests.
 | 25 | steady state below the index added and simulated | `test_steady_state_below_the_axis_adds_a_point_and_never_clamps` |
 | 26 | one linear pass for depth and path counts, D = 0 past the limit | `test_paths_past_the_limit_set_d_zero_and_the_local_instance_keeps_its_derate` |
 
-## 4 Tools
+## 4 Path check
+
+The path check maps a small design onto each library that the kit writes and
+holds whole timed paths to ngspice runs of the kit's transistor netlists. The
+design `designs/adder_multiplier.v` is an 8-bit adder with carry in beside a
+4-bit multiplier, timed against a virtual clock with 50 ps input transitions and
+5 fF output loads (`designs/adder_multiplier.sdc`). The libraries and the fixed
+paths are named in `designs/path_check.toml`, and `make path-check` runs them.
+
+Yosys maps the design with the ABC script `+strash;dch,-f;map,-M,1;topo`,
+because the default `abc -liberty` of Yosys 0.69 stops with a segmentation fault
+in ABC's `&nf` mapper on a library without a buffer cell. ABC's `read_lib` also
+refuses a Liberty of fewer than three cell classes, which the two-cell sample
+is. For such a library the kit writes the cells' functions and areas as a genlib
+with unit pin delays, and ABC runs the same script on it. A cell that the
+library does not define, an internal cell left unmapped or a Yosys error stops
+the run and names the library. Path check run
+run-20261221T053831Z-tt-path-23ea8c, of a clean clone in CI, mapped the design
+as given in the table below.
+
+| Library | ABC reads | Cells | Kinds |
+|---|---|---|---|
+| `build/lib/sg13g2_derate_sample_tt.lib`, built by the same CI run | genlib | 246 | 70 sg13g2_inv_8, 176 sg13g2_nand2_1 |
+| `lib/sg13g2_derate_sample_tt.lib` | genlib | 246 | 70 sg13g2_inv_8, 176 sg13g2_nand2_1 |
+| `lib/sg13g2_derate_tt.lib` | liberty | 144 | 12 sg13g2_a21oi_1, 1 sg13g2_a221oi_1, 33 sg13g2_inv_8, 62 sg13g2_nand2_1, 36 sg13g2_xor2_1 |
+
+OpenSTA reads the same Liberty and the mapped netlist and reports the worst path
+to every endpoint with `report_checks -format json -fields {slew cap
+input_pins}`. OpenSTA 3.1's JSON report gives no edges, and gives its numbers to
+four significant digits, so the same paths are also reported in the full format
+and each pin's edge is read there. The two reports must name the same pins, and
+a missing field, an unknown cell or an unparsed report fails. The path decks are
+the kit's own, because OpenSTA's `write_path_spice` stops with error 1605 on the
+kit's cell netlist: it takes the last token of every transistor line (`m=1`) for
+a subcircuit name. The test `test_opensta_writes_path_spice_of_the_kits_cells`
+keeps that call as a strict expected failure, so a fixed OpenSTA will be
+noticed.
+
+A path deck (`derate/decks/path.sp`) includes the kit's cells unchanged and
+instantiates every stage. Each side input is tied to its level in a side state
+that gives the stage's reported edges. Where several states do, the one whose
+delay in the library is largest at the stage's input slew and load is taken,
+because OpenSTA times the slowest arc. Each output net carries the next stage's
+input and a capacitor for the rest of the net, which is OpenSTA's net
+capacitance less the library's capacitance of the next pin for its edge. A net
+smaller than that pin by more than the report's rounding is an error. The last
+stage carries its whole net. The first stage is driven by the arc decks'
+straight ramp at the reported input slew. The step is the smallest that the step
+rule gives any stage for its input ramp and rough output edge, and the window
+holds twice OpenSTA's path delay and three full swings of the slowest output.
+
+The path delay from ngspice must lie within 10 % of OpenSTA's arrival from the
+same library. This is an accuracy gate, and `derate path-check` exits with 1
+when a path misses it. Each stage's delay is reported beside OpenSTA's
+`report_dcalc` delay for the stage's edges and is not gated. The largest delay
+that `report_dcalc` lists for those edges must equal the stage's increment in
+the path report within the report's rounding, so an edge that was misread stops
+the run.
+
+CI runs one fixed path of each of two libraries: the path to sum[1] on the
+sample that it has just built and the path to sum[3] on the committed six-cell
+library, each the deepest endpoint whose worst path has at most eight stages.
+The six-cell path is also run again as the characterisation's arc decks, one a
+stage, each loaded by its whole net and driven by a ramp at the transition that
+the arc deck before it gave. Their summed delay must lie within 2 % of the path
+deck's. In run run-20261221T053831Z-tt-path-23ea8c it gave 0.6686 ns against
+0.6669 ns. Single stages differ by up to 17 % between the two, because a real
+waveform and a gate load are not a ramp and a capacitor, and the differences
+cancel along the path. The release run `derate path-check --worst 3 --library
+lib/sg13g2_derate_tt.lib` runs the three worst paths of the six-cell library,
+three transients in 14 s with eight workers on eight cores, and its report is
+`reports/path_nominal_tt.md`. The figures of both runs are given in the table
+below.
+
+| Run | Library | Endpoint | Stages | OpenSTA (ns) | ngspice (ns) | Error | Arc decks (ns) |
+|---|---|---|---|---|---|---|---|
+| run-20261221T053831Z-tt-path-23ea8c (CI) | sample built in CI | sum[1] | 7 | 0.6225 | 0.6057 | -2.69 % | |
+| run-20261221T053831Z-tt-path-23ea8c (CI) | `lib/sg13g2_derate_tt.lib` | sum[3] | 8 | 0.7121 | 0.6669 | -6.35 % | 0.6686 (+0.26 %) |
+| run-20261221T054427Z-tt-path-f13150 (release) | `lib/sg13g2_derate_tt.lib` | product[6] | 14 | 1.6020 | 1.5866 | -0.96 % | |
+| run-20261221T054427Z-tt-path-f13150 (release) | `lib/sg13g2_derate_tt.lib` | product[7] | 16 | 1.6010 | 1.5506 | -3.15 % | |
+| run-20261221T054427Z-tt-path-f13150 (release) | `lib/sg13g2_derate_tt.lib` | product[5] | 13 | 1.5150 | 1.4665 | -3.20 % | |
+
+OpenSTA's delay of a non-unate stage comes from the table without `when`, which
+holds the slower of the two side states at each entry, while the deck takes the
+state of the reported senses. In run run-20261221T053831Z-tt-path-23ea8c, on the
+last stage of sum[3] (sg13g2_xor2_1, B falling and X rising, side state A),
+OpenSTA gave 113.29 ps and the deck 94.69 ps, while the library's table of that
+side state holds 85.35 ps at the same point.
+
+## 5 Tools
 
 The kit needs the tools below on the PATH. Python packages come from PyPI,
 and Dask's distributed scheduler is an optional group (`pip install -e ".[dask]"`),
@@ -543,14 +634,14 @@ which `make setup` installs for its test.
 | Tool | Version used | Use |
 |---|---|---|
 | ngspice | 45 | every simulation, one thread for each run |
-| OpenSTA (`sta`) | 3.1 | reads the written Liberty |
-| Yosys | 0.69 | reads the written Liberty |
+| OpenSTA (`sta`) | 3.1 | reads the written Liberty, times the path-check design and the derate scripts |
+| Yosys | 0.69 | reads the written Liberty, maps the path-check design with its ABC |
 | ihp-sg13g2 | 0.3.0, under `$PDK_ROOT` | models, cell netlists, the reference Liberty |
 | signoff | 1.6 | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | Python | 3.11, with numpy, scipy, tqdm and matplotlib | the kit itself, progress on standard error, plots |
 | distributed (optional) | 2026.11 | decks on a Dask scheduler (`--scheduler`) |
 
-## 5 Use
+## 6 Use
 
 Two commands do all the set-up on a fresh machine. The first characterises the
 two sample cells (sg13g2_inv_8 and sg13g2_nand2_1) at tt and writes the spread,
@@ -574,6 +665,11 @@ library is written by
 
     derate run --cells sg13g2_inv_8 sg13g2_nand2_1 sg13g2_a21oi_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_a221oi_1
 
+`make path-check` maps the path-check design onto the sample that `make run`
+has built and onto every committed library, and runs the fixed paths of
+`designs/path_check.toml`. `derate path-check --worst N --library LIB` runs
+the N worst paths of one library in their place.
+
 Every stage that runs decks shows its progress on standard error: decks done
 of the total, decks served from the cache and transients simulated. On a
 terminal this is a tqdm bar. Elsewhere one line is printed as each stage ends,
@@ -586,7 +682,7 @@ as in this excerpt from the log of sample run run-20261220T162240Z-tt-f067f1
 A stage can count decks from the cache in a fresh run, because the grid
 refinement asks again for decks that it has run, and the cache serves them.
 
-## 6 Scale-out
+## 7 Scale-out
 
 A user who outgrows one machine sends the decks to a Dask scheduler with
 `--scheduler ADDRESS`, before or after the command's name. The scheduler and
@@ -605,7 +701,7 @@ entries from the returned rows, so the workers need no shared disk. Each
 worker runs ngspice in its own folder under its temporary directory. Any other
 `concurrent.futures` executor can be handed to `derate.sweep.Runner` as well.
 
-## 7 Outputs
+## 8 Outputs
 
 A run writes the files below under `build/derate/RUN/`, where RUN is the run
 identifier that also stands in the Liberty header.
@@ -626,7 +722,11 @@ tables in `lib/` and the short reports in `reports/` come from
 the runs named in their headers. `reports/sample_tt.md` belongs to the sample
 library and `reports/release_tt.md` to the six-cell library.
 
-## 8 Sign-off
+A path check writes `report.json` and `report.md` under `build/pathcheck/RUN/`,
+beside a folder for each library that holds the mapped netlist in Verilog and
+in Yosys JSON, and the genlib where ABC read one.
+
+## 9 Sign-off
 
 signoff is the tool that signs the project off, and only a last line of
 SIGNOFF PASS is signed off. `signoff run signoff/derate.toml` judges the
