@@ -12,6 +12,7 @@ from derate.kit import Kit
 from derate.pathcheck.check import PathCheckError, path_check, read_config
 from derate.pathcheck.mapping import MappingError, _genlib_expression, cell_counts, map_design
 from derate.pathcheck.timing import TimingError, timed_paths
+from derate.sta import run_sta
 from derate.sweep import Runner
 
 DESIGN = "designs/adder_multiplier.v"
@@ -114,3 +115,8 @@ def test_opensta_writes_path_spice_of_the_kits_cells(kit, mapped_six, tmp_path):
     if "Error: 1605" in result.stdout + result.stderr:
         raise PathSpiceError(result.stdout + result.stderr)
     assert result.returncode == 0
+
+
+def test_a_session_with_an_error_line_fails(tmp_path):
+    with pytest.raises(TimingError, match="probe: OpenSTA did not run clean: Error"):
+        run_sta([f"read_liberty {{{tmp_path / 'none.lib'}}}"], "probe", TimingError)

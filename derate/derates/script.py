@@ -4,9 +4,7 @@
 
 import math
 import re
-import subprocess
 import sys
-import tempfile
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,13 +18,12 @@ from .aocvcheck import read_tables
 from .netlist import enumerate_paths, read_netlist, read_placement, timing_graph
 from .tables import FIELDS, check_matrix, mean_correlation
 from ..field.models import correlation
+from ..sta import EDGE_OF_MARK, run_sta
 
 PATH_LIMIT      = 2000
 RATIO_DIGITS    = 6
 DERATE_DIGITS   = 10
 CORRELATION_TOL = 1e-12
-STA_SECONDS     = 600
-EDGE_OF_MARK    = {"^": "rise", "v": "fall"}
 
 
 class ScriptError(ValueError):
@@ -168,19 +165,7 @@ def sta_points(netlist, liberty, sdc, chains, sta="sta"):
         lines += [f'puts "@@instance {name}"',
                   f"report_dcalc -from [get_pins {{{name}/{pin}}}] -to [get_pins {{{name}/{chain.output}}}] "
                   f"-max -digits 6"]
-    lines.append("exit")
-    with tempfile.TemporaryDirectory() as folder:
-        script = Path(folder) / "dcalc.tcl"
-        script.write_text("\n".join(lines) + "\n")
-        try:
-            result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                    text=True, timeout=STA_SECONDS)
-        except FileNotFoundError:
-            raise ScriptError(f"{sta} is not on the PATH") from None
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^(Error|Warning)", text, re.MULTILINE):
-        raise ScriptError(f"OpenSTA report_dcalc on {netlist.path} did not run clean: "
-                          f"{next((line for line in text.splitlines() if line.startswith(('Error', 'Warning'))), text[-300:])}")
+    text = run_sta(lines, f"report_dcalc on {netlist.path}", ScriptError, sta)
     return parse_dcalc(text, pins)
 
 

@@ -3,12 +3,10 @@
 # ============================================================================
 
 import re
-import subprocess
-import tempfile
-from pathlib import Path
+
+from ..sta import run_sta
 
 READING_LIMIT = 1e-3
-STA_SECONDS   = 600
 
 
 class ReadingError(ValueError):
@@ -20,20 +18,8 @@ def _session(netlist, liberty, sdc, script, instance, output, delay_type, sta):
              f"read_sdc {{{sdc}}}"]
     if script:
         lines.append(f"source {{{script}}}")
-    lines += [f"report_checks -path_delay {delay_type} -through [get_pins {{{instance}/{output}}}] -digits 6",
-              "exit"]
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "reading.tcl"
-        path.write_text("\n".join(lines) + "\n")
-        try:
-            result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(path)], capture_output=True,
-                                    text=True, timeout=STA_SECONDS)
-        except FileNotFoundError:
-            raise ReadingError(f"{sta} is not on the PATH") from None
-    text = result.stdout + result.stderr
-    noise = [line for line in text.splitlines() if line.startswith(("Warning", "Error"))]
-    if result.returncode != 0 or noise:
-        raise ReadingError(f"OpenSTA on {script or 'the netlist alone'}: {noise[0] if noise else text[-300:]}")
+    lines.append(f"report_checks -path_delay {delay_type} -through [get_pins {{{instance}/{output}}}] -digits 6")
+    text = run_sta(lines, f"reading of {script or 'the netlist alone'}", ReadingError, sta)
     match = re.search(rf"^\s*(-?[\d.]+)\s+-?[\d.]+\s+[\^v]\s+{re.escape(instance)}/{re.escape(output)} \(",
                       text, re.MULTILINE)
     if not match:

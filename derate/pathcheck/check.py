@@ -9,10 +9,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .deck import Library, PathDeckError, path_deck, path_values
-from .mapping import MappingError, map_design
+from .deck import Library, path_deck, path_values
+from .mapping import map_design
 from .second import SECOND_LIMIT, handed_on, second_failure
-from .timing import REPORT_ROUNDING, TimingError, path_to, stage_delays, timed_paths, worst_paths
+from .timing import REPORT_ROUNDING, path_to, stage_delays, timed_paths, worst_paths
 
 NOMINAL_LIMIT  = 0.10
 CI_STAGES      = 8

@@ -4,16 +4,15 @@
 
 import json
 import re
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..sta import EDGE_OF_MARK, run_sta
+
 # OpenSTA 3.1 writes JSON numbers to four significant digits, half a unit of the last at most off.
 REPORT_ROUNDING = 5e-4
-STA_SECONDS    = 600
 PATH_LIMIT     = 10000
-EDGE_OF_MARK   = {"^": "rise", "v": "fall"}
 NS             = 1e9
 PF             = 1e12
 
@@ -183,23 +182,6 @@ def path_to(paths, endpoint):
 # OpenSTA sessions
 # ----------------------------------------------------------------------------
 
-def _sta(lines, folder, sta, label):
-    script = Path(folder) / "session.tcl"
-    script.write_text("\n".join(lines + ["exit"]) + "\n")
-    try:
-        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                text=True, timeout=STA_SECONDS, cwd=folder)
-    except FileNotFoundError:
-        raise TimingError(f"{label}: {sta} is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TimingError(f"{label}: OpenSTA took longer than {STA_SECONDS} s") from None
-    text = result.stdout + result.stderr
-    noise = [line for line in text.splitlines() if line.startswith(("Warning", "Error"))]
-    if result.returncode != 0 or noise:
-        raise TimingError(f"{label}: OpenSTA did not run clean: {noise[0] if noise else text[-300:]}")
-    return text
-
-
 def _design_lines(liberty, netlist, top, sdc):
     return [f"read_liberty {{{Path(liberty).resolve()}}}", f"read_verilog {{{Path(netlist).resolve()}}}",
             f"link_design {top}", f"read_sdc {{{Path(sdc).resolve()}}}"]
@@ -209,10 +191,10 @@ def timed_paths(liberty, netlist, top, sdc, cells, sta="sta"):
     """The worst path to every endpoint of the design."""
     fields = f"-path_delay max -group_path_count {PATH_LIMIT} -endpoint_path_count 1 -fields {{slew cap input_pins}}"
     with tempfile.TemporaryDirectory(prefix="paths-") as folder:
-        _sta(_design_lines(liberty, netlist, top, sdc)
-             + [f"report_checks {fields} -format json > paths.json",
-                f"report_checks {fields} -format full -digits 6 > paths.txt"],
-             folder, sta, f"worst paths of {netlist} on {liberty}")
+        run_sta(_design_lines(liberty, netlist, top, sdc)
+                + [f"report_checks {fields} -format json > paths.json",
+                   f"report_checks {fields} -format full -digits 6 > paths.txt"],
+                f"worst paths of {netlist} on {liberty}", TimingError, sta, folder)
         try:
             json_text = (Path(folder) / "paths.json").read_text()
             full_text = (Path(folder) / "paths.txt").read_text()
@@ -249,6 +231,5 @@ def stage_delays(liberty, netlist, top, sdc, path, sta="sta"):
         lines += [f'puts "@@stage {index}"',
                   f"report_dcalc -from [get_pins {{{stage.instance}/{stage.input_pin}}}] "
                   f"-to [get_pins {{{stage.instance}/{stage.output_pin}}}] -max -digits 6"]
-    with tempfile.TemporaryDirectory(prefix="dcalc-") as folder:
-        text = _sta(lines, folder, sta, f"report_dcalc on the path to {path.endpoint}")
+    text = run_sta(lines, f"report_dcalc on the path to {path.endpoint}", TimingError, sta)
     return parse_dcalc(text, path.stages)
