@@ -635,7 +635,7 @@ which `make setup` installs for its test.
 |---|---|---|
 | ngspice | 45 | every simulation, one thread for each run |
 | OpenSTA (`sta`) | 3.1 | reads the written Liberty, times the path-check design and the derate scripts |
-| Yosys | 0.69 | reads the written Liberty, maps the path-check design with its ABC |
+| Yosys | 0.69 | reads the written Liberty, maps the path-check design through ABC |
 | ihp-sg13g2 | 0.3.0, under `$PDK_ROOT` | models, cell netlists, the reference Liberty |
 | signoff | 1.6 | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | Python | 3.11, with numpy, scipy, tqdm and matplotlib | the kit itself, progress on standard error, plots |
