@@ -642,9 +642,14 @@ def accuracy_markdown(study):
 # Path check
 # ----------------------------------------------------------------------------
 
+PATH_COLUMNS = ("Stage", "Instance", "Cell", "Arc", "Edges", "Side state", "Input slew (ps)", "Net (fF)",
+                "Capacitor (fF)", "report_dcalc (ps)", "ngspice (ps)", "ngspice against report_dcalc (%)")
+
+
 def _path_rows(row):
     second = row["second"]["stages"] if row["second"] else None
-    lines = []
+    columns = PATH_COLUMNS + (("Arc deck (ps)",) if second else ())
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for number, stage in enumerate(row["stages"], start=1):
         cells = [number, stage["instance"], stage["cell"], f"{stage['input']} to {stage['output']}", stage["edges"],
                  stage["side"], f"{stage['input_slew_ns'] * 1e3:.1f}", f"{stage['load_pf'] * 1e3:.3f}",
@@ -653,11 +658,7 @@ def _path_rows(row):
         if second:
             cells.append(f"{second[number - 1]['delay_ns'] * 1e3:.2f}")
         lines.append("| " + " | ".join(str(cell) for cell in cells) + " |")
-    heading = ("| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | "
-               "report_dcalc (ps) | ngspice (ps) | ngspice against report_dcalc (%) |")
-    if second:
-        heading += " Arc deck (ps) |"
-    return [heading, "|---" * heading.count(" | ") + "|---|", *lines]
+    return lines
 
 
 def path_markdown(report):

@@ -17,6 +17,7 @@ from derate.pathcheck.deck import (Library, PathDeckError, library_corner, load_
                                    side_state, slowest, state_delay)
 from derate.pathcheck.second import second_failure
 from derate.pathcheck.timing import TimingError, edge_lists, parse_dcalc, path_to, read_paths, worst_paths
+from derate.report import _path_rows
 
 CASES   = Path(__file__).parent / "cases"
 SIX     = "lib/sg13g2_derate_tt.lib"
@@ -319,3 +320,23 @@ def test_a_library_pattern_that_matches_nothing_fails():
     assert libraries_of(["lib/sg13g2_derate_tt.lib", "lib/*.lib"])[0] == SIX
     with pytest.raises(PathCheckError, match="no library matches"):
         libraries_of(["lib/sg13g2_derate_nokit.lib"])
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def test_a_missing_library_fails(tmp_path):
+    with pytest.raises(PathDeckError, match="cannot read the Liberty"):
+        Library.read(tmp_path / "none.lib")
+
+
+def test_the_stage_table_has_as_many_cells_in_every_row():
+    stage = {"instance": "_227_", "cell": "sg13g2_xor2_1", "input": "A", "output": "X", "edges": "fall/fall",
+             "side": "!B", "input_slew_ns": 0.05, "load_pf": 0.008654, "rest_pf": 0.005058, "dcalc_ns": 0.1216,
+             "ngspice_ns": 0.1211, "difference": -0.004}
+    for second in (None, {"stages": [{"delay_ns": 0.1218}]}):
+        rows = _path_rows({"stages": [stage], "second": second})
+        assert len({row.count("|") for row in rows}) == 1
+        assert rows[2].startswith("| 1 | _227_ | sg13g2_xor2_1 | A to X | fall/fall | !B | 50.0 | 8.654 | 5.058 | 121.60")
+        assert rows[2].endswith("| -0.4 | 121.80 |" if second else "| -0.4 |")

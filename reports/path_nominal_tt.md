@@ -24,7 +24,7 @@ The stages of each path are given in the tables below, with OpenSTA's `report_dc
 
 ### Path to product[6] on lib/sg13g2_derate_tt.lib
 
-| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | report_dcalc (ps) | ngspice (ps) | Difference (%) |
+| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | report_dcalc (ps) | ngspice (ps) | ngspice against report_dcalc (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | _152_ | sg13g2_nand2_1 | B to Y | rise/fall | A | 50.0 | 29.600 | 24.542 | 165.08 | 163.32 | -1.1 |
 | 2 | _153_ | sg13g2_xor2_1 | B to X | fall/rise | A | 174.3 | 17.150 | 12.245 | 218.58 | 206.44 | -5.6 |
@@ -43,7 +43,7 @@ The stages of each path are given in the tables below, with OpenSTA's `report_dc
 
 ### Path to product[7] on lib/sg13g2_derate_tt.lib
 
-| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | report_dcalc (ps) | ngspice (ps) | Difference (%) |
+| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | report_dcalc (ps) | ngspice (ps) | ngspice against report_dcalc (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | _152_ | sg13g2_nand2_1 | B to Y | rise/fall | A | 50.0 | 29.600 | 24.542 | 165.08 | 163.32 | -1.1 |
 | 2 | _153_ | sg13g2_xor2_1 | B to X | fall/rise | A | 174.3 | 17.150 | 12.245 | 218.58 | 206.44 | -5.6 |
@@ -64,7 +64,7 @@ The stages of each path are given in the tables below, with OpenSTA's `report_dc
 
 ### Path to product[5] on lib/sg13g2_derate_tt.lib
 
-| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | report_dcalc (ps) | ngspice (ps) | Difference (%) |
+| Stage | Instance | Cell | Arc | Edges | Side state | Input slew (ps) | Net (fF) | Capacitor (fF) | report_dcalc (ps) | ngspice (ps) | ngspice against report_dcalc (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | _152_ | sg13g2_nand2_1 | B to Y | rise/fall | A | 50.0 | 29.600 | 24.542 | 165.08 | 163.32 | -1.1 |
 | 2 | _153_ | sg13g2_xor2_1 | B to X | fall/rise | A | 174.3 | 17.150 | 12.245 | 218.58 | 206.44 | -5.6 |
