@@ -82,8 +82,9 @@ def command_aocv_check(arguments):
 
 def command_derates(arguments):
     report = flow.derate_script_run(arguments.netlist, arguments.placement, Path(arguments.out), arguments.card,
-                                    arguments.sdc, arguments.liberty, arguments.tables)
-    print(f"run {report['run']}: {report['script']}")
+                                    arguments.sdc, arguments.liberty, arguments.tables, arguments.mode,
+                                    arguments.pocv_tables)
+    print(f"run {report['run']}: {report['mode']} script {report['script']}")
     for row in report["rows"]:
         print(f"  {row['instance']} {row['cell']}: depth {row['depth']} (table {row['table_depth']}), distance "
               f"{row['distance_um']:g} um, ratio {row['ratio']:.6f}, late {row['late']:.6f}, early {row['early']:.6f}")
@@ -314,7 +315,10 @@ def parser():
     derates.add_argument("--card", help=f"field card (default {flow.DEFAULT_CARD})")
     derates.add_argument("--sdc", help="constraints for OpenSTA's transitions and loads, and for its reading")
     derates.add_argument("--liberty", default=flow.SIX_CELL_LIBRARY)
-    derates.add_argument("--tables", default=flow.SIX_CELL_TABLES)
+    derates.add_argument("--tables", default=flow.SIX_CELL_TABLES, help="the full tables")
+    derates.add_argument("--mode", choices=flow.SCRIPT_MODES, default="full",
+                         help="full: plain timing without LVF (default); pocv: OpenSTA's POCV mode with the LVF")
+    derates.add_argument("--pocv-tables", help="the POCV tables (default: the full tables' name with _pocv)")
     derates.add_argument("--out", default="build/derates")
     derates.set_defaults(handler=command_derates)
 

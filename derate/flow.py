@@ -20,7 +20,8 @@ from .nldm import TABLES, geometric_grid, middle_point, nominal_cell, refine_gri
 from .derates.aocv import write_aocv
 from .derates.aocvcheck import check as aocv_check
 from .derates.chain import ChainError, arc_tables, chain_load, points_below
-from .derates.chaincheck import CHAIN_CELL, SLEW_CELLS, chain_monte_carlo, chained_slew_check
+from .derates.chaincheck import CHAIN_CELL, CHAIN_STAGES, SLEW_CELLS, chain_monte_carlo, chained_slew_check
+from .derates.chainsta import timing_modes
 from .derates.script import derate_script
 from .derates.scriptcheck import check as script_check
 from .derates.stareading import opensta_reading
@@ -32,7 +33,7 @@ from .field.maps import read_map
 from .field.models import effective_range
 from .field.split import aligned, measured_correlation, split
 from .liberty import write_liberty
-from .lvf import arc_sigma, cell_sigmas, hand_check, write_random
+from .lvf import RandomPart, arc_sigma, cell_sigmas, hand_check, write_random
 from .mismatch import read_mismatch
 from .pathcheck.check import path_check, read_config as read_path_config
 from .pathcheck.mapping import ABC_SCRIPT
@@ -248,8 +249,20 @@ def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
 def lvf_tables(sweeps, grids, card):
     own = {}
     for item, grid in zip(sweeps, grids):
-        own.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, item.fit, grid, card)
+        own.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, RandomPart(card, item.fit, grid))
     return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name]) for item in sweeps}
+
+
+def lvf_notes(card, given, library):
+    """The Liberty header's account of its LVF sigma."""
+    random = ("sigma_r from per-transistor slopes against the kit's mismatch library" if card.random_used ==
+              "kit_mismatch" else f"the per-cell threshold sigma {card.nugget_cell_sigma_v * 1e3:.3f} mV converted "
+              "from the card's nugget, times each arc's threshold slope")
+    return (f"LVF sigma (ocv_sigma_*): the random part alone, {random}, with {card_label(given)}.",
+            "It is independent from cell to cell, as OpenSTA's POCV mode takes it. The spatial field",
+            f"(sigma_v {card.fields['threshold'].sigma * 1e3:.3f} mV, sigma_l {card.fields['length'].sigma:.5f}) "
+            f"is never in LVF: in POCV mode it is carried by the POCV derate script",
+            f"(derate derates --mode pocv, tables {library}_pocv.aocv); without LVF use the full script.")
 
 
 def lvf_hand_check(liberty_path, sweeps, folder, condition, card_path):
@@ -267,19 +280,26 @@ def lvf_hand_check(liberty_path, sweeps, folder, condition, card_path):
 # Derates
 # ----------------------------------------------------------------------------
 
-def chain_checks(kit, condition, derates, sweeps, card, runner):
-    """The chain Monte Carlo on its cell and the chained-slew checks on theirs, where characterised."""
+def chain_checks(kit, condition, derates, sweeps, card, runner, liberty_path, aocv, folder):
+    """The chain Monte Carlo on its cell with OpenSTA's timing of the chain in both modes, and the
+    chained-slew checks on theirs, where characterised."""
     by_cell = {derate.cell: derate for derate in derates}
     laws = read_mismatch(kit.corner_library(), f"{condition.section}_mismatch")
     monte_carlo = (chain_monte_carlo(kit, condition, by_cell[CHAIN_CELL], laws, card, runner, SIGMA_MULTIPLE)
                    if CHAIN_CELL in by_cell else None)
+    modes = None
+    if monte_carlo:
+        derate = by_cell[CHAIN_CELL]
+        with runner.stage(f"chain of {CHAIN_CELL} in OpenSTA, both timing modes"):
+            modes = timing_modes(folder / "chain_sta", derate.arc, derate.chains["rise"].point, card, CHAIN_STAGES,
+                                 liberty_path, aocv["path"], aocv["pocv_path"], monte_carlo, SIGMA_MULTIPLE)
     slews = []
     for cell in SLEW_CELLS:
         if cell in by_cell:
             item = next(item for item in sweeps if item.arc == by_cell[cell].arc)
             slews.append(chained_slew_check(kit, condition, item.cell, by_cell[cell], item.fit, card, runner))
-    failures = [check["failure"] for check in ([monte_carlo] if monte_carlo else []) + slews if check["failure"]]
-    return {"monte_carlo": monte_carlo, "slew": slews,
+    failures = [check["failure"] for check in [monte_carlo, modes, *slews] if check and check["failure"]]
+    return {"monte_carlo": monte_carlo, "timing_modes": modes, "slew": slews,
             "not_run": [name for name in (CHAIN_CELL, *SLEW_CELLS) if name not in by_cell],
             "failure": "; ".join(failures) or None}
 
@@ -300,7 +320,10 @@ def derate_summary(derates, shown=(1, 8, 32)):
             "random_relative": {launch: [chain.random_relative[c] for c in columns]
                                 for launch, chain in derate.chains.items()},
             **{kind: [[float(row[c]) for c in columns] for row in derate.derates[kind]]
-               for kind in ("late_raw", "late", "early_raw", "early")}})
+               for kind in ("late_raw", "late", "early_raw", "early")},
+            "lvf_relative": [[float(row[c]) for c in columns] for row in derate.lvf],
+            "pocv": {kind: [[float(row[c]) for c in columns] for row in derate.pocv[kind]]
+                     for kind in ("late_raw", "late", "early_raw", "early")}})
     return rows
 
 
@@ -319,17 +342,27 @@ def derate_stage(kept, grids, card, library, condition, run_id, library_dir, lab
     for item in kept:
         cells.setdefault(item.cell.name, (item.cell, []))[1].append((item.arc, item.fit, random[item.arc]))
     derates = [cell_derate(cell, items, card) for cell, items in cells.values()]
-    path = write_aocv(library_dir / f"{library}.aocv", library, condition, run_id, GENERATOR,
-                      [table for derate in derates for table in derate_tables(derate, card)],
-                      notes=(f"field card: {label}", "random part: the kit's mismatch, sigma_r of each stage"))
+    random_text = ("the kit's mismatch, sigma_r of each stage" if card.random_used == "kit_mismatch" else
+              f"the card's nugget, {card.nugget_cell_sigma_v * 1e3:.3f} mV a cell times each stage's threshold slope")
+    paths = {}
+    for kind, name in (("full", f"{library}.aocv"), ("pocv", f"{library}_pocv.aocv")):
+        use = ("each entry is the raw full entry over 1 + k sigma_r,rel / sqrt(N) late and 1 - k sigma_r,rel / "
+               "sqrt(N) early, what this library's LVF alone gives the reference chain, then the depth rule"
+               if kind == "pocv" else
+               "each entry is 1 + k sigma_rel late and 1 - k sigma_rel early, spatial and random parts together")
+        paths[kind] = write_aocv(library_dir / name, library, condition, run_id, GENERATOR,
+                                 [table for derate in derates for table in derate_tables(derate, card, kind=kind)],
+                                 notes=(f"field card: {label}", f"random part: {random_text}", use),
+                                 kind=kind, multiple=SIGMA_MULTIPLE)
     for derate in derates:
-        derate_plot(path.parent / f"{library}_{derate.cell}_aocv.png", derate, DEPTHS,
+        derate_plot(paths["full"].parent / f"{library}_{derate.cell}_aocv.png", derate, DEPTHS,
                     f"{derate.cell} at {condition.name}, run {run_id}")
-    message, ok = aocv_check([path])
-    print(f"derate: AOCV tables of {len(derates)} cells written to {path}, {time.time() - started:.1f} s",
-          file=sys.stderr, flush=True)
-    return derates, {"path": str(path), "invariants": message, "failure": None if ok else message,
-                     "multiple": SIGMA_MULTIPLE, "wire_load_pf": card.wire_load_pf}
+    message, ok = aocv_check([paths["full"], paths["pocv"]])
+    print(f"derate: full and POCV AOCV tables of {len(derates)} cells written to {paths['full']} and "
+          f"{paths['pocv']}, {time.time() - started:.1f} s", file=sys.stderr, flush=True)
+    return derates, {"path": str(paths["full"]), "pocv_path": str(paths["pocv"]), "invariants": message,
+                     "failure": None if ok else message, "multiple": SIGMA_MULTIPLE,
+                     "wire_load_pf": card.wire_load_pf}
 
 
 # ----------------------------------------------------------------------------
@@ -386,14 +419,12 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
     library = library_name(cells, condition.name)
     liberty_path = write_liberty(
         library_dir / f"{library}.lib", library, condition, results, run_id,
-        notes=(f"LVF sigma: sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with {card_label(given)} "
-               f"(sigma_v {card.fields['threshold'].sigma * 1e3:.3f} mV, sigma_l {card.fields['length'].sigma:.5f})",
-               "and sigma_r from per-transistor slopes against the kit's mismatch library."),
+        notes=lvf_notes(card, given, library),
         sigmas=lvf_tables(sweeps, random_grids_, card))
     hand = lvf_hand_check(liberty_path, kept or sweeps, folder, condition, card_path)
     derates, aocv = derate_stage(kept, list(zip(sweeps, random_grids_)), card, library, condition, run_id,
                                  library_dir, card_label(given))
-    chains = chain_checks(kit, condition, derates, kept, card, runner)
+    chains = chain_checks(kit, condition, derates, kept, card, runner, liberty_path, aocv, folder)
 
     report = {
         "run": run_id, "generator": GENERATOR, "corner": condition.name,
@@ -554,24 +585,42 @@ def accuracy_run(out, repeats=accuracy.REPEATS):
 
 SIX_CELL_LIBRARY = "lib/sg13g2_derate_tt.lib"
 SIX_CELL_TABLES  = "lib/sg13g2_derate_tt.aocv"
+SCRIPT_MODES     = ("full", "pocv")
+
+
+def pocv_tables_of(tables):
+    """The POCV table file that the library writes beside its full one."""
+    path = Path(tables)
+    return path.with_name(f"{path.stem}_pocv{path.suffix}")
 
 
 def derate_script_run(netlist, placement, out, card_path=None, sdc=None, liberty=SIX_CELL_LIBRARY,
-                      tables=SIX_CELL_TABLES):
-    """The script of one placed netlist, its invariant check and OpenSTA's reading at one instance."""
+                      tables=SIX_CELL_TABLES, mode="full", pocv_tables=None):
+    """The script of one placed netlist in one timing mode, its invariant check and OpenSTA's reading
+    at one instance. tables names the full tables; the POCV mode also reads the POCV tables."""
+    if mode not in SCRIPT_MODES:
+        raise ValueError(f"mode {mode!r} is neither full nor pocv")
     started = time.time()
     card = read_card(card_path or DEFAULT_CARD)
-    run_id = run_identifier((str(netlist), str(placement)), "tt", kind="derates-")
+    run_id = run_identifier((str(netlist), str(placement), mode), "tt", kind="derates-")
     folder = Path(out) / run_id
+    pocv = Path(pocv_tables or pocv_tables_of(tables)) if mode == "pocv" else None
+    use = (["for plain graph-based timing without LVF: use these derates or LVF with POCV on a path, never both"]
+           if mode == "full" else
+           [f"for OpenSTA's POCV mode (sta::set_pocv_mode normal) with the LVF of {liberty} only,",
+            "never with the full script: LVF carries the random part and these derates the rest,",
+            "each the full margin scaled by the ratio over the factor that the instance's own LVF gives",
+            "a path of its depth at its point, floored at the POCV table"])
     header = [f"set_timing_derate script, generated by {GENERATOR} (derate.derates.script)",
               f"run: {run_id}", f"netlist: {netlist}", f"placement: {placement}",
-              f"library: {liberty}", f"tables: {tables}",
+              f"library: {liberty}", f"tables: {tables}" + (f" and {pocv}" if pocv else ""),
               f"field card: {card_label(card) if card_path else 'the default field card ' + DEFAULT_CARD}",
               "each instance: the smallest depth and path distance of the paths through it, and the ratio of its",
-              "relative sigma at its own transition and load from OpenSTA to the chain's, floored at 1",
-              "use these derates or LVF with POCV on a path, never both"]
-    result = derate_script(netlist, placement, liberty, tables, card, sdc, folder / "derates.tcl", header)
-    message, ok = script_check(result["script"], [tables])
+              "whole relative sigma at its own transition and load from OpenSTA to the chain's, floored at 1",
+              *use]
+    result = derate_script(netlist, placement, liberty, tables, card, sdc, folder / f"derates_{mode}.tcl", header,
+                           pocv_path=pocv)
+    message, ok = script_check(result["script"], [pocv or tables])
     reading = None
     if sdc:
         chosen = max(result["entries"], key=lambda entry: (entry.late, entry.place.instance))
@@ -583,8 +632,9 @@ def derate_script_run(netlist, placement, out, card_path=None, sdc=None, liberty
              "table_depth": entry.depth, "distance_um": entry.place.distance, "paths": entry.place.paths,
              "enumerated": entry.place.enumerated, "forced": entry.place.forced, "ratio": entry.ratio,
              "table_late": entry.table_late, "table_early": entry.table_early, "late": entry.late,
-             "early": entry.early} for entry in result["entries"]]
-    report = {"run": run_id, "generator": GENERATOR, "script": str(result["script"]), "rows": rows,
+             "early": entry.early, "full_late": entry.full_late, "full_early": entry.full_early,
+             "lvf_late": entry.lvf_late, "lvf_early": entry.lvf_early} for entry in result["entries"]]
+    report = {"run": run_id, "generator": GENERATOR, "mode": mode, "script": str(result["script"]), "rows": rows,
               "forced": result["forced"], "compared": result["compared"], "invariants": message,
               "failure": None if ok else message, "reading": reading,
               "wall_time_s": round(time.time() - started, 1)}

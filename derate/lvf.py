@@ -4,6 +4,7 @@
 
 import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -21,20 +22,56 @@ class LvfError(ValueError):
     pass
 
 
-def arc_sigma(cell, fit, grid, card):
-    """sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) at every NLDM point of one arc, in ns."""
-    sigma_v = card.fields["threshold"].sigma
-    sigma_l = card.fields["length"].sigma
+@dataclass(frozen=True)
+class RandomPart:
+    """sigma_r of one arc as the field card names it, in ns.
+
+    The kit's mismatch, from the per-transistor slopes, by default. Where the card uses the
+    nugget, the per-cell threshold sigma converted from it, times the arc's threshold slope.
+    """
+    card: object
+    fit: object
+    grid: object
+
+    def at(self, name, transition, load):
+        if self.card.random_used == "nugget":
+            return abs(float(self.fit.coefficients_at(name, transition, load)[A1])) * self.card.nugget_cell_sigma_v
+        return self.grid.at(name, transition, load)
+
+
+def _on_grid(cell, value_at):
     tables = {}
     for name in TABLES:
         values = np.zeros((len(cell.transitions), len(cell.loads)))
         for i, transition in enumerate(cell.transitions):
             for j, load in enumerate(cell.loads):
-                terms = fit.coefficients_at(name, transition, load)
-                values[i, j] = math.sqrt((terms[A1] * sigma_v) ** 2 + (terms[B1] * sigma_l) ** 2
-                                         + grid.at(name, transition, load) ** 2)
+                values[i, j] = value_at(name, transition, load)
         tables[name] = values
     return tables
+
+
+def arc_sigma(cell, random):
+    """The LVF sigma of one arc at every NLDM point, sigma_r alone, in ns.
+
+    LVF is variation that is independent from cell to cell, so the spatial field never enters it.
+    """
+    return _on_grid(cell, random.at)
+
+
+def stage_sigma(cell, fit, random, card):
+    """sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) of one stage at every NLDM point, in ns.
+
+    The whole single-stage sigma, spatial and random, which the derate script's operating-point
+    ratio takes; it is never written as LVF.
+    """
+    sigma_v = card.fields["threshold"].sigma
+    sigma_l = card.fields["length"].sigma
+
+    def value_at(name, transition, load):
+        terms = fit.coefficients_at(name, transition, load)
+        return math.sqrt((terms[A1] * sigma_v) ** 2 + (terms[B1] * sigma_l) ** 2
+                         + random.at(name, transition, load) ** 2)
+    return _on_grid(cell, value_at)
 
 
 def cell_sigmas(cell, own):
@@ -134,11 +171,10 @@ def liberty_table(text, cell, pin, when, name):
 
 
 def hand_check(liberty_text, arc, coefficient_path, random_path, card_path, when):
-    """sigma at an ordinary point and at the smallest delay, from the files, against the library."""
+    """The LVF sigma at an ordinary point and at the smallest delay, recomputed from the sigma_r file."""
     fit = read_coefficients(coefficient_path)
     random = read_random(random_path)
     card = read_card(card_path)
-    sigma_v, sigma_l = card.fields["threshold"].sigma, card.fields["length"].sigma
     transitions = sorted({key[0] for key in random})
     loads = sorted({key[1] for key in random})
     rows = []
@@ -149,15 +185,15 @@ def hand_check(liberty_text, arc, coefficient_path, random_path, card_path, when
         ordinary = (min(1, len(index_1) - 1), min(1, len(index_2) - 1))
         for place, (i, j) in (("ordinary", ordinary), ("smallest delay", smallest)):
             transition, load = index_1[i], index_2[j]
-            coefficient = lambda term: _bilinear(
-                lambda t, c: fit.coefficients[name][fit.transitions.index(t), fit.loads.index(c)][term],
-                fit.transitions, fit.loads, transition, load)
-            a1, b1 = coefficient(A1), coefficient(B1)
-            sigma_r = _bilinear(lambda t, c: random[(t, c)][f"{name}_ns"], transitions, loads, transition, load)
-            hand = math.sqrt((a1 * sigma_v) ** 2 + (b1 * sigma_l) ** 2 + sigma_r ** 2)
+            if card.random_used == "nugget":
+                a1 = _bilinear(lambda t, c: fit.coefficients[name][fit.transitions.index(t), fit.loads.index(c)][A1],
+                               fit.transitions, fit.loads, transition, load)
+                hand = abs(a1) * card.nugget_cell_sigma_v
+            else:
+                hand = _bilinear(lambda t, c: random[(t, c)][f"{name}_ns"], transitions, loads, transition, load)
             written = float(sigmas[i, j])
             rows.append({"table": name, "place": place, "transition_ns": transition, "load_pf": load,
-                         "delay_ns": float(delays[i, j]), "a1_ns_per_v": a1, "b1_ns": b1, "sigma_r_ns": sigma_r,
+                         "delay_ns": float(delays[i, j]), "random_used": card.random_used,
                          "hand_ns": hand, "written_ns": written,
                          "error": abs(written - hand) / hand if hand > 0 else math.inf})
     worst = max(rows, key=lambda row: row["error"])

@@ -177,8 +177,10 @@ def random_section(report):
         f"other points ({random['skipped_count']} of {random['transistor_arcs']} arc-transistor pairs). The "
         f"run simulated {random['transients']} slope transients in {random['wall_time_s']} s of wall time, "
         f"and decks served from the cache are not counted. The LVF "
-        f"tables hold sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) with "
-        f"{report.get('card_label', 'the default field card')} (`{Path(report['card']).name}` of the run folder).",
+        f"tables hold sigma_r alone, the random part of {report.get('card_label', 'the default field card')} "
+        f"(`{Path(report['card']).name}` of the run folder), because OpenSTA's POCV mode adds stage sigmas in "
+        f"quadrature, which is right only for variation that is independent from cell to cell. The spatial "
+        f"field reaches POCV through the POCV derate tables of Section 7.",
         "",
         f"The kit's own Monte Carlo (the mismatch section's Gaussian draws, redrawn for every sample) was "
         f"run at the middle sensitivity point of the first arc of "
@@ -195,15 +197,28 @@ def random_section(report):
                          f"{figures['ratio']:.4f} |")
     lines += ["", f"Result: {monte_carlo['failure'] or 'sigma_r lies within 10 % on both delay edges'}. "
                   f"Seeds: {', '.join(str(seed) for row in monte_carlo['rows'] for seed in row['seeds'])}.",
-              "", f"The LVF sigma of {hand['arc']} was worked again from the coefficient file, the sigma_r file "
-                  f"and the card, with a bilinear interpolation of its own, and compared with the library.", "",
-              "| Table | Place | Transition (ns) | Load (pF) | a1 (ps/V) | b1 (ps) | sigma_r (ps) | Recomputed (ps) "
-              "| Library (ps) |", "|---|---|---|---|---|---|---|---|---|"]
+              "", f"The LVF sigma of {hand['arc']} was worked again from the sigma_r file and the card, with a "
+                  f"bilinear interpolation of its own, and compared with the library.", "",
+              "| Table | Place | Transition (ns) | Load (pF) | Delay (ps) | Random part | Recomputed (ps) "
+              "| Library (ps) |", "|---|---|---|---|---|---|---|---|"]
     for row in hand["rows"]:
         lines.append(f"| {row['table']} | {row['place']} | {row['transition_ns']:g} | {row['load_pf']:g} | "
-                     f"{row['a1_ns_per_v'] * 1e3:.2f} | {row['b1_ns'] * 1e3:.3f} | {row['sigma_r_ns'] * 1e3:.4f} | "
-                     f"{row['hand_ns'] * 1e3:.4f} | {row['written_ns'] * 1e3:.4f} |")
+                     f"{row['delay_ns'] * 1e3:.3f} | {row['random_used']} | {row['hand_ns'] * 1e3:.4f} | "
+                     f"{row['written_ns'] * 1e3:.4f} |")
     lines += ["", f"Result: {hand['failure'] or 'the library holds the recomputed figures'}."]
+    return lines
+
+
+def depth_table(cells, depths, headers, series):
+    """A row for each cell and distance, a group of columns for each depth; series(row) gives one
+    list of rows by distance for each header."""
+    lines = ["| Cell | Distance (um) | " + " | ".join(f"N = {depth} {header}" for depth in depths
+                                                  for header in headers) + " |",
+             "|---|---|" + "---|" * (len(headers) * len(depths))]
+    for row in cells:
+        for distance, *values in zip(row["distances_um"], *series(row)):
+            lines.append(f"| {row['cell']} | {distance:g} | " + " | ".join(
+                f"{value:.5f}" for group in zip(*values) for value in group) + " |")
     return lines
 
 
@@ -220,7 +235,10 @@ def derate_section(report):
         f"whose derate is largest. sigma_rel combines the threshold and length fields of "
         f"{report['card_label']} (`{Path(report['card']).name}` of the run folder) with their mean correlation over the chain and each stage's sigma_r, and the "
         f"derates are 1 + k sigma_rel and 1 - k sigma_rel with k = {aocv['multiple']:g}. The written "
-        f"magnitude is the largest at its depth or any deeper one. The tables are in `{Path(aocv['path']).name}`, beside the Liberty.",
+        f"magnitude is the largest at its depth or any deeper one. The full tables are in `{Path(aocv['path']).name}`, beside the Liberty. "
+        f"The POCV tables, in `{Path(aocv['pocv_path']).name}`, divide each raw full entry by what the library's LVF "
+        f"alone gives the chain in OpenSTA's POCV mode, 1 + k sigma_r,rel / sqrt(N) late and 1 - k sigma_r,rel / sqrt(N) "
+        f"early, and then take the depth rule, so that LVF with them gives the chain the full margin.",
         "",
         "The table below gives each cell's chain.",
         "",
@@ -235,15 +253,13 @@ def derate_section(report):
                      f"{', '.join(f'{value:g}' for value in below) or 'none'} |")
     for kind in ("late", "early"):
         lines += ["", f"The {kind} derates below are given before and after the depth rule at depths "
-                      f"{', '.join(str(depth) for depth in depths)}.", "",
-                  "| Cell | Distance (um) | " + " | ".join(f"N = {depth} raw | N = {depth} written"
-                                                          for depth in depths) + " |",
-                  "|---|---|" + "---|---|" * len(depths)]
-        for row in cells:
-            for distance, raw, written in zip(row["distances_um"], row[f"{kind}_raw"], row[kind]):
-                lines.append(f"| {row['cell']} | {distance:g} | " + " | ".join(
-                    f"{a:.5f} | {b:.5f}" for a, b in zip(raw, written)) + " |")
-    lines += ["", f"Invariants read back from the written file: {aocv['invariants']}."]
+                      f"{', '.join(str(depth) for depth in depths)}.", ""]
+        lines += depth_table(cells, depths, ("raw", "written"), lambda row: (row[f"{kind}_raw"], row[kind]))
+    lines += ["", f"The POCV late derates below are given with sigma_r,rel / sqrt(N) of the kept launch edge, "
+                  f"before and after the depth rule.", ""]
+    lines += depth_table(cells, depths, ("LVF share", "raw", "written"),
+                         lambda row: (row["lvf_relative"], row["pocv"]["late_raw"], row["pocv"]["late"]))
+    lines += ["", f"Invariants read back from both written files: {aocv['invariants']}."]
 
     monte_carlo = checks["monte_carlo"]
     if monte_carlo:
@@ -261,6 +277,8 @@ def derate_section(report):
                          f"{row['table_margin']:.5f} | {row['raw_margin']:.5f} | {row['ratio']:.4f} | "
                          f"{row['quantile_margin']:.5f} | {row['table_margin_at_quantile']:.5f} |")
         lines += ["", f"Result: {monte_carlo['failure'] or 'the margin lies within the bound at both distances'}."]
+    if checks.get("timing_modes"):
+        lines += timing_mode_lines(checks["timing_modes"])
     if checks["slew"]:
         lines += ["", "The change of the eight-stage chain's delay under a uniform +1 sigma threshold shift was "
                       "predicted from the LUT and NLDM slopes, with each stage's change of transition handed on, "
@@ -278,6 +296,28 @@ def derate_section(report):
     if checks["not_run"]:
         lines += ["", f"Not run, because the cells were not characterised here: chain checks of "
                       f"{', '.join(checks['not_run'])}."]
+    return lines
+
+
+def timing_mode_lines(modes):
+    """The chain table of both timing modes in OpenSTA against the chain Monte Carlo."""
+    lines = ["", f"The same chain was written as a netlist (`{Path(modes['netlist']).name}`) with its drive and loads "
+                 f"(`{Path(modes['sdc']).name}`), placed at each distance along the grid's diagonal, and timed in "
+                 f"OpenSTA on the written library: plain with the full script, and in POCV mode at k = "
+                 f"{modes['multiple']:g} with the LVF and the POCV script, both scripts written by `derate derates` "
+                 f"for that placement. Each margin over the plain arrival must lie within "
+                 f"{modes['limit'] * 100:.0f} % of the Monte Carlo margin k s / m; the ratio is the Monte Carlo "
+                 f"margin over the OpenSTA margin. The LVF path sigma is OpenSTA's POCV arrival with the LVF alone "
+                 f"less the plain arrival, over k.", "",
+             "| Distance (um) | Launch | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Monte Carlo margin | "
+             "Plain (ps) | Full script margin | Ratio | LVF path sigma (ps) | POCV with the POCV script margin | Ratio |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in modes["rows"]:
+        lines.append(f"| {row['distance_um']:g} | {row['launch']} | {row['mc_mean_ns'] * 1e3:.3f} | "
+                     f"{row['mc_sigma_ns'] * 1e3:.3f} | {row['mc_margin']:.5f} | {row['plain_ns'] * 1e3:.3f} | "
+                     f"{row['full_margin']:.5f} | {row['full_ratio']:.4f} | {row['lvf_sigma_ns'] * 1e3:.3f} | "
+                     f"{row['pocv_margin']:.5f} | {row['pocv_ratio']:.4f} |")
+    lines += ["", f"Result: {modes['failure'] or 'both modes lie within the bound at both distances'}."]
     return lines
 
 
@@ -308,6 +348,11 @@ def print_summary(report):
             for row in checks["monte_carlo"]["rows"]:
                 print(f"  chain Monte Carlo at {row['distance_um']:g} um: margin {row['margin']:.5f} against the "
                       f"table's {row['table_margin']:.5f} ({row['ratio']:.4f})")
+        if checks.get("timing_modes"):
+            for row in checks["timing_modes"]["rows"]:
+                print(f"  chain in OpenSTA at {row['distance_um']:g} um: full script margin {row['full_margin']:.5f} "
+                      f"({row['full_ratio']:.4f}), POCV script with LVF {row['pocv_margin']:.5f} "
+                      f"({row['pocv_ratio']:.4f}), LVF path sigma {row['lvf_sigma_ns'] * 1e3:.3f} ps")
         for check in checks["slew"]:
             ratios = ", ".join(f"{row['launch']} {row['ratio']:.4f}" for row in check["rows"])
             print(f"  chained slew of {check['arc']}: predicted over direct {ratios}")

@@ -140,10 +140,12 @@ yet stands in ``signoff/pending`` with the rule that the part must follow.
        table of sg13g2_inv_8 or sg13g2_nand2_1 at tt, and gives sg13g2_inv_8
        a fall delay of +64.2 ps at a 0.931 ns index and 1 fF.
      - Fit and interpolation built in absolute units, with a test across a
-       sign change of d0. The LVF sigma is formed from a1 and b1 without d0,
-       and every run works it again from the written files at an ordinary
-       table point and at the table point of smallest delay (report,
-       section 6; ``test_hand_check_holds_the_written_library``).
+       sign change of d0. The stage sigma that the derate script reads is
+       formed from a1, b1 and sigma_r without d0. The LVF sigma, sigma_r
+       alone since the fifth round, is worked again in every run from the
+       written sigma_r file at an ordinary table point and at the table point
+       of smallest delay (report, section 6;
+       ``test_lvf_equals_sigma_r_at_an_ordinary_point_and_at_the_smallest_delay``).
    * - 3
      - A ring oscillator map averages the random part over its stages, so a
        nugget taken as it is makes one cell's total sigma 26 % short.
@@ -274,3 +276,80 @@ its cases in the project's terms, with the part that covers each.
        whose worst slew moved 0.081 ps at the slow, light corner of
        sg13g2_mux2_1 (S), and by a test that reads the committed study rows
        and holds them to the bound and to the rule's steps.
+
+5 Cases of the fifth round
+--------------------------
+
+The fifth round revised the plan after step 5 landed: LVF holds the random
+part alone, a second kind of derate table serves OpenSTA's POCV mode, the path
+check maps and writes its own decks, the fit's search reaches below one pitch,
+and a corner's cost is cut before the ss and ff corners. The table keeps the
+round's cases under the architecture's own numbers, with the part that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 28
+     - The POCV tables were gated only by the path check's 10 % bound on the
+       whole delay. On the eight-stage sg13g2_nand2_1 chain a POCV script of
+       all 1.0 would leave the late arrival 9 % below the Monte Carlo
+       quantile at D = 0, and a script at half the right margin would pass.
+     - Each POCV entry is the full entry over what LVF alone gives the
+       reference chain, 1 + k sigma_r,rel / sqrt(N) late and
+       1 - k sigma_r,rel / sqrt(N) early, with the depth rule and the
+       invariants of its own. Every characterisation that runs the chain
+       Monte Carlo times the chain in OpenSTA at D = 0 and at the grid
+       diagonal, plain with the full script and in POCV mode with the LVF and
+       the POCV script, each margin within 20 % of k s / m.
+     - Built. The chain table of both modes is in section 7 of each run's
+       report (sample run run-20261221T092908Z-tt-f067f1, release run run-20261221T092919Z-tt-3a7d9b, whose report
+       is ``reports/release_tt.md``). Tests: the 20 % bound just inside and
+       just past on each mode
+       (``test_margin_ratio_just_inside_and_just_past_twenty_percent``), the
+       full script giving the chain its table margin in OpenSTA
+       (``test_full_script_on_the_chain_gives_the_table_margin``), the POCV
+       entry by hand at N = 1 and N = 8
+       (``test_pocv_entry_by_hand_at_one_and_eight_stages``), and OpenSTA's
+       multiplication of a derated stage's mean and sigma, late and early
+       (``test_pocv_mode_multiplies_the_mean_and_the_sigma_of_a_derated_stage_alike``).
+   * - 29
+     - The CI table still carried the step-1 estimates, and the plan's own
+       rates put CI at 53 to 65 min against 60.
+     - The rows are set from measured CI runs and from the chain Monte Carlo
+       decks under the step rule; path decks take the step rule, and the
+       samples of a placement may share one ``alter`` session.
+     - Not built (step 6, the path Monte Carlo, which measures its CI wall
+       time and share). Stands in ``signoff/pending``.
+   * - 30
+     - Direct decks under the step rule and sigma_r on a coarser grid cannot
+       bring a corner under one hour while every deck's window runs to
+       0.5 ns + 16 ns times the load's share.
+     - Each deck's settling window comes from the cell's own nominal output
+       transition.
+     - Not built (step 6, the cost of a corner: a release run from an empty
+       cache with its time per stage, and old against new windows within
+       0.1 ps or 0.1 %). Stands in ``signoff/pending``.
+   * - 31
+     - With every other sensitivity point kept and the first and last always
+       kept, an axis of eight points keeps 1, 3, 5, 7, 8, and the sigma_r
+       check along it is empty.
+     - The coarse grid counts back from the last point, and the check runs at
+       the linear centres of the coarse grid's cells in its last transition
+       and last load intervals.
+     - Not built (step 6, the cost of a corner, with the coarse point set and
+       its check points on axes of seven and eight points). Stands in
+       ``signoff/pending``.
+   * - 32
+     - The release gate report names each library by digest, and the coarser
+       sigma_r grid rewrites the tt library's LVF tables afterwards.
+     - The cost work comes before the path Monte Carlo, so that the libraries
+       are final when the gate report names them.
+     - Held by the order of the open issues (the cost of a corner before the
+       path Monte Carlo). Stands in ``signoff/pending`` until the gate report
+       names final libraries.

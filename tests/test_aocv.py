@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from derate.derates.aocv import DerateTable, write_aocv
+from derate.derates.aocv import DerateTable, table_kind, write_aocv
 from derate.derates.aocvcheck import AocvReadError, check, invariant_failures, main, read_tables
 
 CASES     = Path(__file__).parent / "cases"
@@ -30,9 +30,9 @@ def early_values():
     return tuple(tuple(2 - value for value in row) for row in late_values())
 
 
-def written(tmp_path, *tables):
+def written(tmp_path, *tables, kind="full"):
     return write_aocv(tmp_path / "aocv_tt.txt", LIBRARY, "tt", "run-test", "snowdrift-derate", tables,
-                      notes=("derates from the test tables",))
+                      notes=("derates from the test tables",), kind=kind, multiple=3.0)
 
 
 def one_row(derate_type, row):
@@ -66,7 +66,7 @@ def test_round_trip(tmp_path):
         for row, expected in zip(table.values, source.values):
             assert row == pytest.approx(expected, rel=0, abs=1e-10)
     assert invariant_failures(tables) == []
-    assert check([path]) == ("AOCV invariant check: 2 tables in 1 file hold", True)
+    assert check([path]) == ("AOCV invariant check: 2 tables in 1 file of kind full (k = 3) hold", True)
 
 
 def test_writer_refuses_mismatched_shape(tmp_path):
@@ -118,9 +118,10 @@ AT_LIMITS = [
 ]
 
 
+@pytest.mark.parametrize("kind", ["full", "pocv"])
 @pytest.mark.parametrize("label, derate_type, row, fragment", LIMITS, ids=[case[0] for case in LIMITS])
-def test_just_past_limit_fails(tmp_path, label, derate_type, row, fragment):
-    path = written(tmp_path, one_row(derate_type, row))
+def test_just_past_limit_fails(tmp_path, label, derate_type, row, fragment, kind):
+    path = written(tmp_path, one_row(derate_type, row), kind=kind)
     failures = invariant_failures(read_tables(path))
     assert len(failures) == 2
     assert all(line.startswith(f"{CELL} {derate_type} at depth") for line in failures)
@@ -132,11 +133,52 @@ def test_just_past_limit_fails(tmp_path, label, derate_type, row, fragment):
     assert message.startswith(FAILED + failures[0])
 
 
+@pytest.mark.parametrize("kind", ["full", "pocv"])
 @pytest.mark.parametrize("label, derate_type, row", AT_LIMITS, ids=[case[0] for case in AT_LIMITS])
-def test_at_limit_passes(tmp_path, label, derate_type, row):
-    path = written(tmp_path, one_row(derate_type, row))
+def test_at_limit_passes(tmp_path, label, derate_type, row, kind):
+    path = written(tmp_path, one_row(derate_type, row), kind=kind)
     assert invariant_failures(read_tables(path)) == []
-    assert check([path])[1]
+    message, ok = check([path])
+    assert ok and f"of kind {kind} (k = 3) hold" in message
+
+
+@pytest.mark.parametrize("kind", ["full", "pocv"])
+def test_kind_and_k_are_read_from_the_header(tmp_path, kind):
+    path = written(tmp_path, one_row("late", (1.04, 1.02, 1.01, 1.0)), kind=kind)
+    assert {(table.kind, table.multiple) for table in read_tables(path)} == {(kind, 3.0)}
+    assert table_kind(path) == (kind, 3.0)
+
+
+KIND_FAULTS = [
+    ("no kind line",    lambda text: text.replace("# table kind: full, k = 3, for", "# kind: full, k = 3, for"),
+     "0 table kind lines, one needed"),
+    ("two kind lines",  lambda text: text.replace("# run: run-test\n", "# run: run-test\n# table kind: pocv, k = 3, for x\n"),
+     "2 table kind lines, one needed"),
+    ("unknown kind",    lambda text: text.replace("# table kind: full,", "# table kind: ocv,"),
+     "table kind 'ocv' is neither full nor pocv"),
+    ("k not a number",  lambda text: text.replace("k = 3, for", "k = three, for"), "'three' is not a number"),
+    ("k not positive",  lambda text: text.replace("k = 3, for", "k = 0, for"), "k = 0 is not positive"),
+]
+
+
+@pytest.mark.parametrize("label, change, fragment", KIND_FAULTS, ids=[case[0] for case in KIND_FAULTS])
+def test_a_file_without_one_good_kind_line_fails(tmp_path, label, change, fragment):
+    path = written(tmp_path, one_row("late", (1.04, 1.02, 1.01, 1.0)))
+    path.write_text(change(path.read_text()))
+    with pytest.raises(AocvReadError, match=fragment):
+        read_tables(path)
+    assert not check([path])[1]
+    if label in ("no kind line", "two kind lines", "unknown kind"):
+        with pytest.raises(ValueError):
+            table_kind(path)
+
+
+def test_writer_refuses_an_unknown_kind_or_k(tmp_path):
+    table = one_row("late", (1.04, 1.02, 1.01, 1.0))
+    with pytest.raises(ValueError, match="neither full nor pocv"):
+        written(tmp_path, table, kind="ocv")
+    with pytest.raises(ValueError, match="must be a positive number"):
+        write_aocv(tmp_path / "a.txt", LIBRARY, "tt", "run", "test", [table], kind="full", multiple=0.0)
 
 
 def test_growth_names_its_depths_and_distance(tmp_path):
@@ -200,7 +242,7 @@ def test_unreadable_file_fails_beside_good_one(tmp_path):
 def test_command_line(tmp_path, capsys):
     good = written(tmp_path, DerateTable(CELL, "late", DEPTHS, DISTANCES, late_values()))
     assert main([str(good)]) == 0
-    assert capsys.readouterr().out == "AOCV invariant check: 1 table in 1 file hold\n"
+    assert capsys.readouterr().out == "AOCV invariant check: 1 table in 1 file of kind full (k = 3) hold\n"
     assert main([str(CASES / "aocv_short.txt")]) == 1
     assert capsys.readouterr().out.startswith(FAILED)
 

@@ -2,6 +2,8 @@
 # test_chaincheck.py : chain Monte Carlo draws and verdicts
 # ============================================================================
 
+import math
+
 import numpy as np
 import pytest
 
@@ -101,3 +103,22 @@ def test_sample_spread_matches_the_card_and_the_kit(kit):
     # both stages see one field value and their own mismatch
     assert np.std(first) == pytest.approx(np.hypot(field_sigma, kit_sigma), rel=0.05)
     assert np.std(first - second) == pytest.approx(np.sqrt(2) * kit_sigma, rel=0.05)
+
+
+def test_a_nugget_card_draws_one_threshold_shift_a_stage_of_its_cell_sigma(kit):
+    import dataclasses
+
+    subckt = kit.subckt("sg13g2_nand2_1")
+    laws = read_mismatch(kit.corner_library(), "mos_tt_mismatch")
+    card = dataclasses.replace(CARD, random_used="nugget", nugget_cell_sigma_v=0.0179)
+    points = sample_points(subckt, laws, card, 2, 0.0, 77, 2000)
+    first, last = subckt.devices[0], subckt.devices[-1]
+    for point in points[:5]:
+        for stage in point:
+            assert stage[first.name]["delvto"] == stage[last.name]["delvto"]
+            assert stage[first.name]["w"] == laws[first.model].nominal_value(first, "w")
+    # one field value for both stages on one site, and each stage's own cell draw
+    difference = np.array([point[0][first.name]["delvto"] - point[1][first.name]["delvto"] for point in points])
+    assert np.std(difference, ddof=1) == pytest.approx(0.0179 * math.sqrt(2), rel=0.05)
+    # the kit's branch draws as before
+    assert sample_points(subckt, laws, CARD, 2, 0.0, 77, 3) == sample_points(subckt, laws, CARD, 2, 0.0, 77, 3)

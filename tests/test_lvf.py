@@ -12,7 +12,10 @@ from derate.field.card import default_card, write_card
 from derate.fit import TERMS, SensitivityFit, write_coefficients
 from derate.kit import corner
 from derate.liberty import write_liberty
-from derate.lvf import LvfError, _bilinear, arc_sigma, cell_sigmas, hand_check, liberty_table, write_random
+import dataclasses
+
+from derate.lvf import (LvfError, RandomPart, _bilinear, arc_sigma, cell_sigmas, hand_check, liberty_table,
+                        stage_sigma, write_random)
 from derate.nldm import TABLES, CellResult, PinTiming
 from derate.randompart import RandomGrid
 
@@ -50,14 +53,29 @@ def random_grid(value_corners):
     return RandomGrid((0.02, 2.0), (0.001, 0.3), {name: np.array(value_corners) for name in TABLES}, [])
 
 
-def test_arc_sigma_by_hand():
+def test_lvf_is_sigma_r_alone_and_the_stage_sigma_holds_the_fields_by_hand():
     card = default_card(SPREAD, "run", "test")
     cell = nand_cell()
-    tables = arc_sigma(cell, sensitivity(np.full((2, 2), 0.3)), random_grid(np.full((2, 2), 0.002)), card)
+    fit = sensitivity(np.full((2, 2), 0.3))
+    random = RandomPart(card, fit, random_grid(np.full((2, 2), 0.002)))
+    assert arc_sigma(cell, random)["cell_rise"][1, 2] == pytest.approx(0.002, rel=1e-12)
+    stage = stage_sigma(cell, fit, random, card)
     sigma_v, sigma_l = 0.0755 / 3 / math.sqrt(2), 0.0268 / 3 / math.sqrt(2)
-    assert tables["cell_rise"][1, 2] == pytest.approx(math.sqrt((0.3 * sigma_v) ** 2 + (0.05 * sigma_l) ** 2
-                                                                + 0.002 ** 2), rel=1e-9)
-    assert tables["cell_rise"][1, 2] * 1e3 == pytest.approx(5.7097, abs=1e-3)
+    assert stage["cell_rise"][1, 2] == pytest.approx(math.sqrt((0.3 * sigma_v) ** 2 + (0.05 * sigma_l) ** 2
+                                                               + 0.002 ** 2), rel=1e-9)
+    assert stage["cell_rise"][1, 2] * 1e3 == pytest.approx(5.7097, abs=1e-3)
+
+
+def test_lvf_from_a_nugget_card_is_the_threshold_slope_times_the_cell_sigma():
+    card = dataclasses.replace(default_card(SPREAD, "run", "test"), random_used="nugget", nugget_cell_sigma_v=0.0179)
+    fit = sensitivity(np.array([[0.1, 0.2], [0.4, -0.8]]))
+    random = RandomPart(card, fit, random_grid(np.full((2, 2), 0.002)))
+    # at the grid's last corner a1 is -0.8 ns/V, so sigma is 0.8 x 17.9 mV
+    assert random.at("cell_fall", 2.0, 0.3) == pytest.approx(0.8 * 0.0179, rel=1e-12)
+    # off the grid in both axes, a1 interpolated bilinearly on linear axes
+    u, w = (0.9 - 0.02) / 1.98, (0.2 - 0.001) / 0.299
+    a1 = (1 - u) * (1 - w) * 0.1 + u * (1 - w) * 0.4 + (1 - u) * w * 0.2 + u * w * -0.8
+    assert random.at("cell_rise", 0.9, 0.2) == pytest.approx(abs(a1) * 0.0179, rel=1e-12)
 
 
 def test_group_without_when_takes_the_sigma_of_the_slower_side_state_in_either_order():
@@ -95,10 +113,45 @@ def written(tmp_path):
     grid = random_grid([[0.001, 0.002], [0.003, 0.005]])
     coefficient_path = write_coefficients(tmp_path / "fit.csv", arc, corner("tt"), "run", fit)
     random_path = write_random(tmp_path / "random.csv", arc, corner("tt"), "run", grid)
-    own = {pin.arcs[0]: arc_sigma(cell, fit, grid, card) for pin in cell.pins.values()}
+    own = {pin.arcs[0]: arc_sigma(cell, RandomPart(card, fit, grid)) for pin in cell.pins.values()}
     library = write_liberty(tmp_path / "lib.lib", "test_tt", corner("tt"), [cell], "run",
                             sigmas={cell.name: cell_sigmas(cell, own)})
     return library, arc, coefficient_path, random_path, card_path
+
+
+def test_lvf_equals_sigma_r_at_an_ordinary_point_and_at_the_smallest_delay(written):
+    library, arc, coefficient_path, random_path, card_path = written
+    result = hand_check(library.read_text(), arc, coefficient_path, random_path, card_path, None)
+    grid = random_grid([[0.001, 0.002], [0.003, 0.005]])
+    for row in result["rows"]:
+        assert row["written_ns"] == pytest.approx(grid.at(row["table"], row["transition_ns"], row["load_pf"]),
+                                                  rel=5e-6)
+    # the smallest delay is the grid's first corner, where sigma_r is 1 ps
+    smallest = [row for row in result["rows"] if row["place"] == "smallest delay"]
+    assert [row["written_ns"] for row in smallest] == pytest.approx([0.001, 0.001], rel=1e-6)
+    # the ordinary point, 0.2 ns and 0.01 pF, by hand from the corners 1, 2, 3 and 5 ps
+    u, w = (0.2 - 0.02) / 1.98, (0.01 - 0.001) / 0.299
+    hand = (1 - u) * (1 - w) * 0.001 + u * (1 - w) * 0.003 + (1 - u) * w * 0.002 + u * w * 0.005
+    ordinary = next(row for row in result["rows"] if row["place"] == "ordinary")
+    assert (ordinary["transition_ns"], ordinary["load_pf"]) == (0.2, 0.01)
+    assert ordinary["hand_ns"] == pytest.approx(hand, rel=1e-12)
+
+
+def test_hand_check_of_a_nugget_card_works_from_the_threshold_slope(written, tmp_path):
+    _, arc, coefficient_path, random_path, _ = written
+    card = dataclasses.replace(default_card(SPREAD, "run", "test"), random_used="nugget", nugget_cell_sigma_v=0.0179)
+    card_path = write_card(tmp_path / "nugget.toml", card)
+    cell = nand_cell()
+    fit = sensitivity(np.array([[0.1, 0.2], [0.4, 0.8]]))
+    own = {pin.arcs[0]: arc_sigma(cell, RandomPart(card, fit, random_grid(np.full((2, 2), 0.002))))
+           for pin in cell.pins.values()}
+    library = write_liberty(tmp_path / "nugget.lib", "test_tt", corner("tt"), [cell], "run",
+                            sigmas={cell.name: cell_sigmas(cell, own)})
+    result = hand_check(library.read_text(), arc, coefficient_path, random_path, card_path, None)
+    assert result["failure"] is None
+    smallest = next(row for row in result["rows"] if row["place"] == "smallest delay")
+    assert smallest["hand_ns"] == pytest.approx(0.1 * 0.0179, rel=1e-12)
+    assert {row["random_used"] for row in result["rows"]} == {"nugget"}
 
 
 def test_hand_check_holds_the_written_library(written):

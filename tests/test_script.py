@@ -190,3 +190,97 @@ def test_liberty_reading_below_the_index_takes_the_first_row_and_refuses_beyond(
     for transition, load in ((2.0 + 1e-9, 0.004), (0.1, 0.01 + 1e-9), (0.1, 0.001 - 1e-9)):
         with pytest.raises(ScriptError, match="beyond the table"):
             _value(index_1, index_2, table, transition, load, "t")
+
+
+# ----------------------------------------------------------------------------
+# POCV mode
+# ----------------------------------------------------------------------------
+
+POCV_TABLES = "lib/sg13g2_derate_tt_pocv.aocv"
+
+
+@pytest.fixture(scope="module")
+def written_pocv(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("script_pocv")
+    return derate_script(CASES / "derates_test.v", CASES / "derates_test.csv", LIBERTY, TABLES, CARD,
+                         CASES / "derates_test.sdc", folder / "derates_pocv.tcl", ["test script"],
+                         pocv_path=POCV_TABLES)
+
+
+def test_pocv_entry_by_hand_from_the_full_table_and_the_instance_lvf(written_pocv):
+    from derate.derates.script import chain_input, lvf_relative
+
+    text = Path(LIBERTY).read_text()
+    chains = read_chains(TABLES)
+    pocv = table_set(POCV_TABLES)
+    for entry in written_pocv["entries"]:
+        place = entry.place
+        chain = chains[place.cell]
+        point = written_pocv["points"][place.instance]
+        share = 3.0 * min(lvf_relative(text, chain, edge, *point[edge]) for edge in ("rise", "fall"))
+        late_factor = 1 + share / math.sqrt(place.depth)
+        assert entry.lvf_late == pytest.approx(late_factor, rel=1e-12)
+        assert entry.lvf_early == pytest.approx(1 - share / math.sqrt(place.depth), rel=1e-12)
+        table = pocv[place.cell]["late"]
+        floor = table.values[list(table.distances_um).index(place.distance)][list(table.depths).index(entry.depth)]
+        assert entry.table_late == floor
+        assert entry.late == pytest.approx(max(floor, (1 + entry.ratio * (entry.full_late - 1)) / late_factor),
+                                           rel=1e-12)
+        assert entry.late >= floor and entry.early <= entry.table_early
+    # the full table entry is the same one that the full script takes
+    assert written_pocv["compared"] == 14
+
+
+def test_pocv_script_holds_against_the_pocv_tables_and_not_the_full_ones(written_pocv, written):
+    text = written_pocv["script"].read_text()
+    assert text.startswith("# table kind: pocv, k = 3, for OpenSTA's POCV mode")
+    assert check(written_pocv["script"], [POCV_TABLES])[1]
+    message, ok = check(written_pocv["script"], [TABLES])
+    assert not ok and "a pocv script with k = 3 against full tables" in message
+    message, ok = check(written["script"], [POCV_TABLES])
+    assert not ok and "a full script with k = 3 against pocv tables" in message
+
+
+def test_pocv_script_takes_less_than_the_full_one_at_the_chain_point(written_pocv, written):
+    full = {entry.place.instance: entry for entry in written["entries"]}
+    for entry in written_pocv["entries"]:
+        assert 1.0 <= entry.late < full[entry.place.instance].late
+        assert entry.full_late == full[entry.place.instance].table_late
+
+
+def test_derate_script_refuses_tables_of_the_wrong_kind(tmp_path):
+    with pytest.raises(ScriptError, match="the full tables are needed"):
+        derate_script(CASES / "derates_test.v", CASES / "derates_test.csv", LIBERTY, POCV_TABLES, CARD,
+                      CASES / "derates_test.sdc", tmp_path / "a.tcl", ["test"])
+    with pytest.raises(ScriptError, match="POCV tables with the full tables' k = 3 are needed"):
+        derate_script(CASES / "derates_test.v", CASES / "derates_test.csv", LIBERTY, TABLES, CARD,
+                      CASES / "derates_test.sdc", tmp_path / "b.tcl", ["test"], pocv_path=TABLES)
+
+
+def test_tables_without_the_stage_sigma_are_refused(tmp_path):
+    path = tmp_path / "tables.aocv"
+    path.write_text("\n".join(line for line in Path(TABLES).read_text().splitlines()
+                              if "sg13g2_xor2_1: stage sigma of cell_fall" not in line) + "\n")
+    with pytest.raises(ScriptError, match="sg13g2_xor2_1 names its chain arc but not the stage sigma of both edges"):
+        read_chains(path)
+    for number, (old, new) in enumerate((("ns and loads", "ns and loads x, "), ("ns and loads", "ns and loads x,"))):
+        garbled = tmp_path / f"garbled{number}.aocv"
+        garbled.write_text(Path(TABLES).read_text().replace(old, new, 1))
+        with pytest.raises(ScriptError, match="cannot be read"):
+            read_chains(garbled)
+    # the notes stand before the early and the late table; two that differ are refused
+    text = Path(TABLES).read_text()
+    first = next(line for line in text.splitlines() if "stage sigma of cell_rise" in line)
+    changed = first[:-1] + ("1" if first[-1] != "1" else "2")  # the last digit of the last value
+    differing = tmp_path / "differing.aocv"
+    differing.write_text(text.replace(first, changed, 1))
+    with pytest.raises(ScriptError, match="two different stage sigmas of sg13g2_inv_8 cell_rise"):
+        read_chains(differing)
+
+
+def test_derates_command_in_pocv_mode(tmp_path, capsys):
+    assert main(["derates", "--mode", "pocv", "--netlist", str(CASES / "derates_test.v"), "--placement",
+                 str(CASES / "derates_test.csv"), "--sdc", str(CASES / "derates_test.sdc"),
+                 "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "pocv script" in out and "derate script check: 7 instances of a pocv script (k = 3)" in out

@@ -3,11 +3,17 @@
 # ============================================================================
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 DERATE_TYPES = ("early", "late")
 DIGITS       = 10
+TABLE_KINDS  = {
+    "full": "plain graph-based timing without LVF",
+    "pocv": "OpenSTA's POCV mode with this library's LVF, never with the full tables",
+}
+KIND_LINE    = re.compile(r"^# table kind: (\S+), k = (\S+), for ")
 
 
 @dataclass(frozen=True)
@@ -78,7 +84,25 @@ def _comments(lines):
     return [f"# {part}".rstrip() for line in lines for part in str(line).splitlines() or [""]]
 
 
-def write_aocv(path, library, corner, run_id, generator, tables, notes=()):
+def kind_line(kind, multiple):
+    """The header line that names the kind of a table file or script and its k."""
+    if kind not in TABLE_KINDS:
+        raise ValueError(f"table kind {kind!r} is neither full nor pocv")
+    if not math.isfinite(multiple) or multiple <= 0:
+        raise ValueError(f"k = {multiple!r} must be a positive number")
+    return f"table kind: {kind}, k = {multiple:g}, for {TABLE_KINDS[kind]}"
+
+
+def table_kind(path):
+    """(kind, k) from the header of a table file that write_aocv wrote."""
+    found = [KIND_LINE.match(line) for line in Path(path).read_text().splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1 or found[0].group(1) not in TABLE_KINDS:
+        raise ValueError(f"AOCV file {path}: {len(found)} table kind lines, one of full or pocv needed")
+    return found[0].group(1), float(found[0].group(2))
+
+
+def write_aocv(path, library, corner, run_id, generator, tables, notes=(), *, kind, multiple):
     """Every derate table of one corner in one file, as object_spec library/cell."""
     corner_name = getattr(corner, "name", corner)
     if not library or len(str(library).split()) != 1 or "/" in str(library):
@@ -101,6 +125,7 @@ def write_aocv(path, library, corner, run_id, generator, tables, notes=()):
         f"library: {library}",
         f"corner: {corner_name}",
         f"run: {run_id}",
+        kind_line(kind, multiple),
         "rows are distances in um, columns are logic depths",
         *notes,
     ])

@@ -13,6 +13,8 @@ from pathlib import Path
 KEYWORDS = ("version", "object_type", "rf_type", "delay_type", "derate_type",
             "path_type", "object_spec", "depth", "distance", "table")
 KEYWORD_LINE = re.compile(r"^([A-Za-z_]+)\s*:\s*(.*)$")
+KIND_COMMENT = re.compile(r"^#\s*table kind:\s*(\S+?),\s*k\s*=\s*(\S+?),")
+KINDS = ("full", "pocv")
 
 
 class AocvReadError(ValueError):
@@ -29,6 +31,8 @@ class ReadTable:
     values: tuple        # values[d][n] at distance d and depth n
     source: str
     line: int
+    kind: str = None     # full or pocv, from the file's header
+    multiple: float = None
 
 
 # ----------------------------------------------------------------------------
@@ -97,8 +101,13 @@ def read_tables(path):
     block = {}
     numbers = None
     table_line = 0
+    kinds = []
     for line, raw in enumerate(text.splitlines(), start=1):
         stripped = raw.strip()
+        if match := KIND_COMMENT.match(stripped):
+            if match.group(1) not in KINDS:
+                raise AocvReadError(f"{source} line {line}: table kind {match.group(1)!r} is neither full nor pocv")
+            kinds.append((match.group(1), _number(match.group(2), source, line), line))
 
         # continuation rows of a table
         if numbers is not None:
@@ -145,7 +154,12 @@ def read_tables(path):
         raise AocvReadError(f"{source} line {first}: keywords without a table")
     if not tables:
         raise AocvReadError(f"{source}: no tables")
-    return tables
+    if len(kinds) != 1:
+        raise AocvReadError(f"{source}: {len(kinds)} table kind lines, one needed")
+    kind, multiple, line = kinds[0]
+    if multiple <= 0:
+        raise AocvReadError(f"{source} line {line}: k = {multiple:g} is not positive")
+    return [ReadTable(**{**table.__dict__, "kind": kind, "multiple": multiple}) for table in tables]
 
 
 # ----------------------------------------------------------------------------
@@ -205,7 +219,8 @@ def check(paths):
     if failures:
         more = f" ({len(failures) - 1} more failures)" if len(failures) > 1 else ""
         return f"AOCV invariant check failed on {failures[0]}{more}", False
-    return f"AOCV invariant check: {_count(len(tables), 'table')} in {_count(len(paths), 'file')} hold", True
+    kinds = ", ".join(sorted({f"{table.kind} (k = {table.multiple:g})" for table in tables}))
+    return f"AOCV invariant check: {_count(len(tables), 'table')} in {_count(len(paths), 'file')} of kind {kinds} hold", True
 
 
 def main(argv=None):

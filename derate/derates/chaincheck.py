@@ -48,6 +48,8 @@ def sample_points(subckt, laws, card, stages, distance_um, seed, samples):
 
     A sample draws the two fields at the stages' positions and then, stage by stage and
     transistor by transistor, the kit's mismatch of threshold, mobility factor, width and length.
+    Where the card's random part is its nugget, each stage draws instead one threshold shift of
+    the card's per-cell sigma on all its transistors, which is what that random part stands for.
     """
     factors = {name: field_factor(card.fields[name], stages, distance_um) for name in FIELDS}
     points = []
@@ -58,6 +60,16 @@ def sample_points(subckt, laws, card, stages, distance_um, seed, samples):
         point = []
         for stage in range(stages):
             values = {}
+            if card.random_used == "nugget":
+                cell = shift["threshold"][stage] + card.nugget_cell_sigma_v * generator.standard_normal()
+                for device in subckt.devices:
+                    law = laws[device.model]
+                    values[device.name] = {
+                        "delvto": cell, "factuo": law.nominal_value(device, "factuo"),
+                        "w": law.nominal_value(device, "w"),
+                        "l": law.nominal_value(device, "l") * (1.0 + shift["length"][stage])}
+                point.append(values)
+                continue
             for device in subckt.devices:
                 law = laws[device.model]
                 sigmas = law.sigmas(device)
@@ -77,13 +89,14 @@ def sample_points(subckt, laws, card, stages, distance_um, seed, samples):
 # Chain Monte Carlo against the written table
 # ----------------------------------------------------------------------------
 
-def margin_verdict(margin, written, label, limit=CHAIN_LIMIT):
-    """The Monte Carlo margin k s / m within limit of late - 1 from the written table."""
-    if not np.isfinite(margin) or written <= 0:
-        return f"{label}: margin {margin:.6g} or table value {written:.6g} cannot be compared"
+def margin_verdict(margin, written, label, limit=CHAIN_LIMIT, against="the table's late - 1"):
+    """The Monte Carlo margin k s / m within limit of a predicted margin, late - 1 of the written
+    table unless against names another."""
+    if not np.isfinite(margin) or not np.isfinite(written) or written <= 0:
+        return f"{label}: margin {margin:.6g} or {against} {written:.6g} cannot be compared"
     ratio = margin / written
     if abs(ratio - 1.0) > limit:
-        return (f"{label}: Monte Carlo margin {margin:.5f} is {ratio:.4f} times the table's late - 1 "
+        return (f"{label}: Monte Carlo margin {margin:.5f} is {ratio:.4f} times {against} "
                 f"of {written:.5f}, outside {limit * 100:.0f} %")
     return None
 

@@ -13,7 +13,7 @@ import numpy as np
 
 from ..lvf import LvfError, liberty_table
 from ..nldm import lookup
-from .aocv import read_aocv
+from .aocv import kind_line, read_aocv, table_kind
 from .aocvcheck import read_tables
 from .netlist import enumerate_paths, read_netlist, read_placement, timing_graph
 from .tables import FIELDS, check_matrix, mean_correlation
@@ -44,27 +44,53 @@ class Chain:
     sense: str
     load_pf: float
     slews: dict
+    stage: dict          # whole single-stage sigma of cell_rise and cell_fall: (transitions, loads, values)
 
 
 CHAIN_NOTE = re.compile(r"^# (\S+): chain through (\S+) -> (\S+), side state (\S+), (\w+),")
 POINT_NOTE = re.compile(r"^# (\S+): stage load (\S+) pF \(wire \S+ pF\), steady transitions (\S+) ns rising "
                         r"and (\S+) ns falling$")
+STAGE_START = re.compile(r"^# \S+: stage sigma\b")
+STAGE_NOTE = re.compile(r"^# (\S+): stage sigma of (cell_rise|cell_fall) \(ns\) at transitions (\S+) ns and loads "
+                        r"(\S+) pF: (\S+)$")
+
+
+def _stage_table(match, path):
+    try:
+        transitions = [float(value) for value in match.group(3).split(",")]
+        loads = [float(value) for value in match.group(4).split(",")]
+        values = np.array([[float(value) for value in row.split(",")] for row in match.group(5).split(";")])
+    except ValueError:
+        raise ScriptError(f"{path}: stage sigma of {match.group(1)} {match.group(2)} cannot be read") from None
+    if values.shape != (len(transitions), len(loads)) or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ScriptError(f"{path}: stage sigma of {match.group(1)} {match.group(2)} is not a "
+                          f"{len(transitions)} x {len(loads)} table of sigmas")
+    return transitions, loads, values
 
 
 def read_chains(path):
     """Each cell's chain arc and operating point from the notes of an AOCV table file."""
-    arcs, points = {}, {}
+    arcs, points, stages = {}, {}, {}
     for line in Path(path).read_text().splitlines():
         if match := CHAIN_NOTE.match(line):
             arcs[match.group(1)] = match.groups()[1:]
         elif match := POINT_NOTE.match(line):
             points[match.group(1)] = tuple(float(value) for value in match.groups()[1:])
+        elif match := STAGE_NOTE.match(line):
+            table = _stage_table(match, path)
+            known = stages.setdefault(match.group(1), {}).setdefault(match.group(2), table)
+            if known[:2] != table[:2] or not np.array_equal(known[2], table[2]):
+                raise ScriptError(f"{path}: two different stage sigmas of {match.group(1)} {match.group(2)}")
+        elif STAGE_START.match(line):
+            raise ScriptError(f"{path}: stage sigma note cannot be read: {line[:80]}")
     chains = {}
     for cell, (pin, output, side, sense) in arcs.items():
         if cell not in points:
             raise ScriptError(f"{path}: {cell} names its chain arc but not its operating point")
+        if set(stages.get(cell, {})) != {"cell_rise", "cell_fall"}:
+            raise ScriptError(f"{path}: {cell} names its chain arc but not the stage sigma of both edges")
         load, rise, fall = points[cell]
-        chains[cell] = Chain(cell, pin, output, side, sense, load, {"rise": rise, "fall": fall})
+        chains[cell] = Chain(cell, pin, output, side, sense, load, {"rise": rise, "fall": fall}, stages[cell])
     return chains
 
 
@@ -196,22 +222,44 @@ def _value(index_1, index_2, table, transition, load, label):
     return float(lookup(index_1, index_2, table, max(transition, index_1[0]), load))
 
 
-def relative_sigma(liberty_text, chain, edge, transition, load):
-    """ocv_sigma over delay of the chain's arc at one point, for one output edge."""
+def _delay_tables(liberty_text, chain, edge):
+    """Index, delay and LVF sigma of the chain's arc for one output edge, from the library."""
     for when in (chain.side_label, None):
         try:
             index_1, index_2, delays = liberty_table(liberty_text, chain.cell, chain.pin, when, f"cell_{edge}")
             _, _, sigmas = liberty_table(liberty_text, chain.cell, chain.pin, when, f"ocv_sigma_cell_{edge}")
-            break
+            return index_1, index_2, delays, sigmas
         except LvfError:
             continue
-    else:
-        raise ScriptError(f"the library has no LVF group of {chain.cell} {chain.pin} ({chain.side_label})")
-    label = f"{chain.cell} {chain.pin} cell_{edge}"
+    raise ScriptError(f"the library has no LVF group of {chain.cell} {chain.pin} ({chain.side_label})")
+
+
+def _delay(index_1, index_2, delays, transition, load, label):
     delay = _value(index_1, index_2, delays, transition, load, label)
     if delay <= 0:
         raise ScriptError(f"{label}: delay {delay:g} ns at {transition:g} ns, {load:g} pF is not positive")
-    return _value(index_1, index_2, sigmas, transition, load, label) / delay
+    return delay
+
+
+def relative_sigma(liberty_text, chain, edge, transition, load):
+    """The whole single-stage sigma over delay of the chain's arc at one point, for one output edge.
+
+    The sigma comes from the stage sigma of the table file, the delay from the library."""
+    index_1, index_2, delays, _ = _delay_tables(liberty_text, chain, edge)
+    label = f"{chain.cell} {chain.pin} cell_{edge}"
+    stage_1, stage_2, stage = chain.stage[f"cell_{edge}"]
+    if list(stage_1) != list(index_1) or list(stage_2) != list(index_2):
+        raise ScriptError(f"{label}: the stage sigma's axes differ from the library's")
+    return (_value(stage_1, stage_2, stage, transition, load, label)
+            / _delay(index_1, index_2, delays, transition, load, label))
+
+
+def lvf_relative(liberty_text, chain, edge, transition, load):
+    """The library's LVF sigma over delay of the chain's arc at one point, for one output edge."""
+    index_1, index_2, delays, sigmas = _delay_tables(liberty_text, chain, edge)
+    label = f"{chain.cell} {chain.pin} ocv_sigma_cell_{edge}"
+    return (_value(index_1, index_2, sigmas, transition, load, label)
+            / _delay(index_1, index_2, delays, transition, load, label))
 
 
 def chain_input(chain, edge):
@@ -229,6 +277,17 @@ def slew_ratio(liberty_text, chain, point):
     return max(1.0, *ratios)
 
 
+def lvf_factors(liberty_text, chain, point, depth, multiple):
+    """What the instance's own LVF gives a path of its depth in POCV mode, late and early.
+
+    The smaller relative sigma of the two edges is taken, which gives the larger derate."""
+    share = multiple * min(lvf_relative(liberty_text, chain, edge, *point[edge]) for edge in ("rise", "fall"))
+    share /= math.sqrt(depth)
+    if share >= 1.0:
+        raise ScriptError(f"{chain.cell}: k sigma_r,rel / sqrt({depth}) is {share:.6g}, so LVF leaves no early delay")
+    return 1.0 + share, 1.0 - share
+
+
 # ----------------------------------------------------------------------------
 # Script
 # ----------------------------------------------------------------------------
@@ -238,25 +297,44 @@ class Entry:
     place: Place
     depth: int
     ratio: float
-    table_late: float
+    table_late: float        # the kind's own table
     table_early: float
     late: float
     early: float
+    full_late: float = None  # POCV only: the full table and the instance's LVF factors
+    full_early: float = None
+    lvf_late: float = None
+    lvf_early: float = None
 
 
-def entries_of(places, tables, liberty_text, chains, points):
+def _table_entry(tables, place):
+    late_table, early_table = tables[place.cell]["late"], tables[place.cell]["early"]
+    depth = table_depth(late_table.depths, place.depth)
+    row, column = list(late_table.distances_um).index(place.distance), list(late_table.depths).index(depth)
+    return depth, late_table.values[row][column], early_table.values[row][column]
+
+
+def entries_of(places, tables, liberty_text, chains, points, pocv=None, multiple=None):
+    """The full script's entries, or with pocv (the POCV tables) and k the POCV script's.
+
+    A POCV entry is the full margin scaled by the ratio and divided by the factor of the
+    instance's own LVF at its point, so that LVF with it gives the full margin there; it is
+    floored at the POCV table, as the ratio is at 1."""
     entries = []
     for name in sorted(places):
         place = places[name]
-        if place.cell not in tables or place.cell not in chains:
+        if place.cell not in tables or place.cell not in chains or (pocv is not None and place.cell not in pocv):
             raise ScriptError(f"instance {name}: cell {place.cell} has no AOCV table")
-        late_table, early_table = tables[place.cell]["late"], tables[place.cell]["early"]
-        depth = table_depth(late_table.depths, place.depth)
-        row, column = list(late_table.distances_um).index(place.distance), list(late_table.depths).index(depth)
-        table_late, table_early = late_table.values[row][column], early_table.values[row][column]
+        depth, table_late, table_early = _table_entry(tables, place)
         ratio = round(slew_ratio(liberty_text, chains[place.cell], points[name]), RATIO_DIGITS)
-        entries.append(Entry(place, depth, ratio, table_late, table_early,
-                             1.0 + ratio * (table_late - 1.0), max(0.0, 1.0 - ratio * (1.0 - table_early))))
+        late, early = 1.0 + ratio * (table_late - 1.0), max(0.0, 1.0 - ratio * (1.0 - table_early))
+        if pocv is None:
+            entries.append(Entry(place, depth, ratio, table_late, table_early, late, early))
+            continue
+        _, pocv_late, pocv_early = _table_entry(pocv, place)
+        lvf_late, lvf_early = lvf_factors(liberty_text, chains[place.cell], points[name], place.depth, multiple)
+        entries.append(Entry(place, depth, ratio, pocv_late, pocv_early, max(pocv_late, late / lvf_late),
+                             min(pocv_early, early / lvf_early), table_late, table_early, lvf_late, lvf_early))
     return entries
 
 
@@ -264,9 +342,12 @@ def write_script(path, entries, header):
     lines = [f"# {line}" for line in header] + [""]
     for entry in entries:
         place = entry.place
+        pocv = (f", full late {entry.full_late:.{DERATE_DIGITS}f} early {entry.full_early:.{DERATE_DIGITS}f}, "
+                f"lvf late {entry.lvf_late:.{DERATE_DIGITS}f} early {entry.lvf_early:.{DERATE_DIGITS}f}"
+                if entry.full_late is not None else "")
         lines += [f"# {place.instance} {place.cell}: depth {entry.depth}, distance {place.distance:g} um, "
                   f"ratio {entry.ratio:.{RATIO_DIGITS}f}, table late {entry.table_late:.{DERATE_DIGITS}f} "
-                  f"early {entry.table_early:.{DERATE_DIGITS}f}",
+                  f"early {entry.table_early:.{DERATE_DIGITS}f}{pocv}",
                   f"set_timing_derate -early -cell_delay {entry.early:.{DERATE_DIGITS}f} [get_cells {{{place.instance}}}]",
                   f"set_timing_derate -late -cell_delay {entry.late:.{DERATE_DIGITS}f} [get_cells {{{place.instance}}}]"]
     path = Path(path)
@@ -275,12 +356,16 @@ def write_script(path, entries, header):
     return path
 
 
-def compare_with_tables(entries, path):
-    """Every table value that the script used against the text read again by the independent reader."""
+def compare_with_tables(entries, path, full=False):
+    """Every table value that the script used against the text read again by the independent reader.
+
+    With full, the full table values of POCV entries."""
     text = {(table.cell, table.derate_type): table for table in read_tables(path)}
     for entry in entries:
         cell = entry.place.cell
-        for kind, used in (("late", entry.table_late), ("early", entry.table_early)):
+        used_values = ((("late", entry.full_late), ("early", entry.full_early)) if full
+                       else (("late", entry.table_late), ("early", entry.table_early)))
+        for kind, used in used_values:
             table = text.get((cell, kind))
             if table is None:
                 raise ScriptError(f"{path}: no {kind} table of {cell} on reading the text again")
@@ -299,14 +384,26 @@ def progress(text):
 
 
 def derate_script(netlist_path, placement_path, liberty_path, aocv_path, card, sdc_path, out_path, header,
-                  limit=PATH_LIMIT):
-    """Netlist, placement, depths and distances, operating points, script and its comparison with the tables."""
+                  limit=PATH_LIMIT, pocv_path=None):
+    """Netlist, placement, depths and distances, operating points, script and its comparison with the tables.
+
+    aocv_path names the full tables; with pocv_path, the POCV tables, the script is the POCV one."""
     netlist = read_netlist(netlist_path, liberty_path)
     die = ((card.columns - 1) * card.pitch_um, (card.rows - 1) * card.pitch_um)
     placement = read_placement(placement_path, netlist, die)
     progress(f"netlist {netlist.top}: {len(netlist.instances)} instances placed on a {die[0]:g} x {die[1]:g} um die")
 
     tables, chains = table_set(aocv_path), read_chains(aocv_path)
+    kind, multiple = table_kind(aocv_path)
+    if kind != "full":
+        raise ScriptError(f"{aocv_path}: table kind {kind}, the full tables are needed")
+    pocv = None
+    if pocv_path is not None:
+        pocv_kind, pocv_multiple = table_kind(pocv_path)
+        if pocv_kind != "pocv" or pocv_multiple != multiple:
+            raise ScriptError(f"{pocv_path}: table kind {pocv_kind} with k = {pocv_multiple:g}, POCV tables "
+                              f"with the full tables' k = {multiple:g} are needed")
+        pocv = table_set(pocv_path)
     distances = sorted({table.distances_um for kinds in tables.values() for table in kinds.values()})
     if len(distances) != 1:
         raise ScriptError(f"{aocv_path}: the tables do not share one distance axis")
@@ -321,9 +418,12 @@ def derate_script(netlist_path, placement_path, liberty_path, aocv_path, card, s
 
     points = sta_points(netlist, liberty_path, sdc_path, chains)
     progress(f"operating points of {len(points)} instances from OpenSTA report_dcalc")
-    entries = entries_of(places, tables, Path(liberty_path).read_text(), chains, points)
-    compared = compare_with_tables(entries, aocv_path)
-    path = write_script(out_path, entries, header)
+    entries = entries_of(places, tables, Path(liberty_path).read_text(), chains, points, pocv, multiple)
+    if pocv is None:
+        compared = compare_with_tables(entries, aocv_path)
+    else:
+        compared = compare_with_tables(entries, pocv_path) + compare_with_tables(entries, aocv_path, full=True)
+    path = write_script(out_path, entries, [kind_line("pocv" if pocv else "full", multiple), *header])
     progress(f"script of {len(entries)} instances written to {path}, {compared} table entries read back alike")
     return {"netlist": netlist, "graph": graph, "entries": entries, "forced": forced, "points": points,
             "script": path, "compared": compared}

@@ -17,7 +17,9 @@ WHOLE = re.compile(r"^\d+$")
 DERATE_LINE = re.compile(r"^set_timing_derate\s+-(early|late)\s+-cell_delay\s+(\S+)\s+\[get_cells\s+\{([^{}\s]+)\}\]$")
 INSTANCE_START = re.compile(r"^#[^:]*:\s*depth\b")
 INSTANCE_LINE = re.compile(r"^#\s*(\S+)\s+(\S+):\s*depth\s+(\S+),\s*distance\s+(\S+)\s+um,\s*ratio\s+(\S+),"
-                           r"\s*table\s+late\s+(\S+)\s+early\s+(\S+)$")
+                           r"\s*table\s+late\s+(\S+?)\s+early\s+(\S+?)"
+                           r"(?:,\s*full\s+late\s+\S+\s+early\s+\S+,\s*lvf\s+late\s+\S+\s+early\s+\S+)?$")
+KIND_COMMENT = re.compile(r"^#\s*table kind:\s*(\S+?),\s*k\s*=\s*(\S+?),")
 TABLE_TOLERANCE = 1e-9
 
 
@@ -89,6 +91,23 @@ def _unfinished(pending, early, source):
         return ScriptReadError(f"{source} line {pending['line']}: instance comment of {name} "
                                f"is not followed by its early derate")
     return ScriptReadError(f"{source} line {early[1]}: early derate of {name} is not followed by its late derate")
+
+
+def script_kind(path):
+    """(kind, k) from the one table kind line of a script's header."""
+    source = str(path)
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ScriptReadError(f"{source}: cannot be read ({error})") from None
+    found = [(number, KIND_COMMENT.match(line.strip())) for number, line in enumerate(lines, start=1)]
+    found = [(number, match) for number, match in found if match]
+    if len(found) != 1:
+        raise ScriptReadError(f"{source}: {len(found)} table kind lines, one needed")
+    number, match = found[0]
+    if match.group(1) not in ("full", "pocv"):
+        raise ScriptReadError(f"{source} line {number}: table kind {match.group(1)!r} is neither full nor pocv")
+    return match.group(1), _number(match.group(2), source, number, "k")
 
 
 def read_script(path):
@@ -228,8 +247,10 @@ def check(script_path, table_paths):
     table_paths = list(table_paths)
     failures = []
     entries = []
+    kind = None
     try:
         entries = read_script(script_path)
+        kind = script_kind(script_path)
     except ScriptReadError as error:
         failures.append(str(error))
 
@@ -242,6 +263,14 @@ def check(script_path, table_paths):
         except AocvReadError as error:
             failures.append(str(error))
 
+    # A script is checked only against tables of its own kind and k.
+    if not failures:
+        for table in tables:
+            if (table.kind, table.multiple) != kind:
+                failures.append(f"{script_path}: a {kind[0]} script with k = {kind[1]:g} against {table.kind} "
+                                f"tables with k = {table.multiple:g} ({table.source})")
+                break
+
     # Judge the bounds only when every file was read, because a missing table
     # file would otherwise show up as a long list of cells without tables.
     if not failures:
@@ -250,8 +279,8 @@ def check(script_path, table_paths):
     if failures:
         more = f" ({len(failures) - 1} more failures)" if len(failures) > 1 else ""
         return f"derate script check failed on {failures[0]}{more}", False
-    return (f"derate script check: {_count(len(entries), 'instance')} and {_count(len(tables), 'table')} "
-            f"in {_count(len(table_paths), 'file')} hold"), True
+    return (f"derate script check: {_count(len(entries), 'instance')} of a {kind[0]} script (k = {kind[1]:g}) and "
+            f"{_count(len(tables), 'table')} in {_count(len(table_paths), 'file')} hold"), True
 
 
 def main(argv=None):

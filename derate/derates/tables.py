@@ -8,7 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..field.models import correlation
-from .aocv import DerateTable
+from ..lvf import RandomPart, stage_sigma
+from .aocv import TABLE_KINDS, DerateTable
 from .chain import (EDGES, Operating, arc_tables, chain_load, field_change, nominal_delay, random_variance,
                     steady_state)
 
@@ -68,13 +69,16 @@ class ChainSigma:
     field_relative: dict        # s_p of each field and depth, relative change per unit field
     random_relative: list       # sigma_r,rel of each depth
     delays: list                # nominal chain delay of each depth, ns
+    lvf_relative: list          # sigma_r,rel / sqrt(N) of each depth, what LVF alone gives the chain
 
 
 def chain_sigma(point, transitions, loads, tables, fit, grid, card, table_distances, depths=DEPTHS):
-    """sigma_rel^2 = sum_p s_p^2 sigma_p^2 mean_rho_p + sigma_r,rel^2 / N at every depth and distance."""
+    """sigma_rel^2 = sum_p s_p^2 sigma_p^2 mean_rho_p + sigma_r,rel^2 / N at every depth and distance.
+
+    grid is the arc's random part, anything with at(table, transition, load) in ns."""
     relative = np.zeros((len(table_distances), len(depths)))
     field_relative = {field: [] for field in FIELDS}
-    random_relative, delays = [], []
+    random_relative, delays, lvf_relative = [], [], []
     for column, stages in enumerate(depths):
         delay = nominal_delay(point, stages, transitions, loads, tables)
         if delay <= 0:
@@ -85,12 +89,13 @@ def chain_sigma(point, transitions, loads, tables, fit, grid, card, table_distan
         for field in FIELDS:
             field_relative[field].append(slopes[field])
         random_relative.append(math.sqrt(random * stages))
+        lvf_relative.append(math.sqrt(random))
         delays.append(delay)
         for row, distance in enumerate(table_distances):
             spatial = sum((slopes[field] * card.fields[field].sigma) ** 2
                           * mean_correlation(card.fields[field], stages, distance) for field in FIELDS)
             relative[row, column] = math.sqrt(spatial + random)
-    return ChainSigma(point, relative, field_relative, random_relative, delays)
+    return ChainSigma(point, relative, field_relative, random_relative, delays, lvf_relative)
 
 
 # ----------------------------------------------------------------------------
@@ -109,6 +114,39 @@ def derates(relative, multiple=SIGMA_MULTIPLE):
     early_raw = np.minimum(late_raw, 1.0)
     return {"late_raw": 1.0 + late_raw, "late": 1.0 + depth_rule(late_raw),
             "early_raw": 1.0 - early_raw, "early": 1.0 - depth_rule(early_raw)}
+
+
+def lvf_share(chains):
+    """sigma_r,rel / sqrt(N) of the launch edge whose sigma the full table kept, at every entry."""
+    rise, fall = chains["rise"], chains["fall"]
+    return np.where(rise.relative >= fall.relative, np.asarray(rise.lvf_relative)[None, :],
+                    np.asarray(fall.lvf_relative)[None, :])
+
+
+def pocv_entry(full, lvf, multiple, derate_type):
+    """A full derate over the factor that LVF alone gives the reference chain in OpenSTA's POCV mode.
+
+    OpenSTA adds the stage sigmas in quadrature and multiplies a derated stage's mean and sigma
+    alike, so LVF gives the chain 1 + k sigma_r,rel / sqrt(N) late and 1 - k sigma_r,rel / sqrt(N)
+    early, where lvf is sigma_r,rel / sqrt(N). LVF with the POCV entry then gives the full margin.
+    """
+    share = multiple * np.asarray(lvf, dtype=float)
+    if derate_type == "late":
+        return np.asarray(full, dtype=float) / (1.0 + share)
+    if derate_type != "early":
+        raise TableError(f"derate type {derate_type!r} is neither early nor late")
+    if np.any(share >= 1.0):
+        raise TableError(f"k sigma_r,rel / sqrt(N) reaches {float(np.max(share)):.6g}, so LVF alone "
+                         "leaves no early delay to divide by")
+    return np.asarray(full, dtype=float) / (1.0 - share)
+
+
+def pocv_derates(full, lvf, multiple=SIGMA_MULTIPLE):
+    """POCV derates, raw and after the depth rule, from the raw full derates and LVF's share."""
+    late_raw = pocv_entry(full["late_raw"], lvf, multiple, "late")
+    early_raw = pocv_entry(full["early_raw"], lvf, multiple, "early")
+    return {"late_raw": late_raw, "late": 1.0 + depth_rule(late_raw - 1.0),
+            "early_raw": early_raw, "early": 1.0 - depth_rule(np.minimum(1.0 - early_raw, 1.0))}
 
 
 def largest(candidates, magnitude, label):
@@ -139,6 +177,11 @@ class CellDerate:
     sigma: np.ndarray
     derates: dict
     compared: list
+    lvf: np.ndarray          # sigma_r,rel / sqrt(N) of the kept launch edge at every entry
+    pocv: dict               # POCV derates, raw and after the depth rule
+    stage: dict              # whole single-stage sigma of the chain arc's delay tables, ns
+    axes: tuple              # the cell's transition and load axes of stage
+
 
 
 def cell_derate(cell, items, card, multiple=SIGMA_MULTIPLE, depths=DEPTHS):
@@ -146,16 +189,22 @@ def cell_derate(cell, items, card, multiple=SIGMA_MULTIPLE, depths=DEPTHS):
     table_distances = distances(card)
     candidates = []
     for arc, fit, grid in items:
+        grid = RandomPart(card, fit, grid)
         tables = arc_tables(cell, arc)
         load = chain_load(cell, arc, card.wire_load_pf)
         slews = steady_state(cell.transitions, cell.loads, tables, arc.sense, load, arc.key)
         chains = {launch: chain_sigma(Operating(arc, launch, slews, load), cell.transitions, cell.loads,
                                       tables, fit, grid, card, table_distances, depths)
                   for launch in EDGES}
-        candidates.append((arc, chains, arc_sigma(chains)))
-    arc, chains, sigma = largest(candidates, lambda candidate: float(candidate[2].max()), cell.name)
+        candidates.append((arc, chains, arc_sigma(chains), fit, grid))
+    arc, chains, sigma, fit, grid = largest(candidates, lambda candidate: float(candidate[2].max()), cell.name)
     compared = [{"arc": candidate[0].key, "largest_sigma": float(candidate[2].max())} for candidate in candidates]
-    return CellDerate(cell.name, arc, chains, table_distances, sigma, derates(sigma, multiple), compared)
+    full = derates(sigma, multiple)
+    lvf = lvf_share(chains)
+    stage = stage_sigma(cell, fit, grid, card)
+    return CellDerate(cell.name, arc, chains, table_distances, sigma, full, compared, lvf,
+                      pocv_derates(full, lvf, multiple), {name: stage[name] for name in ("cell_rise", "cell_fall")},
+                      (tuple(cell.transitions), tuple(cell.loads)))
 
 
 def table_notes(derate, card, multiple=SIGMA_MULTIPLE):
@@ -164,11 +213,27 @@ def table_notes(derate, card, multiple=SIGMA_MULTIPLE):
             f"{derate.arc.side_label}, {derate.arc.sense}, the largest of {len(derate.compared)} arcs",
             f"{derate.cell}: stage load {point.load_pf:.6g} pF (wire {card.wire_load_pf:g} pF), steady "
             f"transitions {point.slews['rise']:.6g} ns rising and {point.slews['fall']:.6g} ns falling",
-            f"{derate.cell}: k = {multiple:g}, both launch edges with the larger kept, depth rule applied")
+            f"{derate.cell}: k = {multiple:g}, both launch edges with the larger kept, depth rule applied",
+            *stage_notes(derate))
 
 
-def derate_tables(derate, card, multiple=SIGMA_MULTIPLE, depths=DEPTHS):
+def _numbers(values):
+    return ",".join(f"{float(value):.10g}" for value in values)
+
+
+def stage_notes(derate):
+    """The chain arc's whole single-stage sigma on the cell's grid, which the derate script reads."""
+    transitions, loads = derate.axes
+    return tuple(f"{derate.cell}: stage sigma of {name} (ns) at transitions {_numbers(transitions)} ns and loads "
+                 f"{_numbers(loads)} pF: {';'.join(_numbers(row) for row in derate.stage[name])}"
+                 for name in ("cell_rise", "cell_fall"))
+
+
+def derate_tables(derate, card, multiple=SIGMA_MULTIPLE, depths=DEPTHS, kind="full"):
     notes = table_notes(derate, card, multiple)
-    return [DerateTable(derate.cell, kind, tuple(depths), tuple(derate.distances),
-                        tuple(tuple(float(value) for value in row) for row in derate.derates[kind]), notes)
-            for kind in ("early", "late")]
+    if kind not in TABLE_KINDS:
+        raise TableError(f"table kind {kind!r} is neither full nor pocv")
+    values = derate.derates if kind == "full" else derate.pocv
+    return [DerateTable(derate.cell, derate_type, tuple(depths), tuple(derate.distances),
+                        tuple(tuple(float(value) for value in row) for row in values[derate_type]), notes)
+            for derate_type in ("early", "late")]

@@ -164,21 +164,27 @@ beside the LUT (`random/`), in ns.
 
 The Liberty carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with
-`sigma_type : early_and_late` in every timing group. Each value is
-sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2), from the absolute slopes a1
-and b1 of the fit and sigma_r, all interpolated bilinearly on linear axes, with
-the spatial sigmas of the default field card (17.80 mV and 0.00633). The group
-without `when` takes, at each entry, the sigma of the side state whose value
-it holds. The library header names the default card. Every run works the
-sigma of its first arc again from the written coefficient file, sigma_r file
-and card, with a bilinear interpolation of its own, at an ordinary table point
-and at the point of smallest delay, and fails when the library differs by more
-than 2e-5. OpenSTA 3.1 uses the tables after `sta::set_pocv_mode normal`.
-`test_two_stage_path_carries_the_lvf_sigma` times sg13g2_inv_8 into
-sg13g2_nand2_1 from the committed sample library, and the path's arrival grows
-by three times the two stage sigmas added in quadrature. LVF with POCV and the
-AOCV derates of Section 3 count the same variation, so a path takes one or the
-other.
+`sigma_type : early_and_late` in every timing group. Each value is sigma_r
+alone, the card's random part, interpolated bilinearly on linear axes: the
+kit's mismatch by default, or, where a card sets `used = "nugget"` in its
+`[random]` section, the per-cell threshold sigma converted from a fitted
+nugget times the arc's threshold slope |a1|. LVF means variation that is
+independent from cell to cell, and OpenSTA's POCV mode adds the stage sigmas
+of a path in quadrature, so the spatial field, which is correlated between
+neighbouring cells, is never put into LVF. With the spatial part in LVF (the
+libraries before this change), OpenSTA 3.1 gave the eight-stage sg13g2_nand2_1
+chain of Section 3 a path sigma of a third of the chain Monte Carlo's at D = 0.
+The spatial part reaches POCV through the POCV derate script of Section 3, and
+the library header says so. The group without `when` takes, at each entry,
+the sigma of the side state whose value it holds. Every run works the sigma of
+its first arc again from the written sigma_r file and the card (and the
+coefficient file for a nugget card), with a bilinear interpolation of its own,
+at an ordinary table point and at the point of smallest delay, and fails when
+the library differs by more than 2e-5. OpenSTA 3.1 uses the tables after
+`sta::set_pocv_mode normal`. `test_two_stage_path_carries_the_lvf_sigma` times
+sg13g2_inv_8 into sg13g2_nand2_1 from the committed sample library, and the
+path's arrival grows by three times the two stage sigmas added in quadrature.
+Section 3 says which derate tables and script go with LVF and which without.
 
 sigma_r is checked against the kit's own Monte Carlo, a second simulation in
 the full sense. The cell runs in the `mos_tt_mismatch` section, whose `agauss`
@@ -192,7 +198,11 @@ against 2.834 ps on the rise delay (0.974) and 4.194 ps against 4.114 ps on
 the fall delay (1.019), with transitions at 1.006 and 1.025. Its slopes took
 2,806 transients and 323 s with two workers, and the Monte Carlo 1,000
 transients and 89 s. No transistor of the two sample cells was skipped, because
-each one's width step moves a table, if only through its capacitance.
+each one's width step moves a table, if only through its capacitance. Sample
+run run-20261221T092908Z-tt-f067f1, whose library is committed, gives the same
+figures from decks that sample run run-20261221T070500Z-tt-f067f1 simulated
+(slopes 2,806 transients in 326 s and the Monte Carlo 1,000 transients in 92 s
+with two workers, beside a release run on eight).
 
 The six-cell release run run-20261220T233746Z-tt-3a7d9b ran the kit's Monte
 Carlo on every cell, at the middle sensitivity point of each cell's first arc,
@@ -210,7 +220,11 @@ seven cores (0.52 core-seconds a transient). The rest, the middle points and
 run-20261220T201438Z-tt-3a7d9b. The architecture put the slopes at about
 26,000 transients a corner, and sg13g2_a221oi_1 alone takes 43,816 of them
 here, over 56 sensitivity points an arc (7 by 8 on its refined grid), so the
-budget stands in `signoff/pending`.
+budget stands in `signoff/pending`. Release run
+run-20261221T065959Z-tt-3a7d9b, from an empty cache, gave the same 24 ratios.
+Its slopes took 65,450 transients in 3,535 s with eight workers on eight cores,
+beside the 198 slope decks of the two sample cells that the sample run had put
+in the shared cache.
 
 ## 2 Within-die field
 
@@ -355,8 +369,11 @@ default 18 x 11 grid at 100 um). `derate run` writes them beside the Liberty
 in the common AOCV table text format, one file per corner
 (`sg13g2_derate_sample_tt.aocv` for the sample), with rows of distance and
 columns of depth. A plot of each cell's derates against depth, one line for
-each distance, is written beside them and is not committed. LVF with POCV and
-the AOCV derates count the same variation, so a path takes one or the other.
+each distance, is written beside them and is not committed. These are the full
+tables, for plain timing without LVF. A second file of POCV tables
+(`sg13g2_derate_sample_tt_pocv.aocv`) serves OpenSTA's POCV mode with the
+library's LVF, as the last part of this section describes. Each file names
+its kind and k in its header.
 
 Each cell's reference path is a chain of N copies of the cell. Every stage is
 loaded by the next stage's input capacitance (the Liberty `capacitance` of the
@@ -420,11 +437,13 @@ compares it with a direct ngspice run of the same chain, within 5 % on both
 launch edges, on sg13g2_nand2_1 and sg13g2_a221oi_1. CI runs both checks on
 sg13g2_nand2_1, and the release run adds sg13g2_a221oi_1.
 
-The committed tables `lib/sg13g2_derate_tt.aocv` come from release run
-run-20261221T010959Z-tt-3a7d9b, whose decks all came from the cache. The
-chain decks and the points that sg13g2_inv_8 gained were simulated in release
-run run-20261221T004951Z-tt-3a7d9b (two workers on two cores, 780 transients
-in 547 s) with the same figures. The chain check found a Monte Carlo margin of
+The committed tables `lib/sg13g2_derate_tt.aocv` and
+`lib/sg13g2_derate_tt_pocv.aocv` come from release run
+run-20261221T092919Z-tt-3a7d9b, whose decks all came from the cache. The
+sg13g2_nand2_1 chain decks were simulated in sample run
+run-20261221T070500Z-tt-f067f1 (two workers, 400 transients in 472 s) and the
+sg13g2_a221oi_1 ones in release run run-20261221T065959Z-tt-3a7d9b, with the
+figures of the earlier runs. The chain check found a Monte Carlo margin of
 0.1453 against the written 0.1392 at D = 0 (1.044) and 0.0792 against 0.0725 at
 the diagonal (1.092). The 97.5 % quantiles lie 0.1016 and 0.0522 above the
 mean, against 0.0910 and 0.0474 from the tables at k = 1.96. The chained-slew
@@ -453,7 +472,7 @@ The derate script applies the tables to a placed netlist. The command
 reads a gate-level netlist of the six-cell library through Yosys `write_json`
 and a placement CSV (`instance,x_um,y_um`), and writes one
 `set_timing_derate -early -cell_delay` and one `-late` line for every instance
-into `build/derates/RUN/derates.tcl`. An instance without a position, a
+into `build/derates/RUN/derates_full.tcl`. An instance without a position, a
 position off the card's die, a cell that the library lacks, an undriven input
 or a loop is an error that names it. The tables and the library are
 `lib/sg13g2_derate_tt.aocv` and `lib/sg13g2_derate_tt.lib` unless `--tables`
@@ -471,9 +490,12 @@ kept. Paths are listed depth first up to 2,000, and an instance with more paths
 through it than were listed takes D = 0. The table depth is the deepest one not
 deeper than the instance's. OpenSTA `report_dcalc` on the library and the
 constraints gives each instance's input transition and load on its chain arc,
-and the table's k sigma_rel is multiplied by the ratio of the arc's
-ocv_sigma over delay there to the same at the chain's point, the larger of the
-two output edges, floored at 1. An input transition below the library's index
+and the table's k sigma_rel is multiplied by the ratio of the arc's whole
+single-stage sigma over delay there to the same at the chain's point, the
+larger of the two output edges, floored at 1. That sigma,
+sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) on the cell's NLDM grid,
+is written for each cell's chain arc into the notes of the table file, because
+the LVF holds sigma_r alone; the delay is the library's. An input transition below the library's index
 is read at its first row, where the relative sigma is larger, and a point
 beyond the index is an error. The table values that the script used are
 compared entry by entry with the text read again by the independent reader.
@@ -494,15 +516,15 @@ derate. The `early_late_swapped` fault swaps early and late in the writer, and
 The committed test netlist `tests/cases/derates_test.v` places seven cells of
 the six kinds, three of them near one corner and four spread over the die
 (`derates_test.csv`, constraints in `derates_test.sdc`). Run
-run-20261221T015121Z-tt-derates-bd0c82 of `make derates-check` wrote these
+run-20261221T091813Z-tt-derates-844541 of `make derates-check` wrote these
 lines for three of them:
 
     # u1 sg13g2_nand2_1: depth 2, distance 0 um, ratio 1.117960, table late 1.1392144548 early 0.8607855452
     set_timing_derate -early -cell_delay 0.8443638081 [get_cells {u1}]
     set_timing_derate -late -cell_delay 1.1556361919 [get_cells {u1}]
-    # u2 sg13g2_inv_8: depth 3, distance 0 um, ratio 1.918898, table late 1.1297276099 early 0.8702723901
-    set_timing_derate -early -cell_delay 0.7510659488 [get_cells {u2}]
-    set_timing_derate -late -cell_delay 1.2489340512 [get_cells {u2}]
+    # u2 sg13g2_inv_8: depth 3, distance 0 um, ratio 1.918899, table late 1.1297276099 early 0.8702723901
+    set_timing_derate -early -cell_delay 0.7510658191 [get_cells {u2}]
+    set_timing_derate -late -cell_delay 1.2489341809 [get_cells {u2}]
     # u3 sg13g2_a21oi_1: depth 4, distance 800 um, ratio 1.000000, table late 1.0969763306 early 0.9030236694
     set_timing_derate -early -cell_delay 0.9030236694 [get_cells {u3}]
     set_timing_derate -late -cell_delay 1.0969763306 [get_cells {u3}]
@@ -511,17 +533,95 @@ u2 takes its input from u1, which drives 28 fF, so its input edges (128 ps and
 167 ps) are far slower than its chain's 13 ps and 18 ps, and its ratio is 1.92.
 OpenSTA's reading was taken at u2. With the script its delay is 57.216 ps in
 the max report against 45.812 ps times 1.248934 without it, and 30.698 ps in
-the min report against 40.872 ps times 0.751066, errors of 3e-6 and 1.4e-5.
+the min report against 40.872 ps times 0.751066. The ratio comes from the
+stage sigma in the table file's notes; when it came from the LVF tables, which
+held the same sigma to six digits, u2 took 1.918898.
 
-In use the script is sourced after the design is linked and its constraints
-are read, and LVF with POCV is left off for the paths that it covers:
+In use the full script is sourced after the design is linked and its
+constraints are read, and LVF with POCV is left off for the paths that it
+covers:
 
     read_liberty lib/sg13g2_derate_tt.lib
     read_verilog tests/cases/derates_test.v
     link_design derates_test
     read_sdc tests/cases/derates_test.sdc
-    source build/derates/RUN/derates.tcl
+    source build/derates/RUN/derates_full.tcl
     report_checks -path_delay max
+
+### Two timing modes
+
+The full tables and script carry the whole variation, spatial and random, as a
+margin on each cell. OpenSTA's POCV mode instead adds the LVF sigmas of a
+path's stages in quadrature, which is right for the random part alone, and it
+multiplies a derated stage's mean and sigma alike. So the POCV tables divide
+each raw full entry by what the LVF alone gives the reference chain,
+
+    POCV late = full late / (1 + k sigma_r,rel / sqrt(N))
+    POCV early = full early / (1 - k sigma_r,rel / sqrt(N))
+
+where sigma_r,rel / sqrt(N) is the chain's own sum of stage random variances
+over its delay, on the launch edge whose sigma the full table kept, and then
+take the depth rule and the invariants of their own. LVF with the POCV script
+thus gives the chain the full margin, with the spatial and random parts added
+as variances. At D = 0 the full raw magnitude rises with depth while the LVF's
+share falls, so the depth rule lifts the shallow POCV entries to the deep
+ones' and the chain then takes a little more than the full margin. The command
+
+    derate derates --mode pocv --netlist FILE.v --placement FILE.csv --sdc FILE.sdc
+
+writes the POCV script (`derates_pocv.tcl`). Run
+run-20261221T091815Z-tt-derates-86df5f gave u2 of the test netlist
+
+    # u2 sg13g2_inv_8: depth 3, distance 0 um, ratio 1.918899, table late 1.1208551039 early 0.8772162910, full late 1.1297276099 early 0.8702723901, lvf late 1.0328457148 early 0.9671542852
+    set_timing_derate -early -cell_delay 0.7765729115 [get_cells {u2}]
+    set_timing_derate -late -cell_delay 1.2092165974 [get_cells {u2}]
+
+where 1.2092166 is 1 + 1.918899 x 0.1297276 over 1.0328457, above the POCV
+table's 1.1208551. It takes the same depth, distance
+and ratio as the full script, scales the full table's margin by the ratio, and
+divides by 1 + k sigma_r,rel / sqrt(depth) (late) and 1 - k sigma_r,rel /
+sqrt(depth) (early), where sigma_r,rel is the instance's own LVF sigma over
+delay at its point, the smaller of the two edges, so that its LVF with the
+script gives it the full margin there. It is floored at the POCV table, as the
+ratio is at 1. The tables default to `lib/sg13g2_derate_tt_pocv.aocv` beside
+the full ones (`--pocv-tables` names others). The script check refuses a
+script whose kind or k differs from that of the tables that it is checked
+against.
+
+The files that go together are:
+
+| Timing | Liberty | Tables | Script |
+|---|---|---|---|
+| plain graph-based, without LVF | `lib/sg13g2_derate_tt.lib`, its NLDM alone | `lib/sg13g2_derate_tt.aocv` | `derate derates` (`--mode full`) |
+| OpenSTA POCV (`sta::set_pocv_mode normal` before `read_liberty`) | `lib/sg13g2_derate_tt.lib` with its LVF | `lib/sg13g2_derate_tt_pocv.aocv` | `derate derates --mode pocv` |
+
+The scripts are never combined, and LVF is never used with the full script,
+because the random part would then be counted twice.
+
+Every characterisation that runs the chain Monte Carlo also times the same
+eight-stage chain in OpenSTA. The chain is written as a netlist
+(`tests/cases/sg13g2_nand2_1_chain.v` is the committed copy) with constraints
+that drive it at the steady transitions and load every net with the wire and
+the end with the next input, placed on one site and evenly along the grid's
+diagonal, and both scripts are written for each placement by the script
+writer itself. Plain timing with the full script and POCV timing with the LVF
+and the POCV script must each give a margin over the plain arrival within 20 %
+of the Monte Carlo margin k s / m, an accuracy gate on which `derate run`
+exits with 1. In sample run run-20261221T092908Z-tt-f067f1 (its decks from
+the cache that runs run-20261221T070500Z-tt-f067f1 and
+run-20261221T065959Z-tt-3a7d9b simulated):
+
+| Distance (um) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Monte Carlo margin | Full script margin | Ratio | LVF path sigma (ps) | POCV script with LVF margin | Ratio |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 409.364 | 19.823 | 0.14527 | 0.13921 | 1.0435 | 3.130 | 0.15212 | 0.9550 |
+| 1972.3 | 409.780 | 10.813 | 0.07916 | 0.07248 | 1.0923 | 3.130 | 0.08279 | 0.9562 |
+
+The ratio is the Monte Carlo margin over OpenSTA's. The plain arrival is
+409.939 ps. OpenSTA's path sigma from the LVF alone, 3.130 ps, is the random
+part of the chain, against Monte Carlo sigmas of 19.8 ps and 10.8 ps that hold
+the spatial part too. `test_pocv_mode_multiplies_the_mean_and_the_sigma_of_a_derated_stage_alike`
+holds OpenSTA's rule to hand figures on the two-stage case, with unequal late
+and early derates on the two stages.
 
 The design review rows that the tables and the script answer are given in the
 table below with their tests.
@@ -646,8 +746,9 @@ which `make setup` installs for its test.
 Two commands do all the set-up on a fresh machine. The first characterises the
 two sample cells (sg13g2_inv_8 and sg13g2_nand2_1) at tt and writes the spread,
 the LUT and coefficient files, a report with the held-out check,
-`build/lib/sg13g2_derate_sample_tt.lib` with its LVF tables and the AOCV tables
-`build/lib/sg13g2_derate_sample_tt.aocv`, from the run's own default field card
+`build/lib/sg13g2_derate_sample_tt.lib` with its LVF tables and the full and
+POCV AOCV tables `build/lib/sg13g2_derate_sample_tt.aocv` and
+`build/lib/sg13g2_derate_sample_tt_pocv.aocv`, from the run's own default field card
 unless `derate run --card FILE` gives one. The second runs the tests.
 
     make run
@@ -713,9 +814,11 @@ identifier that also stands in the Liberty header.
 | `fit/CELL_PIN_SIDE_CORNER.csv` | the seven coefficients and the RMS residual of each fit |
 | `random/CELL_PIN_SIDE_CORNER.csv` | sigma_r of every table at every sensitivity point |
 | `card.toml` | the field card that the LVF sigma and the derates used |
-| `report.json`, `report.md` | grids, held-out check, gate-source cross-check, length check, random part and Monte Carlo, derates and chain checks, transient count and wall time |
+| `chain_sta/` | the reference chain's netlist, constraints, placements and both scripts at each distance, as OpenSTA timed them |
+| `report.json`, `report.md` | grids, held-out check, gate-source cross-check, length check, random part and Monte Carlo, derates and chain checks in ngspice and in OpenSTA, transient count and wall time |
 
-The Liberty (`LIBRARY.lib`), the AOCV tables (`LIBRARY.aocv`) and a derate
+The Liberty (`LIBRARY.lib`), the full and POCV AOCV tables (`LIBRARY.aocv`,
+`LIBRARY_pocv.aocv`) and a derate
 plot for each cell (`LIBRARY_CELL_aocv.png`) go to the library folder
 (`build/lib` unless `--library-dir` is given). The committed libraries and
 tables in `lib/` and the short reports in `reports/` come from
@@ -749,32 +852,46 @@ column is what `make field-check` printed on a patched copy of commit 418c50c
 
 The `early_late_swapped` fault swaps early and late in the derate script writer
 and must make `make derates-check` fail on the script check. On a patched copy
-(run run-20261221T014837Z-tt-derates-bd0c82) the check found the early derate
+(run run-20261221T091838Z-tt-derates-844541) the check found the early derate
 of u1 at 1.1556 and 27 more failures.
 
-The committed six-cell library, with its LVF tables, its AOCV tables and
-`reports/release_tt.md` come from release run run-20261221T010959Z-tt-3a7d9b,
-whose decks all came from the cache. The points below the index of
-sg13g2_inv_8 and the chain checks were simulated in release run
-run-20261221T004951Z-tt-3a7d9b, the random part and the kit's Monte Carlo in
-release run run-20261220T233746Z-tt-3a7d9b, and the NLDM, sweep, held-out,
-gate-source and length stages in release run run-20261220T150344Z-tt-3a7d9b.
-The table entries and every figure of those stages below are the last one's,
-which started from an
-empty cache with the cubic model, the held-out places of both kinds and the
-step rule. It simulated 48,384 transients in 4,612.5 s with eight ngspice
-workers on eight cores, against 46,140 transients in 5,969 s for
-run-20261220T083353Z-tt-3a7d9b under the 2 ps step. That is 0.76 core-seconds
-a transient against 1.03. The arc decks of the NLDM, sweep, spread and length
-stages took 0.48 core-seconds a transient (42,942 transients in 2,574 s), and
-the direct decks of the held-out and gate-source checks, whose step is still
-held to 1 ps, took 2.99 (5,442 transients in 2,031 s). The aim of 0.4 is not
-met, and stands in `signoff/pending`. signoff 1.6c judged the library with its
-LVF tables as given in the table below, in a run in this work tree before the
-commit. It does not simulate the `ocv_sigma` tables, which the project's own
-Monte Carlo comparison and hand check cover. Its `rebuilt` check found no entry
-of the committed sample library that differs from the one that the sample run
-wrote, and its faults check caught all five faults in 625 s.
+The committed six-cell library, with its LVF tables of sigma_r alone, its full
+and POCV AOCV tables and `reports/release_tt.md` come from release run
+run-20261221T092919Z-tt-3a7d9b, whose 29,949 decks all came from the cache
+(32.4 s on eight cores). The cache was filled by release run
+run-20261221T065959Z-tt-3a7d9b, which started from an empty cache with the
+code of commit 0ca8b11 (the decks are the same; only the LVF, the tables and
+the scripts changed after it). It simulated 115,636 transients in 19,102 decks
+in 7,888.8 s with eight ngspice workers on eight cores. For its first 25
+minutes sample run run-20261221T070500Z-tt-f067f1 shared the machine and the
+cache with two workers, and the release run took the decks of the two sample
+cells that the sample run had simulated first (among them the sweep, held-out,
+gate-source, slope, kit Monte Carlo and chain decks of sg13g2_nand2_1) from the
+cache. Its stages took:
+
+| Stage | Decks | From the cache | Transients | Wall time (s) |
+|---|---|---|---|---|
+| corner spread and NLDM of the six cells | 21,956 | 9,563 | 12,513 | 890 |
+| sensitivity sweep | 2,040 | 198 | 27,630 | 1,623 |
+| held-out check and gate-source cross-check (direct decks, 1 ps step) | 3,201 | 264 | 5,003 | 1,582 |
+| length check | 39 | 3 | 36 | 3 |
+| mismatch slopes | 2,040 | 198 | 65,450 | 3,535 |
+| kit Monte Carlo (five cells; sg13g2_nand2_1 from the cache) | 60 | 10 | 5,000 | 235 |
+| chain steady state, chain Monte Carlo and chained slew | 613 | 611 | 4 | 7 |
+
+The held-out, gate-source and length figures below are the same as those of
+release run run-20261220T150344Z-tt-3a7d9b, which simulated the same decks;
+that run took 0.48 core-seconds a transient on the arc decks and 2.99 on the
+direct decks, whose step is still held to 1 ps. The aim of 0.4 is not met, and
+stands in `signoff/pending` with the cost of a corner.
+
+signoff 1.6c judged the library, with its LVF tables of sigma_r alone, as given
+in the table below, in a run in this work tree before the commit. It does not
+simulate the `ocv_sigma` tables, which the project's own Monte Carlo
+comparison, hand check and chain timing in both modes cover. Its `rebuilt`
+check found no entry of the committed sample library that differs from the one
+that sample run run-20261221T092908Z-tt-f067f1 wrote, and its faults check
+caught all five faults in 430 s.
 
 | Check | Result |
 |---|---|
@@ -795,9 +912,13 @@ against 2.00 ps. No arc is left out of the written sensitivity tables. The
 worst gate-source difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns
 and 0.001 pF), and all 156 length check entries equal the sweep rows in every
 printed digit (seven significant). `reports/sample_tt.md` gives the figures of
-sample run run-20261221T010959Z-tt-f067f1 (two workers on two cores, from an
-empty cache, 8,896 transients in 1,658 s), whose library, with its LVF tables,
+sample run run-20261221T092908Z-tt-f067f1, whose library, with its LVF tables,
 is committed as `lib/sg13g2_derate_sample_tt.lib` and its AOCV tables as
-`lib/sg13g2_derate_sample_tt.aocv`.
+`lib/sg13g2_derate_sample_tt.aocv` and `lib/sg13g2_derate_sample_tt_pocv.aocv`.
+Its 3,274 decks all came from the cache: sample run
+run-20261221T070500Z-tt-f067f1 (two workers) simulated 7,658 transients of
+them, and release run run-20261221T065959Z-tt-3a7d9b, running beside it, the
+NLDM decks. The sample from an empty cache alone took 8,896 transients in
+1,658 s on two cores (run-20261221T010959Z-tt-f067f1).
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
