@@ -10,6 +10,18 @@ STA_SECONDS  = 600
 EDGE_OF_MARK = {"^": "rise", "v": "fall"}
 
 
+def design_lines(liberty, netlist, top, sdc=None, script=None):
+    """The session lines that read a library, link a netlist and read its constraints and a
+    script where given, every file by its absolute path."""
+    lines = [f"read_liberty {{{Path(liberty).resolve()}}}", f"read_verilog {{{Path(netlist).resolve()}}}",
+             f"link_design {top}"]
+    if sdc:
+        lines.append(f"read_sdc {{{Path(sdc).resolve()}}}")
+    if script:
+        lines.append(f"source {{{Path(script).resolve()}}}")
+    return lines
+
+
 def run_sta(lines, label, error, sta="sta", folder=None):
     """Everything that the session printed. A missing tool, a time-out, an exit status other
     than 0 or any Warning or Error line raises error, its message led by label.

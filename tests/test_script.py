@@ -208,7 +208,7 @@ def written_pocv(tmp_path_factory):
 
 
 def test_pocv_entry_by_hand_from_the_full_table_and_the_instance_lvf(written_pocv):
-    from derate.derates.script import chain_input, lvf_relative
+    from derate.derates.script import lvf_relative
 
     text = Path(LIBERTY).read_text()
     chains = read_chains(TABLES)
@@ -284,3 +284,19 @@ def test_derates_command_in_pocv_mode(tmp_path, capsys):
                  "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "pocv script" in out and "derate script check: 7 instances of a pocv script (k = 3)" in out
+
+
+@pytest.mark.parametrize("relatives", [{"rise": 0.02, "fall": 0.03}, {"rise": 0.03, "fall": 0.02}])
+def test_lvf_factors_take_the_smaller_edge_in_either_order(relatives):
+    from derate.derates.script import lvf_factors
+
+    late, early = lvf_factors(relatives, 4, 3.0, "u1")
+    assert (late, early) == pytest.approx((1 + 0.03, 1 - 0.03), rel=1e-12)
+
+
+def test_lvf_factors_refuse_a_share_of_one_and_pass_just_below():
+    from derate.derates.script import lvf_factors
+
+    with pytest.raises(ScriptError, match="u1: k sigma_r,rel / sqrt\\(4\\) is 1, so LVF leaves no early delay"):
+        lvf_factors({"rise": 2 / 3, "fall": 0.7}, 4, 3.0, "u1")
+    assert lvf_factors({"rise": 2 / 3 - 1e-9, "fall": 0.7}, 4, 3.0, "u1")[1] > 0

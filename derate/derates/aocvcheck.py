@@ -2,6 +2,7 @@
 # aocvcheck.py : AOCV table reader and derate invariant check
 # ============================================================================
 
+import dataclasses
 import math
 import re
 import sys
@@ -159,7 +160,7 @@ def read_tables(path):
     kind, multiple, line = kinds[0]
     if multiple <= 0:
         raise AocvReadError(f"{source} line {line}: k = {multiple:g} is not positive")
-    return [ReadTable(**{**table.__dict__, "kind": kind, "multiple": multiple}) for table in tables]
+    return [dataclasses.replace(table, kind=kind, multiple=multiple) for table in tables]
 
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from ..sta import run_sta
+from ..sta import design_lines, run_sta
 from .chaincheck import CHAIN_LIMIT, margin_verdict
 from .script import derate_script
 
@@ -100,10 +100,7 @@ def timed(netlist, liberty, sdc, launch, multiple=None, script=None, sta="sta"):
     lines = []
     if multiple is not None:
         lines += ["sta::set_pocv_mode normal", f"sta::set_pocv_quantile {multiple:g}"]
-    lines += [f"read_liberty {{{liberty}}}", f"read_verilog {{{netlist}}}",
-              f"link_design {Path(netlist).stem}", f"read_sdc {{{sdc}}}"]
-    if script:
-        lines.append(f"source {{{script}}}")
+    lines += design_lines(liberty, netlist, Path(netlist).stem, sdc, script)
     lines.append(f"report_checks -path_delay max -{launch}_from [get_ports a] -to [get_ports y] "
                  f"-format end -digits 6")
     mode = f"POCV at k = {multiple:g}" if multiple is not None else "plain"

@@ -18,7 +18,7 @@ from .aocvcheck import read_tables
 from .netlist import enumerate_paths, read_netlist, read_placement, timing_graph
 from .tables import FIELDS, check_matrix, mean_correlation
 from ..field.models import correlation
-from ..sta import EDGE_OF_MARK, run_sta
+from ..sta import EDGE_OF_MARK, design_lines, run_sta
 
 PATH_LIMIT      = 2000
 RATIO_DIGITS    = 6
@@ -181,9 +181,7 @@ def _timing_pin(instance, chain, netlist):
 def sta_points(netlist, liberty, sdc, chains, sta="sta"):
     """Input transition and load of each instance's arc and output edge, from OpenSTA report_dcalc."""
     pins = {}
-    lines = [f"read_liberty {{{liberty}}}", f"read_verilog {{{netlist.path}}}", f"link_design {netlist.top}"]
-    if sdc:
-        lines.append(f"read_sdc {{{sdc}}}")
+    lines = design_lines(liberty, netlist.path, netlist.top, sdc)
     for name, instance in sorted(netlist.instances.items()):
         chain = chains[instance.cell]
         pin = _timing_pin(instance, chain, netlist)
@@ -277,14 +275,14 @@ def slew_ratio(liberty_text, chain, point):
     return max(1.0, *ratios)
 
 
-def lvf_factors(liberty_text, chain, point, depth, multiple):
-    """What the instance's own LVF gives a path of its depth in POCV mode, late and early.
+def lvf_factors(relatives, depth, multiple, label):
+    """What an instance's own LVF gives a path of its depth in POCV mode, late and early, from its
+    relative LVF sigma on each edge.
 
-    The smaller relative sigma of the two edges is taken, which gives the larger derate."""
-    share = multiple * min(lvf_relative(liberty_text, chain, edge, *point[edge]) for edge in ("rise", "fall"))
-    share /= math.sqrt(depth)
+    The smaller relative sigma of the edges is taken, which gives the larger derate."""
+    share = multiple * min(relatives.values()) / math.sqrt(depth)
     if share >= 1.0:
-        raise ScriptError(f"{chain.cell}: k sigma_r,rel / sqrt({depth}) is {share:.6g}, so LVF leaves no early delay")
+        raise ScriptError(f"{label}: k sigma_r,rel / sqrt({depth}) is {share:.6g}, so LVF leaves no early delay")
     return 1.0 + share, 1.0 - share
 
 
@@ -332,7 +330,9 @@ def entries_of(places, tables, liberty_text, chains, points, pocv=None, multiple
             entries.append(Entry(place, depth, ratio, table_late, table_early, late, early))
             continue
         _, pocv_late, pocv_early = _table_entry(pocv, place)
-        lvf_late, lvf_early = lvf_factors(liberty_text, chains[place.cell], points[name], place.depth, multiple)
+        chain = chains[place.cell]
+        relatives = {edge: lvf_relative(liberty_text, chain, edge, *points[name][edge]) for edge in ("rise", "fall")}
+        lvf_late, lvf_early = lvf_factors(relatives, place.depth, multiple, f"instance {name}")
         entries.append(Entry(place, depth, ratio, pocv_late, pocv_early, max(pocv_late, late / lvf_late),
                              min(pocv_early, early / lvf_early), table_late, table_early, lvf_late, lvf_early))
     return entries

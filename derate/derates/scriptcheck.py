@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .aocvcheck import AocvReadError, read_tables
+from .aocvcheck import KIND_COMMENT, KINDS, AocvReadError, read_tables
 
 # The script writer is not imported here, and none of its code is copied, so a
 # fault in the writer is not repeated by its check. The tables are read with
@@ -19,7 +19,6 @@ INSTANCE_START = re.compile(r"^#[^:]*:\s*depth\b")
 INSTANCE_LINE = re.compile(r"^#\s*(\S+)\s+(\S+):\s*depth\s+(\S+),\s*distance\s+(\S+)\s+um,\s*ratio\s+(\S+),"
                            r"\s*table\s+late\s+(\S+?)\s+early\s+(\S+?)"
                            r"(?:,\s*full\s+late\s+\S+\s+early\s+\S+,\s*lvf\s+late\s+\S+\s+early\s+\S+)?$")
-KIND_COMMENT = re.compile(r"^#\s*table kind:\s*(\S+?),\s*k\s*=\s*(\S+?),")
 TABLE_TOLERANCE = 1e-9
 
 
@@ -105,7 +104,7 @@ def script_kind(path):
     if len(found) != 1:
         raise ScriptReadError(f"{source}: {len(found)} table kind lines, one needed")
     number, match = found[0]
-    if match.group(1) not in ("full", "pocv"):
+    if match.group(1) not in KINDS:
         raise ScriptReadError(f"{source} line {number}: table kind {match.group(1)!r} is neither full nor pocv")
     return match.group(1), _number(match.group(2), source, number, "k")
 

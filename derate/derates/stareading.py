@@ -4,7 +4,7 @@
 
 import re
 
-from ..sta import run_sta
+from ..sta import design_lines, run_sta
 
 READING_LIMIT = 1e-3
 
@@ -14,10 +14,7 @@ class ReadingError(ValueError):
 
 
 def _session(netlist, liberty, sdc, script, instance, output, delay_type, sta):
-    lines = [f"read_liberty {{{liberty}}}", f"read_verilog {{{netlist.path}}}", f"link_design {netlist.top}",
-             f"read_sdc {{{sdc}}}"]
-    if script:
-        lines.append(f"source {{{script}}}")
+    lines = design_lines(liberty, netlist.path, netlist.top, sdc, script)
     lines.append(f"report_checks -path_delay {delay_type} -through [get_pins {{{instance}/{output}}}] -digits 6")
     text = run_sta(lines, f"reading of {script or 'the netlist alone'}", ReadingError, sta)
     match = re.search(rf"^\s*(-?[\d.]+)\s+-?[\d.]+\s+[\^v]\s+{re.escape(instance)}/{re.escape(output)} \(",

@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..sta import EDGE_OF_MARK, run_sta
+from ..sta import EDGE_OF_MARK, design_lines, run_sta
 
 # OpenSTA 3.1 writes JSON numbers to four significant digits, half a unit of the last at most off.
 REPORT_ROUNDING = 5e-4
@@ -182,16 +182,11 @@ def path_to(paths, endpoint):
 # OpenSTA sessions
 # ----------------------------------------------------------------------------
 
-def _design_lines(liberty, netlist, top, sdc):
-    return [f"read_liberty {{{Path(liberty).resolve()}}}", f"read_verilog {{{Path(netlist).resolve()}}}",
-            f"link_design {top}", f"read_sdc {{{Path(sdc).resolve()}}}"]
-
-
 def timed_paths(liberty, netlist, top, sdc, cells, sta="sta"):
     """The worst path to every endpoint of the design."""
     fields = f"-path_delay max -group_path_count {PATH_LIMIT} -endpoint_path_count 1 -fields {{slew cap input_pins}}"
     with tempfile.TemporaryDirectory(prefix="paths-") as folder:
-        run_sta(_design_lines(liberty, netlist, top, sdc)
+        run_sta(design_lines(liberty, netlist, top, sdc)
                 + [f"report_checks {fields} -format json > paths.json",
                    f"report_checks {fields} -format full -digits 6 > paths.txt"],
                 f"worst paths of {netlist} on {liberty}", TimingError, sta, folder)
@@ -226,7 +221,7 @@ def parse_dcalc(text, stages):
 
 
 def stage_delays(liberty, netlist, top, sdc, path, sta="sta"):
-    lines = _design_lines(liberty, netlist, top, sdc)
+    lines = design_lines(liberty, netlist, top, sdc)
     for index, stage in enumerate(path.stages):
         lines += [f'puts "@@stage {index}"',
                   f"report_dcalc -from [get_pins {{{stage.instance}/{stage.input_pin}}}] "

@@ -172,8 +172,12 @@ nugget times the arc's threshold slope |a1|. LVF means variation that is
 independent from cell to cell, and OpenSTA's POCV mode adds the stage sigmas
 of a path in quadrature, so the spatial field, which is correlated between
 neighbouring cells, is never put into LVF. With the spatial part in LVF (the
-libraries before this change), OpenSTA 3.1 gave the eight-stage sg13g2_nand2_1
-chain of Section 3 a path sigma of a third of the chain Monte Carlo's at D = 0.
+sample library of run run-20261221T010959Z-tt-f067f1, before this change),
+OpenSTA 3.1 gives the eight-stage sg13g2_nand2_1 chain of Section 3, under the
+chain check's constraints and a rising launch, a path sigma of 6.18 ps
+(409.939 ps plain, 428.477 ps at three sigma), where the chain Monte Carlo of
+sample run run-20261221T092908Z-tt-f067f1 measures 19.8 ps at D = 0, 3.2 times
+more.
 The spatial part reaches POCV through the POCV derate script of Section 3, and
 the library header says so. The group without `when` takes, at each entry,
 the sigma of the side state whose value it holds. Every run works the sigma of
