@@ -146,7 +146,7 @@ def command_heldout(arguments):
 def command_step_study(arguments):
     kit = Kit(arguments.kit)
     study = flow.step_study_run(kit, corner(arguments.corner), tuple(arguments.cells), Path(arguments.out),
-                                arguments.workers, arguments.scheduler)
+                                arguments.workers, arguments.scheduler, arguments.decks, arguments.cache)
     print(study_line(study))
     failure = study_failure(study)
     if failure:
@@ -349,6 +349,8 @@ def parser():
     study.add_argument("--cells", nargs="+", default=list(flow.RELEASE_CELLS))
     study.add_argument("--corner", default="tt")
     study.add_argument("--out", default="build/derate")
+    study.add_argument("--decks", choices=("arc", "direct"), default="arc",
+                       help="the arc decks, or the direct decks of the held-out check with each arc's window")
     study.set_defaults(handler=command_step_study)
 
     field_parser(commands, shared)

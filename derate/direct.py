@@ -5,6 +5,7 @@
 import re
 from dataclasses import dataclass
 
+from .nldm import OUTPUT_EDGE_PS, SLEW_HIGH, SLEW_LOW, step_rule
 from .sweep import Deck, render
 
 SUPPLY_PINS      = ("VDD", "VSS")
@@ -16,7 +17,6 @@ LEAD_NS          = 0.1
 SETTLE_NS        = 0.5
 SETTLE_FULL_NS   = 16.0
 SETTLED_FRACTION = 0.02
-MAX_STEP_NS      = 0.001
 MEASURES         = ("offset", "level_start", "level_first", "level_second",
                     "delay_first", "slew_first", "delay_second", "slew_second")
 
@@ -48,11 +48,19 @@ class Timing:
         return LEAD_NS + 2 * self.half_ns
 
 
-def timing(transition_ns, load_pf, load_max_pf):
-    # The output settles in proportion to the cell's share of its largest load.
-    ramp = transition_ns / 0.6
-    half = ramp + SETTLE_NS + SETTLE_FULL_NS * load_pf / load_max_pf
-    return Timing(ramp, half, min(MAX_STEP_NS, ramp / 100))
+def timing(transition_ns, load_pf, load_max_pf, settle_ps=None, step_ps=None):
+    """Ramp, half period and step of a direct deck, in ns, as the arc decks have them.
+
+    The output settles in settle_ps where given (the arc's own, from its nominal transition),
+    else in proportion to the cell's share of its largest load. The step is the arc decks'
+    step rule, or step_ps where given.
+    """
+    share = load_pf / load_max_pf
+    ramp = transition_ns / (SLEW_HIGH - SLEW_LOW)
+    settle = SETTLE_NS + SETTLE_FULL_NS * share if settle_ps is None else settle_ps / 1000.0
+    if step_ps is None:
+        step_ps = step_rule(ramp * 1000.0, OUTPUT_EDGE_PS * share)
+    return Timing(ramp, ramp + settle, step_ps / 1000.0)
 
 
 def _seconds(value_ns):
@@ -193,7 +201,9 @@ def _point(offset_v, vdd, times):
 
 
 def direct_deck(kit, condition, cell, pin, side, transition_ns, load_pf, load_max_pf, offsets_v,
-                mechanism, length_scale=1.0, corner_lib=None):
+                mechanism, length_scale=1.0, corner_lib=None, settling=None, step_ps=None):
+    """Direct offset deck; settling, where given, for the load rule's settling time, and step_ps,
+    where given, for the step rule."""
     if mechanism not in MECHANISMS:
         raise DirectError(f"unknown mechanism '{mechanism}': known are {', '.join(MECHANISMS)}")
     side = dict(side)
@@ -214,7 +224,8 @@ def direct_deck(kit, condition, cell, pin, side, transition_ns, load_pf, load_ma
     else:
         netlist, wrappers = device_subckt(subckt, dut, length_scale), device_wrappers(kit.models)
 
-    times = timing(transition_ns, load_pf, load_max_pf)
+    times = timing(transition_ns, load_pf, load_max_pf,
+                   settling.ps(transition_ns, load_pf) if settling else None, step_ps)
     vdd = condition.vdd
     first, second = times.first_edge_ns, times.second_edge_ns
     ramp = [(0.0, 0.0), (first, 0.0), (first + times.ramp_ns, vdd),
@@ -235,7 +246,8 @@ def direct_deck(kit, condition, cell, pin, side, transition_ns, load_pf, load_ma
         points="\n".join(_point(offset, vdd, times) for offset in offsets_v))
     return Deck(name, text, MEASURES, len(offsets_v),
                 {"cell": cell, "pin": pin, "side": side, "transition": transition_ns, "load": load_pf,
-                 "offsets": list(offsets_v), "length_scale": length_scale, "mechanism": mechanism})
+                 "offsets": list(offsets_v), "length_scale": length_scale, "mechanism": mechanism,
+                 "step_ps": times.step_ns * 1000.0})
 
 
 # ----------------------------------------------------------------------------

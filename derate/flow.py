@@ -16,10 +16,10 @@ from .arcs import arcs_of, cell_map
 from .fit import fit_arc, fitted_rows, write_coefficients
 from .heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
                       heldout_rows, length_decks, length_rows, length_summary, summary)
-from .nldm import TABLES, geometric_grid, middle_point, nominal_cell, refine_grid, sensitivity_axes
+from .nldm import TABLES, arc_tables, geometric_grid, middle_point, nominal_cell, refine_grid, sensitivity_axes
 from .derates.aocv import write_aocv
 from .derates.aocvcheck import check as aocv_check
-from .derates.chain import ChainError, arc_tables, chain_load, points_below
+from .derates.chain import ChainError, chain_load, points_below
 from .derates.chaincheck import CHAIN_CELL, CHAIN_STAGES, SLEW_CELLS, chain_monte_carlo, chained_slew_check
 from .derates.chainsta import timing_modes
 from .derates.script import derate_script
@@ -28,7 +28,7 @@ from .derates.stareading import opensta_reading
 from .derates.tables import DEPTHS, SIGMA_MULTIPLE, cell_derate, derate_tables
 from .field import accuracy
 from .field.analysis import analyse, fitted_card
-from .field.card import default_card, read_card, write_card
+from .field.card import DEFAULT_WIRE_LOAD_PF, default_card, read_card, write_card
 from .field.maps import read_map
 from .field.models import effective_range
 from .field.split import aligned, measured_correlation, split
@@ -37,13 +37,14 @@ from .lvf import RandomPart, arc_sigma, cell_sigmas, hand_check, write_random
 from .mismatch import read_mismatch
 from .pathcheck.check import path_check, read_config as read_path_config
 from .pathcheck.mapping import ABC_SCRIPT
-from .randompart import compare, monte_carlo_decks, monte_carlo_sigma, random_grids
+from .randompart import compare, monte_carlo_decks, monte_carlo_sigma, random_grids, worst_check
 from .plots import derate_plot, variogram_plot
 from .report import (accuracy_markdown, field_markdown, path_markdown, report_markdown, split_markdown,
                      study_markdown)
 from .sensitivity import lut_rows, sensitivity_decks, write_lut, write_table
 from .spread import corner_spread, write_spread
 from .stepstudy import study, write_study
+from .windows import judge as judge_windows, settlings, window_decks, window_rows, write_comparison
 from .sweep import Runner
 
 GENERATOR    = f"snowdrift-derate {__version__}"
@@ -63,6 +64,7 @@ class ArcSweep:
     rows: list
     load_max: float
     fit: object = None
+    settling: object = None
 
 
 def _batched(runner, batches, stage):
@@ -129,13 +131,34 @@ def steady_points(kit, condition, results, runner, liberty_text, wire_pf, grids)
 # Sensitivity sweep and fit
 # ----------------------------------------------------------------------------
 
-def sweep(kit, condition, results, runner, spread, liberty_text):
+def window_stage(kit, condition, results, runner, liberty_text, folder, run_id):
+    """Windows from each arc's own transition against the load rule at the corners and middle of its grid.
+
+    An arc with an entry past the bound keeps the load rule in every later stage.
+    """
+    pairs = []
+    for result in results:
+        pairs += window_decks(kit, condition, result, cell_map(liberty_text, result.name).load_range[1])
+    with runner.stage("window comparison"):
+        raw = runner.run([deck for pair in pairs for deck in pair])
+    rows = window_rows(pairs, raw, condition.vdd)
+    verdict = judge_windows(rows)
+    path = write_comparison(folder / "windows.csv", rows, run_id) if folder else None
+    return settlings(results, verdict), {
+        "file": str(path) if path else None, "entries": verdict["entries"], "decks": 2 * len(pairs),
+        "worst": verdict["worst"], "misses": verdict["misses"], "load_rule_arcs": verdict["load_rule_arcs"]}
+
+
+def sweep(kit, condition, results, runner, spread, liberty_text, settle=None):
     sweeps, batches = [], []
+    settle = settle or {}
     for result in results:
         mapping = cell_map(liberty_text, result.name)
         for arc in arcs_of(mapping.name, mapping.output, mapping.function, mapping.inputs):
-            sweeps.append(ArcSweep(arc, result, result.pins[arc.pin].sense, [], mapping.load_range[1]))
-            batches.append(sensitivity_decks(kit, condition, arc, result, spread, sweeps[-1].load_max))
+            sweeps.append(ArcSweep(arc, result, result.pins[arc.pin].sense, [], mapping.load_range[1],
+                                   settling=settle.get(arc)))
+            batches.append(sensitivity_decks(kit, condition, arc, result, spread, sweeps[-1].load_max,
+                                             settling=sweeps[-1].settling))
     for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "sensitivity sweep")):
         item.rows = lut_rows(decks, raw, condition.vdd, spread)
         shape = tuple(len(axis) for axis in sensitivity_axes(item.cell))
@@ -173,7 +196,7 @@ def write_tables(sweeps, folder, condition, run_id, spread):
 # ----------------------------------------------------------------------------
 
 def heldout(kit, condition, sweeps, runner, spread):
-    batches = [heldout_decks(kit, condition, item.arc, item.cell, spread) for item in sweeps]
+    batches = [heldout_decks(kit, condition, item.arc, item.cell, spread, settling=item.settling) for item in sweeps]
     rows = []
     for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "held-out check")):
         rows += heldout_rows(item.arc, item.kind, item.fit, decks, raw, condition.vdd,
@@ -185,7 +208,8 @@ def heldout(kit, condition, sweeps, runner, spread):
 
 
 def crosscheck(kit, condition, sweeps, runner, spread):
-    batches = [crosscheck_decks(kit, condition, item.arc, item.cell, item.fit, spread) for item in sweeps]
+    batches = [crosscheck_decks(kit, condition, item.arc, item.cell, item.fit, spread, settling=item.settling)
+               for item in sweeps]
     rows = []
     for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "gate-source cross-check")):
         rows += crosscheck_rows(item.arc, item.rows, decks, raw, condition.vdd)
@@ -196,7 +220,8 @@ def crosscheck(kit, condition, sweeps, runner, spread):
 
 
 def length_check(kit, condition, sweeps, runner, spread):
-    batches = [length_decks(kit, condition, item.arc, item.fit, spread, item.load_max, middle=middle_point(item.cell))
+    batches = [length_decks(kit, condition, item.arc, item.fit, spread, item.load_max, middle=middle_point(item.cell),
+                            settling=item.settling)
                for item in sweeps]
     rows = []
     for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "length check")):
@@ -220,7 +245,18 @@ def random_part(kit, condition, sweeps, runner, folder, run_id):
                               condition, run_id, grid))
              for item, grid in zip(sweeps, grids)]
     skipped = {item.arc.key: grid.skipped for item, grid in zip(sweeps, grids) if grid.skipped}
-    return grids, {"files": files, "transients": runner.transients - before,
+    worst = {}
+    for item, grid in zip(sweeps, grids):
+        row = worst_check(grid.check)
+        held = worst.get(item.arc.cell)
+        if held is None or row["error_ps"] / row["allowed_ps"] > held["error_ps"] / held["allowed_ps"]:
+            worst[item.arc.cell] = row
+    sensitivity_points = sum(len(axes[0]) * len(axes[1]) for axes in (sensitivity_axes(item.cell) for item in sweeps))
+    check = {"worst": worst, "every_point_arcs": [item.arc.key for item, grid in zip(sweeps, grids) if grid.every_point],
+             "check_points": sum(len(grid.check) // len(TABLES) for grid in grids),
+             "grid_points": sum(len(grid.transitions) * len(grid.loads) for grid in grids),
+             "sensitivity_points": sensitivity_points}
+    return grids, {"files": files, "transients": runner.transients - before, "check": check,
                    "wall_time_s": round(time.time() - started, 1), "skipped": skipped,
                    "skipped_count": sum(len(names) for names in skipped.values()),
                    "transistor_arcs": sum(len(kit.subckt(item.arc.cell).devices) for item in sweeps)}
@@ -233,7 +269,7 @@ def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
         number = next(index for index, item in enumerate(sweeps) if item.arc.cell == cell)
         item, grid = sweeps[number], grids[number]
         transition, load = middle_point(item.cell)
-        decks = monte_carlo_decks(kit, condition, item.arc, transition, load, item.load_max)
+        decks = monte_carlo_decks(kit, condition, item.arc, transition, load, item.load_max, settling=item.settling)
         with runner.stage(f"Monte Carlo of {cell}"):
             results = runner.run(decks)
         sigma_mc, samples = monte_carlo_sigma(decks, results, condition.vdd)
@@ -405,7 +441,8 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
 
     results, grids = characterise(kit, condition, cells, runner, liberty_text)
     results = steady_points(kit, condition, results, runner, liberty_text, card.wire_load_pf, grids)
-    sweeps = sweep(kit, condition, results, runner, spread, liberty_text)
+    settle, windows = window_stage(kit, condition, results, runner, liberty_text, folder, run_id)
+    sweeps = sweep(kit, condition, results, runner, spread, liberty_text, settle)
     held = heldout(kit, condition, sweeps, runner, spread)
     crosschecked = crosscheck(kit, condition, sweeps, runner, spread)
     lengths = length_check(kit, condition, sweeps, runner, spread)
@@ -433,7 +470,7 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
         "lut_rows": {"rows": sum(len(item.rows) for item in sweeps),
                      "extrapolated": sum(row["extrapolated"] for item in sweeps for row in item.rows)},
         "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
-        "heldout": held, "crosscheck": crosschecked, "length_check": lengths,
+        "windows": windows, "heldout": held, "crosscheck": crosschecked, "length_check": lengths,
         "random": random, "monte_carlo": monte_carlo, "lvf_hand_check": hand, "card": str(card_path),
         "card_given": str(given.path) if given else None, "card_label": card_label(given),
         "aocv": {**aocv, "cells": derate_summary(derates)},
@@ -455,23 +492,36 @@ def heldout_run(kit, condition, cells, runner):
     liberty_text = kit.liberty(condition.name).read_text()
     spread = spread_stage(kit, runner)
     results, _ = characterise(kit, condition, cells, runner, liberty_text)
-    return heldout(kit, condition, sweep(kit, condition, results, runner, spread, liberty_text), runner, spread)
+    settle, _ = window_stage(kit, condition, results, runner, liberty_text, None, None)
+    return heldout(kit, condition, sweep(kit, condition, results, runner, spread, liberty_text, settle), runner, spread)
 
 
-def step_study_run(kit, condition, cells, out, workers=None, scheduler=None):
-    """The step study of every arc of the cells, with its rows, report and judgement.
+def step_study_run(kit, condition, cells, out, workers=None, scheduler=None, decks="arc", cache=None):
+    """The step study of every arc of the cells on the arc decks or the direct decks, with its rows,
+    report and judgement.
 
     The study's runner has a cache of its own in the run folder, so every deck is simulated and timed.
+    The direct decks take each arc's window, so their study first runs the NLDM stage and the window
+    comparison, from the cache where given.
     """
     started = time.time()
-    run_id = run_identifier(cells, condition.name, kind="step-")
+    run_id = run_identifier(cells, condition.name, kind="step-" if decks == "arc" else "direct-step-")
     folder = out / run_id
+    liberty_text = kit.liberty(condition.name).read_text()
+    settle, windows = None, None
+    if decks == "direct":
+        main = Runner(kit, cache_dir=cache, run_root=folder / "run", workers=workers, scheduler=scheduler)
+        results, grids = characterise(kit, condition, cells, main, liberty_text)
+        results = steady_points(kit, condition, results, main, liberty_text, DEFAULT_WIRE_LOAD_PF, grids)
+        settle, windows = window_stage(kit, condition, results, main, liberty_text, folder, run_id)
+    elif decks != "arc":
+        raise ValueError(f"deck kind {decks!r} is neither arc nor direct")
     runner = Runner(kit, cache_dir=folder / "cache", run_root=folder / "run", workers=workers,
                     scheduler=scheduler)
-    result = study(kit, condition, kit.liberty(condition.name).read_text(), cells, runner)
-    result.update(run=run_id, generator=GENERATOR, corner=condition.name,
+    result = study(kit, condition, liberty_text, cells, runner, settle)
+    result.update(run=run_id, generator=GENERATOR, corner=condition.name, windows=windows,
                   cells=list(cells), folder=str(folder), wall_time_s=round(time.time() - started, 1))
-    write_study(folder / "step_study.csv", result["rows"], run_id)
+    write_study(folder / "step_study.csv", result["rows"], run_id, decks)
     (folder / "step_study.md").write_text(study_markdown(result))
     return result
 

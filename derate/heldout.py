@@ -67,15 +67,15 @@ def heldout_shifts(spread):
     return offsets, lengths
 
 
-def heldout_decks(kit, condition, arc, cell, spread, corner_lib=None):
+def heldout_decks(kit, condition, arc, cell, spread, corner_lib=None, settling=None):
     """For each point, a nominal deck and one deck for each held-out length."""
     offsets, lengths = heldout_shifts(spread)
     decks = []
     for place, t, c in heldout_places(cell):
         group = [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c,
-                             cell.loads[-1], [0.0], "device", 1.0, corner_lib)]
+                             cell.loads[-1], [0.0], "device", 1.0, corner_lib, settling)]
         group += [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c,
-                              cell.loads[-1], offsets, "device", length, corner_lib)
+                              cell.loads[-1], offsets, "device", length, corner_lib, settling)
                   for length in lengths]
         for deck in group:
             deck.meta["place"] = place
@@ -165,11 +165,11 @@ def frame(axis):
     return [axis[0], axis[middle_index(axis)], axis[-1]]
 
 
-def crosscheck_decks(kit, condition, arc, cell, fit, spread, corner_lib=None):
+def crosscheck_decks(kit, condition, arc, cell, fit, spread, corner_lib=None, settling=None):
     """Gate-source runs at the low, middle and high sensitivity points of each axis."""
     step = CROSSCHECK_STEP * spread["threshold_span_v"]
     return [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c, cell.loads[-1],
-                        [-step, step], "gate_source", 1.0, corner_lib)
+                        [-step, step], "gate_source", 1.0, corner_lib, settling)
             for t in frame(sensitivity_axis(kit_transitions(cell))) for c in frame(fit.loads)]
 
 
@@ -210,7 +210,7 @@ def crosscheck_rows(arc, sweep, decks, results, vdd):
 # Length check
 # ----------------------------------------------------------------------------
 
-def length_decks(kit, condition, arc, fit, spread, load_max_pf, corner_lib=None, middle=None):
+def length_decks(kit, condition, arc, fit, spread, load_max_pf, corner_lib=None, middle=None, settling=None):
     """The middle sensitivity point at the lowest length of the axis, from a netlist with every L rewritten.
 
     The deck is the sweep's own nominal deck, so stimulus, step and measurements are the
@@ -221,7 +221,8 @@ def length_decks(kit, condition, arc, fit, spread, load_max_pf, corner_lib=None,
     scale = spread["length_axis"][0]
     t, c = middle or (fit.transitions[middle_index(fit.transitions)], fit.loads[middle_index(fit.loads)])
     netlist = device_subckt(kit.subckt(arc.cell), arc.cell, scale, suffix="")
-    deck = arc_deck(kit, condition, arc, t, c, load_max_pf, [0.0], [1.0], corner_lib, netlist=netlist)
+    deck = arc_deck(kit, condition, arc, t, c, load_max_pf, [0.0], [1.0], corner_lib, netlist=netlist,
+                    settling=settling)
     deck.name += f"-l{scale:.6g}-rewritten"
     deck.meta["length_scale"] = scale
     return [deck]

@@ -108,6 +108,10 @@ def write_random(path, arc, corner, run_id, grid):
         f"run: {run_id}",
         "sigma_r: root sum of squares over every transistor and parameter of the change at plus one kit sigma",
         f"skipped transistors, silent at the middle point: {', '.join(grid.skipped) or 'none'}",
+        ("grid: every sensitivity point, because the coarse grid's check missed" if grid.every_point else
+         "grid: every other sensitivity point counted back from the last, and the first, checked at the linear "
+         "centres of its last intervals"),
+        "read bilinearly between the rows on linear axes",
         "units: transition ns, load pF, sigma ns",
     ]
     rows = [{"transition_ns": float(t), "load_pf": float(c),
@@ -124,9 +128,19 @@ def read_random(path):
             values = {key: float(value) for key, value in row.items()}
         except (TypeError, ValueError):
             raise LvfError(f"random sigma file {path}: unreadable row {number}") from None
-        entries[(values["transition_ns"], values["load_pf"])] = values
+        if None in row or not all(math.isfinite(value) for value in values.values()):
+            raise LvfError(f"random sigma file {path}: row {number} is garbled")
+        key = (values["transition_ns"], values["load_pf"])
+        if key in entries:
+            raise LvfError(f"random sigma file {path}: row {number} repeats {key[0]:g} ns, {key[1]:g} pF")
+        entries[key] = values
     if not entries:
         raise LvfError(f"random sigma file {path} has no rows")
+    transitions, loads = sorted({key[0] for key in entries}), sorted({key[1] for key in entries})
+    for transition in transitions:
+        for load in loads:
+            if (transition, load) not in entries:
+                raise LvfError(f"random sigma file {path} lacks the row at {transition:g} ns, {load:g} pF")
     return entries
 
 

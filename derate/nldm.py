@@ -18,6 +18,8 @@ MIN_STEP_PS = 0.2
 EDGE_CAP_LOW_PS = 2.0
 EDGE_CAP_HIGH_PS = 10.0
 OUTPUT_EDGE_PS = 1500.0
+SETTLE_FLOOR_PS = 500.0
+SETTLE_EDGES = 4.0
 ARC_FIELDS = ("k", "dv", "ls", "delay_first", "delay_second", "slew_first", "slew_second",
               "settle_first", "settle_second")
 
@@ -107,19 +109,64 @@ class Window:
         return " ".join(f"{time:.6g}p {level:.6g}" for time, level in points)
 
 
-def window(transition_ns, load_pf, load_max_pf, step_ps=None):
+def window(transition_ns, load_pf, load_max_pf, step_ps=None, settle_ps=None):
     # The largest step is a hundredth of the slower of the input ramp and a rough output
     # edge, held at least 0.2 ps. It is also held to a hundredth of the output edge, kept
     # between 2 ps and 10 ps, because a slow ramp into a light load would otherwise set a
     # 10 ps step for an output edge of about 60 ps and move its slew by 0.5 ps.
-    # The output settles in 0.5 ns plus 16 ns at the largest load. 8 ns left the
-    # series pull-up of sg13g2_a221oi_1 at 97.9 % of the supply at 0.3 pF.
+    # Without settle_ps the output settles in 0.5 ns plus 16 ns at the largest load, the
+    # rule of the NLDM decks, which measure the transition that settle_ps comes from. 8 ns
+    # left the series pull-up of sg13g2_a221oi_1 at 97.9 % of the supply at 0.3 pF.
     ramp = transition_ns * 1000.0 / (SLEW_HIGH - SLEW_LOW)
     share = load_pf / load_max_pf
-    settle = 500.0 + 16000.0 * share
+    settle = 500.0 + 16000.0 * share if settle_ps is None else settle_ps
     if step_ps is None:
         step_ps = step_rule(ramp, OUTPUT_EDGE_PS * share)
     return Window(ramp, ramp + settle, step_ps)
+
+
+def arc_tables(cell, arc):
+    """The NLDM tables of one arc of a characterised cell."""
+    pin = cell.pins.get(arc.pin)
+    if pin is None or arc not in pin.arcs:
+        raise ArcError(f"{cell.name} has no characterised arc {arc.key}")
+    return pin.when_tables[arc] if len(pin.arcs) > 1 else pin.tables
+
+
+def own_settle_ps(cell, arc, transition_ns, load_pf):
+    """Settling time of a deck at one point from the arc's own nominal NLDM, in ps.
+
+    The larger delay of the two edges plus four times the larger output transition, both read
+    bilinearly from the tables that the NLDM stage measured, and never below 0.5 ns, the load
+    rule's time at no load.
+    """
+    tables = arc_tables(cell, arc)
+    missing = [name for name in TABLES if name not in tables]
+    if missing:
+        raise ArcError(f"{arc.key}: no nominal {', '.join(missing)} to set a window from")
+    try:
+        delay = max(float(lookup(cell.transitions, cell.loads, tables[name], transition_ns, load_pf))
+                    for name in ("cell_rise", "cell_fall"))
+        edge = max(float(lookup(cell.transitions, cell.loads, tables[name], transition_ns, load_pf))
+                   for name in ("rise_transition", "fall_transition"))
+    except ValueError as error:
+        raise ArcError(f"{arc.key}: no window at this point: {error}") from None
+    if not (np.isfinite(delay) and np.isfinite(edge) and edge > 0):
+        raise ArcError(f"{arc.key}: nominal delay {delay} ns and transition {edge} ns give no window at "
+                       f"{transition_ns:g} ns, {load_pf:g} pF")
+    return max(SETTLE_FLOOR_PS, (delay + SETTLE_EDGES * edge) * 1000.0)
+
+
+@dataclass(frozen=True)
+class Settling:
+    """How the decks of one arc settle after NLDM: from the arc's own nominal transition, or by
+    the load rule where the window comparison missed on that arc."""
+    cell: object
+    arc: object
+    own: bool = True
+
+    def ps(self, transition_ns, load_pf):
+        return own_settle_ps(self.cell, self.arc, transition_ns, load_pf) if self.own else None
 
 
 def step_rule(ramp_ps, edge_ps):
@@ -198,14 +245,16 @@ def _edges(sense):
 
 
 def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, scales, corner_lib=None,
-             netlist=None, step_ps=None, steps=None):
+             netlist=None, step_ps=None, steps=None, settling=None):
     """One arc deck; netlist, where given, stands in the deck for the include of the kit's cells,
-    step_ps, where given, for the step rule, and steps, where given, for the offsets and scales:
-    the nominal point and then one point for each transistor parameter step."""
+    step_ps, where given, for the step rule, steps, where given, for the offsets and scales:
+    the nominal point and then one point for each transistor parameter step, and settling,
+    where given, for the load rule's settling time."""
     subckt = kit.subckt(arc.cell)
     if steps is not None:
         offsets, scales = [0.0] * (len(steps) + 1), [1.0] * (len(steps) + 1)
-    timing = window(transition_ns, load_pf, load_max_pf, step_ps)
+    timing = window(transition_ns, load_pf, load_max_pf, step_ps,
+                    settling.ps(transition_ns, load_pf) if settling else None)
     first, second = _edges(arc.sense)
     vdd = corner.vdd
 
@@ -236,7 +285,7 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
     return Deck(name, text, ARC_FIELDS, len(offsets),
                 {"arc": arc, "transition": transition_ns, "load": load_pf,
                  "offsets": list(offsets), "scales": list(scales), "step_ps": timing.step_ps,
-                 "steps": list(steps or [])})
+                 "settle_ps": timing.half_ps - timing.ramp_ps, "steps": list(steps or [])})
 
 
 def arc_values(deck, rows, vdd):

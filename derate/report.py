@@ -61,6 +61,9 @@ def report_markdown(report):
             lines.append(f"| {cell} | {number} | {round_['transitions']} | {round_['loads']} | "
                          f"{round_['misses']} | {round_['worst_pct']:.2f} |")
 
+    if "windows" in report:
+        lines += window_lines(report["windows"])
+
     heldout = report["heldout"]
     lines += [
         "",
@@ -68,7 +71,8 @@ def report_markdown(report):
         "",
         f"The fitted shift, added to a direct nominal run at the same place, was compared with "
         f"{heldout['points']} direct ngspice values from {heldout['decks']} decks, whose netlists "
-        f"have every L scaled and the kit's device wrapper copied with delvto as a parameter. "
+        f"have every L scaled and the kit's device wrapper copied with delvto as a parameter. These decks "
+        f"take the arc decks' step rule and their arc's window. "
         f"The points lie at offsets of +/-0.75 of the span and length scales of 0.96 and 1 + span/2. "
         f"Their places are of two kinds: the low, middle and high points of each NLDM axis with the "
         f"geometric centres of the four quadrants that they span (frame or quadrant centre), and the "
@@ -126,6 +130,36 @@ def report_markdown(report):
         lines += derate_section(report)
     lines += ["", f"Not built in this run: {report['not_built']}.", ""]
     return "\n".join(lines)
+
+
+def window_lines(windows):
+    """The window comparison of a run: the worst entry of each cell and the arcs that keep the load rule."""
+    lines = [
+        "",
+        "### Windows",
+        "",
+        "After the NLDM stage, each deck's settling time comes from its arc's own nominal delay and output "
+        "transition at the deck's point: the larger delay of the two edges plus four times the larger "
+        "transition, at least 0.5 ns. The NLDM decks keep the load rule (0.5 ns plus 16 ns times the load's "
+        "share of the cell's largest load), because they measure that transition. Every arc was run with "
+        f"both windows at the four corners and the middle of its NLDM grid ({windows['decks']} decks, "
+        f"{windows['entries']} table entries, `{Path(windows['file']).name}` of the run folder), and no delay "
+        "or slew may move by more than 0.1 ps or 0.1 %, whichever is larger. The table below gives the worst "
+        "entry of each cell, by change over its bound.",
+        "",
+        "| Cell | Arc | Place | Transition (ns) | Load (pF) | Table | Load rule (ps) | Own (ps) "
+        "| Change (ps) | Bound (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for cell, row in windows["worst"].items():
+        lines.append(f"| {cell} | {row['arc']} | {row['place']} | {row['transition_ns']:g} | {row['load_pf']:g} | "
+                     f"{row['table']} | {row['load_rule_settle_ps']:.0f} | {row['own_settle_ps']:.0f} | "
+                     f"{row['change_ps']:.4f} | {row['allowed_ps']:.4f} |")
+    kept = windows["load_rule_arcs"]
+    lines += ["", (f"{len(windows['misses'])} entries missed, so {len(kept)} arcs keep the load rule in every later "
+                   f"stage: {', '.join(kept)}." if kept else "Every entry lies within its bound, so every arc takes "
+                   "its own window.")]
+    return lines
 
 
 def cores_clause(report):
@@ -195,6 +229,7 @@ def random_section(report):
             lines.append(f"| {row['arc']} | {row['transition_ns']:g} | {row['load_pf']:g} | {row['samples']} | "
                          f"{name} | {figures['sigma_r_ns'] * 1e3:.4f} | {figures['sigma_mc_ns'] * 1e3:.4f} | "
                          f"{figures['ratio']:.4f} |")
+    lines += coarse_lines(random["check"]) if "check" in random else []
     lines += ["", f"Result: {monte_carlo['failure'] or 'sigma_r lies within 10 % on both delay edges'}. "
                   f"Seeds: {', '.join(str(seed) for row in monte_carlo['rows'] for seed in row['seeds'])}.",
               "", f"The LVF sigma of {hand['arc']} was worked again from the sigma_r file and the card, with a "
@@ -206,6 +241,33 @@ def random_section(report):
                      f"{row['delay_ns'] * 1e3:.3f} | {row['random_used']} | {row['hand_ns'] * 1e3:.4f} | "
                      f"{row['written_ns'] * 1e3:.4f} |")
     lines += ["", f"Result: {hand['failure'] or 'the library holds the recomputed figures'}."]
+    return lines
+
+
+def coarse_lines(check):
+    """The coarse sigma_r grid: its size, its check's worst point of each cell and the arcs that fell back."""
+    every = check["every_point_arcs"]
+    lines = [
+        "",
+        f"sigma_r was simulated on a coarse grid, every other sensitivity point counted back from the last with "
+        f"the first always kept in transition and in load, and read bilinearly between them on linear axes. "
+        f"At the linear centre of every coarse cell in its last transition interval and in its last load "
+        f"interval ({check['check_points']} points), sigma_r was simulated directly and compared with the "
+        f"interpolated value; the bound is 5 % or 0.1 ps, whichever is larger. The grids hold "
+        f"{check['grid_points']} of the {check['sensitivity_points']} sensitivity points. "
+        + (f"The check missed on {len(every)} arcs, which took every sensitivity point: {', '.join(every)}."
+           if every else "The check held on every arc."),
+        "",
+        "The table below gives the worst check point of each cell, by error over its bound.",
+        "",
+        "| Cell | Arc | Table | Transition (ns) | Load (pF) | Interpolated (ps) | Simulated (ps) | Error (ps) "
+        "| Bound (ps) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for cell, row in check["worst"].items():
+        lines.append(f"| {cell} | {row['arc']} | {row['table']} | {row['transition_ns']:g} | {row['load_pf']:g} | "
+                     f"{row['interpolated_ns'] * 1e3:.4f} | {row['simulated_ns'] * 1e3:.4f} | "
+                     f"{row['error_ps']:.4f} | {row['allowed_ps']:.4f} |")
     return lines
 
 
@@ -369,22 +431,31 @@ def print_summary(report):
 
 def study_markdown(study):
     run = study["run"]
+    direct = study.get("kind") == "direct"
+    decks = ("the nominal direct deck (a copy of the cell on the kit's parameterised device models, the "
+             "held-out check's kind) of every arc of " if direct else "the nominal deck of every arc of ")
+    windows = study.get("windows")
+    window = ""
+    if windows:
+        window = (" Each deck takes its arc's window: the arc's own nominal delay and transition, or the load rule "
+                  f"for the {len(windows['load_rule_arcs'])} arcs whose window comparison missed "
+                  f"({windows['file']}).")
     lines = [
-        f"# Transient step study, run {run}",
+        f"# Transient step study{' of the direct decks' if direct else ''}, run {run}",
         "",
         f"Generated by {study['generator']} (derate.stepstudy) in the run, beside its step_study.csv. "
         "Regenerate, never edit.",
         "",
         "## 1 Rule",
         "",
-        "The largest transient step of an arc deck is a hundredth of the slower of the input ramp and a "
-        "rough output edge (1.5 ns times the load over the cell's largest load), held at least 0.2 ps and "
-        "at most a hundredth of the rough output edge held between 2 ps and 10 ps. This study compares "
-        f"the rule with a {FINE_STEP_PS:g} ps step on the nominal deck of every arc of "
+        f"The largest transient step of {'a direct' if direct else 'an arc'} deck is a hundredth of the slower of "
+        "the input ramp and a rough output edge (1.5 ns times the load over the cell's largest load), held at "
+        "least 0.2 ps and at most a hundredth of the rough output edge held between 2 ps and 10 ps. This study "
+        f"compares the rule with a {FINE_STEP_PS:g} ps step on {decks}"
         f"{', '.join(study['cells'])} at {study['corner']}. The places are the four corners of the kit's "
         "index range, the middle of its 8-point geometric grid, and the midpoints of the two grid edges "
         "that meet at the slow, light corner. No delay or slew may move by more than "
-        f"{STUDY_LIMIT_PS:g} ps or {STUDY_LIMIT_PCT:g} %, whichever is larger.",
+        f"{STUDY_LIMIT_PS:g} ps or {STUDY_LIMIT_PCT:g} %, whichever is larger.{window}",
         "",
         "## 2 Result",
         "",

@@ -20,12 +20,12 @@ def sweep_points(spread):
     return list(itertools.product(offsets, spread["length_axis"]))
 
 
-def sensitivity_decks(kit, corner, arc, cell_result, spread, load_max, corner_lib=None):
+def sensitivity_decks(kit, corner, arc, cell_result, spread, load_max, corner_lib=None, settling=None):
     points = sweep_points(spread)
     offsets = [offset for offset, _ in points]
     scales = [scale for _, scale in points]
     transitions, loads = sensitivity_axes(cell_result)
-    return [arc_deck(kit, corner, arc, t, c, load_max, offsets, scales, corner_lib)
+    return [arc_deck(kit, corner, arc, t, c, load_max, offsets, scales, corner_lib, settling=settling)
             for t in transitions for c in loads]
 
 

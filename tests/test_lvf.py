@@ -15,7 +15,7 @@ from derate.liberty import write_liberty
 import dataclasses
 
 from derate.lvf import (LvfError, RandomPart, _bilinear, arc_sigma, cell_sigmas, hand_check, liberty_table,
-                        stage_sigma, write_random)
+                        read_random, stage_sigma, write_random)
 from derate.nldm import TABLES, CellResult, PinTiming
 from derate.randompart import RandomGrid
 
@@ -209,3 +209,24 @@ def test_hand_check_without_its_sigma_r_file_fails(written, tmp_path):
     library, arc, coefficient_path, _, card_path = written
     with pytest.raises(ValueError, match="not found"):
         hand_check(library.read_text(), arc, coefficient_path, tmp_path / "none.csv", card_path, None)
+
+
+def test_sigma_r_file_with_a_missing_or_garbled_row_fails(written, tmp_path):
+    _, _, _, random_path, _ = written
+    assert len(read_random(random_path)) == 4
+    lines = random_path.read_text().splitlines()
+    body = [number for number, line in enumerate(lines) if not line.startswith("#")][1:]
+    missing = tmp_path / "missing.csv"
+    missing.write_text("\n".join(line for number, line in enumerate(lines) if number != body[1]) + "\n")
+    with pytest.raises(LvfError, match="lacks the row at"):
+        read_random(missing)
+    for name, text in (("short", lines[body[2]].rsplit(",", 1)[0]), ("word", lines[body[2]] + "x"),
+                       ("long", lines[body[2]] + ",1"), ("nan", lines[body[2]].rsplit(",", 1)[0] + ",nan")):
+        garbled = tmp_path / f"{name}.csv"
+        garbled.write_text("\n".join(text if number == body[2] else line for number, line in enumerate(lines)) + "\n")
+        with pytest.raises(LvfError, match="unreadable|garbled"):
+            read_random(garbled)
+    repeated = tmp_path / "repeated.csv"
+    repeated.write_text("\n".join(lines + [lines[body[0]]]) + "\n")
+    with pytest.raises(LvfError, match="repeats"):
+        read_random(repeated)

@@ -2,16 +2,19 @@
 # test_randompart.py : mismatch steps, sigma_r and the Monte Carlo comparison
 # ============================================================================
 
+import contextlib
 import math
+import types
 
 import numpy as np
 import pytest
 
 from derate.kit import corner
 from derate.mismatch import read_mismatch
-from derate.nldm import TABLES
-from derate.randompart import (RATIO_LIMIT, RandomGrid, RandomPartError, Step, compare, device_steps,
-                               monte_carlo_decks, random_sigma, silent_devices, slope_deck, step_changes)
+from derate.nldm import TABLES, CellResult, sensitivity_axes
+from derate.randompart import (RATIO_LIMIT, RandomGrid, RandomPartError, Step, check_points, check_rows,
+                               coarse_axis, compare, device_steps, monte_carlo_decks, random_grids, random_sigma,
+                               silent_devices, slope_deck, step_changes, worst_check)
 
 
 @pytest.fixture(scope="module")
@@ -130,3 +133,110 @@ def test_random_grid_interpolates_off_the_grid_and_in_the_last_interval():
     expected = (1 - u) * (1 - w) * 1.0 + u * (1 - w) * 4.0 + (1 - u) * w * 2.0 + u * w * 8.0
     assert grid.at("cell_rise", 0.15, 0.075) == pytest.approx(expected)
     assert grid.at("cell_rise", 0.2, 0.1) == pytest.approx(8.0)
+
+
+# ----------------------------------------------------------------------------
+# Coarse grid and its check
+# ----------------------------------------------------------------------------
+
+def test_coarse_axis_counts_back_from_the_last_and_keeps_the_first():
+    # seven points keep 1, 3, 5, 7 (counted from 1); eight keep 1, 2, 4, 6, 8
+    assert coarse_axis([10, 11, 12, 13, 14, 15, 16]) == [10, 12, 14, 16]
+    assert coarse_axis([10, 11, 12, 13, 14, 15, 16, 17]) == [10, 11, 13, 15, 17]
+    assert coarse_axis([10, 11]) == [10, 11]
+    assert coarse_axis([10, 11, 12]) == [10, 12]
+
+
+def test_check_points_on_axes_of_seven_and_eight_points():
+    # sg13g2_a221oi_1: 7 x 8 sensitivity points give 4 x 5 coarse points and 6 check points
+    transitions = coarse_axis([0.02, 0.04, 0.08, 0.15, 0.3, 0.6, 1.2])
+    loads = coarse_axis([0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.3])
+    points = check_points(transitions, loads)
+    assert len(transitions) * len(loads) == 20 and len(points) == 6
+    assert transitions == [0.02, 0.08, 0.3, 1.2] and loads == [0.001, 0.002, 0.01, 0.05, 0.3]
+    assert sorted(points) == [(0.05, 0.175), (0.19, 0.175), (0.75, 0.0015), (0.75, 0.006), (0.75, 0.03),
+                              (0.75, 0.175)]
+
+
+@pytest.mark.parametrize("simulated_ps, error_ps, passes", [
+    (10.0, 0.4999, True), (10.0, 0.5001, False), (10.0, -0.4999, True), (10.0, -0.5001, False),
+    (1.0, 0.0999, True), (1.0, 0.1001, False), (1.0, -0.0999, True), (1.0, -0.1001, False)])
+def test_check_bound_is_five_percent_or_a_tenth_of_a_ps_in_both_signs(simulated_ps, error_ps, passes):
+    grid = RandomGrid((0.0, 1.0), (0.0, 1.0), {name: np.full((2, 2), (simulated_ps + error_ps) * 1e-3)
+                                               for name in TABLES}, [])
+    rows = check_rows("arc", grid, {(0.5, 0.5): {name: simulated_ps * 1e-3 for name in TABLES}})
+    worst = worst_check(rows)
+    assert (worst["error_ps"] <= worst["allowed_ps"]) is passes
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_worst_check_point_is_picked_in_either_order(first, second):
+    rows = [{"arc": "a", "transition_ns": t, "load_pf": 0.1, "table": "cell_rise", "interpolated_ns": 1e-3,
+             "simulated_ns": 1e-3, "error_ps": error, "allowed_ps": 0.1} for t, error in ((1.0, first), (2.0, second))]
+    assert worst_check(rows)["error_ps"] == 0.3
+
+
+def test_worst_check_refuses_no_rows_and_a_value_that_is_not_finite():
+    with pytest.raises(RandomPartError, match="no rows"):
+        worst_check([])
+    row = {"arc": "a", "transition_ns": 1.0, "load_pf": 0.1, "table": "cell_rise", "interpolated_ns": math.nan,
+           "simulated_ns": 1e-3, "error_ps": 0.0, "allowed_ps": 0.1}
+    with pytest.raises(RandomPartError, match="not finite"):
+        worst_check([row])
+
+
+class SlopeRunner:
+    """Stands in for ngspice: each step moves both delays of the deck by sigma(t, c), so sigma_r at a
+    point is sigma(t, c) times the square root of the step count."""
+
+    def __init__(self, sigma):
+        self.sigma, self.decks, self.workers = sigma, [], 1
+
+    @contextlib.contextmanager
+    def stage(self, name):
+        yield
+
+    def run(self, decks):
+        self.decks += decks
+        results = []
+        for deck in decks:
+            change = self.sigma(deck.meta["transition"], deck.meta["load"])
+            rows = []
+            for k in range(deck.points):
+                moved = change if k else 0.0
+                rows.append({"k": k + 1, "dv": 0.0, "ls": 1.0, "delay_first": 1e-10 + moved,
+                             "delay_second": 2e-10 + moved, "slew_first": 1e-10, "slew_second": 1e-10,
+                             "settle_first": 0.0, "settle_second": 1.2})
+            results.append(rows)
+        return results
+
+
+def slope_sweep(nand_arc):
+    # 13 NLDM transitions and 15 loads give sensitivity axes of 7 and 8 points
+    transitions = [0.02 * 1.3 ** i for i in range(13)]
+    loads = [0.001 * 1.4 ** i for i in range(15)]
+    cell = CellResult("sg13g2_nand2_1", 1.0, "Y", "!(A*B)", transitions, loads, {}, {})
+    return types.SimpleNamespace(arc=nand_arc, cell=cell, load_max=loads[-1], settling=None)
+
+
+def test_coarse_grid_that_passes_keeps_its_twenty_points(kit, laws, nand_arc):
+    item = slope_sweep(nand_arc)
+    runner = SlopeRunner(lambda t, c: 1e-13 * (1 + t + 10 * c))  # bilinear, so interpolation is exact
+    (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
+    assert not grid.every_point and (len(grid.transitions), len(grid.loads)) == (4, 5)
+    assert len(grid.check) == 6 * len(TABLES)
+    assert len(runner.decks) == 1 + 20 + 6
+
+
+def test_arc_whose_check_misses_falls_back_to_every_point(kit, laws, nand_arc):
+    item = slope_sweep(nand_arc)
+    runner = SlopeRunner(lambda t, c: 1e-13 * (1 + 400 * c * c))  # curved in load, so the check misses
+    (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
+    transitions, loads = sensitivity_axes(item.cell)
+    assert grid.every_point and grid.transitions == tuple(transitions) and grid.loads == tuple(loads)
+    assert len(runner.decks) == 1 + 20 + 6 + (56 - 20)
+    steps = len(runner.decks[1].meta["steps"])
+    for i, t in enumerate(transitions):
+        for j, c in enumerate(loads):
+            assert grid.sigma["cell_rise"][i, j] == pytest.approx(1e-13 * (1 + 400 * c * c) * math.sqrt(steps) * 1e9,
+                                                                  rel=1e-9)

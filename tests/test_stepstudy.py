@@ -204,3 +204,46 @@ def test_committed_study_holds_the_bound_at_the_rule_of_today(kit):
                                                       load_max[cell]).step_ps, rel=1e-9), row
     assert len({row["arc"] for row in rows}) == 39
     assert {row["place"] for row in rows} == {"corner", "middle", "slow light edge"}
+
+
+DIRECT_STUDY = Path(__file__).parent.parent / "reports" / "direct_step_study_tt.csv"
+
+
+def test_committed_direct_study_holds_the_bound_at_the_rule_of_today(kit):
+    from derate import direct
+    rows = read_study(DIRECT_STUDY)
+    assert judge(rows)["misses"] == []
+    assert "direct decks" in DIRECT_STUDY.read_text().splitlines()[0]
+    liberty = kit.liberty("tt").read_text()
+    for row in rows:
+        load_max = cell_map(liberty, row["arc"].split("/")[0]).load_range[1]
+        step = direct.timing(row["transition_ns"], row["load_pf"], load_max).step_ns * 1e3
+        assert row["step_ps"] == pytest.approx(step, rel=1e-9), row
+    assert len({row["arc"] for row in rows}) == 39
+    assert {row["place"] for row in rows} == {"corner", "middle", "slow light edge"}
+
+
+# ----------------------------------------------------------------------------
+# Direct decks
+# ----------------------------------------------------------------------------
+
+def test_direct_study_pairs_share_the_window_and_differ_only_in_the_step(kit):
+    import numpy as np
+    from derate.arcs import arcs_of
+    from derate.nldm import CellResult, PinTiming, Settling
+    transitions, loads = [0.0186, 0.2, 2.5074], [0.001, 0.1, 0.3]
+    arcs = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))
+    tables = {name: np.array([[0.05 + t + c for c in loads] for t in transitions]) for name in TABLES}
+    pins = {pin: PinTiming(pin, "negative_unate", [arc for arc in arcs if arc.pin == pin], tables) for pin in "AB"}
+    cell = CellResult("sg13g2_nand2_1", 1.0, "Y", "!(A*B)", transitions, loads, pins, {})
+    settle = {arc: Settling(cell, arc, own=arc.pin == "A") for arc in arcs}
+    pairs = stepstudy.direct_study_decks(kit, corner("tt"), kit.liberty("tt").read_text(), ["sg13g2_nand2_1"], settle)
+    assert len(pairs) == len(arcs) * len(study_places((0.0186, 2.5074), (0.001, 0.3)))
+    for rule, fine in pairs:
+        steps = [re.search(r"^tran (\S+) (\S+)", deck.text, re.MULTILINE).groups() for deck in (rule, fine)]
+        assert steps[0][1] == steps[1][1]  # one window
+        assert float(steps[1][0]) == pytest.approx(FINE_STEP_PS * 1e-12)
+        t, c = rule.meta["transition"], rule.meta["load"]
+        assert float(steps[0][0]) == pytest.approx(window(t, c, 0.3).step_ps * 1e-12)
+        stop = (0.1 + 2 * (t / 0.6 + (settle[rule.meta["arc"]].ps(t, c) or 500.0 + 16000.0 * c / 0.3) / 1e3)) * 1e-9
+        assert float(steps[0][1]) == pytest.approx(stop, rel=1e-9)

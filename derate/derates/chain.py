@@ -40,12 +40,6 @@ def stage_edges(sense, launch, stages):
     return edges
 
 
-def arc_tables(cell, arc):
-    """The NLDM tables of one arc of a characterised cell."""
-    pin = cell.pins[arc.pin]
-    return pin.when_tables[arc] if len(pin.arcs) > 1 else pin.tables
-
-
 def chain_load(cell, arc, wire_pf):
     """The next stage's input capacitance and the wire, in pF."""
     return cell.capacitance[arc.pin]["mean"] + wire_pf

@@ -9,8 +9,9 @@ import numpy as np
 
 from ..field.models import correlation
 from ..lvf import RandomPart, stage_sigma
+from ..nldm import arc_tables
 from .aocv import TABLE_KINDS, DerateTable
-from .chain import (EDGES, Operating, arc_tables, chain_load, field_change, nominal_delay, random_variance,
+from .chain import (EDGES, Operating, chain_load, field_change, nominal_delay, random_variance,
                     steady_state)
 
 DEPTHS          = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32)
