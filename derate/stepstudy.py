@@ -43,39 +43,35 @@ def study_places(transition_range, load_range):
     ]
 
 
-def study_decks(kit, condition, liberty_text, cells):
-    """Pairs of nominal decks, the step rule's and the fine step's, at every place of every arc."""
+def _pairs(liberty_text, cells, make):
+    """Pairs of decks from make(arc, transition, load, load_max, step_ps), the step rule's (step_ps None)
+    and the fine step's, at every place of every arc."""
     pairs = []
     for cell in cells:
         mapping = cell_map(liberty_text, cell)
         load_max = mapping.load_range[1]
         for arc in arcs_of(mapping.name, mapping.output, mapping.function, mapping.inputs):
             for place, t, c in study_places(mapping.transition_range, mapping.load_range):
-                rule = arc_deck(kit, condition, arc, t, c, load_max, [0.0], [1.0])
-                fine = arc_deck(kit, condition, arc, t, c, load_max, [0.0], [1.0], step_ps=FINE_STEP_PS)
-                fine.name += f"-step{FINE_STEP_PS:g}"
-                rule.meta["place"] = fine.meta["place"] = place
-                pairs.append((rule, fine))
-    return pairs
-
-
-def direct_study_decks(kit, condition, liberty_text, cells, settle):
-    """Pairs of nominal direct decks (the held-out check's kind), the step rule's and the fine step's,
-    at the same places, each with its arc's window (settle maps each arc to its Settling)."""
-    pairs = []
-    for cell in cells:
-        mapping = cell_map(liberty_text, cell)
-        load_max = mapping.load_range[1]
-        for arc in arcs_of(mapping.name, mapping.output, mapping.function, mapping.inputs):
-            for place, t, c in study_places(mapping.transition_range, mapping.load_range):
-                rule, fine = (direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c, load_max, [0.0],
-                                          "device", settling=settle[arc], step_ps=step)
-                              for step in (None, FINE_STEP_PS))
+                rule, fine = (make(arc, t, c, load_max, step) for step in (None, FINE_STEP_PS))
                 fine.name += f"-step{FINE_STEP_PS:g}"
                 for deck in (rule, fine):
                     deck.meta.update(place=place, arc=arc)
                 pairs.append((rule, fine))
     return pairs
+
+
+def study_decks(kit, condition, liberty_text, cells):
+    """Pairs of nominal arc decks, the step rule's and the fine step's, at every place of every arc."""
+    return _pairs(liberty_text, cells, lambda arc, t, c, load_max, step: arc_deck(
+        kit, condition, arc, t, c, load_max, [0.0], [1.0], step_ps=step))
+
+
+def direct_study_decks(kit, condition, liberty_text, cells, settle):
+    """Pairs of nominal direct decks (the held-out check's kind), the step rule's and the fine step's,
+    at the same places, each with its arc's window (settle maps each arc to its Settling)."""
+    return _pairs(liberty_text, cells, lambda arc, t, c, load_max, step: direct_deck(
+        kit, condition, arc.cell, arc.pin, dict(arc.side), t, c, load_max, [0.0], "device",
+        settling=settle[arc], step_ps=step))
 
 
 # ----------------------------------------------------------------------------

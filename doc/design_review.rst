@@ -308,7 +308,7 @@ each.
        diagonal, plain with the full script and in POCV mode with the LVF and
        the POCV script, each margin within 20 % of k s / m.
      - Built. The chain table of both modes is in section 7 of each run's
-       report (sample run run-20261221T092908Z-tt-f067f1, release run run-20261221T092919Z-tt-3a7d9b, whose report
+       report (sample run run-20261221T135702Z-tt-f067f1, release run run-20261221T114827Z-tt-3a7d9b, whose report
        is ``reports/release_tt.md``). Tests: the 20 % bound just inside and
        just past on each mode
        (``test_margin_ratio_just_inside_and_just_past_twenty_percent``), the
@@ -332,9 +332,15 @@ each.
        0.5 ns + 16 ns times the load's share.
      - Each deck's settling window comes from the cell's own nominal output
        transition.
-     - Not built (step 6, the cost of a corner: a release run from an empty
-       cache with its time per stage, and old against new windows within
-       0.1 ps or 0.1 %). Stands in ``signoff/pending``.
+     - Built. Release run run-20261221T114827Z-tt-3a7d9b, from an empty
+       cache, gives its time per stage in ``reports/release_tt.md`` and
+       compares both windows on every arc at the corners and middle of its
+       grid (``reports/windows_tt.csv``, read by
+       ``test_committed_comparison_is_of_the_windows_of_today_and_lists_its_misses``).
+       19 of 39 arcs missed 0.1 ps or 0.1 % and keep the load rule, because
+       the delay of their second edge drifts with the time since the first.
+       The run took 2.1 h, not under one hour, which stands in
+       ``signoff/pending`` as a budget row.
    * - 31
      - With every other sensitivity point kept and the first and last always
        kept, an axis of eight points keeps 1, 3, 5, 7, 8, and the sigma_r
@@ -342,8 +348,14 @@ each.
      - The coarse grid counts back from the last point, and the check runs at
        the linear centres of the coarse grid's cells in its last transition
        and last load intervals.
-     - Not built (step 6, the cost of a corner, with the coarse point set and
-       its check points on axes of seven and eight points). Stands in
+     - Built. Tests: the point sets on axes of seven and eight points
+       (``test_coarse_axis_counts_back_from_the_last_and_keeps_the_first``),
+       the six check points of a 7 x 8 pair
+       (``test_check_points_on_axes_of_seven_and_eight_points``) and the
+       fall-back to every point
+       (``test_arc_whose_check_misses_falls_back_to_every_point``). In release
+       run run-20261221T114827Z-tt-3a7d9b the check missed on all 39 arcs, so
+       the grids hold every point; the slope budget stands in
        ``signoff/pending``.
    * - 32
      - The release gate report names each library by digest, and the coarser

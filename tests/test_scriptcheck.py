@@ -107,8 +107,8 @@ PAST = [
     ("late_below_one",        {"late": 1 - 1e-9},           "late derate 0.9999999990 is below 1"),
     ("early_negative",        {"early": -1e-9},             "early derate -0.0000000010 is negative"),
     ("ratio_below_one",       {"ratio": 1 - 1e-9},          "ratio 0.999999999 is below 1"),
-    ("late_magnitude_short",  {"late": NAND_LATE - 1e-9},   "late magnitude 0.1250390349"),
-    ("early_magnitude_short", {"early": NAND_EARLY + 1e-9}, "early magnitude 0.1250390349"),
+    ("late_magnitude_short",  {"late": NAND_LATE - 1e-9},   f"late magnitude {NAND_LATE - 1 - 1e-9:.10f}"),
+    ("early_magnitude_short", {"early": NAND_EARLY + 1e-9}, f"early magnitude {1 - NAND_EARLY - 1e-9:.10f}"),
 ]
 
 
@@ -127,8 +127,8 @@ def test_just_past_each_limit_fails(tmp_path, change, fragment):
 def test_magnitude_short_of_the_table_names_both_derates(tmp_path):
     path = written(tmp_path, block("u1", "sg13g2_nand2_1", 4, 200.0, late=NAND_LATE - 1e-9))
     (failure,) = failures_of(path)
-    assert (f"late magnitude 0.1250390349 (derate 1.1250390349) is below the table's 0.1250390359 "
-            f"(derate {NAND_LATE:.10f}) ({path} line 3)") in failure
+    assert (f"late magnitude {NAND_LATE - 1 - 1e-9:.10f} (derate {NAND_LATE - 1e-9:.10f}) is below the table's "
+            f"{NAND_LATE - 1:.10f} (derate {NAND_LATE:.10f}) ({path} line 3)") in failure
 
 
 def test_swapped_early_and_late_fail_on_both_bounds(tmp_path):

@@ -2,6 +2,8 @@
 # test_windows.py : windows from the arc's own transition and their comparison
 # ============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -149,3 +151,63 @@ def test_comparison_file_round_trips_and_refuses_garbled_and_missing_input(tmp_p
         judge([])
     assert allowed_ps(0.05) == 0.1 and allowed_ps(-2.0) == pytest.approx(2.0)
     assert tuple(read_comparison(path)[0]) == WINDOW_COLUMNS
+
+
+# ----------------------------------------------------------------------------
+# The committed comparison
+# ----------------------------------------------------------------------------
+
+COMPARISON = Path(__file__).parent.parent / "reports" / "windows_tt.csv"
+LIBRARY = Path(__file__).parent.parent / "lib" / "sg13g2_derate_tt.lib"
+
+# Arcs whose own window moved an entry past 0.1 ps or 0.1 % in the committed comparison, so that they keep
+# the load rule: listed misses, labelled by reading each row of the comparison.
+LOAD_RULE_ARCS = [
+    "sg13g2_a21oi_1/A1->Y/A2&!B1",
+    "sg13g2_a21oi_1/A2->Y/A1&!B1",
+    "sg13g2_a221oi_1/A1->Y/A2&!B1&!B2&!C1",
+    "sg13g2_a221oi_1/A1->Y/A2&!B1&B2&!C1",
+    "sg13g2_a221oi_1/A1->Y/A2&B1&!B2&!C1",
+    "sg13g2_a221oi_1/A2->Y/A1&!B1&!B2&!C1",
+    "sg13g2_a221oi_1/A2->Y/A1&!B1&B2&!C1",
+    "sg13g2_a221oi_1/A2->Y/A1&B1&!B2&!C1",
+    "sg13g2_a221oi_1/B1->Y/!A1&A2&B2&!C1",
+    "sg13g2_a221oi_1/B1->Y/A1&!A2&B2&!C1",
+    "sg13g2_a221oi_1/B2->Y/!A1&A2&B1&!C1",
+    "sg13g2_a221oi_1/B2->Y/A1&!A2&B1&!C1",
+    "sg13g2_mux2_1/A0->X/!A1&!S",
+    "sg13g2_mux2_1/A1->X/!A0&S",
+    "sg13g2_mux2_1/S->X/!A0&A1",
+    "sg13g2_mux2_1/S->X/A0&!A1",
+    "sg13g2_xor2_1/A->X/!B",
+    "sg13g2_xor2_1/A->X/B",
+    "sg13g2_xor2_1/B->X/A",
+]
+
+
+def test_committed_comparison_is_of_the_windows_of_today_and_lists_its_misses(kit):
+    from derate.arcs import cell_map
+    from derate.lvf import liberty_table
+    rows = read_comparison(COMPARISON)
+    verdict = judge(rows)
+    assert verdict["load_rule_arcs"] == LOAD_RULE_ARCS
+    assert len({row["arc"] for row in rows}) == 39 and verdict["entries"] == 39 * 5 * 4
+    liberty, text = kit.liberty("tt").read_text(), LIBRARY.read_text()
+    arcs = {}
+    for row in rows:
+        cell = row["arc"].split("/")[0]
+        if cell not in arcs:
+            mapping = cell_map(liberty, cell)
+            arcs[cell] = ({arc.key: arc for arc in arcs_of(cell, mapping.output, mapping.function, mapping.inputs)},
+                          mapping.load_range[1])
+        arc, load_max = arcs[cell][0][row["arc"]], arcs[cell][1]
+        share = row["load_pf"] / load_max
+        assert row["load_rule_settle_ps"] == pytest.approx(500.0 + 16000.0 * share, rel=1e-9)
+        when = arc.when if sum(1 for other in arcs[cell][0].values() if other.pin == arc.pin) > 1 else None
+        figures = {}
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            index_1, index_2, values = liberty_table(text, cell, arc.pin, when, name)
+            figures[name] = values[index_1.index(row["transition_ns"]), index_2.index(row["load_pf"])]
+        own = max(SETTLE_FLOOR_PS, 1e3 * (max(figures["cell_rise"], figures["cell_fall"]) + SETTLE_EDGES
+                                          * max(figures["rise_transition"], figures["fall_transition"])))
+        assert row["own_settle_ps"] == pytest.approx(own, rel=1e-5), row

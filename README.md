@@ -62,6 +62,48 @@ the 0.1 ps step took 26.1 times as long as the rule (5,290 s against 202 s). The
 rows, holds them to the bound and checks that each row's step is the step that
 the rule gives today.
 
+A deck's window holds a rising input edge and, half a period later, a
+falling one, and the output must have settled within 2 % of the supply before
+each edge and at the end. The NLDM decks keep the load rule: the output
+settles in 0.5 ns plus 16 ns times the load's share of the cell's largest
+load, a time set by the weak series pull-up of sg13g2_a221oi_1. Every later
+deck (sweep, held-out, gate-source, length, slopes and the kit's Monte Carlo)
+takes its window from its arc's own nominal NLDM at the deck's point: the
+larger delay of the two edges plus four times the larger output transition,
+read bilinearly from the tables that the NLDM stage measured, and never less
+than 0.5 ns. An arc without its transition tables, or a point outside them,
+is an error (`derate.nldm.own_settle_ps`). After the NLDM stage, every arc is
+run with both windows at the four corners and the middle of its NLDM grid, and
+no delay or slew may move by more than 0.1 ps or 0.1 %, whichever is larger.
+An arc with an entry past that keeps the load rule in every later stage, and
+the run report names it. In release run run-20261221T114827Z-tt-3a7d9b 23 of
+the 780 entries missed, so 19 of the 39 arcs keep the load rule: the A inputs
+of sg13g2_a21oi_1, twelve of the A and B arcs of sg13g2_a221oi_1, four arcs of
+sg13g2_mux2_1 and three of sg13g2_xor2_1. The entry furthest past its bound moved
+0.288 ps against 0.1 ps (sg13g2_a221oi_1 A2, side A1&!B1&B2&!C1, cell_rise
+at 18.6 ps and 1 fF, with 0.50 ns of settling against 0.55 ns). The comparison is committed as
+`reports/windows_tt.csv`, and
+`test_committed_comparison_is_of_the_windows_of_today_and_lists_its_misses`
+works each row's own window again from the committed library and lists the 19
+arcs as misses. The misses are not noise. On sg13g2_a221oi_1 from B1
+(side !A1&!A2&B2&!C1), a probe ran the same nominal deck with settling times
+from 0.2 ns to 30 ns: at 1 fF the second edge's delay (cell_rise) grew from
+60.92 ps to 64.07 ps, about 0.44 ps for each doubling, and at 0.3 pF it was
+still growing between 10 ns and 60 ns, while the first edge did not move. We
+read this as a floating internal node of the pull-up stack that leaks between
+the edges, so that no window length is the settled one for such an arc.
+
+The direct decks of the held-out and gate-source checks take the same step
+rule and their arc's window. Step study
+run-20261221T111926Z-tt-direct-step-3a7d9b (`reports/direct_step_study_tt.md`)
+compares them with a 0.1 ps step at the places of the arc decks' study under
+the same bound, on the nominal direct deck of every arc, and no entry of its
+1,092 misses: the worst delay moved 0.570 ps against 0.676 ps and the worst
+slew 0.081 ps against 0.1 ps, at the same places as on the arc decks. With
+four decks at a time the 0.1 ps step took 23.1 times as long as the rule
+(5,197 s against 225 s). `test_committed_direct_study_holds_the_bound_at_the_rule_of_today`
+reads its rows as the arc decks' test reads theirs.
+
 Every deck sets a current tolerance (`abstol`) of
 0.1 nA, because the default 1 pA stalled the supply branch of sg13g2_mux2_1 and
 sg13g2_xor2_1 at the end of the slowest ramp into the largest load. A deck
@@ -162,6 +204,30 @@ transistor whose steps leave every table exactly unchanged at the arc's
 middle point is left out at the arc's other points. sigma_r is written
 beside the LUT (`random/`), in ns.
 
+sigma_r is first simulated on a coarse grid: every other sensitivity point
+counted back from the last, with the first always kept, in transition and in
+load (an axis of seven points keeps four, one of eight keeps five), and read
+bilinearly between them on linear axes. Its own check simulates sigma_r
+directly at the linear centre of every coarse cell in the last transition
+interval and in the last load interval, where interpolation errs most (six
+points on sg13g2_a221oi_1's 4 x 5 coarse grid), and every table must agree
+within 5 % or 0.1 ps, whichever is larger. Where an arc misses, all its
+sensitivity points are simulated, its file holds them all, and the run report
+names it. The file's header says which grid it holds, and a file with a
+missing, repeated or garbled row is refused. In release run
+run-20261221T114827Z-tt-3a7d9b the check missed on all 39 arcs, so every
+arc's file holds every sensitivity point. The worst check point of each cell
+is on an output transition's sigma_r, up to 19 times the bound: on
+sg13g2_a221oi_1 (C1, side !A1&!A2&!B1&!B2) fall_transition at 1.71922 ns and
+0.1794 pF, 10.81 ps interpolated against 5.57 ps simulated. sigma_r of a
+transition bends where the output edge turns from input-limited to
+load-limited, which two coarse points cannot follow (section 6 of
+`reports/release_tt.md` gives the worst point of every cell). The tests
+`test_coarse_axis_counts_back_from_the_last_and_keeps_the_first`,
+`test_check_points_on_axes_of_seven_and_eight_points` and
+`test_arc_whose_check_misses_falls_back_to_every_point` hold the point sets,
+the six check points of a 7 x 8 axis pair and the fall-back.
+
 The Liberty carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with
 `sigma_type : early_and_late` in every timing group. Each value is sigma_r
@@ -203,10 +269,8 @@ the fall delay (1.019), with transitions at 1.006 and 1.025. Its slopes took
 2,806 transients and 323 s with two workers, and the Monte Carlo 1,000
 transients and 89 s. No transistor of the two sample cells was skipped, because
 each one's width step moves a table, if only through its capacitance. Sample
-run run-20261221T092908Z-tt-f067f1, whose library is committed, gives the same
-figures from decks that sample run run-20261221T070500Z-tt-f067f1 simulated
-(slopes 2,806 transients in 326 s and the Monte Carlo 1,000 transients in 92 s
-with two workers, beside a release run on eight).
+run run-20261221T135702Z-tt-f067f1, whose library is committed, gives the same
+ratios from decks that release run run-20261221T114827Z-tt-3a7d9b simulated.
 
 The six-cell release run run-20261220T233746Z-tt-3a7d9b ran the kit's Monte
 Carlo on every cell, at the middle sensitivity point of each cell's first arc,
@@ -225,7 +289,10 @@ run-20261220T201438Z-tt-3a7d9b. The architecture put the slopes at about
 26,000 transients a corner, and sg13g2_a221oi_1 alone takes 43,816 of them
 here, over 56 sensitivity points an arc (7 by 8 on its refined grid), so the
 budget stands in `signoff/pending`. Release run
-run-20261221T065959Z-tt-3a7d9b, from an empty cache, gave the same 24 ratios.
+run-20261221T065959Z-tt-3a7d9b, from an empty cache, gave the same 24 ratios,
+and so did release run run-20261221T114827Z-tt-3a7d9b, whose slopes on the
+coarse grid and then, where its check missed, on every point took 76,476
+transients in 4,309 s (Section 9).
 Its slopes took 65,450 transients in 3,535 s with eight workers on eight cores,
 beside the 198 slope decks of the two sample cells that the sample run had put
 in the shared cache.
@@ -443,11 +510,8 @@ sg13g2_nand2_1, and the release run adds sg13g2_a221oi_1.
 
 The committed tables `lib/sg13g2_derate_tt.aocv` and
 `lib/sg13g2_derate_tt_pocv.aocv` come from release run
-run-20261221T092919Z-tt-3a7d9b, whose decks all came from the cache. The
-sg13g2_nand2_1 chain decks were simulated in sample run
-run-20261221T070500Z-tt-f067f1 (two workers, 400 transients in 472 s) and the
-sg13g2_a221oi_1 ones in release run run-20261221T065959Z-tt-3a7d9b, with the
-figures of the earlier runs. The chain check found a Monte Carlo margin of
+run-20261221T114827Z-tt-3a7d9b, which simulated its chain decks itself (408
+transients in 135 s on eight workers). The chain check found a Monte Carlo margin of
 0.1453 against the written 0.1392 at D = 0 (1.044) and 0.0792 against 0.0725 at
 the diagonal (1.092). The 97.5 % quantiles lie 0.1016 and 0.0522 above the
 mean, against 0.0910 and 0.0474 from the tables at k = 1.96. The chained-slew
@@ -611,13 +675,12 @@ diagonal, and both scripts are written for each placement by the script
 writer itself. Plain timing with the full script and POCV timing with the LVF
 and the POCV script must each give a margin over the plain arrival within 20 %
 of the Monte Carlo margin k s / m, an accuracy gate on which `derate run`
-exits with 1. In sample run run-20261221T092908Z-tt-f067f1 (its decks from
-the cache that runs run-20261221T070500Z-tt-f067f1 and
-run-20261221T065959Z-tt-3a7d9b simulated):
+exits with 1. In sample run run-20261221T135702Z-tt-f067f1 (its decks from
+the cache that release run run-20261221T114827Z-tt-3a7d9b filled):
 
 | Distance (um) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Monte Carlo margin | Full script margin | Ratio | LVF path sigma (ps) | POCV script with LVF margin | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 409.364 | 19.823 | 0.14527 | 0.13921 | 1.0435 | 3.130 | 0.15212 | 0.9550 |
+| 0 | 409.364 | 19.823 | 0.14527 | 0.13921 | 1.0435 | 3.130 | 0.15211 | 0.9550 |
 | 1972.3 | 409.780 | 10.813 | 0.07916 | 0.07248 | 1.0923 | 3.130 | 0.08279 | 0.9562 |
 
 The ratio is the Monte Carlo margin over OpenSTA's. The plain arrival is
@@ -764,7 +827,11 @@ other cells, and `derate heldout --cells ...` runs the held-out check alone
 a 0.1 ps step on every arc of the six cells and exits with 1 when an entry
 misses its bound. Run run-20261220T164132Z-tt-step-3a7d9b took 5,493 s on one
 core, and run-20261220T144645Z-tt-step-3a7d9b, with the same rows, 876 s with
-six workers, most of it in the 0.1 ps decks of the heaviest loads. `--workers N` sets the number of ngspice
+six workers, most of it in the 0.1 ps decks of the heaviest loads.
+`derate step-study --decks direct` runs the same study on the direct decks;
+it first runs the NLDM stage and the window comparison (from `--cache` where
+given), because each direct deck takes its arc's window. Run
+run-20261221T111926Z-tt-direct-step-3a7d9b took 1,428 s with four workers. `--workers N` sets the number of ngspice
 processes (by default the cores that the process may run on). The six-cell
 library is written by
 
@@ -860,42 +927,46 @@ and must make `make derates-check` fail on the script check. On a patched copy
 of u1 at 1.1556 and 27 more failures.
 
 The committed six-cell library, with its LVF tables of sigma_r alone, its full
-and POCV AOCV tables and `reports/release_tt.md` come from release run
-run-20261221T092919Z-tt-3a7d9b, whose 29,949 decks all came from the cache
-(32.4 s on eight cores). The cache was filled by release run
-run-20261221T065959Z-tt-3a7d9b, which started from an empty cache with the
-code of commit 0ca8b11 (the decks are the same; only the LVF, the tables and
-the scripts changed after it). It simulated 115,636 transients in 19,102 decks
-in 7,888.8 s with eight ngspice workers on eight cores. For its first 25
-minutes sample run run-20261221T070500Z-tt-f067f1 shared the machine and the
-cache with two workers, and the release run took the decks of the two sample
-cells that the sample run had simulated first (among them the sweep, held-out,
-gate-source, slope, kit Monte Carlo and chain decks of sg13g2_nand2_1) from the
-cache. Its stages took:
+and POCV AOCV tables, `reports/release_tt.md` and the window comparison
+`reports/windows_tt.csv` come from release run run-20261221T114827Z-tt-3a7d9b,
+which started from an empty cache with the code of commit 99fd000. It
+simulated 131,709 transients in 20,642 decks (9,956 more came from its own
+cache, asked again by the grid refinement) in 7,574.7 s with eight ngspice
+workers on eight cores, 2.1 hours. The aim of one hour for a corner is missed,
+and the miss stands in `signoff/pending` with these figures. Its stages took:
 
-| Stage | Decks | From the cache | Transients | Wall time (s) |
-|---|---|---|---|---|
-| corner spread and NLDM of the six cells | 21,956 | 9,563 | 12,513 | 890 |
-| sensitivity sweep | 2,040 | 198 | 27,630 | 1,623 |
-| held-out check and gate-source cross-check (direct decks, 1 ps step) | 3,201 | 264 | 5,003 | 1,582 |
-| length check | 39 | 3 | 36 | 3 |
-| mismatch slopes | 2,040 | 198 | 65,450 | 3,535 |
-| kit Monte Carlo (five cells; sg13g2_nand2_1 from the cache) | 60 | 10 | 5,000 | 235 |
-| chain steady state, chain Monte Carlo and chained slew | 613 | 611 | 4 | 7 |
+| Stage | Decks | From the cache | Transients | Wall time (s) | Core-seconds a transient |
+|---|---|---|---|---|---|
+| corner spread and NLDM of the six cells (load rule) | 21,956 | 9,563 | 12,513 | 892 | 0.57 |
+| chain steady state and window comparison | 599 | 378 | 221 | 22 | |
+| sensitivity sweep (own windows on 20 arcs) | 2,040 | 0 | 30,600 | 1,458 | 0.38 |
+| held-out check and gate-source cross-check (direct decks, step rule) | 3,201 | 0 | 5,452 | 356 | 0.52 |
+| length check | 39 | 0 | 39 | 3 | |
+| mismatch slopes, middle points | 39 | 0 | 1,487 | 51 | 0.27 |
+| mismatch slopes, coarse grid and its check | 957 | 7 | 31,594 | 1,598 | 0.40 |
+| mismatch slopes, every point of the arcs whose check missed | 1,303 | 8 | 43,395 | 2,661 | 0.49 |
+| kit Monte Carlo (six cells, ten decks each) | 60 | 0 | 6,000 | 374 | 0.50 |
+| chain Monte Carlo, OpenSTA timing and chained slew | 404 | 0 | 408 | 135 | |
 
-The held-out, gate-source and length figures below are the same as those of
-release run run-20261220T150344Z-tt-3a7d9b, which simulated the same decks;
-that run took 0.48 core-seconds a transient on the arc decks and 2.99 on the
-direct decks, whose step is still held to 1 ps. The aim of 0.4 is not met, and
-stands in `signoff/pending` with the cost of a corner.
+The core-seconds are wall time times eight over the transients, so a stage
+that left workers idle (the kit's Monte Carlo runs ten decks a cell) counts
+them. Against release run run-20261220T150344Z-tt-3a7d9b, the direct decks fell
+from 2.99 to 0.52 core-seconds a transient and the sweep decks from about 0.47
+to 0.38. The slopes took 76,476 transients against 68,130 before, because the
+coarse grid's check missed on all 39 arcs (by up to 19 times its bound; the
+worst point of every cell is on a transition's sigma_r), so every arc took every sensitivity point and the
+220 check points came on top. The windows saved less than the architecture's
+arithmetic assumed: a deck's time follows its window over its step, the step
+rule holds light loads to a fraction of a picosecond over the whole window,
+and 19 of the 39 arcs keep the load rule.
 
-signoff 1.6c judged the library, with its LVF tables of sigma_r alone, as given
-in the table below, in a run in this work tree before the commit. It does not
-simulate the `ocv_sigma` tables, which the project's own Monte Carlo
-comparison, hand check and chain timing in both modes cover. Its `rebuilt`
-check found no entry of the committed sample library that differs from the one
-that sample run run-20261221T092908Z-tt-f067f1 wrote, and its faults check
-caught all five faults in 430 s.
+signoff 1.6c judged the library as given in the table below, in a run in this
+work tree before the commit. It does not simulate the `ocv_sigma` tables,
+which the project's own Monte Carlo comparison, hand check and chain timing in
+both modes cover. Its `rebuilt` check found no entry of the committed sample
+library that differs from the one that sample run
+run-20261221T135702Z-tt-f067f1 wrote, and its faults check caught all five
+faults in 314 s.
 
 | Check | Result |
 |---|---|
@@ -905,24 +976,17 @@ caught all five faults in 430 s.
 | reference | median error 3.53 % of 31,976 entries against the kit's typ_1p20V_25C tables |
 
 All 15,200 held-out points lie within their bounds, 7,600 of them below
-L = 0.13 um. Of these, 8,112 lie at the frame and quadrant centres and 7,088 at
-the centres of the last-interval sensitivity cells, 32 of them in the two
-intervals that sg13g2_inv_8 gained below its index. The point nearest
-its bound is cell_fall of sg13g2_a221oi_1 from C1 (side A1&!A2&B1&!B2) at
-2.5074 ns, 0.001 pF and -56.65 mV, by 3.86 ps (3.39 %) against 5.70 ps, the
-point that the quadratic model missed by 6.11 ps. At the last-interval centres
-the nearest is sg13g2_inv_8 cell_rise at 2.19166 ns and 5.12 fF, 0.94 ps
-against 2.00 ps. No arc is left out of the written sensitivity tables. The
-worst gate-source difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns
-and 0.001 pF), and all 156 length check entries equal the sweep rows in every
-printed digit (seven significant). `reports/sample_tt.md` gives the figures of
-sample run run-20261221T092908Z-tt-f067f1, whose library, with its LVF tables,
-is committed as `lib/sg13g2_derate_sample_tt.lib` and its AOCV tables as
-`lib/sg13g2_derate_sample_tt.aocv` and `lib/sg13g2_derate_sample_tt_pocv.aocv`.
-Its 3,274 decks all came from the cache: sample run
-run-20261221T070500Z-tt-f067f1 (two workers) simulated 7,658 transients of
-them, and release run run-20261221T065959Z-tt-3a7d9b, running beside it, the
-NLDM decks. The sample from an empty cache alone took 8,896 transients in
-1,658 s on two cores (run-20261221T010959Z-tt-f067f1).
+L = 0.13 um. The point nearest its bound is cell_fall of sg13g2_a221oi_1 from C1
+(side A1&!A2&B1&!B2) at 2.5074 ns, 0.001 pF and -56.65 mV, by 3.85 ps
+(3.37 %) against 5.70 ps. At the last-interval centres the nearest is
+sg13g2_inv_8 cell_rise at 2.19166 ns and 5.12 fF, 0.94 ps against 2.00 ps. No
+arc is left out of the written sensitivity tables. The worst gate-source
+difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF), and
+all 156 length check entries equal the sweep rows in every printed digit. The
+kit's Monte Carlo puts sigma_r between 0.950 and 1.049 of its sigma on the
+delays of the six cells. `reports/sample_tt.md` gives the figures of sample
+run run-20261221T135702Z-tt-f067f1, whose library is committed as
+`lib/sg13g2_derate_sample_tt.lib` with its AOCV tables; its 3,328 decks all
+came from the release run's cache.
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
