@@ -5,7 +5,7 @@
 import re
 from dataclasses import dataclass
 
-from .nldm import OUTPUT_EDGE_PS, SLEW_HIGH, SLEW_LOW, step_rule
+from .nldm import window
 from .sweep import Deck, render
 
 SUPPLY_PINS      = ("VDD", "VSS")
@@ -14,8 +14,6 @@ WRAPPER_FILE     = "sg13g2_moslv_mod.lib"
 WRAPPER_SUFFIX   = "_dv"
 MECHANISMS       = ("gate_source", "device")
 LEAD_NS          = 0.1
-SETTLE_NS        = 0.5
-SETTLE_FULL_NS   = 16.0
 SETTLED_FRACTION = 0.02
 MEASURES         = ("offset", "level_start", "level_first", "level_second",
                     "delay_first", "slew_first", "delay_second", "slew_second")
@@ -49,18 +47,10 @@ class Timing:
 
 
 def timing(transition_ns, load_pf, load_max_pf, settle_ps=None, step_ps=None):
-    """Ramp, half period and step of a direct deck, in ns, as the arc decks have them.
-
-    The output settles in settle_ps where given (the arc's own, from its nominal transition),
-    else in proportion to the cell's share of its largest load. The step is the arc decks'
-    step rule, or step_ps where given.
-    """
-    share = load_pf / load_max_pf
-    ramp = transition_ns / (SLEW_HIGH - SLEW_LOW)
-    settle = SETTLE_NS + SETTLE_FULL_NS * share if settle_ps is None else settle_ps / 1000.0
-    if step_ps is None:
-        step_ps = step_rule(ramp * 1000.0, OUTPUT_EDGE_PS * share)
-    return Timing(ramp, ramp + settle, step_ps / 1000.0)
+    """Ramp, half period and step of a direct deck, in ns: the arc decks' window, which settles in
+    settle_ps where given and by the load rule otherwise, and their step rule unless step_ps is given."""
+    arc = window(transition_ns, load_pf, load_max_pf, step_ps, settle_ps)
+    return Timing(arc.ramp_ps / 1000.0, arc.half_ps / 1000.0, arc.step_ps / 1000.0)
 
 
 def _seconds(value_ns):

@@ -18,7 +18,9 @@ MIN_STEP_PS = 0.2
 EDGE_CAP_LOW_PS = 2.0
 EDGE_CAP_HIGH_PS = 10.0
 OUTPUT_EDGE_PS = 1500.0
-SETTLE_FLOOR_PS = 500.0
+SETTLE_NO_LOAD_PS = 500.0
+SETTLE_FULL_LOAD_PS = 16000.0
+SETTLE_FLOOR_PS = SETTLE_NO_LOAD_PS
 SETTLE_EDGES = 4.0
 ARC_FIELDS = ("k", "dv", "ls", "delay_first", "delay_second", "slew_first", "slew_second",
               "settle_first", "settle_second")
@@ -119,7 +121,7 @@ def window(transition_ns, load_pf, load_max_pf, step_ps=None, settle_ps=None):
     # left the series pull-up of sg13g2_a221oi_1 at 97.9 % of the supply at 0.3 pF.
     ramp = transition_ns * 1000.0 / (SLEW_HIGH - SLEW_LOW)
     share = load_pf / load_max_pf
-    settle = 500.0 + 16000.0 * share if settle_ps is None else settle_ps
+    settle = SETTLE_NO_LOAD_PS + SETTLE_FULL_LOAD_PS * share if settle_ps is None else settle_ps
     if step_ps is None:
         step_ps = step_rule(ramp, OUTPUT_EDGE_PS * share)
     return Window(ramp, ramp + settle, step_ps)
