@@ -86,8 +86,9 @@ at 18.6 ps and 1 fF, with 0.50 ns of settling against 0.55 ns). The comparison i
 `test_committed_comparison_is_of_the_windows_of_today_and_lists_its_misses`
 works each row's own window again from the committed library and lists the 19
 arcs as misses. The misses are not noise. On sg13g2_a221oi_1 from B1
-(side !A1&!A2&B2&!C1), a probe ran the same nominal deck with settling times
-from 0.2 ns to 30 ns: at 1 fF the second edge's delay (cell_rise) grew from
+(side !A1&!A2&B2&!C1), a probe of issue 25 ran the same nominal deck with
+settling times from 0.2 ns to 30 ns (it has no run identifier and its folder
+was not kept; the closing note of that issue gives the same figures): at 1 fF the second edge's delay (cell_rise) grew from
 60.92 ps to 64.07 ps, about 0.44 ps for each doubling, and at 0.3 pF it was
 still growing between 10 ns and 60 ns, while the first edge did not move. We
 read this as a floating internal node of the pull-up stack that leaks between
