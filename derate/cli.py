@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import flow
-from .direct import DirectError
+from .cells.direct import DirectError
 from .field.card import CardError, read_card
 from .field.check import CheckError, DRAWS, SEED, check_card
 from .field.likelihood import FitError
@@ -19,16 +19,16 @@ from .field.models import ModelError
 from .field.synthesis import SynthesisError, synthesise_maps
 from .derates.aocvcheck import main as aocv_main
 from .derates.scriptcheck import main as script_main
-from .heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
-from .kit import Kit, KitError, corner
-from .lvf import LvfError
-from .mismatch import MismatchError
-from .nldm import ArcError
-from .randompart import RandomPartError
+from .cells.heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
+from .cells.kit import Kit, KitError, corner
+from .cells.lvf import LvfError
+from .cells.mismatch import MismatchError
+from .cells.nldm import ArcError
+from .cells.randompart import RandomPartError
 from .report import check_lines, heldout_line, print_summary, report_markdown, study_failure, study_line
-from .spread import SpreadError, write_spread
-from .stepstudy import StudyError
-from .sweep import DeckError, Runner
+from .cells.spread import SpreadError, write_spread
+from .cells.stepstudy import StudyError
+from .cells.sweep import DeckError, Runner
 
 
 def make_runner(kit, arguments):

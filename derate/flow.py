@@ -12,11 +12,11 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import __version__
-from .arcs import arcs_of, cell_map
-from .fit import fit_arc, fitted_rows, write_coefficients
-from .heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
+from .cells.arcs import arcs_of, cell_map
+from .cells.fit import fit_arc, fitted_rows, write_coefficients
+from .cells.heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
                       heldout_rows, length_decks, length_rows, length_summary, summary)
-from .nldm import TABLES, arc_tables, geometric_grid, middle_point, nominal_cell, refine_grid, sensitivity_axes
+from .cells.nldm import TABLES, arc_tables, geometric_grid, middle_point, nominal_cell, refine_grid, sensitivity_axes
 from .derates.aocv import write_aocv
 from .derates.aocvcheck import check as aocv_check
 from .derates.chain import ChainError, chain_load, points_below
@@ -32,20 +32,20 @@ from .field.card import DEFAULT_WIRE_LOAD_PF, default_card, read_card, write_car
 from .field.maps import read_map
 from .field.models import effective_range
 from .field.split import aligned, measured_correlation, split
-from .liberty import write_liberty
-from .lvf import RandomPart, arc_sigma, cell_sigmas, hand_check, write_random
-from .mismatch import read_mismatch
+from .cells.liberty import write_liberty
+from .cells.lvf import RandomPart, arc_sigma, cell_sigmas, hand_check, write_random
+from .cells.mismatch import read_mismatch
 from .pathcheck.check import path_check, read_config as read_path_config
 from .pathcheck.mapping import ABC_SCRIPT
-from .randompart import compare, monte_carlo_decks, monte_carlo_sigma, random_grids, worst_check
+from .cells.randompart import compare, monte_carlo_decks, monte_carlo_sigma, random_grids, worst_check
 from .plots import derate_plot, variogram_plot
 from .report import (accuracy_markdown, field_markdown, path_markdown, report_markdown, split_markdown,
                      study_markdown)
-from .sensitivity import lut_rows, sensitivity_decks, write_lut, write_table
-from .spread import corner_spread, write_spread
-from .stepstudy import study, write_study
-from .windows import judge as judge_windows, settlings, window_decks, window_rows, write_comparison
-from .sweep import Runner
+from .cells.sensitivity import lut_rows, sensitivity_decks, write_lut, write_table
+from .cells.spread import corner_spread, write_spread
+from .cells.stepstudy import study, write_study
+from .cells.windows import judge as judge_windows, settlings, window_decks, window_rows, write_comparison
+from .cells.sweep import Runner
 
 GENERATOR    = f"snowdrift-derate {__version__}"
 DEFAULT_CARD = "cards/field_default_tt.toml"

@@ -204,13 +204,13 @@ that covers each.
      - The held-out direct runs use a rewritten netlist with the kit's
        device wrapper copied and ``delvto`` made a parameter. Gate sources
        stay a reported figure.
-     - Built, in ``derate/direct.py``; the NMOS-only fault is caught by the
+     - Built, in ``derate/cells/direct.py``; the NMOS-only fault is caught by the
        held-out check.
    * - 3
      - Per-transistor mismatch slopes were missing from the budgets.
      - One-sided steps, transistors without slope skipped, the kit's Monte
        Carlo in CI on sg13g2_nand2_1 only.
-     - Built, in ``derate/randompart.py``. Each run reports the slopes'
+     - Built, in ``derate/cells/randompart.py``. Each run reports the slopes'
        transients, their wall time and the transistors skipped, and CI runs
        the kit's Monte Carlo on sg13g2_nand2_1 (README, section 2).
    * - 4
@@ -271,7 +271,7 @@ its cases in the project's terms, with the part that covers each.
        between 2 ps and 10 ps, and a study compares the rule with a 0.1 ps
        step at every cell's grid corners, middle and slow, light edge
        midpoints within 0.1 ps or 0.1 %.
-     - Built, in ``derate/nldm.py``. Covered by step study
+     - Built, in ``derate/cells/nldm.py``. Covered by step study
        run-20261220T164132Z-tt-step-3a7d9b (``reports/step_study_tt.md``),
        whose worst slew moved 0.081 ps at the slow, light corner of
        sg13g2_mux2_1 (S), and by a test that reads the committed study rows
@@ -308,7 +308,7 @@ each.
        diagonal, plain with the full script and in POCV mode with the LVF and
        the POCV script, each margin within 20 % of k s / m.
      - Built. The chain table of both modes is in section 7 of each run's
-       report (sample run run-20261221T135702Z-tt-f067f1, release run run-20261221T114827Z-tt-3a7d9b, whose report
+       report (sample run run-20261221T161446Z-tt-f067f1, release run run-20261221T114827Z-tt-3a7d9b, whose report
        is ``reports/release_tt.md``). Tests: the 20 % bound just inside and
        just past on each mode
        (``test_margin_ratio_just_inside_and_just_past_twenty_percent``), the

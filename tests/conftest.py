@@ -4,11 +4,11 @@
 
 import pytest
 
-from derate.arcs import arcs_of
-from derate.kit import Kit, corner
-from derate.nldm import arc_deck
-from derate.spread import corner_spread
-from derate.sweep import Runner
+from derate.cells.arcs import arcs_of
+from derate.cells.kit import Kit, corner
+from derate.cells.nldm import arc_deck
+from derate.cells.spread import corner_spread
+from derate.cells.sweep import Runner
 
 
 def make_runner(kit, folder, workers=1):

@@ -6,7 +6,7 @@ import itertools
 
 import pytest
 
-from derate.arcs import Arc, Function, FunctionError, arcs_of, timing_sense
+from derate.cells.arcs import Arc, Function, FunctionError, arcs_of, timing_sense
 
 
 def truth_table(function):

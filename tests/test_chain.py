@@ -200,10 +200,10 @@ def test_distances_end_at_the_grid_diagonal():
 
 def synthetic_cell(slopes):
     """A two-input inverting cell whose arcs differ only in their threshold slope (ns/V)."""
-    from derate.arcs import Arc
-    from derate.fit import TERMS, SensitivityFit
-    from derate.nldm import TABLES, CellResult, PinTiming
-    from derate.randompart import RandomGrid
+    from derate.cells.arcs import Arc
+    from derate.cells.fit import TERMS, SensitivityFit
+    from derate.cells.nldm import TABLES, CellResult, PinTiming
+    from derate.cells.randompart import RandomGrid
 
     items, pins = [], {}
     for pin, slope in slopes.items():

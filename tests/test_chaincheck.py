@@ -11,7 +11,7 @@ from derate.derates.chaincheck import (CHAIN_LIMIT, SLEW_LIMIT, chain_statistics
                                        sample_points, slew_verdict)
 from derate.derates.tables import TableError
 from derate.field.card import default_card
-from derate.mismatch import read_mismatch
+from derate.cells.mismatch import read_mismatch
 
 CARD = default_card({"threshold_span_v": 0.0756, "length_axis": [0.923, 1.0, 1.027]}, "run", "test")
 

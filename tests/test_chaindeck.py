@@ -6,11 +6,11 @@ import math
 
 import pytest
 
-from derate.arcs import arcs_of
+from derate.cells.arcs import arcs_of
 from derate.derates.chaindeck import ChainError, chain_deck, chain_values
-from derate.kit import corner
-from derate.nldm import arc_deck, arc_values, pin_cap_deck
-from derate.sweep import Runner
+from derate.cells.kit import corner
+from derate.cells.nldm import arc_deck, arc_values, pin_cap_deck
+from derate.cells.sweep import Runner
 
 TT = corner("tt")
 TRANSITION = 0.0449

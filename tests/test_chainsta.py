@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from derate.arcs import Arc
+from derate.cells.arcs import Arc
 from derate.derates.aocv import read_aocv
 from derate.derates.chain import Operating
 from derate.derates.chaincheck import margin_verdict

@@ -7,9 +7,9 @@ import subprocess
 
 import pytest
 
-from derate.arcs import arcs_of
-from derate.kit import corner
-from derate.nldm import pin_cap_deck
+from derate.cells.arcs import arcs_of
+from derate.cells.kit import corner
+from derate.cells.nldm import pin_cap_deck
 
 TT = corner("tt")
 

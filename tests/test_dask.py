@@ -9,12 +9,12 @@ import sys
 import pytest
 from distributed import LocalCluster
 
-from derate import sweep
+from derate.cells import sweep
 from derate.cli import parser
-from derate.kit import corner
-from derate.nldm import arc_deck
+from derate.cells.kit import corner
+from derate.cells.nldm import arc_deck
 from derate.progress import Progress
-from derate.sweep import DeckError, Runner
+from derate.cells.sweep import DeckError, Runner
 
 TT = corner("tt")
 

@@ -7,11 +7,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from derate.arcs import arcs_of
-from derate.direct import DirectError, device_wrappers, direct_deck, direct_values
-from derate.kit import corner
-from derate.nldm import arc_deck, arc_values
-from derate.sweep import DeckError
+from derate.cells.arcs import arcs_of
+from derate.cells.direct import DirectError, device_wrappers, direct_deck, direct_values
+from derate.cells.kit import corner
+from derate.cells.nldm import arc_deck, arc_values
+from derate.cells.sweep import DeckError
 
 TT = corner("tt")
 

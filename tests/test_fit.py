@@ -10,13 +10,13 @@ import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 
-from derate.arcs import arcs_of
-from derate.fit import (SensitivityFit, SweepTableError, check_sweep, fit_arc, fit_point, fitted_rows,
+from derate.cells.arcs import arcs_of
+from derate.cells.fit import (SensitivityFit, SweepTableError, check_sweep, fit_arc, fit_point, fitted_rows,
                         model_terms, read_coefficients, write_coefficients)
-from derate.heldout import allowed_ps, heldout_shifts
-from derate.kit import corner
-from derate.nldm import TABLES, arc_deck, arc_values
-from derate.sensitivity import COLUMNS, read_lut, sweep_points, write_lut
+from derate.cells.heldout import allowed_ps, heldout_shifts
+from derate.cells.kit import corner
+from derate.cells.nldm import TABLES, arc_deck, arc_values
+from derate.cells.sensitivity import COLUMNS, read_lut, sweep_points, write_lut
 
 SPREAD = {"threshold_span_v": 0.0755, "length_span": 0.0268,
           "length_axis": [0.923077, 1.0, 1.0268], "reference_length_um": 0.13}

@@ -7,13 +7,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from derate import heldout
-from derate.arcs import arcs_of
-from derate.heldout import (CENTRE_PLACE, FRAME_PLACE, HeldoutError, allowed_ps, crosscheck_rows,
+from derate.cells import heldout
+from derate.cells.arcs import arcs_of
+from derate.cells.heldout import (CENTRE_PLACE, FRAME_PLACE, HeldoutError, allowed_ps, crosscheck_rows,
                             failure_line, heldout_grid, heldout_places, heldout_rows, heldout_shifts,
                             last_interval_centres, summary, worst)
-from derate.kit import corner
-from derate.nldm import TABLES
+from derate.cells.kit import corner
+from derate.cells.nldm import TABLES
 
 ARC = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
 SPREAD = {"threshold_span_v": 0.08, "length_span": 0.03, "reference_length_um": 0.13}

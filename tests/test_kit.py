@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from derate.kit import Kit, KitError
-from derate.spread import corner_spread
+from derate.cells.kit import Kit, KitError
+from derate.cells.spread import corner_spread
 
 CASES = Path(__file__).parent / "cases"
 

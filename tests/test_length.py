@@ -8,13 +8,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from derate import heldout
-from derate.arcs import arcs_of
-from derate.heldout import LENGTH_LIMIT_PCT, HeldoutError, length_decks, length_rows, length_summary
-from derate.direct import device_subckt
-from derate.kit import corner
-from derate.nldm import TABLES, arc_deck, arc_values
-from derate.sensitivity import lut_rows, sweep_points
+from derate.cells import heldout
+from derate.cells.arcs import arcs_of
+from derate.cells.heldout import LENGTH_LIMIT_PCT, HeldoutError, length_decks, length_rows, length_summary
+from derate.cells.direct import device_subckt
+from derate.cells.kit import corner
+from derate.cells.nldm import TABLES, arc_deck, arc_values
+from derate.cells.sensitivity import lut_rows, sweep_points
 
 TT = corner("tt")
 ARC = next(arc for arc in arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B")) if arc.pin == "A")

@@ -7,10 +7,10 @@ import re
 import numpy as np
 import pytest
 
-from derate.arcs import arcs_of
-from derate.kit import corner
-from derate.liberty import write_liberty
-from derate.nldm import TABLES, CellResult, PinTiming
+from derate.cells.arcs import arcs_of
+from derate.cells.kit import corner
+from derate.cells.liberty import write_liberty
+from derate.cells.nldm import TABLES, CellResult, PinTiming
 
 TRANSITIONS = [0.02, 0.2, 2.0]
 LOADS = [0.001, 0.01, 0.1, 0.3]

@@ -7,17 +7,17 @@ import math
 import numpy as np
 import pytest
 
-from derate.arcs import arcs_of
+from derate.cells.arcs import arcs_of
 from derate.field.card import default_card, write_card
-from derate.fit import TERMS, SensitivityFit, write_coefficients
-from derate.kit import corner
-from derate.liberty import write_liberty
+from derate.cells.fit import TERMS, SensitivityFit, write_coefficients
+from derate.cells.kit import corner
+from derate.cells.liberty import write_liberty
 import dataclasses
 
-from derate.lvf import (LvfError, RandomPart, _bilinear, arc_sigma, cell_sigmas, hand_check, liberty_table,
+from derate.cells.lvf import (LvfError, RandomPart, _bilinear, arc_sigma, cell_sigmas, hand_check, liberty_table,
                         read_random, stage_sigma, write_random)
-from derate.nldm import TABLES, CellResult, PinTiming
-from derate.randompart import RandomGrid
+from derate.cells.nldm import TABLES, CellResult, PinTiming
+from derate.cells.randompart import RandomGrid
 
 TRANSITIONS = (0.02, 0.2, 2.0)
 LOADS = (0.001, 0.01, 0.1, 0.3)

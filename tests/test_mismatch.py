@@ -7,8 +7,8 @@ import shutil
 
 import pytest
 
-from derate.kit import Device
-from derate.mismatch import MismatchError, read_mismatch, section_files
+from derate.cells.kit import Device
+from derate.cells.mismatch import MismatchError, read_mismatch, section_files
 
 FILES = ("sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib")
 

@@ -8,12 +8,12 @@ import re
 import numpy as np
 import pytest
 
-from derate import nldm
-from derate.arcs import CellMap, arcs_of
-from derate.kit import corner
-from derate.nldm import ArcError, arc_deck, arc_values, interpolation_misses, nominal_cell
-from derate.sensitivity import lut_rows
-from derate.sweep import Deck
+from derate.cells import nldm
+from derate.cells.arcs import CellMap, arcs_of
+from derate.cells.kit import corner
+from derate.cells.nldm import ArcError, arc_deck, arc_values, interpolation_misses, nominal_cell
+from derate.cells.sensitivity import lut_rows
+from derate.cells.sweep import Deck
 
 TT = corner("tt")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from derate.arcs import Arc
+from derate.cells.arcs import Arc
 from derate.derates.netlist import liberty_cells
 from derate.pathcheck.check import (PathCheckError, increment_failure, libraries_of, nominal_error,
                                     nominal_failure, read_config)
-from derate.lvf import liberty_table
+from derate.cells.lvf import liberty_table
 from derate.pathcheck.deck import (Library, PathDeckError, library_corner, load_split, path_deck, path_values,
                                    side_state, slowest, state_delay)
 from derate.pathcheck.second import second_failure

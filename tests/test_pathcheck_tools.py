@@ -7,13 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from derate.arcs import Function
-from derate.kit import Kit
+from derate.cells.arcs import Function
+from derate.cells.kit import Kit
 from derate.pathcheck.check import PathCheckError, path_check, read_config
 from derate.pathcheck.mapping import MappingError, _genlib_expression, cell_counts, map_design
 from derate.pathcheck.timing import TimingError, timed_paths
 from derate.sta import run_sta
-from derate.sweep import Runner
+from derate.cells.sweep import Runner
 
 DESIGN = "designs/adder_multiplier.v"
 SDC    = "designs/adder_multiplier.sdc"

@@ -8,7 +8,7 @@ import re
 import pytest
 
 from derate.progress import LONG_STAGE, Progress
-from derate.sweep import Deck, Runner
+from derate.cells.sweep import Deck, Runner
 
 
 def decks(nominal_deck, count):

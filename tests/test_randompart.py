@@ -9,10 +9,10 @@ import types
 import numpy as np
 import pytest
 
-from derate.kit import corner
-from derate.mismatch import read_mismatch
-from derate.nldm import TABLES, CellResult, sensitivity_axes
-from derate.randompart import (RATIO_LIMIT, RandomGrid, RandomPartError, Step, check_points, check_rows,
+from derate.cells.kit import corner
+from derate.cells.mismatch import read_mismatch
+from derate.cells.nldm import TABLES, CellResult, sensitivity_axes
+from derate.cells.randompart import (RATIO_LIMIT, RandomGrid, RandomPartError, Step, check_points, check_rows,
                                coarse_axis, compare, device_steps, monte_carlo_decks, random_grids, random_sigma,
                                silent_devices, slope_deck, step_changes, worst_check)
 

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from derate.flow import tables_kept
-from derate.heldout import CENTRE_PLACE, FRAME_PLACE, failure_line, summary
+from derate.cells.heldout import CENTRE_PLACE, FRAME_PLACE, failure_line, summary
 from derate.report import gear_sentence, report_markdown
 
 

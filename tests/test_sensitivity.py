@@ -9,10 +9,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from derate.arcs import arcs_of
-from derate.kit import corner
-from derate.nldm import sensitivity_axis
-from derate.sensitivity import read_lut, sensitivity_decks
+from derate.cells.arcs import arcs_of
+from derate.cells.kit import corner
+from derate.cells.nldm import sensitivity_axis
+from derate.cells.sensitivity import read_lut, sensitivity_decks
 
 CASES = Path(__file__).parent / "cases"
 TT = corner("tt")

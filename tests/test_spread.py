@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from derate.spread import SpreadError, corner_spread, first_root, threshold_span
-from derate.sweep import DeckError, Runner
+from derate.cells.spread import SpreadError, corner_spread, first_root, threshold_span
+from derate.cells.sweep import DeckError, Runner
 
 CASES = Path(__file__).parent / "cases"
 WIDE_LIB = CASES / "cornerMOSlv_wide.lib"

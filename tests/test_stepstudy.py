@@ -9,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from derate.arcs import cell_map
-from derate.kit import corner
-from derate.nldm import TABLES, step_rule, window
-from derate.sweep import Runner
+from derate.cells.arcs import cell_map
+from derate.cells.kit import corner
+from derate.cells.nldm import TABLES, step_rule, window
+from derate.cells.sweep import Runner
 from derate.report import study_failure, study_markdown
-from derate import stepstudy
-from derate.stepstudy import (FINE_STEP_PS, StudyError, judge, read_study, study_decks, study_places,
+from derate.cells import stepstudy
+from derate.cells.stepstudy import (FINE_STEP_PS, StudyError, judge, read_study, study_decks, study_places,
                               write_study)
 
 
@@ -210,7 +210,7 @@ DIRECT_STUDY = Path(__file__).parent.parent / "reports" / "direct_step_study_tt.
 
 
 def test_committed_direct_study_holds_the_bound_at_the_rule_of_today(kit):
-    from derate import direct
+    from derate.cells import direct
     rows = read_study(DIRECT_STUDY)
     assert judge(rows)["misses"] == []
     assert "direct decks" in DIRECT_STUDY.read_text().splitlines()[0]
@@ -229,8 +229,8 @@ def test_committed_direct_study_holds_the_bound_at_the_rule_of_today(kit):
 
 def test_direct_study_pairs_share_the_window_and_differ_only_in_the_step(kit):
     import numpy as np
-    from derate.arcs import arcs_of
-    from derate.nldm import CellResult, PinTiming, Settling
+    from derate.cells.arcs import arcs_of
+    from derate.cells.nldm import CellResult, PinTiming, Settling
     transitions, loads = [0.0186, 0.2, 2.5074], [0.001, 0.1, 0.3]
     arcs = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))
     tables = {name: np.array([[0.05 + t + c for c in loads] for t in transitions]) for name in TABLES}

@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from derate import sweep
-from derate.arcs import arcs_of
-from derate.kit import corner
-from derate.nldm import arc_deck, arc_values
-from derate.spread import threshold_deck
-from derate.sweep import Deck, DeckError, Runner, cache_key, gear_text, included_files, ngspice_version
+from derate.cells import sweep
+from derate.cells.arcs import arcs_of
+from derate.cells.kit import corner
+from derate.cells.nldm import arc_deck, arc_values
+from derate.cells.spread import threshold_deck
+from derate.cells.sweep import Deck, DeckError, Runner, cache_key, gear_text, included_files, ngspice_version
 
 TT = corner("tt")
 

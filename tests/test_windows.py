@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from derate import direct
-from derate.arcs import arcs_of
-from derate.nldm import (SETTLE_EDGES, SETTLE_FLOOR_PS, ArcError, CellResult, PinTiming, Settling, arc_deck,
+from derate.cells import direct
+from derate.cells.arcs import arcs_of
+from derate.cells.nldm import (SETTLE_EDGES, SETTLE_FLOOR_PS, ArcError, CellResult, PinTiming, Settling, arc_deck,
                          own_settle_ps, window)
-from derate.kit import corner
-from derate.windows import (WINDOW_COLUMNS, WindowError, allowed_ps, judge, read_comparison, settlings,
+from derate.cells.kit import corner
+from derate.cells.windows import (WINDOW_COLUMNS, WindowError, allowed_ps, judge, read_comparison, settlings,
                             write_comparison)
 
 TT = corner("tt")
@@ -186,8 +186,8 @@ LOAD_RULE_ARCS = [
 
 
 def test_committed_comparison_is_of_the_windows_of_today_and_lists_its_misses(kit):
-    from derate.arcs import cell_map
-    from derate.lvf import liberty_table
+    from derate.cells.arcs import cell_map
+    from derate.cells.lvf import liberty_table
     rows = read_comparison(COMPARISON)
     verdict = judge(rows)
     assert verdict["load_rule_arcs"] == LOAD_RULE_ARCS

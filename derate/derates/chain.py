@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..fit import TERMS
+from ..cells.fit import TERMS
 
 ITERATION_LIMIT = 200
 SETTLED_NS      = 1e-7

@@ -5,8 +5,8 @@
 import numpy as np
 
 from ..field.models import correlation
-from ..mismatch import PARAMETERS
-from ..nldm import arc_tables
+from ..cells.mismatch import PARAMETERS
+from ..cells.nldm import arc_tables
 from .chain import EDGES, Operating, chain_change
 from .chaindeck import chain_deck, chain_values
 from .tables import DEPTHS, check_matrix, positions

@@ -5,10 +5,10 @@
 import math
 from numbers import Real
 
-from ..mismatch import PARAMETERS, nominal_values
-from ..nldm import (OUTPUT_EDGE_PS, RAMP_START_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, Window,
+from ..cells.mismatch import PARAMETERS, nominal_values
+from ..cells.nldm import (OUTPUT_EDGE_PS, RAMP_START_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, Window,
                     _side_sources, step_rule)
-from ..sweep import Deck, render
+from ..cells.sweep import Deck, render
 
 LAUNCHES          = ("rise", "fall")
 LOAD_MAX_PF       = 0.3

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..lvf import LvfError, liberty_table
-from ..nldm import lookup
+from ..cells.lvf import LvfError, liberty_table
+from ..cells.nldm import lookup
 from .aocv import kind_line, read_aocv, table_kind
 from .aocvcheck import read_tables
 from .netlist import enumerate_paths, read_netlist, read_placement, timing_graph

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..field.models import correlation
-from ..lvf import RandomPart, stage_sigma
-from ..nldm import arc_tables
+from ..cells.lvf import RandomPart, stage_sigma
+from ..cells.nldm import arc_tables
 from .aocv import TABLE_KINDS, DerateTable
 from .chain import (EDGES, Operating, chain_load, field_change, nominal_delay, random_variance,
                     steady_state)

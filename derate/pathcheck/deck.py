@@ -7,11 +7,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..arcs import arcs_of, cell_map, pin_capacitance
-from ..kit import CORNERS, KitError
-from ..lvf import LvfError, liberty_table
-from ..nldm import OUTPUT_EDGE_PS, RAMP_START_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, lookup, step_rule
-from ..sweep import Deck, render
+from ..cells.arcs import arcs_of, cell_map, pin_capacitance
+from ..cells.kit import CORNERS, KitError
+from ..cells.lvf import LvfError, liberty_table
+from ..cells.nldm import OUTPUT_EDGE_PS, RAMP_START_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, lookup, step_rule
+from ..cells.sweep import Deck, render
 from .timing import REPORT_ROUNDING
 
 SETTLE_PS       = 250.0

@@ -10,9 +10,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..arcs import Function, FunctionError, cell_block, cell_map
+from ..cells.arcs import Function, FunctionError, cell_block, cell_map
 from ..derates.netlist import NetlistError, liberty_cells
-from ..kit import KitError
+from ..cells.kit import KitError
 
 # ABC's default &nf mapper takes a segmentation fault on a library without a buffer cell.
 ABC_SCRIPT     = "+strash;dch,-f;map,-M,1;topo"

@@ -2,7 +2,7 @@
 # second.py : a path again as arc decks, slews handed on
 # ============================================================================
 
-from ..nldm import arc_deck, arc_values
+from ..cells.nldm import arc_deck, arc_values
 
 SECOND_LIMIT = 0.02
 

@@ -16,9 +16,9 @@ from functools import lru_cache
 from pathlib import Path
 from string import Template
 
-from .progress import Progress
+from ..progress import Progress
 
-DECKS = Path(__file__).parent / "decks"
+DECKS = Path(__file__).parent.parent / "decks"
 NAME_VALUE = re.compile(r"^\s*(?:[a-z0-9_]+\.)?([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed\b", re.IGNORECASE)
 STALL = re.compile(r"timestep too small", re.IGNORECASE)

@@ -16,18 +16,22 @@ The stages built so far are listed in the table below.
 
 | No. | Stage | Module | Writes |
 |---|---|---|---|
-| 1 | corner spread | `derate/spread.py` | `spread.json` with threshold and length spans |
-| 2 | sweep engine | `derate/sweep.py`, `derate/decks/` | cached measurement rows (not committed) |
-| 3 | NLDM, sensitivity fit and held-out check | `derate/nldm.py`, `derate/sensitivity.py`, `derate/fit.py`, `derate/heldout.py`, `derate/direct.py` | LUT and coefficient CSV files, held-out and gate-source report |
-| 4 | Liberty writer | `derate/liberty.py` | `lib/sg13g2_derate_tt.lib`, `lib/sg13g2_derate_sample_tt.lib` |
+| 1 | corner spread | `derate/cells/spread.py` | `spread.json` with threshold and length spans |
+| 2 | sweep engine | `derate/cells/sweep.py`, `derate/decks/` | cached measurement rows (not committed) |
+| 3 | NLDM, sensitivity fit and held-out check | `derate/cells/nldm.py`, `derate/cells/sensitivity.py`, `derate/cells/fit.py`, `derate/cells/heldout.py`, `derate/cells/direct.py` | LUT and coefficient CSV files, held-out and gate-source report |
+| 4 | Liberty writer | `derate/cells/liberty.py` | `lib/sg13g2_derate_tt.lib`, `lib/sg13g2_derate_sample_tt.lib` |
 | 5 | field fit | `derate/field/`, `derate/plots.py` | field card (TOML), fit report, variogram plot |
 | 6 | synthesis and repair | `derate/field/synthesis.py`, `derate/field/check.py`, `derate/field/repair.py`, `derate/field/split.py`, `derate/field/accuracy.py` | synthetic die maps, synthesis check, repaired matrices, variance split |
 | 7 | derates | `derate/derates/` | AOCV tables, `set_timing_derate` scripts |
 | 8 | path check | `derate/pathcheck/`, `derate/decks/path.sp` | mapped netlists, path decks, path report |
 
+Stages 1 to 4, with the windows, the mismatch slopes, the random part and the
+LVF, form the package `derate/cells/`. The deck templates stay in `derate/decks/`,
+because the chain and path decks use them too.
+
 The flow of a run is in `derate/flow.py`, its report text in `derate/report.py`,
 and `derate/cli.py` parses the command line and dispatches. The transient step
-rule of the decks is kept by a study of its own, `derate/stepstudy.py`, whose
+rule of the decks is kept by a study of its own, `derate/cells/stepstudy.py`, whose
 report is `reports/step_study_tt.md`.
 
 The threshold span is the largest threshold shift from tt over the ss, ff, sf
@@ -72,7 +76,7 @@ takes its window from its arc's own nominal NLDM at the deck's point: the
 larger delay of the two edges plus four times the larger output transition,
 read bilinearly from the tables that the NLDM stage measured, and never less
 than 0.5 ns. An arc without its transition tables, or a point outside them,
-is an error (`derate.nldm.own_settle_ps`). After the NLDM stage, every arc is
+is an error (`derate.cells.nldm.own_settle_ps`). After the NLDM stage, every arc is
 run with both windows at the four corners and the middle of its NLDM grid, and
 no delay or slew may move by more than 0.1 ps or 0.1 %, whichever is larger.
 An arc with an entry past that keeps the load rule in every later stage, and
@@ -165,7 +169,7 @@ kind is the linear centre of every sensitivity cell in the last transition
 interval and in the last load interval, where the shifts are largest and
 bilinear interpolation of the coefficients errs most. Each place has four
 points (two offsets at two lengths) and four tables. The direct decks
-come from `derate/direct.py`, which shares nothing with the `alter` path: every
+come from `derate/cells/direct.py`, which shares nothing with the `alter` path: every
 transistor's L is scaled in a copy of the cell netlist, and the kit's device
 wrapper is copied with its fixed `delvto=0` made a parameter. The prediction is
 the direct nominal run at the same place plus the fitted shift, so the error is
@@ -191,7 +195,7 @@ step and measurements are the sweep's own, so the two must agree within
 The random part of a cell's variation comes from the kit itself. The files
 that the `mos_tt_mismatch` section of `cornerMOSlv.lib` includes give every
 transistor Gaussian deviations of threshold (`delvto`), mobility factor
-(`factuo`), width and length, each as an `agauss` expression. `derate/mismatch.py`
+(`factuo`), width and length, each as an `agauss` expression. `derate/cells/mismatch.py`
 reads those expressions and the parameters that they name, and evaluates
 each transistor's sigma for its own W, L and multiplier, so nothing is
 retyped. A parameter or file that is missing, or an expression that it
@@ -270,8 +274,8 @@ the fall delay (1.019), with transitions at 1.006 and 1.025. Its slopes took
 2,806 transients and 323 s with two workers, and the Monte Carlo 1,000
 transients and 89 s. No transistor of the two sample cells was skipped, because
 each one's width step moves a table, if only through its capacitance. Sample
-run run-20261221T135702Z-tt-f067f1, whose library is committed, gives the same
-ratios from decks that release run run-20261221T114827Z-tt-3a7d9b simulated.
+run run-20261221T161446Z-tt-f067f1, whose library is committed, gives the same
+ratios from an empty cache.
 
 The six-cell release run run-20261220T233746Z-tt-3a7d9b ran the kit's Monte
 Carlo on every cell, at the middle sensitivity point of each cell's first arc,
@@ -676,8 +680,8 @@ diagonal, and both scripts are written for each placement by the script
 writer itself. Plain timing with the full script and POCV timing with the LVF
 and the POCV script must each give a margin over the plain arrival within 20 %
 of the Monte Carlo margin k s / m, an accuracy gate on which `derate run`
-exits with 1. In sample run run-20261221T135702Z-tt-f067f1 (its decks from
-the cache that release run run-20261221T114827Z-tt-3a7d9b filled):
+exits with 1. Sample run run-20261221T161446Z-tt-f067f1, from an empty cache,
+gave the figures below.
 
 | Distance (um) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Monte Carlo margin | Full script margin | Ratio | LVF path sigma (ps) | POCV script with LVF margin | Ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -872,7 +876,7 @@ paths) and this package with its `dask` group installed. The submitting
 process reads the cache, sends only the decks it lacks and writes their
 entries from the returned rows, so the workers need no shared disk. Each
 worker runs ngspice in its own folder under its temporary directory. Any other
-`concurrent.futures` executor can be handed to `derate.sweep.Runner` as well.
+`concurrent.futures` executor can be handed to `derate.cells.sweep.Runner` as well.
 
 ## 8 Outputs
 
@@ -895,7 +899,10 @@ plot for each cell (`LIBRARY_CELL_aocv.png`) go to the library folder
 (`build/lib` unless `--library-dir` is given). The committed libraries and
 tables in `lib/` and the short reports in `reports/` come from
 the runs named in their headers. `reports/sample_tt.md` belongs to the sample
-library and `reports/release_tt.md` to the six-cell library.
+library and `reports/release_tt.md` to the six-cell library. Files written
+before the characterisation modules moved into `derate/cells/` name their
+generator by its former module, such as `derate.liberty` for
+`derate.cells.liberty` in the six-cell library.
 
 A path check writes `report.json` and `report.md` under `build/pathcheck/RUN/`,
 beside a folder for each library that holds the mapped netlist in Verilog and
@@ -966,8 +973,8 @@ work tree before the commit. It does not simulate the `ocv_sigma` tables,
 which the project's own Monte Carlo comparison, hand check and chain timing in
 both modes cover. Its `rebuilt` check found no entry of the committed sample
 library that differs from the one that sample run
-run-20261221T135702Z-tt-f067f1 wrote, and its faults check caught all five
-faults in 314 s.
+run-20261221T161446Z-tt-f067f1 wrote, and its faults check caught all five
+faults in 74 s, with the patches written against `derate/cells/`.
 
 | Check | Result |
 |---|---|
@@ -986,8 +993,9 @@ difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF), and
 all 156 length check entries equal the sweep rows in every printed digit. The
 kit's Monte Carlo puts sigma_r between 0.950 and 1.049 of its sigma on the
 delays of the six cells. `reports/sample_tt.md` gives the figures of sample
-run run-20261221T135702Z-tt-f067f1, whose library is committed as
-`lib/sg13g2_derate_sample_tt.lib` with its AOCV tables; its 3,328 decks all
-came from the release run's cache.
+run run-20261221T161446Z-tt-f067f1, whose library is committed as
+`lib/sg13g2_derate_sample_tt.lib` with its AOCV tables. That run started from
+an empty cache with four workers and simulated 9,212 transients in 2,255 decks
+in 634.0 s.
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
