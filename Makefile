@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: setup run test heldout field-check derates-check path-check
+.PHONY: setup run test heldout fit-probe field-check derates-check path-check
 
 $(BIN)/derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,10 @@ test: setup
 # The module form imports the package of this tree, also in a copy of it.
 heldout: setup
 	$(BIN)/python -m derate.cli heldout
+
+# The cubic and piecewise models at each cell's worst tt held-out places, at tt, ss and ff.
+fit-probe: setup
+	$(BIN)/python -m derate.cli fit-probe
 
 field-check: setup
 	$(BIN)/python -m derate.cli field check cards/field_default_tt.toml tests/cases/field_card_nugget.toml

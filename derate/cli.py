@@ -60,8 +60,8 @@ def command_run(arguments):
                                        make_runner(kit, arguments), Path(arguments.out),
                                        Path(arguments.library_dir), arguments.card)
     print_summary(report)
-    failures = [report[check]["failure"] for check in ("heldout", "length_check", "monte_carlo", "lvf_hand_check",
-                                                       "aocv", "chain_checks")
+    failures = [report[check]["failure"] for check in ("heldout", "slope_check", "length_check", "monte_carlo",
+                                                       "lvf_hand_check", "aocv", "chain_checks")
                 if report[check]["failure"]]
     for failure in failures:
         print(f"derate: {failure}", file=sys.stderr)
@@ -136,6 +136,24 @@ def command_heldout(arguments):
         print(f"derate: {heldout['failure']}", file=sys.stderr)
         return 1
     print(f"held-out check passed: {heldout['points']} points within {LIMIT_PCT:g} % or {LIMIT_PS:g} ps")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# derate fit-probe
+# ----------------------------------------------------------------------------
+
+def command_fit_probe(arguments):
+    kit = Kit(arguments.kit)
+    result = flow.fit_probe_run(kit, tuple(arguments.cells), make_runner(kit, arguments), Path(arguments.out),
+                                tuple(arguments.corners))
+    for model in ("cubic", "piecewise"):
+        print(f"{model}: {len(result['misses'][model])} of {result['points']} probe values miss the bound")
+    print(f"probe {result['run']}: {Path(result['rows_file']).parent / 'probe.md'}")
+    for row in result["failed"]:
+        print(f"derate: {row['arc']} at {row['corner']} did not run: {row['error']}", file=sys.stderr)
+    if result["missed_by_both"] or result["failed"]:
+        return 1
     return 0
 
 
@@ -343,6 +361,13 @@ def parser():
     heldout.add_argument("--cells", nargs="+", default=list(flow.SAMPLE_CELLS))
     heldout.add_argument("--corner", default="tt")
     heldout.set_defaults(handler=command_heldout)
+
+    probe = commands.add_parser("fit-probe", parents=shared,
+                                help="cubic and piecewise sensitivity models against direct runs at the corners")
+    probe.add_argument("--cells", nargs="+", default=list(flow.RELEASE_CELLS))
+    probe.add_argument("--corners", nargs="+", default=list(flow.PROBE_CORNERS))
+    probe.add_argument("--out", default="build/probe")
+    probe.set_defaults(handler=command_fit_probe)
 
     study = commands.add_parser("step-study", parents=shared,
                                 help="transient step rule against a 0.1 ps step on every arc")

@@ -13,10 +13,16 @@ from pathlib import Path
 
 from . import __version__
 from .cells.arcs import arcs_of, cell_map
-from .cells.fit import fit_arc, fitted_rows, write_coefficients
-from .cells.heldout import (crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
-                      heldout_rows, length_decks, length_rows, length_summary, summary)
-from .cells.nldm import TABLES, arc_tables, geometric_grid, middle_point, nominal_cell, refine_grid, sensitivity_axes
+from .cells.direct import DirectError
+from .cells.fit import fit_arc, fitted_rows, write_slopes
+from .cells.fitprobe import (PROBE_COLUMNS, SLOPE_COLUMNS, CubicFit, judge as judge_probe, probe_decks, probe_rows,
+                             worst_places, worst_rows, write_rows)
+from .cells.heldout import (SLOPE_STEP, crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
+                            heldout_rows, length_decks, length_rows, length_summary, slope_decks, slope_rows,
+                            slope_summary, summary)
+from .cells.kit import corner
+from .cells.nldm import (TABLES, ArcError, arc_tables, geometric_grid, middle_point, nominal_cell, refine_grid,
+                         sensitivity_axes)
 from .derates.aocv import write_aocv
 from .derates.aocvcheck import check as aocv_check
 from .derates.chain import ChainError, chain_load, points_below
@@ -39,9 +45,9 @@ from .pathcheck.check import path_check, read_config as read_path_config
 from .pathcheck.mapping import ABC_SCRIPT
 from .cells.randompart import compare, monte_carlo_decks, monte_carlo_sigma, random_grids, worst_check
 from .plots import derate_plot, variogram_plot
-from .report import (accuracy_markdown, field_markdown, path_markdown, report_markdown, split_markdown,
-                     study_markdown)
-from .cells.sensitivity import lut_rows, sensitivity_decks, write_lut, write_table
+from .report import (accuracy_markdown, field_markdown, path_markdown, probe_markdown, report_markdown,
+                     split_markdown, study_markdown)
+from .cells.sensitivity import MODEL, SLOPES, lut_rows, sensitivity_decks, write_lut, write_table
 from .cells.spread import corner_spread, write_spread
 from .cells.stepstudy import study, write_study
 from .cells.windows import judge as judge_windows, settlings, window_decks, window_rows, write_comparison
@@ -50,6 +56,7 @@ from .cells.sweep import Runner
 GENERATOR    = f"snowdrift-derate {__version__}"
 DEFAULT_CARD = "cards/field_default_tt.toml"
 
+PROBE_CORNERS = ("tt", "ss", "ff")
 SAMPLE_CELLS  = ("sg13g2_inv_8", "sg13g2_nand2_1")
 MONTE_CARLO_SAMPLE = ("sg13g2_nand2_1",)
 RELEASE_CELLS = ("sg13g2_inv_8", "sg13g2_nand2_1", "sg13g2_a21oi_1", "sg13g2_xor2_1", "sg13g2_mux2_1",
@@ -186,7 +193,7 @@ def write_tables(sweeps, folder, condition, run_id, spread):
         stem = table_stem(arc, condition)
         files.append(str(write_lut(folder / "lut" / f"{stem}.csv", arc, condition, run_id,
                                    fitted_rows(item.fit, spread), spread)))
-        files.append(str(write_coefficients(folder / "fit" / f"{stem}.csv", arc, condition, run_id,
+        files.append(str(write_slopes(folder / "fit" / f"{stem}.csv", arc, condition, run_id,
                                             item.fit)))
     return files
 
@@ -203,6 +210,16 @@ def heldout(kit, condition, sweeps, runner, spread):
                              spread["reference_length_um"])
     result = summary(rows)
     result["failure"] = failure_line(result)
+    result["decks"] = sum(len(batch) for batch in batches)
+    return result
+
+
+def slope_check(kit, condition, sweeps, runner, spread):
+    batches = [slope_decks(kit, condition, item.arc, item.cell, spread, settling=item.settling) for item in sweeps]
+    rows = []
+    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "slope check")):
+        rows += slope_rows(item.arc, item.fit, decks, raw, condition.vdd)
+    result = slope_summary(rows)
     result["decks"] = sum(len(batch) for batch in batches)
     return result
 
@@ -444,6 +461,7 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
     settle, windows = window_stage(kit, condition, results, runner, liberty_text, folder, run_id)
     sweeps = sweep(kit, condition, results, runner, spread, liberty_text, settle)
     held = heldout(kit, condition, sweeps, runner, spread)
+    slopes = slope_check(kit, condition, sweeps, runner, spread)
     crosschecked = crosscheck(kit, condition, sweeps, runner, spread)
     lengths = length_check(kit, condition, sweeps, runner, spread)
 
@@ -469,8 +487,8 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
         "grids": grids, "arcs": len(sweeps),
         "lut_rows": {"rows": sum(len(item.rows) for item in sweeps),
                      "extrapolated": sum(row["extrapolated"] for item in sweeps for row in item.rows)},
-        "fit_rms_ps": max(float(item.fit.rms[name].max()) for item in sweeps for name in item.fit.rms) * 1e3,
-        "windows": windows, "heldout": held, "crosscheck": crosschecked, "length_check": lengths,
+        "fit_model": MODEL, "fit_slopes": SLOPES,
+        "windows": windows, "heldout": held, "slope_check": slopes, "crosscheck": crosschecked, "length_check": lengths,
         "random": random, "monte_carlo": monte_carlo, "lvf_hand_check": hand, "card": str(card_path),
         "card_given": str(given.path) if given else None, "card_label": card_label(given),
         "aocv": {**aocv, "cells": derate_summary(derates)},
@@ -488,12 +506,86 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
 
 
 def heldout_run(kit, condition, cells, runner):
-    """The held-out check alone, with the stages that it needs."""
+    """The held-out check alone, with the stages that it needs.
+
+    The NLDM stage takes the chain steady states of the default card's wire load, as a
+    characterisation run without a card does, so the windows and decks are that run's.
+    """
     liberty_text = kit.liberty(condition.name).read_text()
     spread = spread_stage(kit, runner)
-    results, _ = characterise(kit, condition, cells, runner, liberty_text)
+    results, grids = characterise(kit, condition, cells, runner, liberty_text)
+    results = steady_points(kit, condition, results, runner, liberty_text, DEFAULT_WIRE_LOAD_PF, grids)
     settle, _ = window_stage(kit, condition, results, runner, liberty_text, None, None)
     return heldout(kit, condition, sweep(kit, condition, results, runner, spread, liberty_text, settle), runner, spread)
+
+
+def fit_probe_run(kit, cells, runner, out, corners=PROBE_CORNERS):
+    """Today's cubic and the piecewise model against direct runs at each cell's worst tt held-out places.
+
+    The places come from the held-out check of the cubic at tt. At each place and corner the
+    sweep runs at the place itself, so no interpolation between sensitivity points enters, and the
+    direct runs lie at offsets and lengths that the held-out check never uses.
+    """
+    started = time.time()
+    run_id = run_identifier(cells, "-".join(corners), kind="probe-")
+    folder = out / run_id
+    tt = corner("tt")
+    liberty_text = kit.liberty(tt.name).read_text()
+    spread = spread_stage(kit, runner)
+    results, grids = characterise(kit, tt, cells, runner, liberty_text)
+    results = steady_points(kit, tt, results, runner, liberty_text, DEFAULT_WIRE_LOAD_PF, grids)
+    settle, _ = window_stage(kit, tt, results, runner, liberty_text, None, None)
+    sweeps = sweep(kit, tt, results, runner, spread, liberty_text, settle)
+
+    # places of the cubic's worst tt held-out points
+    batches = [heldout_decks(kit, tt, item.arc, item.cell, spread, settling=item.settling) for item in sweeps]
+    held = []
+    for item, decks, raw in zip(sweeps, batches, _batched(runner, batches, "held-out check of the cubic at tt")):
+        cubic = CubicFit(item.rows, spread, tuple(len(axis) for axis in sensitivity_axes(item.cell)))
+        held += heldout_rows(item.arc, item.kind, cubic, decks, raw, tt.vdd, spread["reference_length_um"])
+    by_key = {item.arc.key: item for item in sweeps}
+    places = [dict(row, arc=by_key[row["arc"]].arc, load_max=by_key[row["arc"]].load_max,
+                   tt_heldout={key: row[key] for key in ("table", "offset_mv", "length_scale", "error_ps",
+                                                         "allowed_ps", "place")})
+              for row in worst_places(held)]
+
+    # every place at every corner
+    rows, slopes, failed = [], [], []
+    for name in corners:
+        condition = corner(name)
+        batches = [probe_decks(kit, condition, place["arc"], place["transition_ns"], place["load_pf"],
+                               place["load_max"], spread) for place in places]
+        flat = [list(batch.values()) for batch in batches]
+        for place, batch, raw in zip(places, batches, _batched(runner, flat, f"probe decks at {name}")):
+            try:
+                found, found_slopes = probe_rows(place, name, batch, raw, condition.vdd, spread)
+            except (ArcError, DirectError) as error:
+                failed.append({"arc": place["arc"].key, "corner": name, "transition_ns": place["transition_ns"],
+                               "load_pf": place["load_pf"], "error": str(error)})
+                continue
+            rows += found
+            slopes += found_slopes
+    verdict = judge_probe(rows, slopes)
+    comments = [f"probe of the sensitivity models, generated by snowdrift-derate (derate.cells.fitprobe), run {run_id}",
+                "errors are model minus direct, in ps; allowed is 5 % of the direct value or 2 ps, whichever is larger"]
+    rows_path = write_rows(folder / "probe.csv", PROBE_COLUMNS, rows, comments)
+    write_rows(folder / "probe_worst.csv", PROBE_COLUMNS, worst_rows(rows),
+               [comments[0], "the worst value of each model at every place, corner and table", comments[1]])
+    slopes_path = write_rows(folder / "probe_slopes.csv", SLOPE_COLUMNS, slopes,
+                             [comments[0], "slopes at v = 0 in ns/V; direct is the central difference of runs at "
+                                           f"+/-{SLOPE_STEP:g} of the span"])
+    result = {"run": run_id, "generator": GENERATOR, "cells": list(cells), "corners": list(corners),
+              "threshold_span_mv": spread["threshold_span_v"] * 1e3, "length_axis": spread["length_axis"],
+              "places": [{key: value for key, value in place.items() if key not in ("arc",)} | {"arc": place["arc"].key}
+                         for place in places],
+              "failed": failed, "rows_file": str(rows_path), "slopes_file": str(slopes_path),
+              "stages": runner.progress.finished, "workers": runner.workers,
+              "cores": len(os.sched_getaffinity(0)), "transients_simulated": runner.transients,
+              "decks_simulated": runner.simulated, "decks_from_cache": runner.cached,
+              "wall_time_s": round(time.time() - started, 1), **verdict}
+    (folder / "probe.json").write_text(json.dumps(result, indent=2, default=str) + "\n")
+    (folder / "probe.md").write_text(probe_markdown(result))
+    return result
 
 
 def step_study_run(kit, condition, cells, out, workers=None, scheduler=None, decks="arc", cache=None):

@@ -5,7 +5,10 @@
 import math
 from pathlib import Path
 
-from .cells.heldout import LENGTH_LIMIT_PCT, LIMIT_PCT, LIMIT_PS
+from .cells.fitprobe import PLACES_PER_CELL, PROBE_FACTORS, PROBE_LENGTHS, SLOPE_ESTIMATES
+from .cells.heldout import LENGTH_LIMIT_PCT, LIMIT_PCT, LIMIT_PS, SLOPE_LIMIT_PCT, SLOPE_STEP
+from .cells.nldm import TABLES
+from .cells.sensitivity import SLOPES
 from .cells.stepstudy import FINE_STEP_PS, STUDY_LIMIT_PCT, STUDY_LIMIT_PS
 
 
@@ -69,7 +72,8 @@ def report_markdown(report):
         "",
         "## 3 Held-out check",
         "",
-        f"The fitted shift, added to a direct nominal run at the same place, was compared with "
+        f"The model is a {report.get('fit_model', 'cubic least-squares fit (a release before the piecewise model)')}. "
+        f"The model's shift, added to a direct nominal run at the same place, was compared with "
         f"{heldout['points']} direct ngspice values from {heldout['decks']} decks, whose netlists "
         f"have every L scaled and the kit's device wrapper copied with delvto as a parameter. These decks "
         f"take the arc decks' step rule and their arc's window. "
@@ -100,8 +104,11 @@ def report_markdown(report):
     lines += ["", f"Result: {heldout['failure'] or 'every held-out point lies within its bound'}."]
     withheld = report.get("tables_withheld", [])
     if withheld:
-        lines += ["", f"The LUT and coefficient files of {', '.join(withheld)} are not written, because "
+        lines += ["", f"The LUT and slope files of {', '.join(withheld)} are not written, because "
                       f"their fits miss the held-out bound."]
+
+    if "slope_check" in report:
+        lines += slope_lines(report["slope_check"], report["fit_slopes"])
 
     check = report["crosscheck"]
     lines += [
@@ -130,6 +137,30 @@ def report_markdown(report):
         lines += derate_section(report)
     lines += ["", f"Not built in this run: {report['not_built']}.", ""]
     return "\n".join(lines)
+
+
+def slope_lines(check, rule):
+    lines = [
+        "", "### Slope at v = 0", "",
+        f"The derates take the model's slope at v = 0, with {rule}. At the middle sensitivity point of "
+        f"every cell it is compared, for every arc, with the central difference of two direct runs at "
+        f"+/-{SLOPE_STEP:g} of the span ({check['decks']} decks, {check['points']} slopes). The bound is "
+        f"{SLOPE_LIMIT_PCT:g} % on each. PCHIP's own node slope, which the shift takes near v = 0, is given beside "
+        f"it and gates nothing. The table below gives the worst slope of each table.", "",
+        "| Table | Arc | Transition (ns) | Load (pF) | Direct (ps/V) | Model (ps/V) | Error (%) "
+        "| PCHIP (ps/V) | PCHIP error (%) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name in TABLES:
+        rows = [row for row in check["rows"] if row["table"] == name]
+        if not rows:
+            continue
+        row = max(rows, key=lambda row: abs(row["error_pct"]))
+        lines.append(f"| {name} | {row['arc']} | {row['transition_ns']:g} | {row['load_pf']:g} | "
+                     f"{row['direct_ns_per_v'] * 1e3:.2f} | {row['model_ns_per_v'] * 1e3:.2f} | "
+                     f"{row['error_pct']:+.3f} | {row['pchip_ns_per_v'] * 1e3:.2f} | {row['pchip_error_pct']:+.3f} |")
+    lines += ["", f"Result: {check['failure'] or f'every slope lies within {SLOPE_LIMIT_PCT:g} %'}."]
+    return lines
 
 
 def window_lines(windows):
@@ -391,6 +422,10 @@ def print_summary(report):
     print(f"  held-out check, {report['heldout']['points']} points:")
     for row in report["heldout"]["worst"]:
         print(heldout_line(row))
+    if "slope_check" in report:
+        slope = report["slope_check"]["worst"]
+        print(f"  slope check, {report['slope_check']['points']} slopes at v = 0: worst {slope['error_pct']:+.3f} % "
+              f"at {slope['arc']} {slope['table']}, {slope['transition_ns']:g} ns, {slope['load_pf']:g} pF")
     worst = report["crosscheck"]["worst_value"]
     print(f"  gate-source cross-check: worst value difference {worst['value_difference_pct']:+.3f} % "
           f"at {worst['arc']} {worst['table']}, {worst['transition_ns']:g} ns, {worst['load_pf']:g} pF")
@@ -829,3 +864,116 @@ def path_markdown(report):
     if report["failures"]:
         lines += ["", "## 5 Failures", "", *[f"- {failure}" for failure in report["failures"]]]
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Sensitivity model probe
+# ----------------------------------------------------------------------------
+
+ESTIMATE_NAMES = {"parabola": "Parabola", "pchip": "PCHIP", "quartic": "Quartic", "cubic": "Cubic a1"}
+KIT_ESTIMATES  = ("parabola", "pchip", "quartic")
+
+
+def probe_markdown(result):
+    span = result["threshold_span_mv"]
+    offsets = ", ".join(f"{factor * span:+.2f}" for factor in PROBE_FACTORS)
+    lines = [
+        f"# Sensitivity model probe, run {result['run']}",
+        "",
+        f"Generated by {result['generator']} (derate.report) from the run's probe.json. Regenerate, never edit.",
+        "",
+        "## 1 Probe",
+        "",
+        f"The held-out check of the cubic least-squares fit, the model before the piecewise one, was run at tt "
+        f"on {', '.join(result['cells'])}, "
+        f"and each cell's {PLACES_PER_CELL} worst places (arc, transition and load, by error over bound) were "
+        f"taken. At each place and at each of {', '.join(result['corners'])}, the sweep of 15 points (offsets "
+        f"of 0, +/-0.5 and +/-1 of the tt span of {span:.2f} mV, length scales "
+        f"{', '.join(f'{value:.4f}' for value in result['length_axis'])}) ran at the place itself, so no "
+        f"interpolation between sensitivity points enters. Both models were built from it and compared "
+        f"with direct runs at offsets of {offsets} mV and length scales "
+        f"{', '.join(f'{value:g}' for value in PROBE_LENGTHS)}, points that the held-out check never uses. "
+        f"Each prediction is the direct nominal run plus the model's shift. Every deck takes the load rule's "
+        f"window. The bound is {LIMIT_PCT:g} % or {LIMIT_PS:g} ps, whichever is larger, as in the held-out check.",
+        "",
+        f"The run simulated {result['transients_simulated']} transients in {result['decks_simulated']} decks "
+        f"({result['decks_from_cache']} decks came from the cache) in {result['wall_time_s']} s"
+        f"{cores_clause(result)}.",
+        *stage_table(result),
+        "",
+        "## 2 Models against direct runs",
+        "",
+        "The table below gives, for each place and corner, the worst probe point of each model by error over "
+        "bound, and the tt held-out error of the cubic that chose the place.",
+        "",
+        "| Arc | Transition (ns) | Load (pF) | tt held-out over bound | Corner | Model | Table | Offset (mV) "
+        "| Length scale | Direct (ps) | Model (ps) | Error (ps) | Bound (ps) | Error over bound |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    chosen = {(place["arc"], place["transition_ns"], place["load_pf"]): place for place in result["places"]}
+    order = {name: index for index, name in enumerate(result["corners"])}
+    for place in sorted(result["places"], key=lambda row: (row["arc"], row["transition_ns"], row["load_pf"])):
+        key = (place["arc"], place["transition_ns"], place["load_pf"])
+        for entry in sorted((entry for entry in result["places_judged"]
+                             if (entry["arc"], entry["transition_ns"], entry["load_pf"]) == key),
+                            key=lambda entry: order[entry["corner"]]):
+            for model in ("cubic", "piecewise"):
+                row = entry[model]
+                error = row[f"{model}_error_ps"]
+                lines.append(
+                    f"| {place['arc']} | {place['transition_ns']:g} | {place['load_pf']:g} | "
+                    f"{chosen[key]['ratio']:.3f} | {entry['corner']} | {model} | {row['table']} | "
+                    f"{row['offset_mv']:+.2f} | {row['length_scale']:.4f} | {row['direct_ns'] * 1e3:.3f} | "
+                    f"{row[f'{model}_ns'] * 1e3:.3f} | {error:+.3f} | {row['allowed_ps']:.2f} | "
+                    f"{abs(error) / row['allowed_ps']:.3f} |")
+    lines += [""]
+    for model in ("cubic", "piecewise"):
+        misses = result["misses"][model]
+        worst = max((abs(entry[model][f"{model}_error_ps"]) / entry[model]["allowed_ps"], entry["corner"])
+                    for entry in result["places_judged"])
+        lines.append(f"The {model} model missed the bound at {len(misses)} of {result['points']} probe values; "
+                     f"its worst error is {worst[0]:.3f} of the bound, at {worst[1]}.")
+    both = result["missed_by_both"]
+    lines += ["", f"Result: {f'{len(both)} probe values miss with both models' if both else 'no probe value misses with both models'}"
+                  f"{'' if result['misses']['piecewise'] else ', and the piecewise model holds at every probe value'}."]
+
+    lines += [
+        "",
+        "## 3 Slopes at v = 0",
+        "",
+        f"At each place and corner the slope at v = 0 was also taken from direct runs at +/-{SLOPE_STEP:g} of "
+        f"the span (central difference) and compared with estimates from the same sweep at length scale 1: "
+        f"the parabola through the offsets -0.5, 0 and +0.5 span, PCHIP's own node slope, the quartic through "
+        f"all five offsets, and the cubic fit's a1. The table below gives, for "
+        f"each corner and table, the worst error of each estimate and how many of the "
+        f"{len(result['places'])} places exceed {SLOPE_LIMIT_PCT:g} %.",
+        "",
+        "| Corner | Table | " + " | ".join(f"{ESTIMATE_NAMES[estimate]} worst (%) | Beyond" for estimate in SLOPE_ESTIMATES)
+        + " |",
+        "|---|---|" + "---|---|" * len(SLOPE_ESTIMATES),
+    ]
+    for name in result["corners"]:
+        for table in TABLES:
+            rows = [row for row in result["slopes"] if row["corner"] == name and row["table"] == table]
+            if not rows:
+                continue
+            cells = []
+            for estimate in SLOPE_ESTIMATES:
+                errors = [row[f"{estimate}_error_pct"] for row in rows]
+                cells += [f"{max(errors, key=abs):+.2f}", str(sum(abs(error) > SLOPE_LIMIT_PCT for error in errors))]
+            lines.append(f"| {name} | {table} | {' | '.join(cells)} |")
+    totals = {estimate: sum(abs(row[f"{estimate}_error_pct"]) > SLOPE_LIMIT_PCT for row in result["slopes"])
+              for estimate in SLOPE_ESTIMATES}
+    worst = {estimate: max(abs(row[f"{estimate}_error_pct"]) for row in result["slopes"]) for estimate in SLOPE_ESTIMATES}
+    best = min(KIT_ESTIMATES, key=lambda estimate: (totals[estimate], worst[estimate]))
+    lines += ["", "Slopes beyond the bound, of " + f"{len(result['slopes'])}: "
+              + ", ".join(f"{ESTIMATE_NAMES[estimate].lower()} {count}" for estimate, count in totals.items()) + ".",
+              "", f"Of the estimates from the piecewise model's own swept values ({', '.join(KIT_ESTIMATES)}), "
+                  f"the one with the fewest slopes beyond the bound, and then the smaller worst error, is the "
+                  f"{best}. The kit takes {SLOPES}."]
+    if result["failed"]:
+        lines += ["", "## 4 Places that did not run", "", "The decks of these places failed, so they hold no rows.", ""]
+        lines += [f"- {row['arc']} at {row['transition_ns']:g} ns, {row['load_pf']:g} pF, {row['corner']}: "
+                  f"{row['error']}" for row in result["failed"]]
+    lines.append("")
+    return "\n".join(lines)

@@ -308,7 +308,7 @@ each.
        diagonal, plain with the full script and in POCV mode with the LVF and
        the POCV script, each margin within 20 % of k s / m.
      - Built. The chain table of both modes is in section 7 of each run's
-       report (sample run run-20261221T161446Z-tt-f067f1, release run run-20261221T114827Z-tt-3a7d9b, whose report
+       report (sample run run-20261221T183159Z-tt-f067f1, release run run-20261221T114827Z-tt-3a7d9b, whose report
        is ``reports/release_tt.md``). Tests: the 20 % bound just inside and
        just past on each mode
        (``test_margin_ratio_just_inside_and_just_past_twenty_percent``), the
@@ -365,3 +365,42 @@ each.
      - Held by the order of the open issues (the cost of a corner before the
        path Monte Carlo). Stands in ``signoff/pending`` until the gate report
        names final libraries.
+
+6 Cases of the sixth round
+--------------------------
+
+The sixth round revised the plan after the cost work landed. Its rows stand
+under the architecture's own numbers and are added here with the part that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 34
+     - With the tt spans the cubic least-squares fit missed the held-out bound
+       at ff: sg13g2_a221oi_1 C1 cell_fall at 2.5074 ns and 1 fF, -56.65 mV,
+       length scale 1.0134, 44.066 ps fitted against 38.758 ps simulated,
+       2.65 times the 2 ps bound.
+     - A probe at tt, ss and ff on each cell's three worst tt held-out places,
+       at offsets and lengths that the held-out check never uses, before the
+       change. The model is then a PCHIP in v through the five offsets at each
+       swept length with a quadratic in l, at every corner. Its slope at v = 0
+       is the quartic's through the five offsets, chosen on the probe's
+       slopes, and is compared with a central difference of direct runs at
+       +/-0.1 span at the middle sensitivity point of every arc, within 2 %.
+     - Built, in ``derate/cells/fit.py`` and ``derate/cells/fitprobe.py``.
+       Probe run run-20261221T183852Z-tt-ss-ff-probe-231a25
+       (``reports/fit_probe.md``): the cubic missed at 1 of 1,728 values
+       (2.21 times its bound at ff), the piecewise model at none (worst 0.19
+       of its bound). Tests: ``test_a221oi_c1_slow_light_point`` (the row's
+       point at tt and ff), ``test_slope_at_a_local_extreme_comes_from_the_data``,
+       the interpolation tests of ``tests/test_fit.py`` and the slope bound
+       tests of ``tests/test_heldout.py``. The committed six-cell tt files
+       still come from the cubic, until the tt release of the LVF work, and
+       stand in ``signoff/pending``; the held-out checks of the ss and ff
+       releases come with those corners.

@@ -13,6 +13,7 @@ from derate.derates.chain import (ChainError, Operating, OutsideAxis, chain_chan
 from derate.derates.tables import (TableError, arc_sigma, check_matrix, depth_rule, derates, distances,
                                    largest, mean_correlation)
 from derate.field.card import Field
+from linearfit import linear_fit
 
 TRANSITIONS = [0.02, 0.06, 0.2]
 LOADS = [0.001, 0.01]
@@ -201,7 +202,6 @@ def test_distances_end_at_the_grid_diagonal():
 def synthetic_cell(slopes):
     """A two-input inverting cell whose arcs differ only in their threshold slope (ns/V)."""
     from derate.cells.arcs import Arc
-    from derate.cells.fit import TERMS, SensitivityFit
     from derate.cells.nldm import TABLES, CellResult, PinTiming
     from derate.cells.randompart import RandomGrid
 
@@ -210,12 +210,7 @@ def synthetic_cell(slopes):
         arc = Arc("cell", pin, "Y", (), "negative_unate")
         data = tables()
         pins[pin] = PinTiming(pin, "negative_unate", [arc], data)
-        coefficients = {name: np.zeros((3, 2, len(TERMS))) for name in TABLES}
-        for name in TABLES:
-            coefficients[name][:, :, TERMS.index("a1")] = slope
-            coefficients[name][:, :, TERMS.index("b1")] = 0.01
-        fit = SensitivityFit(tuple(TRANSITIONS), tuple(LOADS), coefficients,
-                             {name: np.zeros((3, 2)) for name in TABLES})
+        fit = linear_fit(TRANSITIONS, LOADS, 0.0, slope, 0.01)
         grid = RandomGrid(tuple(TRANSITIONS), tuple(LOADS), {name: np.full((3, 2), 0.0005) for name in TABLES}, [])
         items.append((arc, fit, grid))
     capacitance = {pin: {"rise": 0.003, "fall": 0.003, "mean": 0.003} for pin in slopes}

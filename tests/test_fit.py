@@ -1,5 +1,5 @@
 # ============================================================================
-# test_fit.py : cubic sensitivity fit, interpolation and files
+# test_fit.py : piecewise sensitivity model, interpolation and files
 # ============================================================================
 
 import math
@@ -8,167 +8,192 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
 from derate.cells.arcs import arcs_of
-from derate.cells.fit import (SensitivityFit, SweepTableError, check_sweep, fit_arc, fit_point, fitted_rows,
-                        model_terms, read_coefficients, write_coefficients)
+from derate.cells.fit import (SLOPE_TERMS, PointModel, SensitivityFit, SweepTableError, check_sweep, fit_arc,
+                              fitted_rows, read_slopes, write_slopes)
+from derate.cells.fitprobe import cubic_terms, place_models
 from derate.cells.heldout import allowed_ps, heldout_shifts
 from derate.cells.kit import corner
 from derate.cells.nldm import TABLES, arc_deck, arc_values
-from derate.cells.sensitivity import COLUMNS, read_lut, sweep_points, write_lut
+from derate.cells.sensitivity import COLUMNS, MODEL, read_lut, sweep_points, write_lut
 
 SPREAD = {"threshold_span_v": 0.0755, "length_span": 0.0268,
           "length_axis": [0.923077, 1.0, 1.0268], "reference_length_um": 0.13}
+SPAN        = SPREAD["threshold_span_v"]
 TRANSITIONS = (0.1, 0.5, 2.5)
 LOADS       = (0.002, 0.02, 0.3)
 SHAPE       = (len(TRANSITIONS), len(LOADS))
-BASE        = np.array([0.05, 0.4, -2.0, 30.0, 0.3, 1.5, -0.8])
+OFFSETS     = (-SPAN, -SPAN / 2, 0.0, SPAN / 2, SPAN)
+LENGTHS     = (0.923077 - 1.0, 0.0, 0.0268)
 ARC         = SimpleNamespace(cell="sg13g2_nand2_1", pin="A", output="Y", side_label="B=1",
                               sense="negative_unate")
 CORNER      = SimpleNamespace(name="tt", section="mos_tt", vdd=1.2, temp=25.0)
 
-# coefficients that differ at every sensitivity point and in every table
+# d = P(l) + Q(l) v with P and Q quadratic in l, which the model reproduces exactly;
+# the six coefficients differ at every sensitivity point and in every table
+BASE = np.array([0.05, 0.3, 1.5, 0.4, -2.0, 9.0])
 KNOWN = {name: np.array([[BASE * (1 + 0.25 * i + 0.1 * j + 0.05 * k) for j in range(3)] for i in range(3)])
          for k, name in enumerate(TABLES)}
 
-D0 = np.array([[0.020, 0.050, 0.400],
-               [0.060, 0.090, 0.470],
-               [0.300, 0.345, 0.800]])
-CORNERS = np.stack([D0 * (1 + term) - 0.01 * term * np.arange(9).reshape(3, 3) for term in range(7)], axis=-1)
+
+def exact(coefficients, offset_v, length_scale):
+    p0, p1, p2, q0, q1, q2 = coefficients
+    length = length_scale - 1.0
+    return p0 + p1 * length + p2 * length ** 2 + (q0 + q1 * length + q2 * length ** 2) * offset_v
 
 
-def model(coefficients, offset_v, length_scale):
-    d0, a1, a2, a3, b1, b2, c = coefficients
-    length = length_scale - 1
-    return (d0 + a1 * offset_v + a2 * offset_v ** 2 + a3 * offset_v ** 3 + b1 * length + b2 * length ** 2
-            + c * offset_v * length)
-
-
-def sweep_rows(coefficients):
+def sweep_rows(value_at):
     rows = []
     for i, transition in enumerate(TRANSITIONS):
         for j, load in enumerate(LOADS):
             for offset, scale in sweep_points(SPREAD):
-                values = {f"{name}_ns": model(coefficients[name][i, j], offset, scale) for name in TABLES}
                 rows.append({"transition_ns": transition, "load_pf": load, "offset_mv": offset * 1e3,
                              "length_scale": scale, "length_um": 0.13 * scale, "extrapolated": int(scale < 1),
-                             **values})
+                             **{f"{name}_ns": value_at(name, i, j, offset, scale) for name in TABLES}})
     return rows
 
 
-def grid_fit(table):
-    return SensitivityFit(TRANSITIONS, LOADS, {name: table for name in TABLES},
-                          {name: np.zeros((3, 3)) for name in TABLES})
+KNOWN_ROWS = sweep_rows(lambda name, i, j, offset, scale: exact(KNOWN[name][i, j], offset, scale))
+
+
+def column_model(column, lengths=None):
+    """Point model whose values are the column in v at every length, or the lengths' values at every v."""
+    if lengths is None:
+        return PointModel(OFFSETS, LENGTHS, np.repeat(np.asarray(column)[:, None], 3, axis=1))
+    return PointModel(OFFSETS, LENGTHS, np.repeat(np.asarray(lengths)[None, :], 5, axis=0))
 
 
 # ----------------------------------------------------------------------------
-# Fit
+# Model at one point
 # ----------------------------------------------------------------------------
 
-def test_fit_recovers_known_coefficients():
-    fit = fit_arc(sweep_rows(KNOWN), SPREAD, SHAPE)
-    assert fit.transitions == TRANSITIONS and fit.loads == LOADS
-
-    for name in TABLES:
-        np.testing.assert_allclose(fit.coefficients[name], KNOWN[name], rtol=0, atol=1e-9)
-        assert fit.rms[name].max() < 1e-9
-
-
-def test_fitted_rows_reproduce_sweep():
-    rows = sweep_rows(KNOWN)
-    fitted = fitted_rows(fit_arc(rows, SPREAD, SHAPE), SPREAD)
+def test_fitted_rows_pass_through_the_sweep():
+    fitted = fitted_rows(fit_arc(KNOWN_ROWS, SPREAD, SHAPE), SPREAD)
     assert len(fitted) == 135 and all(tuple(row) == COLUMNS for row in fitted)
     assert sum(row["extrapolated"] for row in fitted) == 45
-
-    for expected, row in zip(rows, fitted):
-        assert row == pytest.approx(expected, rel=0, abs=1e-9)
+    for expected, row in zip(KNOWN_ROWS, fitted):
+        assert row == pytest.approx(expected, rel=0, abs=1e-12)
 
     with pytest.raises(SweepTableError, match="reference_length_um"):
-        fitted_rows(fit_arc(rows, SPREAD, SHAPE), {key: SPREAD[key] for key in ("threshold_span_v", "length_axis")})
+        fitted_rows(fit_arc(KNOWN_ROWS, SPREAD, SHAPE), {key: SPREAD[key] for key in ("threshold_span_v", "length_axis")})
 
 
-def test_worked_odd_step():
-    # 10 ps at +span and -10 ps at -span, zero between, the same at every length
-    span = SPREAD["threshold_span_v"]
-    points = [{"offset_mv": offset * 1e3, "length_scale": scale, "cell_rise_ns": 0.01 * round(offset / span)}
-              for offset, scale in sweep_points(SPREAD)]
-    result = fit_point(points, "cell_rise")
-
-    # a1 s/2 + a3 s^3/8 = 0 and a1 s + a3 s^3 = 0.01, so a1 = -0.01 / (3 s) and a3 = 0.04 / (3 s^3)
-    assert result.a1 == pytest.approx(-0.01 / (3 * span), rel=1e-9)
-    assert result.a1 == pytest.approx(-0.044150, rel=1e-4)
-    assert result.a3 == pytest.approx(0.04 / (3 * span ** 3), rel=1e-9)
-    assert result.rms == pytest.approx(0.0, abs=1e-12)
-    assert [result.d0, result.a2, result.b1, result.b2, result.c] == pytest.approx([0] * 5, abs=1e-12)
+def test_pchip_worked_value_between_nodes():
+    # 1 ps from +span/2 on, flat on either side: PCHIP sets zero slope at the nodes 0 and
+    # +span/2, so a quarter of the way along the interval the Hermite cubic gives
+    # 3 (1/4)^2 - 2 (1/4)^3 = 0.15625 of the step
+    model = column_model([0.0, 0.0, 0.0, 0.001, 0.001])
+    assert model.value(SPAN / 8, 0.0) == pytest.approx(0.00015625, rel=1e-12)
+    assert model.value(SPAN / 8, 0.015) == pytest.approx(0.00015625, rel=1e-12)
+    assert model.value(0.75 * SPAN, 0.0) == pytest.approx(0.001, rel=1e-12)
 
 
-def test_worked_even_bump_and_rms():
-    # 2 ps at +/-span/2 and zero elsewhere, the same at every length
-    span = SPREAD["threshold_span_v"]
-    points = [{"offset_mv": offset * 1e3, "length_scale": scale,
-               "cell_fall_ns": 0.002 * (abs(round(2 * offset / span)) == 1)}
-              for offset, scale in sweep_points(SPREAD)]
-    result = fit_point(points, "cell_fall")
-
-    # d0 + a2 v^2 over u = (v/s)^2 of 0, 1/4, 1/4, 1, 1: intercept 48/35 ps, slope -8/7 ps,
-    # residuals -48/35, 32/35 (twice) and -8/35 (twice) ps, mean square 128/175 ps^2
-    assert result.d0 == pytest.approx(0.001 * 48 / 35, rel=1e-9)
-    assert result.a2 == pytest.approx(-0.001 * 8 / 7 / span ** 2, rel=1e-9)
-    assert result.rms == pytest.approx(0.001 * math.sqrt(128 / 175), rel=1e-9)
-    assert [result.a1, result.a3, result.b1, result.b2, result.c] == pytest.approx([0] * 5, abs=1e-9)
+def test_quadratic_in_length_worked_value():
+    # values 0.10, 0.12 and 0.13 ns at l = -1/13, 0 and 0.0268; at l = 0.01 the Lagrange weights
+    # are -0.021056, 0.708360 and 0.312697, so 0.1235482 ns
+    model = column_model(None, lengths=[0.10, 0.12, 0.13])
+    x, y = np.array(LENGTHS), np.array([0.10, 0.12, 0.13])
+    expected = np.polyval(np.polyfit(x, y, 2), 0.01)
+    assert model.value(0.3 * SPAN, 0.01) == pytest.approx(expected, rel=1e-12)
+    assert model.value(0.3 * SPAN, 0.01) == pytest.approx(0.1235482, rel=1e-6)
 
 
-def test_pure_cubic_is_followed_where_a_quadratic_is_not():
-    span = SPREAD["threshold_span_v"]
-    a3 = 25.0
-    points = [{"offset_mv": offset * 1e3, "length_scale": scale, "cell_rise_ns": a3 * offset ** 3}
-              for offset, scale in sweep_points(SPREAD)]
-    result = fit_point(points, "cell_rise")
-    assert result.a3 == pytest.approx(a3, rel=1e-9)
-    assert result.rms == pytest.approx(0.0, abs=1e-12)
-
-    # the quadratic's own least squares on the same points, without the cubic column
-    offsets = np.array([offset for offset, _ in sweep_points(SPREAD)])
-    lengths = np.array([scale for _, scale in sweep_points(SPREAD)]) - 1.0
-    design = np.column_stack([offsets ** 0, offsets, offsets ** 2, lengths, lengths ** 2, offsets * lengths])
-    values = a3 * offsets ** 3
-    quadratic = np.linalg.lstsq(design, values, rcond=None)[0]
-    residual = values - design @ quadratic
-    # the slope takes the odd part: a1 = a3 sum(v^4) / sum(v^2) = a3 s^2 (17/8) / (5/2) = 0.85 a3 s^2
-    assert quadratic[1] == pytest.approx(0.85 * a3 * span ** 2, rel=1e-9)
-    assert np.sqrt(np.mean(residual ** 2)) > 1e-6
+def test_model_follows_scipy_pchip_in_the_last_interval():
+    column = np.array([-0.040, -0.012, 0.000, 0.019, 0.061])
+    values = np.stack([column * 0.9, column, column * 1.2 + 0.003], axis=1)
+    model = PointModel(OFFSETS, LENGTHS, values)
+    offset, length = 0.8 * SPAN, 0.02
+    pchips = [float(PchipInterpolator(OFFSETS, values[:, k])(offset)) for k in range(3)]
+    expected = np.polyval(np.polyfit(LENGTHS, pchips, 2), length)
+    assert model.value(offset, length) == pytest.approx(expected, rel=1e-12)
+    assert model.shift(offset, length) == pytest.approx(expected - 0.0, rel=1e-12)
 
 
-# ----------------------------------------------------------------------------
-# Interpolation
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("transition, load", [
-    (0.3, 0.011), (1.5, 0.011), (0.3, 0.09), (1.5, 0.09), (2.5, 0.3), (0.1, 0.002), (0.5, 0.02),
+@pytest.mark.parametrize("offset, length, message", [
+    (SPAN * (1 + 1e-6), 0.0, "threshold offset"), (-SPAN * (1 + 1e-6), 0.0, "threshold offset"),
+    (0.0, 0.0268 + 1e-6, "length scale minus 1"), (0.0, -0.08, "length scale minus 1"),
 ])
-def test_interpolation_is_bilinear_on_linear_axes(transition, load):
-    expected = RegularGridInterpolator((TRANSITIONS, LOADS), CORNERS)([transition, load])[0]
-    np.testing.assert_allclose(grid_fit(CORNERS).coefficients_at("cell_fall", transition, load),
-                               expected, rtol=1e-12)
+def test_point_outside_the_swept_axes_raises(offset, length, message):
+    with pytest.raises(ValueError, match=f"{message} .* lies outside the swept"):
+        column_model([0.0, 0.1, 0.2, 0.3, 0.4]).value(offset, length)
 
 
-def test_interpolation_worked_value():
-    # 1.5 ns is half way and 0.09 pF a quarter of the way along the last intervals
-    # 0.09 + 0.25 (0.47 - 0.09) = 0.185, 0.345 + 0.25 (0.8 - 0.345) = 0.45875
-    value = grid_fit(CORNERS).coefficients_at("cell_rise", 1.5, 0.09)[0]
-    assert value == pytest.approx((0.185 + 0.45875) / 2, rel=1e-12)
-    assert value == pytest.approx(0.321875, rel=1e-12)
+def test_model_without_a_zero_offset_node_raises():
+    with pytest.raises(SweepTableError, match="offset 0 V is no swept point"):
+        PointModel((-0.04, -0.02, 0.01, 0.02, 0.04), LENGTHS, np.zeros((5, 3)))
+
+
+# ----------------------------------------------------------------------------
+# Slopes at v = 0 and l = 0
+# ----------------------------------------------------------------------------
+
+def test_slope_at_a_local_extreme_comes_from_the_data():
+    # d = (v - span/10)^2 has its least swept value at v = 0 and a slope there of -span/5
+    # (-15.1 ps/V here); PCHIP gives zero, because the secants on its two sides differ in sign
+    model = column_model([(offset - SPAN / 10) ** 2 for offset in OFFSETS])
+    assert model.threshold_slope() == pytest.approx(-SPAN / 5, rel=1e-9)
+    assert model.pchip_slope() == 0.0
+
+
+def test_threshold_slope_of_a_quartic_in_v():
+    # d = v + 40 v^2 + 300 v^3 - 2000 v^4: the quartic through five offsets gives 1 ns/V at zero,
+    # where PCHIP's harmonic mean of the secants either side gives less
+    model = column_model([offset + 40 * offset ** 2 + 300 * offset ** 3 - 2000 * offset ** 4 for offset in OFFSETS])
+    assert model.threshold_slope() == pytest.approx(1.0, rel=1e-9)
+    assert model.pchip_slope() < 0.99
+
+
+def test_length_slope_is_the_quadratic_through_the_lengths():
+    # d = 0.2 l + 3 l^2 has slope 0.2 ns per unit length scale at l = 0
+    model = column_model(None, lengths=[0.2 * length + 3 * length ** 2 for length in LENGTHS])
+    assert model.length_slope() == pytest.approx(0.2, rel=1e-9)
+
+
+def test_slopes_are_read_bilinearly():
+    fit = fit_arc(KNOWN_ROWS, SPREAD, SHAPE)
+    for name in TABLES:
+        expected_a1 = RegularGridInterpolator((TRANSITIONS, LOADS), KNOWN[name][..., 3])([1.5, 0.09])[0]
+        expected_b1 = RegularGridInterpolator((TRANSITIONS, LOADS), KNOWN[name][..., 1])([1.5, 0.09])[0]
+        assert fit.slope(name, 1.5, 0.09, "threshold") == pytest.approx(expected_a1, rel=1e-9)
+        assert fit.slope(name, 1.5, 0.09, "length") == pytest.approx(expected_b1, rel=1e-9)
+    with pytest.raises(ValueError, match="unknown field 'width'"):
+        fit.slope("cell_rise", 1.5, 0.09, "width")
+
+
+# ----------------------------------------------------------------------------
+# Interpolation between sensitivity points
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("transition, load, offset, length_scale", [
+    (0.3, 0.011, 0.01, 0.99), (1.5, 0.011, -0.05, 1.01), (0.3, 0.09, 0.06, 0.95),
+    (1.5, 0.09, 0.05, 1.015), (2.5, 0.3, SPAN, 1.0268), (0.1, 0.002, -SPAN, 0.923077), (0.5, 0.02, 0.0, 1.0),
+])
+def test_interpolation_is_bilinear_on_linear_axes(transition, load, offset, length_scale):
+    fit = fit_arc(KNOWN_ROWS, SPREAD, SHAPE)
+    for name in TABLES:
+        corners = np.array([[exact(KNOWN[name][i, j], offset, length_scale) for j in range(3)] for i in range(3)])
+        expected = RegularGridInterpolator((TRANSITIONS, LOADS), corners)([transition, load])[0]
+        assert fit.value(name, transition, load, offset, length_scale) == pytest.approx(expected, rel=1e-12)
+
+
+def test_interpolation_worked_shift_in_the_last_intervals():
+    # cell_fall at 1.5 ns (half way) and 0.09 pF (a quarter of the way along the last load
+    # interval), v = 0.05 V and l = 0.01, each corner's shift q(l) v + p1 l + p2 l^2; at the
+    # corner (0.5 ns, 0.02 pF) that is 0.53326 x 0.05 + 0.0042 + 0.00021 = 0.031073 ns
+    fit = fit_arc(KNOWN_ROWS, SPREAD, SHAPE)
+    shift = lambda i, j: exact(KNOWN["cell_fall"][i, j], 0.05, 1.01) - exact(KNOWN["cell_fall"][i, j], 0.0, 1.0)
+    expected = 0.375 * shift(1, 1) + 0.375 * shift(2, 1) + 0.125 * shift(1, 2) + 0.125 * shift(2, 2)
+    assert fit.shift("cell_fall", 1.5, 0.09, 0.05, 1.01) == pytest.approx(expected, rel=1e-12)
+    assert shift(1, 1) == pytest.approx(0.031073, rel=1e-9)
+    assert expected == pytest.approx(0.03440225, rel=1e-6)
 
 
 def test_shift_across_sign_change_of_d0():
     # relative slopes of +4/V and -4/V would average to zero
-    table = np.zeros((3, 3, 7))
-    table[0, :, 0] = 0.05
-    table[1:, :, 0] = -0.05
-    table[..., 1] = 0.2
-    fit = grid_fit(table)
-
+    rows = sweep_rows(lambda name, i, j, offset, scale: (0.05 if i == 0 else -0.05) + 0.2 * offset)
+    fit = fit_arc(rows, SPREAD, SHAPE)
     assert fit.shift("cell_rise", 0.3, 0.02, 0.025, 1.0) == pytest.approx(0.005, rel=1e-12)
     assert fit.value("cell_rise", 0.3, 0.02, 0.025, 1.0) == pytest.approx(0.005, rel=1e-9)
 
@@ -178,7 +203,7 @@ def test_shift_across_sign_change_of_d0():
 ])
 def test_point_outside_axes_raises(transition, load):
     with pytest.raises(ValueError, match="lies outside the axis"):
-        grid_fit(CORNERS).coefficients_at("cell_rise", transition, load)
+        fit_arc(KNOWN_ROWS, SPREAD, SHAPE).shift("cell_rise", transition, load, 0.0, 1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -217,11 +242,26 @@ POINT = "transition 0.1 ns, load 0.02 pF, offset -37.75 mV, length scale 1.0268"
 ])
 def test_bad_sweep_raises(edit, message):
     with pytest.raises(SweepTableError, match=re.escape(message)):
-        check_sweep(edit(sweep_rows(KNOWN)), SPREAD, SHAPE)
+        check_sweep(edit(KNOWN_ROWS), SPREAD, SHAPE)
+
+
+def test_sweep_with_a_missing_offset_fails():
+    rows = [row for row in KNOWN_ROWS if abs(row["offset_mv"] - SPAN * 500) > 1e-6]
+    with pytest.raises(SweepTableError, match=re.escape("sweep misses transition 0.1 ns, load 0.002 pF, "
+                                                        "offset 37.75 mV, length scale 0.923077")):
+        fit_arc(rows, SPREAD, SHAPE)
+
+
+def test_sweep_with_a_repeated_offset_fails():
+    # the +0.5 span rows written a second time in place of the +span rows
+    rows = [dict(row, offset_mv=SPAN * 500) if abs(row["offset_mv"] - SPAN * 1e3) < 1e-6 else row
+            for row in KNOWN_ROWS]
+    with pytest.raises(SweepTableError, match="offset 37.75 mV, length scale 0.923077 is repeated"):
+        fit_arc(rows, SPREAD, SHAPE)
 
 
 # ----------------------------------------------------------------------------
-# Coefficient files
+# Slope and LUT files
 # ----------------------------------------------------------------------------
 
 def with_first_d0(value):
@@ -235,23 +275,25 @@ def with_first_d0(value):
     return edit
 
 
-def test_coefficient_file_round_trip(tmp_path):
-    fit = fit_arc(sweep_rows(KNOWN), SPREAD, SHAPE)
-    path = write_coefficients(tmp_path / "coefficients.csv", ARC, CORNER, "run-1", fit)
+def test_slope_file_round_trip(tmp_path):
+    fit = fit_arc(KNOWN_ROWS, SPREAD, SHAPE)
+    path = write_slopes(tmp_path / "slopes.csv", ARC, CORNER, "run-1", fit)
     text = path.read_text()
-    assert "# cell: sg13g2_nand2_1" in text and "# model: d = d0 + a1 v + a2 v^2 + a3 v^3" in text
+    assert "# cell: sg13g2_nand2_1" in text and f"# model: {MODEL}" in text
 
-    back = read_coefficients(path)
+    back = read_slopes(path)
     assert back.transitions == TRANSITIONS and back.loads == LOADS
     for name in TABLES:
-        np.testing.assert_allclose(back.coefficients[name], fit.coefficients[name], rtol=1e-9, atol=1e-15)
-        np.testing.assert_allclose(back.rms[name], fit.rms[name], rtol=1e-9, atol=1e-15)
+        expected = KNOWN[name][..., [0, 3, 1]]
+        np.testing.assert_allclose(back.values[name], expected, rtol=1e-9, atol=1e-15)
+    assert SLOPE_TERMS == ("d0", "a1", "b1")
 
 
-def test_lut_file_carries_the_cubic_model(tmp_path):
-    rows = fitted_rows(fit_arc(sweep_rows(KNOWN), SPREAD, SHAPE), SPREAD)
+def test_lut_file_names_the_model(tmp_path):
+    rows = fitted_rows(fit_arc(KNOWN_ROWS, SPREAD, SHAPE), SPREAD)
     path = write_lut(tmp_path / "lut.csv", ARC, CORNER, "run-1", rows, SPREAD)
-    assert "# model: d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l + b2 l^2 + c v l" in path.read_text()
+    assert f"# model: {MODEL}" in path.read_text()
+    assert "PCHIP" in MODEL
 
     back = read_lut(path)
     assert len(back) == 135
@@ -259,47 +301,56 @@ def test_lut_file_carries_the_cubic_model(tmp_path):
         assert read == pytest.approx(written, rel=1e-7, abs=1e-12)
 
 
-def test_missing_coefficient_file_raises(tmp_path):
+def test_missing_slope_file_raises(tmp_path):
     with pytest.raises(ValueError, match="not found"):
-        read_coefficients(tmp_path / "absent.csv")
+        read_slopes(tmp_path / "absent.csv")
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("rms_ns", "rms_ps"), "rms_ps"),
+    (lambda text: text.replace("b1_ns", "b1_ps"), "b1_ps"),
     (with_first_d0("inf"), "bad.csv: row 2 holds a value that is not finite"),
     (with_first_d0("nan"), "bad.csv: row 2 holds a value that is not finite"),
     (with_first_d0("fast"), "bad.csv: unreadable row 2"),
+    (lambda text: text.rstrip("\n").rsplit("\n", 1)[0] + "\n", "bad.csv lacks fall_transition at transition 2.5 ns"),
+    (lambda text: "\n".join(line for line in text.splitlines() if line.startswith("#") or "_ns" in line) + "\n",
+     "bad.csv has no rows"),
 ])
-def test_bad_coefficient_file_raises(tmp_path, edit, message):
-    good = write_coefficients(tmp_path / "good.csv", ARC, CORNER, "run-1", grid_fit(CORNERS))
+def test_bad_slope_file_raises(tmp_path, edit, message):
+    good = write_slopes(tmp_path / "good.csv", ARC, CORNER, "run-1", fit_arc(KNOWN_ROWS, SPREAD, SHAPE))
     bad = tmp_path / "bad.csv"
     bad.write_text(edit(good.read_text()))
 
     with pytest.raises(ValueError, match=re.escape(message)):
-        read_coefficients(bad)
+        read_slopes(bad)
 
 
 # ----------------------------------------------------------------------------
-# The arc whose curvature changes sign
+# The arc whose delay has a knee at ff
 # ----------------------------------------------------------------------------
 
-def test_a221oi_c1_cubic_follows_its_own_sweep(kit, runner, kit_spread):
-    # cell_fall bends the other way below -38 mV at the slowest ramp into 1 fF, where the
-    # quadratic missed the held-out bound by 6.09 ps against 5.70 ps from these two decks and
-    # the cubic leaves 3.84 ps, with a slope at zero of 1,012 ps/V
-    tt = corner("tt")
-    arc = next(arc for arc in arcs_of("sg13g2_a221oi_1", "Y", "!(A1*A2+B1*B2+C1)",
-                                      ("A1", "A2", "B1", "B2", "C1"))
-               if arc.pin == "C1" and arc.side_label == "A1&!A2&B1&!B2")
+def a221oi_c1():
+    return next(arc for arc in arcs_of("sg13g2_a221oi_1", "Y", "!(A1*A2+B1*B2+C1)", ("A1", "A2", "B1", "B2", "C1"))
+                if arc.pin == "C1" and arc.side_label == "A1&!A2&B1&!B2")
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ff"])
+def test_a221oi_c1_slow_light_point(kit, runner, kit_spread, corner_name):
+    # At ff the output trips far below half supply and cell_fall has a knee between 0 and
+    # +0.5 span, where the cubic left 5.3 ps against the 2 ps bound at this point
+    condition = corner(corner_name)
+    arc = a221oi_c1()
     offsets, lengths = heldout_shifts(kit_spread)
     points = sweep_points(kit_spread)
-    sweep = arc_deck(kit, tt, arc, 2.5074, 0.001, 0.3, [v for v, _ in points], [l for _, l in points])
-    held = arc_deck(kit, tt, arc, 2.5074, 0.001, 0.3, [0.0, offsets[0]], [1.0, lengths[1]])
+    sweep = arc_deck(kit, condition, arc, 2.5074, 0.001, 0.3, [v for v, _ in points], [l for _, l in points])
+    held = arc_deck(kit, condition, arc, 2.5074, 0.001, 0.3, [0.0, offsets[0]], [1.0, lengths[1]])
     raw = runner.run([sweep, held])
-    fit = fit_point([{"offset_mv": row["offset_v"] * 1e3, "length_scale": row["length_scale"],
-                      "cell_fall_ns": row["cell_fall"]} for row in arc_values(sweep, raw[0], tt.vdd)],
-                    "cell_fall")
-    nominal, shifted = (row["cell_fall"] for row in arc_values(held, raw[1], tt.vdd))
-    shift = float(fit.terms[1:] @ model_terms(offsets[0], lengths[1] - 1.0)[1:])
+    swept = arc_values(sweep, raw[0], condition.vdd)
+    nominal, shifted = (row["cell_fall"] for row in arc_values(held, raw[1], condition.vdd))
 
-    assert abs(nominal + shift - shifted) * 1e3 <= allowed_ps(shifted)
+    cubic, model = place_models(swept, kit_spread)["cell_fall"]
+    piecewise = nominal + model.shift(offsets[0], lengths[1] - 1.0)
+    fitted = nominal + float(cubic[1:] @ cubic_terms(offsets[0], lengths[1] - 1.0)[1:])
+
+    assert abs(piecewise - shifted) * 1e3 <= allowed_ps(shifted)
+    if corner_name == "ff":
+        assert abs(fitted - shifted) * 1e3 > 2 * allowed_ps(shifted)

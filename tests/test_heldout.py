@@ -1,5 +1,5 @@
 # ============================================================================
-# test_heldout.py : held-out bound, worst pick and gate-source arithmetic
+# test_heldout.py : held-out bound, slopes, worst pick and gate-source arithmetic
 # ============================================================================
 
 import math
@@ -11,7 +11,7 @@ from derate.cells import heldout
 from derate.cells.arcs import arcs_of
 from derate.cells.heldout import (CENTRE_PLACE, FRAME_PLACE, HeldoutError, allowed_ps, crosscheck_rows,
                             failure_line, heldout_grid, heldout_places, heldout_rows, heldout_shifts,
-                            last_interval_centres, summary, worst)
+                            last_interval_centres, slope_error_pct, slope_rows, slope_summary, summary, worst)
 from derate.cells.kit import corner
 from derate.cells.nldm import TABLES
 
@@ -218,3 +218,90 @@ def test_crosscheck_runs_at_the_frame_of_the_sensitivity_axes(kit):
     assert [(deck.meta["transition"], deck.meta["load"]) for deck in decks] == \
         [(t, c) for t in (0.02, 0.2, 2.0) for c in (0.001, 0.01, 0.1)]
     assert {tuple(deck.meta["offsets"]) for deck in decks} == {(-0.04, 0.04)}
+
+
+# ----------------------------------------------------------------------------
+# Slope at v = 0
+# ----------------------------------------------------------------------------
+
+def slope_row(model, direct, arc="x", table="cell_rise"):
+    return {"arc": arc, "table": table, "transition_ns": 0.2, "load_pf": 0.01, "step_mv": 8.0,
+            "direct_ns_per_v": direct, "model_ns_per_v": model, "pchip_ns_per_v": model,
+            "error_pct": slope_error_pct(model, direct)}
+
+
+@pytest.mark.parametrize("model, direct, misses", [
+    (1.0199, 1.0, 0), (1.0201, 1.0, 1),       # 2 % above
+    (0.9801, 1.0, 0), (0.9799, 1.0, 1),       # 2 % below
+    (-1.0199, -1.0, 0), (-1.0201, -1.0, 1),   # a falling slope, 2 % steeper
+    (-0.9801, -1.0, 0), (-0.9799, -1.0, 1),
+])
+def test_slope_bound_is_two_percent_in_both_signs(model, direct, misses):
+    result = slope_summary([slope_row(model, direct)])
+    assert len(result["misses"]) == misses
+    assert (result["failure"] is not None) == bool(misses)
+
+
+def test_slope_error_is_signed_against_the_direct_magnitude():
+    assert slope_error_pct(1.05, 1.0) == pytest.approx(5.0)
+    assert slope_error_pct(-1.05, -1.0) == pytest.approx(-5.0)
+    assert slope_error_pct(0.0, 0.0) == 0.0
+    assert slope_error_pct(0.001, 0.0) == math.inf
+    with pytest.raises(HeldoutError, match="cannot be compared"):
+        slope_error_pct(math.nan, 1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.01, 1.03), (1.03, 1.01)])
+def test_slope_summary_names_the_worst_in_either_order(first, second):
+    rows = [slope_row(first, 1.0, arc=f"{first}"), slope_row(second, 1.0, arc=f"{second}")]
+    result = slope_summary(rows)
+    assert result["worst"]["arc"] == "1.03"
+    assert "1 of 2 slopes" in result["failure"] and "1030.00 ps/V against 1000.00 ps/V" in result["failure"]
+
+
+def test_slope_summary_without_rows_fails():
+    with pytest.raises(HeldoutError, match="no slope check rows"):
+        slope_summary([])
+
+
+class SlopeFit:
+    def slope(self, name, transition, load, field_name):
+        assert field_name == "threshold"
+        return 0.500
+
+    def pchip_slope(self, name, transition, load):
+        return 0.480
+
+
+def test_slope_rows_take_the_central_difference(monkeypatch):
+    # 0.1500 ns and 0.1580 ns at -/+ 8 mV give 0.5 ns/V
+    direct = [{"offset_v": -0.008, **{name: 0.150 for name in TABLES}},
+              {"offset_v": 0.008, **{name: 0.158 for name in TABLES}}]
+    monkeypatch.setattr(heldout, "direct_values", lambda deck, raw, vdd: direct)
+    deck = SimpleNamespace(meta={"transition": 0.2, "load": 0.02}, name="slope")
+
+    rows = slope_rows(ARC, SlopeFit(), [deck], [None], 1.2)
+
+    assert len(rows) == 4
+    assert rows[0]["direct_ns_per_v"] == pytest.approx(0.5)
+    assert rows[0]["step_mv"] == pytest.approx(8.0)
+    assert rows[0]["error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert rows[0]["pchip_error_pct"] == pytest.approx(-4.0)
+
+
+def test_slope_rows_with_reversed_offsets_fail(monkeypatch):
+    direct = [{"offset_v": 0.008, **{name: 0.158 for name in TABLES}},
+              {"offset_v": -0.008, **{name: 0.150 for name in TABLES}}]
+    monkeypatch.setattr(heldout, "direct_values", lambda deck, raw, vdd: direct)
+    deck = SimpleNamespace(meta={"transition": 0.2, "load": 0.02}, name="slope")
+    with pytest.raises(HeldoutError, match="give no central difference"):
+        slope_rows(ARC, SlopeFit(), [deck], [None], 1.2)
+
+
+def test_slope_decks_run_at_the_middle_point(kit):
+    cell = SimpleNamespace(transitions=[0.02, 0.04, 0.06, 0.1, 0.2, 0.4, 0.6, 1.0, 2.0],
+                           loads=[0.001, 0.003, 0.01, 0.03, 0.1], below_index=[])
+    (deck,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD)
+    assert (deck.meta["transition"], deck.meta["load"]) == (0.2, 0.01)
+    assert deck.meta["offsets"] == pytest.approx([-0.008, 0.008])
+    assert deck.meta["mechanism"] == "device" and deck.meta["length_scale"] == 1.0

@@ -9,7 +9,7 @@ import pytest
 
 from derate.cells.arcs import arcs_of
 from derate.field.card import default_card, write_card
-from derate.cells.fit import TERMS, SensitivityFit, write_coefficients
+from derate.cells.fit import write_slopes
 from derate.cells.kit import corner
 from derate.cells.liberty import write_liberty
 import dataclasses
@@ -18,6 +18,7 @@ from derate.cells.lvf import (LvfError, RandomPart, _bilinear, arc_sigma, cell_s
                         read_random, stage_sigma, write_random)
 from derate.cells.nldm import TABLES, CellResult, PinTiming
 from derate.cells.randompart import RandomGrid
+from linearfit import linear_fit
 
 TRANSITIONS = (0.02, 0.2, 2.0)
 LOADS = (0.001, 0.01, 0.1, 0.3)
@@ -38,15 +39,7 @@ def nand_cell():
 
 def sensitivity(a1_corners, b1=0.05):
     """A fit on the corners of the grid whose a1 differs at every corner."""
-    transitions, loads = (0.02, 2.0), (0.001, 0.3)
-    coefficients = {}
-    for name in TABLES:
-        values = np.zeros((2, 2, len(TERMS)))
-        values[:, :, TERMS.index("d0")] = 0.05
-        values[:, :, TERMS.index("a1")] = a1_corners
-        values[:, :, TERMS.index("b1")] = b1
-        coefficients[name] = values
-    return SensitivityFit(transitions, loads, coefficients, {name: np.zeros((2, 2)) for name in TABLES})
+    return linear_fit((0.02, 2.0), (0.001, 0.3), 0.05, a1_corners, b1)
 
 
 def random_grid(value_corners):
@@ -111,17 +104,17 @@ def written(tmp_path):
     card_path = write_card(tmp_path / "card.toml", card)
     fit = sensitivity(np.array([[0.1, 0.2], [0.4, 0.8]]))
     grid = random_grid([[0.001, 0.002], [0.003, 0.005]])
-    coefficient_path = write_coefficients(tmp_path / "fit.csv", arc, corner("tt"), "run", fit)
+    slope_path = write_slopes(tmp_path / "fit.csv", arc, corner("tt"), "run", fit)
     random_path = write_random(tmp_path / "random.csv", arc, corner("tt"), "run", grid)
     own = {pin.arcs[0]: arc_sigma(cell, RandomPart(card, fit, grid)) for pin in cell.pins.values()}
     library = write_liberty(tmp_path / "lib.lib", "test_tt", corner("tt"), [cell], "run",
                             sigmas={cell.name: cell_sigmas(cell, own)})
-    return library, arc, coefficient_path, random_path, card_path
+    return library, arc, slope_path, random_path, card_path
 
 
 def test_lvf_equals_sigma_r_at_an_ordinary_point_and_at_the_smallest_delay(written):
-    library, arc, coefficient_path, random_path, card_path = written
-    result = hand_check(library.read_text(), arc, coefficient_path, random_path, card_path, None)
+    library, arc, slope_path, random_path, card_path = written
+    result = hand_check(library.read_text(), arc, slope_path, random_path, card_path, None)
     grid = random_grid([[0.001, 0.002], [0.003, 0.005]])
     for row in result["rows"]:
         assert row["written_ns"] == pytest.approx(grid.at(row["table"], row["transition_ns"], row["load_pf"]),
@@ -138,7 +131,7 @@ def test_lvf_equals_sigma_r_at_an_ordinary_point_and_at_the_smallest_delay(writt
 
 
 def test_hand_check_of_a_nugget_card_works_from_the_threshold_slope(written, tmp_path):
-    _, arc, coefficient_path, random_path, _ = written
+    _, arc, slope_path, random_path, _ = written
     card = dataclasses.replace(default_card(SPREAD, "run", "test"), random_used="nugget", nugget_cell_sigma_v=0.0179)
     card_path = write_card(tmp_path / "nugget.toml", card)
     cell = nand_cell()
@@ -147,7 +140,7 @@ def test_hand_check_of_a_nugget_card_works_from_the_threshold_slope(written, tmp
            for pin in cell.pins.values()}
     library = write_liberty(tmp_path / "nugget.lib", "test_tt", corner("tt"), [cell], "run",
                             sigmas={cell.name: cell_sigmas(cell, own)})
-    result = hand_check(library.read_text(), arc, coefficient_path, random_path, card_path, None)
+    result = hand_check(library.read_text(), arc, slope_path, random_path, card_path, None)
     assert result["failure"] is None
     smallest = next(row for row in result["rows"] if row["place"] == "smallest delay")
     assert smallest["hand_ns"] == pytest.approx(0.1 * 0.0179, rel=1e-12)
@@ -155,8 +148,8 @@ def test_hand_check_of_a_nugget_card_works_from_the_threshold_slope(written, tmp
 
 
 def test_hand_check_holds_the_written_library(written):
-    library, arc, coefficient_path, random_path, card_path = written
-    result = hand_check(library.read_text(), arc, coefficient_path, random_path, card_path, None)
+    library, arc, slope_path, random_path, card_path = written
+    result = hand_check(library.read_text(), arc, slope_path, random_path, card_path, None)
     assert result["failure"] is None
     places = {(row["table"], row["place"]) for row in result["rows"]}
     assert places == {(name, place) for name in ("cell_rise", "cell_fall") for place in ("ordinary", "smallest delay")}
@@ -165,21 +158,21 @@ def test_hand_check_holds_the_written_library(written):
 
 
 def test_hand_check_catches_a_sigma_written_wrong(written):
-    library, arc, coefficient_path, random_path, card_path = written
+    library, arc, slope_path, random_path, card_path = written
     text = library.read_text()
     _, _, sigmas = liberty_table(text, "sg13g2_nand2_1", "A", None, "ocv_sigma_cell_fall")
     wrong = f"{sigmas[1, 1]:.6g}"
     block_start = text.index("ocv_sigma_cell_fall", text.index('related_pin : "A"'))
     doctored = text[:block_start] + text[block_start:].replace(wrong, f"{2 * sigmas[1, 1]:.6g}", 1)
-    result = hand_check(doctored, arc, coefficient_path, random_path, card_path, None)
+    result = hand_check(doctored, arc, slope_path, random_path, card_path, None)
     assert result["failure"] and "cell_fall at ordinary" in result["failure"]
 
 
 def test_hand_check_of_a_library_without_sigma_fails(written, tmp_path):
-    _, arc, coefficient_path, random_path, card_path = written
+    _, arc, slope_path, random_path, card_path = written
     plain = write_liberty(tmp_path / "plain.lib", "test_tt", corner("tt"), [nand_cell()], "run")
     with pytest.raises(LvfError, match="has no ocv_sigma_cell_rise"):
-        hand_check(plain.read_text(), arc, coefficient_path, random_path, card_path, None)
+        hand_check(plain.read_text(), arc, slope_path, random_path, card_path, None)
 
 
 def doctor(text, name, factor):
@@ -191,24 +184,24 @@ def doctor(text, name, factor):
 
 @pytest.mark.parametrize("factor, passes", [(1 + 3e-5, False), (1 + 1e-5, True), (1 - 3e-5, False)])
 def test_hand_check_limit_just_past_and_just_inside(written, factor, passes):
-    library, arc, coefficient_path, random_path, card_path = written
+    library, arc, slope_path, random_path, card_path = written
     doctored = doctor(library.read_text(), "ocv_sigma_cell_rise", factor)
-    result = hand_check(doctored, arc, coefficient_path, random_path, card_path, None)
+    result = hand_check(doctored, arc, slope_path, random_path, card_path, None)
     assert (result["failure"] is None) is passes
 
 
 @pytest.mark.parametrize("rise, fall, worst", [(1 + 1e-4, 1 + 3e-4, "cell_fall"), (1 + 3e-4, 1 + 1e-4, "cell_rise")])
 def test_hand_check_names_the_worse_table_in_either_order(written, rise, fall, worst):
-    library, arc, coefficient_path, random_path, card_path = written
+    library, arc, slope_path, random_path, card_path = written
     doctored = doctor(doctor(library.read_text(), "ocv_sigma_cell_rise", rise), "ocv_sigma_cell_fall", fall)
-    result = hand_check(doctored, arc, coefficient_path, random_path, card_path, None)
+    result = hand_check(doctored, arc, slope_path, random_path, card_path, None)
     assert result["failure"].startswith(f"LVF hand check failed: {worst} at ordinary")
 
 
 def test_hand_check_without_its_sigma_r_file_fails(written, tmp_path):
-    library, arc, coefficient_path, _, card_path = written
+    library, arc, slope_path, _, card_path = written
     with pytest.raises(ValueError, match="not found"):
-        hand_check(library.read_text(), arc, coefficient_path, tmp_path / "none.csv", card_path, None)
+        hand_check(library.read_text(), arc, slope_path, tmp_path / "none.csv", card_path, None)
 
 
 def test_sigma_r_file_with_a_missing_or_garbled_row_fails(written, tmp_path):

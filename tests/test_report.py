@@ -62,7 +62,7 @@ def test_heldout_section_names_the_kind_of_place_and_the_withheld_arcs():
     text = report_markdown(run_report([heldout_row("c1", CENTRE_PLACE, 6.1), heldout_row("a1", FRAME_PLACE, 1.0)]))
     assert "| negative_unate | cell_fall | 6.100 |" in text and f"| c1 | {CENTRE_PLACE} | 2.5 |" in text
     assert f"| {FRAME_PLACE} | 1 | 1.000 |" in text and f"| {CENTRE_PLACE} | 1 | 6.100 |" in text
-    assert "The LUT and coefficient files of c1 are not written" in text
+    assert "The LUT and slope files of c1 are not written" in text
     assert "| held-out check | 3 | 0 | 5 | 1.5 |" in text
     assert "with 2 ngspice workers on 2 cores" in text
 
@@ -76,3 +76,33 @@ def test_tables_are_kept_only_for_arcs_within_the_bound():
     kept, missed = tables_kept(sweeps, misses)
     assert [item.arc.key for item in kept] == ["b"] and missed == ["a", "c"]
     assert tables_kept(sweeps, []) == (sweeps, [])
+
+
+# ----------------------------------------------------------------------------
+# Model and slope check
+# ----------------------------------------------------------------------------
+
+def slope_check(errors):
+    from derate.cells.heldout import slope_summary
+    rows = [{"arc": f"a{number}", "table": table, "transition_ns": 0.2, "load_pf": 0.01, "step_mv": 7.55,
+             "direct_ns_per_v": 1.0, "model_ns_per_v": 1.0 + error / 100, "pchip_ns_per_v": 0.99,
+             "error_pct": error, "pchip_error_pct": -1.0}
+            for number, error in enumerate(errors) for table in ("cell_rise", "cell_fall")]
+    result = slope_summary(rows)
+    result["decks"] = len(errors)
+    return result
+
+
+def test_heldout_section_names_the_model_and_the_slope_check():
+    from derate.cells.sensitivity import MODEL, SLOPES
+    report = run_report([heldout_row("a1", FRAME_PLACE, 1.0)])
+    report.update(fit_model=MODEL, fit_slopes=SLOPES, slope_check=slope_check([0.5, -2.5]))
+    text = report_markdown(report)
+    assert f"The model is a {MODEL}." in text
+    assert "### Slope at v = 0" in text and SLOPES in text
+    assert "| cell_rise | a1 | 0.2 | 0.01 | 1000.00 | 975.00 | -2.500 | 990.00 | -1.000 |" in text
+    assert "Result: slope check failed: 2 of 4 slopes" in text
+
+    older = report_markdown(run_report([heldout_row("a1", FRAME_PLACE, 1.0)]))
+    assert "The model is a cubic least-squares fit (a release before the piecewise model)." in older
+    assert "### Slope at v = 0" not in older

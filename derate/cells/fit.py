@@ -1,33 +1,28 @@
 # ============================================================================
-# fit.py : cubic sensitivity fit and coefficient files
+# fit.py : piecewise sensitivity model and slope files
 # ============================================================================
 
 import csv
 import math
 import numbers
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import lstsq
+from scipy.interpolate import PchipInterpolator
 
-from .nldm import TABLES, lookup
-from .sensitivity import COLUMNS, MODEL, sweep_points, table_reader
+from .nldm import TABLES, interval
+from .sensitivity import COLUMNS, MODEL, SLOPES, sweep_points, table_reader
 
-TERMS = ("d0", "a1", "a2", "a3", "b1", "b2", "c")
-LENGTH_POINTS = 3
+SLOPE_TERMS         = ("d0", "a1", "b1")
+LENGTH_POINTS       = 3
 OFFSET_TOLERANCE_MV = 1e-6
-LENGTH_TOLERANCE = 1e-9
-COEFFICIENT_COLUMNS = ("transition_ns", "load_pf", "table", "d0_ns", "a1_ns_per_v", "a2_ns_per_v2",
-                       "a3_ns_per_v3", "b1_ns", "b2_ns", "c_ns_per_v", "rms_ns")
+LENGTH_TOLERANCE    = 1e-9
+COEFFICIENT_COLUMNS = ("transition_ns", "load_pf", "table", "d0_ns", "a1_ns_per_v", "b1_ns")
 
 
 class SweepTableError(ValueError):
     pass
-
-
-def model_terms(offset_v, length):
-    return np.array([1.0, offset_v, offset_v ** 2, offset_v ** 3, length, length ** 2, offset_v * length])
 
 
 def point_text(transition, load, offset_mv=None, length_scale=None):
@@ -126,91 +121,167 @@ def check_sweep(rows, spread, shape):
 
 
 # ----------------------------------------------------------------------------
-# Least-squares fit
+# Piecewise model
 # ----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class PointFit:
-    d0: float
-    a1: float
-    a2: float
-    a3: float
-    b1: float
-    b2: float
-    c: float
-    rms: float
-
-    @property
-    def terms(self):
-        return np.array([getattr(self, term) for term in TERMS])
+def parabola_slope(x, y, at):
+    """Slope at `at` of the parabola through three points."""
+    (x0, x1, x2), (y0, y1, y2) = x, y
+    return (y0 * (2 * at - x1 - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (2 * at - x0 - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1)))
 
 
-def fit_point(points, name):
-    offsets = np.array([point["offset_mv"] for point in points], dtype=float) * 1e-3
-    lengths = np.array([point["length_scale"] for point in points], dtype=float) - 1.0
-    values = np.array([point[f"{name}_ns"] for point in points], dtype=float)
-    design = np.array([model_terms(offset, length) for offset, length in zip(offsets, lengths)])
+def polynomial_slope(x, y, at):
+    """Slope at `at` of the polynomial through all the points, from the Lagrange basis."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    slope = 0.0
+    for k in range(len(x)):
+        others = np.delete(x, k)
+        scale = np.prod(x[k] - others)
+        slope += y[k] * sum(np.prod(np.delete(at - others, j)) for j in range(len(others))) / scale
+    return float(slope)
 
-    solution, _, rank, _ = lstsq(design, values)
-    if rank < len(TERMS):
-        raise SweepTableError(f"{name}: {len(points)} sweep points leave the cubic fit singular")
-    residual = values - design @ solution
-    return PointFit(*(float(value) for value in solution), rms=float(np.sqrt(np.mean(residual ** 2))))
+
+def parabola_value(x, y, at):
+    """Value at `at` of the parabola through three points."""
+    (x0, x1, x2), (y0, y1, y2) = x, y
+    return (y0 * (at - x1) * (at - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (at - x0) * (at - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (at - x0) * (at - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+class PointModel:
+    """Delay or transition against (v, l) at one sensitivity point, through its swept values.
+
+    In v a PCHIP through the offsets at each swept length, in l the parabola through the
+    three lengths. The slope at v = 0 is that of the quartic through the five offsets at
+    l = 0, because PCHIP sets its node slope to zero wherever the data turn, and the slope
+    at l = 0 is the parabola's.
+    """
+
+    def __init__(self, offsets, lengths, values):
+        self.offsets = np.asarray(offsets, dtype=float)
+        self.lengths = np.asarray(lengths, dtype=float)
+        self.values = np.asarray(values, dtype=float)
+        if self.values.shape != (len(self.offsets), LENGTH_POINTS):
+            raise SweepTableError(f"point values have shape {self.values.shape}, expected "
+                                  f"({len(self.offsets)}, {LENGTH_POINTS})")
+        self.zero = _node(self.offsets, 0.0, "offset 0 V")
+        self.unit = _node(self.lengths, 0.0, "length scale 1")
+        if not 0 < self.zero < len(self.offsets) - 1:
+            raise SweepTableError("offset 0 V must lie between swept offsets")
+        self.columns = [PchipInterpolator(self.offsets, self.values[:, k], extrapolate=False)
+                        for k in range(LENGTH_POINTS)]
+
+    def value(self, offset_v, length):
+        _inside(self.offsets, offset_v, "threshold offset (V)")
+        _inside(self.lengths, length, "length scale minus 1")
+        column = [float(pchip(offset_v)) for pchip in self.columns]
+        return parabola_value(self.lengths, column, length)
+
+    def shift(self, offset_v, length):
+        return self.value(offset_v, length) - float(self.values[self.zero, self.unit])
+
+    def threshold_slope(self):
+        return polynomial_slope(self.offsets, self.values[:, self.unit], 0.0)
+
+    def length_slope(self):
+        return parabola_slope(self.lengths, self.values[self.zero], 0.0)
+
+    def pchip_slope(self):
+        return float(self.columns[self.unit].derivative()(0.0))
+
+
+def _node(axis, value, label):
+    found = np.flatnonzero(np.abs(axis - value) < 1e-12)
+    if len(found) != 1:
+        raise SweepTableError(f"{label} is no swept point of the axis {list(axis)}")
+    return int(found[0])
+
+
+def _inside(axis, value, label):
+    if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+        raise ValueError(f"{label} {value:.12g} lies outside the swept {axis[0]:.6g} to {axis[-1]:.6g}")
 
 
 @dataclass(frozen=True, eq=False)
 class SensitivityFit:
-    """Coefficients per table, shaped (transition, load, term) with terms in TERMS order."""
+    """Swept values per table, shaped (transition, load, offset, length), with their models.
+
+    Between sensitivity points the model values and slopes are read bilinearly on linear
+    transition and load axes, because on log axes the geometric midpoint of two corners takes
+    their arithmetic mean, far from the linear value on the wide load axis.
+    """
     transitions: tuple
     loads: tuple
-    coefficients: dict
-    rms: dict
+    offsets: tuple
+    lengths: tuple
+    nodes: dict
+    models: dict = field(default_factory=dict, init=False, repr=False)
 
     def __post_init__(self):
         for label, axis in (("transition", self.transitions), ("load", self.loads)):
             if len(axis) < 2 or any(high <= low for low, high in zip(axis, axis[1:])):
                 raise SweepTableError(f"{label} axis {list(axis)} must hold at least 2 rising values")
+        for label, axis in (("offset", self.offsets), ("length", self.lengths)):
+            if any(high <= low for low, high in zip(axis, axis[1:])):
+                raise SweepTableError(f"{label} axis {list(axis)} must rise")
+        shape = (len(self.transitions), len(self.loads), len(self.offsets), len(self.lengths))
         for name in TABLES:
-            if np.shape(self.coefficients[name]) != (len(self.transitions), len(self.loads), len(TERMS)):
-                raise SweepTableError(f"{name} coefficients have shape {np.shape(self.coefficients[name])}")
+            if np.shape(self.nodes[name]) != shape:
+                raise SweepTableError(f"{name} values have shape {np.shape(self.nodes[name])}, expected {shape}")
+            for i in range(shape[0]):
+                for j in range(shape[1]):
+                    self.models[(name, i, j)] = PointModel(self.offsets, self.lengths, self.nodes[name][i, j])
 
-    def coefficients_at(self, name, transition, load):
-        # Linear axes, because on log axes the geometric midpoint of two corners
-        # takes their arithmetic mean, far from the linear value on the wide load axis.
+    def _blend(self, name, transition, load, of):
         if name not in TABLES:
             raise ValueError(f"unknown table {name!r}, expected one of {TABLES}")
-        return lookup(self.transitions, self.loads, self.coefficients[name], transition, load)
-
-    def shift(self, name, transition, load, offset_v, length_scale):
-        terms = model_terms(offset_v, length_scale - 1.0)
-        return float(self.coefficients_at(name, transition, load)[1:] @ terms[1:])
+        i, u = interval(self.transitions, transition, "transition (ns)")
+        j, w = interval(self.loads, load, "load (pF)")
+        corners = (((i, j), (1 - u) * (1 - w)), ((i + 1, j), u * (1 - w)),
+                   ((i, j + 1), (1 - u) * w), ((i + 1, j + 1), u * w))
+        return sum(weight * of(self.models[(name, *index)]) for index, weight in corners if weight)
 
     def value(self, name, transition, load, offset_v, length_scale):
-        terms = model_terms(offset_v, length_scale - 1.0)
-        return float(self.coefficients_at(name, transition, load) @ terms)
+        return float(self._blend(name, transition, load, lambda model: model.value(offset_v, length_scale - 1.0)))
+
+    def shift(self, name, transition, load, offset_v, length_scale):
+        return float(self._blend(name, transition, load, lambda model: model.shift(offset_v, length_scale - 1.0)))
+
+    def slope(self, name, transition, load, field_name):
+        """ns/V of the threshold field or ns per unit length scale of the length field, at v = 0, l = 0."""
+        take = {"threshold": PointModel.threshold_slope, "length": PointModel.length_slope}.get(field_name)
+        if take is None:
+            raise ValueError(f"unknown field {field_name!r}, expected threshold or length")
+        return float(self._blend(name, transition, load, take))
+
+    def pchip_slope(self, name, transition, load):
+        return float(self._blend(name, transition, load, PointModel.pchip_slope))
+
+    def slopes(self, name, i, j):
+        """d0, a1 and b1 at one sensitivity point."""
+        model = self.models[(name, i, j)]
+        return (float(model.values[model.zero, model.unit]), model.threshold_slope(), model.length_slope())
 
 
 def fit_arc(rows, spread, shape):
     grouped = check_sweep(rows, spread, shape)
     transitions = tuple(sorted({transition for transition, _ in grouped}))
     loads = tuple(sorted({load for _, load in grouped}))
+    points = sweep_points(spread)
+    offsets = sorted({offset for offset, _ in points})
+    lengths = sorted({scale for _, scale in points})
 
-    return _grid_fit(transitions, loads,
-                     lambda transition, load, name: fit_point(grouped[(transition, load)], name))
-
-
-def _grid_fit(transitions, loads, entry):
-    """SensitivityFit from entry(transition, load, table), which gives a PointFit."""
-    coefficients, rms = {}, {}
+    nodes = {}
     for name in TABLES:
-        coefficients[name] = np.zeros((len(transitions), len(loads), len(TERMS)))
-        rms[name] = np.zeros((len(transitions), len(loads)))
+        nodes[name] = np.zeros((len(transitions), len(loads), len(offsets), len(lengths)))
         for i, transition in enumerate(transitions):
             for j, load in enumerate(loads):
-                result = entry(transition, load, name)
-                coefficients[name][i, j] = result.terms
-                rms[name][i, j] = result.rms
-    return SensitivityFit(transitions, loads, coefficients, rms)
+                for (offset, scale), row in zip(points, grouped[(transition, load)]):
+                    nodes[name][i, j, offsets.index(offset), lengths.index(scale)] = row[f"{name}_ns"]
+    return SensitivityFit(transitions, loads, tuple(offsets), tuple(scale - 1.0 for scale in lengths), nodes)
 
 
 def fitted_rows(fit, spread):
@@ -219,83 +290,92 @@ def fitted_rows(fit, spread):
     reference = spread["reference_length_um"]
 
     rows = []
-    for i, transition in enumerate(fit.transitions):
-        for j, load in enumerate(fit.loads):
+    for transition in fit.transitions:
+        for load in fit.loads:
             for offset, scale in sweep_points(spread):
-                terms = model_terms(offset, scale - 1.0)
                 length = reference * scale
                 rows.append({
                     "transition_ns": float(transition), "load_pf": float(load),
                     "offset_mv": offset * 1e3, "length_scale": float(scale),
                     "length_um": length, "extrapolated": int(length < reference - 1e-9),
-                    **{f"{name}_ns": float(fit.coefficients[name][i, j] @ terms) for name in TABLES}})
+                    **{f"{name}_ns": fit.value(name, transition, load, offset, scale) for name in TABLES}})
     return rows
 
 
 # ----------------------------------------------------------------------------
-# Coefficient files
+# Slope files
 # ----------------------------------------------------------------------------
 
-def write_coefficients(path, arc, corner, run_id, fit):
+def write_slopes(path, arc, corner, run_id, fit):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
-        stream.write("# sensitivity coefficients, generated by snowdrift-derate (derate.cells.fit)\n")
+        stream.write("# sensitivity slopes, generated by snowdrift-derate (derate.cells.fit)\n")
         stream.write(f"# cell: {arc.cell}\n")
         stream.write(f"# arc: {arc.pin} -> {arc.output}, side state {arc.side_label}, {arc.sense}\n")
         stream.write(f"# corner: {corner.name} ({corner.section}, {corner.vdd:g} V, {corner.temp:g} C)\n")
         stream.write(f"# run: {run_id}\n")
-        stream.write(f"# model: {MODEL}, v threshold offset V, l length scale minus 1\n")
-        stream.write("# units: transition ns, load pF, d0 ns, a1 ns/V, a2 ns/V^2, a3 ns/V^3, b1 ns, "
-                     "b2 ns, c ns/V, rms ns\n")
-        stream.write("# rms: residual of each least-squares fit over its 15 sweep points\n")
+        stream.write(f"# model: {MODEL}, v threshold offset V, l length scale minus 1; "
+                     f"its swept values are the LUT's rows\n")
+        stream.write(f"# slopes: {SLOPES}\n")
+        stream.write("# units: transition ns, load pF, d0 ns, a1 ns/V, b1 ns per unit length scale\n")
         stream.write("# interpolation: bilinear on linear transition and load axes, no extrapolation\n")
         writer = csv.writer(stream)
         writer.writerow(COEFFICIENT_COLUMNS)
         for name in TABLES:
             for i, transition in enumerate(fit.transitions):
                 for j, load in enumerate(fit.loads):
-                    entry = [*fit.coefficients[name][i, j], fit.rms[name][i, j]]
                     writer.writerow([f"{transition:.10g}", f"{load:.10g}", name,
-                                     *(f"{value:.10g}" for value in entry)])
+                                     *(f"{value:.10g}" for value in fit.slopes(name, i, j))])
     return path
 
 
-def read_coefficients(path):
-    reader = table_reader(path, COEFFICIENT_COLUMNS, "coefficient file")
+@dataclass(frozen=True, eq=False)
+class SlopeTable:
+    """d0, a1 and b1 per table, shaped (transition, load, term) with terms in SLOPE_TERMS order."""
+    transitions: tuple
+    loads: tuple
+    values: dict
+
+
+def read_slopes(path):
+    reader = table_reader(path, COEFFICIENT_COLUMNS, "slope file")
 
     # rows
     entries = {}
     for number, row in enumerate(reader, start=2):
         if None in row:
-            raise ValueError(f"coefficient file {path}: row {number} has more fields than columns")
+            raise ValueError(f"slope file {path}: row {number} has more fields than columns")
         name = row.pop("table")
         if name not in TABLES:
-            raise ValueError(f"coefficient file {path}: row {number} names unknown table {name!r}")
+            raise ValueError(f"slope file {path}: row {number} names unknown table {name!r}")
         try:
             values = [float(row[key]) for key in COEFFICIENT_COLUMNS if key != "table"]
         except (TypeError, ValueError):
-            raise ValueError(f"coefficient file {path}: unreadable row {number}") from None
+            raise ValueError(f"slope file {path}: unreadable row {number}") from None
         if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"coefficient file {path}: row {number} holds a value that is not finite")
+            raise ValueError(f"slope file {path}: row {number} holds a value that is not finite")
         key = (values[0], values[1], name)
         if key in entries:
-            raise ValueError(f"coefficient file {path}: row {number} repeats "
+            raise ValueError(f"slope file {path}: row {number} repeats "
                              f"{name} at {point_text(values[0], values[1])}")
         entries[key] = values[2:]
     if not entries:
-        raise ValueError(f"coefficient file {path} has no rows")
+        raise ValueError(f"slope file {path} has no rows")
 
     # grid
     transitions = tuple(sorted({transition for transition, _, _ in entries}))
     loads = tuple(sorted({load for _, load, _ in entries}))
     if len(transitions) < 2 or len(loads) < 2:
-        raise ValueError(f"coefficient file {path} holds a {len(transitions)} x {len(loads)} grid, "
+        raise ValueError(f"slope file {path} holds a {len(transitions)} x {len(loads)} grid, "
                          f"too small to interpolate")
-    def entry(transition, load, name):
-        values = entries.get((transition, load, name))
-        if values is None:
-            raise ValueError(f"coefficient file {path} lacks {name} at {point_text(transition, load)}")
-        return PointFit(*values)
-
-    return _grid_fit(transitions, loads, entry)
+    slopes = {}
+    for name in TABLES:
+        slopes[name] = np.zeros((len(transitions), len(loads), len(SLOPE_TERMS)))
+        for i, transition in enumerate(transitions):
+            for j, load in enumerate(loads):
+                values = entries.get((transition, load, name))
+                if values is None:
+                    raise ValueError(f"slope file {path} lacks {name} at {point_text(transition, load)}")
+                slopes[name][i, j] = values
+    return SlopeTable(transitions, loads, slopes)

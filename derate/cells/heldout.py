@@ -1,16 +1,19 @@
 # ============================================================================
-# heldout.py : held-out check, gate-source cross-check and length check
+# heldout.py : held-out, slope, gate-source and length checks
 # ============================================================================
 
 import math
 
 from .direct import device_subckt, direct_deck, direct_values
-from .nldm import TABLES, arc_deck, arc_values, kit_transitions, middle_index, sensitivity_axes, sensitivity_axis
+from .nldm import (TABLES, arc_deck, arc_values, kit_transitions, middle_index, middle_point, sensitivity_axes,
+                   sensitivity_axis)
 
 HELDOUT_FACTORS  = (-0.75, 0.75)
 HELDOUT_LENGTH   = 0.96
 LIMIT_PCT        = 5.0
 LIMIT_PS         = 2.0
+SLOPE_STEP       = 0.1
+SLOPE_LIMIT_PCT  = 2.0
 CROSSCHECK_STEP  = 0.5
 LENGTH_LIMIT_PCT = 0.1
 FRAME_PLACE      = "frame or quadrant centre"
@@ -155,6 +158,64 @@ def failure_line(result):
             f"{LIMIT_PCT:g} % or {LIMIT_PS:g} ps; worst {row['arc']} {row['table']} at "
             f"{row['transition_ns']:g} ns, {row['load_pf']:g} pF, {row['offset_mv']:+.2f} mV, "
             f"length {row['length_scale']:.4f}: {row['error_ps']:.2f} ps ({row['error_pct']:.2f} %)")
+
+
+# ----------------------------------------------------------------------------
+# Slope at v = 0
+# ----------------------------------------------------------------------------
+
+def slope_decks(kit, condition, arc, cell, spread, corner_lib=None, settling=None):
+    """Direct runs at +/-SLOPE_STEP of the span at the cell's middle sensitivity point."""
+    step = SLOPE_STEP * spread["threshold_span_v"]
+    t, c = middle_point(cell)
+    return [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c, cell.loads[-1],
+                        [-step, step], "device", 1.0, corner_lib, settling)]
+
+
+def slope_rows(arc, fit, decks, results, vdd):
+    """The model's slope at v = 0, and PCHIP's own node slope, against a central difference."""
+    rows = []
+    for deck, raw in zip(decks, results):
+        t, c = deck.meta["transition"], deck.meta["load"]
+        low, high = direct_values(deck, raw, vdd)
+        step = high["offset_v"] - low["offset_v"]
+        if step <= 0:
+            raise HeldoutError(f"{deck.name}: offsets {low['offset_v']:g} and {high['offset_v']:g} V "
+                               f"give no central difference")
+        for name in TABLES:
+            direct = (high[name] - low[name]) / step
+            rows.append({"arc": arc.key, "table": name, "transition_ns": t, "load_pf": c,
+                         "step_mv": 0.5 * step * 1e3, "direct_ns_per_v": direct,
+                         "model_ns_per_v": fit.slope(name, t, c, "threshold"),
+                         "pchip_ns_per_v": fit.pchip_slope(name, t, c)})
+    for row in rows:
+        row["error_pct"] = slope_error_pct(row["model_ns_per_v"], row["direct_ns_per_v"])
+        row["pchip_error_pct"] = slope_error_pct(row["pchip_ns_per_v"], row["direct_ns_per_v"])
+    return rows
+
+
+def slope_error_pct(model, direct):
+    if not (math.isfinite(model) and math.isfinite(direct)):
+        raise HeldoutError(f"slope {model!r} ns/V against {direct!r} ns/V cannot be compared")
+    if direct == 0.0:
+        return 0.0 if model == 0.0 else math.inf
+    return 100.0 * (model - direct) / abs(direct)
+
+
+def slope_summary(rows):
+    """Worst difference, the misses of the bound, and a failure line where any."""
+    if not rows:
+        raise HeldoutError("no slope check rows to judge")
+    worst_row = max(rows, key=lambda row: abs(row["error_pct"]))
+    misses = [row for row in rows if abs(row["error_pct"]) > SLOPE_LIMIT_PCT]
+    failure = None
+    if misses:
+        failure = (f"slope check failed: {len(misses)} of {len(rows)} slopes at v = 0 differ from the central "
+                   f"difference by more than {SLOPE_LIMIT_PCT:g} %; worst {worst_row['arc']} {worst_row['table']} "
+                   f"at {worst_row['transition_ns']:g} ns, {worst_row['load_pf']:g} pF: "
+                   f"{worst_row['model_ns_per_v'] * 1e3:.2f} ps/V against {worst_row['direct_ns_per_v'] * 1e3:.2f} "
+                   f"ps/V ({worst_row['error_pct']:+.3f} %)")
+    return {"points": len(rows), "worst": worst_row, "misses": misses, "failure": failure, "rows": rows}
 
 
 # ----------------------------------------------------------------------------

@@ -8,14 +8,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .fit import TERMS, read_coefficients
+from .fit import SLOPE_TERMS, read_slopes
 from ..field.card import read_card
 from .nldm import TABLES
 from .sensitivity import table_reader, write_table
 
 RANDOM_COLUMNS = ("transition_ns", "load_pf", *(f"{name}_ns" for name in TABLES))
 HAND_LIMIT     = 2e-5
-A1, B1         = TERMS.index("a1"), TERMS.index("b1")
+A1             = SLOPE_TERMS.index("a1")
 
 
 class LvfError(ValueError):
@@ -35,7 +35,7 @@ class RandomPart:
 
     def at(self, name, transition, load):
         if self.card.random_used == "nugget":
-            return abs(float(self.fit.coefficients_at(name, transition, load)[A1])) * self.card.nugget_cell_sigma_v
+            return abs(self.fit.slope(name, transition, load, "threshold")) * self.card.nugget_cell_sigma_v
         return self.grid.at(name, transition, load)
 
 
@@ -68,8 +68,8 @@ def stage_sigma(cell, fit, random, card):
     sigma_l = card.fields["length"].sigma
 
     def value_at(name, transition, load):
-        terms = fit.coefficients_at(name, transition, load)
-        return math.sqrt((terms[A1] * sigma_v) ** 2 + (terms[B1] * sigma_l) ** 2
+        return math.sqrt((fit.slope(name, transition, load, "threshold") * sigma_v) ** 2
+                         + (fit.slope(name, transition, load, "length") * sigma_l) ** 2
                          + random.at(name, transition, load) ** 2)
     return _on_grid(cell, value_at)
 
@@ -184,9 +184,9 @@ def liberty_table(text, cell, pin, when, name):
     raise LvfError(f"{cell} {pin} ({when or 'no when'}) has no timing group")
 
 
-def hand_check(liberty_text, arc, coefficient_path, random_path, card_path, when):
+def hand_check(liberty_text, arc, slope_path, random_path, card_path, when):
     """The LVF sigma at an ordinary point and at the smallest delay, recomputed from the sigma_r file."""
-    fit = read_coefficients(coefficient_path)
+    fit = read_slopes(slope_path)
     random = read_random(random_path)
     card = read_card(card_path)
     transitions = sorted({key[0] for key in random})
@@ -200,7 +200,7 @@ def hand_check(liberty_text, arc, coefficient_path, random_path, card_path, when
         for place, (i, j) in (("ordinary", ordinary), ("smallest delay", smallest)):
             transition, load = index_1[i], index_2[j]
             if card.random_used == "nugget":
-                a1 = _bilinear(lambda t, c: fit.coefficients[name][fit.transitions.index(t), fit.loads.index(c)][A1],
+                a1 = _bilinear(lambda t, c: fit.values[name][fit.transitions.index(t), fit.loads.index(c)][A1],
                                fit.transitions, fit.loads, transition, load)
                 hand = abs(a1) * card.nugget_cell_sigma_v
             else:

@@ -6,12 +6,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..cells.fit import TERMS
-
 ITERATION_LIMIT = 200
 SETTLED_NS      = 1e-7
 EDGES           = ("rise", "fall")
-TERM_OF_FIELD   = {"threshold": TERMS.index("a1"), "length": TERMS.index("b1")}
 
 
 class ChainError(ValueError):
@@ -165,9 +162,8 @@ def chain_change(point, stages, transitions, loads, tables, own):
 
 def field_change(point, stages, transitions, loads, tables, fit, field):
     """Change of chain delay per unit of one field (ns per V, or ns per unit length scale)."""
-    term = TERM_OF_FIELD[field]
     return chain_change(point, stages, transitions, loads, tables,
-                        lambda name, slew, load: float(fit.coefficients_at(name, slew, load)[term]))
+                        lambda name, slew, load: fit.slope(name, slew, load, field))
 
 
 def random_variance(point, stages, grid):

@@ -18,7 +18,7 @@ The stages built so far are listed in the table below.
 |---|---|---|---|
 | 1 | corner spread | `derate/cells/spread.py` | `spread.json` with threshold and length spans |
 | 2 | sweep engine | `derate/cells/sweep.py`, `derate/decks/` | cached measurement rows (not committed) |
-| 3 | NLDM, sensitivity fit and held-out check | `derate/cells/nldm.py`, `derate/cells/sensitivity.py`, `derate/cells/fit.py`, `derate/cells/heldout.py`, `derate/cells/direct.py` | LUT and coefficient CSV files, held-out and gate-source report |
+| 3 | NLDM, sensitivity fit and held-out check | `derate/cells/nldm.py`, `derate/cells/sensitivity.py`, `derate/cells/fit.py`, `derate/cells/heldout.py`, `derate/cells/direct.py` | LUT and slope CSV files, held-out, slope and gate-source report |
 | 4 | Liberty writer | `derate/cells/liberty.py` | `lib/sg13g2_derate_tt.lib`, `lib/sg13g2_derate_sample_tt.lib` |
 | 5 | field fit | `derate/field/`, `derate/plots.py` | field card (TOML), fit report, variogram plot |
 | 6 | synthesis and repair | `derate/field/synthesis.py`, `derate/field/check.py`, `derate/field/repair.py`, `derate/field/split.py`, `derate/field/accuracy.py` | synthetic die maps, synthesis check, repaired matrices, variance split |
@@ -141,15 +141,50 @@ in transition and load. Each grid cell is then simulated at its linear middle
 and compared with bilinear interpolation, and intervals are split where the
 error exceeds 2.5 % or 1 ps, for at most three rounds.
 
-At each sensitivity point, delay and transition are fitted by least squares
-(scipy) over the 15 swept points as d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l +
-b2 l^2 + c v l, where v is the threshold offset in volts and l the length scale
-minus 1, which leaves 8 degrees of freedom. The cubic term is there because the
-curvature of a delay in v can change sign inside the span. On sg13g2_a221oi_1
-(C1, side A1&!A2&B1&!B2) at 2.5074 ns and 1 fF a quadratic missed the held-out
-bound by 6.11 ps against 5.70 ps in run run-20261220T083353Z-tt-3a7d9b, and the
-test `test_a221oi_c1_cubic_follows_its_own_sweep` finds 3.84 ps with the cubic
-at the same held-out point, from `alter` runs alone. The coefficients are absolute, never divided by d0, and they are interpolated
+At each sensitivity point, the model of delay and transition passes through
+the 15 swept values. In v, the threshold offset in volts, it is a monotone
+piecewise cubic (scipy's PCHIP) through the five offsets at each swept length,
+and in l, the length scale minus 1, it is the quadratic through the three
+lengths. It is never carried past the swept offsets or lengths. It replaces a
+least-squares cubic, d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l + b2 l^2 + c v l,
+which held at tt but not at ff. There sg13g2_a221oi_1 (C1, side
+A1&!A2&B1&!B2) at 2.5074 ns and 1 fF trips far below half supply, and its
+cell_fall has a knee between 0 and +0.5 span. At the point -56.65 mV and
+length scale 1.0134 the cubic gives 44.066 ps against 38.758 ps simulated,
+2.65 times the 2 ps bound, and the piecewise model 0.23 of it (0.67 and 0.37
+at tt, 0.05 and 0.01 at ss), as `test_a221oi_c1_slow_light_point` holds.
+Before the change, `derate fit-probe` (`make fit-probe`) took each cell's three
+worst places of the cubic's held-out check at tt, ran the sweep at each place
+itself at tt, ss and ff, and compared both models with direct runs at offsets
+of +/-0.25 and +/-0.6 span and length scales 0.94 and 1.02, which the held-out
+check never uses. In probe run run-20261221T183852Z-tt-ss-ff-probe-231a25
+(`reports/fit_probe.md`, with the worst value of each model at every place,
+corner and table in `reports/fit_probe_worst.csv`) the cubic missed at 1 of
+1,728 values, 2.21 times its bound at ff, and the piecewise model at none,
+worst 0.19 of its bound. The probe decks took 1,404 transients and 128 s on 8
+cores. The tt stages of the six cells came from the cache of a `derate
+heldout` run, which gave the worst points of release run
+run-20261221T114827Z-tt-3a7d9b to the digit.
+
+The derates take the slopes at v = 0 (a1) and at l = 0 (b1). PCHIP's own slope
+at a node is the harmonic mean of the secants on either side and zero wherever
+they differ in sign, so at a local extreme of the data it gives zero whatever
+the data say; `test_slope_at_a_local_extreme_comes_from_the_data` shows it.
+The slope a1 is therefore that of the quartic through the five offsets at
+l = 0, and b1 that of the quadratic through the three lengths. The probe chose
+the quartic: against central differences of direct runs at +/-0.1 span at every
+place and corner, 9 of 216 slopes were beyond 2 % with the quartic, 50 with
+the parabola through the three middle offsets and 64 with PCHIP's node slope,
+and 17 with the old cubic's a1. The quartic still missed 2 % at 9 of them,
+by up to 5.7 % (fall_transition of sg13g2_a21oi_1 from B1 at 0.758 ns and
+75 fF, tt), seven of them on output transitions and two on cell_fall of the
+sg13g2_a221oi_1 arc above (2.7 % at tt, 3.3 % at ff). Five offsets do not
+resolve the slope any closer where it bends this fast. The slope check
+compares a1 at the middle sensitivity point of every arc with such a central
+difference, within 2 %, and `derate run` exits with 1 when a slope misses it.
+In sample run run-20261221T183159Z-tt-f067f1 its worst was -1.99 %
+(fall_transition of sg13g2_inv_8 at 0.229 ns and 85 fF). The values and slopes
+are absolute, never divided by d0, and they are interpolated
 bilinearly on linear transition and load axes. The sensitivity points are every
 other point of the refined NLDM grid in each axis, and its last. The
 architecture's 3 x 3 points (low, middle and high) are too coarse: the
@@ -157,22 +192,22 @@ threshold slope is concave in input transition and bends with load on
 sg13g2_inv_8, whose loads span 0.001 pF to 2.4 pF, and the held-out check
 missed its bound on both sample cells with 3 x 3 and with 5 x 3 points, in
 probes of issue 9 whose run folders were not kept (their counts stand in that
-issue's closing note). The
-LUT is the fitted model evaluated on the threshold and length grid.
+issue's closing note). The LUT holds the swept values that the model passes
+through, and its header names the model.
 
-The held-out check compares the fitted shift with direct ngspice runs at
+The held-out check compares the model's shift with direct ngspice runs at
 threshold offsets of +/-0.75 of the span and length scales of 0.96 and
 1 + span/2, which the fit never saw. They lie at two kinds of place. The first
 kind is the low, middle and high points of each NLDM axis and the geometric
 centres of the four quadrants that these points span (13 places). The second
 kind is the linear centre of every sensitivity cell in the last transition
 interval and in the last load interval, where the shifts are largest and
-bilinear interpolation of the coefficients errs most. Each place has four
+bilinear interpolation between sensitivity points errs most. Each place has four
 points (two offsets at two lengths) and four tables. The direct decks
 come from `derate/cells/direct.py`, which shares nothing with the `alter` path: every
 transistor's L is scaled in a copy of the cell netlist, and the kit's device
 wrapper is copied with its fixed `delvto=0` made a parameter. The prediction is
-the direct nominal run at the same place plus the fitted shift, so the error is
+the direct nominal run at the same place plus the model's shift, so the error is
 the sensitivity model's alone and the NLDM interpolation, which signoff judges,
 adds nothing. Every error must lie within 5 % or 2 ps, whichever is larger.
 This is an accuracy gate, and `derate run` and `derate heldout` exit with 1
@@ -253,7 +288,7 @@ The spatial part reaches POCV through the POCV derate script of Section 3, and
 the library header says so. The group without `when` takes, at each entry,
 the sigma of the side state whose value it holds. Every run works the sigma of
 its first arc again from the written sigma_r file and the card (and the
-coefficient file for a nugget card), with a bilinear interpolation of its own,
+slope file for a nugget card), with a bilinear interpolation of its own,
 at an ordinary table point and at the point of smallest delay, and fails when
 the library differs by more than 2e-5. OpenSTA 3.1 uses the tables after
 `sta::set_pocv_mode normal`. `test_two_stage_path_carries_the_lvf_sigma` times
@@ -274,7 +309,7 @@ the fall delay (1.019), with transitions at 1.006 and 1.025. Its slopes took
 2,806 transients and 323 s with two workers, and the Monte Carlo 1,000
 transients and 89 s. No transistor of the two sample cells was skipped, because
 each one's width step moves a table, if only through its capacitance. Sample
-run run-20261221T161446Z-tt-f067f1, whose library is committed, gives the same
+run run-20261221T183159Z-tt-f067f1, whose library is committed, gives the same
 ratios from an empty cache.
 
 The six-cell release run run-20261220T233746Z-tt-3a7d9b ran the kit's Monte
@@ -680,13 +715,16 @@ diagonal, and both scripts are written for each placement by the script
 writer itself. Plain timing with the full script and POCV timing with the LVF
 and the POCV script must each give a margin over the plain arrival within 20 %
 of the Monte Carlo margin k s / m, an accuracy gate on which `derate run`
-exits with 1. Sample run run-20261221T161446Z-tt-f067f1, from an empty cache,
-gave the figures below.
+exits with 1. Sample run run-20261221T183159Z-tt-f067f1, from an empty cache,
+gave the figures below. Under the cubic fit, sample run
+run-20261221T161446Z-tt-f067f1 gave full script ratios of 1.0435 and 1.0923
+and POCV ratios of 0.9550 and 0.9562, the same as release run
+run-20261221T114827Z-tt-3a7d9b.
 
 | Distance (um) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Monte Carlo margin | Full script margin | Ratio | LVF path sigma (ps) | POCV script with LVF margin | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 409.364 | 19.823 | 0.14527 | 0.13921 | 1.0435 | 3.130 | 0.15211 | 0.9550 |
-| 1972.3 | 409.780 | 10.813 | 0.07916 | 0.07248 | 1.0923 | 3.130 | 0.08279 | 0.9562 |
+| 0 | 409.364 | 19.823 | 0.14527 | 0.13942 | 1.0420 | 3.130 | 0.15232 | 0.9537 |
+| 1972.3 | 409.780 | 10.813 | 0.07916 | 0.07257 | 1.0908 | 3.130 | 0.08289 | 0.9550 |
 
 The ratio is the Monte Carlo margin over OpenSTA's. The plain arrival is
 409.939 ps. OpenSTA's path sigma from the LVF alone, 3.130 ps, is the random
@@ -817,7 +855,7 @@ which `make setup` installs for its test.
 
 Two commands do all the set-up on a fresh machine. The first characterises the
 two sample cells (sg13g2_inv_8 and sg13g2_nand2_1) at tt and writes the spread,
-the LUT and coefficient files, a report with the held-out check,
+the LUT and slope files, a report with the held-out check,
 `build/lib/sg13g2_derate_sample_tt.lib` with its LVF tables and the full and
 POCV AOCV tables `build/lib/sg13g2_derate_sample_tt.aocv` and
 `build/lib/sg13g2_derate_sample_tt_pocv.aocv`, from the run's own default field card
@@ -886,12 +924,12 @@ identifier that also stands in the Liberty header.
 | File | Contents |
 |---|---|
 | `spread.json` | thresholds, shifts, saturation currents, spans and axes |
-| `lut/CELL_PIN_SIDE_CORNER.csv` | fitted delay and transition at every sensitivity point over 5 offsets and 3 lengths |
-| `fit/CELL_PIN_SIDE_CORNER.csv` | the seven coefficients and the RMS residual of each fit |
+| `lut/CELL_PIN_SIDE_CORNER.csv` | swept delay and transition at every sensitivity point over 5 offsets and 3 lengths, which the model passes through |
+| `fit/CELL_PIN_SIDE_CORNER.csv` | d0 and the slopes a1 (threshold, at v = 0) and b1 (length, at l = 0) at every sensitivity point |
 | `random/CELL_PIN_SIDE_CORNER.csv` | sigma_r of every table at every sensitivity point |
 | `card.toml` | the field card that the LVF sigma and the derates used |
 | `chain_sta/` | the reference chain's netlist, constraints, placements and both scripts at each distance, as OpenSTA timed them |
-| `report.json`, `report.md` | grids, held-out check, gate-source cross-check, length check, random part and Monte Carlo, derates and chain checks in ngspice and in OpenSTA, transient count and wall time |
+| `report.json`, `report.md` | grids, held-out check, slope check, gate-source cross-check, length check, random part and Monte Carlo, derates and chain checks in ngspice and in OpenSTA, transient count and wall time |
 
 The Liberty (`LIBRARY.lib`), the full and POCV AOCV tables (`LIBRARY.aocv`,
 `LIBRARY_pocv.aocv`) and a derate
@@ -973,8 +1011,8 @@ work tree before the commit. It does not simulate the `ocv_sigma` tables,
 which the project's own Monte Carlo comparison, hand check and chain timing in
 both modes cover. Its `rebuilt` check found no entry of the committed sample
 library that differs from the one that sample run
-run-20261221T161446Z-tt-f067f1 wrote, and its faults check caught all five
-faults in 74 s, with the patches written against `derate/cells/`.
+run-20261221T183159Z-tt-f067f1 wrote, and its faults check caught all five
+faults in 159 s.
 
 | Check | Result |
 |---|---|
@@ -993,9 +1031,9 @@ difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF), and
 all 156 length check entries equal the sweep rows in every printed digit. The
 kit's Monte Carlo puts sigma_r between 0.950 and 1.049 of its sigma on the
 delays of the six cells. `reports/sample_tt.md` gives the figures of sample
-run run-20261221T161446Z-tt-f067f1, whose library is committed as
+run run-20261221T183159Z-tt-f067f1, whose library is committed as
 `lib/sg13g2_derate_sample_tt.lib` with its AOCV tables. That run started from
-an empty cache with four workers and simulated 9,212 transients in 2,255 decks
-in 634.0 s.
+an empty cache with eight workers and simulated 9,218 transients in 2,258 decks
+in 354.1 s.
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
