@@ -19,13 +19,13 @@ from .field.models import ModelError
 from .field.synthesis import SynthesisError, synthesise_maps
 from .derates.aocvcheck import main as aocv_main
 from .derates.scriptcheck import main as script_main
-from .cells.heldout import LIMIT_PCT, LIMIT_PS, HeldoutError
+from .cells.heldout import LIMIT_PCT, LIMIT_PS, SLOPE_LIMIT_PCT, HeldoutError
 from .cells.kit import Kit, KitError, corner
 from .cells.lvf import LvfError
 from .cells.mismatch import MismatchError
 from .cells.nldm import ArcError
 from .cells.randompart import RandomPartError
-from .report import check_lines, heldout_line, print_summary, report_markdown, study_failure, study_line
+from .report import check_lines, heldout_line, print_summary, report_markdown, slope_line, study_failure, study_line
 from .cells.spread import SpreadError, write_spread
 from .cells.stepstudy import StudyError
 from .cells.sweep import DeckError, Runner
@@ -129,14 +129,21 @@ def command_path_check(arguments):
 
 def command_heldout(arguments):
     kit = Kit(arguments.kit)
-    heldout = flow.heldout_run(kit, corner(arguments.corner), tuple(arguments.cells), make_runner(kit, arguments))
+    run_id, folder, heldout, slopes = flow.heldout_run(kit, corner(arguments.corner), tuple(arguments.cells),
+                                                       make_runner(kit, arguments), Path(arguments.out))
+    print(f"run {run_id}: rows in {folder / 'heldout.csv'} and {folder / 'slopes.csv'}")
     for row in heldout["worst"]:
         print(heldout_line(row))
-    if heldout["failure"]:
-        print(f"derate: {heldout['failure']}", file=sys.stderr)
-        return 1
-    print(f"held-out check passed: {heldout['points']} points within {LIMIT_PCT:g} % or {LIMIT_PS:g} ps")
-    return 0
+    for row in slopes["rows"]:
+        print(slope_line(row))
+    failures = [check["failure"] for check in (heldout, slopes) if check["failure"]]
+    for failure in failures:
+        print(f"derate: {failure}", file=sys.stderr)
+    if not heldout["failure"]:
+        print(f"held-out check passed: {heldout['points']} points within {LIMIT_PCT:g} % or {LIMIT_PS:g} ps")
+    if not slopes["failure"]:
+        print(f"slope check passed: {slopes['points']} slopes at v = 0 within {SLOPE_LIMIT_PCT:g} %")
+    return 1 if failures else 0
 
 
 # ----------------------------------------------------------------------------
@@ -357,9 +364,10 @@ def parser():
     paths.add_argument("--out", default="build/pathcheck")
     paths.set_defaults(handler=command_path_check)
 
-    heldout = commands.add_parser("heldout", parents=shared, help="held-out check of the sensitivity fit")
+    heldout = commands.add_parser("heldout", parents=shared, help="held-out and slope checks of the sensitivity model")
     heldout.add_argument("--cells", nargs="+", default=list(flow.SAMPLE_CELLS))
     heldout.add_argument("--corner", default="tt")
+    heldout.add_argument("--out", default="build/heldout")
     heldout.set_defaults(handler=command_heldout)
 
     probe = commands.add_parser("fit-probe", parents=shared,

@@ -23,6 +23,12 @@ def heldout_line(row):
             f"length {row['length_scale']:.4f} ({row['place']})")
 
 
+def slope_line(row):
+    return (f"  {row['arc']:40s} {row['table']:16s} slope {row['model_ns_per_v'] * 1e3:9.2f} ps/V against "
+            f"{row['direct_ns_per_v'] * 1e3:9.2f} ps/V direct ({row['error_pct']:+.3f} %; PCHIP "
+            f"{row['pchip_error_pct']:+.3f} %) at {row['transition_ns']:g} ns, {row['load_pf']:g} pF")
+
+
 def gear_sentence(names):
     if not names:
         return "Every deck ran under the trapezoidal rule."
@@ -105,7 +111,7 @@ def report_markdown(report):
     withheld = report.get("tables_withheld", [])
     if withheld:
         lines += ["", f"The LUT and slope files of {', '.join(withheld)} are not written, because "
-                      f"their fits miss the held-out bound."]
+                      f"their models miss the held-out or the slope bound."]
 
     if "slope_check" in report:
         lines += slope_lines(report["slope_check"], report["fit_slopes"])

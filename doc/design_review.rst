@@ -400,7 +400,13 @@ covers each.
        of its bound). Tests: ``test_a221oi_c1_slow_light_point`` (the row's
        point at tt and ff), ``test_slope_at_a_local_extreme_comes_from_the_data``,
        the interpolation tests of ``tests/test_fit.py`` and the slope bound
-       tests of ``tests/test_heldout.py``. The committed six-cell tt files
+       tests of ``tests/test_heldout.py``. Run
+       run-20261221T185148Z-tt-heldout-3a7d9b of the six cells at tt held
+       every held-out point and 153 of 156 slopes; fall_transition of three
+       sg13g2_a21oi_1 arcs from B1 misses the slope bound (up to +27 % on a
+       slope of 5 to 10 ps/V) and stands in ``signoff/pending``, with
+       ``test_small_transition_slope_of_a21oi_b1_within_two_percent`` as a
+       listed miss. The committed six-cell tt files
        still come from the cubic, until the tt release of the LVF work, and
        stand in ``signoff/pending``; the held-out checks of the ss and ff
        releases come with those corners.

@@ -120,6 +120,12 @@ def test_point_outside_the_swept_axes_raises(offset, length, message):
         column_model([0.0, 0.1, 0.2, 0.3, 0.4]).value(offset, length)
 
 
+def test_end_points_a_hair_outside_are_read_at_the_end():
+    model = column_model([0.0, 0.1, 0.2, 0.3, 0.4])
+    assert model.value(SPAN * (1 + 1e-13), 0.0268 + 1e-14) == pytest.approx(0.4, rel=1e-12)
+    assert model.value(-SPAN * (1 + 1e-13), 0.0) == pytest.approx(0.0, abs=1e-15)
+
+
 def test_model_without_a_zero_offset_node_raises():
     with pytest.raises(SweepTableError, match="offset 0 V is no swept point"):
         PointModel((-0.04, -0.02, 0.01, 0.02, 0.04), LENGTHS, np.zeros((5, 3)))
@@ -354,3 +360,26 @@ def test_a221oi_c1_slow_light_point(kit, runner, kit_spread, corner_name):
     assert abs(piecewise - shifted) * 1e3 <= allowed_ps(shifted)
     if corner_name == "ff":
         assert abs(fitted - shifted) * 1e3 > 2 * allowed_ps(shifted)
+
+
+# A listed miss: where a transition hardly moves with v, the quartic through five offsets
+# does not give its slope within 2 %. The tt run of the six cells found three such arcs.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="sg13g2_a21oi_1 B1 (A1&!A2) fall_transition slope 11.80 ps/V against "
+                          "9.66 ps/V direct (+22.2 %) at 0.229341 ns and 18.78 fF, tt")
+def test_small_transition_slope_of_a21oi_b1_within_two_percent(kit, runner, kit_spread):
+    from derate.cells.direct import direct_deck, direct_values
+    from derate.cells.heldout import SLOPE_LIMIT_PCT, SLOPE_STEP, slope_error_pct
+    tt = corner("tt")
+    arc = next(arc for arc in arcs_of("sg13g2_a21oi_1", "Y", "!(A1*A2+B1)", ("A1", "A2", "B1"))
+               if arc.pin == "B1" and arc.side_label == "A1&!A2")
+    points = sweep_points(kit_spread)
+    step = SLOPE_STEP * kit_spread["threshold_span_v"]
+    sweep = arc_deck(kit, tt, arc, 0.229341, 0.018778, 0.3, [v for v, _ in points], [l for _, l in points])
+    pair = direct_deck(kit, tt, arc.cell, arc.pin, dict(arc.side), 0.229341, 0.018778, 0.3, [-step, step], "device")
+    raw = runner.run([sweep, pair])
+    _, model = place_models(arc_values(sweep, raw[0], tt.vdd), kit_spread)["fall_transition"]
+    low, high = direct_values(pair, raw[1], tt.vdd)
+    direct = (high["fall_transition"] - low["fall_transition"]) / (2 * step)
+
+    assert abs(slope_error_pct(model.threshold_slope(), direct)) <= SLOPE_LIMIT_PCT

@@ -175,8 +175,8 @@ class PointModel:
                         for k in range(LENGTH_POINTS)]
 
     def value(self, offset_v, length):
-        _inside(self.offsets, offset_v, "threshold offset (V)")
-        _inside(self.lengths, length, "length scale minus 1")
+        offset_v = _inside(self.offsets, offset_v, "threshold offset (V)")
+        length = _inside(self.lengths, length, "length scale minus 1")
         column = [float(pchip(offset_v)) for pchip in self.columns]
         return parabola_value(self.lengths, column, length)
 
@@ -201,8 +201,10 @@ def _node(axis, value, label):
 
 
 def _inside(axis, value, label):
+    # Rounding can put an end point a hair outside, where PCHIP without extrapolation gives NaN.
     if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
         raise ValueError(f"{label} {value:.12g} lies outside the swept {axis[0]:.6g} to {axis[-1]:.6g}")
+    return min(max(value, axis[0]), axis[-1])
 
 
 @dataclass(frozen=True, eq=False)

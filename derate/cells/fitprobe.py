@@ -108,7 +108,7 @@ def probe_decks(kit, condition, arc, transition, load, load_max, spread):
                                [offset for offset, _ in points], [scale for _, scale in points]),
              "nominal": direct([0.0], 1.0),
              "slope": direct([-step, step], 1.0)}
-    decks.update({f"l{scale:g}": direct(offsets, scale) for scale in lengths})
+    decks.update({f"length {scale:g}": direct(offsets, scale) for scale in lengths})
     return decks
 
 
@@ -148,7 +148,7 @@ def probe_rows(place, corner_name, decks, results, vdd, spread):
 
     rows = []
     for key in decks:
-        if not key.startswith("l"):
+        if not key.startswith("length "):
             continue
         for values in direct_values(decks[key], found[key], vdd):
             offset, scale = values["offset_v"], values["length_scale"]

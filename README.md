@@ -183,7 +183,25 @@ resolve the slope any closer where it bends this fast. The slope check
 compares a1 at the middle sensitivity point of every arc with such a central
 difference, within 2 %, and `derate run` exits with 1 when a slope misses it.
 In sample run run-20261221T183159Z-tt-f067f1 its worst was -1.99 %
-(fall_transition of sg13g2_inv_8 at 0.229 ns and 85 fF). The values and slopes
+(fall_transition of sg13g2_inv_8 at 0.229 ns and 85 fF). An arc that misses
+a slope is left out of the written sensitivity tables, as one that misses a
+held-out point is.
+
+`derate heldout` runs the held-out and slope checks alone and writes their
+rows. Its run of the six cells at tt, run-20261221T185148Z-tt-heldout-3a7d9b,
+put every held-out point within its bound under the piecewise model, the
+nearest being cell_fall of sg13g2_a221oi_1 from C1 at 2.5074 ns and 1 fF,
+2.12 ps against 5.70 ps (3.85 ps under the cubic). The slope check held on
+153 of 156 slopes and missed on fall_transition of the three sg13g2_a21oi_1
+arcs from B1 at 0.229 ns and 18.8 fF, where the transition hardly moves with
+v: 11.80 ps/V against 9.66 ps/V (+22 %), 6.76 against 5.34 (+27 %) and 7.19
+against 6.24 (+15 %), against delay slopes of 300 to 430 ps/V on the same
+arcs. They stand in `signoff/pending`, and `test_small_transition_slope_of_a21oi_b1_within_two_percent`
+is a listed miss. In a probe without a run folder, the direct central
+difference on the side !A1&A2 itself moved from 5.34 to 6.57 ps/V with a
+0.05 ps step and half the offset, so the 2 % bound lies below what a +/-0.1
+span difference resolves on such a slope.
+The values and slopes
 are absolute, never divided by d0, and they are interpolated
 bilinearly on linear transition and load axes. The sensitivity points are every
 other point of the refined NLDM grid in each axis, and its last. The
