@@ -593,7 +593,7 @@ def fit_probe_run(kit, cells, runner, out, corners=PROBE_CORNERS):
                                            f"+/-{SLOPE_STEP:g} of the span"])
     result = {"run": run_id, "generator": GENERATOR, "cells": list(cells), "corners": list(corners),
               "threshold_span_mv": spread["threshold_span_v"] * 1e3, "length_axis": spread["length_axis"],
-              "places": [{key: value for key, value in place.items() if key not in ("arc",)} | {"arc": place["arc"].key}
+              "slopes_rule": SLOPES, "places": [{key: value for key, value in place.items() if key not in ("arc",)} | {"arc": place["arc"].key}
                          for place in places],
               "failed": failed, "rows_file": str(rows_path), "slopes_file": str(slopes_path),
               "stages": runner.progress.finished, "workers": runner.workers,

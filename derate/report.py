@@ -8,7 +8,6 @@ from pathlib import Path
 from .cells.fitprobe import PLACES_PER_CELL, PROBE_FACTORS, PROBE_LENGTHS, SLOPE_ESTIMATES
 from .cells.heldout import LENGTH_LIMIT_PCT, LIMIT_PCT, LIMIT_PS, SLOPE_LIMIT_PCT, SLOPE_STEP
 from .cells.nldm import TABLES
-from .cells.sensitivity import SLOPES
 from .cells.stepstudy import FINE_STEP_PS, STUDY_LIMIT_PCT, STUDY_LIMIT_PS
 
 
@@ -976,7 +975,7 @@ def probe_markdown(result):
               + ", ".join(f"{ESTIMATE_NAMES[estimate].lower()} {count}" for estimate, count in totals.items()) + ".",
               "", f"Of the estimates from the piecewise model's own swept values ({', '.join(KIT_ESTIMATES)}), "
                   f"the one with the fewest slopes beyond the bound, and then the smaller worst error, is the "
-                  f"{best}. The kit takes {SLOPES}."]
+                  f"{best}. The kit takes {result['slopes_rule']}."]
     if result["failed"]:
         lines += ["", "## 4 Places that did not run", "", "The decks of these places failed, so they hold no rows.", ""]
         lines += [f"- {row['arc']} at {row['transition_ns']:g} ns, {row['load_pf']:g} pF, {row['corner']}: "

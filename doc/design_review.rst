@@ -385,7 +385,8 @@ covers each.
      - With the tt spans the cubic least-squares fit missed the held-out bound
        at ff: sg13g2_a221oi_1 C1 cell_fall at 2.5074 ns and 1 fF, -56.65 mV,
        length scale 1.0134, 44.066 ps fitted against 38.758 ps simulated,
-       2.65 times the 2 ps bound.
+       2.65 times the 2 ps bound (a probe without a run folder, on the decks
+       of ``test_a221oi_c1_slow_light_point``).
      - A probe at tt, ss and ff on each cell's three worst tt held-out places,
        at offsets and lengths that the held-out check never uses, before the
        change. The model is then a PCHIP in v through the five offsets at each

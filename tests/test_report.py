@@ -106,3 +106,29 @@ def test_heldout_section_names_the_model_and_the_slope_check():
     older = report_markdown(run_report([heldout_row("a1", FRAME_PLACE, 1.0)]))
     assert "The model is a cubic least-squares fit (a release before the piecewise model)." in older
     assert "### Slope at v = 0" not in older
+
+
+# ----------------------------------------------------------------------------
+# Probe report
+# ----------------------------------------------------------------------------
+
+def test_probe_report_names_the_best_estimate_and_the_rule_of_its_run():
+    from derate.cells.fitprobe import judge
+    from derate.report import probe_markdown
+    row = {"cell": "c", "arc": "c/A->Y/none", "transition_ns": 2.5, "load_pf": 0.001, "table": "cell_fall",
+           "offset_mv": -45.3, "length_scale": 1.02, "direct_ns": 0.04, "cubic_ns": 0.0454,
+           "piecewise_ns": 0.0405, "cubic_error_ps": 5.4, "piecewise_error_ps": 0.5, "allowed_ps": 2.0}
+    slopes = [{"arc": "c/A->Y/none", "corner": corner, "table": "cell_fall", "direct_ns_per_v": 1.0,
+               "parabola_ns_per_v": 1.03, "pchip_ns_per_v": 0.0, "quartic_ns_per_v": 1.01, "cubic_ns_per_v": 0.97}
+              for corner in ("tt", "ff")]
+    result = {"run": "run-p", "generator": "snowdrift-derate test", "cells": ["c"], "corners": ["tt", "ff"],
+              "threshold_span_mv": 75.53, "length_axis": [0.9231, 1.0, 1.0268], "slopes_rule": "the rule of run-p",
+              "places": [{"arc": "c/A->Y/none", "transition_ns": 2.5, "load_pf": 0.001, "ratio": 0.675}],
+              "failed": [], "stages": [], "workers": 2, "cores": 2, "transients_simulated": 9,
+              "decks_simulated": 3, "decks_from_cache": 0, "wall_time_s": 1.0,
+              **judge([dict(row, corner="tt"), dict(row, corner="ff")], slopes)}
+    text = probe_markdown(result)
+    assert "The cubic model missed the bound at 2 of 2 probe values; its worst error is 2.700 of the bound" in text
+    assert "The piecewise model missed the bound at 0 of 2 probe values" in text
+    assert "Slopes beyond the bound, of 2: parabola 2, pchip 2, quartic 0, cubic a1 2." in text
+    assert "is the quartic. The kit takes the rule of run-p." in text

@@ -150,9 +150,11 @@ least-squares cubic, d = d0 + a1 v + a2 v^2 + a3 v^3 + b1 l + b2 l^2 + c v l,
 which held at tt but not at ff. There sg13g2_a221oi_1 (C1, side
 A1&!A2&B1&!B2) at 2.5074 ns and 1 fF trips far below half supply, and its
 cell_fall has a knee between 0 and +0.5 span. At the point -56.65 mV and
-length scale 1.0134 the cubic gives 44.066 ps against 38.758 ps simulated,
-2.65 times the 2 ps bound, and the piecewise model 0.23 of it (0.67 and 0.37
-at tt, 0.05 and 0.01 at ss), as `test_a221oi_c1_slow_light_point` holds.
+length scale 1.0134, in a probe without a run folder on the decks of
+`test_a221oi_c1_slow_light_point`, the cubic gave 44.066 ps against 38.758 ps
+simulated, 2.65 times the 2 ps bound, and the piecewise model 0.23 of it
+(0.67 and 0.37 at tt, 0.05 and 0.01 at ss). The test holds the piecewise
+model within the bound at tt and ff and the cubic past twice it at ff.
 Before the change, `derate fit-probe` (`make fit-probe`) took each cell's three
 worst places of the cubic's held-out check at tt, ran the sweep at each place
 itself at tt, ss and ff, and compared both models with direct runs at offsets
