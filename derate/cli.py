@@ -63,6 +63,7 @@ def command_run(arguments):
     failures = [report[check]["failure"] for check in ("heldout", "slope_check", "length_check", "monte_carlo",
                                                        "lvf_hand_check", "aocv", "chain_checks")
                 if report[check]["failure"]]
+    failures += [report["random"]["check"]["failure"]] if report["random"]["check"]["failure"] else []
     for failure in failures:
         print(f"derate: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -43,7 +43,7 @@ from .cells.lvf import RandomPart, arc_sigma, cell_sigmas, hand_check, write_ran
 from .cells.mismatch import read_mismatch
 from .pathcheck.check import path_check, read_config as read_path_config
 from .pathcheck.mapping import ABC_SCRIPT
-from .cells.randompart import compare, monte_carlo_decks, monte_carlo_sigma, random_grids, worst_check
+from .cells.randompart import CHECK_ROUNDS, compare, monte_carlo_decks, monte_carlo_sigma, random_grids
 from .plots import derate_plot, variogram_plot
 from .report import (accuracy_markdown, field_markdown, path_markdown, probe_markdown, report_markdown,
                      split_markdown, study_markdown)
@@ -268,21 +268,41 @@ def random_part(kit, condition, sweeps, runner, folder, run_id):
                               condition, run_id, grid))
              for item, grid in zip(sweeps, grids)]
     skipped = {item.arc.key: grid.skipped for item, grid in zip(sweeps, grids) if grid.skipped}
-    worst = {}
-    for item, grid in zip(sweeps, grids):
-        row = worst_check(grid.check)
-        held = worst.get(item.arc.cell)
-        if held is None or row["error_ps"] / row["allowed_ps"] > held["error_ps"] / held["allowed_ps"]:
-            worst[item.arc.cell] = row
-    sensitivity_points = sum(len(axes[0]) * len(axes[1]) for axes in (sensitivity_axes(item.cell) for item in sweeps))
-    check = {"worst": worst, "every_point_arcs": [item.arc.key for item, grid in zip(sweeps, grids) if grid.every_point],
-             "check_points": sum(len(grid.check) // len(TABLES) for grid in grids),
+    check = {"arcs": [random_check_summary(item, grid) for item, grid in zip(sweeps, grids)],
+             "without_lvf": [item.arc.key for item, grid in zip(sweeps, grids) if not grid.holds],
+             "check_points": sum(grid.rounds[0]["entries"] for grid in grids),
              "grid_points": sum(len(grid.transitions) * len(grid.loads) for grid in grids),
-             "sensitivity_points": sensitivity_points}
+             "sensitivity_points": sum(len(grid.start[0]) * len(grid.start[1]) for grid in grids),
+             "rounds": CHECK_ROUNDS}
+    without = check["without_lvf"]
+    check["failure"] = (f"sigma_r check failed: {len(without)} arcs still miss after round {CHECK_ROUNDS}, and with "
+                        f"the kit's mismatch as the random part their LVF is left out: {', '.join(without)}"
+                        if without else None)
     return grids, {"files": files, "transients": runner.transients - before, "check": check,
                    "wall_time_s": round(time.time() - started, 1), "skipped": skipped,
                    "skipped_count": sum(len(names) for names in skipped.values()),
                    "transistor_arcs": sum(len(kit.subckt(item.arc.cell).devices) for item in sweeps)}
+
+
+def _check_row(row):
+    if row is None:
+        return None
+    return {key: row[key] for key in ("table", "transition_ns", "load_pf", "interpolated_ns", "simulated_ns",
+                                      "error_ps", "allowed_ps")} | {"over": abs(row["error_ps"]) / row["allowed_ps"]}
+
+
+def random_check_summary(item, grid):
+    """One arc's rounds of the sigma_r check: entries, misses, points added and worst row of each.
+
+    The last round compares every entry still off the grid with the last grid, so its worst row
+    is the arc's worst at the end.
+    """
+    return {"arc": item.arc.key, "cell": item.arc.cell, "lvf": grid.holds,
+            "start": [len(grid.start[0]), len(grid.start[1])], "end": [len(grid.transitions), len(grid.loads)],
+            "rounds": [{"round": entry["round"], "entries": entry["entries"], "missed": entry["missed"],
+                        "added_transitions": list(entry["added_transitions"]),
+                        "added_loads": list(entry["added_loads"]), "worst": _check_row(entry.get("worst"))}
+                       for entry in grid.rounds]}
 
 
 def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
@@ -306,9 +326,12 @@ def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
 
 
 def lvf_tables(sweeps, grids, card):
+    """LVF tables of every timing group; an arc whose sigma_r check still misses after the last round
+    has none, and neither has a group without when that takes any of its entries."""
     own = {}
     for item, grid in zip(sweeps, grids):
-        own.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, RandomPart(card, item.fit, grid))
+        own.setdefault(item.cell.name, {})[item.arc] = (arc_sigma(item.cell, RandomPart(card, item.fit, grid))
+                                                        if grid.holds or card.random_used == "nugget" else None)
     return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name]) for item in sweeps}
 
 
@@ -324,8 +347,12 @@ def lvf_notes(card, given, library):
             f"(derate derates --mode pocv, tables {library}_pocv.aocv); without LVF use the full script.")
 
 
-def lvf_hand_check(liberty_path, sweeps, folder, condition, card_path):
-    item = sweeps[0]
+def lvf_hand_check(liberty_path, sweeps, grids, folder, condition, card_path):
+    """The hand check on the first arc whose LVF is written."""
+    holds = {item.arc for item, grid in zip(grids[0], grids[1]) if grid.holds}
+    item = next((item for item in sweeps if item.arc in holds), None)
+    if item is None:
+        return {"rows": [], "arc": None, "failure": "LVF hand check failed: no arc has LVF to check"}
     pin = item.cell.pins[item.arc.pin]
     when = item.arc.when if len(pin.arcs) > 1 else None
     stem = table_stem(item.arc, condition)
@@ -482,7 +509,7 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
         library_dir / f"{library}.lib", library, condition, results, run_id,
         notes=lvf_notes(card, given, library),
         sigmas=lvf_tables(sweeps, random_grids_, card))
-    hand = lvf_hand_check(liberty_path, kept or sweeps, folder, condition, card_path)
+    hand = lvf_hand_check(liberty_path, kept or sweeps, (sweeps, random_grids_), folder, condition, card_path)
     derates, aocv = derate_stage(kept, list(zip(sweeps, random_grids_)), card, library, condition, run_id,
                                  library_dir, card_label(given))
     chains = chain_checks(kit, condition, derates, kept, card, runner, liberty_path, aocv, folder)

@@ -265,7 +265,6 @@ def random_section(report):
             lines.append(f"| {row['arc']} | {row['transition_ns']:g} | {row['load_pf']:g} | {row['samples']} | "
                          f"{name} | {figures['sigma_r_ns'] * 1e3:.4f} | {figures['sigma_mc_ns'] * 1e3:.4f} | "
                          f"{figures['ratio']:.4f} |")
-    lines += coarse_lines(random["check"]) if "check" in random else []
     lines += ["", f"Result: {monte_carlo['failure'] or 'sigma_r lies within 10 % on both delay edges'}. "
                   f"Seeds: {', '.join(str(seed) for row in monte_carlo['rows'] for seed in row['seeds'])}.",
               "", f"The LVF sigma of {hand['arc']} was worked again from the sigma_r file and the card, with a "
@@ -277,33 +276,52 @@ def random_section(report):
                      f"{row['delay_ns'] * 1e3:.3f} | {row['random_used']} | {row['hand_ns'] * 1e3:.4f} | "
                      f"{row['written_ns'] * 1e3:.4f} |")
     lines += ["", f"Result: {hand['failure'] or 'the library holds the recomputed figures'}."]
+    lines += random_check_lines(random["check"]) if "arcs" in random.get("check", {}) else []
     return lines
 
 
-def coarse_lines(check):
-    """The coarse sigma_r grid: its size, its check's worst point of each cell and the arcs that fell back."""
-    every = check["every_point_arcs"]
+def _worst_text(row):
+    if row is None:
+        return "no entry off the grid"
+    return (f"{row['table']} at {row['transition_ns']:.6g} ns, {row['load_pf']:.6g} pF: "
+            f"{row['interpolated_ns'] * 1e3:.4f} read, {row['simulated_ns'] * 1e3:.4f} simulated")
+
+
+def random_check_lines(check):
+    """The sigma_r check at the LVF entries off the grid: each arc's rounds, points added, worst entries, LVF."""
+    without = check["without_lvf"]
     lines = [
         "",
-        f"sigma_r was simulated on a coarse grid, every other sensitivity point counted back from the last with "
-        f"the first always kept in transition and in load, and read bilinearly between them on linear axes. "
-        f"At the linear centre of every coarse cell in its last transition interval and in its last load "
-        f"interval ({check['check_points']} points), sigma_r was simulated directly and compared with the "
-        f"interpolated value; the bound is 5 % or 0.1 ps, whichever is larger. The grids hold "
-        f"{check['grid_points']} of the {check['sensitivity_points']} sensitivity points. "
-        + (f"The check missed on {len(every)} arcs, which took every sensitivity point: {', '.join(every)}."
-           if every else "The check held on every arc."),
+        "### sigma_r at the LVF entries off its grid",
         "",
-        "The table below gives the worst check point of each cell, by error over its bound.",
+        f"sigma_r was simulated at every sensitivity point and is read bilinearly between them on linear axes, "
+        f"and the LVF is written at every NLDM point from that reading. sigma_r was also simulated directly at "
+        f"every NLDM point that is not a grid point ({check['check_points']} entries), where the written LVF is a "
+        f"reading. In each round every such entry was compared with the reading of the grid as it then stood, on "
+        f"all four tables; the bound is 5 % or 0.1 ps, whichever is larger. Every transition or load interval "
+        f"that held a missed entry gained the NLDM points inside it, for at most {check['rounds']} rounds. The "
+        f"grids end with {check['grid_points']} points against {check['sensitivity_points']} sensitivity points. "
+        + (f"{len(without)} arcs still miss after the last round and have no LVF in the library: "
+           f"{', '.join(without)}." if without else "Every arc holds, so every arc has LVF."),
         "",
-        "| Cell | Arc | Table | Transition (ns) | Load (pF) | Interpolated (ps) | Simulated (ps) | Error (ps) "
-        "| Bound (ps) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "The table gives each round of each arc and its worst entry, by error over its bound. The last round "
+        "compares every entry still off the grid with the last grid. Grid sizes are transition by load points.",
+        "",
+        "| Arc | Round | Grid | Entries checked | Missed | Transitions added (ns) | Loads added (pF) "
+        "| Worst entry (ps) | Error over bound | LVF |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for cell, row in check["worst"].items():
-        lines.append(f"| {cell} | {row['arc']} | {row['table']} | {row['transition_ns']:g} | {row['load_pf']:g} | "
-                     f"{row['interpolated_ns'] * 1e3:.4f} | {row['simulated_ns'] * 1e3:.4f} | "
-                     f"{row['error_ps']:.4f} | {row['allowed_ps']:.4f} |")
+    for arc in check["arcs"]:
+        size = arc["start"]
+        for number, entry in enumerate(arc["rounds"]):
+            last = number == len(arc["rounds"]) - 1
+            over = f"{entry['worst']['over']:.3f}" if entry["worst"] else "-"
+            lines.append(f"| {arc['arc']} | {entry['round']} | {size[0]} x {size[1]} | {entry['entries']} | "
+                         f"{entry['missed']} | {', '.join(f'{v:.6g}' for v in entry['added_transitions']) or '-'} | "
+                         f"{', '.join(f'{v:.6g}' for v in entry['added_loads']) or '-'} | "
+                         f"{_worst_text(entry['worst'])} | {over} | "
+                         f"{('written' if arc['lvf'] else 'left out') if last else ''} |")
+            size = [size[0] + len(entry["added_transitions"]), size[1] + len(entry["added_loads"])]
     return lines
 
 
@@ -440,6 +458,11 @@ def print_summary(report):
     if "random" in report:
         print(f"  mismatch slopes: {report['random']['transients']} transients, "
               f"{report['random']['wall_time_s']} s, {report['random']['skipped_count']} transistors skipped")
+        for arc in report["random"]["check"].get("arcs", []):
+            rounds = "; ".join(f"round {entry['round']} {entry['missed']} of {entry['entries']} entries missed"
+                               + (f", worst {entry['worst']['over']:.3f}" if entry["worst"] else "")
+                               for entry in arc["rounds"])
+            print(f"  sigma_r check {arc['arc']}: {rounds}; LVF {'written' if arc['lvf'] else 'left out'}")
         for row in report["monte_carlo"]["rows"]:
             ratios = ", ".join(f"{name} {figures['ratio']:.4f}" for name, figures in row["tables"].items())
             print(f"  Monte Carlo of {row['arc']}: sigma_r over the kit's sigma {ratios}")

@@ -409,5 +409,39 @@ covers each.
        ``test_small_transition_slope_of_a21oi_b1_within_two_percent`` as a
        listed miss. The committed six-cell tt files
        still come from the cubic, until the tt release of the LVF work, and
-       stand in ``signoff/pending``; the held-out checks of the ss and ff
-       releases come with those corners.
+       stand in ``signoff/pending``; that release is not run yet (row 38). The
+       held-out checks of the ss and ff releases come with those corners.
+   * - 38
+     - The LVF is written at every NLDM point from sigma_r read bilinearly
+       between sensitivity points, and nothing checked it there. A probe of
+       the 402 NLDM points of the three sample arcs that lie off the
+       sensitivity points (6,298 transients, on the decks of sample run
+       run-20261221T152857Z-tt-f067f1) found 79 off 5 % or 0.1 ps, worst on
+       sg13g2_inv_8 rise_transition at 2.5074 ns and 1.595 pF (8.987 ps
+       against 11.772 ps written, 6.2 times the bound).
+     - The architecture checks sigma_r at the linear centre of every cell of
+       its grid in each round, and every interval that holds a miss gains its
+       NLDM points, or its linear middle where it holds none, for at most three
+       rounds; an arc that still misses loses its LVF and is listed. Built and
+       run so on the sample (run run-20261221T201050Z-tt-f067f1), all three
+       arcs still missed after the third round (1.77, 1.68 and 1.38 times the
+       bound, on output transitions along the diagonal where the edge turns
+       from input-limited to load-limited, the error halving a round as at a
+       kink), after 2,633 decks and 38,705 transients (2,799 s on two cores).
+       Past the second round the centres lie between NLDM points, where the
+       library holds no value. The check therefore runs at every NLDM point off
+       the sigma_r grid, the written entries, with the same bound, rounds,
+       refinement by NLDM points and rule for an arc that still misses.
+     - Built, in ``derate/cells/randompart.py`` and ``derate/cells/lvf.py``.
+       Sample run run-20261221T210602Z-tt-f067f1 from an empty cache: the first round found the
+       probe's 79 entries (worst 6.20 times the bound at the probe's point),
+       the second held on every arc (worst 0.97), and every sample arc has LVF.
+       Tests: ``test_check_bound_is_five_percent_or_a_tenth_of_a_ps_in_both_signs``,
+       ``test_refinement_splits_the_intervals_of_missed_entries_alone``,
+       ``test_a_miss_in_the_third_round_leaves_the_arc_without_lvf``,
+       ``test_worst_check_point_is_picked_in_either_order_and_sign``,
+       ``test_sigma_r_file_whose_rounds_or_points_are_missing_repeated_or_garbled_fails``
+       and ``test_lvf_of_a_refined_grid_off_the_grid_in_both_axes_and_in_the_last_interval``.
+       The six-cell tt release with the check is not run yet and stands in
+       ``signoff/pending``, as does a timer's reading of the LVF between
+       entries, which no check covers.

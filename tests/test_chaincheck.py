@@ -3,15 +3,17 @@
 # ============================================================================
 
 import math
+import types
 
 import numpy as np
 import pytest
 
-from derate.derates.chaincheck import (CHAIN_LIMIT, SLEW_LIMIT, chain_statistics, field_factor, margin_verdict,
+from derate.derates.chaincheck import (CHAIN_LIMIT, SLEW_LIMIT, ChainCheckError, chain_statistics, field_factor, margin_verdict,
                                        sample_points, slew_verdict)
 from derate.derates.tables import TableError
 from derate.field.card import default_card
 from derate.cells.mismatch import read_mismatch
+from fakerunner import FakeRunner
 
 CARD = default_card({"threshold_span_v": 0.0756, "length_axis": [0.923, 1.0, 1.027]}, "run", "test")
 
@@ -122,3 +124,52 @@ def test_a_nugget_card_draws_one_threshold_shift_a_stage_of_its_cell_sigma(kit):
     assert np.std(difference, ddof=1) == pytest.approx(0.0179 * math.sqrt(2), rel=0.05)
     # the kit's branch draws as before
     assert sample_points(subckt, laws, CARD, 2, 0.0, 77, 3) == sample_points(subckt, laws, CARD, 2, 0.0, 77, 3)
+
+
+# ----------------------------------------------------------------------------
+# Chain Monte Carlo in chunks
+# ----------------------------------------------------------------------------
+
+class ChainRunner(FakeRunner):
+    """Stands in for ngspice: each point settles where its edge went, and its chain delay is
+    0.4 ns plus 1 ps times its sample number at its distance, read from the deck's label."""
+
+    def __init__(self, vdd):
+        super().__init__()
+        self.vdd = vdd
+
+    def rows(self, deck):
+        from derate.derates.chaindeck import _edge_list
+        first = int(deck.meta["label"].rsplit("-s", 1)[1].split("-")[0])
+        (launch,) = deck.meta["launches"]
+        edges = _edge_list(deck.meta["arc"], deck.meta["stages"], launch)
+        rows = []
+        for k in range(deck.points):
+            row = {"k": float(k), f"{launch}_chain": 0.4e-9 + (first + k) * 1e-12}
+            for stage in range(1, deck.meta["stages"] + 1):
+                row[f"{launch}_delay_{stage}"] = 0.05e-9
+                row[f"{launch}_slew_{stage}"] = 0.03e-9
+                row[f"{launch}_settle_{stage}"] = self.vdd if edges[stage] == "rise" else 0.0
+            rows.append(row)
+        return rows
+
+
+def test_chain_monte_carlo_runs_its_samples_in_chunks_and_takes_each_once(kit, nand_arc):
+    from derate.cells.kit import corner
+    from derate.derates.chaincheck import chain_monte_carlo
+    condition = corner("tt")
+    point = types.SimpleNamespace(slews={"rise": 0.0452, "fall": 0.0452}, load_pf=0.0038)
+    chain = types.SimpleNamespace(point=point, relative=np.ones((2, 10)))
+    derate = types.SimpleNamespace(arc=nand_arc, chains={"rise": chain, "fall": chain}, distances=(0.0, 1972.31),
+                                   derates={"late": np.full((2, 10), 1.1), "late_raw": np.full((2, 10), 1.1)})
+    laws = read_mismatch(kit.corner_library(), "mos_tt_mismatch")
+    runner = ChainRunner(condition.vdd)
+    result = chain_monte_carlo(kit, condition, derate, laws, CARD, runner, 3.0, samples=200, stages=8, chunk=25)
+    assert len(runner.decks) == 16 and {deck.points for deck in runner.decks} == {25}
+    delays = 0.4 + np.arange(200) * 1e-3
+    for row in result["rows"]:
+        assert row["samples"] == 200
+        assert row["mean_ns"] == pytest.approx(delays.mean(), rel=1e-12)
+        assert row["sigma_ns"] == pytest.approx(delays.std(ddof=1), rel=1e-12)
+    with pytest.raises(ChainCheckError, match="do not split into chunks"):
+        chain_monte_carlo(kit, condition, derate, laws, CARD, runner, 3.0, samples=210, stages=8, chunk=25)

@@ -2,7 +2,6 @@
 # test_randompart.py : mismatch steps, sigma_r and the Monte Carlo comparison
 # ============================================================================
 
-import contextlib
 import math
 import types
 
@@ -10,11 +9,13 @@ import numpy as np
 import pytest
 
 from derate.cells.kit import corner
+from fakerunner import FakeRunner
 from derate.cells.mismatch import read_mismatch
 from derate.cells.nldm import TABLES, CellResult, sensitivity_axes
-from derate.cells.randompart import (RATIO_LIMIT, RandomGrid, RandomPartError, Step, check_points, check_rows,
-                               coarse_axis, compare, device_steps, monte_carlo_decks, random_grids, random_sigma,
-                               silent_devices, slope_deck, step_changes, worst_check)
+from derate.cells.randompart import (RATIO_LIMIT, RandomGrid, RandomPartError, Step, check_rows, compare,
+                                     device_steps, interval_points, misses, monte_carlo_decks, random_grids,
+                                     random_sigma, refine, silent_devices, slope_deck, step_changes,
+                                     unseen_entries, worst_check)
 
 
 @pytest.fixture(scope="module")
@@ -136,27 +137,8 @@ def test_random_grid_interpolates_off_the_grid_and_in_the_last_interval():
 
 
 # ----------------------------------------------------------------------------
-# Coarse grid and its check
+# The check between grid points and its refinement
 # ----------------------------------------------------------------------------
-
-def test_coarse_axis_counts_back_from_the_last_and_keeps_the_first():
-    # seven points keep 1, 3, 5, 7 (counted from 1); eight keep 1, 2, 4, 6, 8
-    assert coarse_axis([10, 11, 12, 13, 14, 15, 16]) == [10, 12, 14, 16]
-    assert coarse_axis([10, 11, 12, 13, 14, 15, 16, 17]) == [10, 11, 13, 15, 17]
-    assert coarse_axis([10, 11]) == [10, 11]
-    assert coarse_axis([10, 11, 12]) == [10, 12]
-
-
-def test_check_points_on_axes_of_seven_and_eight_points():
-    # sg13g2_a221oi_1: 7 x 8 sensitivity points give 4 x 5 coarse points and 6 check points
-    transitions = coarse_axis([0.02, 0.04, 0.08, 0.15, 0.3, 0.6, 1.2])
-    loads = coarse_axis([0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.3])
-    points = check_points(transitions, loads)
-    assert len(transitions) * len(loads) == 20 and len(points) == 6
-    assert transitions == [0.02, 0.08, 0.3, 1.2] and loads == [0.001, 0.002, 0.01, 0.05, 0.3]
-    assert sorted(points) == [(0.05, 0.175), (0.19, 0.175), (0.75, 0.0015), (0.75, 0.006), (0.75, 0.03),
-                              (0.75, 0.175)]
-
 
 @pytest.mark.parametrize("simulated_ps, error_ps, passes", [
     (10.0, 0.4999, True), (10.0, 0.5001, False), (10.0, -0.4999, True), (10.0, -0.5001, False),
@@ -164,16 +146,19 @@ def test_check_points_on_axes_of_seven_and_eight_points():
 def test_check_bound_is_five_percent_or_a_tenth_of_a_ps_in_both_signs(simulated_ps, error_ps, passes):
     grid = RandomGrid((0.0, 1.0), (0.0, 1.0), {name: np.full((2, 2), (simulated_ps + error_ps) * 1e-3)
                                                for name in TABLES}, [])
-    rows = check_rows("arc", grid, {(0.5, 0.5): {name: simulated_ps * 1e-3 for name in TABLES}})
+    rows = check_rows("arc", grid, {(0.3, 0.6): {name: simulated_ps * 1e-3 for name in TABLES}})
     worst = worst_check(rows)
-    assert (worst["error_ps"] <= worst["allowed_ps"]) is passes
+    assert (abs(worst["error_ps"]) <= worst["allowed_ps"]) is passes
+    assert all(misses(row) is not passes for row in rows)
+    assert (worst["transition_ns"], worst["load_pf"]) == (0.3, 0.6)
+    assert worst["error_ps"] == pytest.approx(error_ps, abs=1e-9)
 
 
-@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
-def test_worst_check_point_is_picked_in_either_order(first, second):
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3), (-0.3, 0.1), (0.1, -0.3)])
+def test_worst_check_point_is_picked_in_either_order_and_sign(first, second):
     rows = [{"arc": "a", "transition_ns": t, "load_pf": 0.1, "table": "cell_rise", "interpolated_ns": 1e-3,
              "simulated_ns": 1e-3, "error_ps": error, "allowed_ps": 0.1} for t, error in ((1.0, first), (2.0, second))]
-    assert worst_check(rows)["error_ps"] == 0.3
+    assert abs(worst_check(rows)["error_ps"]) == 0.3
 
 
 def test_worst_check_refuses_no_rows_and_a_value_that_is_not_finite():
@@ -185,30 +170,53 @@ def test_worst_check_refuses_no_rows_and_a_value_that_is_not_finite():
         worst_check([row])
 
 
-class SlopeRunner:
+def test_unseen_entries_are_the_nldm_points_off_the_grid():
+    entries = unseen_entries((0.1, 0.4), (0.01, 0.03), (0.1, 0.2, 0.4), (0.01, 0.02, 0.03))
+    assert sorted(entries) == [(0.1, 0.02), (0.2, 0.01), (0.2, 0.02), (0.2, 0.03), (0.4, 0.02)]
+    assert unseen_entries((0.1, 0.4), (0.01, 0.03), (0.1, 0.4), (0.01, 0.03)) == []
+
+
+def test_interval_of_an_off_grid_entry_gains_every_nldm_point_inside_it():
+    axis = [0.05, 0.1, 0.2, 0.3, 0.4, 0.8]
+    assert interval_points(0.2, axis, (0.05, 0.1, 0.4, 0.8)) == [0.2, 0.3]
+    assert interval_points(0.3, axis, (0.05, 0.2, 0.8)) == [0.3, 0.4]
+    assert interval_points(0.1, axis, (0.05, 0.2, 0.8)) == [0.1]
+
+
+def check_row(point, error_ps):
+    return {"arc": "a", "transition_ns": point[0], "load_pf": point[1], "table": "cell_rise",
+            "interpolated_ns": 1e-3, "simulated_ns": 1e-3, "error_ps": error_ps, "allowed_ps": 0.1}
+
+
+def test_refinement_splits_the_intervals_of_missed_entries_alone():
+    transitions, loads = (0.02, 0.1, 0.4, 1.6), (0.001, 0.01, 0.02)
+    nldm_t, nldm_c = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.8, 1.6), (0.001, 0.005, 0.01, 0.015, 0.02)
+    rows = [check_row((0.2, 0.015), 0.2),    # missed, off the grid in both axes: 0.2, 0.3 and 0.015
+            check_row((0.05, 0.005), -0.05),  # held
+            check_row((0.8, 0.01), 0.1)]      # on the bound, held
+    new_t, new_c, added_t, added_c = refine(transitions, loads, rows, nldm_t, nldm_c)
+    assert added_t == (0.2, 0.3) and added_c == (0.015,)
+    assert new_t == (0.02, 0.1, 0.2, 0.3, 0.4, 1.6) and new_c == (0.001, 0.01, 0.015, 0.02)
+    # a miss of the other sign splits its intervals too; one on a load grid line splits its transition alone
+    rows[1]["error_ps"] = -0.11
+    rows[2]["error_ps"] = 0.11
+    _, _, added_t, added_c = refine(transitions, loads, rows, nldm_t, nldm_c)
+    assert added_t == (0.05, 0.2, 0.3, 0.8) and added_c == (0.005, 0.015)
+
+
+class SlopeRunner(FakeRunner):
     """Stands in for ngspice: each step moves both delays of the deck by sigma(t, c), so sigma_r at a
     point is sigma(t, c) times the square root of the step count."""
 
     def __init__(self, sigma):
-        self.sigma, self.decks, self.workers = sigma, [], 1
+        super().__init__()
+        self.sigma = sigma
 
-    @contextlib.contextmanager
-    def stage(self, name):
-        yield
-
-    def run(self, decks):
-        self.decks += decks
-        results = []
-        for deck in decks:
-            change = self.sigma(deck.meta["transition"], deck.meta["load"])
-            rows = []
-            for k in range(deck.points):
-                moved = change if k else 0.0
-                rows.append({"k": k + 1, "dv": 0.0, "ls": 1.0, "delay_first": 1e-10 + moved,
-                             "delay_second": 2e-10 + moved, "slew_first": 1e-10, "slew_second": 1e-10,
-                             "settle_first": 0.0, "settle_second": 1.2})
-            results.append(rows)
-        return results
+    def rows(self, deck):
+        change = self.sigma(deck.meta["transition"], deck.meta["load"])
+        return [{"k": k + 1, "dv": 0.0, "ls": 1.0, "delay_first": 1e-10 + (change if k else 0.0),
+                 "delay_second": 2e-10 + (change if k else 0.0), "slew_first": 1e-10, "slew_second": 1e-10,
+                 "settle_first": 0.0, "settle_second": 1.2} for k in range(deck.points)]
 
 
 def slope_sweep(nand_arc):
@@ -219,24 +227,87 @@ def slope_sweep(nand_arc):
     return types.SimpleNamespace(arc=nand_arc, cell=cell, load_max=loads[-1], settling=None)
 
 
-def test_coarse_grid_that_passes_keeps_its_twenty_points(kit, laws, nand_arc):
+def test_bilinear_sigma_holds_in_the_first_round_at_every_entry(kit, laws, nand_arc):
     item = slope_sweep(nand_arc)
-    runner = SlopeRunner(lambda t, c: 1e-13 * (1 + t + 10 * c))  # bilinear, so interpolation is exact
+    runner = SlopeRunner(lambda t, c: 1e-13 * (1 + t + 10 * c))  # bilinear, so the reading is exact
     (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
-    assert not grid.every_point and (len(grid.transitions), len(grid.loads)) == (4, 5)
-    assert len(grid.check) == 6 * len(TABLES)
-    assert len(runner.decks) == 1 + 20 + 6
+    assert grid.holds and len(grid.rounds) == 1 and grid.rounds[0]["entries"] == 13 * 15 - 56
+    assert (grid.transitions, grid.loads) == grid.start == tuple(map(tuple, sensitivity_axes(item.cell)))
+    assert len(runner.decks) == 1 + 13 * 15
 
 
-def test_arc_whose_check_misses_falls_back_to_every_point(kit, laws, nand_arc):
+def test_curved_sigma_gains_the_nldm_points_of_missed_intervals_at_no_extra_decks(kit, laws, nand_arc):
     item = slope_sweep(nand_arc)
-    runner = SlopeRunner(lambda t, c: 1e-13 * (1 + 400 * c * c))  # curved in load, so the check misses
+    runner = SlopeRunner(lambda t, c: 1e-13 * (1 + 4000 * c * c))  # curved in load alone
     (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
-    transitions, loads = sensitivity_axes(item.cell)
-    assert grid.every_point and grid.transitions == tuple(transitions) and grid.loads == tuple(loads)
-    assert len(runner.decks) == 1 + 20 + 6 + (56 - 20)
+    first = grid.rounds[0]
+    assert first["missed"] > 0 and first["added_loads"]
+    missed = {(row["transition_ns"], row["load_pf"]) for row in first["rows"] if misses(row)}
+    for value in first["added_loads"]:
+        assert value in item.cell.loads
+        assert any(max(c for c in grid.start[1] if c < load) < value < min(c for c in grid.start[1] if c > load)
+                   for _, load in missed if load not in grid.start[1])
+    # every point the refinement adds is an NLDM point that the first round simulated
+    assert len(runner.decks) == 1 + 13 * 15
     steps = len(runner.decks[1].meta["steps"])
-    for i, t in enumerate(transitions):
-        for j, c in enumerate(loads):
-            assert grid.sigma["cell_rise"][i, j] == pytest.approx(1e-13 * (1 + 400 * c * c) * math.sqrt(steps) * 1e9,
+    for i, t in enumerate(grid.transitions):
+        for j, c in enumerate(grid.loads):
+            assert grid.sigma["cell_rise"][i, j] == pytest.approx(1e-13 * (1 + 4000 * c * c) * math.sqrt(steps) * 1e9,
                                                                   rel=1e-9)
+    assert grid.holds and grid.rounds[-1]["missed"] == 0
+
+
+def wavy(t, c):
+    """A sigma that bends at every NLDM point, so no reading between grid points holds."""
+    return 1e-13 * (2 + math.sin(40000 * c) + math.sin(300 * t))
+
+
+# sigma_r in ps on a 5 x 5 NLDM grid whose sensitivity points are the indices 0, 2 and 4. (1, 1) and
+# (1, 4) miss in the first round, which adds transition 1 and load 1; (1, 3) then reads between 10 and
+# 30 and misses in the second, which adds load 3; (3, 3) then reads 10.45 against 9.6 and misses in the
+# third, while it read 10 against 9.6 (4.2 %) before.
+CHAINED = {(1, 1): 20.0, (1, 4): 30.0, (2, 3): 10.45, (4, 3): 10.45, (3, 3): 9.6}
+
+
+def chained_sweep(nand_arc):
+    transitions = [0.02 * 2.0 ** i for i in range(5)]
+    loads = [0.001 * 3.0 ** i for i in range(5)]
+    cell = CellResult("sg13g2_nand2_1", 1.0, "Y", "!(A*B)", transitions, loads, {}, {})
+    item = types.SimpleNamespace(arc=nand_arc, cell=cell, load_max=loads[-1], settling=None)
+    # each step moves both delays by sigma, so sigma_r is 4 sigma over the 16 steps
+    value = lambda t, c: CHAINED.get((transitions.index(t), loads.index(c)), 10.0) * 0.25e-12
+    return item, value
+
+
+def test_a_miss_in_the_third_round_leaves_the_arc_without_lvf(kit, laws, nand_arc, tmp_path):
+    from derate.cells.lvf import read_rounds, write_random
+    item, value = chained_sweep(nand_arc)
+    runner = SlopeRunner(value)
+    (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
+    transitions, loads = item.cell.transitions, item.cell.loads
+    assert [entry["round"] for entry in grid.rounds] == [1, 2, 3] and not grid.holds
+    assert [entry["missed"] for entry in grid.rounds] == [2, 1, 1]
+    assert [(entry["added_transitions"], entry["added_loads"]) for entry in grid.rounds] == [
+        ((transitions[1],), (loads[1],)), ((), (loads[3],)), ((), ())]
+    third = grid.rounds[2]["worst"]
+    assert (third["transition_ns"], third["load_pf"]) == (transitions[3], loads[3])
+    assert third["interpolated_ns"] * 1e3 == pytest.approx(10.45) and third["simulated_ns"] * 1e3 == pytest.approx(9.6)
+    # every entry was simulated once, in the first round
+    assert len(runner.decks) == 1 + 25
+    path = write_random(tmp_path / "random.csv", nand_arc, corner("tt"), "run", grid)
+    assert not read_rounds(path)["holds"] and "# LVF: left out, round 3 still misses" in path.read_text()
+    assert "# round 3: " in path.read_text()
+
+
+def test_a_sigma_that_bends_everywhere_is_simulated_at_every_entry_and_holds(kit, laws, nand_arc):
+    item = slope_sweep(nand_arc)
+    runner = SlopeRunner(wavy)
+    (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
+    assert grid.holds and grid.rounds[0]["missed"] > 0
+    assert (list(grid.transitions), list(grid.loads)) == (item.cell.transitions, item.cell.loads)
+
+
+def test_rounds_are_a_limit_by_count(kit, laws, nand_arc):
+    item = slope_sweep(nand_arc)
+    (grid,) = random_grids(kit, corner("tt"), [item], laws, SlopeRunner(wavy), rounds=1)
+    assert len(grid.rounds) == 1 and not grid.holds and grid.transitions == grid.start[0]

@@ -132,3 +132,34 @@ def test_probe_report_names_the_best_estimate_and_the_rule_of_its_run():
     assert "The piecewise model missed the bound at 0 of 2 probe values" in text
     assert "Slopes beyond the bound, of 2: parabola 2, pchip 2, quartic 0, cubic a1 2." in text
     assert "is the quartic. The kit takes the rule of run-p." in text
+
+
+# ----------------------------------------------------------------------------
+# sigma_r between grid points
+# ----------------------------------------------------------------------------
+
+def check_entry(table, over, transition=1.0, load=0.1):
+    return {"table": table, "transition_ns": transition, "load_pf": load, "interpolated_ns": 0.011,
+            "simulated_ns": 0.009, "error_ps": 2.0, "allowed_ps": 2.0 / over, "over": over}
+
+
+def test_random_check_names_each_round_its_points_and_the_arcs_left_without_lvf():
+    from derate.report import random_check_lines
+    left = {"arc": "sg13g2_inv_8/A/rise", "cell": "sg13g2_inv_8", "lvf": False, "start": [5, 5], "end": [7, 8],
+            "rounds": [{"round": 1, "entries": 120, "missed": 2, "added_transitions": [1.2437],
+                        "added_loads": [0.8, 1.1], "worst": check_entry("rise_transition", 6.2)},
+                       {"round": 2, "entries": 90, "missed": 1, "added_transitions": [1.9], "added_loads": [0.95],
+                        "worst": check_entry("rise_transition", 1.4)},
+                       {"round": 3, "entries": 70, "missed": 1, "added_transitions": [], "added_loads": [],
+                        "worst": check_entry("rise_transition", 1.1)}]}
+    held = {"arc": "sg13g2_nand2_1/A/fall", "cell": "sg13g2_nand2_1", "lvf": True, "start": [5, 5], "end": [5, 5],
+            "rounds": [{"round": 1, "entries": 120, "missed": 0, "added_transitions": [], "added_loads": [],
+                        "worst": check_entry("cell_fall", 0.4)}]}
+    text = "\n".join(random_check_lines({"arcs": [left, held], "without_lvf": [left["arc"]], "check_points": 240,
+                                         "grid_points": 81, "sensitivity_points": 50, "rounds": 3}))
+    assert "1 arcs still miss after the last round and have no LVF in the library: sg13g2_inv_8/A/rise." in text
+    assert "| sg13g2_inv_8/A/rise | 1 | 5 x 5 | 120 | 2 | 1.2437 | 0.8, 1.1 |" in text
+    assert "| sg13g2_inv_8/A/rise | 2 | 6 x 7 | 90 | 1 | 1.9 | 0.95 |" in text
+    assert "| sg13g2_inv_8/A/rise | 3 | 7 x 8 | 70 | 1 | - | - |" in text
+    assert text.count("| 6.200 |") == 1 and "| 1.100 | left out |" in text and "| 1.400 |  |" in text
+    assert "| sg13g2_nand2_1/A/fall | 1 | 5 x 5 | 120 | 0 | - | - |" in text and "| 0.400 | written |" in text

@@ -5,12 +5,14 @@
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from .fit import SLOPE_TERMS, read_slopes
 from ..field.card import read_card
 from .nldm import TABLES
+from .randompart import CHECK_LIMIT_PCT, CHECK_LIMIT_PS, CHECK_ROUNDS
 from .sensitivity import table_reader, write_table
 
 RANDOM_COLUMNS = ("transition_ns", "load_pf", *(f"{name}_ns" for name in TABLES))
@@ -75,9 +77,11 @@ def stage_sigma(cell, fit, random, card):
 
 
 def cell_sigmas(cell, own):
-    """Sigma tables of every timing group of a cell; own maps each arc to its sigma tables.
+    """Sigma tables of every timing group of a cell; own maps each arc to its sigma tables, or to None
+    for an arc whose sigma_r check still misses.
 
-    The group without when holds, at each entry, the sigma of the side state whose value it holds.
+    The group without when holds, at each entry, the sigma of the side state whose value it holds,
+    and has no sigma tables where that side state has none at any entry.
     """
     result = {}
     for pin_name, pin in cell.pins.items():
@@ -85,12 +89,17 @@ def cell_sigmas(cell, own):
         default = {}
         for name in TABLES:
             if len(pin.arcs) == 1:
-                default[name] = own[pin.arcs[0]][name]
+                default[name] = own[pin.arcs[0]][name] if own[pin.arcs[0]] is not None else None
                 continue
             values = np.array([pin.when_tables[arc][name] for arc in pin.arcs])
-            sigmas = np.array([own[arc][name] for arc in pin.arcs])
             chosen = np.argmax(values, axis=0)
+            if any(own[pin.arcs[number]] is None for number in np.unique(chosen)):
+                default[name] = None
+                continue
+            sigmas = np.array([own[arc][name] if own[arc] is not None else np.full(chosen.shape, np.nan)
+                               for arc in pin.arcs])
             default[name] = np.take_along_axis(sigmas, chosen[None], axis=0)[0]
+        default = None if any(table is None for table in default.values()) else default
         result[pin_name] = {None: default, **(groups if len(pin.arcs) > 1 else {})}
     return result
 
@@ -98,6 +107,24 @@ def cell_sigmas(cell, own):
 # ----------------------------------------------------------------------------
 # sigma_r files
 # ----------------------------------------------------------------------------
+
+def _axis_text(values):
+    return ",".join(f"{value:.10g}" for value in values) or "none"
+
+
+def round_lines(grid):
+    """The sigma_r file's account of its grid: the start, each round of the check and the verdict."""
+    lines = [f"grid start: transitions {_axis_text(grid.start[0])}; loads {_axis_text(grid.start[1])}"]
+    for entry in grid.rounds:
+        worst = entry.get("worst")
+        over = f"{abs(worst['error_ps']) / worst['allowed_ps']:.4f} of its bound" if worst else "none"
+        lines.append(f"round {entry['round']}: {entry['entries']} entries checked, {entry['missed']} missed, worst "
+                     f"{over}; added transitions {_axis_text(entry['added_transitions'])}; added loads "
+                     f"{_axis_text(entry['added_loads'])}")
+    lines.append("LVF: written, the last round holds" if grid.holds else
+                 f"LVF: left out, round {grid.rounds[-1]['round']} still misses")
+    return lines
+
 
 def write_random(path, arc, corner, run_id, grid):
     comments = [
@@ -108,9 +135,10 @@ def write_random(path, arc, corner, run_id, grid):
         f"run: {run_id}",
         "sigma_r: root sum of squares over every transistor and parameter of the change at plus one kit sigma",
         f"skipped transistors, silent at the middle point: {', '.join(grid.skipped) or 'none'}",
-        ("grid: every sensitivity point, because the coarse grid's check missed" if grid.every_point else
-         "grid: every other sensitivity point counted back from the last, and the first, checked at the linear "
-         "centres of its last intervals"),
+        f"check: sigma_r simulated at every LVF entry (NLDM point) off the grid against the grid's bilinear "
+        f"reading in each round, within {CHECK_LIMIT_PCT:g} % or {CHECK_LIMIT_PS:g} ps; an interval that holds a "
+        f"miss gains its NLDM points, for at most {CHECK_ROUNDS} rounds",
+        *round_lines(grid),
         "read bilinearly between the rows on linear axes",
         "units: transition ns, load pF, sigma ns",
     ]
@@ -120,7 +148,75 @@ def write_random(path, arc, corner, run_id, grid):
     return write_table(path, comments, RANDOM_COLUMNS, rows, digits=10)
 
 
+ROUND_LINE = re.compile(r"round (\d+): (\d+) entries checked, (\d+) missed, worst ([0-9.]+ of its bound|none); "
+                        r"added transitions ([^;]+); added loads (.+)")
+
+
+def _axis_values(text, path, what):
+    if text == "none":
+        return []
+    try:
+        values = [float(value) for value in text.split(",")]
+    except ValueError:
+        raise LvfError(f"random sigma file {path}: {what} {text!r} is garbled") from None
+    if not all(math.isfinite(value) for value in values) or values != sorted(set(values)):
+        raise LvfError(f"random sigma file {path}: {what} {text!r} is not an increasing list of numbers")
+    return values
+
+
+def read_rounds(path):
+    """The grid start, the rounds and the LVF verdict of a sigma_r file, each checked against the others."""
+    comments = [line[2:] for line in Path(path).read_text().splitlines() if line.startswith("# ")]
+    starts = [line for line in comments if line.startswith("grid start:")]
+    if len(starts) != 1:
+        raise LvfError(f"random sigma file {path} has {len(starts)} grid start lines, not one")
+    match = re.fullmatch(r"grid start: transitions ([^;]+); loads (.+)", starts[0])
+    if not match:
+        raise LvfError(f"random sigma file {path}: grid start line is garbled")
+    start = (_axis_values(match.group(1), path, "start transitions"), _axis_values(match.group(2), path, "start loads"))
+    rounds = []
+    for line in (line for line in comments if line.startswith("round")):
+        found = ROUND_LINE.fullmatch(line)
+        if not found:
+            raise LvfError(f"random sigma file {path}: round line {line!r} is garbled")
+        worst = None if found.group(4) == "none" else float(found.group(4).split()[0])
+        if (worst is None) != (found.group(2) == "0"):
+            raise LvfError(f"random sigma file {path}: round line {line!r} gives a worst entry without entries "
+                           f"or entries without one")
+        rounds.append({"round": int(found.group(1)), "entries": int(found.group(2)), "missed": int(found.group(3)),
+                       "worst": worst,
+                       "added_transitions": _axis_values(found.group(5), path, "added transitions"),
+                       "added_loads": _axis_values(found.group(6), path, "added loads")})
+    if [entry["round"] for entry in rounds] != list(range(1, len(rounds) + 1)) or not rounds:
+        raise LvfError(f"random sigma file {path}: rounds {[entry['round'] for entry in rounds]} are not 1 to "
+                       f"at most {CHECK_ROUNDS}, each once")
+    if len(rounds) > CHECK_ROUNDS:
+        raise LvfError(f"random sigma file {path}: {len(rounds)} rounds, more than {CHECK_ROUNDS}")
+    for entry in rounds[:-1]:
+        if not entry["missed"] or not (entry["added_transitions"] or entry["added_loads"]):
+            raise LvfError(f"random sigma file {path}: round {entry['round']} is followed by another but "
+                           f"missed nowhere or added no point")
+    if rounds[-1]["added_transitions"] or rounds[-1]["added_loads"]:
+        raise LvfError(f"random sigma file {path}: the last round adds points that no round checked")
+    axes = []
+    for number, key in ((0, "added_transitions"), (1, "added_loads")):
+        values = list(start[number])
+        for entry in rounds:
+            if set(entry[key]) & set(values):
+                raise LvfError(f"random sigma file {path}: round {entry['round']} adds a point the grid had")
+            values += entry[key]
+        axes.append(sorted(values))
+    verdicts = [line for line in comments if line.startswith("LVF:")]
+    holds = not rounds[-1]["missed"]
+    expected = "LVF: written, the last round holds" if holds else \
+        f"LVF: left out, round {rounds[-1]['round']} still misses"
+    if verdicts != [expected]:
+        raise LvfError(f"random sigma file {path}: LVF line {verdicts} does not agree with the last round")
+    return {"start": start, "rounds": rounds, "axes": tuple(axes), "holds": holds}
+
+
 def read_random(path):
+    """Rows of a sigma_r file by point, refused unless they fill the grid that its rounds name."""
     reader = table_reader(path, RANDOM_COLUMNS, "random sigma file")
     entries = {}
     for number, row in enumerate(reader, start=2):
@@ -141,6 +237,9 @@ def read_random(path):
         for load in loads:
             if (transition, load) not in entries:
                 raise LvfError(f"random sigma file {path} lacks the row at {transition:g} ns, {load:g} pF")
+    rounds = read_rounds(path)
+    if (transitions, loads) != (rounds["axes"][0], rounds["axes"][1]):
+        raise LvfError(f"random sigma file {path}: its rows do not lie on the grid that its start and rounds name")
     return entries
 
 

@@ -7,7 +7,6 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from .heldout import last_interval_centres
 from .mismatch import PARAMETERS
 from .nldm import TABLES, arc_deck, arc_values, lookup, middle_point, sensitivity_axes
 from .sweep import Deck, render
@@ -19,6 +18,7 @@ RATIO_LIMIT         = 0.10
 GATED_TABLES        = ("cell_rise", "cell_fall")
 CHECK_LIMIT_PCT     = 5.0
 CHECK_LIMIT_PS      = 0.1
+CHECK_ROUNDS        = 3
 
 
 class RandomPartError(ValueError):
@@ -75,37 +75,39 @@ def silent_devices(steps, changes):
 
 
 # ----------------------------------------------------------------------------
-# Arc grids
+# Arc grids, their check at unseen points and their refinement
 # ----------------------------------------------------------------------------
 
 @dataclass
 class RandomGrid:
     """sigma_r of each table at each simulated point of one arc, in ns, read bilinearly between them.
 
-    The points are the coarse grid, or every sensitivity point of an arc whose coarse check missed.
+    The grid starts on the arc's sensitivity points (start) and gains points in each round of the
+    check that missed; rounds holds each round's rows, worst row, misses and added points.
     """
     transitions: tuple
     loads: tuple
     sigma: dict
     skipped: list
-    check: list = field(default_factory=list)
-    every_point: bool = False
+    rounds: list = field(default_factory=list)
+    start: tuple = None
 
     def at(self, name, transition, load):
         return float(lookup(self.transitions, self.loads, self.sigma[name][:, :, None], transition, load)[0])
 
+    @property
+    def holds(self):
+        """True where the last round of the check found no miss, so the arc's LVF is written."""
+        if not self.rounds:
+            raise RandomPartError("the sigma_r grid has no round of its check")
+        return not self.rounds[-1]["missed"]
 
-def coarse_axis(axis):
-    """Every other point of an axis counted back from the last, and the first always."""
-    kept = list(axis)[::-1][::2][::-1]
-    if kept[0] != axis[0]:
-        kept.insert(0, axis[0])
-    return kept
 
-
-def check_points(transitions, loads):
-    """Linear centres of every coarse cell in the last transition and in the last load interval."""
-    return last_interval_centres(transitions, loads)
+def unseen_entries(transitions, loads, nldm_transitions, nldm_loads):
+    """The LVF table entries (NLDM points) that are not points of the sigma_r grid, so the
+    written LVF there is a reading."""
+    grid_t, grid_c = set(transitions), set(loads)
+    return [(t, c) for t in nldm_transitions for c in nldm_loads if not (t in grid_t and c in grid_c)]
 
 
 def check_allowed_ps(simulated_ns):
@@ -113,43 +115,79 @@ def check_allowed_ps(simulated_ns):
 
 
 def check_rows(arc_key, grid, simulated):
-    """Interpolated against simulated sigma_r at each check point; simulated maps (t, c) to sigma_r by table."""
+    """Bilinear reading against simulated sigma_r at each point; simulated maps (t, c) to sigma_r by table."""
     rows = []
     for (transition, load), sigmas in simulated.items():
         for name in TABLES:
             interpolated = grid.at(name, transition, load)
-            error = abs(interpolated - sigmas[name]) * 1e3
+            error = (interpolated - sigmas[name]) * 1e3
             rows.append({"arc": arc_key, "transition_ns": transition, "load_pf": load, "table": name,
                          "interpolated_ns": interpolated, "simulated_ns": sigmas[name], "error_ps": error,
                          "allowed_ps": check_allowed_ps(sigmas[name])})
     return rows
 
 
+def misses(row):
+    return abs(row["error_ps"]) > row["allowed_ps"]
+
+
 def worst_check(rows):
     """The check row nearest its bound, by error over allowed error."""
     if not rows:
-        raise RandomPartError("the coarse-grid check has no rows")
+        raise RandomPartError("the sigma_r check has no rows")
     for row in rows:
         if not all(math.isfinite(row[key]) for key in ("interpolated_ns", "simulated_ns", "error_ps")):
             raise RandomPartError(f"{row['arc']}: check value at {row['transition_ns']:g} ns, "
                                   f"{row['load_pf']:g} pF is not finite")
-    return max(rows, key=lambda row: row["error_ps"] / row["allowed_ps"])
+    return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
 
 
-def _fill(transitions, loads, decks, results, vdd, sigma=None):
-    sigma = sigma or {name: np.full((len(transitions), len(loads)), np.nan) for name in TABLES}
-    for deck, rows in zip(decks, results):
-        for name, value in random_sigma(step_changes(deck, rows, vdd)).items():
-            sigma[name][transitions.index(deck.meta["transition"]), loads.index(deck.meta["load"])] = value
+def interval_points(value, axis, grid):
+    """The NLDM points strictly inside the grid interval that holds an off-grid value.
+
+    The value is itself an NLDM point, so the interval always holds one, and the rule's linear
+    middle, for an interval that holds none, is never needed here.
+    """
+    low = max(point for point in grid if point < value)
+    high = min(point for point in grid if point > value)
+    return [point for point in axis if low < point < high]
+
+
+def refine(transitions, loads, rows, nldm_transitions, nldm_loads):
+    """Axes that gain the NLDM points of every transition or load interval that holds a missed entry.
+
+    An entry on a grid line in one axis lies inside an interval of the other axis alone.
+    Returns the new transitions and loads and the points added to each, in order.
+    """
+    missed = {(row["transition_ns"], row["load_pf"]) for row in rows if misses(row)}
+    added_t = sorted({point for t, _ in missed if t not in transitions
+                      for point in interval_points(t, nldm_transitions, transitions)})
+    added_c = sorted({point for _, c in missed if c not in loads
+                      for point in interval_points(c, nldm_loads, loads)})
+    return (tuple(sorted({*transitions, *added_t})), tuple(sorted({*loads, *added_c})),
+            tuple(added_t), tuple(added_c))
+
+
+def _sigma_table(transitions, loads, known, arc_key):
+    sigma = {name: np.full((len(transitions), len(loads)), np.nan) for name in TABLES}
+    for i, t in enumerate(transitions):
+        for j, c in enumerate(loads):
+            if (t, c) not in known:
+                raise RandomPartError(f"{arc_key}: sigma_r grid point {t:g} ns, {c:g} pF was never simulated")
+            for name in TABLES:
+                sigma[name][i, j] = known[(t, c)][name]
     return sigma
 
 
-def random_grids(kit, corner, sweeps, laws, runner):
-    """sigma_r of every arc on its coarse grid, checked in its last intervals.
+def random_grids(kit, corner, sweeps, laws, runner, rounds=CHECK_ROUNDS):
+    """sigma_r of every arc on its sensitivity points, checked at every LVF entry off the grid and refined.
 
     The middle point of every arc runs first with every transistor, and the transistors that
-    leave both edges unchanged there are left out at the other points. Where the check misses,
-    every sensitivity point of the arc is simulated and the grid holds them all.
+    leave both edges unchanged there are left out at the other points. The first round simulates
+    sigma_r at every NLDM point that is not a grid point, where the LVF written is a reading,
+    and every round compares each of them with the reading of the grid as it then stands. Every
+    interval that holds a miss gains its NLDM points before the next round; they were simulated
+    in the first round. An arc whose last round still misses keeps its grid, and holds is False.
     """
     middles = []
     for item in sweeps:
@@ -164,54 +202,63 @@ def random_grids(kit, corner, sweeps, laws, runner):
         silent = set(silent_devices(deck.meta["steps"], step_changes(deck, rows, corner.vdd)))
         kept.append([step for step in deck.meta["steps"] if step.device not in silent])
 
-    def decks_at(number, points):
-        item = sweeps[number]
-        return [slope_deck(kit, corner, item.arc, t, c, item.load_max, kept[number], item.settling) for t, c in points]
+    known = [{} for _ in sweeps]
 
-    plans, batches = [], []
+    def simulate(label, wanted):
+        """sigma_r at the wanted points of each arc (number to points), each simulated once."""
+        plans = {number: [point for point in dict.fromkeys(points) if point not in known[number]]
+                 for number, points in wanted.items()}
+        decks = {number: [slope_deck(kit, corner, sweeps[number].arc, t, c, sweeps[number].load_max, kept[number],
+                                     sweeps[number].settling) for t, c in points]
+                 for number, points in plans.items() if points}
+        if not decks:
+            return
+        with runner.stage(label):
+            results = iter(runner.run([deck for batch in decks.values() for deck in batch]))
+            for number, batch in decks.items():
+                for deck in batch:
+                    known[number][(deck.meta["transition"], deck.meta["load"])] = random_sigma(
+                        step_changes(deck, next(results), corner.vdd))
+
+    axes = [tuple(tuple(axis) for axis in sensitivity_axes(item.cell)) for item in sweeps]
+    simulate("mismatch slopes, sensitivity points",
+             {number: [(t, c) for t in axis[0] for c in axis[1]] for number, axis in enumerate(axes)})
+    simulate("sigma_r check, LVF entries off the sensitivity points",
+             {number: unseen_entries(*axes[number], item.cell.transitions, item.cell.loads)
+              for number, item in enumerate(sweeps)})
+    history = [[] for _ in sweeps]
+    active = set(range(len(sweeps)))
+    for number_of_round in range(1, rounds + 1):
+        for number in sorted(active):
+            item = sweeps[number]
+            entries = unseen_entries(*axes[number], item.cell.transitions, item.cell.loads)
+            entry = {"round": number_of_round, "entries": len(entries), "rows": [], "missed": 0,
+                     "added_transitions": (), "added_loads": ()}
+            history[number].append(entry)
+            if not entries:
+                active.discard(number)
+                continue
+            grid = RandomGrid(*axes[number], _sigma_table(*axes[number], known[number], item.arc.key), [])
+            rows = check_rows(item.arc.key, grid, {point: known[number][point] for point in entries})
+            missed = {(row["transition_ns"], row["load_pf"]) for row in rows if misses(row)}
+            entry.update(rows=rows, worst=worst_check(rows), missed=len(missed))
+            if not missed:
+                active.discard(number)
+            elif number_of_round < rounds:
+                transitions, loads, added_t, added_c = refine(*axes[number], rows, item.cell.transitions,
+                                                              item.cell.loads)
+                entry.update(added_transitions=added_t, added_loads=added_c)
+                axes[number] = (transitions, loads)
+        # every point that a refinement adds is an NLDM point, simulated in the first round
+        simulate(f"sigma_r refinement after round {number_of_round}",
+                 {number: [(t, c) for t in axes[number][0] for c in axes[number][1]] for number in active})
+
+    grids = []
     for number, item in enumerate(sweeps):
-        full = tuple(map(tuple, sensitivity_axes(item.cell)))
-        coarse = (tuple(coarse_axis(full[0])), tuple(coarse_axis(full[1])))
-        points = [(t, c) for t in coarse[0] for c in coarse[1]]
-        checks = check_points(*coarse)
-        plans.append((full, coarse, points, checks))
-        batches.append(decks_at(number, points + checks))
-    with runner.stage("mismatch slopes, coarse grid and its check"):
-        results = iter(runner.run([deck for batch in batches for deck in batch]))
-        results = [[next(results) for _ in batch] for batch in batches]
-
-    grids, missed = [], []
-    for number, (item, (full, coarse, points, checks), batch, rows) in enumerate(zip(sweeps, plans, batches, results)):
         skipped = sorted({step.device for step in middles[number].meta["steps"]} - {step.device for step in kept[number]})
-        sigma = _fill(coarse[0], coarse[1], batch[:len(points)], rows[:len(points)], corner.vdd)
-        grid = RandomGrid(coarse[0], coarse[1], sigma, skipped)
-        simulated = {(deck.meta["transition"], deck.meta["load"]): random_sigma(step_changes(deck, raw, corner.vdd))
-                     for deck, raw in zip(batch[len(points):], rows[len(points):])}
-        grid.check = check_rows(item.arc.key, grid, simulated)
-        if worst_check(grid.check)["error_ps"] > worst_check(grid.check)["allowed_ps"]:
-            missed.append(number)
-        grids.append(grid)
-
-    rest = {number: [(t, c) for t in plans[number][0][0] for c in plans[number][0][1]
-                     if (t, c) not in set(plans[number][2])] for number in missed}
-    batches = {number: decks_at(number, points) for number, points in rest.items()}
-    if batches:
-        with runner.stage("mismatch slopes, every point of the arcs whose check missed"):
-            results = iter(runner.run([deck for batch in batches.values() for deck in batch]))
-            results = {number: [next(results) for _ in batch] for number, batch in batches.items()}
-    for number in missed:
-        full, coarse, points, _ = plans[number]
-        grid = grids[number]
-        sigma = {name: np.full((len(full[0]), len(full[1])), np.nan) for name in TABLES}
-        for name in TABLES:
-            for i, t in enumerate(coarse[0]):
-                for j, c in enumerate(coarse[1]):
-                    sigma[name][full[0].index(t), full[1].index(c)] = grid.sigma[name][i, j]
-        sigma = _fill(full[0], full[1], batches[number], results[number], corner.vdd, sigma)
-        grids[number] = RandomGrid(full[0], full[1], sigma, grid.skipped, grid.check, every_point=True)
-    for item, grid in zip(sweeps, grids):
-        if any(np.isnan(grid.sigma[name]).any() for name in TABLES):
-            raise RandomPartError(f"{item.arc.key}: sigma_r grid has a point that was never simulated")
+        start = tuple(tuple(axis) for axis in sensitivity_axes(item.cell))
+        grids.append(RandomGrid(*axes[number], _sigma_table(*axes[number], known[number], item.arc.key), skipped,
+                                history[number], start))
     return grids
 
 

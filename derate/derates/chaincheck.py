@@ -15,6 +15,7 @@ CHAIN_CELL     = "sg13g2_nand2_1"
 CHAIN_STAGES   = 8
 CHAIN_SAMPLES  = 200
 CHAIN_SEED     = 5099
+CHAIN_CHUNK    = 25
 CHAIN_LIMIT    = 0.20
 QUANTILE       = 0.975
 QUANTILE_K     = 1.96
@@ -110,8 +111,14 @@ def chain_statistics(delays, multiple):
 
 
 def chain_monte_carlo(kit, condition, derate, laws, card, runner, multiple, samples=CHAIN_SAMPLES,
-                      stages=CHAIN_STAGES, seed=CHAIN_SEED):
-    """The cell's chain through field and mismatch draws at D = 0 and at the grid diagonal."""
+                      stages=CHAIN_STAGES, seed=CHAIN_SEED, chunk=CHAIN_CHUNK):
+    """The cell's chain through field and mismatch draws at D = 0 and at the grid diagonal.
+
+    The samples of one distance run chunk at a time in one ngspice session each, every
+    parameter of every transistor set by alter before each transient.
+    """
+    if samples % chunk:
+        raise ChainCheckError(f"{samples} samples do not split into chunks of {chunk}")
     column = DEPTHS.index(stages)
     arc, point = derate.arc, derate.chains["rise"].point
     subckt = kit.subckt(arc.cell)
@@ -119,14 +126,17 @@ def chain_monte_carlo(kit, condition, derate, laws, card, runner, multiple, samp
     for number, row_number in enumerate((0, len(derate.distances) - 1)):
         distance = derate.distances[row_number]
         launch = max(EDGES, key=lambda edge: derate.chains[edge].relative[row_number, column])
+        drawn = sample_points(subckt, laws, card, stages, distance, seed + number, samples)
         decks = [chain_deck(kit, condition, arc, stages, point.slews[launch], card.wire_load_pf, point.load_pf,
-                            [values], f"mc{seed}-d{distance:g}-s{sample}", launches=(launch,))
-                 for sample, values in enumerate(sample_points(subckt, laws, card, stages, distance,
-                                                               seed + number, samples))]
+                            drawn[first:first + chunk], f"mc{seed}-d{distance:g}-s{first}-{first + chunk - 1}",
+                            launches=(launch,))
+                 for first in range(0, samples, chunk)]
         with runner.stage(f"chain Monte Carlo of {arc.cell} at {distance:g} um"):
             results = runner.run(decks)
-        delays = [chain_values(deck, rows_, condition.vdd)[0][launch]["chain_delay"]
-                  for deck, rows_ in zip(decks, results)]
+        delays = [point_values[launch]["chain_delay"] for deck, rows_ in zip(decks, results)
+                  for point_values in chain_values(deck, rows_, condition.vdd)]
+        if len(delays) != samples:
+            raise ChainCheckError(f"{arc.key} at {distance:g} um: {len(delays)} chain delays for {samples} samples")
         figures = chain_statistics(delays, multiple)
         written = float(derate.derates["late"][row_number, column]) - 1.0
         raw = float(derate.derates["late_raw"][row_number, column]) - 1.0
