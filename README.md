@@ -1063,11 +1063,17 @@ and 19 of the 39 arcs keep the load rule.
 
 signoff 1.6c judged the library as given in the table below, in a run in this
 work tree before the commit. It does not simulate the `ocv_sigma` tables,
-which the project's own Monte Carlo comparison, hand check and chain timing in
-both modes cover. Its `rebuilt` check found no entry of the committed sample
-library that differs from the one that sample run
-run-20261221T183159Z-tt-f067f1 wrote, and its faults check caught all five
-faults in 159 s.
+which the project's own Monte Carlo comparison, hand check, LVF check at the
+entries off the sigma_r grid and chain timing in both modes cover. Its
+`rebuilt` check found no entry of the committed sample library that differs
+from the one that sample run run-20261221T183159Z-tt-f067f1 wrote, and its
+faults check caught all five faults in 159 s. The CI run of a clean clone of
+862ac5d on two cores, beside a release run on the other six, passed in
+1,346 s. Its sample run, run-20261221T212926Z-tt-f067f1, took 1,006.5 s, of
+which the LVF check took 260.8 s and the chain Monte Carlo 213.9 s. signoff's
+`rebuilt` check found its library the same as the committed one of sample run
+run-20261221T210602Z-tt-f067f1. The figures of the table held, and the faults
+check caught all five faults in 178 s.
 
 | Check | Result |
 |---|---|
