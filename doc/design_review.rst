@@ -407,10 +407,13 @@ covers each.
        sg13g2_a21oi_1 arcs from B1 misses the slope bound (up to +27 % on a
        slope of 5 to 10 ps/V) and stands in ``signoff/pending``, with
        ``test_small_transition_slope_of_a21oi_b1_within_two_percent`` as a
-       listed miss. The committed six-cell tt files
-       still come from the cubic, until the tt release of the LVF work, and
-       stand in ``signoff/pending``; that release is not run yet (row 38). The
-       held-out checks of the ss and ff releases come with those corners.
+       listed miss. The committed six-cell tt files come from release run
+       run-20261221T221700Z-tt-3a7d9b of the LVF work (row 38), under the
+       piecewise model: all 15,200 held-out points hold (nearest
+       sg13g2_inv_8 rise_transition, 0.46 of its bound; the row's
+       sg13g2_a221oi_1 C1 point 2.117 ps against 5.70 ps) and the same three
+       slopes miss. The held-out checks of the ss and ff releases come with those
+       corners.
    * - 38
      - The LVF is written at every NLDM point from sigma_r read bilinearly
        between sensitivity points, and nothing checked it there. A probe of
@@ -442,6 +445,9 @@ covers each.
        ``test_worst_check_point_is_picked_in_either_order_and_sign``,
        ``test_sigma_r_file_whose_rounds_or_points_are_missing_repeated_or_garbled_fails``
        and ``test_lvf_of_a_refined_grid_off_the_grid_in_both_axes_and_in_the_last_interval``.
-       The six-cell tt release with the check is not run yet and stands in
-       ``signoff/pending``, as does a timer's reading of the LVF between
-       entries, which no check covers.
+       Release run run-20261221T221700Z-tt-3a7d9b of the six cells, taken on
+       from the cache of two stopped runs: 4,370 entries checked, every one of
+       the 39 arcs held by its second round, so every arc has LVF. The worst
+       first-round entry was 9.49 times the bound (sg13g2_a21oi_1 B1, side
+       !A1&!A2). A timer's reading of the LVF between entries, which no
+       check covers, stands in ``signoff/pending``.

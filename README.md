@@ -601,6 +601,8 @@ sg13g2_nand2_1, and the release run adds sg13g2_a221oi_1.
 
 The committed tables `lib/sg13g2_derate_tt.aocv` and
 `lib/sg13g2_derate_tt_pocv.aocv` come from release run
+run-20261221T221700Z-tt-3a7d9b, whose chain figures are given in Section 9. The
+figures below are those of the former release run
 run-20261221T114827Z-tt-3a7d9b, which simulated its chain decks itself (408
 transients in 135 s on eight workers). The chain check found a Monte Carlo margin of
 0.1453 against the written 0.1392 at D = 0 (1.044) and 0.0792 against 0.0725 at
@@ -1027,47 +1029,92 @@ and must make `make derates-check` fail on the script check. On a patched copy
 (run run-20261221T091838Z-tt-derates-844541) the check found the early derate
 of u1 at 1.1556 and 27 more failures.
 
-The committed six-cell library, with its LVF tables of sigma_r alone, its full
-and POCV AOCV tables, `reports/release_tt.md` and the window comparison
-`reports/windows_tt.csv` come from release run run-20261221T114827Z-tt-3a7d9b,
-which started from an empty cache with the code of commit 99fd000. It
-simulated 131,709 transients in 20,642 decks (9,956 more came from its own
-cache, asked again by the grid refinement) in 7,574.7 s with eight ngspice
-workers on eight cores, 2.1 hours. The aim of one hour for a corner is missed,
-and the miss stands in `signoff/pending` with these figures. Its stages took:
+The committed six-cell library, with its LVF tables of sigma_r alone, and its
+full and POCV AOCV tables and `reports/release_tt.md` come from release run
+run-20261221T221700Z-tt-3a7d9b. The run took the code of commit 862ac5d: the
+piecewise sensitivity fit and the LVF check at the entries off the sigma_r grid.
+The window comparison `reports/windows_tt.csv` is still that of release run
+run-20261221T114827Z-tt-3a7d9b, whose NLDM decks the new runs repeat.
 
-| Stage | Decks | From the cache | Transients | Wall time (s) | Core-seconds a transient |
+The release ran as three runs on this machine, each taken on from the cache
+of the one before:
+- run-20261221T200902Z-tt-3a7d9b, of commit bd446a5, with six workers on six of
+  the eight cores. It started from an empty cache, ran to the mismatch slopes
+  and was stopped in the coarse sigma_r stage that the new code no longer has.
+- run-20261221T212719Z-tt-3a7d9b, of 862ac5d, also with six workers. It was
+  stopped early in the LVF check.
+- run-20261221T221700Z-tt-3a7d9b, of 862ac5d, with eight workers. It finished
+  in 4,728.5 s and simulated 131,452 transients.
+
+Together they took about 12,420 s of wall time and about 84,000 core-seconds,
+2.9 hours on eight cores, against 7,574.7 s (about 60,600 core-seconds) for
+run-20261221T114827Z-tt-3a7d9b. Two of the runs left two cores to other work
+on the machine. The aim of one hour for a corner is missed, and the miss
+stands in `signoff/pending` with these figures. The stages took:
+
+| Stage | Run | Transients | Wall time (s) | Workers | Core-seconds a transient |
 |---|---|---|---|---|---|
-| corner spread and NLDM of the six cells (load rule) | 21,956 | 9,563 | 12,513 | 892 | 0.57 |
-| chain steady state and window comparison | 599 | 378 | 221 | 22 | |
-| sensitivity sweep (own windows on 20 arcs) | 2,040 | 0 | 30,600 | 1,458 | 0.38 |
-| held-out check and gate-source cross-check (direct decks, step rule) | 3,201 | 0 | 5,452 | 356 | 0.52 |
-| length check | 39 | 0 | 39 | 3 | |
-| mismatch slopes, middle points | 39 | 0 | 1,487 | 51 | 0.27 |
-| mismatch slopes, coarse grid and its check | 957 | 7 | 31,594 | 1,598 | 0.40 |
-| mismatch slopes, every point of the arcs whose check missed | 1,303 | 8 | 43,395 | 2,661 | 0.49 |
-| kit Monte Carlo (six cells, ten decks each) | 60 | 0 | 6,000 | 374 | 0.50 |
-| chain Monte Carlo, OpenSTA timing and chained slew | 404 | 0 | 408 | 135 | |
+| corner spread and NLDM of the six cells (load rule) | first | 12,513 | 1,301 | 6 | 0.62 |
+| sensitivity sweep | first | 30,600 | 1,588 | 6 | 0.31 |
+| held-out check and gate-source cross-check | first | 5,452 | 360 | 6 | 0.40 |
+| mismatch slopes, middle points | first | 1,487 | 57 | 6 | 0.23 |
+| coarse sigma_r stage, stopped at 768 of 957 decks | first | 24,733 or more | 1,338 | 6 | |
+| mismatch slopes, sensitivity points (605 of 2,040 decks from the first run) | second | 48,495 | 2,430 | 6 | 0.30 |
+| LVF check, 874 of 4,370 entries | second | 16,698 or more | about 440 | 6 | |
+| LVF check, the other entries | third | 125,044 | 4,407 | 8 | 0.28 |
+| kit Monte Carlo (six cells, ten decks each) | third | 6,000 | 209 | 8 | 0.28 |
+| chain Monte Carlo, OpenSTA timing and chained slew | third | 408 | 66 | 8 | |
 
-The core-seconds are wall time times eight over the transients, so a stage
-that left workers idle (the kit's Monte Carlo runs ten decks a cell) counts
-them. Against release run run-20261220T150344Z-tt-3a7d9b, the direct decks fell
-from 2.99 to 0.52 core-seconds a transient and the sweep decks from about 0.47
-to 0.38. The slopes took 76,476 transients against 68,130 before, because the
-coarse grid's check missed on all 39 arcs (by up to 19 times its bound; the
-worst point of every cell is on a transition's sigma_r), so every arc took every sensitivity point and the
-220 check points came on top. The windows saved less than the architecture's
-arithmetic assumed: a deck's time follows its window over its step, the step
-rule holds light loads to a fraction of a picosecond over the whole window,
-and 19 of the 39 arcs keep the load rule.
+The LVF check took about 37,900 core-seconds, 45 % of the release. Its 4,370
+entries found misses in the first round on all 39 arcs. The worst was 9.49
+times the bound, on sg13g2_a21oi_1 B1 (side !A1&!A2) fall_transition at
+0.617639 ns and 58.8 fF: 2.657 ps read against 1.708 ps simulated. Every arc
+held in the second round, where its grid kept any entry off it, so every arc
+has LVF, the worst second-round entry 0.97 of the bound (sg13g2_nand2_1 A).
+On 19 arcs the refinement took in every NLDM point, so their LVF
+entries are all simulated values. Section 6 of `reports/release_tt.md` gives
+each arc's rounds.
 
-signoff 1.6c judged the library as given in the table below, in a run in this
-work tree before the commit. It does not simulate the `ocv_sigma` tables,
-which the project's own Monte Carlo comparison, hand check, LVF check at the
-entries off the sigma_r grid and chain timing in both modes cover. Its
-`rebuilt` check found no entry of the committed sample library that differs
-from the one that sample run run-20261221T183159Z-tt-f067f1 wrote, and its
-faults check caught all five faults in 159 s. The CI run of a clean clone of
+All 15,200 held-out points hold. The point nearest its bound is sg13g2_inv_8
+rise_transition at 0.75832 ns, 0.369 pF and +56.65 mV, 7.41 ps (2.29 %)
+against 16.15 ps, 0.46 of the bound. sg13g2_a221oi_1 C1 cell_fall at
+2.5074 ns, 0.001 pF and -56.65 mV was the nearest under the cubic fit of the
+former release, 3.85 ps against 5.70 ps. It is now 2.117 ps off, as in run
+run-20261221T185148Z-tt-heldout-3a7d9b. The same three sg13g2_a21oi_1 B1 slopes miss,
+so the run exits with 1, and those arcs are left out of the sensitivity
+tables. They stand in `signoff/pending`.
+
+The kit's Monte Carlo ratios are the former release's on every cell. On the
+delays they run from 0.9498 (sg13g2_inv_8 cell_rise) to 1.0494
+(sg13g2_a221oi_1 cell_fall), and on the transitions from 0.9465 to 1.0705.
+The chain table of both modes is the sample's, given in Section 3:
+- full script ratios 1.0421 and 1.0923;
+- POCV 0.9549 and 0.9572;
+- LVF path sigma 3.088 ps.
+
+The former release gave 1.0435 and 1.0923, 0.9550 and 0.9562, and 3.130 ps.
+The chained slew of sg13g2_a221oi_1 is 1.0388 of the direct run on the rising
+launch, against 1.0368.
+
+The core-seconds are wall time times the workers over the transients. In
+run-20261221T114827Z-tt-3a7d9b the coarse grid's check missed on all 39 arcs.
+It was off by up to 19 times its bound, and the worst point of every cell was
+on a transition's sigma_r. So every arc took every sensitivity point, and the
+220 check points came on top (76,476 slope transients against 68,130). The
+windows saved less than the architecture's arithmetic assumed. A deck's time
+follows its window over its step, the step rule holds light loads to a
+fraction of a picosecond over the whole window, and 19 of the 39 arcs keep the
+load rule.
+
+signoff 1.6c judged the library of release run run-20261221T221700Z-tt-3a7d9b
+as given in the table below, in a run in this work tree before the commit. It
+does not simulate the `ocv_sigma` tables, which the project's own Monte Carlo
+comparison, hand check, LVF check at the entries off the sigma_r grid and
+chain timing in both modes cover. Its `rebuilt` check found no entry of the
+committed sample library that differs from the one that sample run
+run-20261221T210602Z-tt-f067f1 wrote, and its faults check caught all five
+faults in 99 s. The NLDM decks are those of the former library, so the arcs
+and the median are the same. The CI run of a clean clone of
 862ac5d on two cores, beside a release run on the other six, passed in
 1,346 s. Its sample run, run-20261221T212926Z-tt-f067f1, took 1,006.5 s, of
 which the LVF check took 260.8 s and the chain Monte Carlo 213.9 s. signoff's
@@ -1082,12 +1129,13 @@ check caught all five faults in 178 s.
 | arcs | 416 of 416 items, on and between grid points |
 | reference | median error 3.53 % of 31,976 entries against the kit's typ_1p20V_25C tables |
 
-All 15,200 held-out points lie within their bounds, 7,600 of them below
-L = 0.13 um. The point nearest its bound is cell_fall of sg13g2_a221oi_1 from C1
-(side A1&!A2&B1&!B2) at 2.5074 ns, 0.001 pF and -56.65 mV, by 3.85 ps
-(3.37 %) against 5.70 ps. At the last-interval centres the nearest is
-sg13g2_inv_8 cell_rise at 2.19166 ns and 5.12 fF, 0.94 ps against 2.00 ps. No
-arc is left out of the written sensitivity tables. The worst gate-source
+In release run run-20261221T221700Z-tt-3a7d9b all 15,200 held-out points lie
+within their bounds, 7,600 of them below L = 0.13 um. The point nearest its
+bound is sg13g2_inv_8 rise_transition at 0.75832 ns, 0.369 pF and +56.65 mV,
+7.41 ps against 16.15 ps. At the last-interval centres the nearest is
+sg13g2_inv_8 fall_transition at 2.19166 ns and 1.595 pF, 25.55 ps against
+45.66 ps. The three sg13g2_a21oi_1 B1 arcs whose slopes miss are left out of
+the written sensitivity tables. The worst gate-source
 difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF), and
 all 156 length check entries equal the sweep rows in every printed digit. The
 kit's Monte Carlo puts sigma_r between 0.950 and 1.049 of its sigma on the
