@@ -347,10 +347,9 @@ def lvf_notes(card, given, library):
             f"(derate derates --mode pocv, tables {library}_pocv.aocv); without LVF use the full script.")
 
 
-def lvf_hand_check(liberty_path, sweeps, grids, folder, condition, card_path):
-    """The hand check on the first arc whose LVF is written."""
-    holds = {item.arc for item, grid in zip(grids[0], grids[1]) if grid.holds}
-    item = next((item for item in sweeps if item.arc in holds), None)
+def lvf_hand_check(liberty_path, sweeps, with_lvf, folder, condition, card_path):
+    """The hand check on the first arc whose LVF is written; with_lvf holds those arcs."""
+    item = next((item for item in sweeps if item.arc in with_lvf), None)
     if item is None:
         return {"rows": [], "arc": None, "failure": "LVF hand check failed: no arc has LVF to check"}
     pin = item.cell.pins[item.arc.pin]
@@ -509,7 +508,8 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
         library_dir / f"{library}.lib", library, condition, results, run_id,
         notes=lvf_notes(card, given, library),
         sigmas=lvf_tables(sweeps, random_grids_, card))
-    hand = lvf_hand_check(liberty_path, kept or sweeps, (sweeps, random_grids_), folder, condition, card_path)
+    with_lvf = {item.arc for item, grid in zip(sweeps, random_grids_) if grid.holds}
+    hand = lvf_hand_check(liberty_path, kept or sweeps, with_lvf, folder, condition, card_path)
     derates, aocv = derate_stage(kept, list(zip(sweeps, random_grids_)), card, library, condition, run_id,
                                  library_dir, card_label(given))
     chains = chain_checks(kit, condition, derates, kept, card, runner, liberty_path, aocv, folder)

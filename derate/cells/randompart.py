@@ -220,7 +220,8 @@ def random_grids(kit, corner, sweeps, laws, runner, rounds=CHECK_ROUNDS):
                     known[number][(deck.meta["transition"], deck.meta["load"])] = random_sigma(
                         step_changes(deck, next(results), corner.vdd))
 
-    axes = [tuple(tuple(axis) for axis in sensitivity_axes(item.cell)) for item in sweeps]
+    starts = [tuple(tuple(axis) for axis in sensitivity_axes(item.cell)) for item in sweeps]
+    axes = list(starts)
     simulate("mismatch slopes, sensitivity points",
              {number: [(t, c) for t in axis[0] for c in axis[1]] for number, axis in enumerate(axes)})
     simulate("sigma_r check, LVF entries off the sensitivity points",
@@ -249,16 +250,14 @@ def random_grids(kit, corner, sweeps, laws, runner, rounds=CHECK_ROUNDS):
                                                               item.cell.loads)
                 entry.update(added_transitions=added_t, added_loads=added_c)
                 axes[number] = (transitions, loads)
-        # every point that a refinement adds is an NLDM point, simulated in the first round
-        simulate(f"sigma_r refinement after round {number_of_round}",
-                 {number: [(t, c) for t in axes[number][0] for c in axes[number][1]] for number in active})
 
     grids = []
     for number, item in enumerate(sweeps):
         skipped = sorted({step.device for step in middles[number].meta["steps"]} - {step.device for step in kept[number]})
-        start = tuple(tuple(axis) for axis in sensitivity_axes(item.cell))
+        # every point that a refinement added is an NLDM point, simulated in the first round,
+        # and _sigma_table refuses one that was not
         grids.append(RandomGrid(*axes[number], _sigma_table(*axes[number], known[number], item.arc.key), skipped,
-                                history[number], start))
+                                history[number], starts[number]))
     return grids
 
 
