@@ -40,13 +40,14 @@ from .field.models import effective_range
 from .field.split import aligned, measured_correlation, split
 from .cells.liberty import write_liberty
 from .cells.lvf import RandomPart, arc_sigma, cell_sigmas, hand_check, write_random
-from .cells.mismatch import read_mismatch
+from .cells.mismatch import PARAMETERS, read_mismatch
 from .pathcheck.check import path_check, read_config as read_path_config
 from .pathcheck.mapping import ABC_SCRIPT
-from .cells.randompart import CHECK_ROUNDS, compare, monte_carlo_decks, monte_carlo_sigma, random_grids
+from .cells.randompart import (METHODS, check_rows, compare, every_entry, misses, monte_carlo_decks,
+                               monte_carlo_sigma, random_grids, worst_check)
 from .plots import derate_plot, variogram_plot
-from .report import (accuracy_markdown, field_markdown, path_markdown, probe_markdown, report_markdown,
-                     split_markdown, study_markdown)
+from .report import (accuracy_markdown, field_markdown, path_markdown, probe_markdown, reduced_probe_markdown,
+                     report_markdown, split_markdown, study_markdown)
 from .cells.sensitivity import MODEL, SLOPES, lut_rows, sensitivity_decks, write_lut, write_table
 from .cells.spread import corner_spread, write_spread
 from .cells.stepstudy import study, write_study
@@ -268,16 +269,13 @@ def random_part(kit, condition, sweeps, runner, folder, run_id):
                               condition, run_id, grid))
              for item, grid in zip(sweeps, grids)]
     skipped = {item.arc.key: grid.skipped for item, grid in zip(sweeps, grids) if grid.skipped}
-    check = {"arcs": [random_check_summary(item, grid) for item, grid in zip(sweeps, grids)],
-             "without_lvf": [item.arc.key for item, grid in zip(sweeps, grids) if not grid.holds],
-             "check_points": sum(grid.rounds[0]["entries"] for grid in grids),
-             "grid_points": sum(len(grid.transitions) * len(grid.loads) for grid in grids),
-             "sensitivity_points": sum(len(grid.start[0]) * len(grid.start[1]) for grid in grids),
-             "rounds": CHECK_ROUNDS}
-    without = check["without_lvf"]
-    check["failure"] = (f"sigma_r check failed: {len(without)} arcs still miss after round {CHECK_ROUNDS}, and with "
-                        f"the kit's mismatch as the random part their LVF is left out: {', '.join(without)}"
-                        if without else None)
+    arcs = [random_check_summary(item, grid) for item, grid in zip(sweeps, grids)]
+    check = {"arcs": arcs, "fell_back": [arc["arc"] for arc in arcs if arc["fell_back"]],
+             "points": sum(len(grid.transitions) * len(grid.loads) for grid in grids),
+             "transients": {method: sum(arc["transients"][method] for arc in arcs) for method in METHODS},
+             "four_everywhere": sum(arc["four_everywhere"] for arc in arcs),
+             "pairs": sum(len(grid.directions) for grid in grids),
+             "second_directions": sum(len(entry["vectors"]) == 2 for grid in grids for entry in grid.directions)}
     return grids, {"files": files, "transients": runner.transients - before, "check": check,
                    "wall_time_s": round(time.time() - started, 1), "skipped": skipped,
                    "skipped_count": sum(len(names) for names in skipped.values()),
@@ -285,24 +283,26 @@ def random_part(kit, condition, sweeps, runner, folder, run_id):
 
 
 def _check_row(row):
-    if row is None:
-        return None
-    return {key: row[key] for key in ("table", "transition_ns", "load_pf", "interpolated_ns", "simulated_ns",
+    return {key: row[key] for key in ("table", "transition_ns", "load_pf", "reduced_ns", "four_ns",
                                       "error_ps", "allowed_ps")} | {"over": abs(row["error_ps"]) / row["allowed_ps"]}
 
 
 def random_check_summary(item, grid):
-    """One arc's rounds of the sigma_r check: entries, misses, points added and worst row of each.
+    """One arc's reduced steps: directions kept, transients by method, the check's worst entry and
+    whether the arc fell back to four parameters at every point.
 
-    The last round compares every entry still off the grid with the last grid, so its worst row
-    is the arc's worst at the end.
+    four_everywhere counts the transients that four parameters at every point would take with the
+    same transistors left out, one nominal point and four steps of each kept transistor a deck.
     """
-    return {"arc": item.arc.key, "cell": item.arc.cell, "lvf": grid.holds,
-            "start": [len(grid.start[0]), len(grid.start[1])], "end": [len(grid.transitions), len(grid.loads)],
-            "rounds": [{"round": entry["round"], "entries": entry["entries"], "missed": entry["missed"],
-                        "added_transitions": list(entry["added_transitions"]),
-                        "added_loads": list(entry["added_loads"]), "worst": _check_row(entry.get("worst"))}
-                       for entry in grid.rounds]}
+    points = len(grid.transitions) * len(grid.loads)
+    kept = len(grid.directions)
+    return {"arc": item.arc.key, "cell": item.arc.cell, "points": points, "kept_transistors": kept,
+            "second_directions": sum(len(entry["vectors"]) == 2 for entry in grid.directions),
+            "bound_ps": grid.bound_ns * 1e3, "transients": dict(grid.transients),
+            "four_everywhere": points * (1 + len(PARAMETERS) * kept),
+            "check_points": len(grid.rows) // len(TABLES),
+            "missed": sum(1 for row in grid.rows if misses(row)), "worst": _check_row(grid.worst),
+            "fell_back": grid.fell_back}
 
 
 def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
@@ -326,12 +326,10 @@ def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
 
 
 def lvf_tables(sweeps, grids, card):
-    """LVF tables of every timing group; an arc whose sigma_r check still misses after the last round
-    has none, and neither has a group without when that takes any of its entries."""
+    """LVF tables of every timing group."""
     own = {}
     for item, grid in zip(sweeps, grids):
-        own.setdefault(item.cell.name, {})[item.arc] = (arc_sigma(item.cell, RandomPart(card, item.fit, grid))
-                                                        if grid.holds or card.random_used == "nugget" else None)
+        own.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, RandomPart(card, item.fit, grid))
     return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name]) for item in sweeps}
 
 
@@ -347,11 +345,11 @@ def lvf_notes(card, given, library):
             f"(derate derates --mode pocv, tables {library}_pocv.aocv); without LVF use the full script.")
 
 
-def lvf_hand_check(liberty_path, sweeps, with_lvf, folder, condition, card_path):
-    """The hand check on the first arc whose LVF is written; with_lvf holds those arcs."""
-    item = next((item for item in sweeps if item.arc in with_lvf), None)
-    if item is None:
+def lvf_hand_check(liberty_path, sweeps, folder, condition, card_path):
+    """The hand check on the first arc."""
+    if not sweeps:
         return {"rows": [], "arc": None, "failure": "LVF hand check failed: no arc has LVF to check"}
+    item = sweeps[0]
     pin = item.cell.pins[item.arc.pin]
     when = item.arc.when if len(pin.arcs) > 1 else None
     stem = table_stem(item.arc, condition)
@@ -508,8 +506,7 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
         library_dir / f"{library}.lib", library, condition, results, run_id,
         notes=lvf_notes(card, given, library),
         sigmas=lvf_tables(sweeps, random_grids_, card))
-    with_lvf = {item.arc for item, grid in zip(sweeps, random_grids_) if grid.holds}
-    hand = lvf_hand_check(liberty_path, kept or sweeps, with_lvf, folder, condition, card_path)
+    hand = lvf_hand_check(liberty_path, kept or sweeps, folder, condition, card_path)
     derates, aocv = derate_stage(kept, list(zip(sweeps, random_grids_)), card, library, condition, run_id,
                                  library_dir, card_label(given))
     chains = chain_checks(kit, condition, derates, kept, card, runner, liberty_path, aocv, folder)
@@ -566,6 +563,60 @@ def heldout_run(kit, condition, cells, runner, out):
     write_table(folder / "slopes.csv", [comments[0].format("slope check"), *comments[1:]], SLOPE_ROW_COLUMNS,
                 slopes["rows"], digits=8)
     return run_id, folder, held, slopes
+
+
+PROBE_ARCS = ("sg13g2_a221oi_1/C1->Y/A1&!A2&B1&!B2", "sg13g2_xor2_1/A->X/!B")
+
+
+def reduced_probe_run(kit, condition, arc_keys, runner, out):
+    """Reduced steps against four parameters at every NLDM entry of the named arcs.
+
+    The cells' NLDM grids, chain steady states and windows are those of a characterisation run
+    with the default card's wire load, and each arc's directions come from random_grids.
+    """
+    started = time.time()
+    cells = tuple(dict.fromkeys(key.split("/")[0] for key in arc_keys))
+    run_id = run_identifier(arc_keys, condition.name, kind="reduced-probe-")
+    folder = out / run_id
+    liberty_text = kit.liberty(condition.name).read_text()
+    results, grids = characterise(kit, condition, cells, runner, liberty_text)
+    results = steady_points(kit, condition, results, runner, liberty_text, DEFAULT_WIRE_LOAD_PF, grids)
+    settle, _ = window_stage(kit, condition, results, runner, liberty_text, None, None)
+    items = []
+    for key in arc_keys:
+        result = next(cell for cell in results if cell.name == key.split("/")[0])
+        arc = next((arc for pin in result.pins.values() for arc in pin.arcs if arc.key == key), None)
+        if arc is None:
+            raise ValueError(f"{result.name} has no arc {key}")
+        load_max = cell_map(liberty_text, result.name).load_range[1]
+        items.append(ArcSweep(arc, result, result.pins[arc.pin].sense, [], load_max, settling=settle[arc]))
+    laws = read_mismatch(kit.corner_library(), f"{condition.section}_mismatch")
+    random = random_grids(kit, condition, items, laws, runner)
+
+    arcs = []
+    for item, grid in zip(items, random):
+        both = every_entry(kit, condition, item, laws, grid, runner)
+        rows = check_rows(item.arc.key, both["four"], both["reduced"])
+        overs = [abs(row["error_ps"]) / row["allowed_ps"] for row in rows]
+        arcs.append({"arc": item.arc.key, "points": len(both["four"]), "entries": len(rows),
+                     "transitions": list(grid.transitions), "loads": list(grid.loads),
+                     "kept_transistors": len(grid.directions), "skipped": grid.skipped,
+                     "second_directions": sum(len(entry["vectors"]) == 2 for entry in grid.directions),
+                     "bound_ps": grid.bound_ns * 1e3, "worst": _check_row(worst_check(rows)),
+                     "past_half": sum(over > 0.5 for over in overs), "past_one": sum(over > 1.0 for over in overs),
+                     "four_transients": both["four_transients"], "reduced_transients": both["reduced_transients"],
+                     "run_transients": dict(grid.transients), "nine_point_worst": _check_row(grid.worst),
+                     "fell_back": grid.fell_back,
+                     "by_table": {name: max(over for row, over in zip(rows, overs) if row["table"] == name)
+                                  for name in TABLES}})
+    result = {"run": run_id, "generator": GENERATOR, "corner": condition.name, "arcs": arcs,
+              "transients_simulated": runner.transients, "decks_simulated": runner.simulated,
+              "decks_from_cache": runner.cached, "stages": runner.progress.finished, "workers": runner.workers,
+              "cores": len(os.sched_getaffinity(0)), "wall_time_s": round(time.time() - started, 1)}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps(result, indent=2) + "\n")
+    (folder / "report.md").write_text(reduced_probe_markdown(result))
+    return result
 
 
 def fit_probe_run(kit, cells, runner, out, corners=PROBE_CORNERS):

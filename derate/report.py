@@ -240,11 +240,12 @@ def random_section(report):
         "",
         "## 6 Random part and LVF",
         "",
-        f"The random sigma of every arc comes from the kit's mismatch library. At each sensitivity point, "
-        f"the threshold, mobility factor, width and length of each transistor in turn were stepped by plus "
-        f"one kit sigma inside one `alter` session, and sigma_r is the root sum of squares of the changes. "
-        f"A transistor that left every table unchanged at an arc's middle point was skipped at the arc's "
+        f"The random sigma of every arc comes from the kit's mismatch library and is simulated at every NLDM "
+        f"point. At the arc's middle point the threshold, mobility factor, width and length of each transistor "
+        f"in turn were stepped by plus one kit sigma inside one `alter` session, and sigma_r is the root sum of "
+        f"squares of the changes. A transistor that left every table unchanged there was skipped at the arc's "
         f"other points ({random['skipped_count']} of {random['transistor_arcs']} arc-transistor pairs). The "
+        f"others take reduced steps at the other points, as given below. The "
         f"run simulated {random['transients']} slope transients in {random['wall_time_s']} s of wall time, "
         f"and decks served from the cache are not counted. The LVF "
         f"tables hold sigma_r alone, the random part of {report.get('card_label', 'the default field card')} "
@@ -281,47 +282,45 @@ def random_section(report):
 
 
 def _worst_text(row):
-    if row is None:
-        return "no entry off the grid"
     return (f"{row['table']} at {row['transition_ns']:.6g} ns, {row['load_pf']:.6g} pF: "
-            f"{row['interpolated_ns'] * 1e3:.4f} read, {row['simulated_ns'] * 1e3:.4f} simulated")
+            f"{row['reduced_ns'] * 1e3:.4f} reduced, {row['four_ns'] * 1e3:.4f} four parameters")
 
 
 def random_check_lines(check):
-    """The sigma_r check at the LVF entries off the grid: each arc's rounds, points added, worst entries, LVF."""
-    without = check["without_lvf"]
+    """The reduced steps: each arc's directions, transients by method, check and fallback."""
+    fell_back = check["fell_back"]
+    transients = check["transients"]
     lines = [
         "",
-        "### sigma_r at the LVF entries off its grid",
+        "### Reduced steps and their check",
         "",
-        f"sigma_r was simulated at every sensitivity point and is read bilinearly between them on linear axes, "
-        f"and the LVF is written at every NLDM point from that reading. sigma_r was also simulated directly at "
-        f"every NLDM point that is not a grid point ({check['check_points']} entries), where the written LVF is a "
-        f"reading. In each round every such entry was compared with the reading of the grid as it then stood, on "
-        f"all four tables; the bound is 5 % or 0.1 ps, whichever is larger. Every transition or load interval "
-        f"that held a missed entry gained the NLDM points inside it, for at most {check['rounds']} rounds. The "
-        f"grids end with {check['grid_points']} points against {check['sensitivity_points']} sensitivity points. "
-        + (f"{len(without)} arcs still miss after the last round and have no LVF in the library: "
-           f"{', '.join(without)}." if without else "Every arc holds, so every arc has LVF."),
+        f"At the middle point each kept transistor's changes of the four tables at its four steps, in units of "
+        f"its kit sigmas, form a slope matrix. Its two leading right singular vectors are the transistor's "
+        f"directions, and at every other NLDM point the transistor is stepped once along each, by one kit sigma "
+        f"of the combination. The second direction is kept only where its singular value at the middle point "
+        f"is at least max(5 %, 0.1 ps) of the smallest sigma_r of that point's four tables "
+        f"({check['second_directions']} of {check['pairs']} arc-transistor pairs kept it). sigma_r is the root "
+        f"sum of squares of every step's change. Four parameters also ran at the points of the first, middle "
+        f"and last index of each NLDM axis, and the reduced steps were compared with them there on all four "
+        f"tables within 5 % or 0.1 ps, whichever is larger. The LVF holds four-parameter sigma_r at those "
+        f"points and reduced-step sigma_r elsewhere, and an arc that missed at any check point was simulated "
+        f"with four parameters at every point. "
+        + (f"{len(fell_back)} arcs fell back: {', '.join(fell_back)}." if fell_back else "No arc fell back."),
         "",
-        "The table gives each round of each arc and its worst entry, by error over its bound. The last round "
-        "compares every entry still off the grid with the last grid. Grid sizes are transition by load points.",
+        f"The {check['points']} entries took {transients['four']} four-parameter and {transients['reduced']} "
+        f"reduced-step transients, {transients['four'] + transients['reduced']} in all. Four parameters at every "
+        f"point would take {check['four_everywhere']}, counted as one nominal point and four steps of each kept "
+        f"transistor a deck. The table gives each arc and its worst check entry, by error over its bound.",
         "",
-        "| Arc | Round | Grid | Entries checked | Missed | Transitions added (ns) | Loads added (pF) "
-        "| Worst entry (ps) | Error over bound | LVF |",
+        "| Arc | Entries | Kept transistors | Second directions | Four-parameter transients | Reduced-step "
+        "transients | Four parameters everywhere | Worst check entry (ps) | Error over bound | Fell back |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for arc in check["arcs"]:
-        size = arc["start"]
-        for number, entry in enumerate(arc["rounds"]):
-            last = number == len(arc["rounds"]) - 1
-            over = f"{entry['worst']['over']:.3f}" if entry["worst"] else "-"
-            lines.append(f"| {arc['arc']} | {entry['round']} | {size[0]} x {size[1]} | {entry['entries']} | "
-                         f"{entry['missed']} | {', '.join(f'{v:.6g}' for v in entry['added_transitions']) or '-'} | "
-                         f"{', '.join(f'{v:.6g}' for v in entry['added_loads']) or '-'} | "
-                         f"{_worst_text(entry['worst'])} | {over} | "
-                         f"{('written' if arc['lvf'] else 'left out') if last else ''} |")
-            size = [size[0] + len(entry["added_transitions"]), size[1] + len(entry["added_loads"])]
+        lines.append(f"| {arc['arc']} | {arc['points']} | {arc['kept_transistors']} | {arc['second_directions']} | "
+                     f"{arc['transients']['four']} | {arc['transients']['reduced']} | {arc['four_everywhere']} | "
+                     f"{_worst_text(arc['worst'])} | {arc['worst']['over']:.3f} | "
+                     f"{'yes' if arc['fell_back'] else 'no'} |")
     return lines
 
 
@@ -459,10 +458,9 @@ def print_summary(report):
         print(f"  mismatch slopes: {report['random']['transients']} transients, "
               f"{report['random']['wall_time_s']} s, {report['random']['skipped_count']} transistors skipped")
         for arc in report["random"]["check"].get("arcs", []):
-            rounds = "; ".join(f"round {entry['round']} {entry['missed']} of {entry['entries']} entries missed"
-                               + (f", worst {entry['worst']['over']:.3f}" if entry["worst"] else "")
-                               for entry in arc["rounds"])
-            print(f"  sigma_r check {arc['arc']}: {rounds}; LVF {'written' if arc['lvf'] else 'left out'}")
+            print(f"  sigma_r {arc['arc']}: {arc['transients']['four']} four-parameter and "
+                  f"{arc['transients']['reduced']} reduced-step transients, worst check "
+                  f"{arc['worst']['over']:.3f} of its bound, {'fell back' if arc['fell_back'] else 'reduced steps kept'}")
         for row in report["monte_carlo"]["rows"]:
             ratios = ", ".join(f"{name} {figures['ratio']:.4f}" for name, figures in row["tables"].items())
             print(f"  Monte Carlo of {row['arc']}: sigma_r over the kit's sigma {ratios}")
@@ -1005,3 +1003,52 @@ def probe_markdown(result):
                   f"{row['error']}" for row in result["failed"]]
     lines.append("")
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Reduced-step probe
+# ----------------------------------------------------------------------------
+
+def reduced_probe_markdown(result):
+    lines = [
+        f"# Reduced steps against four parameters, run {result['run']}",
+        "",
+        f"Generated by {result['generator']} (derate.report) from the run's report.json. Regenerate, never edit.",
+        "",
+        "## 1 Probe",
+        "",
+        f"sigma_r was simulated at every NLDM entry of {', '.join(arc['arc'] for arc in result['arcs'])} at "
+        f"{result['corner']}, once with four parameters a transistor and once with the reduced steps, on the "
+        f"cells' own NLDM grids, chain steady states and windows. The directions are those of a "
+        f"characterisation run, taken at each arc's middle point. Each entry of the four tables is compared "
+        f"within 5 % or 0.1 ps, whichever is larger, the bound of the reduced-step check.",
+        "",
+        f"The run simulated {result['transients_simulated']} transients in {result['decks_simulated']} decks "
+        f"({result['decks_from_cache']} decks came from the cache) in {result['wall_time_s']} s"
+        f"{cores_clause(result)}.",
+        *stage_table(result),
+        "",
+        "## 2 Result",
+        "",
+        "The table below gives each arc's worst entry by error over its bound and the entries past half and past "
+        "the whole of it. The transients are those of each method at every point. A characterisation run takes "
+        "four parameters at the check points and the middle point and reduced steps at every point, which the "
+        "last column counts, and its own check at the nine points is given beside it.",
+        "",
+        "| Arc | Points | Kept transistors | Second directions | Worst entry (ps) | Error over bound | Past 0.5 "
+        "| Past 1.0 | Four parameters everywhere | Reduced steps everywhere | Characterisation run | Nine-point "
+        "worst | Fell back |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for arc in result["arcs"]:
+        worst, nine = arc["worst"], arc["nine_point_worst"]
+        run = arc["run_transients"]
+        lines.append(f"| {arc['arc']} | {arc['points']} | {arc['kept_transistors']} | {arc['second_directions']} | "
+                     f"{_worst_text(worst)} | {worst['over']:.3f} | {arc['past_half']} of {arc['entries']} | "
+                     f"{arc['past_one']} | {arc['four_transients']} | {arc['reduced_transients']} | "
+                     f"{run['four'] + run['reduced']} | {nine['over']:.3f} | {'yes' if arc['fell_back'] else 'no'} |")
+    lines += ["", "The worst error over bound of each table is given below.", "",
+              "| Arc | " + " | ".join(TABLES) + " |", "|---|" + "---|" * len(TABLES)]
+    for arc in result["arcs"]:
+        lines.append(f"| {arc['arc']} | " + " | ".join(f"{arc['by_table'][name]:.3f}" for name in TABLES) + " |")
+    return "\n".join(lines) + "\n"

@@ -41,6 +41,7 @@ meas tran start find v({pin_node}) at=1p
 meas tran full when v({pin_node})=1.199 rise=1
 echo @@point
 print start full
+echo @@end
 quit 0
 .endc
 .end
@@ -58,7 +59,7 @@ def current_charge(kit, tmp_path, arc, load_pf, current_a=2e-6):
     (tmp_path / "charge.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=tmp_path, capture_output=True, text=True)
     printed = dict(re.findall(r"^\s*\S*?(start|full)\s*=\s*(\S+)\s*$",
-                              result.stdout.split("@@point")[-1], re.MULTILINE))
+                              result.stdout.split("@@point")[-1].split("@@end")[0], re.MULTILINE))
     assert set(printed) == {"start", "full"}, result.stdout[-2000:]
     return current_a * float(printed["full"]) / (1.199 - float(printed["start"])) * 1e12
 

@@ -3,17 +3,19 @@
 # ============================================================================
 
 import math
+import re
 from types import SimpleNamespace
 
 import pytest
 
 from derate.cells import heldout
 from derate.cells.arcs import arcs_of
-from derate.cells.heldout import (CENTRE_PLACE, FRAME_PLACE, HeldoutError, allowed_ps, crosscheck_rows,
-                            failure_line, heldout_grid, heldout_places, heldout_rows, heldout_shifts,
-                            last_interval_centres, slope_error_pct, slope_rows, slope_summary, summary, worst)
+from derate.cells.heldout import (CENTRE_PLACE, FRAME_PLACE, SLOPE_MAX_STEP_PS, HeldoutError, allowed_ps,
+                            crosscheck_rows, failure_line, heldout_grid, heldout_places, heldout_rows,
+                            heldout_shifts, last_interval_centres, slope_error_pct, slope_rows, slope_summary,
+                            summary, worst)
 from derate.cells.kit import corner
-from derate.cells.nldm import TABLES
+from derate.cells.nldm import OUTPUT_EDGE_PS, TABLES, step_rule
 
 ARC = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
 SPREAD = {"threshold_span_v": 0.08, "length_span": 0.03, "reference_length_um": 0.13}
@@ -305,3 +307,39 @@ def test_slope_decks_run_at_the_middle_point(kit):
     assert (deck.meta["transition"], deck.meta["load"]) == (0.2, 0.01)
     assert deck.meta["offsets"] == pytest.approx([-0.008, 0.008])
     assert deck.meta["mechanism"] == "device" and deck.meta["length_scale"] == 1.0
+
+
+def tran_steps(deck):
+    """Print step and largest step of each transient of a direct deck, in ps."""
+    lines = re.findall(r"^tran (\S+) \S+ 0 (\S+)$", deck.text, re.MULTILINE)
+    return [(float(shown) * 1e12, float(largest) * 1e12) for shown, largest in lines]
+
+
+def test_slope_decks_hold_a_coarse_rule_step_to_half_a_picosecond(kit):
+    # 333 ps ramp and a 150 ps rough edge, so the rule gives 2 ps
+    cell = SimpleNamespace(transitions=[0.02, 0.04, 0.06, 0.1, 0.2, 0.4, 0.6, 1.0, 2.0],
+                           loads=[0.001, 0.003, 0.01, 0.03, 0.1], below_index=[])
+    assert step_rule(0.2e3 / 0.6, OUTPUT_EDGE_PS * 0.01 / 0.1) == pytest.approx(2.0)
+
+    (deck,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD)
+    assert SLOPE_MAX_STEP_PS == 0.5 and deck.meta["step_ps"] == pytest.approx(0.5)
+    assert tran_steps(deck) == [(pytest.approx(0.5), pytest.approx(0.5))] * 2
+
+    # an own settling time changes the window, not the step
+    settling = SimpleNamespace(ps=lambda t, c: 900.0)
+    (settled,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD, settling=settling)
+    assert settled.meta["step_ps"] == pytest.approx(0.5)
+    assert re.search(r"^tran 5e-13 2\.566666\d+e-09 0 5e-13$", settled.text, re.MULTILINE)
+
+
+def test_slope_decks_keep_a_finer_rule_step(kit):
+    # 33 ps ramp and a 6 ps rough edge, so the rule gives a third of a ps
+    cell = SimpleNamespace(transitions=[0.01, 0.015, 0.02, 0.03, 0.04],
+                           loads=[0.001, 0.002, 0.004, 0.1, 1.0], below_index=[])
+    rule_ps = step_rule(0.02e3 / 0.6, OUTPUT_EDGE_PS * 0.004 / 1.0)
+    assert rule_ps == pytest.approx(1 / 3)
+
+    (deck,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD)
+    assert (deck.meta["transition"], deck.meta["load"]) == (0.02, 0.004)
+    assert deck.meta["step_ps"] == pytest.approx(rule_ps)
+    assert tran_steps(deck) == [(pytest.approx(rule_ps, rel=1e-9), pytest.approx(rule_ps, rel=1e-9))] * 2

@@ -15,9 +15,9 @@ from derate.cells.liberty import write_liberty
 import dataclasses
 
 from derate.cells.lvf import (LvfError, RandomPart, _bilinear, arc_sigma, cell_sigmas, hand_check, liberty_table,
-                              read_random, read_rounds, stage_sigma, write_random)
+                              read_grid, read_random, stage_sigma, write_random)
 from derate.cells.nldm import TABLES, CellResult, PinTiming
-from derate.cells.randompart import RandomGrid
+from derate.cells.randompart import FOUR, REDUCED
 from checkedgrid import checked_grid
 from linearfit import linear_fit
 
@@ -227,58 +227,36 @@ def test_sigma_r_file_with_a_missing_or_garbled_row_fails(written, tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Refined grids and their rounds
+# Methods of the sigma_r file
 # ----------------------------------------------------------------------------
 
-REFINED_T = (0.02, 0.2, 1.1, 2.0)
-REFINED_C = (0.001, 0.01, 0.155, 0.3)
+GRID_T = (0.02, 0.2, 1.1, 2.0)
+GRID_C = (0.001, 0.01, 0.155, 0.3)
 
 
-def refined_grid(holds=True):
-    """A grid that started on 0.02, 2.0 by 0.001, 0.01, 0.3 and gained 0.2 and 0.155 in round 1 and 1.1
-    in round 2, with sigma different at every point."""
+def full_grid(fell_back=False):
+    """A 4 x 4 grid with sigma different at every point, four parameters at its corners."""
     table = np.array([[1.0, 2.0, 4.0, 8.0], [3.0, 5.0, 7.0, 11.0], [13.0, 17.0, 19.0, 23.0],
                       [29.0, 31.0, 37.0, 41.0]]) * 1e-3
-    worst = {"error_ps": 0.3, "allowed_ps": 0.1}
-    rounds = [{"round": 1, "entries": 2, "rows": [], "worst": worst, "missed": 1,
-               "added_transitions": (0.2,), "added_loads": (0.155,)},
-              {"round": 2, "entries": 6, "rows": [], "worst": worst, "missed": 1,
-               "added_transitions": (1.1,), "added_loads": ()},
-              {"round": 3, "entries": 3, "rows": [], "worst": worst if not holds else {"error_ps": 0.05,
-                                                                                    "allowed_ps": 0.1},
-               "missed": 0 if holds else 2, "added_transitions": (), "added_loads": ()}]
-    return checked_grid(REFINED_T, REFINED_C, {name: table * (1 + number) for number, name in enumerate(TABLES)},
-                        start=((0.02, 2.0), (0.001, 0.01, 0.3)), rounds=rounds)
+    return checked_grid(GRID_T, GRID_C, {name: table * (1 + number) for number, name in enumerate(TABLES)},
+                        fell_back=fell_back)
 
 
-def test_lvf_of_a_refined_grid_off_the_grid_in_both_axes_and_in_the_last_interval():
-    grid = refined_grid()
-    card = default_card(SPREAD, "run", "test")
-    cell = nand_cell()   # NLDM points 0.02, 0.2, 2.0 by 0.001, 0.01, 0.1, 0.3
-    sigma = arc_sigma(cell, RandomPart(card, sensitivity(np.full((2, 2), 0.3)), grid))["cell_fall"]
-    factor = 1 + TABLES.index("cell_fall")
-    # 2.0 ns, 0.1 pF: on the transition grid, off the load grid, in the last transition interval
-    w = (0.1 - 0.01) / (0.155 - 0.01)
-    assert sigma[2, 2] == pytest.approx(((1 - w) * 31.0 + w * 37.0) * 1e-3 * factor, rel=1e-12)
-    # 0.2 ns and 0.3 pF lie on the refined grid
-    assert sigma[1, 3] == pytest.approx(11.0e-3 * factor, rel=1e-12)
-    # off the grid in both axes and in the last interval of each: 1.55 ns, 0.2275 pF
-    u, w = (1.55 - 1.1) / 0.9, (0.2275 - 0.155) / 0.145
-    expected = (1 - u) * (1 - w) * 19.0 + u * (1 - w) * 37.0 + (1 - u) * w * 23.0 + u * w * 41.0
-    assert grid.at("cell_rise", 1.55, 0.2275) == pytest.approx(expected * 1e-3, rel=1e-12)
-
-
-def test_sigma_r_file_lists_its_rounds_and_the_points_each_added(tmp_path):
+def test_sigma_r_file_gives_each_entry_its_method_and_the_directions_and_check(tmp_path):
     arc = nand_cell().pins["A"].arcs[0]
-    path = write_random(tmp_path / "random.csv", arc, corner("tt"), "run", refined_grid())
-    rounds = read_rounds(path)
-    assert rounds["start"] == ([0.02, 2.0], [0.001, 0.01, 0.3])
-    assert [(entry["added_transitions"], entry["added_loads"]) for entry in rounds["rounds"]] == [
-        ([0.2], [0.155]), ([1.1], []), ([], [])]
-    assert rounds["axes"] == (list(REFINED_T), list(REFINED_C)) and rounds["holds"]
-    assert len(read_random(path)) == 16
-    left = write_random(tmp_path / "left.csv", arc, corner("tt"), "run", refined_grid(holds=False))
-    assert not read_rounds(left)["holds"] and "# LVF: left out, round 3 still misses" in left.read_text()
+    path = write_random(tmp_path / "random.csv", arc, corner("tt"), "run", full_grid())
+    entries = read_random(path)
+    assert len(entries) == 16 and entries[(0.02, 0.001)]["method"] == FOUR
+    assert entries[(0.2, 0.01)]["method"] == REDUCED
+    assert entries[(1.1, 0.155)]["cell_fall_ns"] == pytest.approx(19.0e-3 * 2, rel=1e-9)
+    assert read_grid(path) == (list(GRID_T), list(GRID_C), False)
+    text = path.read_text()
+    assert "# directions XN0: singular values 2.000000, 0.500000, 0.010000, 0.000000 ps; kept 2" in text
+    assert "(+0.800000, +0.000000, +0.000000, +0.600000) (+0.000000, +1.000000, +0.000000, +0.000000)" in text
+    assert "0 of 4 entries missed, worst 0.1000 of its bound" in text
+    assert "# method: four parameters at the middle and check points, reduced steps elsewhere" in text
+    fell = write_random(tmp_path / "fell.csv", arc, corner("tt"), "run", full_grid(fell_back=True))
+    assert read_grid(fell)[2] and {entry["method"] for entry in read_random(fell).values()} == {FOUR}
 
 
 def edited(path, tmp_path, name, change):
@@ -288,28 +266,36 @@ def edited(path, tmp_path, name, change):
     return target
 
 
+def row_edit(point, change):
+    """Applies change to the data row of one point."""
+    def apply(lines):
+        return [change(line) if line.startswith(f"{point[0]},{point[1]},") else line for line in lines]
+    return apply
+
+
 @pytest.mark.parametrize("name, change, message", [
-    ("no-rounds", lambda lines: [line for line in lines if not line.startswith("# round")], "rounds"),
-    ("no-round-2", lambda lines: [line for line in lines if not line.startswith("# round 2")], "rounds"),
-    ("round-repeated", lambda lines: lines[:1] + [next(l for l in lines if l.startswith("# round 1"))] + lines[1:],
-     "rounds"),
-    ("round-garbled", lambda lines: [line.replace("entries checked", "entries seen") for line in lines], "garbled"),
-    ("point-garbled", lambda lines: [line.replace("added transitions 1.1;", "added transitions 1.1x;")
-                                     for line in lines], "garbled"),
-    ("point-missing", lambda lines: [line.replace("added loads 0.155", "added loads none")
-                                     for line in lines], "do not lie on the grid"),
-    ("round-adds-nothing", lambda lines: [line.replace("added transitions 1.1;", "added transitions none;")
-                                          for line in lines], "added no point"),
-    ("point-repeated", lambda lines: [line.replace("added transitions 1.1;", "added transitions 0.2;")
-                                      for line in lines], "adds a point the grid had"),
-    ("no-start", lambda lines: [line for line in lines if not line.startswith("# grid start")], "grid start"),
-    ("verdict-wrong", lambda lines: [line.replace("LVF: written, the last round holds",
-                                                  "LVF: left out, round 3 still misses") for line in lines],
-     "does not agree"),
+    ("entry-missing", lambda lines: [line for line in lines if not line.startswith("0.2,0.01,")], "lacks the row"),
+    ("entry-repeated", lambda lines: lines + [next(line for line in lines if line.startswith("0.2,0.01,"))],
+     "repeats"),
+    ("entry-garbled", row_edit((0.2, 0.01), lambda line: line.replace("0.2,0.01,", "0.2,0.01x,")), "unreadable"),
+    ("entry-short", row_edit((0.2, 0.01), lambda line: line.rsplit(",", 1)[0]), "garbled"),
+    ("entry-off-grid", lambda lines: lines + ["0.5,0.01,reduced,1e-3,1e-3,1e-3,1e-3"], "off the grid"),
+    ("method-missing", row_edit((0.2, 0.01), lambda line: line.replace(",reduced,", ",,")), "method ''"),
+    ("method-unknown", row_edit((0.2, 0.01), lambda line: line.replace(",reduced,", ",bilinear,")), "bilinear"),
+    ("no-grid-line", lambda lines: [line for line in lines if not line.startswith("# grid:")], "grid lines"),
+    ("grid-garbled", lambda lines: [line.replace("# grid: transitions 0.02,", "# grid: transitions 0.02x,")
+                                    for line in lines], "garbled"),
+    ("no-method-line", lambda lines: [line for line in lines if not line.startswith("# method:")], "method lines"),
+    ("fell-back-with-reduced", lambda lines: [line.replace(
+        "# method: four parameters at the middle and check points, reduced steps elsewhere",
+        "# method: four parameters at every point, because the reduced steps missed a check point")
+        for line in lines], "not every row"),
 ])
-def test_sigma_r_file_whose_rounds_or_points_are_missing_repeated_or_garbled_fails(tmp_path, name, change, message):
+def test_sigma_r_file_whose_entries_or_methods_are_missing_repeated_or_garbled_fails(tmp_path, name, change,
+                                                                                     message):
     arc = nand_cell().pins["A"].arcs[0]
-    path = write_random(tmp_path / "random.csv", arc, corner("tt"), "run", refined_grid())
+    path = write_random(tmp_path / "random.csv", arc, corner("tt"), "run", full_grid())
+    read_random(path)
     with pytest.raises(LvfError, match=message):
         read_random(edited(path, tmp_path, name, change))
 
@@ -342,18 +328,3 @@ def test_library_writes_no_sigma_tables_for_an_arc_left_without_lvf(tmp_path):
     b_group = text.split('related_pin : "B";')[1]
     assert a_group.count("ocv_sigma_") == 4 and "ocv_sigma_" not in b_group
     assert b_group.count("cell_rise (") == 1
-
-
-def test_run_leaves_out_the_lvf_of_an_arc_whose_last_round_misses_unless_the_card_uses_the_nugget():
-    import types
-    from derate.flow import lvf_tables
-    cell = nand_cell()
-    fit = sensitivity(np.full((2, 2), 0.3))
-    held = random_grid([[0.001, 0.002], [0.003, 0.005]])
-    missed = refined_grid(holds=False)
-    sweeps = [types.SimpleNamespace(cell=cell, arc=cell.pins[pin].arcs[0], fit=fit) for pin in ("A", "B")]
-    card = default_card(SPREAD, "run", "test")
-    groups = lvf_tables(sweeps, [held, missed], card)["sg13g2_nand2_1"]
-    assert groups["A"][None] is not None and groups["B"][None] is None
-    nugget = dataclasses.replace(card, random_used="nugget", nugget_cell_sigma_v=0.0179)
-    assert lvf_tables(sweeps, [held, missed], nugget)["sg13g2_nand2_1"]["B"][None] is not None

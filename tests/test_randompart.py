@@ -11,11 +11,12 @@ import pytest
 from derate.cells.kit import corner
 from fakerunner import FakeRunner
 from derate.cells.mismatch import read_mismatch
-from derate.cells.nldm import TABLES, CellResult, sensitivity_axes
-from derate.cells.randompart import (RATIO_LIMIT, RandomGrid, RandomPartError, Step, check_rows, compare,
-                                     device_steps, interval_points, misses, monte_carlo_decks, random_grids,
-                                     random_sigma, refine, silent_devices, slope_deck, step_changes,
-                                     unseen_entries, worst_check)
+from derate.cells.mismatch import PARAMETERS
+from derate.cells.nldm import TABLES, CellResult
+from derate.cells.randompart import (FOUR, RATIO_LIMIT, REDUCED, RandomGrid, RandomPartError, Step, check_points,
+                                     check_rows, compare, device_steps, direction_steps, directions, misses,
+                                     monte_carlo_decks, random_grids, random_sigma, second_direction_bound_ns,
+                                     silent_devices, slope_deck, slope_matrix, step_changes, worst_check)
 
 
 @pytest.fixture(scope="module")
@@ -137,177 +138,283 @@ def test_random_grid_interpolates_off_the_grid_and_in_the_last_interval():
 
 
 # ----------------------------------------------------------------------------
-# The check between grid points and its refinement
+# Directions
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("simulated_ps, error_ps, passes", [
+def test_known_singular_values_worked_by_hand():
+    # rows (3, 0, 0, 4) and (0, 2, 0, 0): M^T M has eigenvalues 25, 4, 0, 0, so the singular values are
+    # 5, 2, 0, 0 and the directions (0.6, 0, 0, 0.8) and (0, 1, 0, 0)
+    matrix = np.array([[3.0, 0, 0, 4.0], [0, 2.0, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0]]) * 1e-3
+    values, kept = directions(matrix, 1e-4)
+    assert values * 1e3 == pytest.approx([5.0, 2.0, 0.0, 0.0], abs=1e-12)
+    assert kept[0] == pytest.approx([0.6, 0.0, 0.0, 0.8]) and kept[1] == pytest.approx([0.0, 1.0, 0.0, 0.0])
+
+
+def test_each_direction_turns_its_largest_weight_positive():
+    matrix = -np.array([[3.0, 0, 0, 4.0], [0, 2.0, 0, 0], [0, 0, 0, 0], [0, 0, 0, 0]]) * 1e-3
+    _, kept = directions(matrix, 1e-4)
+    assert kept[0] == pytest.approx([0.6, 0.0, 0.0, 0.8]) and kept[1] == pytest.approx([0.0, 1.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("second_ps, kept", [(0.0999, 1), (0.1001, 2)])
+def test_second_direction_just_below_and_just_above_its_rule(second_ps, kept):
+    # smallest sigma_r of the four tables 1 ps, so the rule is max(5 % of 1 ps, 0.1 ps) = 0.1 ps
+    middle = {"cell_rise": 1e-3, "cell_fall": 3e-3, "rise_transition": 2e-3, "fall_transition": 4e-3}
+    bound = second_direction_bound_ns(middle)
+    assert bound == pytest.approx(1e-4)
+    matrix = np.diag([2.0, second_ps, 0.0, 0.0]) * 1e-3
+    assert len(directions(matrix, bound)[1]) == kept
+
+
+@pytest.mark.parametrize("smallest_ps, second_ps, kept", [(4.0, 0.1999, 1), (4.0, 0.2001, 2)])
+def test_second_direction_rule_is_five_percent_of_a_large_sigma(smallest_ps, second_ps, kept):
+    middle = {name: (smallest_ps + number) * 1e-3 for number, name in enumerate(TABLES)}
+    bound = second_direction_bound_ns(middle)
+    assert bound == pytest.approx(0.2e-3)
+    assert len(directions(np.diag([3.0, second_ps, 0.0, 0.0]) * 1e-3, bound)[1]) == kept
+
+
+def step_set(device="XN0"):
+    sigmas = {"delvto": 0.0125, "factuo": 0.01, "w": 1e-8, "l": 2e-9}
+    nominals = {"delvto": 0.0, "factuo": 1.0, "w": 7.4e-7, "l": 1.3e-7}
+    return [Step(device, parameter, nominals[parameter], nominals[parameter] + sigmas[parameter], sigmas[parameter])
+            for parameter in PARAMETERS]
+
+
+def linear_changes(steps, matrix):
+    """Changes of a response linear in each parameter: a step moves the tables by the matrix times its
+    weights in kit sigmas."""
+    sigmas = {step.parameter: step.sigma for step in step_set()}
+    columns = []
+    for step in steps:
+        weights = np.zeros(len(PARAMETERS))
+        for parameter, nominal, value in step.moves:
+            weights[PARAMETERS.index(parameter)] = (value - nominal) / sigmas[parameter]
+        columns.append(matrix @ weights)
+    return {name: np.array([column[number] for column in columns]) for number, name in enumerate(TABLES)}
+
+
+def test_rank_one_matrix_gives_the_four_parameter_sigma_with_one_direction():
+    steps = step_set()
+    matrix = np.outer([1.0, -0.5, 0.25, 2.0], [0.8, -0.3, 0.1, 0.5]) * 1e-3
+    changes = linear_changes(steps, matrix)
+    four = random_sigma(changes)
+    values, kept = directions(slope_matrix(steps, changes, "XN0"), 1e-4)
+    assert len(kept) == 1 and values[1] == pytest.approx(0.0, abs=1e-15)
+    reduced = random_sigma(linear_changes(direction_steps(steps, "XN0", kept), matrix))
+    for name in TABLES:
+        assert reduced[name] == pytest.approx(four[name], rel=1e-12)
+
+
+def test_direction_step_moves_every_parameter_by_its_weight_in_kit_sigmas():
+    steps = step_set()
+    (step,) = direction_steps(steps, "XN0", [np.array([0.6, 0.0, 0.0, -0.8])])
+    moves = {parameter: (nominal, value) for parameter, nominal, value in step.moves}
+    assert moves["delvto"][1] == pytest.approx(0.6 * 0.0125) and moves["factuo"][1] == 1.0
+    assert moves["l"][1] - moves["l"][0] == pytest.approx(-0.8 * 2e-9)
+
+
+def test_direction_deck_moves_four_parameters_and_undoes_them(kit, laws, nand_arc):
+    steps = device_steps(kit.subckt("sg13g2_nand2_1"), laws, devices={"XN0", "XN1"})
+    reduced = (direction_steps(steps, "XN0", [np.array([0.6, 0.0, 0.0, 0.8])])
+               + direction_steps(steps, "XN1", [np.array([1.0, 0.0, 0.0, 0.0])]))
+    text = slope_deck(kit, corner("tt"), nand_arc, 0.229, 0.0188, 0.3, reduced).text
+    first = text[text.index("  if k = 1"):text.index("  if k = 2")]
+    second = text[text.index("  if k = 2"):text.index("  end", text.index("  if k = 2"))]
+    assert first.count("alter @n.xdut.xn0.nsg13_lv_nmos[") == 4
+    assert "alter @n.xdut.xn0.nsg13_lv_nmos[delvto] = 0\n" in second
+    assert "alter @n.xdut.xn0.nsg13_lv_nmos[factuo] = 1\n" in second
+    assert "alter @n.xdut.xn1.nsg13_lv_nmos[delvto] = 0.0125" in second
+
+
+def test_slope_matrix_refuses_a_transistor_without_its_four_steps():
+    steps = step_set()[:3]
+    changes = {name: np.zeros(3) for name in TABLES}
+    with pytest.raises(RandomPartError, match="not of delvto"):
+        slope_matrix(steps, changes, "XN0")
+
+
+def test_check_points_are_the_first_middle_and_last_index_of_each_axis():
+    cell = CellResult("c", 1.0, "Y", "!A", [0.01, 0.02, 0.04, 0.08, 0.16], [0.001, 0.003, 0.009], {}, {})
+    assert check_points(cell) == [(t, c) for t in (0.01, 0.04, 0.16) for c in (0.001, 0.003, 0.009)]
+
+
+# ----------------------------------------------------------------------------
+# The check of the reduced steps
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("four_ps, error_ps, passes", [
     (10.0, 0.4999, True), (10.0, 0.5001, False), (10.0, -0.4999, True), (10.0, -0.5001, False),
     (1.0, 0.0999, True), (1.0, 0.1001, False), (1.0, -0.0999, True), (1.0, -0.1001, False)])
-def test_check_bound_is_five_percent_or_a_tenth_of_a_ps_in_both_signs(simulated_ps, error_ps, passes):
-    grid = RandomGrid((0.0, 1.0), (0.0, 1.0), {name: np.full((2, 2), (simulated_ps + error_ps) * 1e-3)
-                                               for name in TABLES}, [])
-    rows = check_rows("arc", grid, {(0.3, 0.6): {name: simulated_ps * 1e-3 for name in TABLES}})
+def test_check_bound_is_five_percent_or_a_tenth_of_a_ps_in_both_signs(four_ps, error_ps, passes):
+    point = (0.3, 0.6)
+    rows = check_rows("arc", {point: {name: four_ps * 1e-3 for name in TABLES}},
+                      {point: {name: (four_ps + error_ps) * 1e-3 for name in TABLES}})
     worst = worst_check(rows)
     assert (abs(worst["error_ps"]) <= worst["allowed_ps"]) is passes
     assert all(misses(row) is not passes for row in rows)
-    assert (worst["transition_ns"], worst["load_pf"]) == (0.3, 0.6)
+    assert (worst["transition_ns"], worst["load_pf"]) == point
     assert worst["error_ps"] == pytest.approx(error_ps, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3), (-0.3, 0.1), (0.1, -0.3)])
 def test_worst_check_point_is_picked_in_either_order_and_sign(first, second):
-    rows = [{"arc": "a", "transition_ns": t, "load_pf": 0.1, "table": "cell_rise", "interpolated_ns": 1e-3,
-             "simulated_ns": 1e-3, "error_ps": error, "allowed_ps": 0.1} for t, error in ((1.0, first), (2.0, second))]
-    assert abs(worst_check(rows)["error_ps"]) == 0.3
+    four = {(1.0, 0.1): {name: 1e-3 for name in TABLES}, (2.0, 0.1): {name: 1e-3 for name in TABLES}}
+    reduced = {(1.0, 0.1): {name: 1e-3 + first * 1e-3 for name in TABLES},
+               (2.0, 0.1): {name: 1e-3 + second * 1e-3 for name in TABLES}}
+    worst = worst_check(check_rows("a", four, reduced))
+    assert abs(worst["error_ps"]) == pytest.approx(0.3)
+    assert worst["transition_ns"] == (1.0 if abs(first) > abs(second) else 2.0)
 
 
 def test_worst_check_refuses_no_rows_and_a_value_that_is_not_finite():
     with pytest.raises(RandomPartError, match="no rows"):
         worst_check([])
-    row = {"arc": "a", "transition_ns": 1.0, "load_pf": 0.1, "table": "cell_rise", "interpolated_ns": math.nan,
-           "simulated_ns": 1e-3, "error_ps": 0.0, "allowed_ps": 0.1}
+    row = {"arc": "a", "transition_ns": 1.0, "load_pf": 0.1, "table": "cell_rise", "reduced_ns": math.nan,
+           "four_ns": 1e-3, "error_ps": 0.0, "allowed_ps": 0.1}
     with pytest.raises(RandomPartError, match="not finite"):
         worst_check([row])
 
 
-def test_unseen_entries_are_the_nldm_points_off_the_grid():
-    entries = unseen_entries((0.1, 0.4), (0.01, 0.03), (0.1, 0.2, 0.4), (0.01, 0.02, 0.03))
-    assert sorted(entries) == [(0.1, 0.02), (0.2, 0.01), (0.2, 0.02), (0.2, 0.03), (0.4, 0.02)]
-    assert unseen_entries((0.1, 0.4), (0.01, 0.03), (0.1, 0.4), (0.01, 0.03)) == []
+def test_random_grid_interpolates_off_the_grid_and_in_the_last_interval():
+    # corners 1, 2, 4, 8 on a 3 x 2 grid; (0.15, 0.075) in the last transition interval
+    transitions, loads = (0.0, 0.1, 0.2), (0.0, 0.1)
+    table = np.array([[0.5, 0.7], [1.0, 2.0], [4.0, 8.0]])
+    grid = RandomGrid(transitions, loads, {name: table for name in TABLES}, [])
+    u, w = 0.5, 0.75
+    expected = (1 - u) * (1 - w) * 1.0 + u * (1 - w) * 4.0 + (1 - u) * w * 2.0 + u * w * 8.0
+    assert grid.at("cell_rise", 0.15, 0.075) == pytest.approx(expected)
+    assert grid.at("cell_rise", 0.2, 0.1) == pytest.approx(8.0)
 
 
-def test_interval_of_an_off_grid_entry_gains_every_nldm_point_inside_it():
-    axis = [0.05, 0.1, 0.2, 0.3, 0.4, 0.8]
-    assert interval_points(0.2, axis, (0.05, 0.1, 0.4, 0.8)) == [0.2, 0.3]
-    assert interval_points(0.3, axis, (0.05, 0.2, 0.8)) == [0.3, 0.4]
-    assert interval_points(0.1, axis, (0.05, 0.2, 0.8)) == [0.1]
+# ----------------------------------------------------------------------------
+# sigma_r of whole arcs with a linear stand-in for ngspice
+# ----------------------------------------------------------------------------
 
+class LinearRunner(FakeRunner):
+    """Stands in for ngspice with a response linear in every parameter: at (t, c) each transistor's
+    steps move the four tables by matrix(device, t, c) times the step's weights in kit sigmas."""
 
-def check_row(point, error_ps):
-    return {"arc": "a", "transition_ns": point[0], "load_pf": point[1], "table": "cell_rise",
-            "interpolated_ns": 1e-3, "simulated_ns": 1e-3, "error_ps": error_ps, "allowed_ps": 0.1}
-
-
-def test_refinement_splits_the_intervals_of_missed_entries_alone():
-    transitions, loads = (0.02, 0.1, 0.4, 1.6), (0.001, 0.01, 0.02)
-    nldm_t, nldm_c = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.8, 1.6), (0.001, 0.005, 0.01, 0.015, 0.02)
-    rows = [check_row((0.2, 0.015), 0.2),    # missed, off the grid in both axes: 0.2, 0.3 and 0.015
-            check_row((0.05, 0.005), -0.05),  # held
-            check_row((0.8, 0.01), 0.1)]      # on the bound, held
-    new_t, new_c, added_t, added_c = refine(transitions, loads, rows, nldm_t, nldm_c)
-    assert added_t == (0.2, 0.3) and added_c == (0.015,)
-    assert new_t == (0.02, 0.1, 0.2, 0.3, 0.4, 1.6) and new_c == (0.001, 0.01, 0.015, 0.02)
-    # a miss of the other sign splits its intervals too; one on a load grid line splits its transition alone
-    rows[1]["error_ps"] = -0.11
-    rows[2]["error_ps"] = 0.11
-    _, _, added_t, added_c = refine(transitions, loads, rows, nldm_t, nldm_c)
-    assert added_t == (0.05, 0.2, 0.3, 0.8) and added_c == (0.005, 0.015)
-
-
-class SlopeRunner(FakeRunner):
-    """Stands in for ngspice: each step moves both delays of the deck by sigma(t, c), so sigma_r at a
-    point is sigma(t, c) times the square root of the step count."""
-
-    def __init__(self, sigma):
+    def __init__(self, matrix, sigmas):
         super().__init__()
-        self.sigma = sigma
+        self.matrix = matrix
+        self.sigmas = sigmas
 
     def rows(self, deck):
-        change = self.sigma(deck.meta["transition"], deck.meta["load"])
-        return [{"k": k + 1, "dv": 0.0, "ls": 1.0, "delay_first": 1e-10 + (change if k else 0.0),
-                 "delay_second": 2e-10 + (change if k else 0.0), "slew_first": 1e-10, "slew_second": 1e-10,
-                 "settle_first": 0.0, "settle_second": 1.2} for k in range(deck.points)]
+        t, c = deck.meta["transition"], deck.meta["load"]
+        base = {"cell_fall": 0.1, "cell_rise": 0.2, "fall_transition": 0.05, "rise_transition": 0.06}
+        rows = [base]
+        for step in deck.meta["steps"]:
+            weights = np.zeros(len(PARAMETERS))
+            for parameter, nominal, value in step.moves:
+                weights[PARAMETERS.index(parameter)] = (value - nominal) / self.sigmas[(step.device, parameter)]
+            change = self.matrix(step.device, t, c) @ weights
+            rows.append({name: base[name] + change[number] for number, name in enumerate(TABLES)})
+        return [{"k": k, "dv": 0.0, "ls": 1.0, "delay_first": row["cell_fall"] * 1e-9,
+                 "delay_second": row["cell_rise"] * 1e-9, "slew_first": row["fall_transition"] * 1e-9,
+                 "slew_second": row["rise_transition"] * 1e-9, "settle_first": 0.0, "settle_second": 1.2}
+                for k, row in enumerate(rows)]
 
 
-def slope_sweep(nand_arc):
-    # 13 NLDM transitions and 15 loads give sensitivity axes of 7 and 8 points
-    transitions = [0.02 * 1.3 ** i for i in range(13)]
-    loads = [0.001 * 1.4 ** i for i in range(15)]
+def linear_sweep(nand_arc):
+    transitions = [0.02 * 1.6 ** i for i in range(7)]
+    loads = [0.001 * 2.0 ** i for i in range(6)]
     cell = CellResult("sg13g2_nand2_1", 1.0, "Y", "!(A*B)", transitions, loads, {}, {})
     return types.SimpleNamespace(arc=nand_arc, cell=cell, load_max=loads[-1], settling=None)
 
 
-def test_bilinear_sigma_holds_in_the_first_round_at_every_entry(kit, laws, nand_arc):
-    item = slope_sweep(nand_arc)
-    runner = SlopeRunner(lambda t, c: 1e-13 * (1 + t + 10 * c))  # bilinear, so the reading is exact
+def kit_sigmas(kit, laws):
+    return {(step.device, step.parameter): step.sigma for step in device_steps(kit.subckt("sg13g2_nand2_1"), laws)}
+
+
+BASIS = {"XN0": np.array([[1.0, 0.2, 0.0, -0.5], [0.3, 0.0, 0.1, 0.9]]),
+         "XN1": np.array([[0.4, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.2]]),
+         "XP0": np.array([[0.0, 0.5, 0.0, 0.5], [0.2, -0.2, 0.0, 0.0]])}
+
+
+def rank_two(device, t, c, bend=None):
+    """Each transistor's tables move in the span of its two fixed parameter combinations, with
+    weights that change from point to point; XP1 never moves."""
+    if device == "XP1":
+        return np.zeros((len(TABLES), len(PARAMETERS)))
+    mix = np.array([[1.0 + t, 0.5 * c * 100], [0.2, 1.0 + 10 * c], [t, 0.7], [0.4, 0.3 + t]]) * 1e-3
+    return mix @ BASIS[device]
+
+
+def test_reduced_steps_hold_where_every_transistor_moves_in_two_directions(kit, laws, nand_arc):
+    item = linear_sweep(nand_arc)
+    runner = LinearRunner(rank_two, kit_sigmas(kit, laws))
     (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
-    assert grid.holds and len(grid.rounds) == 1 and grid.rounds[0]["entries"] == 13 * 15 - 56
-    assert (grid.transitions, grid.loads) == grid.start == tuple(map(tuple, sensitivity_axes(item.cell)))
-    assert len(runner.decks) == 1 + 13 * 15
+    assert grid.skipped == ["XP1"] and not grid.fell_back and grid.worst["error_ps"] == pytest.approx(0, abs=1e-9)
+    assert [len(entry["vectors"]) for entry in grid.directions] == [2, 2, 2]
+    nine = set(check_points(item.cell)) | {grid.middle}
+    assert {point for point, method in grid.methods.items() if method == FOUR} == nine
+    assert sum(method == REDUCED for method in grid.methods.values()) == 42 - len(nine)
+    for i, t in enumerate(item.cell.transitions):
+        for j, c in enumerate(item.cell.loads):
+            exact = np.sqrt(sum(np.sum(rank_two(device, t, c) ** 2, axis=1) for device in BASIS))
+            assert [grid.sigma[name][i, j] for name in TABLES] == pytest.approx(exact, rel=1e-6)
+    # the middle deck with all four transistors, then 13 transients at each other check point and 7 at
+    # each of the 42 points, one nominal and two directions of each of three kept transistors
+    others = len([point for point in check_points(item.cell) if point != grid.middle])
+    assert grid.transients == {FOUR: 17 + others * 13, REDUCED: 42 * 7}
+    assert len(runner.decks) == 1 + others + 42
 
 
-def test_curved_sigma_gains_the_nldm_points_of_missed_intervals_at_no_extra_decks(kit, laws, nand_arc):
-    item = slope_sweep(nand_arc)
-    runner = SlopeRunner(lambda t, c: 1e-13 * (1 + 4000 * c * c))  # curved in load alone
+def turning(device, t, c):
+    """XN0's second combination turns into width, which its middle point never saw, at the largest
+    transition; the other transistors stay in two directions."""
+    matrix = rank_two(device, t, c)
+    if device == "XN0" and t > 0.3:
+        matrix = matrix + np.outer([0.0, 0.0, 2.0, 0.0], [0.0, 0.0, 1.0, 0.0]) * 1e-3
+    return matrix
+
+
+def test_an_arc_whose_reduced_steps_miss_a_check_point_falls_back_to_four_parameters(kit, laws, nand_arc):
+    item = linear_sweep(nand_arc)
+    runner = LinearRunner(turning, kit_sigmas(kit, laws))
     (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
-    first = grid.rounds[0]
-    assert first["missed"] > 0 and first["added_loads"]
-    missed = {(row["transition_ns"], row["load_pf"]) for row in first["rows"] if misses(row)}
-    for value in first["added_loads"]:
-        assert value in item.cell.loads
-        assert any(max(c for c in grid.start[1] if c < load) < value < min(c for c in grid.start[1] if c > load)
-                   for _, load in missed if load not in grid.start[1])
-    # every point the refinement adds is an NLDM point that the first round simulated
-    assert len(runner.decks) == 1 + 13 * 15
-    steps = len(runner.decks[1].meta["steps"])
-    for i, t in enumerate(grid.transitions):
-        for j, c in enumerate(grid.loads):
-            assert grid.sigma["cell_rise"][i, j] == pytest.approx(1e-13 * (1 + 4000 * c * c) * math.sqrt(steps) * 1e9,
-                                                                  rel=1e-9)
-    assert grid.holds and grid.rounds[-1]["missed"] == 0
+    assert grid.fell_back and grid.worst["transition_ns"] == item.cell.transitions[-1]
+    assert grid.worst["table"] == "rise_transition" and grid.worst["error_ps"] < 0
+    assert set(grid.methods.values()) == {FOUR}
+    others = len([point for point in check_points(item.cell) if point != grid.middle])
+    assert len(runner.decks) == 1 + others + 42 + (42 - others - 1)
+    for i, t in enumerate(item.cell.transitions):
+        for j, c in enumerate(item.cell.loads):
+            exact = np.sqrt(sum(np.sum(turning(device, t, c) ** 2, axis=1) for device in BASIS))
+            assert [grid.sigma[name][i, j] for name in TABLES] == pytest.approx(exact, rel=1e-6)
 
 
-def wavy(t, c):
-    """A sigma that bends at every NLDM point, so no reading between grid points holds."""
-    return 1e-13 * (2 + math.sin(40000 * c) + math.sin(300 * t))
+def between(device, t, c):
+    """XN0 turns into width at the two transitions between the check points alone."""
+    matrix = rank_two(device, t, c)
+    if device == "XN0" and t in (0.02 * 1.6, 0.02 * 1.6 ** 5):
+        matrix = matrix + np.outer([0.0, 0.0, 2.0, 0.0], [0.0, 0.0, 1.0, 0.0]) * 1e-3
+    return matrix
 
 
-# sigma_r in ps on a 5 x 5 NLDM grid whose sensitivity points are the indices 0, 2 and 4. (1, 1) and
-# (1, 4) miss in the first round, which adds transition 1 and load 1; (1, 3) then reads between 10 and
-# 30 and misses in the second, which adds load 3; (3, 3) then reads 10.45 against 9.6 and misses in the
-# third, while it read 10 against 9.6 (4.2 %) before.
-CHAINED = {(1, 1): 20.0, (1, 4): 30.0, (2, 3): 10.45, (4, 3): 10.45, (3, 3): 9.6}
+@pytest.mark.xfail(strict=True, reason="listed miss: reduced steps are checked only at the nine check points, "
+                                       "so a transistor that turns between them passes; the check at cell centres "
+                                       "with four parameters is signoff/pending open:lvf:between-entries")
+def test_a_turn_between_the_check_points_is_caught(kit, laws, nand_arc):
+    item = linear_sweep(nand_arc)
+    (grid,) = random_grids(kit, corner("tt"), [item], laws, LinearRunner(between, kit_sigmas(kit, laws)))
+    assert grid.fell_back
 
 
-def chained_sweep(nand_arc):
-    transitions = [0.02 * 2.0 ** i for i in range(5)]
-    loads = [0.001 * 3.0 ** i for i in range(5)]
-    cell = CellResult("sg13g2_nand2_1", 1.0, "Y", "!(A*B)", transitions, loads, {}, {})
-    item = types.SimpleNamespace(arc=nand_arc, cell=cell, load_max=loads[-1], settling=None)
-    # each step moves both delays by sigma, so sigma_r is 4 sigma over the 16 steps
-    value = lambda t, c: CHAINED.get((transitions.index(t), loads.index(c)), 10.0) * 0.25e-12
-    return item, value
-
-
-def test_a_miss_in_the_third_round_leaves_the_arc_without_lvf(kit, laws, nand_arc, tmp_path):
-    from derate.cells.lvf import read_rounds, write_random
-    item, value = chained_sweep(nand_arc)
-    runner = SlopeRunner(value)
+def test_probe_takes_both_methods_at_every_entry_from_the_runs_own_decks(kit, laws, nand_arc):
+    from derate.cells.randompart import every_entry
+    item = linear_sweep(nand_arc)
+    runner = LinearRunner(between, kit_sigmas(kit, laws))
     (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
-    transitions, loads = item.cell.transitions, item.cell.loads
-    assert [entry["round"] for entry in grid.rounds] == [1, 2, 3] and not grid.holds
-    assert [entry["missed"] for entry in grid.rounds] == [2, 1, 1]
-    assert [(entry["added_transitions"], entry["added_loads"]) for entry in grid.rounds] == [
-        ((transitions[1],), (loads[1],)), ((), (loads[3],)), ((), ())]
-    third = grid.rounds[2]["worst"]
-    assert (third["transition_ns"], third["load_pf"]) == (transitions[3], loads[3])
-    assert third["interpolated_ns"] * 1e3 == pytest.approx(10.45) and third["simulated_ns"] * 1e3 == pytest.approx(9.6)
-    # every entry was simulated once, in the first round
-    assert len(runner.decks) == 1 + 25
-    path = write_random(tmp_path / "random.csv", nand_arc, corner("tt"), "run", grid)
-    assert not read_rounds(path)["holds"] and "# LVF: left out, round 3 still misses" in path.read_text()
-    assert "# round 3: " in path.read_text()
-
-
-def test_a_sigma_that_bends_everywhere_is_simulated_at_every_entry_and_holds(kit, laws, nand_arc):
-    item = slope_sweep(nand_arc)
-    runner = SlopeRunner(wavy)
-    (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
-    assert grid.holds and grid.rounds[0]["missed"] > 0
-    assert (list(grid.transitions), list(grid.loads)) == (item.cell.transitions, item.cell.loads)
-
-
-def test_rounds_are_a_limit_by_count(kit, laws, nand_arc):
-    item = slope_sweep(nand_arc)
-    (grid,) = random_grids(kit, corner("tt"), [item], laws, SlopeRunner(wavy), rounds=1)
-    assert len(grid.rounds) == 1 and not grid.holds and grid.transitions == grid.start[0]
+    run_texts = {deck.text for deck in runner.decks}
+    both = every_entry(kit, corner("tt"), item, laws, grid, runner)
+    assert len(both[FOUR]) == len(both[REDUCED]) == 42
+    # the reduced decks, the check points' four-parameter decks and the middle deck are the run's own,
+    # so a cache serves them
+    probe = runner.decks[len(run_texts):]
+    assert sum(deck.text in run_texts for deck in probe) == 42 + len(check_points(item.cell)) + 1
+    rows = check_rows("a", both[FOUR], both[REDUCED])
+    worst = worst_check(rows)
+    assert misses(worst) and worst["transition_ns"] in (0.02 * 1.6, 0.02 * 1.6 ** 5)
+    assert both[f"{FOUR}_transients"] == 17 + 41 * 13 and both[f"{REDUCED}_transients"] == 42 * 7

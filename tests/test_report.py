@@ -135,31 +135,30 @@ def test_probe_report_names_the_best_estimate_and_the_rule_of_its_run():
 
 
 # ----------------------------------------------------------------------------
-# sigma_r between grid points
+# Reduced steps
 # ----------------------------------------------------------------------------
 
 def check_entry(table, over, transition=1.0, load=0.1):
-    return {"table": table, "transition_ns": transition, "load_pf": load, "interpolated_ns": 0.011,
-            "simulated_ns": 0.009, "error_ps": 2.0, "allowed_ps": 2.0 / over, "over": over}
+    return {"table": table, "transition_ns": transition, "load_pf": load, "reduced_ns": 0.011,
+            "four_ns": 0.009, "error_ps": 2.0, "allowed_ps": 2.0 / over, "over": over}
 
 
-def test_random_check_names_each_round_its_points_and_the_arcs_left_without_lvf():
+def test_random_check_names_each_arc_its_transients_worst_entry_and_fallback():
     from derate.report import random_check_lines
-    left = {"arc": "sg13g2_inv_8/A/rise", "cell": "sg13g2_inv_8", "lvf": False, "start": [5, 5], "end": [7, 8],
-            "rounds": [{"round": 1, "entries": 120, "missed": 2, "added_transitions": [1.2437],
-                        "added_loads": [0.8, 1.1], "worst": check_entry("rise_transition", 6.2)},
-                       {"round": 2, "entries": 90, "missed": 1, "added_transitions": [1.9], "added_loads": [0.95],
-                        "worst": check_entry("rise_transition", 1.4)},
-                       {"round": 3, "entries": 70, "missed": 1, "added_transitions": [], "added_loads": [],
-                        "worst": check_entry("rise_transition", 1.1)}]}
-    held = {"arc": "sg13g2_nand2_1/A/fall", "cell": "sg13g2_nand2_1", "lvf": True, "start": [5, 5], "end": [5, 5],
-            "rounds": [{"round": 1, "entries": 120, "missed": 0, "added_transitions": [], "added_loads": [],
-                        "worst": check_entry("cell_fall", 0.4)}]}
-    text = "\n".join(random_check_lines({"arcs": [left, held], "without_lvf": [left["arc"]], "check_points": 240,
-                                         "grid_points": 81, "sensitivity_points": 50, "rounds": 3}))
-    assert "1 arcs still miss after the last round and have no LVF in the library: sg13g2_inv_8/A/rise." in text
-    assert "| sg13g2_inv_8/A/rise | 1 | 5 x 5 | 120 | 2 | 1.2437 | 0.8, 1.1 |" in text
-    assert "| sg13g2_inv_8/A/rise | 2 | 6 x 7 | 90 | 1 | 1.9 | 0.95 |" in text
-    assert "| sg13g2_inv_8/A/rise | 3 | 7 x 8 | 70 | 1 | - | - |" in text
-    assert text.count("| 6.200 |") == 1 and "| 1.100 | left out |" in text and "| 1.400 |  |" in text
-    assert "| sg13g2_nand2_1/A/fall | 1 | 5 x 5 | 120 | 0 | - | - |" in text and "| 0.400 | written |" in text
+    fell = {"arc": "sg13g2_inv_8/A/rise", "points": 64, "kept_transistors": 2, "second_directions": 2,
+            "transients": {"four": 64 * 9, "reduced": 64 * 5}, "four_everywhere": 64 * 9, "check_points": 9,
+            "missed": 3, "worst": check_entry("rise_transition", 1.4), "fell_back": True}
+    kept = {"arc": "sg13g2_nand2_1/A/fall", "points": 64, "kept_transistors": 4, "second_directions": 1,
+            "transients": {"four": 10 * 17, "reduced": 64 * 6}, "four_everywhere": 64 * 17, "check_points": 9,
+            "missed": 0, "worst": check_entry("cell_fall", 0.4, 0.2, 0.01), "fell_back": False}
+    text = "\n".join(random_check_lines({"arcs": [fell, kept], "fell_back": [fell["arc"]], "points": 128,
+                                         "transients": {"four": 746, "reduced": 704}, "four_everywhere": 1664,
+                                         "pairs": 6, "second_directions": 3}))
+    assert "(3 of 6 arc-transistor pairs kept it)" in text
+    assert "1 arcs fell back: sg13g2_inv_8/A/rise." in text
+    assert "The 128 entries took 746 four-parameter and 704 reduced-step transients, 1450 in all." in text
+    assert "Four parameters at every point would take 1664" in text
+    assert ("| sg13g2_inv_8/A/rise | 64 | 2 | 2 | 576 | 320 | 576 | rise_transition at 1 ns, 0.1 pF: 11.0000 "
+            "reduced, 9.0000 four parameters | 1.400 | yes |") in text
+    assert "| sg13g2_nand2_1/A/fall | 64 | 4 | 1 | 170 | 384 | 1088 | cell_fall at 0.2 ns, 0.01 pF" in text
+    assert text.rstrip().endswith("| 0.400 | no |")

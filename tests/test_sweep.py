@@ -10,10 +10,12 @@ import pytest
 
 from derate.cells import sweep
 from derate.cells.arcs import arcs_of
+from derate.cells.direct import DirectError, direct_deck, direct_values
 from derate.cells.kit import corner
-from derate.cells.nldm import arc_deck, arc_values
+from derate.cells.nldm import ArcError, arc_deck, arc_values
 from derate.cells.spread import threshold_deck
-from derate.cells.sweep import Deck, DeckError, Runner, cache_key, gear_text, included_files, ngspice_version
+from derate.cells.sweep import (DECKS, Deck, DeckError, Runner, cache_key, gear_text, included_files,
+                                ngspice_version, parse_output)
 
 TT = corner("tt")
 
@@ -224,3 +226,151 @@ def test_every_finished_deck_is_cached_when_another_fails(kit, tmp_path, nominal
         runner.run([broken, nominal_deck])
 
     assert len(cache_entries(runner)) == 1
+
+
+# ----------------------------------------------------------------------------
+# Point blocks
+# ----------------------------------------------------------------------------
+
+# Two points of a nand2_1 A arc deck and of an inv_8 gate-source direct deck, as ngspice
+# printed them. A test that needs an unsettled point changes the first.
+ARC_POINTS = [
+    {"k": 0, "dv": 0.0, "ls": 1.0, "delay_first": 9.842026e-11, "delay_second": 8.265516e-11,
+     "slew_first": 7.14719e-11, "slew_second": 5.751894e-11, "settle_first": 2.171901e-07, "settle_second": 1.2},
+    {"k": 1, "dv": 0.02, "ls": 1.0, "delay_first": 1.025033e-10, "delay_second": 8.544275e-11,
+     "slew_first": 7.394606e-11, "slew_second": 5.838848e-11, "settle_first": 1.474633e-07, "settle_second": 1.2},
+]
+ARC_MEASURES = ("delay_first", "delay_second", "slew_first", "slew_second", "settle_first", "settle_second")
+DIRECT_POINTS = [
+    {"offset": -0.04, "level_start": 1.2, "level_first": 1.2808e-07, "level_second": 1.2,
+     "delay_first": 5.530419e-11, "slew_first": -3.642625e-11, "delay_second": 5.882834e-11,
+     "slew_second": 4.392798e-11},
+    {"offset": 0.04, "level_start": 1.2, "level_first": 2.600788e-08, "level_second": 1.2,
+     "delay_first": 6.608617e-11, "slew_first": -3.661011e-11, "delay_second": 6.954636e-11,
+     "slew_second": 4.408791e-11},
+]
+DIRECT_MEASURES = ("level_start", "level_first", "level_second", "delay_first", "slew_first",
+                   "delay_second", "slew_second")
+TRANSIENT_HEAD = """
+Circuit: {title}
+
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+
+
+No. of Data Rows : 1490"""
+
+
+def transient_output(deck, points, measures, prefix):
+    """Batch output of a deck that runs one transient a point, with the meas lines as they
+    run and then the point's own print between its markers."""
+    lines = ["", "Note: No compatibility mode selected!", ""]
+    for number, point in enumerate(points, start=1):
+        lines += TRANSIENT_HEAD.format(title=deck.text.splitlines()[0]).splitlines()
+        for name in measures:
+            level = name.startswith(("settle", "level"))
+            crossings = "" if level else " targ=  1.333335e-10 trig=  2.317538e-10"
+            lines.append(f"{name:<20}=  {point[name]:e}{crossings}")
+        lines.append("@@point")
+        lines += [f"{prefix(name, number)}{name} = {point[name]:.10e}" for name in deck.expect]
+        lines.append("@@end")
+    return "\n".join(lines + ["ngspice-45 done", ""])
+
+
+def arc_output(deck, points):
+    return transient_output(deck, points, ARC_MEASURES,
+                            lambda name, number: "const." if name in ("k", "dv", "ls") else f"tran{number}.")
+
+
+def direct_output(deck, points):
+    return transient_output(deck, points, DIRECT_MEASURES, lambda name, number: "")
+
+
+@pytest.fixture
+def arc_pair(kit, nand_arc):
+    return arc_deck(kit, TT, nand_arc, 0.1, 0.01, 0.3, [0.0, 0.02], [1.0, 1.0])
+
+
+@pytest.fixture
+def direct_pair(kit):
+    return direct_deck(kit, TT, "sg13g2_inv_8", "A", {}, 0.1, 0.05, 2.4, [-0.04, 0.04], "gate_source")
+
+
+def marked_prints(text):
+    """For each print line of a deck, whether it lies between an @@point and its @@end."""
+    inside, prints = False, []
+    for line in text.splitlines():
+        word = line.strip()
+        if word == "echo @@point":
+            assert not inside, line
+            inside = True
+        elif word == "echo @@end":
+            assert inside, line
+            inside = False
+        elif word.startswith("print ") or word == "${prints}":
+            prints.append(inside)
+    assert not inside
+    return prints
+
+
+def test_every_printed_point_ends(direct_pair):
+    templates = [path for path in sorted(DECKS.glob("*.sp")) if "@@point" in path.read_text()]
+    assert len(templates) == 7
+    for path in templates:
+        text = path.read_text()
+        assert text.count("echo @@point") == text.count("echo @@end") == 1, path.name
+        assert all(marked_prints(text)), path.name
+
+    assert direct_pair.text.count("echo @@end") == 2
+    assert marked_prints(direct_pair.text) == [True, True]
+
+
+def test_settled_points_each_read_their_own_values(arc_pair, direct_pair):
+    rows = parse_output(arc_pair, arc_output(arc_pair, ARC_POINTS))
+    assert rows == [{name: float(point[name]) for name in arc_pair.expect} for point in ARC_POINTS]
+    values = arc_values(arc_pair, rows, TT.vdd)
+    assert [value["cell_fall"] for value in values] == pytest.approx([0.09842026, 0.1025033])
+
+    rows = parse_output(direct_pair, direct_output(direct_pair, DIRECT_POINTS))
+    assert [row["level_first"] for row in rows] == [1.2808e-07, 2.600788e-08]
+    values = direct_values(direct_pair, rows, TT.vdd)
+    assert [value["cell_fall"] for value in values] == pytest.approx([0.05530419, 0.06608617])
+
+
+def test_an_unsettled_arc_point_fails_before_a_settled_one(arc_pair):
+    # Point 1's meas line prints its settled level before point 1's @@point.
+    output = arc_output(arc_pair, [{**ARC_POINTS[0], "settle_first": 0.4137}, ARC_POINTS[1]])
+    assert output.index("settle_first        =  1.474633e-07") < output.rindex("@@point")
+
+    rows = parse_output(arc_pair, output)
+    with pytest.raises(ArcError, match="output at 0.4137 V, not settled to 0 V"):
+        arc_values(arc_pair, rows, TT.vdd)
+
+
+def test_an_unsettled_direct_point_fails_before_a_settled_one(direct_pair):
+    output = direct_output(direct_pair, [{**DIRECT_POINTS[0], "level_first": 0.3127}, DIRECT_POINTS[1]])
+    assert output.index("level_first         =  2.600788e-08") < output.rindex("@@point")
+
+    rows = parse_output(direct_pair, output)
+    with pytest.raises(DirectError, match="output at 0.3127 V has not settled"):
+        direct_values(direct_pair, rows, TT.vdd)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda output: output.replace("@@end\n", "", 1), "point 0 has no @@end"),
+    (lambda output: output[:output.rindex("@@end")], "point 1 has no @@end"),
+    (lambda output: "@@end\n" + output, "an @@end after 0 points closes no point"),
+    (lambda output: output[:output.rindex("@@point")], "1 of 2 points printed"),
+])
+def test_a_point_without_its_end_or_a_missing_point_fails(arc_pair, change, message):
+    output = arc_output(arc_pair, ARC_POINTS)
+    with pytest.raises(DeckError, match=f"deck {arc_pair.name}: {message}"):
+        parse_output(arc_pair, change(output))

@@ -187,6 +187,7 @@ def _point(offset_v, vdd, times):
         f"targ v(out) val={high:.6g} cross=1 td={second}",
         "echo @@point",
         f"print {' '.join(MEASURES)}",
+        "echo @@end",
     ])
 
 

@@ -4,20 +4,21 @@
 
 import math
 
-from .direct import device_subckt, direct_deck, direct_values
+from .direct import device_subckt, direct_deck, direct_values, timing
 from .nldm import (TABLES, arc_deck, arc_values, kit_transitions, middle_index, middle_point, sensitivity_axes,
                    sensitivity_axis)
 
-HELDOUT_FACTORS  = (-0.75, 0.75)
-HELDOUT_LENGTH   = 0.96
-LIMIT_PCT        = 5.0
-LIMIT_PS         = 2.0
-SLOPE_STEP       = 0.1
-SLOPE_LIMIT_PCT  = 2.0
-CROSSCHECK_STEP  = 0.5
-LENGTH_LIMIT_PCT = 0.1
-FRAME_PLACE      = "frame or quadrant centre"
-CENTRE_PLACE     = "last-interval cell centre"
+HELDOUT_FACTORS   = (-0.75, 0.75)
+HELDOUT_LENGTH    = 0.96
+LIMIT_PCT         = 5.0
+LIMIT_PS          = 2.0
+SLOPE_STEP        = 0.1
+SLOPE_LIMIT_PCT   = 2.0
+SLOPE_MAX_STEP_PS = 0.5
+CROSSCHECK_STEP   = 0.5
+LENGTH_LIMIT_PCT  = 0.1
+FRAME_PLACE       = "frame or quadrant centre"
+CENTRE_PLACE      = "last-interval cell centre"
 
 
 class HeldoutError(Exception):
@@ -168,8 +169,13 @@ def slope_decks(kit, condition, arc, cell, spread, corner_lib=None, settling=Non
     """Direct runs at +/-SLOPE_STEP of the span at the cell's middle sensitivity point."""
     step = SLOPE_STEP * spread["threshold_span_v"]
     t, c = middle_point(cell)
+
+    # The step rule's largest step is too coarse to judge a central difference within
+    # SLOPE_LIMIT_PCT, so these decks take SLOPE_MAX_STEP_PS where the rule gives more.
+    rule = timing(t, c, cell.loads[-1], settling.ps(t, c) if settling else None)
+    step_ps = min(SLOPE_MAX_STEP_PS, rule.step_ns * 1000.0)
     return [direct_deck(kit, condition, arc.cell, arc.pin, dict(arc.side), t, c, cell.loads[-1],
-                        [-step, step], "device", 1.0, corner_lib, settling)]
+                        [-step, step], "device", 1.0, corner_lib, settling, step_ps)]
 
 
 def slope_rows(arc, fit, decks, results, vdd):

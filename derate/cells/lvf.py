@@ -12,10 +12,10 @@ import numpy as np
 from .fit import SLOPE_TERMS, read_slopes
 from ..field.card import read_card
 from .nldm import TABLES
-from .randompart import CHECK_LIMIT_PCT, CHECK_LIMIT_PS, CHECK_ROUNDS
+from .randompart import CHECK_LIMIT_PCT, CHECK_LIMIT_PS, FOUR, METHODS
 from .sensitivity import table_reader, write_table
 
-RANDOM_COLUMNS = ("transition_ns", "load_pf", *(f"{name}_ns" for name in TABLES))
+RANDOM_COLUMNS = ("transition_ns", "load_pf", "method", *(f"{name}_ns" for name in TABLES))
 HAND_LIMIT     = 2e-5
 A1             = SLOPE_TERMS.index("a1")
 
@@ -109,20 +109,36 @@ def cell_sigmas(cell, own):
 # ----------------------------------------------------------------------------
 
 def _axis_text(values):
-    return ",".join(f"{value:.10g}" for value in values) or "none"
+    return ",".join(f"{value:.10g}" for value in values)
 
 
-def round_lines(grid):
-    """The sigma_r file's account of its grid: the start, each round of the check and the verdict."""
-    lines = [f"grid start: transitions {_axis_text(grid.start[0])}; loads {_axis_text(grid.start[1])}"]
-    for entry in grid.rounds:
-        worst = entry.get("worst")
-        over = f"{abs(worst['error_ps']) / worst['allowed_ps']:.4f} of its bound" if worst else "none"
-        lines.append(f"round {entry['round']}: {entry['entries']} entries checked, {entry['missed']} missed, worst "
-                     f"{over}; added transitions {_axis_text(entry['added_transitions'])}; added loads "
-                     f"{_axis_text(entry['added_loads'])}")
-    lines.append("LVF: written, the last round holds" if grid.holds else
-                 f"LVF: left out, round {grid.rounds[-1]['round']} still misses")
+def _worst_text(row):
+    return (f"worst {abs(row['error_ps']) / row['allowed_ps']:.4f} of its bound, {row['table']} at "
+            f"{row['transition_ns']:.10g} ns, {row['load_pf']:.10g} pF ({row['reduced_ns'] * 1e3:.6f} ps reduced, "
+            f"{row['four_ns'] * 1e3:.6f} ps four parameters)")
+
+
+def method_lines(grid):
+    """The sigma_r file's account of its methods: the directions, their check and what the rows hold."""
+    t, c = grid.middle
+    lines = [f"reduced steps: at the middle point {t:.10g} ns, {c:.10g} pF the slope matrix of each kept "
+             f"transistor over the four tables, in units of its kit sigmas, gives its two leading right singular "
+             f"vectors; the second is kept where its singular value is at least max({CHECK_LIMIT_PCT:g} %, "
+             f"{CHECK_LIMIT_PS:g} ps) of the smallest sigma_r of that point's four tables, here "
+             f"{grid.bound_ns * 1e3:.6f} ps"]
+    for entry in grid.directions:
+        vectors = " ".join("(" + ", ".join(f"{weight:+.6f}" for weight in vector) + ")"
+                           for vector in entry["vectors"])
+        lines.append(f"directions {entry['device']}: singular values "
+                     f"{', '.join(f'{value * 1e3:.6f}' for value in entry['singular_ns'])} ps; kept "
+                     f"{len(entry['vectors'])}, in kit sigmas of delvto, factuo, w, l: {vectors}")
+    missed = sum(1 for row in grid.rows if abs(row["error_ps"]) > row["allowed_ps"])
+    lines.append(f"check: reduced steps against four parameters at the {len(grid.rows) // len(TABLES)} points of "
+                 f"the first, middle and last index of each NLDM axis, within {CHECK_LIMIT_PCT:g} % or "
+                 f"{CHECK_LIMIT_PS:g} ps: {missed} of {len(grid.rows)} entries missed, {_worst_text(grid.worst)}")
+    lines.append("method: four parameters at every point, because the reduced steps missed a check point"
+                 if grid.fell_back else "method: four parameters at the middle and check points, reduced steps "
+                 "elsewhere")
     return lines
 
 
@@ -133,28 +149,22 @@ def write_random(path, arc, corner, run_id, grid):
         f"arc: {arc.pin} -> {arc.output}, side state {arc.side_label}, {arc.sense}",
         f"corner: {corner.name} ({corner.section}, {corner.vdd:g} V, {corner.temp:g} C)",
         f"run: {run_id}",
-        "sigma_r: root sum of squares over every transistor and parameter of the change at plus one kit sigma",
+        "sigma_r: root sum of squares of the change at every step of every kept transistor; four parameters "
+        "step each of delvto, factuo, w and l by plus one kit sigma, reduced steps move one kit sigma along "
+        "each kept direction",
         f"skipped transistors, silent at the middle point: {', '.join(grid.skipped) or 'none'}",
-        f"check: sigma_r simulated at every LVF entry (NLDM point) off the grid against the grid's bilinear "
-        f"reading in each round, within {CHECK_LIMIT_PCT:g} % or {CHECK_LIMIT_PS:g} ps; an interval that holds a "
-        f"miss gains its NLDM points, for at most {CHECK_ROUNDS} rounds",
-        *round_lines(grid),
-        "read bilinearly between the rows on linear axes",
+        *method_lines(grid),
+        f"grid: transitions {_axis_text(grid.transitions)}; loads {_axis_text(grid.loads)}",
+        "every row simulated at its own point; a timer reads bilinearly between the rows on linear axes",
         "units: transition ns, load pF, sigma ns",
     ]
-    rows = [{"transition_ns": float(t), "load_pf": float(c),
+    rows = [{"transition_ns": float(t), "load_pf": float(c), "method": grid.methods[(t, c)],
              **{f"{name}_ns": float(grid.sigma[name][i, j]) for name in TABLES}}
             for i, t in enumerate(grid.transitions) for j, c in enumerate(grid.loads)]
     return write_table(path, comments, RANDOM_COLUMNS, rows, digits=10)
 
 
-ROUND_LINE = re.compile(r"round (\d+): (\d+) entries checked, (\d+) missed, worst ([0-9.]+ of its bound|none); "
-                        r"added transitions ([^;]+); added loads (.+)")
-
-
 def _axis_values(text, path, what):
-    if text == "none":
-        return []
     try:
         values = [float(value) for value in text.split(",")]
     except ValueError:
@@ -164,82 +174,55 @@ def _axis_values(text, path, what):
     return values
 
 
-def read_rounds(path):
-    """The grid start, the rounds and the LVF verdict of a sigma_r file, each checked against the others."""
+def read_grid(path):
+    """The NLDM axes that a sigma_r file's rows must fill, from its grid line, and whether it fell back."""
     comments = [line[2:] for line in Path(path).read_text().splitlines() if line.startswith("# ")]
-    starts = [line for line in comments if line.startswith("grid start:")]
-    if len(starts) != 1:
-        raise LvfError(f"random sigma file {path} has {len(starts)} grid start lines, not one")
-    match = re.fullmatch(r"grid start: transitions ([^;]+); loads (.+)", starts[0])
+    grids = [line for line in comments if line.startswith("grid:")]
+    if len(grids) != 1:
+        raise LvfError(f"random sigma file {path} has {len(grids)} grid lines, not one")
+    match = re.fullmatch(r"grid: transitions ([^;]+); loads (.+)", grids[0])
     if not match:
-        raise LvfError(f"random sigma file {path}: grid start line is garbled")
-    start = (_axis_values(match.group(1), path, "start transitions"), _axis_values(match.group(2), path, "start loads"))
-    rounds = []
-    for line in (line for line in comments if line.startswith("round")):
-        found = ROUND_LINE.fullmatch(line)
-        if not found:
-            raise LvfError(f"random sigma file {path}: round line {line!r} is garbled")
-        worst = None if found.group(4) == "none" else float(found.group(4).split()[0])
-        if (worst is None) != (found.group(2) == "0"):
-            raise LvfError(f"random sigma file {path}: round line {line!r} gives a worst entry without entries "
-                           f"or entries without one")
-        rounds.append({"round": int(found.group(1)), "entries": int(found.group(2)), "missed": int(found.group(3)),
-                       "worst": worst,
-                       "added_transitions": _axis_values(found.group(5), path, "added transitions"),
-                       "added_loads": _axis_values(found.group(6), path, "added loads")})
-    if [entry["round"] for entry in rounds] != list(range(1, len(rounds) + 1)) or not rounds:
-        raise LvfError(f"random sigma file {path}: rounds {[entry['round'] for entry in rounds]} are not 1 to "
-                       f"at most {CHECK_ROUNDS}, each once")
-    if len(rounds) > CHECK_ROUNDS:
-        raise LvfError(f"random sigma file {path}: {len(rounds)} rounds, more than {CHECK_ROUNDS}")
-    for entry in rounds[:-1]:
-        if not entry["missed"] or not (entry["added_transitions"] or entry["added_loads"]):
-            raise LvfError(f"random sigma file {path}: round {entry['round']} is followed by another but "
-                           f"missed nowhere or added no point")
-    if rounds[-1]["added_transitions"] or rounds[-1]["added_loads"]:
-        raise LvfError(f"random sigma file {path}: the last round adds points that no round checked")
-    axes = []
-    for number, key in ((0, "added_transitions"), (1, "added_loads")):
-        values = list(start[number])
-        for entry in rounds:
-            if set(entry[key]) & set(values):
-                raise LvfError(f"random sigma file {path}: round {entry['round']} adds a point the grid had")
-            values += entry[key]
-        axes.append(sorted(values))
-    verdicts = [line for line in comments if line.startswith("LVF:")]
-    holds = not rounds[-1]["missed"]
-    expected = "LVF: written, the last round holds" if holds else \
-        f"LVF: left out, round {rounds[-1]['round']} still misses"
-    if verdicts != [expected]:
-        raise LvfError(f"random sigma file {path}: LVF line {verdicts} does not agree with the last round")
-    return {"start": start, "rounds": rounds, "axes": tuple(axes), "holds": holds}
+        raise LvfError(f"random sigma file {path}: grid line is garbled")
+    methods = [line for line in comments if line.startswith("method:")]
+    if len(methods) != 1:
+        raise LvfError(f"random sigma file {path} has {len(methods)} method lines, not one")
+    return (_axis_values(match.group(1), path, "transitions"), _axis_values(match.group(2), path, "loads"),
+            methods[0].startswith("method: four parameters at every point"))
 
 
 def read_random(path):
-    """Rows of a sigma_r file by point, refused unless they fill the grid that its rounds name."""
+    """Rows of a sigma_r file by point, refused unless each point of its grid has one row with a known method."""
     reader = table_reader(path, RANDOM_COLUMNS, "random sigma file")
+    numbers = [column for column in RANDOM_COLUMNS if column != "method"]
     entries = {}
     for number, row in enumerate(reader, start=2):
-        try:
-            values = {key: float(value) for key, value in row.items()}
-        except (TypeError, ValueError):
-            raise LvfError(f"random sigma file {path}: unreadable row {number}") from None
-        if None in row or not all(math.isfinite(value) for value in values.values()):
+        if None in row or any(value is None for value in row.values()):
             raise LvfError(f"random sigma file {path}: row {number} is garbled")
+        try:
+            values = {key: float(row[key]) for key in numbers}
+        except ValueError:
+            raise LvfError(f"random sigma file {path}: unreadable row {number}") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise LvfError(f"random sigma file {path}: row {number} is garbled")
+        if row["method"] not in METHODS:
+            raise LvfError(f"random sigma file {path}: row {number} gives the method {row['method']!r}, "
+                           f"not one of {', '.join(METHODS)}")
         key = (values["transition_ns"], values["load_pf"])
         if key in entries:
             raise LvfError(f"random sigma file {path}: row {number} repeats {key[0]:g} ns, {key[1]:g} pF")
-        entries[key] = values
+        entries[key] = {**values, "method": row["method"]}
     if not entries:
         raise LvfError(f"random sigma file {path} has no rows")
-    transitions, loads = sorted({key[0] for key in entries}), sorted({key[1] for key in entries})
+    transitions, loads, fell_back = read_grid(path)
     for transition in transitions:
         for load in loads:
             if (transition, load) not in entries:
                 raise LvfError(f"random sigma file {path} lacks the row at {transition:g} ns, {load:g} pF")
-    rounds = read_rounds(path)
-    if (transitions, loads) != (rounds["axes"][0], rounds["axes"][1]):
-        raise LvfError(f"random sigma file {path}: its rows do not lie on the grid that its start and rounds name")
+    if len(entries) != len(transitions) * len(loads):
+        raise LvfError(f"random sigma file {path}: rows lie off the grid that its grid line names")
+    if fell_back and any(entry["method"] != FOUR for entry in entries.values()):
+        raise LvfError(f"random sigma file {path}: the method line gives four parameters at every point, "
+                       f"but not every row has them")
     return entries
 
 

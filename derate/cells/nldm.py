@@ -209,7 +209,7 @@ def _alters(subckt):
 
 
 def _step_alters(subckt, steps):
-    """Point k (from 1) moves one parameter of one transistor after undoing point k - 1's move."""
+    """Point k (from 1) makes step k's moves after undoing point k - 1's."""
     models = {device.name: device.model for device in subckt.devices}
     path = lambda name: _instance_path(name, models[name])
     lines = []
@@ -217,8 +217,10 @@ def _step_alters(subckt, steps):
         lines.append(f"  if k = {number}")
         if number > 1:
             before = steps[number - 2]
-            lines.append(f"    alter {path(before.device)}[{before.parameter}] = {before.nominal:.10g}")
-        lines += [f"    alter {path(step.device)}[{step.parameter}] = {step.value:.10g}", "  end"]
+            lines += [f"    alter {path(before.device)}[{parameter}] = {nominal:.10g}"
+                      for parameter, nominal, _ in before.moves]
+        lines += [f"    alter {path(step.device)}[{parameter}] = {value:.10g}" for parameter, _, value in step.moves]
+        lines.append("  end")
     return "\n".join(lines)
 
 

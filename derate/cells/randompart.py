@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from .mismatch import PARAMETERS
-from .nldm import TABLES, arc_deck, arc_values, lookup, middle_point, sensitivity_axes
+from .nldm import TABLES, arc_deck, arc_values, lookup, middle_index, middle_point
 from .sweep import Deck, render
 
 MONTE_CARLO_SAMPLES = 1000
@@ -18,7 +18,10 @@ RATIO_LIMIT         = 0.10
 GATED_TABLES        = ("cell_rise", "cell_fall")
 CHECK_LIMIT_PCT     = 5.0
 CHECK_LIMIT_PS      = 0.1
-CHECK_ROUNDS        = 3
+DIRECTIONS          = 2
+FOUR                = "four"
+REDUCED             = "reduced"
+METHODS             = (FOUR, REDUCED)
 
 
 class RandomPartError(ValueError):
@@ -27,11 +30,25 @@ class RandomPartError(ValueError):
 
 @dataclass(frozen=True)
 class Step:
+    """Plus one kit sigma of one parameter of one transistor."""
     device: str
     parameter: str
     nominal: float
     value: float
     sigma: float
+
+    @property
+    def moves(self):
+        return ((self.parameter, self.nominal, self.value),)
+
+
+@dataclass(frozen=True)
+class DirectionStep:
+    """One kit sigma along a direction of one transistor's four parameters, given in kit sigmas."""
+    device: str
+    number: int
+    weights: tuple
+    moves: tuple
 
 
 def device_steps(subckt, laws, devices=None):
@@ -63,7 +80,7 @@ def step_changes(deck, rows, vdd):
 
 
 def random_sigma(changes):
-    """Root sum of squares of slope times sigma, which is each step's change."""
+    """Root sum of squares of every step's change: slope times sigma, or the change along a direction."""
     return {name: float(np.sqrt(np.sum(changes[name] ** 2))) for name in TABLES}
 
 
@@ -75,55 +92,72 @@ def silent_devices(steps, changes):
 
 
 # ----------------------------------------------------------------------------
-# Arc grids, their check at unseen points and their refinement
+# Reduced steps
 # ----------------------------------------------------------------------------
 
-@dataclass
-class RandomGrid:
-    """sigma_r of each table at each simulated point of one arc, in ns, read bilinearly between them.
+def check_allowed_ps(sigma_ns):
+    return max(CHECK_LIMIT_PS, CHECK_LIMIT_PCT / 100.0 * abs(sigma_ns) * 1e3)
 
-    The grid starts on the arc's sensitivity points (start) and gains points in each round of the
-    check that missed; rounds holds each round's rows, worst row, misses and added points.
+
+def slope_matrix(steps, changes, device):
+    """The changes of the four tables at a transistor's four one-sigma steps, tables by parameters, in ns.
+
+    Each column is a slope times its kit sigma, so the matrix is in units of the kit sigmas.
     """
-    transitions: tuple
-    loads: tuple
-    sigma: dict
-    skipped: list
-    rounds: list = field(default_factory=list)
-    start: tuple = None
-
-    def at(self, name, transition, load):
-        return float(lookup(self.transitions, self.loads, self.sigma[name][:, :, None], transition, load)[0])
-
-    @property
-    def holds(self):
-        """True where the last round of the check found no miss, so the arc's LVF is written."""
-        if not self.rounds:
-            raise RandomPartError("the sigma_r grid has no round of its check")
-        return not self.rounds[-1]["missed"]
+    columns = {step.parameter: number for number, step in enumerate(steps) if step.device == device}
+    if sorted(columns) != sorted(PARAMETERS):
+        raise RandomPartError(f"{device}: steps of {sorted(columns)}, not of {', '.join(PARAMETERS)}")
+    return np.array([[changes[name][columns[parameter]] for parameter in PARAMETERS] for name in TABLES])
 
 
-def unseen_entries(transitions, loads, nldm_transitions, nldm_loads):
-    """The LVF table entries (NLDM points) that are not points of the sigma_r grid, so the
-    written LVF there is a reading."""
-    grid_t, grid_c = set(transitions), set(loads)
-    return [(t, c) for t in nldm_transitions for c in nldm_loads if not (t in grid_t and c in grid_c)]
+def second_direction_bound_ns(middle_sigma):
+    """The singular value that a second direction must reach to be kept: max(5 %, 0.1 ps) of the smallest
+    sigma_r of the middle point's four tables."""
+    return check_allowed_ps(min(middle_sigma[name] for name in TABLES)) * 1e-3
 
 
-def check_allowed_ps(simulated_ns):
-    return max(CHECK_LIMIT_PS, CHECK_LIMIT_PCT / 100.0 * abs(simulated_ns) * 1e3)
+def directions(matrix, bound_ns):
+    """Singular values of a slope matrix and its leading right singular vectors: the first always, the
+    second where its singular value is at least bound_ns. Each vector's largest weight is positive."""
+    matrix = np.asarray(matrix, dtype=float)
+    if matrix.shape != (len(TABLES), len(PARAMETERS)) or not np.all(np.isfinite(matrix)):
+        raise RandomPartError(f"a slope matrix must be {len(TABLES)} by {len(PARAMETERS)} finite changes")
+    _, values, vectors = np.linalg.svd(matrix)
+    kept = []
+    for number in range(DIRECTIONS):
+        if number and values[number] < bound_ns:
+            break
+        vector = vectors[number]
+        kept.append(vector if vector[np.argmax(np.abs(vector))] > 0 else -vector)
+    return values, kept
 
 
-def check_rows(arc_key, grid, simulated):
-    """Bilinear reading against simulated sigma_r at each point; simulated maps (t, c) to sigma_r by table."""
+def direction_steps(steps, device, vectors):
+    """One step of one kit sigma along each direction: every parameter moves by its weight times its sigma."""
+    own = {step.parameter: step for step in steps if step.device == device}
+    return [DirectionStep(device, number, tuple(float(weight) for weight in vector),
+                          tuple((parameter, own[parameter].nominal,
+                                 own[parameter].nominal + weight * own[parameter].sigma)
+                                for parameter, weight in zip(PARAMETERS, vector)))
+            for number, vector in enumerate(vectors, start=1)]
+
+
+def check_points(cell):
+    """The nine points of the first, middle and last index of each NLDM axis."""
+    def three(axis):
+        return list(dict.fromkeys((axis[0], axis[middle_index(axis)], axis[-1])))
+    return [(t, c) for t in three(cell.transitions) for c in three(cell.loads)]
+
+
+def check_rows(arc_key, four, reduced):
+    """Reduced steps against four parameters at each check point; both map (t, c) to sigma_r by table."""
     rows = []
-    for (transition, load), sigmas in simulated.items():
+    for point in four:
         for name in TABLES:
-            interpolated = grid.at(name, transition, load)
-            error = (interpolated - sigmas[name]) * 1e3
-            rows.append({"arc": arc_key, "transition_ns": transition, "load_pf": load, "table": name,
-                         "interpolated_ns": interpolated, "simulated_ns": sigmas[name], "error_ps": error,
-                         "allowed_ps": check_allowed_ps(sigmas[name])})
+            error = (reduced[point][name] - four[point][name]) * 1e3
+            rows.append({"arc": arc_key, "transition_ns": point[0], "load_pf": point[1], "table": name,
+                         "reduced_ns": reduced[point][name], "four_ns": four[point][name], "error_ps": error,
+                         "allowed_ps": check_allowed_ps(four[point][name])})
     return rows
 
 
@@ -134,38 +168,40 @@ def misses(row):
 def worst_check(rows):
     """The check row nearest its bound, by error over allowed error."""
     if not rows:
-        raise RandomPartError("the sigma_r check has no rows")
+        raise RandomPartError("the reduced-step check has no rows")
     for row in rows:
-        if not all(math.isfinite(row[key]) for key in ("interpolated_ns", "simulated_ns", "error_ps")):
+        if not all(math.isfinite(row[key]) for key in ("reduced_ns", "four_ns", "error_ps")):
             raise RandomPartError(f"{row['arc']}: check value at {row['transition_ns']:g} ns, "
                                   f"{row['load_pf']:g} pF is not finite")
     return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
 
 
-def interval_points(value, axis, grid):
-    """The NLDM points strictly inside the grid interval that holds an off-grid value.
+@dataclass
+class RandomGrid:
+    """sigma_r of each table at every NLDM point of one arc, in ns, with the method that gave each point.
 
-    The value is itself an NLDM point, so the interval always holds one, and the rule's linear
-    middle, for an interval that holds none, is never needed here.
+    directions holds each kept transistor's singular values and kept directions at the middle point,
+    rows the check of the reduced steps against four parameters at the check points, and transients
+    the transients run with each method.
     """
-    low = max(point for point in grid if point < value)
-    high = min(point for point in grid if point > value)
-    return [point for point in axis if low < point < high]
+    transitions: tuple
+    loads: tuple
+    sigma: dict
+    skipped: list
+    methods: dict = field(default_factory=dict)
+    middle: tuple = None
+    bound_ns: float = None
+    directions: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+    fell_back: bool = False
+    transients: dict = field(default_factory=dict)
 
+    def at(self, name, transition, load):
+        return float(lookup(self.transitions, self.loads, self.sigma[name][:, :, None], transition, load)[0])
 
-def refine(transitions, loads, rows, nldm_transitions, nldm_loads):
-    """Axes that gain the NLDM points of every transition or load interval that holds a missed entry.
-
-    An entry on a grid line in one axis lies inside an interval of the other axis alone.
-    Returns the new transitions and loads and the points added to each, in order.
-    """
-    missed = {(row["transition_ns"], row["load_pf"]) for row in rows if misses(row)}
-    added_t = sorted({point for t, _ in missed if t not in transitions
-                      for point in interval_points(t, nldm_transitions, transitions)})
-    added_c = sorted({point for _, c in missed if c not in loads
-                      for point in interval_points(c, nldm_loads, loads)})
-    return (tuple(sorted({*transitions, *added_t})), tuple(sorted({*loads, *added_c})),
-            tuple(added_t), tuple(added_c))
+    @property
+    def worst(self):
+        return worst_check(self.rows) if self.rows else None
 
 
 def _sigma_table(transitions, loads, known, arc_key):
@@ -173,21 +209,19 @@ def _sigma_table(transitions, loads, known, arc_key):
     for i, t in enumerate(transitions):
         for j, c in enumerate(loads):
             if (t, c) not in known:
-                raise RandomPartError(f"{arc_key}: sigma_r grid point {t:g} ns, {c:g} pF was never simulated")
+                raise RandomPartError(f"{arc_key}: sigma_r at {t:g} ns, {c:g} pF was never simulated")
             for name in TABLES:
                 sigma[name][i, j] = known[(t, c)][name]
     return sigma
 
 
-def random_grids(kit, corner, sweeps, laws, runner, rounds=CHECK_ROUNDS):
-    """sigma_r of every arc on its sensitivity points, checked at every LVF entry off the grid and refined.
+def random_grids(kit, corner, sweeps, laws, runner):
+    """sigma_r of every arc at every NLDM point: four parameters at the middle and check points, reduced
+    steps elsewhere, and four parameters everywhere on an arc whose reduced steps miss a check point.
 
-    The middle point of every arc runs first with every transistor, and the transistors that
-    leave both edges unchanged there are left out at the other points. The first round simulates
-    sigma_r at every NLDM point that is not a grid point, where the LVF written is a reading,
-    and every round compares each of them with the reading of the grid as it then stands. Every
-    interval that holds a miss gains its NLDM points before the next round; they were simulated
-    in the first round. An arc whose last round still misses keeps its grid, and holds is False.
+    The middle point of every arc runs first with every transistor. A transistor that leaves both
+    edges unchanged there is left out at the arc's other points, and each other one gives its
+    directions from its slope matrix there.
     """
     middles = []
     for item in sweeps:
@@ -197,68 +231,111 @@ def random_grids(kit, corner, sweeps, laws, runner, rounds=CHECK_ROUNDS):
     with runner.stage("mismatch slopes, middle points"):
         middle_rows = runner.run(middles)
 
-    kept = []
-    for deck, rows in zip(middles, middle_rows):
-        silent = set(silent_devices(deck.meta["steps"], step_changes(deck, rows, corner.vdd)))
-        kept.append([step for step in deck.meta["steps"] if step.device not in silent])
+    plans = []
+    for item, deck, rows in zip(sweeps, middles, middle_rows):
+        changes = step_changes(deck, rows, corner.vdd)
+        steps = deck.meta["steps"]
+        silent = set(silent_devices(steps, changes))
+        kept = [step for step in steps if step.device not in silent]
+        middle_sigma = random_sigma(changes)
+        bound = second_direction_bound_ns(middle_sigma)
+        found, reduced = [], []
+        for device in dict.fromkeys(step.device for step in kept):
+            values, vectors = directions(slope_matrix(steps, changes, device), bound)
+            found.append({"device": device, "singular_ns": [float(value) for value in values],
+                          "vectors": [[float(weight) for weight in vector] for vector in vectors]})
+            reduced += direction_steps(steps, device, vectors)
+        middle = (deck.meta["transition"], deck.meta["load"])
+        plans.append({"kept": kept, "reduced": reduced, "directions": found, "bound": bound, "middle": middle,
+                      "skipped": sorted(silent), "four": {middle: middle_sigma}, "by_reduced": {},
+                      "transients": {FOUR: deck.points, REDUCED: 0}})
 
-    known = [{} for _ in sweeps]
-
-    def simulate(label, wanted):
-        """sigma_r at the wanted points of each arc (number to points), each simulated once."""
-        plans = {number: [point for point in dict.fromkeys(points) if point not in known[number]]
-                 for number, points in wanted.items()}
-        decks = {number: [slope_deck(kit, corner, sweeps[number].arc, t, c, sweeps[number].load_max, kept[number],
-                                     sweeps[number].settling) for t, c in points]
-                 for number, points in plans.items() if points}
+    def simulate(label, method, wanted):
+        """sigma_r by one method at the wanted points of each arc (number to points)."""
+        decks = []
+        for number, points in wanted.items():
+            item, plan = sweeps[number], plans[number]
+            steps = plan["kept"] if method == FOUR else plan["reduced"]
+            decks += [(number, slope_deck(kit, corner, item.arc, t, c, item.load_max, steps, item.settling))
+                      for t, c in points]
         if not decks:
             return
         with runner.stage(label):
-            results = iter(runner.run([deck for batch in decks.values() for deck in batch]))
-            for number, batch in decks.items():
-                for deck in batch:
-                    known[number][(deck.meta["transition"], deck.meta["load"])] = random_sigma(
-                        step_changes(deck, next(results), corner.vdd))
+            results = runner.run([deck for _, deck in decks])
+        for (number, deck), rows in zip(decks, results):
+            plan = plans[number]
+            store = plan["four"] if method == FOUR else plan["by_reduced"]
+            store[(deck.meta["transition"], deck.meta["load"])] = random_sigma(step_changes(deck, rows, corner.vdd))
+            plan["transients"][method] += deck.points
 
-    starts = [tuple(tuple(axis) for axis in sensitivity_axes(item.cell)) for item in sweeps]
-    axes = list(starts)
-    simulate("mismatch slopes, sensitivity points",
-             {number: [(t, c) for t in axis[0] for c in axis[1]] for number, axis in enumerate(axes)})
-    simulate("sigma_r check, LVF entries off the sensitivity points",
-             {number: unseen_entries(*axes[number], item.cell.transitions, item.cell.loads)
+    every = [[(t, c) for t in item.cell.transitions for c in item.cell.loads] for item in sweeps]
+    simulate("sigma_r, four parameters at the check points", FOUR,
+             {number: [point for point in check_points(item.cell) if point != plans[number]["middle"]]
               for number, item in enumerate(sweeps)})
-    history = [[] for _ in sweeps]
-    active = set(range(len(sweeps)))
-    for number_of_round in range(1, rounds + 1):
-        for number in sorted(active):
-            item = sweeps[number]
-            entries = unseen_entries(*axes[number], item.cell.transitions, item.cell.loads)
-            entry = {"round": number_of_round, "entries": len(entries), "rows": [], "missed": 0,
-                     "added_transitions": (), "added_loads": ()}
-            history[number].append(entry)
-            if not entries:
-                active.discard(number)
-                continue
-            grid = RandomGrid(*axes[number], _sigma_table(*axes[number], known[number], item.arc.key), [])
-            rows = check_rows(item.arc.key, grid, {point: known[number][point] for point in entries})
-            missed = {(row["transition_ns"], row["load_pf"]) for row in rows if misses(row)}
-            entry.update(rows=rows, worst=worst_check(rows), missed=len(missed))
-            if not missed:
-                active.discard(number)
-            elif number_of_round < rounds:
-                transitions, loads, added_t, added_c = refine(*axes[number], rows, item.cell.transitions,
-                                                              item.cell.loads)
-                entry.update(added_transitions=added_t, added_loads=added_c)
-                axes[number] = (transitions, loads)
+    simulate("sigma_r, reduced steps", REDUCED, dict(enumerate(every)))
+
+    for number, item in enumerate(sweeps):
+        plan = plans[number]
+        points = check_points(item.cell)
+        plan["rows"] = check_rows(item.arc.key, {point: plan["four"][point] for point in points},
+                                  plan["by_reduced"])
+        plan["fell_back"] = any(misses(row) for row in plan["rows"])
+    simulate("sigma_r, four parameters at every point of an arc whose reduced steps missed", FOUR,
+             {number: [point for point in every[number] if point not in plans[number]["four"]]
+              for number, plan in enumerate(plans) if plan["fell_back"]})
 
     grids = []
     for number, item in enumerate(sweeps):
-        skipped = sorted({step.device for step in middles[number].meta["steps"]} - {step.device for step in kept[number]})
-        # every point that a refinement added is an NLDM point, simulated in the first round,
-        # and _sigma_table refuses one that was not
-        grids.append(RandomGrid(*axes[number], _sigma_table(*axes[number], known[number], item.arc.key), skipped,
-                                history[number], starts[number]))
+        plan = plans[number]
+        known, methods = {}, {}
+        for point in every[number]:
+            four = point in plan["four"]
+            known[point] = plan["four"][point] if four else plan["by_reduced"][point]
+            methods[point] = FOUR if four else REDUCED
+        grids.append(RandomGrid(tuple(item.cell.transitions), tuple(item.cell.loads),
+                                _sigma_table(item.cell.transitions, item.cell.loads, known, item.arc.key),
+                                plan["skipped"], methods, plan["middle"], plan["bound"], plan["directions"],
+                                plan["rows"], plan["fell_back"], dict(plan["transients"])))
     return grids
+
+
+def method_steps(kit, arc, laws, grid, method):
+    """The steps of one method for the transistors that a grid kept, as random_grids made them."""
+    kept = [entry["device"] for entry in grid.directions]
+    steps = device_steps(kit.subckt(arc.cell), laws, devices=set(kept))
+    if method == FOUR:
+        return steps
+    if method != REDUCED:
+        raise RandomPartError(f"unknown method {method!r}: known are {', '.join(METHODS)}")
+    return [step for entry in grid.directions
+            for step in direction_steps(steps, entry["device"], [np.array(vector) for vector in entry["vectors"]])]
+
+
+def every_entry(kit, corner, item, laws, grid, runner):
+    """sigma_r of one arc by both methods at every NLDM point, for a probe of the reduced steps.
+
+    Four parameters at the middle point come from its deck with every transistor, as in random_grids;
+    the other decks are random_grids' own where it ran them, so they come from the cache.
+    """
+    points = [(t, c) for t in item.cell.transitions for c in item.cell.loads]
+    result = {}
+    for method in METHODS:
+        steps = method_steps(kit, item.arc, laws, grid, method)
+        wanted = [point for point in points if not (method == FOUR and point == grid.middle)]
+        decks = [slope_deck(kit, corner, item.arc, t, c, item.load_max, steps, item.settling) for t, c in wanted]
+        with runner.stage(f"{item.arc.key}, {'four parameters' if method == FOUR else 'reduced steps'} "
+                          f"at every point"):
+            rows = runner.run(decks)
+        result[method] = {point: random_sigma(step_changes(deck, raw, corner.vdd))
+                          for point, deck, raw in zip(wanted, decks, rows)}
+        result[f"{method}_transients"] = sum(deck.points for deck in decks)
+    middle = [slope_deck(kit, corner, item.arc, *grid.middle, item.load_max,
+                         device_steps(kit.subckt(item.arc.cell), laws), item.settling)]
+    with runner.stage(f"{item.arc.key}, middle point"):
+        (raw,) = runner.run(middle)
+    result[FOUR][grid.middle] = random_sigma(step_changes(middle[0], raw, corner.vdd))
+    result[f"{FOUR}_transients"] += middle[0].points
+    return result
 
 
 # ----------------------------------------------------------------------------

@@ -125,19 +125,49 @@ def cache_key(text, kit):
 # One run
 # ----------------------------------------------------------------------------
 
+# The @@end lines changed the text of every deck, so no row cached before them is read.
+POINT_START = "@@point"
+POINT_END   = "@@end"
+
+
+def point_blocks(deck, output):
+    """Lines of each point, from its @@point to its @@end.
+
+    A meas line prints its value as it runs, so the next point's settled levels appear
+    before that point's @@point. Only the lines of a point's own print are read.
+    """
+    blocks, block = [], None
+    for line in output.splitlines():
+        mark = line.strip()
+        if mark == POINT_START:
+            if block is not None:
+                raise DeckError(f"deck {deck.name}: point {len(blocks)} has no {POINT_END}")
+            block = []
+        elif mark == POINT_END:
+            if block is None:
+                raise DeckError(f"deck {deck.name}: an {POINT_END} after {len(blocks)} points closes no point")
+            blocks.append(block)
+            block = None
+        elif block is not None:
+            block.append(line)
+    if block is not None:
+        raise DeckError(f"deck {deck.name}: point {len(blocks)} has no {POINT_END}")
+    return blocks
+
+
 def parse_output(deck, output):
     for line in output.splitlines():
         if ERROR_LINE.search(line):
             raise DeckError(f"deck {deck.name}: ngspice reported: {line.strip()}")
 
-    blocks = output.split("@@point")[1:]
+    blocks = point_blocks(deck, output)
     if len(blocks) != deck.points:
         raise DeckError(f"deck {deck.name}: {len(blocks)} of {deck.points} points printed")
 
     rows = []
     for number, block in enumerate(blocks):
         row = {}
-        for line in block.splitlines():
+        for line in block:
             match = NAME_VALUE.match(line)
             if match:
                 row[match.group(1).lower()] = float(match.group(2))

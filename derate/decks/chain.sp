@@ -26,6 +26,7 @@ ${alters}
 ${measures}
   echo @@point
 ${prints}
+  echo @@end
   let k = k + 1
 end
 * batch mode can exit 1 after a long control run, so quit explicitly

@@ -11,6 +11,7 @@ while k < ${samples}
 ${measures}
   echo @@point
   print k dv ls delay_first delay_second slew_first slew_second settle_first settle_second
+  echo @@end
   let k = k + 1
 end
 * batch mode can exit 1 after a long control run, so quit explicitly

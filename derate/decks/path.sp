@@ -17,6 +17,7 @@ tran ${tstep}p ${tstop}p 0 ${tstep}p
 ${measures}
 echo @@point
 ${prints}
+echo @@end
 * batch mode can exit 1 after a long control run, so quit explicitly
 quit 0
 .endc

@@ -17,6 +17,7 @@ meas tran charge_rise integ i(vin) from=${first_from}p to=${first_end}p
 meas tran charge_fall integ i(vin) from=${second_from}p to=${second_end}p
 echo @@point
 print charge_rise charge_fall
+echo @@end
 * batch mode can exit 1 after a long control run, so quit explicitly
 quit 0
 .endc

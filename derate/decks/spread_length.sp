@@ -25,6 +25,7 @@ while k < npoint
   let idsat_pmos = i(vdp)
   echo @@point
   print ls idsat_nmos idsat_pmos
+  echo @@end
   let k = k + 1
 end
 * batch mode can exit 1 after a long control run, so quit explicitly

@@ -24,6 +24,7 @@ op
 let idsat_nmos = -i(vdn)
 let idsat_pmos = i(vdp)
 print idsat_nmos idsat_pmos
+echo @@end
 * batch mode can exit 1 after a long control run, so quit explicitly
 quit 0
 .endc
