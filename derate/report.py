@@ -307,12 +307,12 @@ def random_check_lines(check):
         f"with four parameters at every point. "
         + (f"{len(fell_back)} arcs fell back: {', '.join(fell_back)}." if fell_back else "No arc fell back."),
         "",
-        f"The {check['points']} entries took {transients['four']} four-parameter and {transients['reduced']} "
+        f"The {check['points']} NLDM points took {transients['four']} four-parameter and {transients['reduced']} "
         f"reduced-step transients, {transients['four'] + transients['reduced']} in all. Four parameters at every "
         f"point would take {check['four_everywhere']}, counted as one nominal point and four steps of each kept "
         f"transistor a deck. The table gives each arc and its worst check entry, by error over its bound.",
         "",
-        "| Arc | Entries | Kept transistors | Second directions | Four-parameter transients | Reduced-step "
+        "| Arc | Points | Kept transistors | Second directions | Four-parameter transients | Reduced-step "
         "transients | Four parameters everywhere | Worst check entry (ps) | Error over bound | Fell back |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]

@@ -439,15 +439,100 @@ covers each.
        Sample run run-20261221T210602Z-tt-f067f1 from an empty cache: the first round found the
        probe's 79 entries (worst 6.20 times the bound at the probe's point),
        the second held on every arc (worst 0.97), and every sample arc has LVF.
-       Tests: ``test_check_bound_is_five_percent_or_a_tenth_of_a_ps_in_both_signs``,
-       ``test_refinement_splits_the_intervals_of_missed_entries_alone``,
-       ``test_a_miss_in_the_third_round_leaves_the_arc_without_lvf``,
-       ``test_worst_check_point_is_picked_in_either_order_and_sign``,
-       ``test_sigma_r_file_whose_rounds_or_points_are_missing_repeated_or_garbled_fails``
-       and ``test_lvf_of_a_refined_grid_off_the_grid_in_both_axes_and_in_the_last_interval``.
+       The rounds, their refinement and their tests were removed with the
+       reduced steps (row 46), which simulate sigma_r at every entry.
        Release run run-20261221T221700Z-tt-3a7d9b of the six cells, taken on
        from the cache of two stopped runs: 4,370 entries checked, every one of
        the 39 arcs held by its second round, so every arc has LVF. The worst
        first-round entry was 9.49 times the bound (sg13g2_a21oi_1 B1, side
        !A1&!A2). A timer's reading of the LVF between entries, which no
        check covers, stands in ``signoff/pending``.
+
+7 Cases of the seventh round
+----------------------------
+
+The seventh round revised the plan after the LVF work landed. Its rows stand
+under the architecture's own numbers. Row P1 is the project's own, found with
+row 45 on the same slope decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 39
+     - One piece of work holding the reduced steps, the driver waveform, the
+       check between entries and a tt release cannot fit its time, because
+       the waveform changes every deck's text and the release then starts
+       from an empty cache.
+     - The reduced steps are proved on the sample with no release, and the
+       corner is released once, with the waveform, afterwards.
+     - Reduced steps built. Sample run run-20261222T022112Z-tt-f067f1 from an
+       empty cache (10,291 transients, 767.9 s on two cores) and probe run
+       run-20261222T022112Z-tt-reduced-probe-a9e0f9 on one sg13g2_a221oi_1
+       and one sg13g2_xor2_1 arc
+       (``reports/reduced_probe_tt.md``). The tt release waits for the
+       driver waveform and stands in ``signoff/pending``.
+   * - 45
+     - A ``meas ... find ... at=`` line prints a bare ``name = value`` before
+       the next point's marker, so the parser gave point k the settled level
+       of point k + 1, and only a deck's last point was checked against its
+       own level (found on the slope decks of sg13g2_a21oi_1).
+     - Each point's values come only from the lines between its own
+       ``@@point`` and ``@@end``, and the new markers change every cache key.
+     - Built in ``derate/cells/sweep.py`` and every deck.
+       ``test_an_unsettled_arc_point_fails_before_a_settled_one``,
+       ``test_an_unsettled_direct_point_fails_before_a_settled_one`` and
+       ``test_a_point_without_its_end_or_a_missing_point_fails``; sample run
+       run-20261222T022112Z-tt-f067f1 ran under it from an empty cache.
+   * - 46
+     - One combined step a transistor, from its four scaled slopes at the
+       middle point, missed sigma_r by up to 19 times the bound on
+       transitions (193 of 597 fall_transition entries of the sample), because
+       a transition's slope vector is led by length where the delay's is led
+       by threshold.
+     - Two steps a transistor along the two leading right singular vectors of
+       its slope matrix over the four tables, the second kept where its
+       singular value reaches max(5 %, 0.1 ps) of the middle point's smallest
+       sigma_r; four parameters at the nine check points, and at every point
+       of an arc that misses there.
+     - Built in ``derate/cells/randompart.py``. Sample run
+       run-20261222T022112Z-tt-f067f1: no arc fell back, worst check entry
+       0.738 of the bound (sg13g2_nand2_1 A rise_transition at 2.5074 ns and
+       0.001 pF), 4,180 slope transients against 8,536 with four parameters
+       everywhere. Probe run run-20261222T022112Z-tt-reduced-probe-a9e0f9 at
+       every NLDM entry: sg13g2_a221oi_1 C1 (side A1&!A2&B1&!B2) worst 0.722
+       of the bound, 5 of 728 entries past 0.5 and none past 1.0, 2,776
+       transients against 7,462 with four parameters everywhere;
+       sg13g2_xor2_1 A (side !B) worst 0.582, 25 of 624 past 0.5 and none
+       past 1.0, 2,594 against 6,396.
+       ``test_known_singular_values_worked_by_hand``,
+       ``test_rank_one_matrix_gives_the_four_parameter_sigma_with_one_direction``,
+       ``test_second_direction_just_below_and_just_above_its_rule``,
+       ``test_check_bound_is_five_percent_or_a_tenth_of_a_ps_in_both_signs``,
+       ``test_worst_check_point_is_picked_in_either_order_and_sign``,
+       ``test_an_arc_whose_reduced_steps_miss_a_check_point_falls_back_to_four_parameters``
+       and
+       ``test_sigma_r_file_whose_entries_or_methods_are_missing_repeated_or_garbled_fails``.
+       A transistor that turns between the check points passes
+       (``test_a_turn_between_the_check_points_is_caught``, a listed miss); the
+       four-parameter check at the cell centres of the driver-waveform work
+       covers it, and it stands in ``signoff/pending``.
+   * - P1
+     - The slope check compares the model's slope at v = 0 with a central
+       difference at +/-0.1 span (7.55 mV at tt), within 2 %. Under the step
+       rule a transition's error against a ten times finer step scatters by
+       2.8 fs from one offset to the next, where 2 % of a slope of 5 to
+       12 ps/V over that step is 1.5 to 3.6 fs.
+     - The slope decks run at a largest step of 0.5 ps, or the step rule's
+       where that is smaller.
+     - Built in ``derate/cells/heldout.py``.
+       ``test_slope_decks_hold_a_coarse_rule_step_to_half_a_picosecond`` and
+       ``test_slope_decks_keep_a_finer_rule_step``. In sample run
+       run-20261222T022112Z-tt-f067f1 the slope check's worst was -0.64 %,
+       against -1.99 % under the step rule in run-20261221T210602Z-tt-f067f1.
+       The three sg13g2_a21oi_1 B1 misses of ``signoff/pending`` come mostly
+       from the ramp's end and are run again with the driver waveform.

@@ -156,7 +156,7 @@ def test_random_check_names_each_arc_its_transients_worst_entry_and_fallback():
                                          "pairs": 6, "second_directions": 3}))
     assert "(3 of 6 arc-transistor pairs kept it)" in text
     assert "1 arcs fell back: sg13g2_inv_8/A/rise." in text
-    assert "The 128 entries took 746 four-parameter and 704 reduced-step transients, 1450 in all." in text
+    assert "The 128 NLDM points took 746 four-parameter and 704 reduced-step transients, 1450 in all." in text
     assert "Four parameters at every point would take 1664" in text
     assert ("| sg13g2_inv_8/A/rise | 64 | 2 | 2 | 576 | 320 | 576 | rise_transition at 1 ns, 0.1 pF: 11.0000 "
             "reduced, 9.0000 four parameters | 1.400 | yes |") in text

@@ -184,7 +184,17 @@ sg13g2_a221oi_1 arc above (2.7 % at tt, 3.3 % at ff). Five offsets do not
 resolve the slope any closer where it bends this fast. The slope check
 compares a1 at the middle sensitivity point of every arc with such a central
 difference, within 2 %, and `derate run` exits with 1 when a slope misses it.
-In sample run run-20261221T210602Z-tt-f067f1 its worst was -1.99 %
+The slope decks run with a largest step of 0.5 ps, or the step rule's where
+that is smaller. A probe of the slope decks of sg13g2_a21oi_1 B1, whose run
+folder was not kept, found that under the step rule a fall_transition's error
+against a ten times finer step scatters by 2.8 fs from one offset to the next,
+where 2 % of a slope of 5 to 12 ps/V over the +/-7.55 mV of the difference is
+only 1.5 to 3.6 fs. A largest step of 0.5 ps left 0.2 fs of scatter
+(`test_slope_decks_hold_a_coarse_rule_step_to_half_a_picosecond` holds the
+step). In sample
+run run-20261222T022112Z-tt-f067f1 the slope check's worst was -0.64 %
+(cell_fall of sg13g2_nand2_1 A at 0.229 ns and 18.8 fF), where sample run
+run-20261221T210602Z-tt-f067f1, under the step rule, gave -1.99 %
 (fall_transition of sg13g2_inv_8 at 0.229 ns and 85 fF). An arc that misses
 a slope is left out of the written sensitivity tables, as one that misses a
 held-out point is.
@@ -202,7 +212,12 @@ arcs. They stand in `signoff/pending`, and `test_small_transition_slope_of_a21oi
 is a listed miss. In a probe without a run folder, the direct central
 difference on the side !A1&A2 itself moved from 5.34 to 6.57 ps/V with a
 0.05 ps step and half the offset, so the 2 % bound lies below what a +/-0.1
-span difference resolves on such a slope.
+span difference resolves on such a slope. With the slope decks at a largest
+step of 0.5 ps, run run-20261222T023943Z-tt-heldout-9018d5 of sg13g2_a21oi_1
+still misses on the same three slopes, by +19.6 % (9.87 ps/V direct), +20.5 %
+(5.61 ps/V) and +12.9 % (6.37 ps/V), and its 2,080 held-out points hold. There
+the output's 20 % crossing passes the end of the input ramp, a kink that the
+driver-waveform work removes.
 The values and slopes
 are absolute, never divided by d0, and they are interpolated
 bilinearly on linear transition and load axes. The sensitivity points are every
@@ -257,61 +272,101 @@ retyped. A parameter or file that is missing, or an expression that it
 cannot read, is an error that names the file. For sg13g2_nand2_1 the
 threshold sigmas are 12.57 mV (NMOS, 0.74 um) and 5.77 mV (PMOS, 1.12 um), as
 `test_nand2_transistor_sigmas_by_hand` reads them from the kit.
-At each sensitivity point of each arc, one deck steps each parameter of each
-transistor in turn by plus one kit sigma inside one `alter` session, and
-sigma_r is the root sum of squares of the changes of delay and slew. A
-transistor whose steps leave every table exactly unchanged at the arc's
-middle point is left out at the arc's other points. sigma_r is written
-beside the LUT (`random/`), in ns.
 
-sigma_r is simulated at every sensitivity point and read bilinearly between
-them on linear axes, and the LVF is written at every NLDM point from that
-reading. The LVF is therefore checked at the entries where its grid never ran.
-sigma_r is simulated directly at every NLDM point that is not a point of the
-sigma_r grid, and in each round every such entry is compared with the reading
-of the grid as it then stands, on all four tables, within 5 % or 0.1 ps,
-whichever is larger. Every transition or load interval that holds a missed
-entry gains the NLDM index points inside it, and the check runs again, for at
-most three rounds (a limit by count). The added points are NLDM points that the
-first round simulated, so a refinement costs no deck. An arc that still misses
-after the third round keeps its NLDM tables but has no LVF in the written
-library, the run exits with 1, and the arc stands in `signoff/pending` by name
-with its worst error. The file's header lists the grid's start, each round
-with its entries, misses, worst entry over its bound and added points, and
-whether the LVF was written. A file whose rounds or points are missing,
-repeated or garbled, or whose rows do not fill the grid that they name, is
-refused.
+sigma_r is simulated at every NLDM point and written as simulated, so the
+LVF holds no reading between points. At each arc's middle point one deck steps
+each parameter of each transistor in turn by plus one kit sigma inside one
+`alter` session, and sigma_r is the root sum of squares of the changes of
+delay and slew. A transistor whose steps leave every table exactly unchanged
+there is left out at the arc's other points. Four steps a transistor at every
+point would make sigma_r most of a corner's cost, so the other points take
+reduced steps (`derate/cells/randompart.py`). A transistor's changes of the
+four tables at its four steps, in units of its kit sigmas, form a 4 x 4 slope
+matrix at the middle point, and its two leading right singular vectors are the
+transistor's directions. At every other point the transistor is stepped once
+along each direction, every parameter moving by its weight times its kit
+sigma, so that the step is one kit sigma of the combination. The second
+direction is kept only where its singular value at the middle point is at
+least max(5 %, 0.1 ps) of the smallest sigma_r of that point's four tables.
+sigma_r is the root sum of squares of every step's change. One direction a
+transistor is not enough, because a transition's slope vector is led by
+length where the delay's is led by threshold.
 
-In sample run run-20261221T210602Z-tt-f067f1, from an empty cache, the first
-round found 79 of the 402 entries of the three sample arcs off their bound,
-worst on sg13g2_inv_8 rise_transition at 2.5074 ns and 1.59472 pF (11.772 ps
-read against 8.987 ps simulated, 6.20 times the bound), as the probe of the LVF
-issue found them. The second round held on every arc (worst 0.97 of the
-bound), so every sample arc has LVF. The check took 402 decks, 5,730
-transients and 278.9 s on two cores. `reports/sample_tt.md` gives each round
-of each arc.
+Four parameters also run at the nine points of the first, middle and last
+index of each NLDM axis, and the reduced steps there are compared with them
+on all four tables within 5 % or 0.1 ps, whichever is larger. The library
+holds four-parameter sigma_r at those points and at the middle point, and
+reduced-step sigma_r elsewhere. An arc that misses at any check point is
+simulated with four parameters at every point, which is the exact method and
+not a default, and the report names it with its worst error. The sigma_r file
+(`random/` beside the LUT, in ns) names the method of every entry, each kept
+transistor's singular values and directions, the check's worst entry and the
+grid. A file whose entries are missing, repeated or garbled, whose method is
+missing or unknown, or whose rows do not fill its grid, is refused.
 
-The LVF issue and the architecture (Section 6) give the check at the linear
-centre of every cell of the sigma_r grid, and that check was built and run
-first on the sample (run run-20261221T201050Z-tt-f067f1, stopped at the chain
-check because no sample arc had LVF left). With every interval that held a
-miss gaining its NLDM points, and its linear middle where it held none, all
-three sample arcs still missed after the third round, by 1.77 (sg13g2_inv_8),
-1.68 (sg13g2_nand2_1 A) and 1.38 (sg13g2_nand2_1 B) times the bound. The
-misses lay on the output transitions along the diagonal where the edge turns
-from input-limited to load-limited, and the error fell by about half a round
-(6.2, 3.3, 1.8 on sg13g2_inv_8), as it does for a kink. The rounds took
-2,633 decks and 38,705 transients, 2,799 s on two cores, which puts CI past its
-60 minutes. Past the second round those centres lie between NLDM points, where
-no value of the written LVF stands, so the check now runs at the written
-entries, which is the probe's set of points. A timer's reading of the LVF
-between entries is not checked by the project; it stands in
-`signoff/pending`. The tests
-`test_check_bound_is_five_percent_or_a_tenth_of_a_ps_in_both_signs`,
-`test_refinement_splits_the_intervals_of_missed_entries_alone`,
-`test_a_miss_in_the_third_round_leaves_the_arc_without_lvf` and
-`test_sigma_r_file_whose_rounds_or_points_are_missing_repeated_or_garbled_fails`
-hold the bound, the refinement, the third round's miss and the file.
+In sample run run-20261222T022112Z-tt-f067f1, from an empty cache on two
+cores, no arc fell back. The table below gives each sample arc's transients by
+method against four parameters at every point, and its worst check entry by
+error over its bound. Six of the ten arc-transistor pairs kept a second
+direction, and the 600 NLDM points took 4,180 slope transients in 199.8 s,
+against 8,536 with four parameters everywhere.
+
+| Arc | Points | Four parameters | Reduced steps | Four parameters everywhere | Worst check entry | Error over bound |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_8 A | 208 | 90 | 1,040 | 1,872 | fall_transition at 2.5074 ns, 0.001 pF: 0.9154 ps reduced, 0.9363 ps four parameters | 0.210 |
+| sg13g2_nand2_1 A | 196 | 153 | 1,372 | 3,332 | rise_transition at 2.5074 ns, 0.001 pF: 1.5606 against 1.6344 ps | 0.738 |
+| sg13g2_nand2_1 B | 196 | 153 | 1,372 | 3,332 | fall_transition at 2.5074 ns, 0.001 pF: 2.3195 against 2.3946 ps | 0.627 |
+
+At sg13g2_inv_8 0.0186 ns and 0.0186696 pF, a reduced entry, the deck was run
+again outside the cache and each of its four direction steps read from the
+printed delays and slews. The root sum of squares of the printed changes gave
+0.34822 ps (cell_rise), 0.15763 ps (cell_fall), 0.27130 ps (rise_transition)
+and 0.08595 ps (fall_transition), the file's values to 0.00001 ps.
+
+The reduced steps are compared with four parameters only at the nine check
+points. A transistor whose slopes turn between them would pass, as the listed
+miss `test_a_turn_between_the_check_points_is_caught` shows, and the check
+between entries of the driver-waveform work, with four parameters at the
+centres of the table cells, is what covers it. It stands in
+`signoff/pending` with the reading between entries. `derate reduced-probe`
+runs both methods at every NLDM entry of named arcs. Its run on one
+sg13g2_a221oi_1 and one sg13g2_xor2_1 arc,
+run-20261222T022112Z-tt-reduced-probe-a9e0f9, is committed as
+`reports/reduced_probe_tt.md` and gave the figures below. Every entry holds.
+A characterisation run would take four parameters at the check points and
+reduced steps at every point, the last column. The release cache on this
+machine could not serve the probe, because the point markers changed every
+deck's text, so the run started from an empty cache (27,239 transients,
+2,239 s with four workers).
+
+| Arc | Points | Worst entry | Error over bound | Entries past 0.5 | Past 1.0 | Four parameters everywhere | Reduced steps everywhere | Characterisation run |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_a221oi_1 C1 (A1&!A2&B1&!B2) | 182 | fall_transition at 0.931 ns, 95.8 fF: 3.390 ps reduced, 3.272 ps four parameters | 0.722 | 5 of 728 | 0 | 7,462 | 2,366 | 2,776 |
+| sg13g2_xor2_1 A (!B) | 156 | cell_fall at 1.876 ns, 1 fF: 16.540 against 17.036 ps | 0.582 | 25 of 624 | 0 | 6,396 | 2,184 | 2,594 |
+
+Before this change sigma_r was simulated at every sensitivity point and read
+bilinearly between them, and a check at every NLDM point off that grid
+refined it in rounds. The check found 79 of the 402 sample entries off their
+bound in its first round (sample run run-20261221T210602Z-tt-f067f1, worst
+6.20 times the bound on sg13g2_inv_8 rise_transition at 2.5074 ns and
+1.59472 pF), and in release run run-20261221T221700Z-tt-3a7d9b every one of
+the 4,370 entries off the grid was simulated anyway, about 141,700 transients.
+The reading saved nothing, so it is gone. A check at the linear centres of
+the sigma_r grid cells, which the architecture first gave, left all three
+sample arcs missing after three rounds (run run-20261221T201050Z-tt-f067f1,
+1.77, 1.68 and 1.38 times the bound, at 38,705 transients), along the line
+where the output's 80 % crossing passes the end of the input ramp.
+
+Each deck prints one block a point, `echo @@point`, a `print` of the point's
+values and `echo @@end`, and a point's values are read only between its own
+two markers (`derate/cells/sweep.py`). A `meas ... find ... at=` line prints a
+bare `name = value` as it runs, before the next point's marker, so the former
+reading, which took every such line up to the next marker, gave point k the
+settled levels of point k + 1 and checked only a deck's last point against its
+own. The markers changed every deck's text, so no row cached under the former
+reading is used. `test_an_unsettled_arc_point_fails_before_a_settled_one` and
+`test_an_unsettled_direct_point_fails_before_a_settled_one` give outputs in
+which point 0 has not settled and point 1 has.
 
 The Liberty carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with
@@ -768,23 +823,25 @@ diagonal, and both scripts are written for each placement by the script
 writer itself. Plain timing with the full script and POCV timing with the LVF
 and the POCV script must each give a margin over the plain arrival within 20 %
 of the Monte Carlo margin k s / m, an accuracy gate on which `derate run`
-exits with 1. Sample run run-20261221T210602Z-tt-f067f1, from an empty cache,
-gave the figures below. Its Monte Carlo columns equal those of sample run
-run-20261221T183159Z-tt-f067f1 in every printed digit; the written margins moved
-because sigma_r at the chain's point now comes from the refined grid of the LVF
-check, and that run gave full script ratios of 1.0420 and 1.0908, POCV ratios
-of 0.9537 and 0.9550 and an LVF path sigma of 3.130 ps. Under the cubic fit,
-sample run run-20261221T161446Z-tt-f067f1 gave full script ratios of 1.0435 and
-1.0923 and POCV ratios of 0.9550 and 0.9562, the same as release run
+exits with 1. Sample run run-20261222T022112Z-tt-f067f1, from an empty cache,
+gave the figures below. Its Monte Carlo columns equal those of sample runs
+run-20261221T183159Z-tt-f067f1 and run-20261221T210602Z-tt-f067f1 in every
+printed digit. The written margins moved because sigma_r at the chain's point
+is now simulated there with reduced steps; sample run
+run-20261221T210602Z-tt-f067f1, with sigma_r from the former rounds, gave full
+script ratios of 1.0421 and 1.0923, POCV ratios of 0.9549 and 0.9572 and an
+LVF path sigma of 3.088 ps. Under the cubic fit, sample run
+run-20261221T161446Z-tt-f067f1 gave full script ratios of 1.0435 and 1.0923
+and POCV ratios of 0.9550 and 0.9562, the same as release run
 run-20261221T114827Z-tt-3a7d9b.
 
 | Distance (um) | Monte Carlo mean (ps) | Monte Carlo sigma (ps) | Monte Carlo margin | Full script margin | Ratio | LVF path sigma (ps) | POCV script with LVF margin | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 409.364 | 19.823 | 0.14527 | 0.13940 | 1.0421 | 3.088 | 0.15213 | 0.9549 |
-| 1972.3 | 409.780 | 10.813 | 0.07916 | 0.07247 | 1.0923 | 3.088 | 0.08270 | 0.9572 |
+| 0 | 409.364 | 19.823 | 0.14527 | 0.13941 | 1.0421 | 3.103 | 0.15220 | 0.9545 |
+| 1972.3 | 409.780 | 10.813 | 0.07916 | 0.07251 | 1.0917 | 3.103 | 0.08277 | 0.9564 |
 
 The ratio is the Monte Carlo margin over OpenSTA's. The plain arrival is
-409.939 ps. OpenSTA's path sigma from the LVF alone, 3.088 ps, is the random
+409.939 ps. OpenSTA's path sigma from the LVF alone, 3.103 ps, is the random
 part of the chain, against Monte Carlo sigmas of 19.8 ps and 10.8 ps that hold
 the spatial part too. `test_pocv_mode_multiplies_the_mean_and_the_sigma_of_a_derated_stage_alike`
 holds OpenSTA's rule to hand figures on the two-stage case, with unequal late
@@ -931,7 +988,10 @@ six workers, most of it in the 0.1 ps decks of the heaviest loads.
 `derate step-study --decks direct` runs the same study on the direct decks;
 it first runs the NLDM stage and the window comparison (from `--cache` where
 given), because each direct deck takes its arc's window. Run
-run-20261221T111926Z-tt-direct-step-3a7d9b took 1,428 s with four workers. `--workers N` sets the number of ngspice
+run-20261221T111926Z-tt-direct-step-3a7d9b took 1,428 s with four workers.
+`derate reduced-probe --arcs KEY ...` runs sigma_r by both methods at every
+NLDM entry of the named arcs (by default one arc of sg13g2_a221oi_1 and one of
+sg13g2_xor2_1) and writes its report. `--workers N` sets the number of ngspice
 processes (by default the cores that the process may run on). The six-cell
 library is written by
 
@@ -1034,7 +1094,11 @@ full and POCV AOCV tables and `reports/release_tt.md` come from release run
 run-20261221T221700Z-tt-3a7d9b. The run took the code of commit 862ac5d: the
 piecewise sensitivity fit and the LVF check at the entries off the sigma_r grid.
 The window comparison `reports/windows_tt.csv` is still that of release run
-run-20261221T114827Z-tt-3a7d9b, whose NLDM decks the new runs repeat.
+run-20261221T114827Z-tt-3a7d9b, whose NLDM decks the new runs repeat. These
+files hold sigma_r of the former rounds, read bilinearly where the reading
+held, and their decks read each point's settled levels under the former
+reading. They stay until the driver-waveform work writes the tt release again
+with the reduced steps, and `signoff/pending` says so.
 
 The release ran as three runs on this machine, each taken on from the cache
 of the one before:
@@ -1087,7 +1151,8 @@ tables. They stand in `signoff/pending`.
 The kit's Monte Carlo ratios are the former release's on every cell. On the
 delays they run from 0.9498 (sg13g2_inv_8 cell_rise) to 1.0494
 (sg13g2_a221oi_1 cell_fall), and on the transitions from 0.9465 to 1.0705.
-The chain table of both modes is the sample's, given in Section 3:
+The chain table of both modes is that of sample run
+run-20261221T210602Z-tt-f067f1, which had the same code:
 - full script ratios 1.0421 and 1.0923;
 - POCV 0.9549 and 0.9572;
 - LVF path sigma 3.088 ps.
@@ -1140,12 +1205,13 @@ difference is -1.31 % (sg13g2_inv_8 cell_rise at 2.5074 ns and 0.001 pF), and
 all 156 length check entries equal the sweep rows in every printed digit. The
 kit's Monte Carlo puts sigma_r between 0.950 and 1.049 of its sigma on the
 delays of the six cells. `reports/sample_tt.md` gives the figures of sample
-run run-20261221T210602Z-tt-f067f1, whose library is committed as
+run run-20261222T022112Z-tt-f067f1, whose library is committed as
 `lib/sg13g2_derate_sample_tt.lib` with its AOCV tables. That run started from
-an empty cache with two workers on two cores, beside other runs on the
-machine's other six cores, and simulated 14,647 transients in 2,255 decks in
-1,144.4 s; the LVF check took 402 of the decks, 5,730 transients and 278.9 s.
-The sample before the LVF check, from run run-20261221T183159Z-tt-f067f1 with
-eight workers, simulated 9,218 transients in 2,258 decks in 354.1 s.
+an empty cache with two workers on two cores, beside a probe on four of the
+machine's other six cores, and simulated 10,291 transients in 2,283 decks in
+767.9 s. sigma_r took 628 of the decks, 4,180 transients and 199.8 s. Sample
+run run-20261221T210602Z-tt-f067f1, with sigma_r from the former rounds,
+simulated 14,647 transients in 2,255 decks in 1,144.4 s, and its sigma_r
+stages 402 decks and 5,730 transients for the check alone.
 Everything that is not met or not built yet stands in `signoff/pending`, and
 `.ci/run` fails when a row there names an accuracy check.
