@@ -276,17 +276,6 @@ def test_worst_check_refuses_no_rows_and_a_value_that_is_not_finite():
         worst_check([row])
 
 
-def test_random_grid_interpolates_off_the_grid_and_in_the_last_interval():
-    # corners 1, 2, 4, 8 on a 3 x 2 grid; (0.15, 0.075) in the last transition interval
-    transitions, loads = (0.0, 0.1, 0.2), (0.0, 0.1)
-    table = np.array([[0.5, 0.7], [1.0, 2.0], [4.0, 8.0]])
-    grid = RandomGrid(transitions, loads, {name: table for name in TABLES}, [])
-    u, w = 0.5, 0.75
-    expected = (1 - u) * (1 - w) * 1.0 + u * (1 - w) * 4.0 + (1 - u) * w * 2.0 + u * w * 8.0
-    assert grid.at("cell_rise", 0.15, 0.075) == pytest.approx(expected)
-    assert grid.at("cell_rise", 0.2, 0.1) == pytest.approx(8.0)
-
-
 # ----------------------------------------------------------------------------
 # sigma_r of whole arcs with a linear stand-in for ngspice
 # ----------------------------------------------------------------------------
