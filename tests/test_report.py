@@ -162,3 +162,21 @@ def test_random_check_names_each_arc_its_transients_worst_entry_and_fallback():
             "reduced, 9.0000 four parameters | 1.400 | yes |") in text
     assert "| sg13g2_nand2_1/A/fall | 64 | 4 | 1 | 170 | 384 | 1088 | cell_fall at 0.2 ns, 0.01 pF" in text
     assert text.rstrip().endswith("| 0.400 | no |")
+
+
+def test_reduced_probe_report_gives_each_arc_both_methods_and_its_counts():
+    from derate.report import reduced_probe_markdown
+    arc = {"arc": "sg13g2_xor2_1/A->X/!B", "points": 156, "entries": 624, "kept_transistors": 10,
+           "second_directions": 3, "worst": check_entry("cell_fall", 0.582, 1.87593, 0.001), "past_half": 25,
+           "past_one": 0, "four_transients": 6396, "reduced_transients": 2184,
+           "run_transients": {"four": 410, "reduced": 2184}, "nine_point_worst": check_entry("cell_fall", 0.57),
+           "fell_back": False, "by_table": {"cell_rise": 0.33, "cell_fall": 0.582, "rise_transition": 0.299,
+                                            "fall_transition": 0.325}}
+    result = {"run": "run-p", "generator": "snowdrift-derate", "corner": "tt", "arcs": [arc],
+              "transients_simulated": 27239, "decks_simulated": 2202, "decks_from_cache": 7305, "stages": [],
+              "workers": 4, "cores": 4, "wall_time_s": 2239.0}
+    text = reduced_probe_markdown(result)
+    assert text.startswith("# Reduced steps against four parameters, run run-p")
+    assert ("| sg13g2_xor2_1/A->X/!B | 156 | 10 | 3 | cell_fall at 1.87593 ns, 0.001 pF: 11.0000 reduced, "
+            "9.0000 four parameters | 0.582 | 25 of 624 | 0 | 6396 | 2184 | 2594 | 0.570 | no |") in text
+    assert "| sg13g2_xor2_1/A->X/!B | 0.330 | 0.582 | 0.299 | 0.325 |" in text
