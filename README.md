@@ -1043,7 +1043,7 @@ identifier that also stands in the Liberty header.
 | `spread.json` | thresholds, shifts, saturation currents, spans and axes |
 | `lut/CELL_PIN_SIDE_CORNER.csv` | swept delay and transition at every sensitivity point over 5 offsets and 3 lengths, which the model passes through |
 | `fit/CELL_PIN_SIDE_CORNER.csv` | d0 and the slopes a1 (threshold, at v = 0) and b1 (length, at l = 0) at every sensitivity point |
-| `random/CELL_PIN_SIDE_CORNER.csv` | sigma_r of every table at every sensitivity point |
+| `random/CELL_PIN_SIDE_CORNER.csv` | sigma_r of every table at every NLDM point, each with its method (four parameters or reduced steps), the directions and their check |
 | `card.toml` | the field card that the LVF sigma and the derates used |
 | `chain_sta/` | the reference chain's netlist, constraints, placements and both scripts at each distance, as OpenSTA timed them |
 | `report.json`, `report.md` | grids, held-out check, slope check, gate-source cross-check, length check, random part and Monte Carlo, derates and chain checks in ngspice and in OpenSTA, transient count and wall time |
@@ -1054,7 +1054,8 @@ plot for each cell (`LIBRARY_CELL_aocv.png`) go to the library folder
 (`build/lib` unless `--library-dir` is given). The committed libraries and
 tables in `lib/` and the short reports in `reports/` come from
 the runs named in their headers. `reports/sample_tt.md` belongs to the sample
-library and `reports/release_tt.md` to the six-cell library. Files written
+library and `reports/release_tt.md` to the six-cell library, and
+`reports/reduced_probe_tt.md` is the reduced-step probe's. Files written
 before the characterisation modules moved into `derate/cells/` name their
 generator by its former module, such as `derate.liberty` for
 `derate.cells.liberty` in the six-cell library.
@@ -1174,8 +1175,8 @@ load rule.
 signoff 1.6c judged the library of release run run-20261221T221700Z-tt-3a7d9b
 as given in the table below, in a run in this work tree before the commit. It
 does not simulate the `ocv_sigma` tables, which the project's own Monte Carlo
-comparison, hand check, LVF check at the entries off the sigma_r grid and
-chain timing in both modes cover. Its `rebuilt` check found no entry of the
+comparison, hand check, check of the reduced steps against four parameters
+and chain timing in both modes cover. Its `rebuilt` check found no entry of the
 committed sample library that differs from the one that sample run
 run-20261221T210602Z-tt-f067f1 wrote, and its faults check caught all five
 faults in 99 s. The NLDM decks are those of the former library, so the arcs
@@ -1185,7 +1186,13 @@ and the median are the same. The CI run of a clean clone of
 which the LVF check took 260.8 s and the chain Monte Carlo 213.9 s. signoff's
 `rebuilt` check found its library the same as the committed one of sample run
 run-20261221T210602Z-tt-f067f1. The figures of the table held, and the faults
-check caught all five faults in 178 s.
+check caught all five faults in 178 s. With the reduced steps, the CI run of
+a clean clone of c4689ac on two cores passed in 1,177 s.
+Its sample run, run-20261222T030526Z-tt-f067f1, took 857.4 s (73 % of the CI
+run), of which sigma_r took 240.4 s and the chain Monte Carlo 276.8 s, and
+signoff's `rebuilt` check found its library the same as the committed one of
+sample run run-20261222T022112Z-tt-f067f1. The figures of the table held again,
+and the faults check caught all five faults in 167 s.
 
 | Check | Result |
 |---|---|
