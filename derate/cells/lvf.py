@@ -12,7 +12,7 @@ import numpy as np
 from .fit import SLOPE_TERMS, read_slopes
 from ..field.card import read_card
 from .nldm import TABLES
-from .randompart import CHECK_LIMIT_PCT, CHECK_LIMIT_PS, FOUR, METHODS
+from .randompart import CHECK_LIMIT_PCT, CHECK_LIMIT_PS, FOUR, METHODS, misses
 from .sensitivity import table_reader, write_table
 
 RANDOM_COLUMNS = ("transition_ns", "load_pf", "method", *(f"{name}_ns" for name in TABLES))
@@ -132,7 +132,7 @@ def method_lines(grid):
         lines.append(f"directions {entry['device']}: singular values "
                      f"{', '.join(f'{value * 1e3:.6f}' for value in entry['singular_ns'])} ps; kept "
                      f"{len(entry['vectors'])}, in kit sigmas of delvto, factuo, w, l: {vectors}")
-    missed = sum(1 for row in grid.rows if abs(row["error_ps"]) > row["allowed_ps"])
+    missed = sum(1 for row in grid.rows if misses(row))
     lines.append(f"check: reduced steps against four parameters at the {len(grid.rows) // len(TABLES)} points of "
                  f"the first, middle and last index of each NLDM axis, within {CHECK_LIMIT_PCT:g} % or "
                  f"{CHECK_LIMIT_PS:g} ps: {missed} of {len(grid.rows)} entries missed, {_worst_text(grid.worst)}")
