@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: setup run test heldout fit-probe field-check derates-check path-check
+.PHONY: setup run test heldout fit-probe field-check derates-check path-check waveform
 
 $(BIN)/derate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -38,3 +38,7 @@ derates-check: setup
 
 path-check: setup
 	$(BIN)/python -m derate.cli path-check
+
+# The driver waveform table, cards/driver_waveform.csv, and signoff/derate.waveform.toml from it.
+waveform: setup
+	$(BIN)/python -m derate.cli waveform

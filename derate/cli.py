@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import flow
 from .cells.direct import DirectError
+from .cells import driver
 from .field.card import CardError, read_card
 from .field.check import CheckError, DRAWS, SEED, check_card
 from .field.likelihood import FitError
@@ -25,7 +26,8 @@ from .cells.lvf import LvfError
 from .cells.mismatch import MismatchError
 from .cells.nldm import ArcError
 from .cells.randompart import RandomPartError
-from .report import check_lines, heldout_line, print_summary, report_markdown, slope_line, study_failure, study_line
+from .report import (check_lines, driver_probe_markdown, heldout_line, kept_probe, print_summary, report_markdown,
+                     slope_line, study_failure, study_line)
 from .cells.spread import SpreadError, write_spread
 from .cells.stepstudy import StudyError
 from .cells.sweep import DeckError, Runner
@@ -60,8 +62,9 @@ def command_run(arguments):
                                        make_runner(kit, arguments), Path(arguments.out),
                                        Path(arguments.library_dir), arguments.card)
     print_summary(report)
-    failures = [report[check]["failure"] for check in ("heldout", "slope_check", "length_check", "monte_carlo",
-                                                       "lvf_hand_check", "aocv", "chain_checks")
+    failures = [report[check]["failure"] for check in ("heldout", "slope_check", "length_check", "random",
+                                                       "monte_carlo", "lvf_hand_check", "lvf_sta_reading", "aocv",
+                                                       "chain_checks")
                 if report[check]["failure"]]
     for failure in failures:
         print(f"derate: {failure}", file=sys.stderr)
@@ -198,6 +201,48 @@ def command_step_study(arguments):
 
 
 # ----------------------------------------------------------------------------
+# derate waveform
+# ----------------------------------------------------------------------------
+
+def command_driver_probe(arguments):
+    kit = Kit(arguments.kit)
+    result = flow.driver_probe_run(kit, corner("tt"), make_runner(kit, arguments), Path(arguments.out),
+                                   arguments.grids_from)
+    print(f"derate: driver probe {result['run']} under table {result['driver']['digest']} "
+          f"({result['driver']['points']} points), {result['wall_time_s']} s", file=sys.stderr)
+    for row in result["bends"]:
+        print(f"  {row['arc']} {row['table']} at {row['transition_ns']:g} ns, {row['load_pf']:g} pF: "
+              f"{row['over']:.3f} of the bound")
+    return 0
+
+
+def command_driver_probe_report(arguments):
+    import json
+    probes = [json.loads(Path(path).read_text()) for path in arguments.probes]
+    ramp = json.loads(Path(arguments.ramp).read_text())
+    Path(arguments.out).write_text(driver_probe_markdown(probes, ramp))
+    kept = kept_probe(probes)
+    print(f"derate: {arguments.out} written; kept: "
+          f"{kept['driver']['points'] if kept else 'none'} points", file=sys.stderr)
+    return 0 if kept else 1
+
+
+def command_waveform(arguments):
+    if arguments.signoff_only:
+        shape = driver.read_shape(arguments.out)
+        path = driver.write_signoff(shape, arguments.signoff, arguments.out)
+        print(f"{path} written from {arguments.out}, digest {shape.digest} of run {shape.run}")
+        return 0
+    kit = Kit(arguments.kit)
+    result = driver.waveform_run(kit, corner(driver.CORNER), make_runner(kit, arguments), arguments.out,
+                                 arguments.signoff, arguments.points, arguments.ramp, arguments.runs)
+    print(f"run {result['run']}: {result['points']} points, 20 % to 80 % time {result['unit_ps']:.4f} ps, "
+          f"whole edge {result['duration']:.6g} of it; table {result['table']} (digest {result['digest']}), "
+          f"{result['signoff']}, {result['wall_time_s']:.1f} s")
+    return 0
+
+
+# ----------------------------------------------------------------------------
 # derate report
 # ----------------------------------------------------------------------------
 
@@ -327,6 +372,8 @@ def run_options(defaults):
                          help="ngspice processes (default: cores)")
     options.add_argument("--scheduler", default=value(None), metavar="ADDRESS",
                          help="send decks to the Dask scheduler at ADDRESS, such as tcp://host:8786")
+    options.add_argument("--driver", default=value(None), metavar="TABLE",
+                         help="drive every deck with this driver table (default cards/driver_waveform.csv)")
     return options
 
 
@@ -410,6 +457,32 @@ def parser():
                        help="the arc decks, or the direct decks of the held-out check with each arc's window")
     study.set_defaults(handler=command_step_study)
 
+    probe = commands.add_parser("driver-probe", parents=shared,
+                                help="checks between entries, a21oi_1 slopes and the former bend points under "
+                                     "the driver table in use (--driver)")
+    probe.add_argument("--out", default="build/derate")
+    probe.add_argument("--grids-from", default=None, metavar="RUN",
+                       help="only the bend points, read against this former run folder's sigma_r files")
+    probe.set_defaults(handler=command_driver_probe)
+    probe_report = commands.add_parser("driver-probe-report", help="the driver probe's report from its runs")
+    probe_report.add_argument("probes", nargs="+", help="probe.json of each point count")
+    probe_report.add_argument("--ramp", required=True, help="probe.json of the ramp's bend points")
+    probe_report.add_argument("--out", default="reports/driver_probe_tt.md")
+    probe_report.set_defaults(handler=command_driver_probe_report)
+
+    waveform = commands.add_parser("waveform", parents=shared,
+                                   help="the driver waveform from an inverter's edge, its table and signoff file")
+    waveform.add_argument("--points", type=int, default=driver.POINTS,
+                          help="levels, evenly spaced from 0 to 1; the count less one a multiple of 10")
+    waveform.add_argument("--ramp", type=float, default=driver.RAMP_NS,
+                          help="20 %% to 80 %% time of the ramp into the first inverter, in ns")
+    waveform.add_argument("--out", default=str(driver.DRIVER_TABLE), help="the table")
+    waveform.add_argument("--signoff", default=str(driver.SIGNOFF_FILE), help="the signoff file")
+    waveform.add_argument("--signoff-only", action="store_true",
+                          help="write only the signoff file, from the table at --out")
+    waveform.add_argument("--runs", default="build/waveform", help="folder of the run folders")
+    waveform.set_defaults(handler=command_waveform)
+
     field_parser(commands, shared)
 
     report = commands.add_parser("report", help="write report.md of a run again from its report.json")
@@ -421,6 +494,8 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
+        if arguments.driver:
+            driver.use_table(arguments.driver)
         return arguments.handler(arguments)
     except (KitError, SpreadError, DeckError, ArcError, DirectError, HeldoutError, StudyError, CardError,
             CheckError, FitError, LvfError, MapError, MatrixError, MismatchError, ModelError, RandomPartError,

@@ -11,18 +11,21 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+import numpy as np
+
 from . import __version__
+from .cells.driver import driver_shape, table_in_use
 from .cells.arcs import arcs_of, cell_map
 from .cells.direct import DirectError
 from .cells.fit import fit_arc, fitted_rows, write_slopes
 from .cells.fitprobe import (PROBE_COLUMNS, SLOPE_COLUMNS, CubicFit, judge as judge_probe, probe_decks, probe_rows,
                              worst_places, worst_rows, write_rows)
-from .cells.heldout import (SLOPE_STEP, crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
+from .cells.heldout import (SLOPE_LIMIT_PCT, SLOPE_STEP, crosscheck_decks, crosscheck_rows, failure_line, heldout_decks,
                             heldout_rows, length_decks, length_rows, length_summary, slope_decks, slope_rows,
                             slope_summary, summary)
 from .cells.kit import corner
-from .cells.nldm import (TABLES, ArcError, arc_tables, geometric_grid, middle_point, nominal_cell, refine_grid,
-                         sensitivity_axes)
+from .cells.nldm import (TABLES, ArcError, arc_tables, geometric_grid, lookup, middle_point, nominal_cell,
+                         refine_grid, sensitivity_axes)
 from .derates.aocv import write_aocv
 from .derates.aocvcheck import check as aocv_check
 from .derates.chain import ChainError, chain_load, points_below
@@ -39,12 +42,14 @@ from .field.maps import read_map
 from .field.models import effective_range
 from .field.split import aligned, measured_correlation, split
 from .cells.liberty import write_liberty
-from .cells.lvf import RandomPart, arc_sigma, cell_sigmas, hand_check, write_random
+from .cells.lvf import (LvfError, RandomPart, arc_sigma, cell_sigmas, hand_check, read_random, sta_check,
+                        write_random)
 from .cells.mismatch import PARAMETERS, read_mismatch
 from .pathcheck.check import path_check, read_config as read_path_config
 from .pathcheck.mapping import ABC_SCRIPT
-from .cells.randompart import (METHODS, check_rows, compare, every_entry, misses, monte_carlo_decks,
-                               monte_carlo_sigma, random_grids, worst_check)
+from .cells.randompart import (CHECK_LIMIT_PCT, CHECK_LIMIT_PS, METHODS, check_rows, compare, device_steps,
+                               every_entry, misses, monte_carlo_decks, monte_carlo_sigma, random_grids, random_sigma,
+                               slope_deck, step_changes, worst_check)
 from .plots import derate_plot, variogram_plot
 from .report import (accuracy_markdown, field_markdown, path_markdown, probe_markdown, reduced_probe_markdown,
                      report_markdown, split_markdown, study_markdown)
@@ -270,13 +275,21 @@ def random_part(kit, condition, sweeps, runner, folder, run_id):
              for item, grid in zip(sweeps, grids)]
     skipped = {item.arc.key: grid.skipped for item, grid in zip(sweeps, grids) if grid.skipped}
     arcs = [random_check_summary(item, grid) for item, grid in zip(sweeps, grids)]
-    check = {"arcs": arcs, "fell_back": [arc["arc"] for arc in arcs if arc["fell_back"]],
+    lost = [arc for arc in arcs if not arc["lvf"]]
+    check = {"arcs": arcs, "fell_back": [arc["arc"] for arc in arcs if arc["fell_back"] and not arc["fell_back_between"]],
+             "fell_back_between": [arc["arc"] for arc in arcs if arc["fell_back_between"]],
+             "without_lvf": [{"arc": arc["arc"], "worst": arc["between"]["worst"]} for arc in lost],
+             "centres": sum(arc["between"]["centres"] for arc in arcs),
              "points": sum(len(grid.transitions) * len(grid.loads) for grid in grids),
              "transients": {method: sum(arc["transients"][method] for arc in arcs) for method in METHODS},
              "four_everywhere": sum(arc["four_everywhere"] for arc in arcs),
              "pairs": sum(len(grid.directions) for grid in grids),
              "second_directions": sum(len(entry["vectors"]) == 2 for grid in grids for entry in grid.directions)}
-    return grids, {"files": files, "transients": runner.transients - before, "check": check,
+    failure = ("reading between entries failed: " + "; ".join(
+        f"{arc['arc']} keeps no LVF, {arc['between']['worst']['table']} read {arc['between']['worst']['over']:.2f} "
+        f"times its bound off four parameters at {arc['between']['worst']['transition_ns']:.6g} ns, "
+        f"{arc['between']['worst']['load_pf']:.6g} pF" for arc in lost)) if lost else None
+    return grids, {"files": files, "transients": runner.transients - before, "check": check, "failure": failure,
                    "wall_time_s": round(time.time() - started, 1), "skipped": skipped,
                    "skipped_count": sum(len(names) for names in skipped.values()),
                    "transistor_arcs": sum(len(kit.subckt(item.arc.cell).devices) for item in sweeps)}
@@ -285,6 +298,11 @@ def random_part(kit, condition, sweeps, runner, folder, run_id):
 def _check_row(row):
     return {key: row[key] for key in ("table", "transition_ns", "load_pf", "reduced_ns", "four_ns",
                                       "error_ps", "allowed_ps")} | {"over": abs(row["error_ps"]) / row["allowed_ps"]}
+
+
+def _between_row(row):
+    return {key: row[key] for key in ("table", "cell", "transition_ns", "load_pf", "predicted_ps", "reading_ns",
+                                      "four_ns", "error_ps", "allowed_ps")} | {"over": abs(row["error_ps"]) / row["allowed_ps"]}
 
 
 def random_check_summary(item, grid):
@@ -302,7 +320,12 @@ def random_check_summary(item, grid):
             "four_everywhere": points * (1 + len(PARAMETERS) * kept),
             "check_points": len(grid.rows) // len(TABLES),
             "missed": sum(1 for row in grid.rows if misses(row)), "worst": _check_row(grid.worst),
-            "fell_back": grid.fell_back}
+            "fell_back": grid.fell_back, "fell_back_between": grid.fell_back_between, "lvf": grid.lvf,
+            "between": {"rounds": [{"round": result["round"], "method": result["method"], "rows": result["rows"],
+                                    "missed": result["missed"], "worst": _between_row(result["worst"])}
+                                   for result in grid.rounds],
+                        "centres": len({(row["transition_ns"], row["load_pf"]) for row in grid.between}),
+                        "worst": _between_row(grid.worst_between)}}
 
 
 def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
@@ -326,10 +349,11 @@ def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
 
 
 def lvf_tables(sweeps, grids, card):
-    """LVF tables of every timing group."""
+    """LVF tables of every timing group; an arc whose reading between entries still misses has none."""
     own = {}
     for item, grid in zip(sweeps, grids):
-        own.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, RandomPart(card, item.fit, grid))
+        own.setdefault(item.cell.name, {})[item.arc] = (arc_sigma(item.cell, RandomPart(card, item.fit, grid))
+                                                        if grid.lvf else None)
     return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name]) for item in sweeps}
 
 
@@ -357,6 +381,23 @@ def lvf_hand_check(liberty_path, sweeps, folder, condition, card_path):
                         folder / "random" / f"{stem}.csv", card_path, when)
     result["arc"] = item.arc.key
     return result
+
+
+def lvf_sta_check(liberty_path, sweeps, grids, folder):
+    """OpenSTA's POCV sigma against the project's reading at the worst centre between entries of the first
+    arc with LVF whose pin has one timing group."""
+    chosen = next(((item, grid) for item, grid in zip(sweeps, grids)
+                   if grid.lvf and len(item.cell.pins[item.arc.pin].arcs) == 1), None)
+    if chosen is None:
+        return {"rows": [], "failure": "POCV reading check failed: no arc with LVF has a pin of one timing group"}
+    item, grid = chosen
+    worst = grid.worst_between
+    try:
+        result = sta_check(liberty_path, item.arc.cell, item.arc.pin, item.arc.output, sorted(item.cell.pins),
+                           worst["transition_ns"], worst["load_pf"], folder / "pocv_reading")
+    except LvfError as error:
+        return {"rows": [], "failure": f"POCV reading check failed: {error}"}
+    return {**result, "arc": item.arc.key}
 
 
 # ----------------------------------------------------------------------------
@@ -506,7 +547,10 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
         library_dir / f"{library}.lib", library, condition, results, run_id,
         notes=lvf_notes(card, given, library),
         sigmas=lvf_tables(sweeps, random_grids_, card))
-    hand = lvf_hand_check(liberty_path, kept or sweeps, folder, condition, card_path)
+    with_lvf = [item for item, grid in zip(sweeps, random_grids_) if grid.lvf]
+    hand = lvf_hand_check(liberty_path, [item for item in kept if item in with_lvf] or with_lvf, folder, condition,
+                          card_path)
+    sta_reading = lvf_sta_check(liberty_path, sweeps, random_grids_, folder)
     derates, aocv = derate_stage(kept, list(zip(sweeps, random_grids_)), card, library, condition, run_id,
                                  library_dir, card_label(given))
     chains = chain_checks(kit, condition, derates, kept, card, runner, liberty_path, aocv, folder)
@@ -519,7 +563,8 @@ def characterisation_run(kit, condition, cells, runner, out, library_dir, card_p
                      "extrapolated": sum(row["extrapolated"] for item in sweeps for row in item.rows)},
         "fit_model": MODEL, "fit_slopes": SLOPES,
         "windows": windows, "heldout": held, "slope_check": slopes, "crosscheck": crosschecked, "length_check": lengths,
-        "random": random, "monte_carlo": monte_carlo, "lvf_hand_check": hand, "card": str(card_path),
+        "random": random, "monte_carlo": monte_carlo, "lvf_hand_check": hand,
+        "lvf_sta_reading": sta_reading, "card": str(card_path),
         "card_given": str(given.path) if given else None, "card_label": card_label(given),
         "aocv": {**aocv, "cells": derate_summary(derates)},
         "chain_checks": chains,
@@ -616,6 +661,83 @@ def reduced_probe_run(kit, condition, arc_keys, runner, out):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.json").write_text(json.dumps(result, indent=2) + "\n")
     (folder / "report.md").write_text(reduced_probe_markdown(result))
+    return result
+
+
+BEND_CELLS = (("sg13g2_inv_8/A->Y/none", "rise_transition", 0.500978, 0.3259),
+              ("sg13g2_nand2_1/A->Y/B", "fall_transition", 1.16611, 0.0680513),
+              ("sg13g2_nand2_1/B->Y/A", "rise_transition", 1.40233, 0.105059))
+SLOPE_PROBE_ARCS = "sg13g2_a21oi_1/B1->"
+
+
+def bend_rows(kit, condition, runner, random_dir, sample_cells=SAMPLE_CELLS):
+    """sigma_r with four parameters at the three points where the former ramp's end bent a transition,
+    against the bilinear reading of the sigma_r files in random_dir, in units of max(5 %, 0.1 ps)."""
+    liberty_text = kit.liberty(condition.name).read_text()
+    laws = read_mismatch(kit.corner_library(), f"{condition.section}_mismatch")
+    decks, wanted = [], []
+    for key, name, transition, load in BEND_CELLS:
+        cell = key.split("/")[0]
+        mapping = cell_map(liberty_text, cell)
+        arc = next(arc for arc in arcs_of(mapping.name, mapping.output, mapping.function, mapping.inputs)
+                   if arc.key == key)
+        steps = device_steps(kit.subckt(cell), laws)
+        decks.append(slope_deck(kit, condition, arc, transition, load, mapping.load_range[1], steps))
+        wanted.append((arc, name, transition, load))
+    with runner.stage("sigma_r with four parameters at the three former bend points"):
+        results = runner.run(decks)
+    rows = []
+    for (arc, name, transition, load), deck, raw in zip(wanted, decks, results):
+        truth = random_sigma(step_changes(deck, raw, condition.vdd))[name]
+        entries = read_random(Path(random_dir) / f"{table_stem(arc, condition)}.csv")
+        transitions = sorted({point[0] for point in entries})
+        loads = sorted({point[1] for point in entries})
+        table = np.array([[entries[(t, c)][f"{name}_ns"] for c in loads] for t in transitions])
+        reading = float(lookup(transitions, loads, table, transition, load))
+        allowed = max(CHECK_LIMIT_PS, CHECK_LIMIT_PCT / 100.0 * truth * 1e3)
+        rows.append({"arc": arc.key, "table": name, "transition_ns": transition, "load_pf": load,
+                     "four_ns": truth, "reading_ns": reading, "error_ps": (reading - truth) * 1e3,
+                     "allowed_ps": allowed, "over": abs(reading - truth) * 1e3 / allowed,
+                     "random_dir": str(random_dir)})
+    return rows
+
+
+def driver_probe_run(kit, condition, runner, out, grids_from=None):
+    """The check between entries on every sample arc (the sample's NLDM, windows, sweep and sigma_r, as a
+    characterisation run has them), the held-out and slope checks of sg13g2_a21oi_1 and the three former
+    bend points, under the driver table in use.
+
+    With grids_from (a former run folder) only the bend points run, read against that run's files.
+    """
+    started = time.time()
+    shape = driver_shape()
+    run_id = run_identifier(("driver-probe", shape.digest), condition.name, kind="driver-probe-")
+    folder = out / run_id
+    result = {"run": run_id, "generator": GENERATOR, "corner": condition.name,
+              "driver": {"digest": shape.digest, "run": shape.run, "points": len(shape.times),
+                         "duration": shape.duration, "table": str(table_in_use())}}
+    if grids_from is None:
+        _, sweeps = swept(kit, condition, SAMPLE_CELLS, runner)
+        _, random = random_part(kit, condition, sweeps, runner, folder, run_id)
+        _, _, held, slopes = heldout_run(kit, condition, ("sg13g2_a21oi_1",), runner, out)
+        result["sample_run"] = run_id
+        result["between"] = [{"arc": arc["arc"], "rounds": arc["between"]["rounds"], "lvf": arc["lvf"],
+                              "fell_back": arc["fell_back"], "nine_point_worst": arc["worst"]["over"]}
+                             for arc in random["check"]["arcs"]]
+        result["slopes"] = {"rows": [row for row in slopes["rows"] if row["arc"].startswith(SLOPE_PROBE_ARCS)],
+                            "worst_pct": max(abs(row["error_pct"]) for row in slopes["rows"]),
+                            "limit_pct": SLOPE_LIMIT_PCT}
+        result["heldout_worst"] = held.get("worst")
+        grids_from = folder / "random"
+    else:
+        result["grids_run"] = Path(grids_from).name
+        grids_from = Path(grids_from) / "random"
+    result["bends"] = bend_rows(kit, condition, runner, grids_from)
+    result.update(transients_simulated=runner.transients, decks_simulated=runner.simulated,
+                  decks_from_cache=runner.cached, workers=runner.workers, cores=len(os.sched_getaffinity(0)),
+                  wall_time_s=round(time.time() - started, 1))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "probe.json").write_text(json.dumps(result, indent=2, default=float) + "\n")
     return result
 
 

@@ -32,7 +32,10 @@ def gear_sentence(names):
     if not names:
         return "Every deck ran under the trapezoidal rule."
     return (f"{len(names)} deck(s) stopped with 'Timestep too small' under the trapezoidal rule, and "
-            f"their rows come from a run of the whole deck with Gear integration: {', '.join(names)}.")
+            f"their rows come from a run of the whole deck with Gear integration, or, where marked half step, "
+            f"from a run with half the largest step after Gear stalled too, under the trapezoidal rule or, where "
+            f"so marked, under Gear: "
+            f"{', '.join(names)}.")
 
 
 def report_markdown(report):
@@ -277,8 +280,23 @@ def random_section(report):
                      f"{row['delay_ns'] * 1e3:.3f} | {row['random_used']} | {row['hand_ns'] * 1e3:.4f} | "
                      f"{row['written_ns'] * 1e3:.4f} |")
     lines += ["", f"Result: {hand['failure'] or 'the library holds the recomputed figures'}."]
+    lines += sta_reading_lines(report["lvf_sta_reading"]) if "lvf_sta_reading" in report else []
     lines += random_check_lines(random["check"]) if "arcs" in random.get("check", {}) else []
     return lines
+
+
+def sta_reading_lines(check):
+    """OpenSTA's POCV sigma against the project's bilinear reading at one point."""
+    if not check["rows"]:
+        return ["", f"POCV reading in OpenSTA: {check['failure']}."]
+    lines = ["", f"OpenSTA read the library in POCV mode (sta::set_pocv_mode normal) and timed {check['arc']} "
+                 f"alone at {check['transition_ns']:.6g} ns and {check['load_pf']:.6g} pF, the arc's worst centre "
+                 f"between entries. report_dcalc printed its late sigma to six digits in ns; the project's own "
+                 f"bilinear reading of the written tables must agree within 0.001 ps.", "",
+             "| Table | Project's reading (ps) | OpenSTA (ps) | Difference (ps) |", "|---|---|---|---|"]
+    lines += [f"| {row['table']} | {row['reading_ns'] * 1e3:.4f} | {row['sta_ns'] * 1e3:.4f} | "
+              f"{row['difference_ps']:+.4f} |" for row in check["rows"]]
+    return lines + ["", f"Result: {check['failure'] or 'OpenSTA reads the tables as the project does'}."]
 
 
 def _worst_text(row):
@@ -320,7 +338,44 @@ def random_check_lines(check):
         lines.append(f"| {arc['arc']} | {arc['points']} | {arc['kept_transistors']} | {arc['second_directions']} | "
                      f"{arc['transients']['four']} | {arc['transients']['reduced']} | {arc['four_everywhere']} | "
                      f"{_worst_text(arc['worst'])} | {arc['worst']['over']:.3f} | "
-                     f"{'yes' if arc['fell_back'] else 'no'} |")
+                     f"{'yes' if arc['fell_back'] and not arc.get('fell_back_between') else 'no'} |")
+    return lines + between_lines(check) if "centres" in check else lines
+
+
+def _between_text(row):
+    return (f"{row['table']} at {row['transition_ns']:.6g} ns, {row['load_pf']:.6g} pF: "
+            f"{row['reading_ns'] * 1e3:.4f} read, {row['four_ns'] * 1e3:.4f} four parameters")
+
+
+def between_lines(check):
+    """The reading between entries: each arc's rounds, worst cell, fallback and LVF."""
+    lost = check["without_lvf"]
+    again = check["fell_back_between"]
+    lines = [
+        "",
+        "### The reading between entries",
+        "",
+        f"A timer reads the LVF bilinearly between entries. For each arc and each of its four tables, the "
+        f"three cells whose bilinear error, predicted from the second differences of the written entries, is "
+        f"largest in units of its bound, and the cell in the last interval of both axes, were simulated with "
+        f"four parameters at their linear centres ({check['centres']} centres in all) and compared with the "
+        f"bilinear reading of the written table within 5 % or 0.1 ps, whichever is larger. An arc that missed "
+        f"was simulated with four parameters at every point and checked again at the cells that its new tables "
+        f"chose. "
+        + (f"{len(again)} arcs fell back so: {', '.join(again)}. " if again else "No arc fell back so. ")
+        + ("Every arc has LVF." if not lost else
+           f"{len(lost)} arcs still missed and keep their NLDM tables without LVF: "
+           + "; ".join(f"{arc['arc']} ({arc['worst']['over']:.2f} of its bound)" for arc in lost) + "."),
+        "",
+        "| Arc | Round | Method | Entries | Missed | Worst entry (ps) | Error over bound | LVF |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for arc in check["arcs"]:
+        for result in arc["between"]["rounds"]:
+            last = result is arc["between"]["rounds"][-1]
+            lines.append(f"| {arc['arc']} | {result['round']} | {result['method']} | {result['rows']} | "
+                         f"{result['missed']} | {_between_text(result['worst'])} | {result['worst']['over']:.3f} | "
+                         f"{('yes' if arc['lvf'] else 'no') if last else ''} |")
     return lines
 
 
@@ -460,7 +515,9 @@ def print_summary(report):
         for arc in report["random"]["check"].get("arcs", []):
             print(f"  sigma_r {arc['arc']}: {arc['transients']['four']} four-parameter and "
                   f"{arc['transients']['reduced']} reduced-step transients, worst check "
-                  f"{arc['worst']['over']:.3f} of its bound, {'fell back' if arc['fell_back'] else 'reduced steps kept'}")
+                  f"{arc['worst']['over']:.3f} of its bound, {'fell back' if arc['fell_back'] else 'reduced steps kept'}"
+                  + (f"; between entries worst {arc['between']['worst']['over']:.3f} of its bound"
+                     f"{', LVF left out' if not arc['lvf'] else ''}" if "between" in arc else ""))
         for row in report["monte_carlo"]["rows"]:
             ratios = ", ".join(f"{name} {figures['ratio']:.4f}" for name, figures in row["tables"].items())
             print(f"  Monte Carlo of {row['arc']}: sigma_r over the kit's sigma {ratios}")
@@ -510,13 +567,16 @@ def study_markdown(study):
         "## 1 Rule",
         "",
         f"The largest transient step of {'a direct' if direct else 'an arc'} deck is a hundredth of the slower of "
-        "the input ramp and a rough output edge (1.5 ns times the load over the cell's largest load), held at "
+        "the driver edge's whole duration and a rough output edge (1.5 ns times the load over the cell's largest "
+        "load), held at "
         "least 0.2 ps and at most a hundredth of the rough output edge held between 2 ps and 10 ps. This study "
         f"compares the rule with a {FINE_STEP_PS:g} ps step on {decks}"
         f"{', '.join(study['cells'])} at {study['corner']}. The places are the four corners of the kit's "
         "index range, the middle of its 8-point geometric grid, and the midpoints of the two grid edges "
         "that meet at the slow, light corner. No delay or slew may move by more than "
-        f"{STUDY_LIMIT_PS:g} ps or {STUDY_LIMIT_PCT:g} %, whichever is larger.{window}",
+        f"{STUDY_LIMIT_PS:g} ps or {STUDY_LIMIT_PCT:g} %, whichever is larger.{window}"
+        + (f" Every deck was driven by the driver table {study['driver']['digest']} of run {study['driver']['run']}, "
+           "and every row of the study names that digest." if study.get("driver") else ""),
         "",
         "## 2 Result",
         "",
@@ -1051,4 +1111,94 @@ def reduced_probe_markdown(result):
               "| Arc | " + " | ".join(TABLES) + " |", "|---|" + "---|" * len(TABLES)]
     for arc in result["arcs"]:
         lines.append(f"| {arc['arc']} | " + " | ".join(f"{arc['by_table'][name]:.3f}" for name in TABLES) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def _probe_verdict(probe):
+    """The largest figure of a driver probe in units of half its bound: the first reading between entries
+    of every sample arc, and the slope check of every sg13g2_a21oi_1 arc."""
+    between = max(arc["rounds"][0]["worst"]["over"] for arc in probe["between"])
+    slope = probe["slopes"]["worst_pct"] / probe["slopes"]["limit_pct"]
+    return between, slope
+
+
+def kept_probe(probes):
+    """The probe of the smallest point count whose every check holds within half its bound, or None."""
+    holding = [probe for probe in probes if max(_probe_verdict(probe)) <= 0.5]
+    return min(holding, key=lambda probe: probe["driver"]["points"]) if holding else None
+
+
+def driver_probe_markdown(probes, ramp):
+    """The driver waveform probe: the checks at each point count, the count kept, and the former bend
+    points with the ramp and with each shape."""
+    probes = sorted(probes, key=lambda probe: probe["driver"]["points"])
+    kept = kept_probe(probes)
+    lines = [
+        f"# Driver waveform probe at {probes[0]['corner']}",
+        "",
+        f"Generated by {probes[0]['generator']} (derate.report) from the probe runs "
+        f"{', '.join(probe['run'] for probe in probes)} and {ramp['run']}. Regenerate, never edit.",
+        "",
+        "## 1 What was run",
+        "",
+        "Every corner of a piecewise-linear driver edge bends an output crossing that meets its level, as the "
+        "former ramp's end did, so the number of points of the driver table is chosen on the checks "
+        "themselves. At each point count the sample cells were characterised under that table, from its own "
+        "decks, with the check between entries of every arc (four parameters at the centres of the chosen "
+        "cells against the bilinear reading of the written sigma_r tables, within 5 % or 0.1 ps), and "
+        "sg13g2_a21oi_1 ran the held-out and slope checks (the slope at v = 0 against a central difference, "
+        "within 2 %). The smaller count that holds every check within half its bound is kept. The first "
+        "round of the check between entries is judged, before any fallback.",
+        "",
+        "## 2 The checks at each count",
+        "",
+        "| Points | Driver table | Sample run | Worst reading between entries (of bound) | Arcs past the bound "
+        "(first round) | Arcs without LVF | Worst slope difference (%) | Of bound | Within half |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for probe in probes:
+        between, slope = _probe_verdict(probe)
+        past = sum(arc["rounds"][0]["missed"] > 0 for arc in probe["between"])
+        lost = [arc["arc"] for arc in probe["between"] if not arc["lvf"]]
+        lines.append(f"| {probe['driver']['points']} | {probe['driver']['digest']} | {probe['sample_run']} | "
+                     f"{between:.3f} | {past} | {', '.join(lost) or 'none'} | {probe['slopes']['worst_pct']:.3f} | "
+                     f"{slope:.3f} | {'yes' if max(between, slope) <= 0.5 else 'no'} |")
+    lines += ["", "Each sample arc's first reading between entries, in units of its bound:", "",
+              "| Arc | " + " | ".join(f"{probe['driver']['points']} points" for probe in probes) + " |",
+              "|---|" + "---|" * len(probes)]
+    for number, arc in enumerate(probes[0]["between"]):
+        lines.append(f"| {arc['arc']} | " + " | ".join(
+            f"{probe['between'][number]['rounds'][0]['worst']['over']:.3f} "
+            f"({probe['between'][number]['rounds'][0]['worst']['table']})" for probe in probes) + " |")
+    lines += ["", "The slope check at the three sg13g2_a21oi_1 B1 fall_transition rows, the former misses:", "",
+              "| Arc | Table | Transition (ns) | Load (pF) | " + " | ".join(
+                  f"{probe['driver']['points']} points (%)" for probe in probes) + " |",
+              "|---|---|---|---|" + "---|" * len(probes)]
+    for number, row in enumerate(probes[0]["slopes"]["rows"]):
+        if row["table"] != "fall_transition":
+            continue
+        lines.append(f"| {row['arc']} | {row['table']} | {row['transition_ns']:g} | {row['load_pf']:g} | " + " | ".join(
+            f"{probe['slopes']['rows'][number]['error_pct']:+.3f}" for probe in probes) + " |")
+    lines += ["", "## 3 The former bend points", "",
+              "sigma_r with four parameters at each point against the bilinear reading of the written sigma_r "
+              "tables of the NLDM cell that holds it, in units of max(5 %, 0.1 ps). The ramp's figures come from "
+              f"the straight ramp written as a driver table, read against the tables of {ramp['grids_run']}.", "",
+              "| Arc | Table | Transition (ns) | Load (pF) | Ramp | " + " | ".join(
+                  f"{probe['driver']['points']} points" for probe in probes) + " |",
+              "|---|---|---|---|---|" + "---|" * len(probes)]
+    for number, row in enumerate(ramp["bends"]):
+        lines.append(f"| {row['arc']} | {row['table']} | {row['transition_ns']:g} | {row['load_pf']:g} | "
+                     f"{row['over']:.3f} | " + " | ".join(f"{probe['bends'][number]['over']:.3f}" for probe in probes)
+                     + " |")
+    lines += ["", "## 4 Kept", ""]
+    if kept is None:
+        lines.append("No count held every check within half its bound, so neither is kept.")
+    else:
+        lines.append(f"The {kept['driver']['points']}-point table {kept['driver']['digest']} of run "
+                     f"{kept['driver']['run']} is kept: it is the smaller count that holds every check within half "
+                     f"its bound.")
+    lines += ["", "## 5 Time", "", "| Run | Transients | Decks simulated | Workers | Wall time (s) |",
+              "|---|---|---|---|---|"]
+    lines += [f"| {probe['run']} | {probe['transients_simulated']} | {probe['decks_simulated']} | "
+              f"{probe['workers']} | {probe['wall_time_s']} |" for probe in [*probes, ramp]]
     return "\n".join(lines) + "\n"

@@ -123,7 +123,7 @@ def test_negative_unate_edges_alternate(runs):
     chain = runs["values"]["three"][2]
     loaded = runs["values"]["loaded"][0]
 
-    # Stage 1 sees the ramp itself, so its output edge is the arc deck's.
+    # Stage 1 sees the driver edge itself, so its output edge is the arc deck's.
     assert close(chain["rise"]["stage_transitions"][0], loaded["fall_transition"], 0.10)
     assert close(chain["fall"]["stage_transitions"][0], loaded["rise_transition"], 0.10)
 

@@ -68,8 +68,8 @@ def test_pin_capacitance_against_current_charge(kit, runner, tmp_path):
     arc = arcs_of("sg13g2_nand2_1", "Y", "!(A*B)", ("A", "B"))[0]
     deck = pin_cap_deck(kit, TT, arc, 0.152141, 0.0115245, 0.3)
     rows = runner.run([deck])[0]
-    ramp_rise = abs(rows[0]["charge_rise"]) / TT.vdd * 1e12
+    deck_rise = abs(rows[0]["charge_rise"]) / TT.vdd * 1e12
 
     second = current_charge(kit, tmp_path, arc, 0.0115245)
-    assert ramp_rise == pytest.approx(second, rel=0.10)
+    assert deck_rise == pytest.approx(second, rel=0.10)
     assert 1.0e-3 < second < 1.0e-2

@@ -77,7 +77,7 @@ def test_unknown_mechanism_and_gate_length_raise(kit):
 # Deck text
 # ----------------------------------------------------------------------------
 
-def test_ramp_matches_transition_index(kit):
+def test_driver_edge_matches_transition_index(kit):
     transition_ns = 0.0731
     deck = direct_deck(kit, TT, "sg13g2_inv_8", "A", {}, transition_ns, 0.05, 0.3, [0.0], "gate_source")
 

@@ -342,7 +342,8 @@ def a221oi_c1():
 @pytest.mark.parametrize("corner_name", ["tt", "ff"])
 def test_a221oi_c1_slow_light_point(kit, runner, kit_spread, corner_name):
     # At ff the output trips far below half supply and cell_fall has a knee between 0 and
-    # +0.5 span, where the cubic left 5.3 ps against the 2 ps bound at this point
+    # +0.5 span. The cubic left 5.3 ps here against a 2 ps bound under the former ramp, and
+    # still leaves more than its bound under the driver waveform.
     condition = corner(corner_name)
     arc = a221oi_c1()
     offsets, lengths = heldout_shifts(kit_spread)
@@ -359,14 +360,12 @@ def test_a221oi_c1_slow_light_point(kit, runner, kit_spread, corner_name):
 
     assert abs(piecewise - shifted) * 1e3 <= allowed_ps(shifted)
     if corner_name == "ff":
-        assert abs(fitted - shifted) * 1e3 > 2 * allowed_ps(shifted)
+        assert abs(fitted - shifted) * 1e3 > allowed_ps(shifted)
 
 
-# A listed miss: where a transition hardly moves with v, the quartic through five offsets
-# does not give its slope within 2 %. The tt run of the six cells found three such arcs.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="sg13g2_a21oi_1 B1 (A1&!A2) fall_transition slope 11.80 ps/V against "
-                          "9.66 ps/V direct (+22.2 %) at 0.229341 ns and 18.78 fF, tt")
+# Under the straight ramp this was a listed miss: the output's 20 % crossing passed the ramp's
+# end, and the quartic through five offsets gave 11.80 ps/V against 9.66 ps/V direct (+22.2 %).
+# Under the driver waveform the slope is about 220 ps/V and smooth.
 def test_small_transition_slope_of_a21oi_b1_within_two_percent(kit, runner, kit_spread):
     from derate.cells.direct import direct_deck, direct_values
     from derate.cells.heldout import SLOPE_LIMIT_PCT, SLOPE_STEP, slope_error_pct

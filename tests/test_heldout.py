@@ -14,6 +14,7 @@ from derate.cells.heldout import (CENTRE_PLACE, FRAME_PLACE, SLOPE_MAX_STEP_PS, 
                             crosscheck_rows, failure_line, heldout_grid, heldout_places, heldout_rows,
                             heldout_shifts, last_interval_centres, slope_error_pct, slope_rows, slope_summary,
                             summary, worst)
+from derate.cells.driver import driver_shape
 from derate.cells.kit import corner
 from derate.cells.nldm import OUTPUT_EDGE_PS, TABLES, step_rule
 
@@ -316,30 +317,35 @@ def tran_steps(deck):
 
 
 def test_slope_decks_hold_a_coarse_rule_step_to_half_a_picosecond(kit):
-    # 333 ps ramp and a 150 ps rough edge, so the rule gives 2 ps
+    # a 923 ps driver edge (0.2 ns at a duration of 4.6141) and a 150 ps rough edge, whose
+    # 2 ps cap holds the rule
     cell = SimpleNamespace(transitions=[0.02, 0.04, 0.06, 0.1, 0.2, 0.4, 0.6, 1.0, 2.0],
                            loads=[0.001, 0.003, 0.01, 0.03, 0.1], below_index=[])
-    assert step_rule(0.2e3 / 0.6, OUTPUT_EDGE_PS * 0.01 / 0.1) == pytest.approx(2.0)
+    edge_ns = 0.2 * driver_shape().duration
+    assert step_rule(edge_ns * 1e3, OUTPUT_EDGE_PS * 0.01 / 0.1) == pytest.approx(2.0)
 
     (deck,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD)
     assert SLOPE_MAX_STEP_PS == 0.5 and deck.meta["step_ps"] == pytest.approx(0.5)
     assert tran_steps(deck) == [(pytest.approx(0.5), pytest.approx(0.5))] * 2
 
-    # an own settling time changes the window, not the step
+    # an own settling time changes the window, not the step: a 0.1 ns lead and two halves,
+    # each the driver edge and 0.9 ns, 3.7456 ns at a duration of 4.6141
     settling = SimpleNamespace(ps=lambda t, c: 900.0)
     (settled,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD, settling=settling)
     assert settled.meta["step_ps"] == pytest.approx(0.5)
-    assert re.search(r"^tran 5e-13 2\.566666\d+e-09 0 5e-13$", settled.text, re.MULTILINE)
+    stop = float(re.search(r"^tran 5e-13 (\S+) 0 5e-13$", settled.text, re.MULTILINE).group(1))
+    assert stop == pytest.approx((0.1 + 2 * (edge_ns + 0.9)) * 1e-9, rel=1e-11)
 
 
 def test_slope_decks_keep_a_finer_rule_step(kit):
-    # 33 ps ramp and a 6 ps rough edge, so the rule gives a third of a ps
-    cell = SimpleNamespace(transitions=[0.01, 0.015, 0.02, 0.03, 0.04],
+    # a 46 ps driver edge (0.01 ns at a duration of 4.6141) and a 6 ps rough edge, so the rule
+    # gives a hundredth of the driver edge, 0.461 ps, under the slope decks' 0.5 ps
+    cell = SimpleNamespace(transitions=[0.005, 0.0075, 0.01, 0.015, 0.02],
                            loads=[0.001, 0.002, 0.004, 0.1, 1.0], below_index=[])
-    rule_ps = step_rule(0.02e3 / 0.6, OUTPUT_EDGE_PS * 0.004 / 1.0)
-    assert rule_ps == pytest.approx(1 / 3)
+    rule_ps = step_rule(10.0 * driver_shape().duration, OUTPUT_EDGE_PS * 0.004 / 1.0)
+    assert rule_ps == pytest.approx(0.1 * driver_shape().duration) and rule_ps < SLOPE_MAX_STEP_PS
 
     (deck,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD)
-    assert (deck.meta["transition"], deck.meta["load"]) == (0.02, 0.004)
+    assert (deck.meta["transition"], deck.meta["load"]) == (0.01, 0.004)
     assert deck.meta["step_ps"] == pytest.approx(rule_ps)
     assert tran_steps(deck) == [(pytest.approx(rule_ps, rel=1e-9), pytest.approx(rule_ps, rel=1e-9))] * 2

@@ -1,16 +1,22 @@
 # ============================================================================
-# test_liberty.py : Liberty writer table placement
+# test_liberty.py : Liberty writer tables, driver waveform and tool reads
 # ============================================================================
 
 import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from derate.cells.arcs import arcs_of
+from derate.cells.driver import read_shape
 from derate.cells.kit import corner
-from derate.cells.liberty import write_liberty
+from derate.cells.liberty import DRIVER_TEMPLATE, write_liberty
 from derate.cells.nldm import TABLES, CellResult, PinTiming
+from derate.sta import run_sta
+
+CASES = Path(__file__).parent / "cases"
 
 TRANSITIONS = [0.02, 0.2, 2.0]
 LOADS = [0.001, 0.01, 0.1, 0.3]
@@ -93,3 +99,61 @@ def test_points_below_the_kit_index_are_named_in_the_template(tmp_path):
 
     plain = write_liberty(tmp_path / "plain.lib", "sample_tt", corner("tt"), [fake_cell()], "run-test").read_text()
     assert "below the kit's index range" not in plain
+
+
+# ----------------------------------------------------------------------------
+# Driver waveform
+# ----------------------------------------------------------------------------
+
+def test_driver_waveform_holds_the_time_of_each_level_at_every_transition(tmp_path):
+    shape = read_shape(CASES / "driver_hand.csv")
+    other = fake_cell()
+    other.name, other.transitions = "sg13g2_inv_8", [0.05, 0.2]
+    text = write_liberty(tmp_path / "sample.lib", "sample_tt", corner("tt"), [fake_cell(), other], "run-test",
+                         shape=shape).read_text()
+
+    assert f"driver table {shape.digest} of run run-hand" in text[:text.index("*/")]
+    template = text[text.index(f"lu_table_template ({DRIVER_TEMPLATE})"):]
+    template = template[:template.index("}")]
+    assert "variable_1 : input_net_transition;" in template and "variable_2 : normalized_voltage;" in template
+    block = text[text.index(f"normalized_driver_waveform ({DRIVER_TEMPLATE})"):]
+    block = block[:block.index("}")]
+    # both cells' transitions, and at 0.05 ns the shape's times 0, 0.6, 1.2 and 1.8 of it
+    assert 'index_1 ("0.02, 0.05, 0.2, 2");' in block and 'index_2 ("0, 0.3, 0.7, 1");' in block
+    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', block.split("values")[1])]
+    assert rows[1] == pytest.approx([0, 0.03, 0.06, 0.09])
+    for row, transition in zip(rows, (0.02, 0.05, 0.2, 2), strict=True):
+        assert row == pytest.approx([time * transition for time in shape.times])
+    assert text.index("normalized_driver_waveform (") < text.index("cell (sg13g2_nand2_1)")
+
+
+def warnings(text):
+    return [line for line in text.splitlines() if re.search(r"\bwarning\b", line, re.IGNORECASE)]
+
+
+def yosys_reads(path):
+    try:
+        result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                                timeout=120)
+    except FileNotFoundError:
+        pytest.fail("yosys is not on the PATH")
+    assert result.returncode == 0, result.stderr
+    return result.stdout + result.stderr
+
+
+def test_opensta_and_yosys_read_the_driver_waveform_without_warning(tmp_path):
+    path = write_liberty(tmp_path / "sample.lib", "sample_tt", corner("tt"), [fake_cell()], "run-test")
+    assert "normalized_driver_waveform (" in path.read_text()
+
+    reading = run_sta([f"read_liberty {{{path}}}", "report_lib_cell sample_tt/sg13g2_nand2_1"], "driver waveform",
+                      AssertionError)
+    assert "sg13g2_nand2_1" in reading
+    output = yosys_reads(path)
+    assert warnings(output) == [] and re.search(r"Imported \d+ cell types from liberty file", output)
+
+    # OpenSTA reads the group rather than passing over it: a template of another axis draws its warning
+    wrong = tmp_path / "wrong.lib"
+    wrong.write_text(path.read_text().replace("variable_2 : normalized_voltage;",
+                                              "variable_2 : total_output_net_capacitance;"))
+    with pytest.raises(AssertionError, match="normalized_driver_waveform variable_2 must be normalized_voltage"):
+        run_sta([f"read_liberty {{{wrong}}}"], "driver waveform", AssertionError)

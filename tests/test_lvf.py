@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -328,3 +329,75 @@ def test_library_writes_no_sigma_tables_for_an_arc_left_without_lvf(tmp_path):
     b_group = text.split('related_pin : "B";')[1]
     assert a_group.count("ocv_sigma_") == 4 and "ocv_sigma_" not in b_group
     assert b_group.count("cell_rise (") == 1
+
+
+# ----------------------------------------------------------------------------
+# The reading against OpenSTA's, in POCV mode
+# ----------------------------------------------------------------------------
+
+SAMPLE = Path(__file__).parent.parent / "lib" / "sg13g2_derate_sample_tt.lib"
+
+
+def test_opensta_reads_the_lvf_as_the_project_does_off_the_grid_in_the_last_interval(tmp_path):
+    # sg13g2_inv_8 of the committed sample, at shares 0.3 and 0.7 of the last interval of both axes
+    from derate.cells.lvf import sta_check
+    index_1, index_2, sigmas = liberty_table(SAMPLE.read_text(), "sg13g2_inv_8", "A", None, "ocv_sigma_cell_rise")
+    transition = index_1[-2] + 0.3 * (index_1[-1] - index_1[-2])
+    load = index_2[-2] + 0.7 * (index_2[-1] - index_2[-2])
+    check = sta_check(SAMPLE, "sg13g2_inv_8", "A", "Y", ["A"], transition, load, tmp_path)
+    assert check["failure"] is None and len(check["rows"]) == 4
+    hand = (0.7 * 0.3 * sigmas[-2, -2] + 0.3 * 0.3 * sigmas[-1, -2] + 0.7 * 0.7 * sigmas[-2, -1]
+            + 0.3 * 0.7 * sigmas[-1, -1])
+    rise = next(row for row in check["rows"] if row["table"] == "cell_rise")
+    assert rise["reading_ns"] == pytest.approx(hand, rel=1e-12)
+    assert abs(rise["sta_ns"] - hand) * 1e3 <= 0.001
+
+
+LISTING = """A ^ -> Y v
+------- input_net_transition = 0.200000
+|       total_output_net_capacitance = 0.050000
+Delay sigma(late) = {fall}
+Slew sigma(late) = 0.000157
+A v -> Y ^
+------- input_net_transition = 0.200000
+|       total_output_net_capacitance = 0.050000
+Delay sigma(late) = {rise}
+Slew sigma(late) = 0.000454
+"""
+
+
+@pytest.mark.parametrize("shift_ps, passes", [(0.0009, True), (0.0011, False), (-0.0009, True), (-0.0011, False)])
+def test_opensta_sigma_just_inside_and_just_past_a_thousandth_of_a_ps(monkeypatch, tmp_path, shift_ps, passes):
+    from derate import sta
+    from derate.cells.lvf import sta_check
+    index_1, index_2, rise = liberty_table(SAMPLE.read_text(), "sg13g2_inv_8", "A", None, "ocv_sigma_cell_rise")
+    _, _, fall = liberty_table(SAMPLE.read_text(), "sg13g2_inv_8", "A", None, "ocv_sigma_cell_fall")
+    _, _, fall_slew = liberty_table(SAMPLE.read_text(), "sg13g2_inv_8", "A", None, "ocv_sigma_fall_transition")
+    _, _, rise_slew = liberty_table(SAMPLE.read_text(), "sg13g2_inv_8", "A", None, "ocv_sigma_rise_transition")
+    read = lambda table: _bilinear(lambda t, c: table[index_1.index(t), index_2.index(c)], index_1, index_2, 0.2, 0.05)
+    listing = (LISTING.format(fall=f"{read(fall):.9f}", rise=f"{read(rise) + shift_ps * 1e-3:.9f}")
+               .replace("0.000157", f"{read(fall_slew):.9f}").replace("0.000454", f"{read(rise_slew):.9f}"))
+    monkeypatch.setattr(sta, "run_sta", lambda *args, **kwargs: listing)
+    check = sta_check(SAMPLE, "sg13g2_inv_8", "A", "Y", ["A"], 0.2, 0.05, tmp_path)
+    assert (check["failure"] is None) is passes
+    if not passes:
+        assert "cell_rise" in check["failure"]
+
+
+@pytest.mark.parametrize("listing, message", [
+    ("", "no late delay and slew sigma of the rise edge"),
+    (LISTING.format(fall="0.001", rise="0.001").split("A v -> Y ^")[0], "of the rise edge"),
+    (LISTING.format(fall="0.001", rise="0.001").replace("Slew sigma(late) = 0.000454", "Slew sigma = x"),
+     "of the rise edge")])
+def test_a_listing_without_both_edges_sigmas_fails(listing, message):
+    from derate.cells.lvf import parse_sigmas
+    with pytest.raises(LvfError, match=message):
+        parse_sigmas(listing)
+
+
+def test_opensta_timing_another_point_fails(monkeypatch, tmp_path):
+    from derate import sta
+    from derate.cells.lvf import sta_check
+    monkeypatch.setattr(sta, "run_sta", lambda *args, **kwargs: LISTING.format(fall="0.001", rise="0.001"))
+    with pytest.raises(LvfError, match="not at 0.3 ns"):
+        sta_check(SAMPLE, "sg13g2_inv_8", "A", "Y", ["A"], 0.3, 0.05, tmp_path)

@@ -3,13 +3,13 @@
 # ============================================================================
 
 import math
-import re
 
 import numpy as np
 import pytest
 
 from derate.cells import nldm
 from derate.cells.arcs import CellMap, arcs_of
+from derate.cells.driver import pwl_text
 from derate.cells.kit import corner
 from derate.cells.nldm import ArcError, arc_deck, arc_values, interpolation_misses, nominal_cell
 from derate.cells.sensitivity import lut_rows
@@ -57,21 +57,23 @@ class FakeRunner:
 
 
 # ----------------------------------------------------------------------------
-# Input ramp
+# Input driver edges
 # ----------------------------------------------------------------------------
 
 def crossing_time(points, level):
     for (time_a, value_a), (time_b, value_b) in zip(points, points[1:]):
         if min(value_a, value_b) <= level <= max(value_a, value_b) and value_a != value_b:
             return time_a + (level - value_a) * (time_b - time_a) / (value_b - value_a)
-    raise AssertionError(f"ramp never crosses {level} V")
+    raise AssertionError(f"input never crosses {level} V")
 
 
-def test_ramp_is_the_transition(kit, nand_arc):
+def test_driver_edges_are_the_transition(kit, nand_arc):
     deck = arc_deck(kit, TT, nand_arc, 0.3, 0.01, 0.3, [0.0], [1.0])
-    fields = re.search(r"pwl\(([^)]*)\)", deck.text).group(1).split()
-    times = [float(field.removesuffix("p")) * 1e-12 for field in fields[0::2]]
-    levels = [float(field) for field in fields[1::2]]
+    # the deck carries the window's points to six significant digits
+    drive = nldm.window(0.3, 0.01, 0.3).points(TT.vdd)
+    assert f"vin a 0 pwl({pwl_text(drive)})" in deck.text
+    times = [time * 1e-12 for time, _ in drive]
+    levels = [level for _, level in drive]
     points = list(zip(times, levels))
     peak = levels.index(max(levels))
 

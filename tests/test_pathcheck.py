@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from derate.cells.arcs import Arc
+from derate.cells.driver import driver_shape, pwl_text
 from derate.derates.netlist import liberty_cells
 from derate.pathcheck.check import (PathCheckError, increment_failure, libraries_of, nominal_error,
                                     nominal_failure, read_config)
@@ -232,7 +233,12 @@ def test_the_deck_holds_every_stage_its_side_levels_loads_and_measures(kit, libr
     assert "meas tran delay_1 trig v(n0) val=0.6 fall=1 targ v(n1) val=0.6 fall=1" in text
     assert "meas tran delay_2 trig v(n1) val=0.6 fall=1 targ v(n2) val=0.6 rise=1" in text
     assert "meas tran path_delay trig v(n0) val=0.6 fall=1 targ v(n8) val=0.6 rise=1" in text
-    assert "pwl(0p 1.2 50p 1.2 133.333p 0)" in text
+    # the falling driver edge at 0.05 ns from 50 ps: 50 ps of time to each unit of the shape,
+    # so a point at 50 ps plus 50 ps times each of its times, at 1.2 V less 1.2 V times its level
+    shape = driver_shape()
+    edge = [(50.0 + 50.0 * time, 1.2 - 1.2 * level) for time, level in zip(shape.times, shape.levels)]
+    assert f"pwl({pwl_text([(0.0, 1.2)] + edge)})" in text
+    assert edge[-1] == (pytest.approx(50.0 + 50.0 * shape.duration), 0.0)
 
 
 def test_a_stage_that_takes_another_edge_than_the_one_before_fails(kit, library, paths):

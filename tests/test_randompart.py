@@ -13,10 +13,11 @@ from fakerunner import FakeRunner
 from derate.cells.mismatch import read_mismatch
 from derate.cells.mismatch import PARAMETERS
 from derate.cells.nldm import TABLES, CellResult
-from derate.cells.randompart import (FOUR, RATIO_LIMIT, REDUCED, RandomGrid, RandomPartError, Step, check_points,
-                                     check_rows, compare, device_steps, direction_steps, directions, misses,
-                                     monte_carlo_decks, random_grids, random_sigma, second_direction_bound_ns,
-                                     silent_devices, slope_deck, slope_matrix, step_changes, worst_check)
+from derate.cells.randompart import (FOUR, RATIO_LIMIT, REDUCED, RandomGrid, RandomPartError, Step, between_cells,
+                                     between_rows, centre, check_points, check_rows, compare, device_steps,
+                                     direction_steps, directions, misses, monte_carlo_decks, predicted_errors,
+                                     random_grids, random_sigma, second_direction_bound_ns, silent_devices,
+                                     slope_deck, slope_matrix, step_changes, worst_between, worst_check)
 
 
 @pytest.fixture(scope="module")
@@ -277,6 +278,102 @@ def test_worst_check_refuses_no_rows_and_a_value_that_is_not_finite():
 
 
 # ----------------------------------------------------------------------------
+# The reading between entries
+# ----------------------------------------------------------------------------
+
+def test_predicted_error_of_a_quadratic_is_the_bilinear_error_at_the_centre():
+    # f = 3 t^2 + 2 c^2 on uneven axes: along t the second difference is 6 everywhere, so the reading
+    # at the centre of a cell of width h errs by 6 h^2 / 8; along c by 4 k^2 / 8. For the cell
+    # t 0.1 to 0.3, c 1 to 4: 6 * 0.04 / 8 + 4 * 9 / 8 = 0.03 + 4.5 = 4.53, and the bilinear reading
+    # there, the mean of the four corners, is f(0.2, 2.5) + 4.53 exactly for a quadratic.
+    transitions, loads = [0.0, 0.1, 0.3, 0.7], [0.0, 1.0, 4.0]
+    table = np.array([[3 * t * t + 2 * c * c for c in loads] for t in transitions])
+    errors = predicted_errors(transitions, loads, table)
+    assert errors[1, 1] == pytest.approx(4.53)
+    reading = np.mean([table[1, 1], table[2, 1], table[1, 2], table[2, 2]])
+    assert reading - (3 * 0.2 ** 2 + 2 * 2.5 ** 2) == pytest.approx(errors[1, 1])
+
+
+def test_predicted_errors_refuse_a_table_that_is_not_finite_or_of_another_shape():
+    with pytest.raises(RandomPartError, match="finite"):
+        predicted_errors([0.1, 0.2, 0.3], [1.0, 2.0], np.array([[1.0, 2.0], [3.0, math.nan], [4.0, 5.0]]))
+    with pytest.raises(RandomPartError, match="finite"):
+        predicted_errors([0.1, 0.2, 0.3], [1.0, 2.0], np.ones((2, 2)))
+
+
+def bent(bend_row):
+    """A 5 x 4 table, flat but for a bend at one inner transition index."""
+    table = np.full((5, 4), 2e-3) + np.arange(4) * 1e-4
+    table[bend_row] += 1e-3
+    return table
+
+
+@pytest.mark.parametrize("bend_row, first, second", [(1, 2e-3, 1e-3), (3, 1e-3, 2e-3)])
+def test_cells_with_the_larger_second_difference_are_chosen_in_either_order(bend_row, first, second):
+    transitions, loads = [0.1, 0.2, 0.3, 0.4, 0.5], [1.0, 2.0, 3.0, 4.0]
+    table = np.full((5, 4), 2e-3) + np.arange(4) * 1e-4
+    table[1] += first
+    table[3] += second
+    chosen = between_cells(transitions, loads, table)
+    # the larger bend's neighbouring cells (rows bend_row - 1 and bend_row) come first; the last cell
+    # (3, 2) is always added
+    larger = 1 if first > second else 3
+    assert {cell[0] for cell in chosen[:3]} <= {larger - 1, larger}
+    assert chosen[-1] == (3, 2) and len(chosen) == 4
+
+
+def test_reading_at_the_centre_of_the_last_cell_is_the_mean_of_four_different_corners():
+    # corners 1, 2, 4, 8 ps of the last cell; the centre (0.15, 0.075) reads their mean, 3.75 ps
+    transitions, loads = (0.0, 0.1, 0.2), (0.05, 0.1)
+    table = np.array([[0.5, 0.7], [1.0, 2.0], [4.0, 8.0]]) * 1e-3
+    sigma = {name: table for name in TABLES}
+    point = centre(transitions, loads, (1, 0))
+    assert point == (0.15, 0.075)
+    rows = between_rows("a", sigma, transitions, loads, {point: {name: 3.75e-3 for name in TABLES}},
+                        {name: [(1, 0)] for name in TABLES})
+    assert rows[0]["reading_ns"] == pytest.approx(3.75e-3) and rows[0]["error_ps"] == pytest.approx(0, abs=1e-12)
+    # off the centre in both axes, in the last interval: u = 0.3, w = 0.2
+    u, w = 0.3, 0.2
+    expected = (1 - u) * (1 - w) * 1.0 + u * (1 - w) * 4.0 + (1 - u) * w * 2.0 + u * w * 8.0
+    assert RandomGrid(transitions, loads, sigma, []).at("cell_rise", 0.13, 0.06) * 1e3 == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("truth_ps, error_ps, passes", [
+    (10.0, 0.4999, True), (10.0, 0.5001, False), (10.0, -0.4999, True), (10.0, -0.5001, False),
+    (1.0, 0.0999, True), (1.0, 0.1001, False), (1.0, -0.0999, True), (1.0, -0.1001, False)])
+def test_reading_between_entries_is_held_to_five_percent_or_a_tenth_of_a_ps_in_both_signs(truth_ps, error_ps,
+                                                                                           passes):
+    transitions, loads = (0.1, 0.2), (0.01, 0.02)
+    sigma = {name: np.full((2, 2), (truth_ps + error_ps) * 1e-3) for name in TABLES}
+    point = centre(transitions, loads, (0, 0))
+    rows = between_rows("a", sigma, transitions, loads, {point: {name: truth_ps * 1e-3 for name in TABLES}},
+                        {name: [(0, 0)] for name in TABLES})
+    assert all(misses(row) is not passes for row in rows)
+    assert worst_between(rows)["error_ps"] == pytest.approx(error_ps, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3), (-0.3, 0.1), (0.1, -0.3)])
+def test_worst_reading_is_picked_in_either_order_and_sign(first, second):
+    transitions, loads = (0.1, 0.2, 0.3), (0.01, 0.02)
+    sigma = {name: np.full((3, 2), 1e-3) for name in TABLES}
+    left, right = centre(transitions, loads, (0, 0)), centre(transitions, loads, (1, 0))
+    simulated = {left: {name: 1e-3 - first * 1e-3 for name in TABLES},
+                 right: {name: 1e-3 - second * 1e-3 for name in TABLES}}
+    worst = worst_between(between_rows("a", sigma, transitions, loads, simulated,
+                                       {name: [(0, 0), (1, 0)] for name in TABLES}))
+    assert abs(worst["error_ps"]) == pytest.approx(0.3)
+    assert worst["cell"] == ([0, 0] if abs(first) > abs(second) else [1, 0])
+
+
+def test_reading_refuses_a_centre_never_simulated_and_no_rows():
+    sigma = {name: np.full((2, 2), 1e-3) for name in TABLES}
+    with pytest.raises(RandomPartError, match="never simulated"):
+        between_rows("a", sigma, (0.1, 0.2), (0.01, 0.02), {}, {name: [(0, 0)] for name in TABLES})
+    with pytest.raises(RandomPartError, match="no rows"):
+        worst_between([])
+
+
+# ----------------------------------------------------------------------------
 # sigma_r of whole arcs with a linear stand-in for ngspice
 # ----------------------------------------------------------------------------
 
@@ -346,8 +443,13 @@ def test_reduced_steps_hold_where_every_transistor_moves_in_two_directions(kit, 
     # the middle deck with all four transistors, then 13 transients at each other check point and 7 at
     # each of the 42 points, one nominal and two directions of each of three kept transistors
     others = len([point for point in check_points(item.cell) if point != grid.middle])
-    assert grid.transients == {FOUR: 17 + others * 13, REDUCED: 42 * 7}
-    assert len(runner.decks) == 1 + others + 42
+    # the check between entries: four cells of each of the four tables, 10 different centres, 13
+    # transients each, and every reading within its bound
+    centres = {(row["transition_ns"], row["load_pf"]) for row in grid.between}
+    assert len(grid.between) == 16 and len(centres) == 10 and not any(misses(row) for row in grid.between)
+    assert grid.lvf and not grid.fell_back_between and [result["round"] for result in grid.rounds] == [1]
+    assert grid.transients == {FOUR: 17 + others * 13 + 10 * 13, REDUCED: 42 * 7}
+    assert len(runner.decks) == 1 + others + 42 + 10
 
 
 def turning(device, t, c):
@@ -367,7 +469,12 @@ def test_an_arc_whose_reduced_steps_miss_a_check_point_falls_back_to_four_parame
     assert grid.worst["table"] == "rise_transition" and grid.worst["error_ps"] < 0
     assert set(grid.methods.values()) == {FOUR}
     others = len([point for point in check_points(item.cell) if point != grid.middle])
-    assert len(runner.decks) == 1 + others + 42 + (42 - others - 1)
+    centres = len({(row["transition_ns"], row["load_pf"]) for row in grid.between})
+    assert len(runner.decks) == 1 + others + 42 + (42 - others - 1) + centres
+    # four parameters everywhere already, so a miss between entries has no second round: the step at
+    # the largest transitions cannot be read bilinearly and the arc keeps no LVF
+    assert [result["round"] for result in grid.rounds] == [1] and grid.rounds[0]["missed"]
+    assert not grid.lvf and not grid.fell_back_between
     for i, t in enumerate(item.cell.transitions):
         for j, c in enumerate(item.cell.loads):
             exact = np.sqrt(sum(np.sum(turning(device, t, c) ** 2, axis=1) for device in BASIS))
@@ -382,13 +489,18 @@ def between(device, t, c):
     return matrix
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: reduced steps are checked only at the nine check points, "
-                                       "so a transistor that turns between them passes; the check at cell centres "
-                                       "with four parameters is signoff/pending open:lvf:between-entries")
-def test_a_turn_between_the_check_points_is_caught(kit, laws, nand_arc):
+def test_a_turn_between_the_check_points_is_caught_between_entries(kit, laws, nand_arc):
+    # the nine check points pass, the centres beside the turns miss, four parameters at every point
+    # hold the turns as bends that still miss at their centres, so the arc keeps no LVF
     item = linear_sweep(nand_arc)
-    (grid,) = random_grids(kit, corner("tt"), [item], laws, LinearRunner(between, kit_sigmas(kit, laws)))
-    assert grid.fell_back
+    runner = LinearRunner(between, kit_sigmas(kit, laws))
+    (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
+    assert not any(misses(row) for row in grid.rows)
+    assert grid.fell_back and grid.fell_back_between and set(grid.methods.values()) == {FOUR}
+    assert [(result["round"], result["method"]) for result in grid.rounds] == [(1, "reduced"), (2, "four")]
+    assert all(result["missed"] for result in grid.rounds) and not grid.lvf
+    worst = grid.worst_between
+    assert worst is grid.rounds[-1]["worst"] or worst == grid.rounds[-1]["worst"]
 
 
 def test_probe_takes_both_methods_at_every_entry_from_the_runs_own_decks(kit, laws, nand_arc):
@@ -399,10 +511,10 @@ def test_probe_takes_both_methods_at_every_entry_from_the_runs_own_decks(kit, la
     run_texts = {deck.text for deck in runner.decks}
     both = every_entry(kit, corner("tt"), item, laws, grid, runner)
     assert len(both[FOUR]) == len(both[REDUCED]) == 42
-    # the reduced decks, the check points' four-parameter decks and the middle deck are the run's own,
-    # so a cache serves them
+    # the run fell back between entries, so the reduced decks and every four-parameter deck, the middle
+    # deck among them, are the run's own, and a cache serves them all
     probe = runner.decks[len(run_texts):]
-    assert sum(deck.text in run_texts for deck in probe) == 42 + len(check_points(item.cell)) + 1
+    assert grid.fell_back_between and sum(deck.text in run_texts for deck in probe) == 42 + 41 + 1
     rows = check_rows("a", both[FOUR], both[REDUCED])
     worst = worst_check(rows)
     assert misses(worst) and worst["transition_ns"] in (0.02 * 1.6, 0.02 * 1.6 ** 5)

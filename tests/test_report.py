@@ -15,7 +15,7 @@ def test_report_names_every_deck_run_with_gear():
     assert gear_sentence([]) == "Every deck ran under the trapezoidal rule."
     sentence = gear_sentence(["deck-a", "deck-b"])
     assert sentence.startswith("2 deck(s) stopped with 'Timestep too small'")
-    assert sentence.endswith("with Gear integration: deck-a, deck-b.")
+    assert sentence.endswith("under Gear: deck-a, deck-b.")
 
 
 # ----------------------------------------------------------------------------

@@ -6,23 +6,32 @@ import copy
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from derate.cells.arcs import cell_map
+from derate.cells.driver import driver_shape
 from derate.cells.kit import corner
 from derate.cells.nldm import TABLES, step_rule, window
 from derate.cells.sweep import Runner
 from derate.report import study_failure, study_markdown
 from derate.cells import stepstudy
-from derate.cells.stepstudy import (FINE_STEP_PS, StudyError, judge, read_study, study_decks, study_places,
-                              write_study)
+from derate.cells.stepstudy import (FINE_STEP_PS, STUDY_COLUMNS, StudyError, check_driver, judge, read_study,
+                                    study_decks, study_places, write_study)
+
+TODAY = "0123456789ab"
 
 
-def rows_at(place_values, arc="x", place="corner", transition=0.2, load=0.01, step=2.0):
+def rows_at(place_values, arc="x", place="corner", transition=0.2, load=0.01, step=2.0, driver=TODAY):
     return [{"arc": arc, "place": place, "transition_ns": transition, "load_pf": load, "table": name,
-             "step_ps": step, "rule_ns": rule, "fine_ns": fine}
+             "step_ps": step, "rule_ns": rule, "fine_ns": fine, "driver": driver}
             for name, (rule, fine) in zip(TABLES, place_values)]
+
+
+@pytest.fixture
+def today(monkeypatch):
+    monkeypatch.setattr(stepstudy, "driver_shape", lambda: SimpleNamespace(digest=TODAY, run="run-driver"))
 
 
 def steady(fine_ns=0.05):
@@ -33,8 +42,8 @@ def steady(fine_ns=0.05):
 # Step rule
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("ramp_ps, edge_ps, step_ps", [
-    (31.0, 0.5, 0.31),       # fast and light: the ramp's hundredth
+@pytest.mark.parametrize("input_ps, output_ps, step_ps", [
+    (31.0, 0.5, 0.31),       # fast and light: the input edge's hundredth
     (10.0, 0.5, 0.2),        # below the floor
     (4179.0, 5.0, 2.0),      # slow and light: the edge cap's lower hold
     (4179.0, 450.0, 4.5),    # the edge's hundredth
@@ -42,12 +51,14 @@ def steady(fine_ns=0.05):
     (31.0, 1500.0, 10.0),    # fast into the largest load
     (31.0, 600.0, 6.0),
 ])
-def test_step_rule(ramp_ps, edge_ps, step_ps):
-    assert step_rule(ramp_ps, edge_ps) == pytest.approx(step_ps)
+def test_step_rule(input_ps, output_ps, step_ps):
+    assert step_rule(input_ps, output_ps) == pytest.approx(step_ps)
 
 
 def test_window_takes_the_edge_from_the_load_share():
-    # 2.5074 ns is a 4179 ps ramp; 0.1 of the largest load is a 150 ps edge
+    # 2.5074 ns is a driver edge of 2.5074 ns times the shape's duration, 11,569 ps at 4.6141;
+    # 0.1 of the largest load is a 150 ps output edge, whose 2 ps cap holds the step
+    assert window(2.5074, 0.03, 0.3).edge_ps == pytest.approx(2507.4 * driver_shape().duration)
     assert window(2.5074, 0.03, 0.3).step_ps == pytest.approx(2.0)
     assert window(2.5074, 0.3, 0.3).step_ps == pytest.approx(10.0)
     assert window(2.5074, 0.3, 0.3, step_ps=FINE_STEP_PS).step_ps == FINE_STEP_PS
@@ -78,10 +89,11 @@ def test_decks_pair_the_rule_with_the_fine_step(kit):
     assert fine.name == rule.name + f"-step{FINE_STEP_PS:g}"
 
 
-def test_study_of_one_place_runs_and_times_both_decks(kit, runner, monkeypatch):
+def test_study_of_one_place_runs_and_times_both_decks(kit, runner, monkeypatch, today):
     tt = corner("tt")
     liberty = kit.liberty("tt").read_text()
-    # the fast, light corner of inv_8: 18.6 ps ramp, a 0.31 ps step against 0.1 ps
+    # the fast, light corner of inv_8: 18.6 ps, a driver edge of 85.8 ps at a duration of 4.6141
+    # and so a 0.858 ps step, against 0.1 ps
     first = stepstudy.study_decks(kit, tt, liberty, ["sg13g2_inv_8"])[:1]
     monkeypatch.setattr(stepstudy, "study_decks", lambda *args: [tuple(copy.deepcopy(deck) for deck in first[0])])
     result = stepstudy.study(kit, tt, liberty, ["sg13g2_inv_8"], runner)
@@ -89,6 +101,7 @@ def test_study_of_one_place_runs_and_times_both_decks(kit, runner, monkeypatch):
     assert [row["table"] for row in result["rows"]] == list(TABLES)
     assert result["decks"] == 2 and result["rule_s"] > 0 and result["fine_s"] > 0
     assert result["misses"] == [] and result["worst_slew"]["change_ps"] < 0.1
+    assert {row["driver"] for row in result["rows"]} == {TODAY}
 
     # a deck served from the cache has no time of its own
     with pytest.raises(StudyError, match="2 came from the cache"):
@@ -141,6 +154,7 @@ def edited(key, value):
     (edited("fine_ns", math.nan), "step study row 2: fine_ns nan is not a finite number"),
     (edited("rule_ns", "0.05 ns"), "step study row 2: rule_ns '0.05 ns' is not a finite number"),
     (edited("table", "cell_rize"), "step study row 2: unknown table 'cell_rize'"),
+    (edited("driver", "ramp"), "step study row 2: driver 'ramp' is not a driver table digest"),
     ([{key: value for key, value in row.items() if key != "step_ps"} for row in rows_at(steady())],
      "step study row 1 is garbled"),
 ])
@@ -149,24 +163,40 @@ def test_bad_study_rows_fail(rows, message):
         judge(rows)
 
 
-def test_study_file_round_trip_and_garbled_lines(tmp_path):
+def test_study_file_round_trip_and_garbled_lines(tmp_path, today):
     path = write_study(tmp_path / "study.csv", rows_at(steady(0.0123456789)), "run-1")
+    assert f"# driver table: {TODAY} of run run-driver" in path.read_text()
     back = read_study(path)
     assert back == rows_at(steady(0.0123456789))
     assert judge(back)["misses"] == []
+    check_driver(back)
 
     lines = path.read_text().splitlines()
     header = next(number for number, line in enumerate(lines) if not line.startswith("#"))
     short = tmp_path / "short.csv"
     short.write_text("\n".join(lines[:header + 2] + [lines[header + 2].rsplit(",", 1)[0]]) + "\n")
-    with pytest.raises(StudyError, match="row 3 does not have 8 fields"):
+    with pytest.raises(StudyError, match=f"row 3 does not have {len(STUDY_COLUMNS)} fields"):
         read_study(short)
+    for driver in ("", "0123456789aq"):
+        garbled = tmp_path / "driver.csv"
+        garbled.write_text("\n".join(lines[:header + 1] + [lines[header + 1].replace(TODAY, driver)]) + "\n")
+        with pytest.raises(StudyError, match=f"row 2 has driver '{driver}', not a driver table digest"):
+            read_study(garbled)
     words = tmp_path / "words.csv"
     words.write_text("\n".join(lines[:header + 1] + [lines[header + 1].replace("2,", "two,", 1)]) + "\n")
     with pytest.raises(StudyError, match="unreadable row 2"):
         read_study(words)
     with pytest.raises(StudyError, match="not found"):
         read_study(tmp_path / "absent.csv")
+
+
+def test_study_under_another_driver_table_fails(tmp_path, today):
+    rows = rows_at(steady()) + rows_at(steady(), arc="y", driver="ba9876543210")
+    with pytest.raises(StudyError, match="step study row 5 ran under driver table ba9876543210, not today's "
+                                         f"{TODAY}"):
+        check_driver(rows)
+    with pytest.raises(StudyError, match="row 5 ran under driver table"):
+        write_study(tmp_path / "study.csv", rows, "run-1")
 
 
 def test_report_gives_both_worst_entries_and_the_time_ratio():
@@ -190,6 +220,7 @@ STUDY = Path(__file__).parent.parent / "reports" / "step_study_tt.csv"
 
 def test_committed_study_holds_the_bound_at_the_rule_of_today(kit):
     rows = read_study(STUDY)
+    check_driver(rows)
     result = judge(rows)
     assert result["misses"] == []
 
@@ -212,6 +243,7 @@ DIRECT_STUDY = Path(__file__).parent.parent / "reports" / "direct_step_study_tt.
 def test_committed_direct_study_holds_the_bound_at_the_rule_of_today(kit):
     from derate.cells import direct
     rows = read_study(DIRECT_STUDY)
+    check_driver(rows)
     assert judge(rows)["misses"] == []
     assert "direct decks" in DIRECT_STUDY.read_text().splitlines()[0]
     liberty = kit.liberty("tt").read_text()
@@ -245,5 +277,6 @@ def test_direct_study_pairs_share_the_window_and_differ_only_in_the_step(kit):
         assert float(steps[1][0]) == pytest.approx(FINE_STEP_PS * 1e-12)
         t, c = rule.meta["transition"], rule.meta["load"]
         assert float(steps[0][0]) == pytest.approx(window(t, c, 0.3).step_ps * 1e-12)
-        stop = (0.1 + 2 * (t / 0.6 + (settle[rule.meta["arc"]].ps(t, c) or 500.0 + 16000.0 * c / 0.3) / 1e3)) * 1e-9
+        edge = t * driver_shape().duration
+        stop = (0.1 + 2 * (edge + (settle[rule.meta["arc"]].ps(t, c) or 500.0 + 16000.0 * c / 0.3) / 1e3)) * 1e-9
         assert float(steps[0][1]) == pytest.approx(stop, rel=1e-9)

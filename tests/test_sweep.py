@@ -2,15 +2,17 @@
 # test_sweep.py : deck runs, failures and the deck cache
 # ============================================================================
 
+import copy
 import hashlib
 import json
 from pathlib import Path
 
 import pytest
 
-from derate.cells import sweep
+from derate.cells import nldm, sweep
 from derate.cells.arcs import arcs_of
 from derate.cells.direct import DirectError, direct_deck, direct_values
+from derate.cells.driver import Shape
 from derate.cells.kit import corner
 from derate.cells.nldm import ArcError, arc_deck, arc_values
 from derate.cells.spread import threshold_deck
@@ -124,10 +126,16 @@ def mux2_arc():
     return next(arc for arc in arcs if arc.pin == "A0" and arc.side_label == "A1&!S")
 
 
-def test_stalled_deck_runs_again_with_gear(kit, tmp_path, mux2_arc):
+# The straight ramp of the former decks, a shape that no driver table can hold.
+RAMP = Shape((0.0, 1 / 0.6), (0.0, 1.0), "000000000000", "former ramp")
+
+
+def test_stalled_deck_runs_again_with_gear(kit, tmp_path, mux2_arc, monkeypatch):
     # The kit's threshold span as the decks print it; under the trapezoidal rule and a 2 ps
-    # step this deck stops at the end of its falling ramp, and 2.8 uV less lets it finish.
+    # step this deck of the former ramp stops at the end of its falling edge, and 2.8 uV less
+    # lets it finish. The driver waveform moves the stall away, so the ramp is put back here.
     # The step rule gives this point 10 ps, under which it finishes, so the step is set here.
+    monkeypatch.setattr(nldm, "driver_shape", lambda: RAMP)
     stalled = arc_deck(kit, TT, mux2_arc, 2.5074, 0.3, 0.3, [0.0755328], [1.0], step_ps=2.0)
     neighbour = arc_deck(kit, TT, mux2_arc, 2.5074, 0.3, 0.3, [0.07553], [1.0], step_ps=2.0)
     first = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
@@ -145,15 +153,41 @@ def test_stalled_deck_runs_again_with_gear(kit, tmp_path, mux2_arc):
     assert (second.cached, second.gear) == (1, [stalled.name])
 
 
-def test_second_stall_raises(runner, nominal_deck, monkeypatch):
+def test_fourth_stall_raises(runner, nominal_deck, monkeypatch):
     texts = []
     monkeypatch.setattr(sweep, "ngspice", lambda name, text, *_: texts.append(text) or STALL_OUTPUT)
 
-    with pytest.raises(DeckError, match="stalls under trapezoidal and Gear integration"):
+    with pytest.raises(DeckError, match="stalls under trapezoidal and Gear integration, at its step and at half"):
         runner.run([nominal_deck])
 
-    assert [".option reltol=1e-4 abstol=1e-10 method=gear" in text for text in texts] == [False, True]
+    assert [".option reltol=1e-4 abstol=1e-10 method=gear" in text for text in texts] == [False, True, False, True]
+    step = nominal_deck.meta["step_ps"]
+    for text in texts[2:]:
+        assert f"tran {step / 2:.6g}p " in text and f" 0 {step / 2:.6g}p" in text
+    assert f"tran {step:.6g}p " in texts[0] and f"tran {step:.6g}p " in texts[1]
     assert cache_entries(runner) == []
+
+
+def test_deck_that_stalls_twice_runs_at_half_the_step(kit, tmp_path, nominal_deck, monkeypatch):
+    # the first two runs stall before any measurement; the third, at half the step, runs ngspice
+    real, texts = sweep.ngspice, []
+
+    def stalls_twice(name, text, *rest):
+        texts.append(text)
+        return STALL_OUTPUT if len(texts) < 3 else real(name, text, *rest)
+
+    monkeypatch.setattr(sweep, "ngspice", stalls_twice)
+    runner = Runner(kit, cache_dir=tmp_path / "cache", run_root=tmp_path / "run", workers=1)
+    rows = runner.run([nominal_deck])
+    assert nominal_deck.meta["integration"] == "half step" and len(texts) == 3
+    assert runner.gear == [f"{nominal_deck.name} (half step)"] and rows[0][0]["delay_first"] > 0
+
+
+def test_half_step_refuses_a_deck_without_a_tran_line(nominal_deck):
+    broken = copy.copy(nominal_deck)
+    broken.text = nominal_deck.text.replace("tran ", "trans ")
+    with pytest.raises(DeckError, match="no tran line"):
+        sweep.half_step_text(broken)
 
 
 def test_stall_after_the_last_measurement_keeps_the_rows(kit, runner, nominal_deck, monkeypatch):
@@ -323,7 +357,7 @@ def marked_prints(text):
 
 def test_every_printed_point_ends(direct_pair):
     templates = [path for path in sorted(DECKS.glob("*.sp")) if "@@point" in path.read_text()]
-    assert len(templates) == 7
+    assert len(templates) == 8
     for path in templates:
         text = path.read_text()
         assert text.count("echo @@point") == text.count("echo @@end") == 1, path.name

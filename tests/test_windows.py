@@ -9,6 +9,7 @@ import pytest
 
 from derate.cells import direct
 from derate.cells.arcs import arcs_of
+from derate.cells.driver import driver_shape
 from derate.cells.nldm import (SETTLE_EDGES, SETTLE_FLOOR_PS, ArcError, CellResult, PinTiming, Settling, arc_deck,
                          own_settle_ps, window)
 from derate.cells.kit import corner
@@ -85,10 +86,24 @@ def test_arc_and_direct_decks_take_the_own_window_and_the_load_rule_without_it(k
     assert deck.meta["settle_ps"] == pytest.approx(settle)
     rule = arc_deck(kit, TT, arc, 0.2, 0.1, 0.3, [0.0], [1.0], settling=Settling(cell, arc, own=False))
     assert rule.meta["settle_ps"] == pytest.approx(500.0 + 16000.0 / 3) == window(0.2, 0.1, 0.3).half_ps - \
-        window(0.2, 0.1, 0.3).ramp_ps
+        window(0.2, 0.1, 0.3).edge_ps
     times = direct.timing(0.2, 0.1, 0.3, own.ps(0.2, 0.1))
-    assert times.half_ns - times.ramp_ns == pytest.approx(settle / 1e3)
+    assert times.half_ns - times.edge_ns == pytest.approx(settle / 1e3)
     assert times.step_ns * 1e3 == pytest.approx(window(0.2, 0.1, 0.3).step_ps)
+
+
+def test_window_and_step_take_the_whole_driver_edge():
+    # 0.04 ns is a driver edge of 184.6 ps at a duration of 4.6141, where the ramp's was
+    # 66.7 ps. At 0.3 fF the rough output edge is 1.5 ps, so the step is a hundredth of the
+    # driver edge, 1.846 ps, under the cap of 2 ps.
+    duration = driver_shape().duration
+    timing = window(0.04, 0.0003, 0.3)
+    assert timing.edge_ps == pytest.approx(40.0 * duration)
+    assert timing.step_ps == pytest.approx(0.4 * duration) and timing.step_ps < 2.0
+    assert timing.half_ps == pytest.approx(40.0 * duration + 500.0 + 16.0)
+    assert timing.stop_ps == pytest.approx(50.0 + 2 * timing.half_ps)
+    times = direct.timing(0.04, 0.0003, 0.3)
+    assert (times.edge_ns, times.step_ns) == (pytest.approx(0.04 * duration), pytest.approx(0.4e-3 * duration))
 
 
 # ----------------------------------------------------------------------------

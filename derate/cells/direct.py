@@ -5,6 +5,7 @@
 import re
 from dataclasses import dataclass
 
+from .driver import driver_shape
 from .nldm import window
 from .sweep import Deck, render
 
@@ -29,7 +30,7 @@ class DirectError(Exception):
 
 @dataclass(frozen=True)
 class Timing:
-    ramp_ns: float
+    edge_ns: float
     half_ns: float
     step_ns: float
 
@@ -47,10 +48,10 @@ class Timing:
 
 
 def timing(transition_ns, load_pf, load_max_pf, settle_ps=None, step_ps=None):
-    """Ramp, half period and step of a direct deck, in ns: the arc decks' window, which settles in
+    """Driver edge, half period and step of a direct deck, in ns: the arc decks' window, which settles in
     settle_ps where given and by the load rule otherwise, and their step rule unless step_ps is given."""
     arc = window(transition_ns, load_pf, load_max_pf, step_ps, settle_ps)
-    return Timing(arc.ramp_ps / 1000.0, arc.half_ps / 1000.0, arc.step_ps / 1000.0)
+    return Timing(arc.edge_ps / 1000.0, arc.half_ps / 1000.0, arc.step_ps / 1000.0)
 
 
 def _seconds(value_ns):
@@ -218,9 +219,9 @@ def direct_deck(kit, condition, cell, pin, side, transition_ns, load_pf, load_ma
     times = timing(transition_ns, load_pf, load_max_pf,
                    settling.ps(transition_ns, load_pf) if settling else None, step_ps)
     vdd = condition.vdd
-    first, second = times.first_edge_ns, times.second_edge_ns
-    ramp = [(0.0, 0.0), (first, 0.0), (first + times.ramp_ns, vdd),
-            (second, vdd), (second + times.ramp_ns, 0.0), (times.stop_ns, 0.0)]
+    shape, edge_ps = driver_shape(), times.edge_ns * 1000.0
+    drive = ([(0.0, 0.0)] + shape.edge(times.first_edge_ns * 1000.0, edge_ps, 0.0, vdd)
+             + shape.edge(times.second_edge_ns * 1000.0, edge_ps, vdd, 0.0) + [(times.stop_ns * 1000.0, 0.0)])
     nodes = {"VDD": "vdd", "VSS": "0", pin: "in", output: "out"}
     nodes.update({side_pin: f"side_{side_pin.lower()}" for side_pin in side})
 
@@ -230,7 +231,7 @@ def direct_deck(kit, condition, cell, pin, side, transition_ns, load_pf, load_ma
         length_scale=f"{length_scale:.6g}", corner_lib=kit.corner_library(corner_lib),
         section=condition.section, temp=f"{condition.temp:g}", offset_param=OFFSET_PARAM,
         wrappers=wrappers, subckt=netlist, vdd=f"{vdd:g}",
-        pwl=" ".join(f"{_seconds(time)} {level:g}" for time, level in ramp),
+        pwl=" ".join(f"{_seconds(time / 1000.0)} {level:g}" for time, level in drive),
         side_sources="\n".join(f"vside_{side_pin.lower()} side_{side_pin.lower()} 0 {vdd * level:g}"
                                for side_pin, level in sorted(side.items())),
         ports=" ".join(nodes[port] for port in subckt.ports), dut=dut,

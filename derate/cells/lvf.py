@@ -12,7 +12,7 @@ import numpy as np
 from .fit import SLOPE_TERMS, read_slopes
 from ..field.card import read_card
 from .nldm import TABLES
-from .randompart import CHECK_LIMIT_PCT, CHECK_LIMIT_PS, FOUR, METHODS, misses
+from .randompart import BETWEEN_CELLS, CHECK_LIMIT_PCT, CHECK_LIMIT_PS, FOUR, METHODS, misses
 from .sensitivity import table_reader, write_table
 
 RANDOM_COLUMNS = ("transition_ns", "load_pf", "method", *(f"{name}_ns" for name in TABLES))
@@ -136,9 +136,24 @@ def method_lines(grid):
     lines.append(f"check: reduced steps against four parameters at the {len(grid.rows) // len(TABLES)} points of "
                  f"the first, middle and last index of each NLDM axis, within {CHECK_LIMIT_PCT:g} % or "
                  f"{CHECK_LIMIT_PS:g} ps: {missed} of {len(grid.rows)} entries missed, {_worst_text(grid.worst)}")
-    lines.append("method: four parameters at every point, because the reduced steps missed a check point"
-                 if grid.fell_back else "method: four parameters at the middle and check points, reduced steps "
-                 "elsewhere")
+    if grid.fell_back_between:
+        lines.append("method: four parameters at every point, because the reading between entries missed")
+    elif grid.fell_back:
+        lines.append("method: four parameters at every point, because the reduced steps missed a check point")
+    else:
+        lines.append("method: four parameters at the middle and check points, reduced steps elsewhere")
+    for result in grid.rounds:
+        worst = result["worst"]
+        lines.append(f"between, round {result['round']}: the bilinear reading of the written tables at the centres "
+                     f"of the {BETWEEN_CELLS} cells of each table with the largest predicted error and of the last "
+                     f"cell, against four parameters, within {CHECK_LIMIT_PCT:g} % or {CHECK_LIMIT_PS:g} ps: "
+                     f"{result['missed']} of {result['rows']} missed, worst "
+                     f"{abs(worst['error_ps']) / worst['allowed_ps']:.4f} of its bound, {worst['table']} at "
+                     f"{worst['transition_ns']:.10g} ns, {worst['load_pf']:.10g} pF ({worst['reading_ns'] * 1e3:.6f} ps "
+                     f"read, {worst['four_ns'] * 1e3:.6f} ps four parameters)")
+    if grid.rounds:
+        lines.append("lvf: written" if grid.lvf else "lvf: left out of the library, because the reading between "
+                     "entries still misses with four parameters at every point")
     return lines
 
 
@@ -296,3 +311,78 @@ def hand_check(liberty_text, arc, slope_path, random_path, card_path, when):
     failure = (f"LVF hand check failed: {worst['table']} at {worst['place']} is {worst['written_ns']:.6g} ns "
                f"written against {worst['hand_ns']:.6g} ns recomputed from the files" if worst["error"] > HAND_LIMIT else None)
     return {"rows": rows, "failure": failure}
+
+
+# ----------------------------------------------------------------------------
+# The reading against OpenSTA's
+# ----------------------------------------------------------------------------
+
+STA_LIMIT_PS = 0.001
+STA_DIGITS   = 6
+STA_EDGES    = {"^": "rise", "v": "fall"}
+
+
+def sta_lines(liberty_path, cell, pin, output, inputs, transition_ns, load_pf):
+    """An OpenSTA session that times the cell alone, every input a port, in POCV mode, and prints
+    report_dcalc of one arc at the given input transition and load."""
+    ports = [*inputs, output]
+    netlist = (f"module top ({', '.join(name.lower() for name in ports)});\n"
+               + "".join(f"  input {name.lower()};\n" for name in inputs) + f"  output {output.lower()};\n"
+               + f"  {cell} u ({', '.join(f'.{name}({name.lower()})' for name in ports)});\nendmodule\n")
+    return netlist, [
+        f"read_liberty {{{Path(liberty_path).resolve()}}}", "read_verilog {netlist.v}", "link_design top",
+        "sta::set_pocv_mode normal",
+        f"set_input_transition {transition_ns:.10g} [get_ports {pin.lower()}]",
+        f"set_load {load_pf:.10g} [get_ports {output.lower()}]",
+        f"report_dcalc -from [get_pins u/{pin}] -to [get_pins u/{output}] -max -digits {STA_DIGITS}"]
+
+
+def parse_sigmas(text):
+    """Late delay and slew sigma by output edge, and the point, from a report_dcalc listing in POCV mode."""
+    found, edge = {}, None
+    for line in text.splitlines():
+        if match := re.fullmatch(r"\S+ ([\^v]) -> \S+ ([\^v])", line.strip()):
+            edge = STA_EDGES[match.group(2)]
+            found[edge] = {}
+        elif edge and (match := re.fullmatch(r"-+ input_net_transition = (\S+)", line.strip())):
+            found[edge].setdefault("transition_ns", float(match.group(1)))
+        elif edge and (match := re.fullmatch(r"\|\s+total_output_net_capacitance = (\S+)", line.strip())):
+            found[edge].setdefault("load_pf", float(match.group(1)))
+        elif edge and (match := re.fullmatch(r"(Delay|Slew) sigma\(late\) = (\S+)", line.strip())):
+            name = f"cell_{edge}" if match.group(1) == "Delay" else f"{edge}_transition"
+            found[edge][name] = float(match.group(2))
+    for edge in ("rise", "fall"):
+        wanted = {"transition_ns", "load_pf", f"cell_{edge}", f"{edge}_transition"}
+        if edge not in found or not wanted <= set(found[edge]):
+            raise LvfError(f"report_dcalc gave no late delay and slew sigma of the {edge} edge in POCV mode")
+    return found
+
+
+def sta_check(liberty_path, cell, pin, output, inputs, transition_ns, load_pf, folder, sta="sta"):
+    """The project's bilinear reading of one single-arc pin's LVF tables at one point against the sigma
+    that OpenSTA prints in POCV mode, within 0.001 ps."""
+    from ..sta import run_sta
+    text = Path(liberty_path).read_text()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist, lines = sta_lines(liberty_path, cell, pin, output, inputs, transition_ns, load_pf)
+    (folder / "netlist.v").write_text(netlist)
+    printed = run_sta(lines, f"POCV reading of {cell} {pin}", LvfError, sta, folder)
+    (folder / "report_dcalc.txt").write_text(printed)
+    found = parse_sigmas(printed)
+    rows = []
+    for edge, values in found.items():
+        if abs(values["transition_ns"] - transition_ns) > 1e-6 or abs(values["load_pf"] - load_pf) > 1e-6:
+            raise LvfError(f"OpenSTA timed the {edge} edge at {values['transition_ns']:g} ns, "
+                           f"{values['load_pf']:g} pF, not at {transition_ns:g} ns, {load_pf:g} pF")
+        for name in (f"cell_{edge}", f"{edge}_transition"):
+            index_1, index_2, sigmas = liberty_table(text, cell, pin, None, f"ocv_sigma_{name}")
+            reading = _bilinear(lambda t, c: sigmas[index_1.index(t), index_2.index(c)], index_1, index_2,
+                                transition_ns, load_pf)
+            rows.append({"table": name, "reading_ns": reading, "sta_ns": values[name],
+                         "difference_ps": (values[name] - reading) * 1e3})
+    worst = max(rows, key=lambda row: abs(row["difference_ps"]))
+    failure = (f"POCV reading check failed: OpenSTA's sigma of {worst['table']} differs from the project's "
+               f"reading by {worst['difference_ps']:+.4f} ps" if abs(worst["difference_ps"]) > STA_LIMIT_PS else None)
+    return {"cell": cell, "pin": pin, "transition_ns": transition_ns, "load_pf": load_pf, "rows": rows,
+            "failure": failure}

@@ -7,10 +7,11 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .arcs import arcs_of, timing_sense
+from .driver import driver_shape, pwl_text
 from .sweep import Deck, compose_values, render
 
 GRID_POINTS = 8
-RAMP_START_PS = 50.0
+EDGE_START_PS = 50.0
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 SETTLE_TOLERANCE = 0.02
@@ -96,35 +97,38 @@ def lookup(transitions, loads, table, transition, load):
 
 @dataclass(frozen=True)
 class Window:
-    ramp_ps: float
+    edge_ps: float
     half_ps: float
     step_ps: float
 
     @property
     def stop_ps(self):
-        return RAMP_START_PS + 2 * self.half_ps
+        return EDGE_START_PS + 2 * self.half_ps
+
+    def points(self, vdd):
+        """The rising driver edge and, half a period later, its mirror."""
+        shape = driver_shape()
+        return ([(0.0, 0.0)] + shape.edge(EDGE_START_PS, self.edge_ps, 0.0, vdd)
+                + shape.edge(EDGE_START_PS + self.half_ps, self.edge_ps, vdd, 0.0))
 
     def pwl(self, vdd):
-        start, ramp, half = RAMP_START_PS, self.ramp_ps, self.half_ps
-        points = [(0, 0), (start, 0), (start + ramp, vdd),
-                  (start + half, vdd), (start + half + ramp, 0)]
-        return " ".join(f"{time:.6g}p {level:.6g}" for time, level in points)
+        return pwl_text(self.points(vdd))
 
 
 def window(transition_ns, load_pf, load_max_pf, step_ps=None, settle_ps=None):
-    # The largest step is a hundredth of the slower of the input ramp and a rough output
-    # edge, held at least 0.2 ps. It is also held to a hundredth of the output edge, kept
-    # between 2 ps and 10 ps, because a slow ramp into a light load would otherwise set a
-    # 10 ps step for an output edge of about 60 ps and move its slew by 0.5 ps.
+    # The largest step is a hundredth of the slower of the input's driver edge, taken whole,
+    # and a rough output edge, held at least 0.2 ps. It is also held to a hundredth of the
+    # output edge, kept between 2 ps and 10 ps, because a slow input into a light load would
+    # otherwise set a 10 ps step for an output edge of about 60 ps and move its slew by 0.5 ps.
     # Without settle_ps the output settles in 0.5 ns plus 16 ns at the largest load, the
     # rule of the NLDM decks, which measure the transition that settle_ps comes from. 8 ns
     # left the series pull-up of sg13g2_a221oi_1 at 97.9 % of the supply at 0.3 pF.
-    ramp = transition_ns * 1000.0 / (SLEW_HIGH - SLEW_LOW)
+    edge = driver_shape().edge_ps(transition_ns)
     share = load_pf / load_max_pf
     settle = SETTLE_NO_LOAD_PS + SETTLE_FULL_LOAD_PS * share if settle_ps is None else settle_ps
     if step_ps is None:
-        step_ps = step_rule(ramp, OUTPUT_EDGE_PS * share)
-    return Window(ramp, ramp + settle, step_ps)
+        step_ps = step_rule(edge, OUTPUT_EDGE_PS * share)
+    return Window(edge, edge + settle, step_ps)
 
 
 def arc_tables(cell, arc):
@@ -171,10 +175,10 @@ class Settling:
         return own_settle_ps(self.cell, self.arc, transition_ns, load_pf) if self.own else None
 
 
-def step_rule(ramp_ps, edge_ps):
-    """Largest transient step for an input ramp and a rough output edge, both in ps."""
-    step = max(MIN_STEP_PS, max(ramp_ps, edge_ps) / 100.0)
-    cap = min(EDGE_CAP_HIGH_PS, max(EDGE_CAP_LOW_PS, edge_ps / 100.0))
+def step_rule(input_ps, output_ps):
+    """Largest transient step for a whole input edge and a rough output edge, both in ps."""
+    step = max(MIN_STEP_PS, max(input_ps, output_ps) / 100.0)
+    cap = min(EDGE_CAP_HIGH_PS, max(EDGE_CAP_LOW_PS, output_ps / 100.0))
     return min(step, cap)
 
 
@@ -184,7 +188,7 @@ def step_rule(ramp_ps, edge_ps):
 
 def _port_nodes(subckt):
     # VSS is tied straight to ground, because a 0 V source there stopped long
-    # transients with "timestep too small" on its branch at a ramp corner.
+    # transients with "timestep too small" on its branch at a corner of the former input ramp.
     return " ".join("0" if port.upper() == "VSS" else port.lower() for port in subckt.ports)
 
 
@@ -282,14 +286,14 @@ def arc_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, offsets, sca
         tstop=f"{timing.stop_ps:.6g}", half=f"{vdd / 2:.6g}", first_edge=first,
         second_edge=second, first_start=first_start, first_stop=first_stop,
         second_start=second_start, second_stop=second_stop,
-        first_end=f"{RAMP_START_PS + timing.half_ps:.6g}",
+        first_end=f"{EDGE_START_PS + timing.half_ps:.6g}",
         second_end=f"{timing.stop_ps - timing.step_ps:.6g}")
     name = (f"{arc.cell}-{arc.pin}-{arc.side_label}-{corner.name}"
             f"-t{transition_ns:.6g}-c{load_pf:.6g}-{'m' if steps else 'n'}{len(offsets)}")
     return Deck(name, text, ARC_FIELDS, len(offsets),
                 {"arc": arc, "transition": transition_ns, "load": load_pf,
                  "offsets": list(offsets), "scales": list(scales), "step_ps": timing.step_ps,
-                 "settle_ps": timing.half_ps - timing.ramp_ps, "steps": list(steps or [])})
+                 "settle_ps": timing.half_ps - timing.edge_ps, "steps": list(steps or [])})
 
 
 def arc_values(deck, rows, vdd):
@@ -332,8 +336,8 @@ def pin_cap_deck(kit, corner, arc, transition_ns, load_pf, load_max_pf, corner_l
         pin_node=arc.pin.lower(), pwl=timing.pwl(corner.vdd), side_sources=_side_sources(arc, corner.vdd),
         ports=_port_nodes(subckt), out_node=arc.output.lower(), load=f"{load_pf:.6g}",
         tstep=f"{timing.step_ps:.6g}", tstop=f"{timing.stop_ps:.6g}",
-        first_from=f"{RAMP_START_PS:.6g}", first_end=f"{RAMP_START_PS + timing.half_ps:.6g}",
-        second_from=f"{RAMP_START_PS + timing.half_ps:.6g}", second_end=f"{timing.stop_ps:.6g}")
+        first_from=f"{EDGE_START_PS:.6g}", first_end=f"{EDGE_START_PS + timing.half_ps:.6g}",
+        second_from=f"{EDGE_START_PS + timing.half_ps:.6g}", second_end=f"{timing.stop_ps:.6g}")
     name = f"{arc.cell}-{arc.pin}-{arc.side_label}-{corner.name}-pincap"
     return Deck(name, text, ("charge_rise", "charge_fall"), 1, {"arc": arc})
 

@@ -22,6 +22,7 @@ DIRECTIONS          = 2
 FOUR                = "four"
 REDUCED             = "reduced"
 METHODS             = (FOUR, REDUCED)
+BETWEEN_CELLS       = 3
 
 
 class RandomPartError(ValueError):
@@ -176,6 +177,105 @@ def worst_check(rows):
     return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
 
 
+# ----------------------------------------------------------------------------
+# The reading between entries
+# ----------------------------------------------------------------------------
+
+def _node_curvature(axis, values):
+    """Second divided differences along the first axis at each inner node; nan at the two ends."""
+    axis, values = np.asarray(axis, dtype=float), np.asarray(values, dtype=float)
+    curvature = np.full(values.shape, np.nan)
+    for i in range(1, len(axis) - 1):
+        before, after = axis[i] - axis[i - 1], axis[i + 1] - axis[i]
+        curvature[i] = 2.0 * ((values[i + 1] - values[i]) / after - (values[i] - values[i - 1]) / before) \
+            / (before + after)
+    return curvature
+
+
+def _cell_largest(curvature, i, j):
+    values = [abs(value) for value in (curvature[i, j], curvature[i + 1, j], curvature[i, j + 1],
+                                       curvature[i + 1, j + 1]) if np.isfinite(value)]
+    return max(values) if values else 0.0
+
+
+def predicted_errors(transitions, loads, table):
+    """The bilinear error at the linear centre of each NLDM cell, predicted from the written entries.
+
+    Along each axis the largest magnitude of the second divided differences at the cell's four
+    corners (those that have them, at inner nodes) is taken, so that both cells beside a bend
+    show it, and the reading's error at the centre is an eighth of that times the cell's width
+    squared. The two axes are added. Same unit as the table.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(transitions), len(loads)) or not np.all(np.isfinite(table)):
+        raise RandomPartError(f"a table of {len(transitions)} by {len(loads)} finite entries is needed, "
+                              f"not {table.shape}")
+    along_t = _node_curvature(transitions, table)
+    along_c = _node_curvature(loads, table.T).T
+    errors = np.zeros((len(transitions) - 1, len(loads) - 1))
+    for i in range(len(transitions) - 1):
+        for j in range(len(loads) - 1):
+            errors[i, j] = (_cell_largest(along_t, i, j) * (transitions[i + 1] - transitions[i]) ** 2
+                            + _cell_largest(along_c, i, j) * (loads[j + 1] - loads[j]) ** 2) / 8.0
+    return errors
+
+
+def centre(transitions, loads, cell):
+    """The linear centre of an NLDM cell, given by the lower indices of its two intervals."""
+    i, j = cell
+    return (float(f"{0.5 * (transitions[i] + transitions[i + 1]):.10g}"),
+            float(f"{0.5 * (loads[j] + loads[j + 1]):.10g}"))
+
+
+def between_cells(transitions, loads, table, count=BETWEEN_CELLS):
+    """The cells whose reading is checked in one table: the count cells whose predicted error is largest
+    in units of its bound (max(5 %, 0.1 ps) of the reading at the centre), and the cell in the last
+    interval of both axes. A tie keeps the lower cell."""
+    errors = predicted_errors(transitions, loads, table)
+    last = (len(transitions) - 2, len(loads) - 2)
+    ranked = []
+    for i in range(errors.shape[0]):
+        for j in range(errors.shape[1]):
+            if (i, j) == last:
+                continue
+            reading = float(lookup(transitions, loads, table, *centre(transitions, loads, (i, j))))
+            ranked.append((-errors[i, j] * 1e3 / check_allowed_ps(reading), i, j))
+    return [(i, j) for _, i, j in sorted(ranked)[:count]] + [last]
+
+
+def between_rows(arc_key, grid_sigma, transitions, loads, simulated, cells):
+    """The written tables read bilinearly at each chosen cell's centre against four parameters there.
+
+    cells maps each table to its chosen cells, simulated maps each centre to sigma_r by table, in ns.
+    """
+    rows = []
+    for name in TABLES:
+        predicted = predicted_errors(transitions, loads, grid_sigma[name])
+        for cell in cells[name]:
+            point = centre(transitions, loads, cell)
+            if point not in simulated:
+                raise RandomPartError(f"{arc_key}: sigma_r at the centre {point[0]:g} ns, {point[1]:g} pF "
+                                      "was never simulated")
+            reading = float(lookup(transitions, loads, grid_sigma[name], *point))
+            truth = simulated[point][name]
+            rows.append({"arc": arc_key, "table": name, "cell": list(cell), "transition_ns": point[0],
+                         "load_pf": point[1], "predicted_ps": float(predicted[cell]) * 1e3,
+                         "reading_ns": reading, "four_ns": truth, "error_ps": (reading - truth) * 1e3,
+                         "allowed_ps": check_allowed_ps(truth)})
+    return rows
+
+
+def worst_between(rows):
+    """The row of the check between entries nearest its bound, by error over allowed error."""
+    if not rows:
+        raise RandomPartError("the check between entries has no rows")
+    for row in rows:
+        if not all(math.isfinite(row[key]) for key in ("reading_ns", "four_ns", "error_ps")):
+            raise RandomPartError(f"{row['arc']}: reading at {row['transition_ns']:g} ns, "
+                                  f"{row['load_pf']:g} pF is not finite")
+    return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
+
+
 @dataclass
 class RandomGrid:
     """sigma_r of each table at every NLDM point of one arc, in ns, with the method that gave each point.
@@ -195,6 +295,10 @@ class RandomGrid:
     rows: list = field(default_factory=list)
     fell_back: bool = False
     transients: dict = field(default_factory=dict)
+    between: list = field(default_factory=list)
+    rounds: list = field(default_factory=list)
+    fell_back_between: bool = False
+    lvf: bool = True
 
     def at(self, name, transition, load):
         return float(lookup(self.transitions, self.loads, self.sigma[name][:, :, None], transition, load)[0])
@@ -202,6 +306,10 @@ class RandomGrid:
     @property
     def worst(self):
         return worst_check(self.rows) if self.rows else None
+
+    @property
+    def worst_between(self):
+        return worst_between(self.between) if self.between else None
 
 
 def _sigma_table(transitions, loads, known, arc_key):
@@ -218,6 +326,11 @@ def _sigma_table(transitions, loads, known, arc_key):
 def random_grids(kit, corner, sweeps, laws, runner):
     """sigma_r of every arc at every NLDM point: four parameters at the middle and check points, reduced
     steps elsewhere, and four parameters everywhere on an arc whose reduced steps miss a check point.
+
+    Then the reading between entries: four parameters at the centres of each arc's chosen cells
+    (between_cells) against the bilinear reading of its tables. An arc that misses is simulated with
+    four parameters at every point and checked again at the centres that its new tables choose; an
+    arc that still misses, or that had four parameters everywhere already, keeps no LVF (lvf False).
 
     The middle point of every arc runs first with every transistor. A transistor that leaves both
     edges unchanged there is left out at the arc's other points, and each other one gives its
@@ -284,18 +397,58 @@ def random_grids(kit, corner, sweeps, laws, runner):
              {number: [point for point in every[number] if point not in plans[number]["four"]]
               for number, plan in enumerate(plans) if plan["fell_back"]})
 
-    grids = []
-    for number, item in enumerate(sweeps):
-        plan = plans[number]
+    def build(number):
+        item, plan = sweeps[number], plans[number]
         known, methods = {}, {}
         for point in every[number]:
             four = point in plan["four"]
             known[point] = plan["four"][point] if four else plan["by_reduced"][point]
             methods[point] = FOUR if four else REDUCED
-        grids.append(RandomGrid(tuple(item.cell.transitions), tuple(item.cell.loads),
-                                _sigma_table(item.cell.transitions, item.cell.loads, known, item.arc.key),
-                                plan["skipped"], methods, plan["middle"], plan["bound"], plan["directions"],
-                                plan["rows"], plan["fell_back"], dict(plan["transients"])))
+        return RandomGrid(tuple(item.cell.transitions), tuple(item.cell.loads),
+                          _sigma_table(item.cell.transitions, item.cell.loads, known, item.arc.key),
+                          plan["skipped"], methods, plan["middle"], plan["bound"], plan["directions"],
+                          plan["rows"], plan["fell_back"], dict(plan["transients"]))
+
+    grids = [build(number) for number in range(len(sweeps))]
+
+    def check_between(label, numbers):
+        """The reading of each named arc's written tables at its chosen centres, against four parameters."""
+        chosen = {number: {name: between_cells(grids[number].transitions, grids[number].loads,
+                                               grids[number].sigma[name]) for name in TABLES}
+                  for number in numbers}
+        simulate(label, FOUR, {number: [point for point in dict.fromkeys(
+            centre(grids[number].transitions, grids[number].loads, cell)
+            for cells in chosen[number].values() for cell in cells) if point not in plans[number]["four"]]
+            for number in numbers})
+        for number in numbers:
+            grid, item = grids[number], sweeps[number]
+            rows = between_rows(item.arc.key, grid.sigma, grid.transitions, grid.loads, plans[number]["four"],
+                                chosen[number])
+            plans[number].setdefault("rounds", []).append(
+                {"round": len(plans[number].get("rounds", [])) + 1, "method": "four" if plan_four(number)
+                 else "reduced", "rows": len(rows), "missed": sum(1 for row in rows if misses(row)),
+                 "worst": worst_between(rows)})
+            plans[number]["between"] = rows
+
+    def plan_four(number):
+        return all(method == FOUR for method in grids[number].methods.values())
+
+    numbers = list(range(len(sweeps)))
+    check_between("sigma_r, four parameters at the centres between entries", numbers)
+    again = [number for number in numbers if plans[number]["rounds"][-1]["missed"] and not plan_four(number)]
+    simulate("sigma_r, four parameters at every point of an arc whose reading between entries missed", FOUR,
+             {number: [point for point in every[number] if point not in plans[number]["four"]] for number in again})
+    for number in again:
+        plans[number]["fell_back"] = True
+        grids[number] = build(number)
+    check_between("sigma_r, four parameters at the centres between entries, second round", again)
+    for number in numbers:
+        plan, grid = plans[number], grids[number]
+        grid.between = plan["between"]
+        grid.rounds = plan["rounds"]
+        grid.fell_back_between = number in again
+        grid.lvf = not plan["rounds"][-1]["missed"]
+        grid.transients = dict(plan["transients"])
     return grids
 
 

@@ -194,6 +194,25 @@ def gear_text(deck):
     return text
 
 
+TRAN_LINE = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+0\s+)(\S+)(.*)$", re.MULTILINE)
+
+
+def _halved(value):
+    # a step as the decks write it: seconds, or ps with a p suffix
+    if value.endswith("p"):
+        return f"{float(value[:-1]) / 2:.6g}p"
+    return f"{float(value) / 2:.6g}"
+
+
+def half_step_text(deck):
+    """The deck with the print step and the largest step of every tran line halved."""
+    text, count = TRAN_LINE.subn(lambda match: f"{match.group(1)}{_halved(match.group(2))}{match.group(3)}"
+                                               f"{_halved(match.group(4))}{match.group(5)}", deck.text)
+    if count == 0:
+        raise DeckError(f"deck {deck.name}: no tran line to halve the step of")
+    return text
+
+
 def ngspice(name, text, spiceinit, run_root):
     folder = worker_folder(run_root)
     (folder / ".spiceinit").write_text(spiceinit)
@@ -218,9 +237,11 @@ def simulate(deck, spiceinit, run_root):
     """Rows of one deck and the integration method that gave them.
 
     A deck that lacks a measurement because its transient stopped with 'Timestep too small'
-    under the trapezoidal rule is run again whole, every point of it, with Gear integration.
-    A stall after the last measurement point loses nothing, so its rows stand. A deck that
-    still lacks a measurement under Gear is an error.
+    under the trapezoidal rule is run again whole, every point of it, with Gear integration,
+    and where Gear stalls too, with half its largest step under each rule in turn, which the
+    step studies bound from the other side. A stall after the last measurement point loses
+    nothing, so its rows stand. A deck that still lacks a measurement under Gear at half the
+    step is an error.
     """
     output = ngspice(deck.name, deck.text, spiceinit, run_root)
     try:
@@ -231,12 +252,25 @@ def simulate(deck, spiceinit, run_root):
     output = ngspice(deck.name, gear_text(deck), spiceinit, run_root)
     try:
         return parse_output(deck, output), "gear"
+    except DeckError:
+        if not STALL.search(output):
+            raise
+    halved = Deck(deck.name, half_step_text(deck), deck.expect, deck.points, deck.meta)
+    output = ngspice(deck.name, halved.text, spiceinit, run_root)
+    try:
+        return parse_output(deck, output), "half step"
+    except DeckError:
+        if not STALL.search(output):
+            raise
+    output = ngspice(deck.name, gear_text(halved), spiceinit, run_root)
+    try:
+        return parse_output(deck, output), "half step, Gear"
     except DeckError as error:
         stall = next((line.strip() for line in output.splitlines() if STALL.search(line)), None)
         if stall is None:
             raise
-        raise DeckError(f"deck {deck.name}: stalls under trapezoidal and Gear integration: "
-                        f"{stall} ({error})") from None
+        raise DeckError(f"deck {deck.name}: stalls under trapezoidal and Gear integration, at its step and at half "
+                        f"of it: {stall} ({error})") from None
 
 
 def timed_simulate(deck, spiceinit, run_root):
@@ -347,8 +381,8 @@ class Runner:
         for deck, (rows, integration, hit) in zip(decks, outcomes):
             deck.meta["cached"] = hit
             deck.meta["integration"] = integration
-            if integration == "gear":
-                self.gear.append(deck.name)
+            if integration != "trap":
+                self.gear.append(deck.name if integration == "gear" else f"{deck.name} ({integration})")
             if hit:
                 deck.meta.pop("seconds", None)
                 self.cached += 1

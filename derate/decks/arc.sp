@@ -3,7 +3,8 @@
 ${netlist}
 .temp ${temp}
 * A current tolerance of 0.1 nA, because the default 1 pA stalled the supply branch
-* of sg13g2_mux2_1 and sg13g2_xor2_1 at the end of the slowest ramp into the largest load.
+* of sg13g2_mux2_1 and sg13g2_xor2_1 at the end of the slowest input edge, then a
+* straight ramp, into the largest load.
 .option reltol=1e-4 abstol=1e-10
 
 vdd vdd 0 ${vdd}

@@ -5,9 +5,10 @@
 import math
 from numbers import Real
 
+from ..cells.driver import driver_shape, pwl_text
 from ..cells.mismatch import PARAMETERS, nominal_values
-from ..cells.nldm import (OUTPUT_EDGE_PS, RAMP_START_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, Window,
-                    _side_sources, step_rule)
+from ..cells.nldm import (EDGE_START_PS, OUTPUT_EDGE_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, Window,
+                          _side_sources, step_rule)
 from ..cells.sweep import Deck, render
 
 LAUNCHES          = ("rise", "fall")
@@ -113,15 +114,15 @@ def _stage_lines(subckt, arc, stages, wire_pf):
 
 def chain_window(stages, transition_ns, wire_pf, end_pf):
     # A stage drives its wire and one input, taken as end_pf, and its rough edge is the
-    # arc rule's 1500 ps at 0.3 pF scaled to that load. Each half holds the ramp, 40 ps
-    # plus two rough edges for every stage, and 250 ps with the arc rule's settle per pF.
-    # The step rule holds the step near a hundredth of the ramp over the whole window, so
-    # a window much longer than the chain's edges costs time for nothing.
-    ramp = transition_ns * 1000.0 / (SLEW_HIGH - SLEW_LOW)
+    # arc rule's 1500 ps at 0.3 pF scaled to that load. Each half holds the whole driver
+    # edge, 40 ps plus two rough edges for every stage, and 250 ps with the arc rule's
+    # settle per pF. The step rule holds the step near a hundredth of the driver edge over
+    # the whole window, so a window much longer than the chain's edges costs time for nothing.
+    edge = driver_shape().edge_ps(transition_ns)
     load = wire_pf + end_pf
-    edge = EDGE_PS_PER_PF * load
-    half = ramp + stages * (STAGE_PS + 2.0 * edge) + SETTLE_PS + SETTLE_PS_PER_PF * load
-    return Window(ramp, half, step_rule(ramp, edge))
+    output = EDGE_PS_PER_PF * load
+    half = edge + stages * (STAGE_PS + 2.0 * output) + SETTLE_PS + SETTLE_PS_PER_PF * load
+    return Window(edge, half, step_rule(edge, output))
 
 
 def _edge_list(arc, stages, launch):
@@ -176,19 +177,18 @@ def _prints(fields, launches):
 def _stimulus(timing, vdd, launches):
     """Input PWL, stop time and the time at which each launch's nodes must have settled.
 
-    Both launches share one transient, a rising input and then a falling one. A single
+    Both launches share one transient, a rising driver edge and then its mirror. A single
     launch runs its own edge alone, in half the time.
     """
     if tuple(launches) == LAUNCHES:
         return (timing.pwl(vdd), timing.stop_ps,
-                {"rise": RAMP_START_PS + timing.half_ps, "fall": timing.stop_ps - timing.step_ps})
+                {"rise": EDGE_START_PS + timing.half_ps, "fall": timing.stop_ps - timing.step_ps})
     if len(launches) != 1 or launches[0] not in LAUNCHES:
         raise ChainError(f"launches {launches!r} must be rise, fall or both in that order")
     first, settled = (0.0, vdd) if launches[0] == "rise" else (vdd, 0.0)
-    points = [(0, first), (RAMP_START_PS, first), (RAMP_START_PS + timing.ramp_ps, settled)]
-    stop = RAMP_START_PS + timing.half_ps
-    return (" ".join(f"{time:.6g}p {level:.6g}" for time, level in points), stop,
-            {launches[0]: stop - timing.step_ps})
+    points = [(0.0, first)] + driver_shape().edge(EDGE_START_PS, timing.edge_ps, first, settled)
+    stop = EDGE_START_PS + timing.half_ps
+    return pwl_text(points), stop, {launches[0]: stop - timing.step_ps}
 
 
 def chain_deck(kit, corner, arc, stages, transition_ns, wire_pf, end_pf, points, label, launches=LAUNCHES):

@@ -10,7 +10,8 @@ from pathlib import Path
 from ..cells.arcs import arcs_of, cell_map, pin_capacitance
 from ..cells.kit import CORNERS, KitError
 from ..cells.lvf import LvfError, liberty_table
-from ..cells.nldm import OUTPUT_EDGE_PS, RAMP_START_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, lookup, step_rule
+from ..cells.driver import driver_shape, pwl_text
+from ..cells.nldm import EDGE_START_PS, OUTPUT_EDGE_PS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, lookup, step_rule
 from ..cells.sweep import Deck, render
 from .timing import REPORT_ROUNDING
 
@@ -137,22 +138,24 @@ def load_split(library, path):
 
 @dataclass(frozen=True)
 class PathTiming:
-    ramp_ps: float
+    edge_ps: float
     stop_ps: float
     step_ps: float
 
 
 def path_timing(library, path):
-    # Each stage takes the step rule at its own input ramp and rough output edge, and the
-    # deck takes the smallest. The window holds twice OpenSTA's path delay and three full
-    # swings of the slowest output, so every node has settled before the end.
-    swing = 1000.0 / (SLEW_HIGH - SLEW_LOW)
-    ramp = path.start_slew_ns * swing
-    step = min(step_rule(stage.input_slew_ns * swing, OUTPUT_EDGE_PS * stage.load_pf / library.load_max(stage.cell))
+    # Each stage takes the step rule at the driver edge of its input slew, taken whole, and its
+    # rough output edge, and the deck takes the smallest. The window holds twice OpenSTA's path
+    # delay and three whole driver edges at the slowest output's slew, so every node has settled
+    # before the end.
+    shape = driver_shape()
+    edge = shape.edge_ps(path.start_slew_ns)
+    step = min(step_rule(shape.edge_ps(stage.input_slew_ns),
+                         OUTPUT_EDGE_PS * stage.load_pf / library.load_max(stage.cell))
                for stage in path.stages)
-    slowest = max(stage.output_slew_ns for stage in path.stages) * swing
-    stop = RAMP_START_PS + ramp + 2000.0 * path.delay_ns + SWINGS * slowest + SETTLE_PS
-    return PathTiming(ramp, stop, step)
+    slowest = shape.edge_ps(max(stage.output_slew_ns for stage in path.stages))
+    stop = EDGE_START_PS + edge + 2000.0 * path.delay_ns + SWINGS * slowest + SETTLE_PS
+    return PathTiming(edge, stop, step)
 
 
 def _edges(path):
@@ -225,7 +228,7 @@ def path_deck(kit, library, path, top, label):
         if rest > 0:
             stage_lines.append(f"cnet{number} n{number} 0 {rest:.6g}p")
     first, settled = (0.0, vdd) if path.start_edge == "rise" else (vdd, 0.0)
-    points = [(0.0, first), (RAMP_START_PS, first), (RAMP_START_PS + timing.ramp_ps, settled)]
+    points = [(0.0, first)] + driver_shape().edge(EDGE_START_PS, timing.edge_ps, first, settled)
     fields = path_fields(len(path.stages))
     prints = [f"print {' '.join(fields[index:index + 3])}" for index in range(0, len(fields) - 1, 3)]
 
@@ -233,7 +236,7 @@ def path_deck(kit, library, path, top, label):
         "path.sp", endpoint=path.endpoint, top=top, library=library.path.name, stages=len(path.stages),
         corner=corner.name, edge=path.start_edge, transition=f"{path.start_slew_ns:.6g}",
         corner_lib=kit.corner_library(), section=corner.section, cells=kit.cell_netlist, temp=corner.temp,
-        vdd=vdd, pwl=" ".join(f"{time:.6g}p {level:.6g}" for time, level in points),
+        vdd=vdd, pwl=pwl_text(points),
         stage_lines="\n".join(stage_lines), tstep=f"{timing.step_ps:.6g}", tstop=f"{timing.stop_ps:.6g}",
         measures=_measures(edges, vdd, timing.stop_ps - timing.step_ps),
         prints="\n".join(prints + ["print path_delay"]))

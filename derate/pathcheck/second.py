@@ -9,7 +9,7 @@ SECOND_LIMIT = 0.02
 
 def handed_on(kit, library, path, states, runner):
     """Each stage alone in the characterisation's arc deck, loaded by its whole net and driven
-    by a ramp at the transition that the stage before it gave."""
+    by the driver waveform at the transition that the stage before it gave."""
     slew, rows = path.start_slew_ns, []
     for stage, arc in zip(path.stages, states):
         deck = arc_deck(kit, library.corner, arc, slew, stage.load_pf, library.load_max(stage.cell), [0.0], [1.0])

@@ -25,9 +25,10 @@ The stages built so far are listed in the table below.
 | 7 | derates | `derate/derates/` | AOCV tables, `set_timing_derate` scripts |
 | 8 | path check | `derate/pathcheck/`, `derate/decks/path.sp` | mapped netlists, path decks, path report |
 
-Stages 1 to 4, with the windows, the mismatch slopes, the random part and the
-LVF, form the package `derate/cells/`. The deck templates stay in `derate/decks/`,
-because the chain and path decks use them too.
+Stages 1 to 4, with the windows, the mismatch slopes, the random part, the
+LVF and the driver waveform, form the package `derate/cells/`. The deck
+templates stay in `derate/decks/`, because the chain and path decks use them
+too.
 
 The flow of a run is in `derate/flow.py`, its report text in `derate/report.py`,
 and `derate/cli.py` parses the command line and dispatches. The transient step
@@ -42,33 +43,81 @@ own ss threshold shift, carries the ss saturation current. The length axis runs
 from L = 0.12 um to 1 + span, and every point below the model's 0.13 um is
 flagged as extrapolated.
 
-A deck measures one arc of one cell at one corner. The input is a straight
-rail-to-rail ramp whose 20 % to 80 % time equals the transition index, the
-output carries a capacitor, and the side inputs sit at the side state's levels.
-Offsets are swept inside one ngspice session by `alter` of `delvto` and `l` on
-every transistor instance, and a deck of the nominal point alone runs the kit's
-netlist without any `alter`.
+A deck measures one arc of one cell at one corner. The input is driven by the
+library's driver waveform, scaled in time so that its 20 % to 80 % time equals
+the transition index, the output carries a capacitor, and the side inputs sit
+at the side state's levels. Offsets are swept inside one ngspice session by
+`alter` of `delvto` and `l` on every transistor instance, and a deck of the
+nominal point alone runs the kit's netlist without any `alter`.
 
-The largest transient step of a deck is a hundredth of the slower of the input
-ramp and a rough output edge (1.5 ns times the load over the cell's largest
-load), held at least 0.2 ps and at most a hundredth of that edge held between
-2 ps and 10 ps. Heavy loads get 10 ps, and slow ramps into light loads 2 ps,
-because their output edges are fast. Step study
-run-20261220T164132Z-tt-step-3a7d9b (`reports/step_study_tt.md`) compares the
-rule with a 0.1 ps step at every arc's four index corners, middle and slow,
-light edge midpoints. No delay or slew may move by more than 0.1 ps or 0.1 %,
+The driver waveform is the rising output edge of the kit's sg13g2_inv_1 at tt,
+driven by a second sg13g2_inv_1 from a straight 0.1 ns ramp (20 % to 80 %) and
+loaded by the inputs of four more. `derate waveform` (`make waveform`)
+simulates that edge with a 0.1 ps step (`derate/cells/driver.py`,
+`derate/decks/driver.sp`) and writes it as `cards/driver_waveform.csv`, a
+model input committed like a field card, with the run that made it in its
+header. The table gives the time of each level from the first crossing, in
+units of the 20 % to 80 % time, against levels spaced evenly from 0 to 1.
+Levels 0 and 1 stand for the crossings of 0.2 % and 99.8 % of the supply,
+because the edge only approaches the rails. The number of levels is chosen by
+the driver probe of Section 6. In waveform run
+run-20261222T040442Z-tt-waveform-fc08f7 the edge's 20 % to 80 % time was
+83.665 ps, and the whole edge lasted 2.453 times that, where a straight ramp
+lasts 1/0.6 (1.667) times its own.
+
+Every source that drives a cell input takes the shape, scaled so that its
+20 % to 80 % time equals the transition: the arc, pin-capacitance, slope,
+direct, kit Monte Carlo, chain and path decks. A falling input takes the
+mirror of the rising edge. A table that is missing, lacks its header or its
+`# run:` line, holds a garbled row or fewer than three points, is not monotonic
+in time and level, does not run from (0, 0) to a level of 1, or whose 20 % to
+80 % time is not 1, is refused, and the error names the file and the line where
+there is one.
+
+Every written Liberty carries the shape as its library-level
+`normalized_driver_waveform`, on an
+`lu_table_template (normalized_driver_waveform_template)` indexed by every
+transition index of the library's cells and by the levels, each entry the time
+of a level at that transition in ns. The Liberty header names the digest and
+the run of the table. OpenSTA 3.1 and Yosys 0.69 read it without warning,
+and OpenSTA reads the group rather than passing over it, because a template of
+another axis draws its warning
+(`test_opensta_and_yosys_read_the_driver_waveform_without_warning`). The same
+table gives `signoff/derate.waveform.toml` (Section 9).
+
+The runs of cells named in this document came before waveform run
+run-20261222T040442Z-tt-waveform-fc08f7 and drove their decks with a straight
+rail-to-rail ramp whose 20 % to 80 % time was the transition. So did the runs
+that wrote the committed libraries, AOCV tables, step studies, window
+comparison and characterisation, path and probe reports, and their figures are
+the ramp's.
+
+The largest transient step of a deck is a hundredth of the slower of the
+input's whole driver edge (the shape's duration times the transition) and a
+rough output edge (1.5 ns times the load over the cell's largest load), held at
+least 0.2 ps and at most a hundredth of that output edge held between 2 ps and
+10 ps (`step_rule(input_ps, output_ps)` in `derate/cells/nldm.py`). Heavy
+loads get 10 ps, and slow inputs into light loads 2 ps, because their output
+edges are fast. Step study run-20261220T164132Z-tt-step-3a7d9b
+(`reports/step_study_tt.md`), under the ramp, compares the rule with a 0.1 ps
+step at every arc's four index corners, middle and slow, light edge
+midpoints. No delay or slew may move by more than 0.1 ps or 0.1 %,
 whichever is larger, and none did in its 1,092 entries. The worst delay moved
 0.570 ps against a bound of 0.676 ps (sg13g2_a21oi_1 B1, cell_fall at 18.6 ps
 and 0.3 pF), and the worst slew 0.081 ps against 0.1 ps (sg13g2_mux2_1 S,
 rise_transition at 2.5074 ns and 1 fF). Run on one core, one deck at a time,
-the 0.1 ps step took 26.1 times as long as the rule (5,290 s against 202 s). The test
+the 0.1 ps step took 26.1 times as long as the rule (5,290 s against 202 s).
+Every row of a study carries the digest of the driver table that it ran under,
+and its report names that table. The test
 `test_committed_study_holds_the_bound_at_the_rule_of_today` reads the committed
-rows, holds them to the bound and checks that each row's step is the step that
-the rule gives today.
+rows, holds them to the bound, checks that each row's step is the step that
+the rule gives today, and fails on a row whose digest is not that of today's
+table (`check_driver` in `derate/cells/stepstudy.py`).
 
-A deck's window holds a rising input edge and, half a period later, a
-falling one, and the output must have settled within 2 % of the supply before
-each edge and at the end. The NLDM decks keep the load rule: the output
+A deck's window holds a rising driver edge and, half a period later, its
+mirror. Each half holds the whole driver edge (`Window.edge_ps`) and the
+settling time, and the output must have settled within 2 % of the supply
+before each edge and at the end. The NLDM decks keep the load rule: the output
 settles in 0.5 ns plus 16 ns times the load's share of the cell's largest
 load, a time set by the weak series pull-up of sg13g2_a221oi_1. Every later
 deck (sweep, held-out, gate-source, length, slopes and the kit's Monte Carlo)
@@ -80,13 +129,13 @@ is an error (`derate.cells.nldm.own_settle_ps`). After the NLDM stage, every arc
 run with both windows at the four corners and the middle of its NLDM grid, and
 no delay or slew may move by more than 0.1 ps or 0.1 %, whichever is larger.
 An arc with an entry past that keeps the load rule in every later stage, and
-the run report names it. In release run run-20261221T114827Z-tt-3a7d9b 23 of
-the 780 entries missed, so 19 of the 39 arcs keep the load rule: the A inputs
-of sg13g2_a21oi_1, twelve of the A and B arcs of sg13g2_a221oi_1, four arcs of
-sg13g2_mux2_1 and three of sg13g2_xor2_1. The entry furthest past its bound moved
-0.288 ps against 0.1 ps (sg13g2_a221oi_1 A2, side A1&!B1&B2&!C1, cell_rise
-at 18.6 ps and 1 fF, with 0.50 ns of settling against 0.55 ns). The comparison is committed as
-`reports/windows_tt.csv`, and
+the run report names it. In release run run-20261221T114827Z-tt-3a7d9b, under
+the ramp, 23 of the 780 entries missed, so 19 of the 39 arcs keep the load
+rule: the A inputs of sg13g2_a21oi_1, twelve of the A and B arcs of
+sg13g2_a221oi_1, four arcs of sg13g2_mux2_1 and three of sg13g2_xor2_1. The
+entry furthest past its bound moved 0.288 ps against 0.1 ps (sg13g2_a221oi_1 A2,
+side A1&!B1&B2&!C1, cell_rise at 18.6 ps and 1 fF, with 0.50 ns of settling
+against 0.55 ns). The comparison is committed as `reports/windows_tt.csv`, and
 `test_committed_comparison_is_of_the_windows_of_today_and_lists_its_misses`
 works each row's own window again from the committed library and lists the 19
 arcs as misses. The misses are not noise. On sg13g2_a221oi_1 from B1
@@ -98,36 +147,42 @@ still growing between 10 ns and 60 ns, while the first edge did not move. We
 read this as a floating internal node of the pull-up stack that leaks between
 the edges, so that no window length is the settled one for such an arc.
 
-The direct decks of the held-out and gate-source checks take the same step
-rule and their arc's window. Step study
-run-20261221T111926Z-tt-direct-step-3a7d9b (`reports/direct_step_study_tt.md`)
-compares them with a 0.1 ps step at the places of the arc decks' study under
-the same bound, on the nominal direct deck of every arc, and no entry of its
-1,092 misses: the worst delay moved 0.570 ps against 0.676 ps and the worst
-slew 0.081 ps against 0.1 ps, at the same places as on the arc decks. With
-four decks at a time the 0.1 ps step took 23.1 times as long as the rule
-(5,197 s against 225 s). `test_committed_direct_study_holds_the_bound_at_the_rule_of_today`
-reads its rows as the arc decks' test reads theirs.
+The direct decks of the held-out and gate-source checks take the same driver
+edge, step rule and window as their arc. Step study
+run-20261221T111926Z-tt-direct-step-3a7d9b (`reports/direct_step_study_tt.md`),
+also under the ramp, compares them with a 0.1 ps step at the places of the arc
+decks' study under the same bound, on the nominal direct deck of every arc,
+and no entry of its 1,092 misses: the worst delay moved 0.570 ps against
+0.676 ps and the worst slew 0.081 ps against 0.1 ps, at the same places as on
+the arc decks. With four decks at a time the 0.1 ps step took 23.1 times as long as the
+rule (5,197 s against 225 s).
+`test_committed_direct_study_holds_the_bound_at_the_rule_of_today`
+reads its rows as the arc decks' test reads theirs. The rows of both committed
+studies came from the ramp and carry no digest, so both tests fail until the
+studies are run again under the driver table.
 
 Every deck sets a current tolerance (`abstol`) of
 0.1 nA, because the default 1 pA stalled the supply branch of sg13g2_mux2_1 and
-sg13g2_xor2_1 at the end of the slowest ramp into the largest load. A deck
-that lacks a measurement because its transient stopped with 'Timestep too
-small' is run again whole, every point of it, with Gear integration
-(`method=gear` on its `.option` line); a deck that still lacks one is an error.
-A stall after the last measurement point loses nothing, so those rows stand.
-The run report names every deck that ran with Gear.
-In run run-20261220T083353Z-tt-3a7d9b, under the earlier 2 ps step, one sweep
-deck of sg13g2_mux2_1 (A0 at 2.5074 ns and 0.3 pF) needed it: under the
-trapezoidal rule it stops at +75.53 mV. The step rule gives that deck 10 ps,
-under which it finishes, and no deck of release run
+sg13g2_xor2_1 at the end of the slowest input edge, then a straight ramp, into
+the largest load. A deck that lacks a measurement because its transient stopped
+with 'Timestep too small' is run again whole, every point of it, with Gear
+integration (`method=gear` on its `.option` line); a deck that still lacks one
+is an error. A stall after the last measurement point loses nothing, so those
+rows stand. The run report names every deck that ran with Gear.
+In run run-20261220T083353Z-tt-3a7d9b, under the ramp and the earlier 2 ps
+step, one sweep deck of sg13g2_mux2_1 (A0 at 2.5074 ns and 0.3 pF) needed it:
+under the trapezoidal rule it stops at +75.53 mV. The step rule gives that deck
+10 ps, under which it finishes, and no deck of release run
 run-20261220T150344Z-tt-3a7d9b needed Gear. The test
-`test_stalled_deck_runs_again_with_gear` sets the 2 ps step on that deck and
-holds its Gear values within 0.1 % of a trapezoidal run 2.8 uV lower.
+`test_stalled_deck_runs_again_with_gear` puts the straight ramp and the 2 ps
+step back on that deck and holds its Gear values within 0.1 % of a trapezoidal
+run 2.8 uV lower.
 Results are cached under the SHA-256 of the deck text,
 the ngspice version, the kit's `versions.txt` and the model and netlist files
-the deck reads. A failed run, a missing measurement or an output that has not
-settled raises an error naming the deck, and nothing is cached for it.
+the deck reads. The deck text holds the driver edge, so a row cached under one
+driver table is never served under another. A failed run, a missing measurement
+or an output that has not settled raises an error naming the deck, and nothing
+is cached for it.
 
 Arcs come from each cell's Liberty function. Every side state that sensitises
 an input is simulated, so sg13g2_a221oi_1 has 21 arcs and the six cells 39.
@@ -216,8 +271,8 @@ span difference resolves on such a slope. With the slope decks at a largest
 step of 0.5 ps, run run-20261222T023943Z-tt-heldout-9018d5 of sg13g2_a21oi_1
 still misses on the same three slopes, by +19.6 % (9.87 ps/V direct), +20.5 %
 (5.61 ps/V) and +12.9 % (6.37 ps/V), and its 2,080 held-out points hold. There
-the output's 20 % crossing passes the end of the input ramp, a kink that the
-driver-waveform work removes.
+the output's 20 % crossing passes the end of the input ramp. The driver probe
+of Section 6 runs these slopes again under the driver table.
 The values and slopes
 are absolute, never divided by d0, and they are interpolated
 bilinearly on linear transition and load axes. The sensitivity points are every
@@ -304,12 +359,31 @@ transistor's singular values and directions, the check's worst entry and the
 grid. A file whose entries are missing, repeated or garbled, whose method is
 missing or unknown, or whose rows do not fill its grid, is refused.
 
-In sample run run-20261222T022112Z-tt-f067f1, from an empty cache on two
-cores, no arc fell back. The table below gives each sample arc's transients by
-method against four parameters at every point, and its worst check entry by
-error over its bound. Six of the ten arc-transistor pairs kept a second
-direction, and the 600 NLDM points took 4,180 slope transients in 199.8 s,
-against 8,536 with four parameters everywhere.
+A timer reads the LVF bilinearly between entries, so every run checks that
+reading against four parameters (`random_grids`). For each arc and each of its
+four tables, the bilinear error at the linear centre of every NLDM cell is
+predicted from the written entries (`predicted_errors` in
+`derate/cells/randompart.py`). On each axis the largest second divided
+difference at the cell's corners, times the square of the cell's width over
+eight, gives that axis's share, and the two shares are added. The three cells
+whose predicted error is largest in units of its bound, and the cell in the
+last interval of both axes, are chosen (`between_cells`). Each is simulated with
+four parameters at its linear centre and compared with the bilinear reading of
+the written table within max(5 %, 0.1 ps) (`between_rows`). An arc that misses
+is simulated with four parameters at every entry and checked again at the cells
+that its new tables choose. An arc that still misses, or that missed with four
+parameters at every entry already, keeps its NLDM tables and loses its LVF, and
+so does the group without `when` of its pin wherever that group holds the arc's
+values. The run's failure names the arc, and `derate run` exits with 1. The
+header of the sigma_r file gives each round with its misses and worst entry, and
+an `lvf:` line that says whether the arc's LVF was written.
+
+Sample run run-20261222T022112Z-tt-f067f1 ran before the check between
+entries. From an empty cache on two cores, no arc fell back. The table below
+gives each sample arc's transients by method against four parameters at every
+point, and its worst check entry by error over its bound. Six of the ten
+arc-transistor pairs kept a second direction, and the 600 NLDM points took 4,180
+slope transients in 199.8 s, against 8,536 with four parameters everywhere.
 
 | Arc | Points | Four parameters | Reduced steps | Four parameters everywhere | Worst check entry | Error over bound |
 |---|---|---|---|---|---|---|
@@ -324,13 +398,14 @@ printed delays and slews. The root sum of squares of the printed changes gave
 and 0.08595 ps (fall_transition), the file's values to 0.00001 ps.
 
 The reduced steps are compared with four parameters only at the nine check
-points. A transistor whose slopes turn between them would pass, as the listed
-miss `test_a_turn_between_the_check_points_is_caught` shows, and the check
-between entries of the driver-waveform work, with four parameters at the
-centres of the table cells, is what covers it. It stands in
-`signoff/pending` with the reading between entries. `derate reduced-probe`
-runs both methods at every NLDM entry of named arcs. Its run on one
-sg13g2_a221oi_1 and one sg13g2_xor2_1 arc,
+points, so a transistor whose slopes turn between them passes there. The check
+between entries catches it, as
+`test_a_turn_between_the_check_points_is_caught_between_entries` shows, where
+such an arc falls back, still misses and keeps no LVF. The row of
+`signoff/pending` on the reading between entries still stands.
+
+`derate reduced-probe` runs both methods at every NLDM entry of named arcs.
+Its run on one sg13g2_a221oi_1 and one sg13g2_xor2_1 arc,
 run-20261222T022112Z-tt-reduced-probe-a9e0f9, is committed as
 `reports/reduced_probe_tt.md` and gave the figures below. Every entry holds.
 A characterisation run would take four parameters at the check points and
@@ -355,7 +430,8 @@ The reading saved nothing, so it is gone. A check at the linear centres of
 the sigma_r grid cells, which the architecture first gave, left all three
 sample arcs missing after three rounds (run run-20261221T201050Z-tt-f067f1,
 1.77, 1.68 and 1.38 times the bound, at 38,705 transients), along the line
-where the output's 80 % crossing passes the end of the input ramp.
+where the output's 80 % crossing passes the end of the input ramp. The driver
+probe of Section 6 simulates these three points again.
 
 Each deck prints one block a point, `echo @@point`, a `print` of the point's
 values and `echo @@end`, and a point's values are read only between its own
@@ -387,14 +463,22 @@ more.
 The spatial part reaches POCV through the POCV derate script of Section 3, and
 the library header says so. The group without `when` takes, at each entry,
 the sigma of the side state whose value it holds. Every run works the sigma of
-its first arc again from the written sigma_r file and the card (and the
+its first arc with LVF again from the written sigma_r file and the card (and the
 slope file for a nugget card), with a bilinear interpolation of its own,
 at an ordinary table point and at the point of smallest delay, and fails when
 the library differs by more than 2e-5. OpenSTA 3.1 uses the tables after
 `sta::set_pocv_mode normal`. `test_two_stage_path_carries_the_lvf_sigma` times
 sg13g2_inv_8 into sg13g2_nand2_1 from the committed sample library, and the
 path's arrival grows by three times the two stage sigmas added in quadrature.
-Section 3 says which derate tables and script go with LVF and which without.
+
+Every run also checks that OpenSTA reads the LVF between entries as the
+project does (`sta_check` in `derate/cells/lvf.py`, `flow.lvf_sta_check`). At
+the worst centre between entries of the first arc with LVF whose pin has one
+timing group, OpenSTA times the cell alone in POCV mode, and
+`report_dcalc -digits 6` prints the late sigma of delay and slew on both
+output edges. The project's bilinear reading of the written tables must agree
+with each within 0.001 ps, or `derate run` exits with 1. Section 3 says which
+derate tables and script go with LVF and which without.
 
 sigma_r is checked against the kit's own Monte Carlo, a second simulation in
 the full sense. The cell runs in the `mos_tt_mismatch` section, whose `agauss`
@@ -624,7 +708,7 @@ distance the magnitude is raised to the largest at that depth or any deeper
 one, and the run report gives the values before and after at N = 1, 8 and 32.
 At D = 0 the rule raises the shallow depths, because a stage's change grows
 along the chain with the transition change handed on to it, while the first
-stage is driven by an unshifted ramp.
+stage is driven by an unshifted input edge.
 
 `derate/derates/aocvcheck.py` reads a written file with a parser of its own,
 which shares nothing with the writer, and fails on an early derate above 1 or
@@ -636,7 +720,9 @@ runs the check alone.
 Two checks compare the tables with ngspice. The chain check runs eight stages
 of sg13g2_nand2_1 through 200 samples at D = 0 and at the grid diagonal, 25
 samples a deck in one ngspice session, `alter` setting every parameter of every
-transistor before each transient. Sample run run-20261221T210602Z-tt-f067f1
+transistor before each transient. The first stage is driven by the driver
+waveform, and each half of the window holds the whole driver edge and the
+chain's settling. Sample run run-20261221T210602Z-tt-f067f1
 gave the same mean, sigma and margin to their printed digits as sample run
 run-20261221T183159Z-tt-f067f1 with one deck a sample, and its 400 transients
 took 249 s on two cores against 372 s for the former decks in the CI run of
@@ -906,10 +992,11 @@ because OpenSTA times the slowest arc. Each output net carries the next stage's
 input and a capacitor for the rest of the net, which is OpenSTA's net
 capacitance less the library's capacitance of the next pin for its edge. A net
 smaller than that pin by more than the report's rounding is an error. The last
-stage carries its whole net. The first stage is driven by the arc decks'
-straight ramp at the reported input slew. The step is the smallest that the step
-rule gives any stage for its input ramp and rough output edge, and the window
-holds twice OpenSTA's path delay and three full swings of the slowest output.
+stage carries its whole net. The first stage is driven by the driver waveform
+at the reported input slew. The step is the smallest that the step rule gives
+any stage for the whole driver edge at its input slew and its rough output
+edge, and the window holds twice OpenSTA's path delay and three whole driver
+edges at the slowest output's slew.
 
 The path delay from ngspice must lie within 10 % of OpenSTA's arrival from the
 same library. This is an accuracy gate, and `derate path-check` exits with 1
@@ -923,12 +1010,13 @@ CI runs one fixed path of each of two libraries: the path to sum[1] on the
 sample that it has just built and the path to sum[3] on the committed six-cell
 library, each the deepest endpoint whose worst path has at most eight stages.
 The six-cell path is also run again as the characterisation's arc decks, one a
-stage, each loaded by its whole net and driven by a ramp at the transition that
-the arc deck before it gave. Their summed delay must lie within 2 % of the path
-deck's. In run run-20261221T053831Z-tt-path-23ea8c it gave 0.6686 ns against
-0.6669 ns. Single stages differ by up to 17 % between the two, because a real
-waveform and a gate load are not a ramp and a capacitor, and the differences
-cancel along the path. The release run `derate path-check --worst 3 --library
+stage, each loaded by its whole net and driven by the driver waveform at the
+transition that the arc deck before it gave. Their summed delay must lie within
+2 % of the path deck's. In run run-20261221T053831Z-tt-path-23ea8c, whose decks
+were driven by the straight ramp, it gave 0.6686 ns against 0.6669 ns. Single
+stages differed by up to 17 % between the two, because a real waveform and a
+gate load are not a ramp and a capacitor, and the differences cancel along the
+path. The release run `derate path-check --worst 3 --library
 lib/sg13g2_derate_tt.lib` runs the three worst paths of the six-cell library,
 three transients in 14 s with eight workers on eight cores, and its report is
 `reports/path_nominal_tt.md`. The figures of both runs are given in the table
@@ -958,7 +1046,7 @@ which `make setup` installs for its test.
 | Tool | Version used | Use |
 |---|---|---|
 | ngspice | 45 | every simulation, one thread for each run |
-| OpenSTA (`sta`) | 3.1 | reads the written Liberty, times the path-check design and the derate scripts |
+| OpenSTA (`sta`) | 3.1 | reads the written Liberty, times the path-check design and the derate scripts, reads the LVF in the POCV reading check |
 | Yosys | 0.69 | reads the written Liberty, maps the path-check design through ABC |
 | ihp-sg13g2 | 0.3.0, under `$PDK_ROOT` | models, cell netlists, the reference Liberty |
 | signoff | 1.6 | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
@@ -1002,6 +1090,43 @@ has built and onto every committed library, and runs the fixed paths of
 `designs/path_check.toml`. `derate path-check --worst N --library LIB` runs
 the N worst paths of one library in their place.
 
+`make waveform` (`derate waveform`) simulates the driver edge and writes
+`cards/driver_waveform.csv` and, from it, `signoff/derate.waveform.toml`. Its
+deck and `waveform.json` go to `build/waveform/RUN/`. `--points N` sets the
+number of levels (21 by default), and the count less one must be a multiple of
+10 so that 0.2 and 0.8 are levels. `--ramp` sets the 20 % to 80 % time of the
+ramp into the first inverter (0.1 ns by default), and `--signoff-only` writes
+the signoff file alone from the table at `--out`. Every command that runs
+decks takes `--driver TABLE`, before or after the command's name, and drives
+its decks with that table, which is read and checked first.
+
+`derate driver-probe` (`flow.driver_probe_run`) chooses the number of levels
+on the checks themselves, because every corner of a piecewise-linear edge
+bends an output crossing that meets it, as the end of the ramp did. Under the
+table in use it runs the sample characterisation with its check between
+entries, the held-out and slope checks of sg13g2_a21oi_1, and sigma_r with four
+parameters at the three points where the ramp's end bent a transition. Those
+points are read against the sigma_r files of the probe's own characterisation
+and are given in the table below.
+
+| Arc | Table | Transition (ns) | Load (pF) |
+|---|---|---|---|
+| sg13g2_inv_8 A | rise_transition | 0.500978 | 0.3259 |
+| sg13g2_nand2_1 A (side B) | fall_transition | 1.16611 | 0.0680513 |
+| sg13g2_nand2_1 B (side A) | rise_transition | 1.40233 | 0.105059 |
+
+`--grids-from RUN` runs only the bend points, read against the sigma_r files of
+a former run folder. The ramp's figures are taken this way, with
+`--driver tests/cases/driver_ramp.csv` (the straight ramp written as a driver
+table) against a former sample run. Each probe writes `probe.json` into its
+run folder under `build/derate/`.
+`derate driver-probe-report PROBE.json ... --ramp RAMP.json` writes
+`reports/driver_probe_tt.md` from the probes of each count and the ramp's. It keeps the smallest count at which the first round of
+the check between entries on every sample arc and the slope check on every
+sg13g2_a21oi_1 arc hold within half their bounds, and exits with 1 when no
+count does. The committed table holds the count that was kept,
+<<RELEASE: point count kept by the driver probe, with its probe runs>>.
+
 Every stage that runs decks shows its progress on standard error: decks done
 of the total, decks served from the cache and transients simulated. On a
 terminal this is a tqdm bar. Elsewhere one line is printed as each stage ends,
@@ -1043,19 +1168,24 @@ identifier that also stands in the Liberty header.
 | `spread.json` | thresholds, shifts, saturation currents, spans and axes |
 | `lut/CELL_PIN_SIDE_CORNER.csv` | swept delay and transition at every sensitivity point over 5 offsets and 3 lengths, which the model passes through |
 | `fit/CELL_PIN_SIDE_CORNER.csv` | d0 and the slopes a1 (threshold, at v = 0) and b1 (length, at l = 0) at every sensitivity point |
-| `random/CELL_PIN_SIDE_CORNER.csv` | sigma_r of every table at every NLDM point, each with its method (four parameters or reduced steps), the directions and their check |
+| `random/CELL_PIN_SIDE_CORNER.csv` | sigma_r of every table at every NLDM point, each with its method (four parameters or reduced steps), the directions and their check, each round of the check between entries and the `lvf:` line |
 | `card.toml` | the field card that the LVF sigma and the derates used |
 | `chain_sta/` | the reference chain's netlist, constraints, placements and both scripts at each distance, as OpenSTA timed them |
-| `report.json`, `report.md` | grids, held-out check, slope check, gate-source cross-check, length check, random part and Monte Carlo, derates and chain checks in ngspice and in OpenSTA, transient count and wall time |
+| `pocv_reading/` | the netlist and the `report_dcalc` listing of the POCV reading check |
+| `report.json`, `report.md` | grids, held-out check, slope check, gate-source cross-check, length check, random part, check between entries, POCV reading and Monte Carlo, derates and chain checks in ngspice and in OpenSTA, transient count and wall time |
 
-The Liberty (`LIBRARY.lib`), the full and POCV AOCV tables (`LIBRARY.aocv`,
+The Liberty (`LIBRARY.lib`, with the driver waveform as its
+`normalized_driver_waveform`), the full and POCV AOCV tables (`LIBRARY.aocv`,
 `LIBRARY_pocv.aocv`) and a derate
 plot for each cell (`LIBRARY_CELL_aocv.png`) go to the library folder
 (`build/lib` unless `--library-dir` is given). The committed libraries and
 tables in `lib/` and the short reports in `reports/` come from
 the runs named in their headers. `reports/sample_tt.md` belongs to the sample
 library and `reports/release_tt.md` to the six-cell library, and
-`reports/reduced_probe_tt.md` is the reduced-step probe's. Files written
+`reports/reduced_probe_tt.md` is the reduced-step probe's. The driver table
+`cards/driver_waveform.csv` and `signoff/derate.waveform.toml` name the
+waveform run that made them, and `reports/driver_probe_tt.md` is the driver
+probe's report. Files written
 before the characterisation modules moved into `derate/cells/` name their
 generator by its former module, such as `derate.liberty` for
 `derate.cells.liberty` in the six-cell library.
@@ -1070,6 +1200,14 @@ signoff is the tool that signs the project off, and only a last line of
 SIGNOFF PASS is signed off. `signoff run signoff/derate.toml` judges the
 six-cell tt library: OpenSTA and Yosys reading it, arcs on and between grid
 points against fresh ngspice runs, and the median against the kit's tables.
+
+`signoff/derate.toml` includes `signoff/derate.waveform.toml` beside the
+locked limits file. Its `[models] waveform` holds the points of
+`cards/driver_waveform.csv`, so signoff's own decks take the same driver shape
+as the project's. `derate waveform` writes the file from the table, and
+`test_committed_signoff_file_is_the_generator_output_of_the_committed_table`
+holds the two together.
+
 The committed sample library is compared alone with the one that CI builds
 afresh by the `rebuilt` check, because one corner may not hold a cell twice.
 The `nmos_only` fault applies `tests/faults/nmos_only.patch` (threshold offset
@@ -1098,8 +1236,10 @@ The window comparison `reports/windows_tt.csv` is still that of release run
 run-20261221T114827Z-tt-3a7d9b, whose NLDM decks the new runs repeat. These
 files hold sigma_r of the former rounds, read bilinearly where the reading
 held, and their decks read each point's settled levels under the former
-reading. They stay until the driver-waveform work writes the tt release again
-with the reduced steps, and `signoff/pending` says so.
+reading. They were characterised under the straight ramp and carry no
+`normalized_driver_waveform`. They stay until a tt release run under the driver
+table writes them again with the reduced steps, the check between entries and
+the new reading, and `signoff/pending` says so.
 
 The release ran as three runs on this machine, each taken on from the cache
 of the one before:
@@ -1173,10 +1313,12 @@ fraction of a picosecond over the whole window, and 19 of the 39 arcs keep the
 load rule.
 
 signoff 1.6c judged the library of release run run-20261221T221700Z-tt-3a7d9b
-as given in the table below, in a run in this work tree before the commit. It
+as given in the table below, in a run in this work tree before the commit and
+before `signoff/derate.toml` included the driver waveform. It
 does not simulate the `ocv_sigma` tables, which the project's own Monte Carlo
-comparison, hand check, check of the reduced steps against four parameters
-and chain timing in both modes cover. Its `rebuilt` check found no entry of the
+comparison, hand check, check of the reduced steps against four parameters,
+check between entries, POCV reading check and chain timing in both modes
+cover. Its `rebuilt` check found no entry of the
 committed sample library that differs from the one that sample run
 run-20261221T210602Z-tt-f067f1 wrote, and its faults check caught all five
 faults in 99 s. The NLDM decks are those of the former library, so the arcs
