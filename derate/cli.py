@@ -220,11 +220,15 @@ def command_driver_probe_report(arguments):
     import json
     probes = [json.loads(Path(path).read_text()) for path in arguments.probes]
     ramp = json.loads(Path(arguments.ramp).read_text())
-    Path(arguments.out).write_text(driver_probe_markdown(probes, ramp))
     kept = kept_probe(probes)
-    print(f"derate: {arguments.out} written; kept: "
-          f"{kept['driver']['points'] if kept else 'none'} points", file=sys.stderr)
-    return 0 if kept else 1
+    if kept is None and (arguments.chosen is None or not arguments.why):
+        print("derate: no count holds every check within half its bound; name the committed count with "
+              "--chosen and its grounds with --why", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(driver_probe_markdown(probes, ramp, arguments.chosen, arguments.why))
+    print(f"derate: {arguments.out} written; " + (f"kept by the rule: {kept['driver']['points']} points" if kept else
+          f"no count kept by the rule, {arguments.chosen} points committed by choice"), file=sys.stderr)
+    return 0
 
 
 def command_waveform(arguments):
@@ -468,6 +472,9 @@ def parser():
     probe_report.add_argument("probes", nargs="+", help="probe.json of each point count")
     probe_report.add_argument("--ramp", required=True, help="probe.json of the ramp's bend points")
     probe_report.add_argument("--out", default="reports/driver_probe_tt.md")
+    probe_report.add_argument("--chosen", type=int, default=None,
+                              help="the point count committed where no count holds every check within half")
+    probe_report.add_argument("--why", default=None, help="the grounds of that choice, written into the report")
     probe_report.set_defaults(handler=command_driver_probe_report)
 
     waveform = commands.add_parser("waveform", parents=shared,

@@ -57,7 +57,7 @@ from .cells.sensitivity import MODEL, SLOPES, lut_rows, sensitivity_decks, write
 from .cells.spread import corner_spread, write_spread
 from .cells.stepstudy import study, write_study
 from .cells.windows import judge as judge_windows, settlings, window_decks, window_rows, write_comparison
-from .cells.sweep import Runner
+from .cells.sweep import DeckError, Runner
 
 GENERATOR    = f"snowdrift-derate {__version__}"
 DEFAULT_CARD = "cards/field_default_tt.toml"
@@ -719,15 +719,20 @@ def driver_probe_run(kit, condition, runner, out, grids_from=None):
     if grids_from is None:
         _, sweeps = swept(kit, condition, SAMPLE_CELLS, runner)
         _, random = random_part(kit, condition, sweeps, runner, folder, run_id)
-        _, _, held, slopes = heldout_run(kit, condition, ("sg13g2_a21oi_1",), runner, out)
         result["sample_run"] = run_id
         result["between"] = [{"arc": arc["arc"], "rounds": arc["between"]["rounds"], "lvf": arc["lvf"],
                               "fell_back": arc["fell_back"], "nine_point_worst": arc["worst"]["over"]}
                              for arc in random["check"]["arcs"]]
-        result["slopes"] = {"rows": [row for row in slopes["rows"] if row["arc"].startswith(SLOPE_PROBE_ARCS)],
-                            "worst_pct": max(abs(row["error_pct"]) for row in slopes["rows"]),
-                            "limit_pct": SLOPE_LIMIT_PCT}
-        result["heldout_worst"] = held.get("worst")
+        try:
+            _, _, held, slopes = heldout_run(kit, condition, ("sg13g2_a21oi_1",), runner, out)
+        except DeckError as error:
+            # a deck that no integration runs is the probe's finding at this count, not a crash
+            result["slopes"] = {"failure": str(error), "limit_pct": SLOPE_LIMIT_PCT}
+        else:
+            result["slopes"] = {"rows": [row for row in slopes["rows"] if row["arc"].startswith(SLOPE_PROBE_ARCS)],
+                                "worst_pct": max(abs(row["error_pct"]) for row in slopes["rows"]),
+                                "limit_pct": SLOPE_LIMIT_PCT}
+            result["heldout_worst"] = held.get("worst")
         grids_from = folder / "random"
     else:
         result["grids_run"] = Path(grids_from).name

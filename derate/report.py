@@ -1118,7 +1118,8 @@ def _probe_verdict(probe):
     """The largest figure of a driver probe in units of half its bound: the first reading between entries
     of every sample arc, and the slope check of every sg13g2_a21oi_1 arc."""
     between = max(arc["rounds"][0]["worst"]["over"] for arc in probe["between"])
-    slope = probe["slopes"]["worst_pct"] / probe["slopes"]["limit_pct"]
+    slopes = probe["slopes"]
+    slope = slopes["worst_pct"] / slopes["limit_pct"] if "failure" not in slopes else math.inf
     return between, slope
 
 
@@ -1128,9 +1129,10 @@ def kept_probe(probes):
     return min(holding, key=lambda probe: probe["driver"]["points"]) if holding else None
 
 
-def driver_probe_markdown(probes, ramp):
+def driver_probe_markdown(probes, ramp, chosen=None, why=None):
     """The driver waveform probe: the checks at each point count, the count kept, and the former bend
-    points with the ramp and with each shape."""
+    points with the ramp and with each shape. Where no count holds, chosen names the count committed
+    and why says on what grounds."""
     probes = sorted(probes, key=lambda probe: probe["driver"]["points"])
     kept = kept_probe(probes)
     lines = [
@@ -1160,9 +1162,15 @@ def driver_probe_markdown(probes, ramp):
         between, slope = _probe_verdict(probe)
         past = sum(arc["rounds"][0]["missed"] > 0 for arc in probe["between"])
         lost = [arc["arc"] for arc in probe["between"] if not arc["lvf"]]
+        worst = (f"{probe['slopes']['worst_pct']:.3f} | {slope:.3f}" if "failure" not in probe["slopes"]
+                 else "not reached | not reached")
         lines.append(f"| {probe['driver']['points']} | {probe['driver']['digest']} | {probe['sample_run']} | "
-                     f"{between:.3f} | {past} | {', '.join(lost) or 'none'} | {probe['slopes']['worst_pct']:.3f} | "
-                     f"{slope:.3f} | {'yes' if max(between, slope) <= 0.5 else 'no'} |")
+                     f"{between:.3f} | {past} | {', '.join(lost) or 'none'} | {worst} | "
+                     f"{'yes' if max(between, slope) <= 0.5 else 'no'} |")
+    for probe in probes:
+        if "failure" in probe["slopes"]:
+            lines += ["", f"At {probe['driver']['points']} points the held-out and slope checks of sg13g2_a21oi_1 "
+                          f"stopped: {probe['slopes']['failure']}"]
     lines += ["", "Each sample arc's first reading between entries, in units of its bound:", "",
               "| Arc | " + " | ".join(f"{probe['driver']['points']} points" for probe in probes) + " |",
               "|---|" + "---|" * len(probes)]
@@ -1170,15 +1178,17 @@ def driver_probe_markdown(probes, ramp):
         lines.append(f"| {arc['arc']} | " + " | ".join(
             f"{probe['between'][number]['rounds'][0]['worst']['over']:.3f} "
             f"({probe['between'][number]['rounds'][0]['worst']['table']})" for probe in probes) + " |")
-    lines += ["", "The slope check at the three sg13g2_a21oi_1 B1 fall_transition rows, the former misses:", "",
+    sloped = [probe for probe in probes if "failure" not in probe["slopes"]]
+    lines += ["", "The slope check at the three sg13g2_a21oi_1 B1 fall_transition rows, the former misses, as "
+                  "the slope model's difference from the central difference:", "",
               "| Arc | Table | Transition (ns) | Load (pF) | " + " | ".join(
-                  f"{probe['driver']['points']} points (%)" for probe in probes) + " |",
-              "|---|---|---|---|" + "---|" * len(probes)]
-    for number, row in enumerate(probes[0]["slopes"]["rows"]):
+                  f"{probe['driver']['points']} points (%)" for probe in sloped) + " |",
+              "|---|---|---|---|" + "---|" * len(sloped)]
+    for number, row in enumerate(sloped[0]["slopes"]["rows"] if sloped else []):
         if row["table"] != "fall_transition":
             continue
         lines.append(f"| {row['arc']} | {row['table']} | {row['transition_ns']:g} | {row['load_pf']:g} | " + " | ".join(
-            f"{probe['slopes']['rows'][number]['error_pct']:+.3f}" for probe in probes) + " |")
+            f"{probe['slopes']['rows'][number]['error_pct']:+.3f}" for probe in sloped) + " |")
     lines += ["", "## 3 The former bend points", "",
               "sigma_r with four parameters at each point against the bilinear reading of the written sigma_r "
               "tables of the NLDM cell that holds it, in units of max(5 %, 0.1 ps). The ramp's figures come from "
@@ -1191,14 +1201,19 @@ def driver_probe_markdown(probes, ramp):
                      f"{row['over']:.3f} | " + " | ".join(f"{probe['bends'][number]['over']:.3f}" for probe in probes)
                      + " |")
     lines += ["", "## 4 Kept", ""]
-    if kept is None:
+    if kept is None and chosen is not None:
+        lines.append(f"No count held every check within half its bound, so the rule keeps none. The {chosen}-point "
+                     f"table is committed by choice, on these grounds: {why}")
+    elif kept is None:
         lines.append("No count held every check within half its bound, so neither is kept.")
     else:
         lines.append(f"The {kept['driver']['points']}-point table {kept['driver']['digest']} of run "
                      f"{kept['driver']['run']} is kept: it is the smaller count that holds every check within half "
                      f"its bound.")
-    lines += ["", "## 5 Time", "", "| Run | Transients | Decks simulated | Workers | Wall time (s) |",
-              "|---|---|---|---|---|"]
+    lines += ["", "## 5 Time", "", "A run that was taken on from an earlier one's cache gives only its own decks.", "",
+              "| Run | Transients | Decks simulated | Decks from the cache | Workers | Wall time (s) |",
+              "|---|---|---|---|---|---|"]
     lines += [f"| {probe['run']} | {probe['transients_simulated']} | {probe['decks_simulated']} | "
-              f"{probe['workers']} | {probe['wall_time_s']} |" for probe in [*probes, ramp]]
+              f"{probe.get('decks_from_cache', 0)} | {probe['workers']} | {probe['wall_time_s']} |"
+              for probe in [*probes, ramp]]
     return "\n".join(lines) + "\n"

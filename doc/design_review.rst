@@ -536,3 +536,123 @@ row 45 on the same slope decks.
        against -1.99 % under the step rule in run-20261221T210602Z-tt-f067f1.
        The three sg13g2_a21oi_1 B1 misses of ``signoff/pending`` come mostly
        from the ramp's end and are run again with the driver waveform.
+
+8 Cases of the seventh round, second part
+-----------------------------------------
+
+The rows below are the architecture's own, from its seventh round, and cover
+the driver waveform, the check between entries and the tt release under
+them. Rows P2 and P3 are the project's own, found while the waveform was
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 40
+     - The slope at v = 0 was to be read as PCHIP's node slope, which on the
+       sg13g2_a221oi_1 C1 steps gives 1,015 ps/V against 1,034 ps/V from a
+       five-point difference, and the quartic's nodes come from step-rule
+       decks whose scatter is about 1.3 % of a 5 ps/V slope.
+     - The quartic through the five offsets stays, as built; an arc that
+       still misses stands by name and the bound stays.
+     - Driver probe (``reports/driver_probe_tt.md``): under the 41-point
+       driver table the three sg13g2_a21oi_1 B1 fall_transition slopes that
+       missed by +19.6 %, +20.5 % and +12.9 % under the ramp differ by
+       -0.435 %, -0.376 % and -0.186 % (probe run
+       run-20261222T044750Z-tt-driver-probe-7b556d, at the arcs' middle
+       sensitivity point of today's grid, 0.306542 ns and 18.78 fF).
+       ``test_small_transition_slope_of_a21oi_b1_within_two_percent``, a
+       listed miss under the ramp, now passes. <<R40>>
+   * - 41
+     - The reduced steps were compared with four parameters only at nine
+       index points, so an error along the line from input-limited to
+       load-limited edges, between those points, could pass.
+     - The centres between entries are simulated with four parameters, so
+       they check the reduced steps and the reading together; an arc that
+       misses falls back to four parameters at every entry and is checked
+       again before its LVF is left out.
+     - Built in ``derate/cells/randompart.py`` (``predicted_errors``,
+       ``between_cells``, ``between_rows``, in ``random_grids``).
+       ``test_a_turn_between_the_check_points_is_caught_between_entries``
+       replaces the listed miss of row 46.
+       ``test_reading_between_entries_is_held_to_five_percent_or_a_tenth_of_a_ps_in_both_signs``,
+       ``test_worst_reading_is_picked_in_either_order_and_sign``,
+       ``test_cells_with_the_larger_second_difference_are_chosen_in_either_order``
+       and
+       ``test_reading_at_the_centre_of_the_last_cell_is_the_mean_of_four_different_corners``.
+       <<R41>>
+   * - 42
+     - The PWL point count was to be chosen at the three former ramp-end
+       cells only, while every corner of a PWL bends an output crossing that
+       meets its level.
+     - The count is chosen by the check between entries on every sample arc
+       and the slope check at the sg13g2_a21oi_1 B1 points, at two counts,
+       keeping the smaller count that holds every check within half its
+       bound.
+     - Driver probe at 21 and 41 points (``reports/driver_probe_tt.md``).
+       Neither count held within half: at 21 a sweep deck of sg13g2_a21oi_1
+       B1 stalled under both integration rules at its step and at half of
+       it, and at 41 the worst reading between entries was 1.074 of its
+       bound, in the same NLDM cell as at 21 (0.954): sg13g2_nand2_1 A
+       fall_transition at 2.191665 ns and 0.2164075 pF, where sigma_r bends
+       between the entries of the last transition interval (1.133 with four
+       parameters at every entry). The 41-point table is committed by
+       choice, and the report says on what grounds. At the three former
+       bend cells the reading held 0.281, 0.153 and 0.194 of the bound at 41
+       points, against 2.988, 3.651 and 2.470 under the ramp.
+   * - 43
+     - The committed step studies tested only that each row's step is
+       today's rule, and their rows were made under the straight ramp.
+     - Every study row names the digest of the driver table under which it
+       ran, and a study whose digest differs from today's fails; both
+       studies run again under the waveform.
+     - Built in ``derate/cells/stepstudy.py`` (``check_driver``).
+       ``test_study_under_another_driver_table_fails``. <<R43>>
+   * - 44
+     - Under the straight ramp a transition's sigma_r kinks where the
+       output's 80 % crossing passes the ramp's end, and the bilinear
+       reading missed by 2.53 times the bound in that NLDM cell of
+       sg13g2_inv_8.
+     - The library's own driver waveform (architecture Section 4).
+     - Built in ``derate/cells/driver.py`` (``derate waveform``,
+       ``cards/driver_waveform.csv`` of run
+       run-20261222T044638Z-tt-waveform-fc08f7), every deck, every
+       Liberty's ``normalized_driver_waveform`` and
+       ``signoff/derate.waveform.toml``. <<R44>>
+   * - P2
+     - With the four load inverters' outputs left open, they switched in a
+       few ps and their Miller kick stalled the driver edge at 0.66 of the
+       swing, where its slope fell to 0.15 of its peak (waveform run
+       run-20261222T040442Z-tt-waveform-fc08f7). Under that edge the slope
+       check missed on five of the six sample tables, by up to -35 % at 11
+       points (fall_transition of sg13g2_inv_8 moved at about 200 ps/V
+       with steps of 7 % between neighbouring offsets, against about 40 ps/V
+       under the ramp).
+     - Each load inverter drives four sg13g2_inv_1 inputs of its own, the
+       next stage of a fan-out-of-four chain, so that the edge is one that a
+       net of a path sees.
+     - Built in ``derate/cells/driver.py``. The edge then slows smoothly
+       towards the rail, and its 20 % to 80 % time is 58.17 ps, its whole
+       duration 4.614 of that. The slope of fall_transition of
+       sg13g2_inv_8 at its middle point runs smoothly from 73 to 91 ps/V
+       over the threshold span.
+   * - P3
+     - Corners of the PWL stopped some decks with 'Timestep too small' on
+       the supply branch under both integration rules (sg13g2_inv_8 at
+       2.5074 ns and 9.24 fF under the 21-point table), where a tenfold
+       looser current tolerance, a tenfold looser relative tolerance or half
+       the step each ran it, with delays and transitions that agreed within
+       0.03 %.
+     - A deck that stalls under Gear runs again at half its largest step,
+       under the trapezoidal rule and then under Gear; one that still stalls
+       is an error, and the report names every deck that needed more than
+       the trapezoidal rule.
+     - Built in ``derate/cells/sweep.py``.
+       ``test_deck_that_stalls_twice_runs_at_half_the_step`` and
+       ``test_fourth_stall_raises``. The sg13g2_a21oi_1 deck of the 21-point
+       probe stalled at half the step too, and the 41-point table was kept.

@@ -180,3 +180,40 @@ def test_reduced_probe_report_gives_each_arc_both_methods_and_its_counts():
     assert ("| sg13g2_xor2_1/A->X/!B | 156 | 10 | 3 | cell_fall at 1.87593 ns, 0.001 pF: 11.0000 reduced, "
             "9.0000 four parameters | 0.582 | 25 of 624 | 0 | 6396 | 2184 | 2594 | 0.570 | no |") in text
     assert "| sg13g2_xor2_1/A->X/!B | 0.330 | 0.582 | 0.299 | 0.325 |" in text
+
+
+# ----------------------------------------------------------------------------
+# The driver probe's report
+# ----------------------------------------------------------------------------
+
+def probe_at(points, between, slope_pct, failure=None):
+    worst = {"over": between, "table": "fall_transition"}
+    bend = {"arc": "a", "table": "rise_transition", "transition_ns": 0.5, "load_pf": 0.3, "over": between / 2}
+    slopes = ({"failure": failure, "limit_pct": 2.0} if failure else
+              {"rows": [{"arc": "sg13g2_a21oi_1/B1->Y/A1&!A2", "table": "fall_transition", "transition_ns": 0.229341,
+                         "load_pf": 0.018778, "error_pct": slope_pct}], "worst_pct": abs(slope_pct), "limit_pct": 2.0})
+    return {"run": f"run-{points}", "generator": "g", "corner": "tt", "sample_run": f"run-{points}",
+            "driver": {"points": points, "digest": f"d{points}", "run": f"w{points}"},
+            "between": [{"arc": "a", "rounds": [{"worst": worst, "missed": int(between > 1)}], "lvf": between <= 1}],
+            "slopes": slopes, "bends": [bend], "transients_simulated": 1, "decks_simulated": 1, "workers": 1,
+            "wall_time_s": 1.0}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_probe_keeps_the_smaller_count_that_holds_within_half_in_either_order(order):
+    from derate.report import kept_probe
+    probes = [probe_at(21, 0.49, 0.9), probe_at(41, 0.2, 0.5)]
+    assert kept_probe([probes[index] for index in order])["driver"]["points"] == 21
+    probes = [probe_at(21, 0.51, 0.9), probe_at(41, 0.2, 0.5)]
+    assert kept_probe([probes[index] for index in order])["driver"]["points"] == 41
+    probes = [probe_at(21, 0.2, 1.01), probe_at(41, 0.2, 0.99)]
+    assert kept_probe([probes[index] for index in order])["driver"]["points"] == 41
+
+
+def test_probe_that_holds_nowhere_keeps_none_and_a_stopped_check_never_holds():
+    from derate.report import driver_probe_markdown, kept_probe
+    probes = [probe_at(21, 0.3, 0.5, failure="deck x stalls"), probe_at(41, 1.07, 0.4)]
+    assert kept_probe(probes) is None
+    text = driver_probe_markdown(probes, dict(probe_at(3, 3.0, 0.0), grids_run="run-ramp"), 41, "fewer stalls.")
+    assert "the rule keeps none. The 41-point table is committed by choice, on these grounds: fewer stalls." in text
+    assert "stopped: deck x stalls" in text and "not reached" in text
