@@ -42,8 +42,8 @@ from .field.maps import read_map
 from .field.models import effective_range
 from .field.split import aligned, measured_correlation, split
 from .cells.liberty import write_liberty
-from .cells.lvf import (LvfError, RandomPart, arc_sigma, cell_sigmas, hand_check, read_random, sta_check,
-                        write_random)
+from .cells.lvf import (LvfError, RandomPart, arc_sigma, cell_sigmas, hand_check, own_sigma, read_random,
+                        sta_check, write_random)
 from .cells.mismatch import PARAMETERS, read_mismatch
 from .pathcheck.check import path_check, read_config as read_path_config
 from .pathcheck.mapping import ABC_SCRIPT
@@ -278,6 +278,7 @@ def random_part(kit, condition, sweeps, runner, folder, run_id):
     lost = [arc for arc in arcs if not arc["lvf"]]
     check = {"arcs": arcs, "fell_back": [arc["arc"] for arc in arcs if arc["fell_back"] and not arc["fell_back_between"]],
              "fell_back_between": [arc["arc"] for arc in arcs if arc["fell_back_between"]],
+             "own_points": [arc["arc"] for arc in arcs if arc["own_points"]],
              "without_lvf": [{"arc": arc["arc"], "worst": arc["between"]["worst"]} for arc in lost],
              "centres": sum(arc["between"]["centres"] for arc in arcs),
              "points": sum(len(grid.transitions) * len(grid.loads) for grid in grids),
@@ -321,8 +322,10 @@ def random_check_summary(item, grid):
             "check_points": len(grid.rows) // len(TABLES),
             "missed": sum(1 for row in grid.rows if misses(row)), "worst": _check_row(grid.worst),
             "fell_back": grid.fell_back, "fell_back_between": grid.fell_back_between, "lvf": grid.lvf,
+            "own_points": grid.own_points,
             "between": {"rounds": [{"round": result["round"], "method": result["method"], "rows": result["rows"],
-                                    "missed": result["missed"], "worst": _between_row(result["worst"])}
+                                    "missed": result["missed"], "points": result["points"],
+                                    "worst": _between_row(result["worst"])}
                                    for result in grid.rounds],
                         "centres": len({(row["transition_ns"], row["load_pf"]) for row in grid.between}),
                         "worst": _between_row(grid.worst_between)}}
@@ -349,12 +352,14 @@ def monte_carlo_check(kit, condition, sweeps, grids, runner, cells):
 
 
 def lvf_tables(sweeps, grids, card):
-    """LVF tables of every timing group; an arc whose reading between entries still misses has none."""
-    own = {}
+    """LVF tables of every timing group; an arc whose reading between entries still misses has none, and
+    an arc whose sigma_r grid gained points of its own has tables on them."""
+    own, on_grid = {}, {}
     for item, grid in zip(sweeps, grids):
-        own.setdefault(item.cell.name, {})[item.arc] = (arc_sigma(item.cell, RandomPart(card, item.fit, grid))
-                                                        if grid.lvf else None)
-    return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name]) for item in sweeps}
+        random = RandomPart(card, item.fit, grid)
+        own.setdefault(item.cell.name, {})[item.arc] = own_sigma(item.cell, random) if grid.lvf else None
+        on_grid.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, random) if grid.lvf else None
+    return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name], on_grid[item.cell.name]) for item in sweeps}
 
 
 def lvf_notes(card, given, library):

@@ -361,19 +361,24 @@ def between_lines(check):
         f"four parameters at their linear centres ({check['centres']} centres in all) and compared with the "
         f"bilinear reading of the written table within 5 % or 0.1 ps, whichever is larger. An arc that missed "
         f"was simulated with four parameters at every point and checked again at the cells that its new tables "
-        f"chose. "
+        f"chose, and one that still missed gained sigma points of its own, at the transitions and loads of its "
+        f"missed centres, simulated with four parameters and checked once more; its LVF tables carry those "
+        f"points in their own index. "
         + (f"{len(again)} arcs fell back so: {', '.join(again)}. " if again else "No arc fell back so. ")
+        + (f"{len(check.get('own_points', []))} gained points of their own: {', '.join(check['own_points'])}. "
+           if check.get("own_points") else "")
         + ("Every arc has LVF." if not lost else
            f"{len(lost)} arcs still missed and keep their NLDM tables without LVF: "
            + "; ".join(f"{arc['arc']} ({arc['worst']['over']:.2f} of its bound)" for arc in lost) + "."),
         "",
-        "| Arc | Round | Method | Entries | Missed | Worst entry (ps) | Error over bound | LVF |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Arc | Round | Method | Sigma points | Entries | Missed | Worst entry (ps) | Error over bound | LVF |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for arc in check["arcs"]:
         for result in arc["between"]["rounds"]:
             last = result is arc["between"]["rounds"][-1]
-            lines.append(f"| {arc['arc']} | {result['round']} | {result['method']} | {result['rows']} | "
+            lines.append(f"| {arc['arc']} | {result['round']} | {result['method']} | {result.get('points', '')} | "
+                         f"{result['rows']} | "
                          f"{result['missed']} | {_between_text(result['worst'])} | {result['worst']['over']:.3f} | "
                          f"{('yes' if arc['lvf'] else 'no') if last else ''} |")
     return lines

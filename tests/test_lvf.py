@@ -401,3 +401,35 @@ def test_opensta_timing_another_point_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(sta, "run_sta", lambda *args, **kwargs: LISTING.format(fall="0.001", rise="0.001"))
     with pytest.raises(LvfError, match="not at 0.3 ns"):
         sta_check(SAMPLE, "sg13g2_inv_8", "A", "Y", ["A"], 0.3, 0.05, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Sigma points of an arc's own
+# ----------------------------------------------------------------------------
+
+def test_sigma_tables_with_points_of_their_own_are_read_on_them_by_the_project_and_opensta(tmp_path):
+    # arc A's sigma_r grid holds the NLDM points and 1.1 ns and 0.2 pF of its own; every entry differs
+    from derate.cells.lvf import own_sigma, sta_check
+    from derate.cells.randompart import RandomGrid
+    cell = nand_cell()
+    card = default_card(SPREAD, "run", "test")
+    fit = sensitivity(np.array([[0.1, 0.2], [0.4, 0.8]]))
+    transitions, loads = (0.02, 0.2, 1.1, 2.0), (0.001, 0.01, 0.1, 0.2, 0.3)
+    table = (np.add.outer(np.arange(4) * 1.0, np.arange(5) * 0.1) + 1.0) * 1e-3 + np.eye(4, 5) * 3e-4
+    grid = RandomGrid(transitions, loads, {name: table for name in TABLES}, [])
+    flat = RandomGrid(TRANSITIONS, LOADS, {name: np.full((3, 4), 0.001) for name in TABLES}, [])
+    arc_a, arc_b = cell.pins["A"].arcs[0], cell.pins["B"].arcs[0]
+    own = {arc_a: own_sigma(cell, RandomPart(card, fit, grid)), arc_b: own_sigma(cell, RandomPart(card, fit, flat))}
+    assert own[arc_a]["axes"] == (list(transitions), list(loads)) and "axes" not in own[arc_b]
+    library = write_liberty(tmp_path / "lib.lib", "test_tt", corner("tt"), [cell], "run",
+                            sigmas={cell.name: cell_sigmas(cell, own)})
+    index_1, index_2, written = liberty_table(library.read_text(), cell.name, "A", None, "ocv_sigma_cell_rise")
+    assert (index_1, index_2) == (list(transitions), list(loads)) and written == pytest.approx(table, rel=1e-5)
+    assert liberty_table(library.read_text(), cell.name, "B", None, "ocv_sigma_cell_rise")[0] == list(TRANSITIONS)
+    # 1.5 ns and 0.25 pF lie in the last cell of the own grid: u = 0.4 / 0.9, w = 0.5
+    u, w = 0.4 / 0.9, 0.5
+    hand = ((1 - u) * (1 - w) * table[2, 3] + u * (1 - w) * table[3, 3] + (1 - u) * w * table[2, 4]
+            + u * w * table[3, 4])
+    check = sta_check(library, cell.name, "A", "Y", ["A", "B"], 1.5, 0.25, tmp_path / "sta")
+    rise = next(row for row in check["rows"] if row["table"] == "cell_rise")
+    assert rise["reading_ns"] == pytest.approx(hand, rel=1e-5) and check["failure"] is None

@@ -469,14 +469,14 @@ def test_an_arc_whose_reduced_steps_miss_a_check_point_falls_back_to_four_parame
     assert grid.worst["table"] == "rise_transition" and grid.worst["error_ps"] < 0
     assert set(grid.methods.values()) == {FOUR}
     others = len([point for point in check_points(item.cell) if point != grid.middle])
-    centres = len({(row["transition_ns"], row["load_pf"]) for row in grid.between})
-    assert len(runner.decks) == 1 + others + 42 + (42 - others - 1) + centres
-    # four parameters everywhere already, so a miss between entries has no second round: the step at
-    # the largest transitions cannot be read bilinearly and the arc keeps no LVF
-    assert [result["round"] for result in grid.rounds] == [1] and grid.rounds[0]["missed"]
-    assert not grid.lvf and not grid.fell_back_between
-    for i, t in enumerate(item.cell.transitions):
-        for j, c in enumerate(item.cell.loads):
+    # four parameters everywhere already, so a miss between entries goes straight to points of its own;
+    # the step at the largest transitions cannot be read bilinearly on them either, and the arc keeps
+    # no LVF
+    assert [(result["round"], result["method"]) for result in grid.rounds] == [(1, "four"), (2, "four, own points")]
+    assert all(result["missed"] for result in grid.rounds)
+    assert not grid.lvf and grid.own_points and len(grid.transitions) > len(item.cell.transitions)
+    for i, t in enumerate(grid.transitions):
+        for j, c in enumerate(grid.loads):
             exact = np.sqrt(sum(np.sum(turning(device, t, c) ** 2, axis=1) for device in BASIS))
             assert [grid.sigma[name][i, j] for name in TABLES] == pytest.approx(exact, rel=1e-6)
 
@@ -497,10 +497,31 @@ def test_a_turn_between_the_check_points_is_caught_between_entries(kit, laws, na
     (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
     assert not any(misses(row) for row in grid.rows)
     assert grid.fell_back and grid.fell_back_between and set(grid.methods.values()) == {FOUR}
-    assert [(result["round"], result["method"]) for result in grid.rounds] == [(1, "reduced"), (2, "four")]
-    assert all(result["missed"] for result in grid.rounds) and not grid.lvf
+    assert [(result["round"], result["method"]) for result in grid.rounds] == [
+        (1, "reduced"), (2, "four"), (3, "four, own points")]
+    assert all(result["missed"] for result in grid.rounds) and not grid.lvf and grid.own_points
     worst = grid.worst_between
     assert worst is grid.rounds[-1]["worst"] or worst == grid.rounds[-1]["worst"]
+
+
+def test_an_arc_that_bends_between_entries_holds_on_points_of_its_own(kit, laws, nand_arc):
+    # every transistor's slopes grow as 1 + 20 t^2, which the NLDM points read bilinearly with a
+    # miss in the last transition intervals whatever the method; the transitions and loads of the
+    # missed centres join the arc's axes and the reading then holds
+    item = linear_sweep(nand_arc)
+    curved = lambda device, t, c: rank_two(device, t, c) * (1.0 + 20.0 * t * t)
+    (grid,) = random_grids(kit, corner("tt"), [item], laws, LinearRunner(curved, kit_sigmas(kit, laws)))
+    assert [(result["round"], result["method"], bool(result["missed"])) for result in grid.rounds] == [
+        (1, "reduced", True), (2, "four", True), (3, "four, own points", False)]
+    assert grid.lvf and grid.own_points and set(grid.methods.values()) == {FOUR}
+    assert set(item.cell.transitions) < set(grid.transitions) and set(item.cell.loads) < set(grid.loads)
+    # each added transition is the linear middle of an NLDM interval
+    middles = {centre(item.cell.transitions, item.cell.loads, (i, 0))[0] for i in range(len(item.cell.transitions) - 1)}
+    assert set(grid.transitions) - set(item.cell.transitions) <= middles
+    for i, t in enumerate(grid.transitions):
+        for j, c in enumerate(grid.loads):
+            exact = np.sqrt(sum(np.sum(curved(device, t, c) ** 2, axis=1) for device in BASIS))
+            assert [grid.sigma[name][i, j] for name in TABLES] == pytest.approx(exact, rel=1e-6)
 
 
 def test_probe_takes_both_methods_at_every_entry_from_the_runs_own_decks(kit, laws, nand_arc):

@@ -69,8 +69,10 @@ def _timing(lines, pin, tables, template, transitions, loads, arc=None, sigmas=N
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         _table(lines, 8, name, template, transitions, loads, tables[name])
     if sigmas is not None:
+        # sigma tables with points of their own carry their own index, which OpenSTA honours
+        sigma_transitions, sigma_loads = sigmas.get("axes", (transitions, loads))
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            _table(lines, 8, f"ocv_sigma_{name}", template, transitions, loads, sigmas[name],
+            _table(lines, 8, f"ocv_sigma_{name}", template, sigma_transitions, sigma_loads, sigmas[name],
                    "sigma_type : early_and_late;")
     lines.append("      }")
 

@@ -60,6 +60,17 @@ def arc_sigma(cell, random):
     return _on_grid(cell, random.at)
 
 
+def own_sigma(cell, random):
+    """The LVF sigma of one arc on its sigma_r grid's own points where they go past the NLDM points
+    (key "axes" gives them), otherwise at every NLDM point."""
+    grid = random.grid
+    if random.card.random_used == "nugget" or (list(grid.transitions), list(grid.loads)) == (
+            list(cell.transitions), list(cell.loads)):
+        return arc_sigma(cell, random)
+    return {**{name: np.array(grid.sigma[name]) for name in TABLES}, "axes": (list(grid.transitions),
+                                                                            list(grid.loads))}
+
+
 def stage_sigma(cell, fit, random, card):
     """sqrt((a1 sigma_v)^2 + (b1 sigma_l)^2 + sigma_r^2) of one stage at every NLDM point, in ns.
 
@@ -76,27 +87,30 @@ def stage_sigma(cell, fit, random, card):
     return _on_grid(cell, value_at)
 
 
-def cell_sigmas(cell, own):
+def cell_sigmas(cell, own, on_grid=None):
     """Sigma tables of every timing group of a cell; own maps each arc to its sigma tables, or to None
-    for an arc whose sigma_r check still misses.
+    for an arc whose sigma_r check still misses, and on_grid, where an arc's tables have points of
+    their own, maps it to its tables at the NLDM points.
 
     The group without when holds, at each entry, the sigma of the side state whose value it holds,
-    and has no sigma tables where that side state has none at any entry.
+    and has no sigma tables where that side state has none at any entry. Where the pin has one arc,
+    it is that arc's tables with any points of their own.
     """
     result = {}
     for pin_name, pin in cell.pins.items():
         groups = {arc: own[arc] for arc in pin.arcs}
+        if len(pin.arcs) == 1:
+            result[pin_name] = {None: own[pin.arcs[0]]}
+            continue
+        nldm = {arc: (on_grid or {}).get(arc, own[arc]) if own[arc] is not None else None for arc in pin.arcs}
         default = {}
         for name in TABLES:
-            if len(pin.arcs) == 1:
-                default[name] = own[pin.arcs[0]][name] if own[pin.arcs[0]] is not None else None
-                continue
             values = np.array([pin.when_tables[arc][name] for arc in pin.arcs])
             chosen = np.argmax(values, axis=0)
-            if any(own[pin.arcs[number]] is None for number in np.unique(chosen)):
+            if any(nldm[pin.arcs[number]] is None for number in np.unique(chosen)):
                 default[name] = None
                 continue
-            sigmas = np.array([own[arc][name] if own[arc] is not None else np.full(chosen.shape, np.nan)
+            sigmas = np.array([nldm[arc][name] if nldm[arc] is not None else np.full(chosen.shape, np.nan)
                                for arc in pin.arcs])
             default[name] = np.take_along_axis(sigmas, chosen[None], axis=0)[0]
         default = None if any(table is None for table in default.values()) else default
@@ -136,7 +150,10 @@ def method_lines(grid):
     lines.append(f"check: reduced steps against four parameters at the {len(grid.rows) // len(TABLES)} points of "
                  f"the first, middle and last index of each NLDM axis, within {CHECK_LIMIT_PCT:g} % or "
                  f"{CHECK_LIMIT_PS:g} ps: {missed} of {len(grid.rows)} entries missed, {_worst_text(grid.worst)}")
-    if grid.fell_back_between:
+    if grid.own_points:
+        lines.append("method: four parameters at every point, and sigma points of its own beyond the NLDM points, "
+                     "because the reading between entries still missed with four parameters at every NLDM point")
+    elif grid.fell_back_between:
         lines.append("method: four parameters at every point, because the reading between entries missed")
     elif grid.fell_back:
         lines.append("method: four parameters at every point, because the reduced steps missed a check point")
@@ -144,7 +161,8 @@ def method_lines(grid):
         lines.append("method: four parameters at the middle and check points, reduced steps elsewhere")
     for result in grid.rounds:
         worst = result["worst"]
-        lines.append(f"between, round {result['round']}: the bilinear reading of the written tables at the centres "
+        lines.append(f"between, round {result['round']} ({result['method']}): the bilinear reading of the written "
+                     f"tables at the centres "
                      f"of the {BETWEEN_CELLS} cells of each table with the largest predicted error and of the last "
                      f"cell, against four parameters, within {CHECK_LIMIT_PCT:g} % or {CHECK_LIMIT_PS:g} ps: "
                      f"{result['missed']} of {result['rows']} missed, worst "
@@ -152,8 +170,9 @@ def method_lines(grid):
                      f"{worst['transition_ns']:.10g} ns, {worst['load_pf']:.10g} pF ({worst['reading_ns'] * 1e3:.6f} ps "
                      f"read, {worst['four_ns'] * 1e3:.6f} ps four parameters)")
     if grid.rounds:
-        lines.append("lvf: written" if grid.lvf else "lvf: left out of the library, because the reading between "
-                     "entries still misses with four parameters at every point")
+        lines.append(("lvf: written, on the grid line's points" if grid.own_points else "lvf: written") if grid.lvf
+                     else "lvf: left out of the library, because the reading between entries still misses with "
+                     "four parameters at every point and at points of its own")
     return lines
 
 
@@ -291,7 +310,7 @@ def hand_check(liberty_text, arc, slope_path, random_path, card_path, when):
     rows = []
     for name in ("cell_rise", "cell_fall"):
         index_1, index_2, delays = liberty_table(liberty_text, arc.cell, arc.pin, when, name)
-        _, _, sigmas = liberty_table(liberty_text, arc.cell, arc.pin, when, f"ocv_sigma_{name}")
+        sigma_1, sigma_2, sigmas = liberty_table(liberty_text, arc.cell, arc.pin, when, f"ocv_sigma_{name}")
         smallest = np.unravel_index(np.argmin(delays), delays.shape)
         ordinary = (min(1, len(index_1) - 1), min(1, len(index_2) - 1))
         for place, (i, j) in (("ordinary", ordinary), ("smallest delay", smallest)):
@@ -302,7 +321,11 @@ def hand_check(liberty_text, arc, slope_path, random_path, card_path, when):
                 hand = abs(a1) * card.nugget_cell_sigma_v
             else:
                 hand = _bilinear(lambda t, c: random[(t, c)][f"{name}_ns"], transitions, loads, transition, load)
-            written = float(sigmas[i, j])
+            # a sigma table with points of its own holds every NLDM point among them
+            if transition not in sigma_1 or load not in sigma_2:
+                raise LvfError(f"{arc.cell} {arc.pin}: ocv_sigma_{name} lacks the NLDM point {transition:g} ns, "
+                               f"{load:g} pF")
+            written = float(sigmas[sigma_1.index(transition), sigma_2.index(load)])
             rows.append({"table": name, "place": place, "transition_ns": transition, "load_pf": load,
                          "delay_ns": float(delays[i, j]), "random_used": card.random_used,
                          "hand_ns": hand, "written_ns": written,

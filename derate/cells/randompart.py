@@ -298,6 +298,7 @@ class RandomGrid:
     between: list = field(default_factory=list)
     rounds: list = field(default_factory=list)
     fell_back_between: bool = False
+    own_points: bool = False
     lvf: bool = True
 
     def at(self, name, transition, load):
@@ -329,8 +330,10 @@ def random_grids(kit, corner, sweeps, laws, runner):
 
     Then the reading between entries: four parameters at the centres of each arc's chosen cells
     (between_cells) against the bilinear reading of its tables. An arc that misses is simulated with
-    four parameters at every point and checked again at the centres that its new tables choose; an
-    arc that still misses, or that had four parameters everywhere already, keeps no LVF (lvf False).
+    four parameters at every point and checked again at the centres that its new tables choose. An
+    arc that still misses, or that had four parameters everywhere already, gains sigma points of its
+    own at the transitions and loads of its missed centres, and is checked once more on them; one
+    that misses there keeps no LVF (lvf False).
 
     The middle point of every arc runs first with every transistor. A transistor that leaves both
     edges unchanged there is left out at the arc's other points, and each other one gives its
@@ -399,13 +402,13 @@ def random_grids(kit, corner, sweeps, laws, runner):
 
     def build(number):
         item, plan = sweeps[number], plans[number]
+        transitions, loads = plan.get("axes", (item.cell.transitions, item.cell.loads))
         known, methods = {}, {}
         for point in every[number]:
             four = point in plan["four"]
             known[point] = plan["four"][point] if four else plan["by_reduced"][point]
             methods[point] = FOUR if four else REDUCED
-        return RandomGrid(tuple(item.cell.transitions), tuple(item.cell.loads),
-                          _sigma_table(item.cell.transitions, item.cell.loads, known, item.arc.key),
+        return RandomGrid(tuple(transitions), tuple(loads), _sigma_table(transitions, loads, known, item.arc.key),
                           plan["skipped"], methods, plan["middle"], plan["bound"], plan["directions"],
                           plan["rows"], plan["fell_back"], dict(plan["transients"]))
 
@@ -424,10 +427,11 @@ def random_grids(kit, corner, sweeps, laws, runner):
             grid, item = grids[number], sweeps[number]
             rows = between_rows(item.arc.key, grid.sigma, grid.transitions, grid.loads, plans[number]["four"],
                                 chosen[number])
+            method = ("four, own points" if "axes" in plans[number] else "four") if plan_four(number) else "reduced"
             plans[number].setdefault("rounds", []).append(
-                {"round": len(plans[number].get("rounds", [])) + 1, "method": "four" if plan_four(number)
-                 else "reduced", "rows": len(rows), "missed": sum(1 for row in rows if misses(row)),
-                 "worst": worst_between(rows)})
+                {"round": len(plans[number].get("rounds", [])) + 1, "method": method, "rows": len(rows),
+                 "missed": sum(1 for row in rows if misses(row)), "worst": worst_between(rows),
+                 "points": len(grids[number].transitions) * len(grids[number].loads)})
             plans[number]["between"] = rows
 
     def plan_four(number):
@@ -442,11 +446,31 @@ def random_grids(kit, corner, sweeps, laws, runner):
         plans[number]["fell_back"] = True
         grids[number] = build(number)
     check_between("sigma_r, four parameters at the centres between entries, second round", again)
+
+    # An arc that still misses with four parameters at every entry gains sigma points of its own: the
+    # transition and the load of each missed centre join its axes, every new point is simulated with
+    # four parameters, and the reading is checked once more on the finer grid.
+    own = [number for number in numbers if plans[number]["rounds"][-1]["missed"]]
+    for number in own:
+        grid = grids[number]
+        missed = [row for row in plans[number]["between"] if misses(row)]
+        transitions = sorted(set(grid.transitions) | {row["transition_ns"] for row in missed})
+        loads = sorted(set(grid.loads) | {row["load_pf"] for row in missed})
+        plans[number]["axes"] = (transitions, loads)
+        every[number] = [(t, c) for t in transitions for c in loads]
+    simulate("sigma_r, four parameters at the points of its own of an arc whose reading still missed", FOUR,
+             {number: [point for point in every[number] if point not in plans[number]["four"]] for number in own})
+    for number in own:
+        plans[number]["fell_back"] = True
+        grids[number] = build(number)
+    check_between("sigma_r, four parameters at the centres between its own points", own)
+
     for number in numbers:
         plan, grid = plans[number], grids[number]
         grid.between = plan["between"]
         grid.rounds = plan["rounds"]
-        grid.fell_back_between = number in again
+        grid.fell_back_between = number in again or number in own
+        grid.own_points = number in own
         grid.lvf = not plan["rounds"][-1]["missed"]
         grid.transients = dict(plan["transients"])
     return grids

@@ -225,7 +225,7 @@ def _delay_tables(liberty_text, chain, edge):
     for when in (chain.side_label, None):
         try:
             index_1, index_2, delays = liberty_table(liberty_text, chain.cell, chain.pin, when, f"cell_{edge}")
-            _, _, sigmas = liberty_table(liberty_text, chain.cell, chain.pin, when, f"ocv_sigma_cell_{edge}")
+            sigmas = liberty_table(liberty_text, chain.cell, chain.pin, when, f"ocv_sigma_cell_{edge}")
             return index_1, index_2, delays, sigmas
         except LvfError:
             continue
@@ -254,9 +254,10 @@ def relative_sigma(liberty_text, chain, edge, transition, load):
 
 def lvf_relative(liberty_text, chain, edge, transition, load):
     """The library's LVF sigma over delay of the chain's arc at one point, for one output edge."""
-    index_1, index_2, delays, sigmas = _delay_tables(liberty_text, chain, edge)
+    index_1, index_2, delays, (sigma_1, sigma_2, sigmas) = _delay_tables(liberty_text, chain, edge)
     label = f"{chain.cell} {chain.pin} ocv_sigma_cell_{edge}"
-    return (_value(index_1, index_2, sigmas, transition, load, label)
+    # a sigma table may carry points of its own, so it is read on its own index
+    return (_value(sigma_1, sigma_2, sigmas, transition, load, label)
             / _delay(index_1, index_2, delays, transition, load, label))
 
 
