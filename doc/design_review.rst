@@ -585,6 +585,13 @@ built.
        ``test_cells_with_the_larger_second_difference_are_chosen_in_either_order``
        and
        ``test_reading_at_the_centre_of_the_last_cell_is_the_mean_of_four_different_corners``.
+       An arc that still misses with four parameters at every entry gains
+       sigma points of its own at its missed centres, carried in its LVF
+       tables' own index, before its LVF is left out
+       (``test_an_arc_that_bends_between_entries_holds_on_points_of_its_own``,
+       ``test_sigma_tables_with_points_of_their_own_are_read_on_them_by_the_project_and_opensta``):
+       the driver probe's sg13g2_nand2_1 A fall_transition cell missed by
+       1.133 times the bound with four parameters at every NLDM point.
        <<R41>>
    * - 42
      - The PWL point count was to be chosen at the three former ramp-end

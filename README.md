@@ -378,9 +378,17 @@ four parameters at its linear centre and compared with the bilinear reading of
 the written table within max(5 %, 0.1 ps) (`between_rows`). An arc that misses
 is simulated with four parameters at every entry and checked again at the cells
 that its new tables choose. An arc that still misses, or that missed with four
-parameters at every entry already, keeps its NLDM tables and loses its LVF, and
-so does the group without `when` of its pin wherever that group holds the arc's
-values. The run's failure names the arc, and `derate run` exits with 1. The
+parameters at every entry already, gains sigma points of its own: the transition
+and the load of each missed centre join its sigma_r axes, every new point is
+simulated with four parameters, and the reading is checked once more on the
+finer grid. Its `ocv_sigma_*` tables then carry their own `index_1` and
+`index_2`, which OpenSTA honours, and the project's readers (the hand check,
+the derate script, the POCV reading check) read every sigma table on its own
+index; where its pin has several side states, the group without `when` holds
+the arc's values at the NLDM points. An arc that misses on its own points too
+keeps its NLDM tables and loses its LVF, and so does the group without `when`
+of its pin wherever that group holds the arc's values. The run's failure names
+the arc, and `derate run` exits with 1. The
 header of the sigma_r file gives each round with its misses and worst entry, and
 an `lvf:` line that says whether the arc's LVF was written.
 
