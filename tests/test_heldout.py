@@ -317,8 +317,8 @@ def tran_steps(deck):
 
 
 def test_slope_decks_hold_a_coarse_rule_step_to_half_a_picosecond(kit):
-    # a 923 ps driver edge (0.2 ns at a duration of 4.6141) and a 150 ps rough edge, whose
-    # 2 ps cap holds the rule
+    # a driver edge of 0.2 ns times the shape's duration (333 ps for the straight ramp) and a
+    # 150 ps rough edge, whose 2 ps cap holds the rule
     cell = SimpleNamespace(transitions=[0.02, 0.04, 0.06, 0.1, 0.2, 0.4, 0.6, 1.0, 2.0],
                            loads=[0.001, 0.003, 0.01, 0.03, 0.1], below_index=[])
     edge_ns = 0.2 * driver_shape().duration
@@ -329,7 +329,7 @@ def test_slope_decks_hold_a_coarse_rule_step_to_half_a_picosecond(kit):
     assert tran_steps(deck) == [(pytest.approx(0.5), pytest.approx(0.5))] * 2
 
     # an own settling time changes the window, not the step: a 0.1 ns lead and two halves,
-    # each the driver edge and 0.9 ns, 3.7456 ns at a duration of 4.6141
+    # each the driver edge and 0.9 ns, 2.5667 ns for the straight ramp
     settling = SimpleNamespace(ps=lambda t, c: 900.0)
     (settled,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD, settling=settling)
     assert settled.meta["step_ps"] == pytest.approx(0.5)
@@ -338,14 +338,16 @@ def test_slope_decks_hold_a_coarse_rule_step_to_half_a_picosecond(kit):
 
 
 def test_slope_decks_keep_a_finer_rule_step(kit):
-    # a 46 ps driver edge (0.01 ns at a duration of 4.6141) and a 6 ps rough edge, so the rule
-    # gives a hundredth of the driver edge, 0.461 ps, under the slope decks' 0.5 ps
-    cell = SimpleNamespace(transitions=[0.005, 0.0075, 0.01, 0.015, 0.02],
+    # the middle transition is set to a 30 ps driver edge whatever the committed shape's duration,
+    # and the load gives a 6 ps rough edge, so the rule gives a hundredth of the driver edge, 0.3 ps,
+    # under the slope decks' 0.5 ps
+    middle = float(f"{0.03 / driver_shape().duration:.6g}")
+    cell = SimpleNamespace(transitions=[middle / 2, middle * 0.75, middle, middle * 1.5, middle * 2],
                            loads=[0.001, 0.002, 0.004, 0.1, 1.0], below_index=[])
-    rule_ps = step_rule(10.0 * driver_shape().duration, OUTPUT_EDGE_PS * 0.004 / 1.0)
-    assert rule_ps == pytest.approx(0.1 * driver_shape().duration) and rule_ps < SLOPE_MAX_STEP_PS
+    rule_ps = step_rule(middle * 1000.0 * driver_shape().duration, OUTPUT_EDGE_PS * 0.004 / 1.0)
+    assert rule_ps == pytest.approx(0.3, rel=1e-5) and rule_ps < SLOPE_MAX_STEP_PS
 
     (deck,) = heldout.slope_decks(kit, corner("tt"), ARC, cell, SPREAD)
-    assert (deck.meta["transition"], deck.meta["load"]) == (0.01, 0.004)
+    assert (deck.meta["transition"], deck.meta["load"]) == (middle, 0.004)
     assert deck.meta["step_ps"] == pytest.approx(rule_ps)
     assert tran_steps(deck) == [(pytest.approx(rule_ps, rel=1e-9), pytest.approx(rule_ps, rel=1e-9))] * 2

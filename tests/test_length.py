@@ -128,6 +128,6 @@ def test_rewritten_netlist_matches_alter_of_l(kit, runner, kit_spread):
 
     rows = length_rows(ARC, lut_rows([swept], [raw_sweep], TT.vdd, kit_spread), [deck], [raw_length], TT.vdd)
     assert max(abs(item["difference_pct"]) for item in rows) < LENGTH_LIMIT_PCT / 100
-    # 0.1862 ns under the former ramp, 0.2065 ns under the driver waveform of
-    # run-20261222T044626Z-tt-waveform-fc08f7
-    assert arc_values(deck, raw_length, TT.vdd)[0]["cell_fall"] == pytest.approx(0.2065, rel=0.01)
+    # 0.1862 ns under the straight ramp, the committed driver table (0.2065 ns under the edge of
+    # sg13g2_inv_1 of waveform run run-20261222T044638Z-tt-waveform-fc08f7)
+    assert arc_values(deck, raw_length, TT.vdd)[0]["cell_fall"] == pytest.approx(0.1862, rel=0.01)

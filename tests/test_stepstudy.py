@@ -56,7 +56,7 @@ def test_step_rule(input_ps, output_ps, step_ps):
 
 
 def test_window_takes_the_edge_from_the_load_share():
-    # 2.5074 ns is a driver edge of 2.5074 ns times the shape's duration, 11,569 ps at 4.6141;
+    # 2.5074 ns is a driver edge of 2.5074 ns times the shape's duration, 4,179 ps for the ramp;
     # 0.1 of the largest load is a 150 ps output edge, whose 2 ps cap holds the step
     assert window(2.5074, 0.03, 0.3).edge_ps == pytest.approx(2507.4 * driver_shape().duration)
     assert window(2.5074, 0.03, 0.3).step_ps == pytest.approx(2.0)
@@ -92,8 +92,8 @@ def test_decks_pair_the_rule_with_the_fine_step(kit):
 def test_study_of_one_place_runs_and_times_both_decks(kit, runner, monkeypatch, today):
     tt = corner("tt")
     liberty = kit.liberty("tt").read_text()
-    # the fast, light corner of inv_8: 18.6 ps, a driver edge of 85.8 ps at a duration of 4.6141
-    # and so a 0.858 ps step, against 0.1 ps
+    # the fast, light corner of inv_8: 18.6 ps, a driver edge of 31 ps for the straight ramp and so
+    # a 0.31 ps step, against 0.1 ps
     first = stepstudy.study_decks(kit, tt, liberty, ["sg13g2_inv_8"])[:1]
     monkeypatch.setattr(stepstudy, "study_decks", lambda *args: [tuple(copy.deepcopy(deck) for deck in first[0])])
     result = stepstudy.study(kit, tt, liberty, ["sg13g2_inv_8"], runner)

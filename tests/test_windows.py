@@ -93,9 +93,9 @@ def test_arc_and_direct_decks_take_the_own_window_and_the_load_rule_without_it(k
 
 
 def test_window_and_step_take_the_whole_driver_edge():
-    # 0.04 ns is a driver edge of 184.6 ps at a duration of 4.6141, where the ramp's was
-    # 66.7 ps. At 0.3 fF the rough output edge is 1.5 ps, so the step is a hundredth of the
-    # driver edge, 1.846 ps, under the cap of 2 ps.
+    # 0.04 ns is a driver edge of 40 ps times the shape's duration: 66.7 ps for the straight ramp,
+    # 184.6 ps for the fan-out-of-four edge of sg13g2_inv_1 (4.6141). At 0.3 fF the rough output
+    # edge is 1.5 ps, so the step is a hundredth of the driver edge, under the cap of 2 ps.
     duration = driver_shape().duration
     timing = window(0.04, 0.0003, 0.3)
     assert timing.edge_ps == pytest.approx(40.0 * duration)
