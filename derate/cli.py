@@ -232,6 +232,11 @@ def command_driver_probe_report(arguments):
 
 
 def command_waveform(arguments):
+    if arguments.rounded_ramp is not None:
+        shape, path = driver.write_rounded(arguments.out, arguments.signoff, arguments.points, arguments.rounded_ramp)
+        print(f"{arguments.out} (digest {shape.digest}, {len(shape.times)} points, whole edge {shape.duration:.6g}) "
+              f"and {path} written")
+        return 0
     if arguments.signoff_only:
         shape = driver.read_shape(arguments.out)
         path = driver.write_signoff(shape, arguments.signoff, arguments.out)
@@ -485,6 +490,8 @@ def parser():
                           help="20 %% to 80 %% time of the ramp into the first inverter, in ns")
     waveform.add_argument("--out", default=str(driver.DRIVER_TABLE), help="the table")
     waveform.add_argument("--signoff", default=str(driver.SIGNOFF_FILE), help="the signoff file")
+    waveform.add_argument("--rounded-ramp", type=float, default=None, metavar="BLEND",
+                          help="draw a straight ramp with its ends rounded over BLEND of the swing instead")
     waveform.add_argument("--signoff-only", action="store_true",
                           help="write only the signoff file, from the table at --out")
     waveform.add_argument("--runs", default="build/waveform", help="folder of the run folders")
