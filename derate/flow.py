@@ -31,7 +31,7 @@ from .derates.aocvcheck import check as aocv_check
 from .derates.chain import ChainError, chain_load, points_below
 from .derates.chaincheck import CHAIN_CELL, CHAIN_STAGES, SLEW_CELLS, chain_monte_carlo, chained_slew_check
 from .derates.chainsta import timing_modes
-from .derates.script import derate_script
+from .derates.script import ScriptError, derate_script
 from .derates.scriptcheck import check as script_check
 from .derates.stareading import opensta_reading
 from .derates.tables import DEPTHS, SIGMA_MULTIPLE, cell_derate, derate_tables
@@ -420,8 +420,14 @@ def chain_checks(kit, condition, derates, sweeps, card, runner, liberty_path, ao
     if monte_carlo:
         derate = by_cell[CHAIN_CELL]
         with runner.stage(f"chain of {CHAIN_CELL} in OpenSTA, both timing modes"):
-            modes = timing_modes(folder / "chain_sta", derate.arc, derate.chains["rise"].point, card, CHAIN_STAGES,
-                                 liberty_path, aocv["path"], aocv["pocv_path"], monte_carlo, SIGMA_MULTIPLE)
+            try:
+                modes = timing_modes(folder / "chain_sta", derate.arc, derate.chains["rise"].point, card,
+                                     CHAIN_STAGES, liberty_path, aocv["path"], aocv["pocv_path"], monte_carlo,
+                                     SIGMA_MULTIPLE)
+            except (ScriptError, LvfError) as error:
+                # an arc without LVF cannot be timed in POCV mode: the check fails and says why
+                modes = {"rows": [], "not_run": str(error),
+                         "failure": f"chain timing in both modes could not run: {error}"}
     slews = []
     for cell in SLEW_CELLS:
         if cell in by_cell:

@@ -476,6 +476,8 @@ def derate_section(report):
 
 def timing_mode_lines(modes):
     """The chain table of both timing modes in OpenSTA against the chain Monte Carlo."""
+    if "not_run" in modes:
+        return ["", f"The chain was not timed in OpenSTA: {modes['not_run']}. Result: {modes['failure']}."]
     lines = ["", f"The same chain was written as a netlist (`{Path(modes['netlist']).name}`) with its drive and loads "
                  f"(`{Path(modes['sdc']).name}`), placed at each distance along the grid's diagonal, and timed in "
                  f"OpenSTA on the written library: plain with the full script, and in POCV mode at k = "

@@ -2,6 +2,7 @@
 # test_driver.py : driver table, edges, generator and signoff file
 # ============================================================================
 
+import math
 import re
 from pathlib import Path
 
@@ -57,9 +58,9 @@ def test_committed_table_is_a_whole_edge_of_unit_slew():
     assert shape.times[0] == 0 and shape.levels[0] == 0 and shape.levels[-1] == 1
     assert unit_time(shape.times, shape.levels) == pytest.approx(1.0, abs=1e-12)
     assert shape.duration == shape.times[-1] > 1.0
-    # the committed table is the straight ramp, which no run made, or a simulated edge with its run
+    # the committed table is a drawn edge, which no run made, or a simulated edge with its run
     assert re.fullmatch(r"[0-9a-f]{12}", shape.digest)
-    assert shape.run.startswith("run-") or (shape.run.startswith("none") and len(shape.times) == 3)
+    assert shape.run.startswith("run-") or shape.run.startswith("none (drawn")
     assert read_shape(DRIVER_TABLE) == shape
 
 
@@ -165,3 +166,42 @@ def test_signoff_file_holds_every_point_and_is_included():
     assert waveform == [[time, level] for time, level in zip(shape.times, shape.levels)]
     configuration = tomllib.loads((SIGNOFF_FILE.parent / "derate.toml").read_text())
     assert configuration["include"] == ["signoff/derate.limits.toml", "signoff/derate.waveform.toml"]
+
+
+# ----------------------------------------------------------------------------
+# The rounded ramp
+# ----------------------------------------------------------------------------
+
+def test_rounded_ramp_is_straight_between_its_blends_and_its_slope_has_no_step():
+    # blend 0.2: the speed rises as a raised cosine to 0.6 of the swing a unit over 2 * 0.2 / 0.6 = 2/3
+    # unit, the straight ramp runs from 2/3 to 5/3, and the mirror to 7/3. At t = 1/3, half the rise,
+    # the level is 0.3 * (1/3 - (2/3) / pi), 0.0363380, and level 0.1 lies where the speed is at its
+    # steepest change, past half the rise.
+    from derate.cells.driver import rounded_ramp
+    times, levels = rounded_ramp(41, 0.2)
+    assert times[-1] == pytest.approx(7 / 3) and unit_time(times, levels) == pytest.approx(1.0, abs=1e-9)
+    # 0.0363380 lies between the levels 0.025 and 0.05, so half the rise lies between their times
+    assert times[levels.index(0.025)] < 1 / 3 < times[levels.index(0.05)]
+    assert 1 / 3 < times[levels.index(0.1)] < 2 / 3 and rounded_ramp(11, 0.2)[0][-1] == pytest.approx(7 / 3)
+    assert times[levels.index(0.5)] == pytest.approx(7 / 6)
+    slopes = [(b - a) / (t - s) for s, t, a, b in zip(times, times[1:], levels, levels[1:])]
+    # the slope rises to 0.6 of the swing a unit, holds it from 20 % to 80 %, and falls back, the
+    # mirror of its rise
+    low, high = levels.index(0.2), levels.index(0.8)
+    assert slopes[low:high] == pytest.approx([0.6] * (high - low))
+    assert all(a < b for a, b in zip(slopes[:low], slopes[1:low + 1]))
+    assert slopes == pytest.approx(slopes[::-1])
+
+
+@pytest.mark.parametrize("blend", [0.0, 0.2001, -0.1])
+def test_rounded_ramp_refuses_a_blend_past_its_range(blend):
+    from derate.cells.driver import rounded_ramp
+    with pytest.raises(DriverError, match="blend"):
+        rounded_ramp(41, blend)
+
+
+def test_committed_table_is_the_drawn_rounded_ramp_when_it_says_so():
+    from derate.cells.driver import rounded_table_text
+    text = DRIVER_TABLE.read_text()
+    if "--rounded-ramp" in text.splitlines()[0]:
+        assert text == rounded_table_text(len(driver_shape().times), 0.2)

@@ -386,7 +386,8 @@ def sta_check(liberty_path, cell, pin, output, inputs, transition_ns, load_pf, f
     that OpenSTA prints in POCV mode, within 0.001 ps."""
     from ..sta import run_sta
     text = Path(liberty_path).read_text()
-    folder = Path(folder)
+    # OpenSTA runs in the folder, so the folder is named by its whole path
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist, lines = sta_lines(liberty_path, cell, pin, output, inputs, transition_ns, load_pf)
     (folder / "netlist.v").write_text(netlist)
