@@ -470,11 +470,10 @@ def test_an_arc_whose_reduced_steps_miss_a_check_point_falls_back_to_four_parame
     assert set(grid.methods.values()) == {FOUR}
     others = len([point for point in check_points(item.cell) if point != grid.middle])
     # four parameters everywhere already, so a miss between entries goes straight to points of its own;
-    # the step at the largest transitions cannot be read bilinearly on them either, and the arc keeps
-    # no LVF
-    assert [(result["round"], result["method"]) for result in grid.rounds] == [(1, "four"), (2, "four, own points")]
-    assert all(result["missed"] for result in grid.rounds)
-    assert not grid.lvf and grid.own_points and len(grid.transitions) > len(item.cell.transitions)
+    # the step at the largest transitions is read within the bound after two rounds of them
+    assert [(result["round"], result["method"], bool(result["missed"])) for result in grid.rounds] == [
+        (1, "four", True), (2, "four, own points", True), (3, "four, own points", False)]
+    assert grid.lvf and grid.own_points and len(grid.transitions) > len(item.cell.transitions)
     for i, t in enumerate(grid.transitions):
         for j, c in enumerate(grid.loads):
             exact = np.sqrt(sum(np.sum(turning(device, t, c) ** 2, axis=1) for device in BASIS))
@@ -491,14 +490,15 @@ def between(device, t, c):
 
 def test_a_turn_between_the_check_points_is_caught_between_entries(kit, laws, nand_arc):
     # the nine check points pass, the centres beside the turns miss, four parameters at every point
-    # hold the turns as bends that still miss at their centres, so the arc keeps no LVF
+    # hold the turns as bends that still miss at their centres, on three rounds of points of its own
+    # too, since the stand-in turns only at the NLDM transitions themselves, so the arc keeps no LVF
     item = linear_sweep(nand_arc)
     runner = LinearRunner(between, kit_sigmas(kit, laws))
     (grid,) = random_grids(kit, corner("tt"), [item], laws, runner)
     assert not any(misses(row) for row in grid.rows)
     assert grid.fell_back and grid.fell_back_between and set(grid.methods.values()) == {FOUR}
     assert [(result["round"], result["method"]) for result in grid.rounds] == [
-        (1, "reduced"), (2, "four"), (3, "four, own points")]
+        (1, "reduced"), (2, "four")] + [(round_, "four, own points") for round_ in (3, 4, 5)]
     assert all(result["missed"] for result in grid.rounds) and not grid.lvf and grid.own_points
     worst = grid.worst_between
     assert worst is grid.rounds[-1]["worst"] or worst == grid.rounds[-1]["worst"]

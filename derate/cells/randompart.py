@@ -23,6 +23,7 @@ FOUR                = "four"
 REDUCED             = "reduced"
 METHODS             = (FOUR, REDUCED)
 BETWEEN_CELLS       = 3
+OWN_ROUNDS          = 3
 
 
 class RandomPartError(ValueError):
@@ -332,8 +333,8 @@ def random_grids(kit, corner, sweeps, laws, runner):
     (between_cells) against the bilinear reading of its tables. An arc that misses is simulated with
     four parameters at every point and checked again at the centres that its new tables choose. An
     arc that still misses, or that had four parameters everywhere already, gains sigma points of its
-    own at the transitions and loads of its missed centres, and is checked once more on them; one
-    that misses there keeps no LVF (lvf False).
+    own at the transitions and loads of its missed centres, and is checked again on them, for at
+    most OWN_ROUNDS rounds; one that misses after the last keeps no LVF (lvf False).
 
     The middle point of every arc runs first with every transistor. A transistor that leaves both
     edges unchanged there is left out at the arc's other points, and each other one gives its
@@ -450,20 +451,28 @@ def random_grids(kit, corner, sweeps, laws, runner):
     # An arc that still misses with four parameters at every entry gains sigma points of its own: the
     # transition and the load of each missed centre join its axes, every new point is simulated with
     # four parameters, and the reading is checked once more on the finer grid.
-    own = [number for number in numbers if plans[number]["rounds"][-1]["missed"]]
-    for number in own:
-        grid = grids[number]
-        missed = [row for row in plans[number]["between"] if misses(row)]
-        transitions = sorted(set(grid.transitions) | {row["transition_ns"] for row in missed})
-        loads = sorted(set(grid.loads) | {row["load_pf"] for row in missed})
-        plans[number]["axes"] = (transitions, loads)
-        every[number] = [(t, c) for t in transitions for c in loads]
-    simulate("sigma_r, four parameters at the points of its own of an arc whose reading still missed", FOUR,
-             {number: [point for point in every[number] if point not in plans[number]["four"]] for number in own})
-    for number in own:
-        plans[number]["fell_back"] = True
-        grids[number] = build(number)
-    check_between("sigma_r, four parameters at the centres between its own points", own)
+    own = set()
+    for number_of_round in range(1, OWN_ROUNDS + 1):
+        missing = [number for number in numbers if plans[number]["rounds"][-1]["missed"]]
+        if not missing:
+            break
+        own.update(missing)
+        for number in missing:
+            grid = grids[number]
+            missed = [row for row in plans[number]["between"] if misses(row)]
+            transitions = sorted(set(grid.transitions) | {row["transition_ns"] for row in missed})
+            loads = sorted(set(grid.loads) | {row["load_pf"] for row in missed})
+            plans[number]["axes"] = (transitions, loads)
+            every[number] = [(t, c) for t in transitions for c in loads]
+        simulate(f"sigma_r, four parameters at points of its own, round {number_of_round}, of an arc whose reading "
+                 f"still missed", FOUR,
+                 {number: [point for point in every[number] if point not in plans[number]["four"]]
+                  for number in missing})
+        for number in missing:
+            plans[number]["fell_back"] = True
+            grids[number] = build(number)
+        check_between(f"sigma_r, four parameters at the centres between its own points, round {number_of_round}",
+                      missing)
 
     for number in numbers:
         plan, grid = plans[number], grids[number]

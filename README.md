@@ -50,26 +50,45 @@ at the side state's levels. Offsets are swept inside one ngspice session by
 `alter` of `delvto` and `l` on every transistor instance, and a deck of the
 nominal point alone runs the kit's netlist without any `alter`.
 
-The driver waveform is the rising output edge of the kit's sg13g2_inv_1 at tt,
-driven by a second sg13g2_inv_1 from a straight 0.1 ns ramp (20 % to 80 %) and
-loaded by the inputs of four more, each of which drives four sg13g2_inv_1 of its
-own, the next stage of a fan-out-of-four chain. With those four loads left
+The driver waveform is the shape of every input edge, committed as
+`cards/driver_waveform.csv`, a model input like a field card. The table gives
+the time of each level from the first point, in units of the 20 % to 80 % time,
+against levels spaced evenly from 0 to 1. The architecture (Section 4) makes it
+the rising output edge of the kit's sg13g2_inv_1 at tt, driven by a second
+sg13g2_inv_1 from a ramp and loaded by four more. `derate waveform`
+(`make waveform`) simulates that edge with a 0.1 ps step (`derate/cells/driver.py`,
+`derate/decks/driver.sp`), from a 0.1 ns ramp (20 % to 80 %), with each of the
+four loads driving four sg13g2_inv_1 of its own, and levels 0 and 1 standing
+for the crossings of 0.2 % and 99.8 % of the supply. With the four loads left
 open they switched in a few ps, and their Miller kick stalled the edge at 0.66
 of the swing, where its slope fell to 0.15 of its peak (waveform run
 run-20261222T040442Z-tt-waveform-fc08f7); under that notch the slope check
-missed on five of the six sample tables, by up to 35 % with 11 points. `derate waveform` (`make waveform`)
-simulates that edge with a 0.1 ps step (`derate/cells/driver.py`,
-`derate/decks/driver.sp`) and writes it as `cards/driver_waveform.csv`, a
-model input committed like a field card, with the run that made it in its
-header. The table gives the time of each level from the first crossing, in
-units of the 20 % to 80 % time, against levels spaced evenly from 0 to 1.
-Levels 0 and 1 stand for the crossings of 0.2 % and 99.8 % of the supply,
-because the edge only approaches the rails. The number of levels is chosen by
-the driver probe of Section 6: 41. In waveform run
-run-20261222T044638Z-tt-waveform-fc08f7, the committed table's, the edge's
-20 % to 80 % time was 58.171 ps, and the whole edge lasted 4.614 times that,
-where a straight ramp lasts 1/0.6 (1.667) times its own: the edge slows as it
-nears the rail, and the last 5 % of the swing takes 2.1 of those units.
+missed on five of the six sample tables, by up to 35 % with 11 points. With the
+loads loaded, the edge (run run-20261222T044638Z-tt-waveform-fc08f7) has a
+20 % to 80 % time of 58.171 ps and lasts 4.614 times that, because it slows as
+it nears the rail.
+
+That edge is not the committed one. Under it, in sample run
+run-20261222T055408Z-tt-f067f1, the chained-slew check of the eight-stage
+sg13g2_nand2_1 chain predicted a change of 27.709 ps from the tables against
+20.503 ps simulated (1.351 times, against a bound of 5 %), where the straight
+ramp had given 19.252 ps against 19.575 ps (0.984, sample run
+run-20261222T022112Z-tt-f067f1); the tables' own change without the slew
+handed on was already 22.415 ps. The inverter's edge is fast below its middle
+and slow above it: from 20 % to 50 % of the swing it takes 0.39 of its 20 % to
+80 % time and from 50 % to 80 % 0.61, where a ramp takes 0.5 each, and it needs
+4.6 of that time to reach the rail; the chain's lightly loaded stages do not
+see such edges. The straight ramp fails
+the other way: in sample run run-20261222T062928Z-tt-f067f1 under it, the check
+between entries missed on all three sample arcs, by 2.40 to 3.22 times its bound
+with four parameters at every entry and by 1.28 to 3.02 on points of their own,
+where the output's crossing meets the ramp's end, so no sample arc kept its LVF.
+So the committed table is drawn, not simulated: a straight ramp whose two ends
+are rounded over 20 % of the swing each, its speed a raised cosine there
+(`derate waveform --rounded-ramp 0.2 --points 41`). Its 20 % to 80 % part is the
+straight ramp, and neither its speed nor its acceleration steps. It lasts 7/3
+of its 20 % to 80 % time. The edge of sg13g2_inv_1 stands open in
+`signoff/pending` with these figures.
 
 Every source that drives a cell input takes the shape, scaled so that its
 20 % to 80 % time equals the transition: the arc, pin-capacitance, slope,
@@ -92,11 +111,11 @@ another axis draws its warning
 table gives `signoff/derate.waveform.toml` (Section 9).
 
 The runs of cells named in this document, unless they are said to run under
-the driver table, came before it and drove their decks with a straight
-rail-to-rail ramp whose 20 % to 80 % time was the transition. So did the runs
-that wrote the committed libraries, AOCV tables, step studies, window
-comparison and characterisation, path and probe reports, and their figures are
-the ramp's.
+a driver table, came before the driver tables and drove their decks with a
+straight rail-to-rail ramp whose 20 % to 80 % time was the transition. So did
+the runs that wrote the committed six-cell library, its AOCV tables, the window
+comparison and the path reports, and their figures are the ramp's. The sample,
+the step studies and the driver probe ran under the tables they name.
 
 The largest transient step of a deck is a hundredth of the slower of the
 input's whole driver edge (the shape's duration times the transition) and a
