@@ -567,7 +567,8 @@ built.
        run-20261222T044750Z-tt-driver-probe-7b556d, at the arcs' middle
        sensitivity point of today's grid, 0.306542 ns and 18.78 fF).
        ``test_small_transition_slope_of_a21oi_b1_within_two_percent``, a
-       listed miss under the ramp, now passes. <<R40>>
+       listed miss under the ramp, passed under the inverter's edge and stays a
+       listed miss under the committed straight-ramp shapes.
    * - 41
      - The reduced steps were compared with four parameters only at nine
        index points, so an error along the line from input-limited to
@@ -592,7 +593,8 @@ built.
        ``test_sigma_tables_with_points_of_their_own_are_read_on_them_by_the_project_and_opensta``):
        the driver probe's sg13g2_nand2_1 A fall_transition cell missed by
        1.133 times the bound with four parameters at every NLDM point.
-       <<R41>>
+       Sample run run-20261222T072514Z-tt-f067f1 under the rounded ramp: every
+       sample arc holds on points of its own (worst 0.920, 0.691, 0.997).
    * - 42
      - The PWL point count was to be chosen at the three former ramp-end
        cells only, while every corner of a PWL bends an output crossing that
@@ -619,7 +621,9 @@ built.
        ran, and a study whose digest differs from today's fails; both
        studies run again under the waveform.
      - Built in ``derate/cells/stepstudy.py`` (``check_driver``).
-       ``test_study_under_another_driver_table_fails``. <<R43>>
+       ``test_study_under_another_driver_table_fails``. Both studies run again
+       under the committed table (runs run-20261222T073535Z-tt-step-3a7d9b and
+       run-20261222T073535Z-tt-direct-step-3a7d9b): every entry within its bound.
    * - 44
      - Under the straight ramp a transition's sigma_r kinks where the
        output's 80 % crossing passes the ramp's end, and the bilinear
@@ -630,7 +634,11 @@ built.
        ``cards/driver_waveform.csv`` of run
        run-20261222T044638Z-tt-waveform-fc08f7), every deck, every
        Liberty's ``normalized_driver_waveform`` and
-       ``signoff/derate.waveform.toml``. <<R44>>
+       ``signoff/derate.waveform.toml``. The committed table is a straight ramp
+       with its ends rounded over 20 % of the swing (81 points), because the
+       inverter's edge failed the chained-slew check (1.351 against 5 %) and the
+       straight ramp lost every sample arc's LVF; ``open:driver:inverter-edge``
+       and ``open:release:tt-under-driver`` stand in ``signoff/pending``.
    * - P2
      - With the four load inverters' outputs left open, they switched in a
        few ps and their Miller kick stalled the driver edge at 0.66 of the

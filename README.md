@@ -85,7 +85,7 @@ with four parameters at every entry and by 1.28 to 3.02 on points of their own,
 where the output's crossing meets the ramp's end, so no sample arc kept its LVF.
 So the committed table is drawn, not simulated: a straight ramp whose two ends
 are rounded over 20 % of the swing each, its speed a raised cosine there
-(`derate waveform --rounded-ramp 0.2 --points 41`). Its 20 % to 80 % part is the
+(`derate waveform --rounded-ramp 0.2 --points 81`). Its 20 % to 80 % part is the
 straight ramp, and neither its speed nor its acceleration steps. It lasts 7/3
 of its 20 % to 80 % time. The edge of sg13g2_inv_1 stands open in
 `signoff/pending` with these figures.
