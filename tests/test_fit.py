@@ -363,13 +363,9 @@ def test_a221oi_c1_slow_light_point(kit, runner, kit_spread, corner_name):
         assert abs(fitted - shifted) * 1e3 > allowed_ps(shifted)
 
 
-# A listed miss under the straight ramp, the committed driver table: the output's 20 % crossing
-# passes the ramp's end, and the quartic through five offsets gives 11.80 ps/V against 9.66 ps/V
-# direct (+22.2 %). Under an edge of sg13g2_inv_1 (driver probe) the slope was about 220 ps/V and
-# smooth, within 0.2 %.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="sg13g2_a21oi_1 B1 (A1&!A2) fall_transition slope 11.80 ps/V against "
-                          "9.66 ps/V direct (+22.2 %) at 0.229341 ns and 18.78 fF, tt, under the straight ramp")
+# A listed miss under the straight ramp, where the output's 20 % crossing passed the ramp's end:
+# 11.80 ps/V against 9.66 ps/V direct (+22.2 %). The committed rounded ramp has no end corner, and
+# the slope holds within 2 %.
 def test_small_transition_slope_of_a21oi_b1_within_two_percent(kit, runner, kit_spread):
     from derate.cells.direct import direct_deck, direct_values
     from derate.cells.heldout import SLOPE_LIMIT_PCT, SLOPE_STEP, slope_error_pct
