@@ -358,8 +358,11 @@ def lvf_tables(sweeps, grids, card):
     for item, grid in zip(sweeps, grids):
         random = RandomPart(card, item.fit, grid)
         own.setdefault(item.cell.name, {})[item.arc] = own_sigma(item.cell, random) if grid.lvf else None
-        on_grid.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, random) if grid.lvf else None
-    return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name], on_grid[item.cell.name]) for item in sweeps}
+        if grid.lvf and grid.own_points:
+            # only tables with points of their own need their values at the NLDM points as well
+            on_grid.setdefault(item.cell.name, {})[item.arc] = arc_sigma(item.cell, random)
+    return {item.cell.name: cell_sigmas(item.cell, own[item.cell.name], on_grid.get(item.cell.name))
+            for item in sweeps}
 
 
 def lvf_notes(card, given, library):
