@@ -445,8 +445,9 @@ covers each.
        from the cache of two stopped runs: 4,370 entries checked, every one of
        the 39 arcs held by its second round, so every arc has LVF. The worst
        first-round entry was 9.49 times the bound (sg13g2_a21oi_1 B1, side
-       !A1&!A2). A timer's reading of the LVF between entries, which no
-       check covers, stands in ``signoff/pending``.
+       !A1&!A2). A timer's reading of the LVF between entries stood in
+       ``signoff/pending`` until the check between entries (row 41) replaced
+       that row.
 
 7 Cases of the seventh round
 ----------------------------
@@ -567,8 +568,9 @@ built.
        run-20261222T044750Z-tt-driver-probe-7b556d, at the arcs' middle
        sensitivity point of today's grid, 0.306542 ns and 18.78 fF).
        ``test_small_transition_slope_of_a21oi_b1_within_two_percent``, a
-       listed miss under the ramp, passed under the inverter's edge and stays a
-       listed miss under the committed straight-ramp shapes.
+       listed miss under the ramp, passed under the inverter's edge and
+       passes under the committed rounded ramp, so it is no longer a listed
+       miss.
    * - 41
      - The reduced steps were compared with four parameters only at nine
        index points, so an error along the line from input-limited to

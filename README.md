@@ -123,15 +123,19 @@ rough output edge (1.5 ns times the load over the cell's largest load), held at
 least 0.2 ps and at most a hundredth of that output edge held between 2 ps and
 10 ps (`step_rule(input_ps, output_ps)` in `derate/cells/nldm.py`). Heavy
 loads get 10 ps, and slow inputs into light loads 2 ps, because their output
-edges are fast. Step study run-20261220T164132Z-tt-step-3a7d9b
-(`reports/step_study_tt.md`), under the ramp, compares the rule with a 0.1 ps
+edges are fast. Step study run-20261222T073535Z-tt-step-3a7d9b
+(`reports/step_study_tt.md`), under the committed driver table (digest
+7fd7d8c2e849), compares the rule with a 0.1 ps
 step at every arc's four index corners, middle and slow, light edge
 midpoints. No delay or slew may move by more than 0.1 ps or 0.1 %,
 whichever is larger, and none did in its 1,092 entries. The worst delay moved
-0.570 ps against a bound of 0.676 ps (sg13g2_a21oi_1 B1, cell_fall at 18.6 ps
-and 0.3 pF), and the worst slew 0.081 ps against 0.1 ps (sg13g2_mux2_1 S,
-rise_transition at 2.5074 ns and 1 fF). Run on one core, one deck at a time,
-the 0.1 ps step took 26.1 times as long as the rule (5,290 s against 202 s).
+0.398 ps against a bound of 0.943 ps (sg13g2_mux2_1 S, side A0&!A1, cell_rise
+at 18.6 ps and 0.3 pF), and the worst slew 0.072 ps against 0.1 ps (the same
+arc, rise_transition at 1.87593 ns and 1 fF). With four decks at a time, the
+0.1 ps step took 28.1 times as long as the rule (3,971.9 s against 141.3 s,
+summed over the decks). The former study under the straight ramp,
+run-20261220T164132Z-tt-step-3a7d9b, had its worst delay at 0.570 ps against
+0.676 ps.
 Every row of a study carries the digest of the driver table that it ran under,
 and its report names that table. The test
 `test_committed_study_holds_the_bound_at_the_rule_of_today` reads the committed
@@ -174,17 +178,16 @@ the edges, so that no window length is the settled one for such an arc.
 
 The direct decks of the held-out and gate-source checks take the same driver
 edge, step rule and window as their arc. Step study
-run-20261221T111926Z-tt-direct-step-3a7d9b (`reports/direct_step_study_tt.md`),
-also under the ramp, compares them with a 0.1 ps step at the places of the arc
-decks' study under the same bound, on the nominal direct deck of every arc,
-and no entry of its 1,092 misses: the worst delay moved 0.570 ps against
-0.676 ps and the worst slew 0.081 ps against 0.1 ps, at the same places as on
-the arc decks. With four decks at a time the 0.1 ps step took 23.1 times as long as the
-rule (5,197 s against 225 s).
+run-20261222T073535Z-tt-direct-step-3a7d9b (`reports/direct_step_study_tt.md`),
+under the same driver table, compares them with a 0.1 ps step at the places of
+the arc decks' study under the same bound, on the nominal direct deck of every
+arc, and no entry of its 1,092 misses: the worst delay moved 0.323 ps against
+0.811 ps (sg13g2_mux2_1 S, side A0&!A1, cell_fall at 18.6 ps and 0.3 pF) and
+the worst slew 0.070 ps against 0.1 ps, at the same places as on the arc decks.
+With four decks at a time the 0.1 ps step took 21.8 times as long as the rule
+(3,693.0 s against 169.5 s).
 `test_committed_direct_study_holds_the_bound_at_the_rule_of_today`
-reads its rows as the arc decks' test reads theirs. The rows of both committed
-studies came from the ramp and carry no digest, so both tests fail until the
-studies are run again under the driver table.
+reads its rows as the arc decks' test reads theirs.
 
 Every deck sets a current tolerance (`abstol`) of
 0.1 nA, because the default 1 pA stalled the supply branch of sg13g2_mux2_1 and
