@@ -3,11 +3,17 @@
 snowdrift-derate turns device variation on IHP SG13G2 into distance-aware timing
 derates. Standard cells of the kit are simulated in ngspice with a threshold
 offset and a length scale applied to every transistor instance, and the results
-are written as Liberty with LVF sigma, sensitivity tables, AOCV depth-by-distance
-tables and OpenSTA `set_timing_derate` scripts for a placed netlist. Every delay, slew and
-sensitivity comes from the project's own ngspice runs of the kit's transistor
-netlists. The kit's shipped Liberty is read only for cell functions, index
-ranges and as the reference that signoff compares against.
+are written as Liberty with LVF sigma, sensitivity tables, AOCV
+depth-by-distance tables and OpenSTA `set_timing_derate` scripts for a placed
+netlist. Every delay, slew and sensitivity comes from the project's own ngspice
+runs of the kit's transistor netlists. These are the kit's pre-layout netlists
+of sg13g2_stdcell (`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`, written
+from the schematic view), so the tables hold none of the layout parasitics of
+the cells. Against the cells extracted from the kit's layouts, many arcs miss
+the specification's 5 % or 2 ps, in both directions; snowdrift-derate
+characterises no extracted cell and gives no figure of its own for that miss.
+The kit's shipped Liberty is read only for cell functions, index ranges and as
+the reference that signoff compares against.
 
 ## 1 Design
 
@@ -901,9 +907,21 @@ where sigma_r,rel / sqrt(N) is the chain's own sum of stage random variances
 over its delay, on the launch edge whose sigma the full table kept, and then
 take the depth rule and the invariants of their own. LVF with the POCV script
 thus gives the chain the full margin, with the spatial and random parts added
-as variances. At D = 0 the full raw magnitude rises with depth while the LVF's
-share falls, so the depth rule lifts the shallow POCV entries to the deep
-ones' and the chain then takes a little more than the full margin. The command
+as variances. At D = 0 the full raw magnitude changes little with depth while
+the LVF's share falls as 1 / sqrt(N), so the raw POCV entries rise with depth,
+the depth rule lifts the shallow ones to the deep ones', and the chain then
+takes more than the full margin, most at depth 1. In the committed tables and
+library of release run run-20261221T221700Z-tt-3a7d9b, sg13g2_a221oi_1 at N = 1
+and D = 0 has a late POCV entry of 1.12817, and its LVF sigma at the chain's
+point (C1 with side A1&!A2&B1&!B2, 0.141299 ns rising input, 0.00574901 pF,
+falling output) is 0.03153 of its delay, so POCV timing gives the one-stage path
+1.12817 x (1 + 3 x 0.03153) = 1.2349, a late margin of 23.5 % against the full
+table's 15.4 %. On the larger of their two output edges the other five cells
+take 18.6 % to 21.2 % in POCV mode at depth 1, against 13.0 % to 14.4 % in their
+full tables. A one-stage path at D = 0 in POCV mode fails the specification's
+10 % against its Monte Carlo quantile, on the pessimistic side; the path Monte
+Carlo that would give the project's own figure is not built
+(`open:check:path-monte-carlo` in `signoff/pending`). The command
 
     derate derates --mode pocv --netlist FILE.v --placement FILE.csv --sdc FILE.sdc
 
